@@ -1,0 +1,217 @@
+"""A small reader of Liberty text: groups, simple and complex attributes.
+
+Used to read the kit's shipped Liberty as an independent reference (its index grids and
+values for comparison; no value of it is ever written into a Pohit library) and to read
+Pohit's own written libraries back in tests. Anything it cannot parse raises LibertyParseError.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class LibertyParseError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str                       # e.g. cell, pin, timing, cell_rise
+    name: str                       # the group's argument ("" when none)
+    attrs: dict = field(default_factory=dict)     # simple attributes: name -> str
+    complex: dict = field(default_factory=dict)   # complex attributes: name -> list of arg lists
+    groups: list = field(default_factory=list)
+
+    def sub(self, kind: str, name: str | None = None) -> list:
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+    def one(self, kind: str, name: str | None = None) -> "Group":
+        got = self.sub(kind, name)
+        if len(got) != 1:
+            raise LibertyParseError(f"{self.kind}({self.name}): expected one {kind}({name or ''}), found {len(got)}")
+        return got[0]
+
+
+_TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
+
+
+def _tokens(text: str):
+    pos = 0
+    for m in _TOKEN.finditer(text):
+        if m.start() != pos:
+            raise LibertyParseError(f"cannot read Liberty text at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        t = m.group(0)
+        if t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
+            continue
+        yield t
+    if pos != len(text):
+        raise LibertyParseError(f"cannot read Liberty text at offset {pos}")
+
+
+def _unq(t: str) -> str:
+    return t[1:-1] if len(t) >= 2 and t[0] == '"' and t[-1] == '"' else t
+
+
+def parse(text: str) -> Group:
+    """Parse Liberty text holding one top group (library or cell)."""
+    toks = list(_tokens(text))
+    i = 0
+
+    def group_body(g: Group):
+        nonlocal i
+        while i < len(toks):
+            t = toks[i]
+            if t == "}":
+                i += 1
+                return
+            name = t
+            i += 1
+            if i >= len(toks):
+                break
+            if toks[i] == ":":
+                i += 1
+                val = []
+                while i < len(toks) and toks[i] != ";":
+                    if toks[i] in "{}":
+                        raise LibertyParseError(f"attribute {name}: unexpected {toks[i]}")
+                    val.append(_unq(toks[i]))
+                    i += 1
+                if i >= len(toks):
+                    raise LibertyParseError(f"attribute {name}: no ';'")
+                i += 1
+                g.attrs[name] = " ".join(val)
+            elif toks[i] == "(":
+                i += 1
+                args, cur = [], []
+                while i < len(toks) and toks[i] != ")":
+                    if toks[i] == ",":
+                        args.append(" ".join(cur))
+                        cur = []
+                    else:
+                        cur.append(_unq(toks[i]))
+                    i += 1
+                if i >= len(toks):
+                    raise LibertyParseError(f"{name}: no ')'")
+                if cur or args:
+                    args.append(" ".join(cur))
+                i += 1
+                if i < len(toks) and toks[i] == "{":
+                    i += 1
+                    sub = Group(kind=name, name=",".join(args))
+                    group_body(sub)
+                    g.groups.append(sub)
+                else:
+                    if i < len(toks) and toks[i] == ";":
+                        i += 1
+                    g.complex.setdefault(name, []).append(args)
+            else:
+                raise LibertyParseError(f"after {name!r}: unexpected {toks[i]!r}")
+        raise LibertyParseError(f"group {g.kind}({g.name}) not closed")
+
+    root = Group(kind="", name="")
+    group_body_top = root
+    while i < len(toks):
+        name = toks[i]
+        i += 1
+        if i + 1 >= len(toks) or toks[i] != "(":
+            raise LibertyParseError(f"expected a group at top, got {name!r}")
+        i += 1
+        args = []
+        while i < len(toks) and toks[i] != ")":
+            if toks[i] != ",":
+                args.append(_unq(toks[i]))
+            i += 1
+        i += 1
+        if i >= len(toks) or toks[i] != "{":
+            raise LibertyParseError(f"group {name} has no body")
+        i += 1
+        g = Group(kind=name, name=",".join(args))
+        group_body(g)
+        group_body_top.groups.append(g)
+    if len(root.groups) != 1:
+        raise LibertyParseError(f"expected one top group, found {len(root.groups)}")
+    return root.groups[0]
+
+
+def cell_text(lib_text: str, cell: str) -> str:
+    """The text of one `cell (...) { ... }` group of a library, found by brace matching."""
+    m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', lib_text, re.M)
+    if not m:
+        raise LibertyParseError(f"no cell {cell} in the library")
+    depth, j = 0, m.end() - 1
+    while j < len(lib_text):
+        c = lib_text[j]
+        if c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return lib_text[m.start():j + 1]
+        j += 1
+    raise LibertyParseError(f"cell {cell} is not closed")
+
+
+_LIB_CACHE: dict = {}
+
+
+def read_cell(path: Path, cell: str) -> Group:
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyParseError(f"no Liberty file {path}")
+    key = (path, path.stat().st_mtime)
+    if key not in _LIB_CACHE:
+        _LIB_CACHE.clear()
+        _LIB_CACHE[key] = path.read_text()
+    return parse(cell_text(_LIB_CACHE[key], cell))
+
+
+def floats(s: str) -> np.ndarray:
+    try:
+        return np.array([float(x) for x in s.replace("\\", " ").split(",") if x.strip()], dtype=float)
+    except ValueError:
+        raise LibertyParseError(f"not a list of numbers: {s[:60]!r}") from None
+
+
+@dataclass(frozen=True)
+class Table:
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray            # shape (len(index_1), len(index_2))
+
+
+def table(g: Group) -> Table:
+    """index_1, index_2 and values of a 2-D table group; raises on a missing index or a bad shape."""
+    for k in ("index_1", "index_2", "values"):
+        if k not in g.complex:
+            raise LibertyParseError(f"table {g.kind}: no {k}")
+    i1 = floats(g.complex["index_1"][0][0])
+    i2 = floats(g.complex["index_2"][0][0])
+    rows = [floats(r) for r in g.complex["values"][0]]
+    if len(rows) != len(i1) or any(len(r) != len(i2) for r in rows):
+        raise LibertyParseError(f"table {g.kind}: values are {len(rows)} rows of {[len(r) for r in rows]}, "
+                                f"index_1 has {len(i1)} and index_2 {len(i2)}")
+    return Table(i1, i2, np.array(rows))
+
+
+TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arc_tables(cell: Group, out_pin: str, related_pin: str) -> dict:
+    """{table type: Table, 'timing_sense': str} of the arc related_pin -> out_pin."""
+    pin = cell.one("pin", out_pin)
+    arcs = [t for t in pin.sub("timing") if t.attrs.get("related_pin") == related_pin]
+    if len(arcs) != 1:
+        raise LibertyParseError(f"{cell.name}: {len(arcs)} timing groups from {related_pin} to {out_pin}")
+    t = arcs[0]
+    out = {k: table(t.one(k)) for k in TABLE_TYPES}
+    out["timing_sense"] = t.attrs.get("timing_sense", "")
+    return out
+
+
+def pin_capacitance(cell: Group, pin: str) -> dict:
+    p = cell.one("pin", pin)
+    return {k: float(p.attrs[k]) for k in ("capacitance", "rise_capacitance", "fall_capacitance") if k in p.attrs}

@@ -1,0 +1,64 @@
+"""The project's limits and method constants.
+
+Every value here is one of the specification's (section 9's table, by the same name).
+tests/test_limits.py reads that table from ../shared/specification.md and compares each
+constant with it, so a value changed here without the specification fails CI.
+Units are the table's own; the SI forms below them are derived, not separate limits.
+"""
+
+# name: (value, unit) exactly as the specification, section 9, gives them
+SPEC = {
+    "tau_alpha": (150.0, "ps"),
+    "tau_beta": (50.0, "ps"),
+    "fanout": (4, "copies"),
+    "width_threshold": (0.5, "VDD"),
+    "qcrit_agreement": (0.2, "fC"),
+    "flux_F": (0.00565, "1/(cm2 s)"),
+    "constant_K": (2.2e-5, "1"),
+    "charge_Qs": (6.775, "fC"),
+    "qmax_ratio": (0.01, "1"),
+    "fit_degree_min": (3, "1"),
+    "fit_degree_max": (4, "1"),
+    "unseen_rel": (5.0, "%"),
+    "unseen_abs": (2.0, "ps"),
+    "path_rel": (10.0, "%"),
+    "kit_median_extracted": (10.0, "%"),
+    "kit_median_plain": (25.0, "%"),
+    "latch_window": (30.0, "ps"),
+    "clock_period": (1000.0, "ps"),
+    "ci_minutes": (60.0, "min"),
+}
+
+TAU_ALPHA = SPEC["tau_alpha"][0] * 1e-12          # s
+TAU_BETA = SPEC["tau_beta"][0] * 1e-12            # s
+FANOUT = int(SPEC["fanout"][0])
+WIDTH_THRESHOLD = SPEC["width_threshold"][0]      # fraction of VDD
+QCRIT_AGREEMENT_FC = SPEC["qcrit_agreement"][0]   # fC
+FLUX_F = SPEC["flux_F"][0]                        # 1/(cm2 s), borrowed
+CONSTANT_K = SPEC["constant_K"][0]                # 1, borrowed
+CHARGE_QS_FC = SPEC["charge_Qs"][0]               # fC, borrowed
+QMAX_RATIO = SPEC["qmax_ratio"][0]
+FIT_DEGREE_MIN = int(SPEC["fit_degree_min"][0])
+FIT_DEGREE_MAX = int(SPEC["fit_degree_max"][0])
+UNSEEN_REL = SPEC["unseen_rel"][0] / 100.0        # fraction
+UNSEEN_ABS = SPEC["unseen_abs"][0] * 1e-12        # s
+PATH_REL = SPEC["path_rel"][0] / 100.0            # fraction
+KIT_MEDIAN_EXTRACTED = SPEC["kit_median_extracted"][0] / 100.0
+KIT_MEDIAN_PLAIN = SPEC["kit_median_plain"][0] / 100.0
+LATCH_WINDOW = SPEC["latch_window"][0] * 1e-12    # s
+CLOCK_PERIOD = SPEC["clock_period"][0] * 1e-12    # s
+CI_MINUTES = SPEC["ci_minutes"][0]
+
+# Documents' values are borrowed, not kit data: every report names them so.
+BORROWED = ("flux_F", "constant_K", "charge_Qs", "latch_window", "clock_period")
+BORROWED_FROM = "Pulse-width generation probability for gate SER, section 4.1 (F, K, Qs) and 4.2.2 (window, clock)"
+
+
+def unseen_bound(reference: float) -> float:
+    """Allowed error (s) of a model against a direct run giving `reference` (s):
+    the larger of unseen_rel of the reference and unseen_abs (the specification, section 9)."""
+    return max(UNSEEN_REL * abs(reference), UNSEEN_ABS)
+
+
+def within_unseen(model: float, reference: float) -> bool:
+    return abs(model - reference) <= unseen_bound(reference)
