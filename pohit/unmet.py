@@ -1,0 +1,55 @@
+"""The list of unmet figures: every figure not met and every item of the specification not yet
+built, each with its reason and, where there is one, its measured error. UNMET.md is written
+from this by the main job and printed by CI. It is empty only when all is built and met.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class Row:
+    item: str          # what: a cell, state, arc, figure or section of the specification
+    section: str       # the specification's section it belongs to
+    reason: str        # why it stands here
+    measured: str = "" # its measured error, where there is one
+
+
+# Items of the specification not built yet (the specification's sections in brackets).
+NOT_BUILT = [
+    Row("SET of nor3_2", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
+    Row("SET of a2bb2oi_1", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
+    Row("SET of mux2i_4", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
+    Row("SET of fa_1 (outputs COUT and SUM)", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
+    Row("SET of clkbuf_8", "2.2, 3", "not built yet: clkbuf_8 is characterised for timing only"),
+    Row("timing of nor3_2", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
+    Row("timing of a2bb2oi_1", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
+    Row("timing of mux2i_4", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
+    Row("timing of fa_1", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
+    Row("gate SER and cell ranking", "4", "not built yet: latch-window masking Platch(W) and SER = integral of Ppulse*Platch are not computed"),
+    Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),
+    Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
+    Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet"),
+    Row("kit_median_plain (plain kit netlists against the kit's tables)", "9", "not built yet: only extracted netlists are characterised"),
+]
+
+
+def render(rows: list[Row], header: str = "") -> str:
+    lines = ["# Unmet figures and items not yet built", ""]
+    if header:
+        lines += [header, ""]
+    if not rows:
+        lines.append("None: every item of the specification is built and every figure is met.")
+        return "\n".join(lines) + "\n"
+    lines += ["| item | specification | reason | measured |", "|---|---|---|---|"]
+    for r in rows:
+        lines.append(f"| {r.item} | {r.section} | {r.reason} | {r.measured or '-'} |")
+    lines += ["", f"{len(rows)} rows. No release while this list holds a row."]
+    return "\n".join(lines) + "\n"
+
+
+def write(path: Path, measured_rows: list[Row], header: str = "") -> list[Row]:
+    rows = list(measured_rows) + NOT_BUILT
+    Path(path).write_text(render(rows, header))
+    return rows

@@ -1,0 +1,29 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases"
+FIXTURES = REPO / "tests" / "fixtures"
+
+
+@pytest.fixture(scope="session")
+def kit():
+    from pohit.kit import load_kit
+    return load_kit("sky130A", "tt_025C_1v80")
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory, kit):
+    """Extracted (and LVS-clean) netlists of the cells the tests use, made once per session."""
+    from pohit.extract import extract_and_lvs
+    root = tmp_path_factory.mktemp("extract")
+    cache = {}
+
+    def get(cell):
+        if cell not in cache:
+            cache[cell] = extract_and_lvs(kit, cell, root / cell)
+        return cache[cell]
+    return get

@@ -1,0 +1,79 @@
+"""Stage 2: Magic extraction of the kit's layout and Netgen LVS against the kit's netlist."""
+import re
+
+import pytest
+
+from pohit.extract import ExtractError, LvsError, extract_cell, lvs, parse_lvs_report
+
+
+def test_inv_1_extracts_and_matches(extracted, kit):
+    ex = extracted("inv_1")
+    assert ex.ports == kit.cell_ports("inv_1")
+    first = [l for l in ex.rc_netlist.read_text().splitlines() if l.startswith(".subckt")][0]
+    assert first.split()[2:] == kit.cell_ports("inv_1")
+    assert len(ex.devices) == 2
+    for d in ex.devices:
+        assert all(k in d.params for k in ("ad", "as", "pd", "ps", "w", "l"))
+    assert ex.node_cap("Y") > 0
+    rep = ex.lvs_netlist.parent / "sky130_fd_sc_hd__inv_1.lvs.out"
+    assert "Circuits match uniquely" in rep.read_text()
+
+
+@pytest.mark.parametrize("cell", ["nand2_1", "clkbuf_8"])
+def test_timing_cells_extract_and_match(extracted, kit, cell):
+    ex = extracted(cell)
+    assert ex.ports == kit.cell_ports(cell)
+
+
+def test_changed_width_fails_lvs(extracted, kit, tmp_path):
+    ex = extracted("inv_1")
+    ref = kit.cell_subckt("inv_1")
+    changed = ref.replace("w=650000u", "w=700000u", 1)
+    assert changed != ref
+    p = tmp_path / "changed.spice"
+    p.write_text(changed)
+    with pytest.raises(LvsError, match="Property errors"):
+        lvs(kit, ex.lvs_netlist, "inv_1", tmp_path / "lvs", reference=p)
+
+
+def test_missing_device_fails_lvs(extracted, kit, tmp_path):
+    ex = extracted("inv_1")
+    ref = "\n".join(l for l in kit.cell_subckt("inv_1").splitlines() if not l.startswith("X1")) + "\n"
+    p = tmp_path / "short.spice"
+    p.write_text(ref)
+    with pytest.raises(LvsError):
+        lvs(kit, ex.lvs_netlist, "inv_1", tmp_path / "lvs", reference=p)
+
+
+def test_empty_layout_fails(kit, tmp_path):
+    p = tmp_path / "sky130_fd_sc_hd__inv_1.mag"
+    p.write_text("")
+    with pytest.raises(ExtractError, match="empty"):
+        extract_cell(kit, "inv_1", tmp_path / "x", layout=p)
+
+
+def test_garbled_layout_fails(kit, tmp_path):
+    p = tmp_path / "sky130_fd_sc_hd__inv_1.mag"
+    p.write_text("magic\ntech sky130A\nthis is not a layout\n<< garbage >>\nrect a b c\n<< end >>\n")
+    with pytest.raises(ExtractError):
+        extract_cell(kit, "inv_1", tmp_path / "x", layout=p)
+
+
+def test_lvs_verdict_parsing():
+    good = "Cell pin lists are equivalent.\nFinal result: Circuits match uniquely.\n"
+    assert parse_lvs_report(good) == "Circuits match uniquely."
+    with pytest.raises(LvsError, match="Property errors"):
+        parse_lvs_report(good + "Property errors were found.\n")
+    with pytest.raises(LvsError):
+        parse_lvs_report("Netlists do not match.\nFinal result: Netlists do not match.\n")
+    with pytest.raises(LvsError, match="no 'Final result'"):
+        parse_lvs_report("Cell pin lists are equivalent.\n")
+    with pytest.raises(LvsError, match="pin lists"):
+        parse_lvs_report("Final result: Circuits match uniquely.\n")
+
+
+def test_missing_netgen_fails(extracted, kit, tmp_path, monkeypatch):
+    ex = extracted("inv_1")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExtractError, match="netgen is not on PATH"):
+        lvs(kit, ex.lvs_netlist, "inv_1", tmp_path / "lvs")
