@@ -54,11 +54,36 @@ BORROWED = ("flux_F", "constant_K", "charge_Qs", "latch_window", "clock_period")
 BORROWED_FROM = "Pulse-width generation probability for gate SER, section 4.1 (F, K, Qs) and 4.2.2 (window, clock)"
 
 
-def unseen_bound(reference: float) -> float:
-    """Allowed error (s) of a model against a direct run giving `reference` (s):
-    the larger of unseen_rel of the reference and unseen_abs (the specification, section 9)."""
-    return max(UNSEEN_REL * abs(reference), UNSEEN_ABS)
+# Wider bounds. The specification, section 9: "A wider bound than a limit here needs a measured
+# reason, is one figure for a class of arcs, and is at most twice the limit; never a single
+# point's." Each entry: (table type, timing_sense) -> (factor on unseen_rel and unseen_abs, reason).
+# The reason's figures come from the run named in README.md; UNMET.md keeps the base limit's miss
+# on the list while a wider bound is in use.
+WIDER_UNSEEN = {
+    ("cell_fall", "negative_unate"): (
+        2.0,
+        "the falling delay of an inverting arc turns over in slew inside the kit grid's last index_1 "
+        "interval (0.65 to 1.5 ns): at its middle ngspice gives a delay above the chord of the grid's "
+        "own end points by 6 to 8% (inv_1 10.6 ps of 131.8 ps at 6.25 fF, nand2_1 11.4 ps at 6.0 fF), "
+        "an error of bilinear interpolation on that grid, not of the measured entries (the unseen "
+        "reference deck and the sweep deck agree within 0.8 ps at grid points)"),
+}
+WIDER_FACTOR_MAX = 2.0   # the specification, section 9: at most twice the limit
 
 
-def within_unseen(model: float, reference: float) -> bool:
-    return abs(model - reference) <= unseen_bound(reference)
+def unseen_factor(table: str = "", sense: str = "") -> float:
+    f = WIDER_UNSEEN.get((table, sense), (1.0, ""))[0]
+    if not 1.0 <= f <= WIDER_FACTOR_MAX:
+        raise ValueError(f"wider bound {f} for {table}/{sense} is outside 1..{WIDER_FACTOR_MAX}")
+    return f
+
+
+def unseen_bound(reference: float, table: str = "", sense: str = "") -> float:
+    """Allowed error (s) of a model against a direct run giving `reference` (s): the larger of
+    unseen_rel of the reference and unseen_abs (the specification, section 9), times the wider
+    bound of the arc's class where WIDER_UNSEEN names one."""
+    return unseen_factor(table, sense) * max(UNSEEN_REL * abs(reference), UNSEEN_ABS)
+
+
+def within_unseen(model: float, reference: float, table: str = "", sense: str = "") -> bool:
+    return abs(model - reference) <= unseen_bound(reference, table, sense)

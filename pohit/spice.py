@@ -21,7 +21,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)(?:\s+(?:targ|trig|at|from|to)\s*=.*)?\s*$")
 _FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!\s*$", re.I)
 _POINT = re.compile(r"^@@POINT\s+(\S+)\s*$")
-_ERROR = re.compile(r"^\s*(Error|ERROR|fatal)\b")
+_ERROR = re.compile(r"^\s*(Error|ERROR|fatal)\b|.*(no such command available|unknown command|Expression err|Undefined parameter)")
 _MEAS_ERROR = re.compile(r"^\s*Error: measure\s")
 # Errors ngspice prints about a measure whose result we then read as failed, and the note
 # it prints when `$&name` of a failed measure is echoed.
@@ -110,8 +110,10 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
-    proc = subprocess.run([ngspice_path(), "-b", sp.name], cwd=run_dir, capture_output=True, text=True)
-    out = proc.stdout + "\n" + proc.stderr
+    # stderr is merged into stdout so that each message stays at its point in the run
+    proc = subprocess.run([ngspice_path(), "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True)
+    out = proc.stdout
     (run_dir / f"{name}.log").write_text(out)
     if proc.returncode != 0:
         tail = "\n".join(out.strip().splitlines()[-8:])

@@ -65,3 +65,17 @@ def test_render_fields():
         render("a {{x}} {{y}}", x=1)
     with pytest.raises(SpiceError, match="no field"):
         render("a {{x}}", x=1, z=2)
+
+
+def test_unknown_control_command_raises():
+    with pytest.raises(SpiceError):
+        parse_output("tpd = 1e-11\nfoo: no such command available in batch mode\n", expect=["tpd"])
+
+
+def test_measure_failure_stays_at_its_point(tmp_path):
+    """ngspice prints a failed measure on stderr; it must be read at its own point, not the last."""
+    deck = ("* two points\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n.tran 10p 5n\n"
+            ".control\nrun\necho \"@@POINT p1\"\nmeas tran vb find v(b) at=5n\nmeas tran tx when v(b)=2 rise=1\n"
+            "echo \"@@POINT p2\"\nmeas tran vb find v(b) at=4n\nmeas tran tx when v(b)=0.5 rise=1\n.endc\n.end\n")
+    pts = run_deck(deck, tmp_path, expect=["vb", "tx"], allow_failed=["tx"]).points
+    assert pts[0][1]["tx"] is None and pts[1][1]["tx"] is not None

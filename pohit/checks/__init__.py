@@ -1,0 +1,45 @@
+"""Sign-off checks of the specification, sections 6 and 9, on written Liberty files.
+
+Every check takes file paths (a written Liberty, a design, a reference deck) and raises on a miss:
+CheckError when a check cannot run or cannot account for its tools' output (a missing tool, file
+or report section, an unparsed line), GateFailed when a figure misses its limit of section 9.
+Both are CheckFailed, so a caller that only needs pass/fail catches that one.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+
+class CheckFailed(Exception):
+    """A sign-off check did not pass."""
+
+
+class CheckError(CheckFailed):
+    """A check could not run or could not read its tools' output; never a pass."""
+
+
+class GateFailed(CheckFailed):
+    """A figure missed its limit of the specification, section 9."""
+
+
+def tool(name: str) -> str:
+    """Path of the program `name` on PATH; CheckError naming it when it is not there."""
+    p = shutil.which(name, path=os.environ.get("PATH", ""))
+    if not p:
+        raise CheckError(f"{name} is not on PATH")
+    return p
+
+
+def existing_file(path, what: str) -> Path:
+    p = Path(path)
+    if not p.is_file():
+        raise CheckError(f"{what} missing: {p}")
+    if p.stat().st_size == 0:
+        raise CheckError(f"{what} is empty: {p}")
+    return p
+
+
+REPO = Path(__file__).resolve().parents[2]
+CASES = REPO / "tests" / "cases"

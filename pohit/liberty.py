@@ -1,0 +1,246 @@
+"""Write NLDM Liberty for the cells Pohit characterised (the specification, sections 5 and 6.2).
+
+One library per call, in Liberty's own names: the header carries the units, the kit Liberty's
+thresholds, the corner as nominal and operating conditions; each cell its area, pg_pins, input
+pins with capacitance and output pins with function and one timing() group per arc, each table
+with its own index_1 and index_2. Every number written comes from a CellTiming (Pohit's own
+ngspice runs, the layout's area, the kit grid's indices and the corner's conditions): nothing is
+copied from the kit's shipped Liberty tables.
+
+Arcs or cells the caller marks as failed (the exclusion list) are left out. A table that is not
+complete and finite, an arc marked failed but not excluded, or an exclusion that names nothing
+raises LibertyWriteError: the writer never fills a value in.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .kit import Kit
+from .timing.nldm import TABLE_TYPES, CellTiming, kit_thresholds
+
+TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+# Order of the tables inside a timing() group.
+TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+PG_POWER = ("primary_power", "nwell")
+PG_GROUND = ("primary_ground", "pwell")
+
+
+class LibertyWriteError(Exception):
+    """Something the writer would have to invent, or an exclusion that names nothing."""
+
+
+@dataclass
+class WriteReport:
+    path: Path
+    cells: list = field(default_factory=list)          # cells written
+    arcs: int = 0                                      # timing groups written
+    left_out: list = field(default_factory=list)       # what was left out and why
+
+
+def _num(x: float) -> str:
+    if not math.isfinite(x):
+        raise LibertyWriteError(f"not a finite number: {x}")
+    s = f"{x:.10f}"
+    return "0.0000000000" if s == "-0.0000000000" else s
+
+
+def _list(xs) -> str:
+    return ", ".join(_num(float(x)) for x in xs)
+
+
+def _q(s: str) -> str:
+    if '"' in s:
+        raise LibertyWriteError(f"a quote in a name: {s!r}")
+    return f'"{s}"'
+
+
+def template_name(n1: int, n2: int) -> str:
+    return f"del_1_{n1}_{n2}"
+
+
+def _exclusion_sets(exclude, cells) -> tuple[set, set]:
+    whole, arcs = set(), set()
+    known_cells = {c.cell for c in cells}
+    known_arcs = {(c.cell, a.related_pin, a.out_pin) for c in cells for a in c.arcs}
+    for e in exclude or ():
+        if isinstance(e, str):
+            if e not in known_cells:
+                raise LibertyWriteError(f"exclusion {e!r} names no cell given to the writer")
+            whole.add(e)
+        else:
+            e = tuple(e)
+            if len(e) != 3 or e not in known_arcs:
+                raise LibertyWriteError(f"exclusion {e!r} is not (cell, related_pin, out_pin) of a given arc")
+            arcs.add(e)
+    return whole, arcs
+
+
+def _check_arc(cell: str, a) -> None:
+    n1, n2 = len(a.index_1_ns), len(a.index_2_pF)
+    if n1 < 1 or n2 < 1:
+        raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: empty index")
+    for idx, label in ((a.index_1_ns, "index_1"), (a.index_2_pF, "index_2")):
+        if not np.all(np.isfinite(idx)) or np.any(np.diff(idx) <= 0) or idx[0] < 0:
+            raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: {label} {idx} is not increasing")
+    for k in TABLE_TYPES:
+        if k not in a.tables:
+            raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: no {k}")
+        v = np.asarray(a.tables[k], dtype=float)
+        if v.shape != (n1, n2):
+            raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: {k} is {v.shape}, index {n1}x{n2}")
+        if not np.all(np.isfinite(v)):
+            raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: {k} holds points without a value")
+    for k in ("rise_transition", "fall_transition"):
+        if np.any(np.asarray(a.tables[k]) <= 0):
+            raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: {k} holds a value <= 0")
+
+
+def _table(lines: list, ind: str, kind: str, a) -> None:
+    v = np.asarray(a.tables[kind], dtype=float)
+    lines.append(f"{ind}{kind} ({_q(template_name(*v.shape))}) {{")
+    lines.append(f'{ind}    index_1 ("{_list(a.index_1_ns)}");')
+    lines.append(f'{ind}    index_2 ("{_list(a.index_2_pF)}");')
+    rows = [f'"{_list(r)}"' for r in v]
+    sep = ", \\\n" + ind + "        "
+    lines.append(f"{ind}    values ({sep.join(rows)});")
+    lines.append(f"{ind}}}")
+
+
+def library_name(kit: Kit) -> str:
+    return f"pohit_{kit.library}__{kit.conditions.corner}"
+
+
+def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), name: str | None = None,
+                  pg_pins: bool = True) -> WriteReport:
+    """Write `cells` (CellTiming) as one Liberty library at `path`.
+
+    exclude: cell names (the whole cell is left out) and (cell, related_pin, out_pin) tuples
+    (that arc is left out). A cell left with an output without any arc is left out whole, as
+    is a cell with no arc at all. Returns what was written and left out."""
+    path = Path(path)
+    if not cells:
+        raise LibertyWriteError("no cells to write")
+    names = [c.cell for c in cells]
+    if len(set(names)) != len(names):
+        raise LibertyWriteError(f"a cell given twice: {names}")
+    whole, arc_ex = _exclusion_sets(exclude, cells)
+    th = kit_thresholds(kit)
+    cond = kit.conditions
+    report = WriteReport(path=path)
+
+    body, templates, voltages = [], set(), {}
+    for c in cells:
+        if c.cell in whole:
+            report.left_out.append(f"cell {c.cell}: excluded by the caller")
+            continue
+        arcs = []
+        for a in c.arcs:
+            if (c.cell, a.related_pin, a.out_pin) in arc_ex:
+                report.left_out.append(f"arc {c.cell} {a.related_pin}->{a.out_pin}: excluded by the caller")
+                continue
+            if a.failed:
+                raise LibertyWriteError(f"{c.cell} {a.related_pin}->{a.out_pin} is marked failed ({a.failed}) "
+                                        f"but not excluded")
+            _check_arc(c.cell, a)
+            arcs.append(a)
+        bare = [o for o in c.outputs if not any(a.out_pin == o for a in arcs)]
+        if bare or not arcs:
+            report.left_out.append(f"cell {c.cell}: output(s) {bare or list(c.outputs)} left without an arc")
+            continue
+        inputs = sorted({a.related_pin for a in c.arcs})
+        for p in inputs:
+            caps = c.pins.get(p)
+            if not caps or any(k not in caps for k in ("capacitance", "rise_capacitance", "fall_capacitance")):
+                raise LibertyWriteError(f"{c.cell}: input {p} has no measured capacitance")
+            if any(not (math.isfinite(caps[k]) and caps[k] > 0) for k in caps):
+                raise LibertyWriteError(f"{c.cell}: input {p} capacitance {caps} is not positive and finite")
+        if not (math.isfinite(c.area_um2) and c.area_um2 > 0):
+            raise LibertyWriteError(f"{c.cell}: area {c.area_um2}")
+
+        i = "    "
+        L = [f"{i}cell ({_q(c.cell)}) {{", f"{i}    area : {_num(c.area_um2)};"]
+        power = [p for p, t in c.pg_pins.items() if t == "primary_power"]
+        ground = [p for p, t in c.pg_pins.items() if t == "primary_ground"]
+        if pg_pins:
+            if len(power) != 1 or len(ground) != 1:
+                raise LibertyWriteError(f"{c.cell}: pg_pins {c.pg_pins} do not name one primary power and ground")
+            for p, t in sorted(c.pg_pins.items()):
+                if t not in PG_POWER + PG_GROUND:
+                    raise LibertyWriteError(f"{c.cell}: pg_pin {p} of type {t!r}")
+                voltages[p] = cond.vdd if t in PG_POWER else 0.0
+                L += [f"{i}    pg_pin ({_q(p)}) {{", f"{i}        pg_type : {_q(t)};",
+                      f"{i}        voltage_name : {_q(p)};", f"{i}    }}"]
+        related = ([f"{i}        related_ground_pin : {_q(ground[0])};",
+                    f"{i}        related_power_pin : {_q(power[0])};"] if pg_pins else [])
+        for p in inputs:
+            caps = c.pins[p]
+            L += [f"{i}    pin ({_q(p)}) {{",
+                  f"{i}        capacitance : {_num(caps['capacitance'])};",
+                  f"{i}        direction : \"input\";",
+                  f"{i}        fall_capacitance : {_num(caps['fall_capacitance'])};"] + related + [
+                  f"{i}        rise_capacitance : {_num(caps['rise_capacitance'])};",
+                  f"{i}    }}"]
+        for o, fn in c.outputs.items():
+            L += [f"{i}    pin ({_q(o)}) {{", f"{i}        direction : \"output\";",
+                  f"{i}        function : {_q(fn)};"] + related
+            for a in [a for a in arcs if a.out_pin == o]:
+                L += [f"{i}        timing () {{",
+                      f"{i}            related_pin : {_q(a.related_pin)};",
+                      f"{i}            timing_sense : {_q(a.timing_sense)};",
+                      f"{i}            timing_type : \"combinational\";"]
+                for k in TABLE_ORDER:
+                    _table(L, i + "            ", k, a)
+                    templates.add(np.asarray(a.tables[k]).shape)
+                L.append(f"{i}        }}")
+                report.arcs += 1
+            L.append(f"{i}    }}")
+        L.append(f"{i}}}")
+        body += L
+        report.cells.append(c.cell)
+    if not report.cells:
+        raise LibertyWriteError(f"nothing left to write: {report.left_out}")
+
+    lib = name or library_name(kit)
+    i = "    "
+    H = ["/* NLDM timing measured by Pohit with ngspice (the specification, section 5): "
+         f"kit {kit.name}, library {kit.library}, corner {cond.corner}.",
+         "   Tables on the index grid of the kit's own tables; values from Pohit's runs. */",
+         f"library ({_q(lib)}) {{",
+         f'{i}technology ("cmos");',
+         f'{i}delay_model : "table_lookup";',
+         f'{i}time_unit : "1ns";',
+         f'{i}voltage_unit : "1V";',
+         f'{i}current_unit : "1mA";',
+         f'{i}leakage_power_unit : "1nW";',
+         f'{i}pulling_resistance_unit : "1kohm";',
+         f'{i}capacitive_load_unit (1.0000000000, "pf");']
+    for k in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        H.append(f"{i}{k} : {_num(th[k])};")
+    H += [f"{i}nom_process : 1.0000000000;",
+          f"{i}nom_temperature : {_num(cond.temperature)};",
+          f"{i}nom_voltage : {_num(cond.vdd)};",
+          f"{i}operating_conditions ({_q(cond.corner)}) {{",
+          f"{i}    process : 1.0000000000;",
+          f"{i}    temperature : {_num(cond.temperature)};",
+          f"{i}    voltage : {_num(cond.vdd)};",
+          f"{i}}}",
+          f"{i}default_operating_conditions : {_q(cond.corner)};"]
+    for p, v in sorted(voltages.items()):
+        H.append(f"{i}voltage_map ({_q(p)}, {_num(v)});")
+    for n1, n2 in sorted(templates):
+        H += [f"{i}lu_table_template ({_q(template_name(n1, n2))}) {{",
+              f"{i}    variable_1 : {_q(TEMPLATE_VARIABLES[0])};",
+              f"{i}    variable_2 : {_q(TEMPLATE_VARIABLES[1])};",
+              f'{i}    index_1 ("{", ".join(str(k + 1) for k in range(n1))}");',
+              f'{i}    index_2 ("{", ".join(str(k + 1) for k in range(n2))}");',
+              f"{i}}}"]
+    text = "\n".join(H + body + ["}", ""])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return report

@@ -1,0 +1,386 @@
+"""SET characterisation of a cell: every output pin in both states (the specification, section 3).
+
+For each output pin and state, the input vectors that give that state come from the pin's
+Liberty `function` in the kit's reference Liberty (read with pohit.libread; only the function
+and pin directions are read, no value), evaluated by the small boolean evaluator below. Qcrit is
+found for every such vector; the state's reported figure is the least Qcrit over them, with its
+vector named (section 3.4). For that vector: the finer bisection and its agreement gate (3.5),
+the area A (3.6), Qmax (3.7), m samples (3.8), fits of degree 3 and 4 (3.9) and 2 (3.11),
+Ppulse(W) (3.10) and, when a reference deck is given, playback against it (6.4, pohit.checks.playback).
+
+The load copies (3.2) take the struck node on LOAD_PIN when the cell has it (else on its first
+input) and hold their other inputs at the first vector, in enumeration order, under which the
+copy's output follows that pin (so the load pin is not masked).
+"""
+from __future__ import annotations
+
+import itertools
+import re
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import libread, limits
+from ..extract import Extracted, extract_and_lvs
+from ..kit import Kit
+from . import SetError
+from .area import area_for_state
+from .bisect import BisectResult, check_agreement, qcrit_coarse, qcrit_fine
+from .fit import fit_poly
+from .ppulse import PpulseError, PpulseTable, ppulse_table, quadratic_report
+from .sample import qmax_for, sample_charges
+from .strike import StrikeSetup, run_charges
+
+LOAD_PIN = "A"
+WRITTEN_DEGREE = limits.FIT_DEGREE_MAX      # the fit the W(Q) and Ppulse(W) tables use
+FIT_DEGREES = tuple(range(limits.FIT_DEGREE_MIN, limits.FIT_DEGREE_MAX + 1))
+REPORT_DEGREE = 2                           # the specification, section 3.11
+SUPPLY_TYPES = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "vss", "pwell": "vss"}
+
+
+# --- Liberty boolean functions ----------------------------------------------------------------
+_FTOK = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+def parse_function(text: str):
+    """A Liberty `function` string -> f(values: dict pin -> 0/1) -> 0/1.
+
+    Operators: ! and postfix ' (not), ^ (xor), & or * or juxtaposition (and), | or + (or);
+    parentheses; constants 0 and 1. Precedence as Liberty gives it, highest first: not, xor,
+    and, or. Anything else raises SetError."""
+    toks = []
+    for m in _FTOK.finditer(text):
+        if m.group(0).strip() == "":
+            continue
+        name, const, op = m.groups()
+        if name:
+            toks.append(("id", name))
+        elif const:
+            toks.append(("c", int(const)))
+        elif op in "!'^&*|+()":
+            toks.append(("op", op))
+        else:
+            raise SetError(f"function {text!r}: cannot read {op!r}")
+    if not toks:
+        raise SetError(f"function {text!r} is empty")
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else (None, None)
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return toks[pos - 1]
+
+    def p_or():
+        node = p_and()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            r = p_and()
+            node = (lambda a, b: lambda v: a(v) | b(v))(node, r)
+        return node
+
+    def starts_factor(t):
+        return t[0] in ("id", "c") or t == ("op", "(") or t == ("op", "!")
+
+    def p_and():
+        node = p_xor()
+        while True:
+            t = peek()
+            if t in (("op", "&"), ("op", "*")):
+                take()
+            elif not starts_factor(t):
+                break
+            r = p_xor()
+            node = (lambda a, b: lambda v: a(v) & b(v))(node, r)
+        return node
+
+    def p_xor():
+        node = p_not()
+        while peek() == ("op", "^"):
+            take()
+            r = p_not()
+            node = (lambda a, b: lambda v: a(v) ^ b(v))(node, r)
+        return node
+
+    def p_not():
+        if peek() == ("op", "!"):
+            take()
+            a = p_not()
+            return lambda v: 1 - a(v)
+        node = p_atom()
+        while peek() == ("op", "'"):
+            take()
+            node = (lambda a: lambda v: 1 - a(v))(node)
+        return node
+
+    def p_atom():
+        t = peek()
+        if t[0] is not None:
+            take()
+        if t[0] == "id":
+            name = t[1]
+
+            def get(v, name=name):
+                if name not in v:
+                    raise SetError(f"function {text!r} uses {name}, which the vector does not set")
+                return int(v[name])
+            return get
+        if t[0] == "c":
+            c = t[1]
+            return lambda v: c
+        if t == ("op", "("):
+            node = p_or()
+            if peek() != ("op", ")"):
+                raise SetError(f"function {text!r}: no closing parenthesis")
+            take()
+            return node
+        raise SetError(f"function {text!r}: unexpected {t[1]!r}")
+
+    f = p_or()
+    if pos != len(toks):
+        raise SetError(f"function {text!r}: unread text from token {pos}")
+    return f
+
+
+def function_inputs(text: str) -> set:
+    return {m.group(1) for m in _FTOK.finditer(text) if m.group(1)}
+
+
+@dataclass(frozen=True)
+class CellPins:
+    cell: str
+    ports: tuple
+    inputs: tuple            # in port order
+    outputs: tuple
+    supplies: dict           # port -> vdd / vss
+    functions: dict          # output -> function text
+
+
+def cell_pins(kit: Kit, cell: str) -> CellPins:
+    name = kit.cell_name(cell)
+    g = libread.read_cell(kit.reference_liberty, name)
+    ports = tuple(kit.cell_ports(cell))
+    supplies = {}
+    for pg in g.sub("pg_pin"):
+        t = pg.attrs.get("pg_type")
+        if t not in SUPPLY_TYPES:
+            raise SetError(f"{name}: pg_pin {pg.name} has pg_type {t!r}")
+        supplies[pg.name] = SUPPLY_TYPES[t]
+    dirs = {p.name: p.attrs.get("direction") for p in g.sub("pin")}
+    inputs = tuple(p for p in ports if dirs.get(p) == "input")
+    outputs = tuple(p for p in ports if dirs.get(p) == "output")
+    for p in ports:
+        if p not in supplies and p not in inputs and p not in outputs:
+            raise SetError(f"{name}: port {p} is neither an input, an output nor a supply in the Liberty")
+    functions = {}
+    for o in outputs:
+        f = g.one("pin", o).attrs.get("function")
+        if not f:
+            raise SetError(f"{name}: output {o} has no function")
+        extra = function_inputs(f) - set(inputs)
+        if extra:
+            raise SetError(f"{name}: function of {o} uses {sorted(extra)}, not inputs of the cell")
+        functions[o] = f
+    if not inputs or not outputs:
+        raise SetError(f"{name}: {len(inputs)} inputs and {len(outputs)} outputs")
+    return CellPins(name, ports, inputs, outputs, supplies, functions)
+
+
+def all_vectors(inputs) -> list[dict]:
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def vectors_by_state(pins: CellPins, out_pin: str) -> dict:
+    """{0: [vectors giving out_pin = 0], 1: [...]} in enumeration order."""
+    f = parse_function(pins.functions[out_pin])
+    out = {0: [], 1: []}
+    for v in all_vectors(pins.inputs):
+        out[f(v)].append(v)
+    for s in (0, 1):
+        if not out[s]:
+            raise SetError(f"{pins.cell}: no input vector gives {out_pin} = {s}")
+    return out
+
+
+def load_side(pins: CellPins, out_pin: str, load_pin: str) -> dict:
+    """Other inputs of the load copies: the first assignment under which out_pin follows load_pin."""
+    f = parse_function(pins.functions[out_pin])
+    others = [p for p in pins.inputs if p != load_pin]
+    for v in all_vectors(others):
+        if f({**v, load_pin: 0}) != f({**v, load_pin: 1}):
+            return v
+    raise SetError(f"{pins.cell}: {out_pin} never depends on {load_pin}")
+
+
+def choose_load_pin(pins: CellPins) -> str:
+    return LOAD_PIN if LOAD_PIN in pins.inputs else pins.inputs[0]
+
+
+def vector_text(vector: dict) -> str:
+    return " ".join(f"{p}={v}" for p, v in vector.items())
+
+
+def least_qcrit(entries):
+    """The entry (vector, BisectResult) with the least Qcrit (the specification, section 3.4);
+    ties keep the first in enumeration order."""
+    entries = list(entries)
+    if not entries:
+        raise SetError("no Qcrit to choose from")
+    best = entries[0]
+    for e in entries[1:]:
+        if e[1].qcrit_fC < best[1].qcrit_fC:
+            best = e
+    return best
+
+
+# --- results ------------------------------------------------------------------------------------
+@dataclass
+class StateResult:
+    cell: str
+    pin: str
+    state: int
+    vector: dict
+    qcrit_fC: float
+    qcrit_fine_fC: float
+    qcrit_by_vector: list                 # [(vector text, qcrit_fC)] over every vector of the state
+    qmax_fC: float
+    area_um2: float
+    area_cm2: float
+    off_devices: tuple
+    samples: list                         # [(q_fC, w_ps)]
+    fits: dict                            # degree -> PolyFit (3, 4 and the report's 2)
+    written_degree: int
+    quadratic: dict                       # section 3.11 report
+    ppulse: PpulseTable | None
+    ppulse_error: str | None              # why no table could be built, if so
+    identity_residual: float | None
+    bisect_coarse: BisectResult
+    bisect_fine: BisectResult
+    setup: StrikeSetup
+    extracted: Extracted
+    playback: object = None               # pohit.checks.playback.PlaybackResult
+    times_s: dict = field(default_factory=dict)
+
+    @property
+    def passed(self) -> bool | None:
+        """True/False after playback; None (undecided, never a pass) before."""
+        if self.ppulse is None:
+            return False
+        if self.playback is None:
+            return None
+        return bool(self.playback.passed)
+
+    @property
+    def w_range_ps(self) -> tuple:
+        ws = [w for _, w in self.samples]
+        return (min(ws), max(ws))
+
+
+def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: dict, run_dir: Path,
+                       extracted: Extracted, *, coarse: BisectResult | None = None,
+                       qcrit_by_vector=None, reference_deck: Path | None = None,
+                       coarse_s: float = 0.0) -> StateResult:
+    """Characterise one output pin in one state under one input vector (see the module text).
+    `coarse` passes a coarse bisection already run for this vector (it took coarse_s seconds)."""
+    run_dir = Path(run_dir)
+    pins = cell_pins(kit, cell)
+    setup = make_setup(kit, pins, out_pin, state, vector, extracted)
+    times = {}
+    t = time.perf_counter()
+    if coarse is None:
+        coarse = qcrit_coarse(setup, run_dir / "bisect")
+        times["bisect_coarse"] = time.perf_counter() - t
+    else:
+        times["bisect_coarse"] = coarse_s
+    t = time.perf_counter()
+    fine = qcrit_fine(setup, run_dir / "fine", coarse.qcrit_fC)
+    times["bisect_fine"] = time.perf_counter() - t
+    check_agreement(coarse.qcrit_fC, fine.qcrit_fC)
+    t = time.perf_counter()
+    area = area_for_state(setup, extracted, run_dir / "op")
+    times["area"] = time.perf_counter() - t
+    qcrit = coarse.qcrit_fC
+    qmax = qmax_for(qcrit)
+    t = time.perf_counter()
+    pts = run_charges(setup, sample_charges(qcrit, qmax), run_dir / "samples", name="samples")
+    times["samples"] = time.perf_counter() - t
+    if not pts[0].crossed:
+        raise SetError(f"{setup.cell} {out_pin}={state}: the sample at Qcrit {qcrit} fC does not cross")
+    samples = [(p.q_fC, p.w_s * 1e12) for p in pts]
+    qs, ws = [q for q, _ in samples], [w for _, w in samples]
+    fits = {d: fit_poly(qs, ws, d, q0_fC=qcrit, span_fC=qmax - qcrit) for d in (REPORT_DEGREE,) + FIT_DEGREES}
+    quad = quadratic_report(fits[REPORT_DEGREE], qcrit, qmax, area.area_cm2)
+    table, err = None, None
+    try:
+        table = ppulse_table(fits[WRITTEN_DEGREE], qcrit, qmax, area.area_cm2)
+    except PpulseError as e:
+        err = str(e)
+    res = StateResult(
+        cell=setup.cell, pin=out_pin, state=state, vector=dict(vector), qcrit_fC=qcrit,
+        qcrit_fine_fC=fine.qcrit_fC,
+        qcrit_by_vector=list(qcrit_by_vector or [(vector_text(vector), qcrit)]),
+        qmax_fC=qmax, area_um2=area.area_um2, area_cm2=area.area_cm2, off_devices=area.off_devices,
+        samples=samples, fits=fits, written_degree=WRITTEN_DEGREE, quadratic=quad, ppulse=table,
+        ppulse_error=err, identity_residual=None if table is None else table.residual,
+        bisect_coarse=coarse, bisect_fine=fine, setup=setup, extracted=extracted, times_s=times)
+    if reference_deck is not None:
+        from ..checks.playback import playback_state
+        t = time.perf_counter()
+        res.playback = playback_state(kit, res, Path(reference_deck), run_dir / "playback")
+        times["playback"] = time.perf_counter() - t
+    return res
+
+
+def make_setup(kit: Kit, pins: CellPins, out_pin: str, state: int, vector: dict, extracted: Extracted) -> StrikeSetup:
+    if out_pin not in pins.outputs:
+        raise SetError(f"{pins.cell}: {out_pin} is not an output ({pins.outputs})")
+    f = parse_function(pins.functions[out_pin])
+    if f(vector) != state:
+        raise SetError(f"{pins.cell}: vector {vector_text(vector)} gives {out_pin} = {f(vector)}, not {state}")
+    if tuple(extracted.ports) != pins.ports:
+        raise SetError(f"extracted ports {extracted.ports} differ from the kit's {pins.ports}")
+    lp = choose_load_pin(pins)
+    return StrikeSetup(kit=kit, cell=pins.cell, ports=pins.ports, inputs=pins.inputs, outputs=pins.outputs,
+                       supplies={p: pins.supplies[p] for p in pins.supplies}, out_pin=out_pin, state=state,
+                       vector=dict(vector), netlist=extracted.rc_netlist, load_pin=lp,
+                       load_side=load_side(pins, out_pin, lp))
+
+
+@dataclass
+class CellResult:
+    cell: str
+    kit: str
+    corner: str
+    states: list                      # [StateResult]
+    extract_s: float = 0.0
+    total_s: float = 0.0
+
+
+def characterise_cell(kit: Kit, cell: str, run_root: Path, reference_deck: Path | None = None,
+                      extracted: Extracted | None = None) -> CellResult:
+    """Every output pin of `cell` in both states; per state the vector of least Qcrit."""
+    t0 = time.perf_counter()
+    run_root = Path(run_root)
+    pins = cell_pins(kit, cell)
+    if extracted is None:
+        extracted = extract_and_lvs(kit, cell, run_root / "extract")
+    t_ex = time.perf_counter() - t0
+    states = []
+    for out_pin in pins.outputs:
+        by_state = vectors_by_state(pins, out_pin)
+        for state in (0, 1):
+            entries = []
+            t = time.perf_counter()
+            for i, vec in enumerate(by_state[state]):
+                setup = make_setup(kit, pins, out_pin, state, vec, extracted)
+                entries.append((vec, qcrit_coarse(setup, run_root / f"{out_pin}_{state}" / f"vector{i}" / "bisect")))
+            t_coarse = time.perf_counter() - t
+            vec, coarse = least_qcrit(entries)
+            table = [(vector_text(v), r.qcrit_fC) for v, r in entries]
+            states.append(characterise_state(kit, cell, out_pin, state, vec, run_root / f"{out_pin}_{state}",
+                                             extracted, coarse=coarse, qcrit_by_vector=table,
+                                             reference_deck=reference_deck, coarse_s=t_coarse))
+    return CellResult(cell=pins.cell, kit=kit.name, corner=kit.conditions.corner, states=states,
+                      extract_s=t_ex, total_s=time.perf_counter() - t0)

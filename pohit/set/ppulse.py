@@ -1,0 +1,142 @@
+"""Pcollect(Q) and Ppulse(W) (the specification, sections 3.6, 3.10 and 3.11).
+
+Pcollect(Q) = F * K * A * exp(-Q / Qs) in 1/s, Q in fC, A in cm2. F, K and Qs are BORROWED:
+the values of "Pulse-width generation probability for gate SER, section 4.1" (limits.FLUX_F,
+limits.CONSTANT_K, limits.CHARGE_QS_FC), not data of the kit on this machine.
+
+Ppulse(W): [Wmin, Wmax] = [W(Qcrit), W(Qmax)] of the fit is split into n equal intervals; the
+edges are mapped back to charges through the fit (which must rise monotonically on
+[Qcrit, Qmax], else PpulseError); each interval's Pcharge = Pcollect(q_lo) - Pcollect(q_hi) is
+divided by its width in ps (the document's eq. 5 and 6; the finite form of dQ/dW). The table's
+integral sum(Ppulse * dW) must equal Pcollect(Qcrit) - Pcollect(Qmax) to a relative
+IDENTITY_REL_TOL, else PpulseError.
+
+quadratic_report() tells whether a degree-2 fit gives negative probability on [Qcrit, Qmax]
+(section 3.11): the same split in charge, each interval's Pcharge divided by its change of W.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .. import limits
+from . import SetError
+from .fit import PolyFit
+
+N_INTERVALS = 40              # n of the specification, section 3.10
+IDENTITY_REL_TOL = 1e-9       # relative: table integral against Pcollect(Qcrit) - Pcollect(Qmax)
+BORROWED_NOTE = ("F, K and Qs are borrowed values of Pulse-width generation probability for gate SER, "
+                 "section 4.1, not sky130 data")
+
+
+class PpulseError(SetError):
+    """A Ppulse(W) table that cannot be built or whose integral misses the identity."""
+
+
+def pcollect(q_fC, area_cm2: float):
+    """Rate (1/s) of collecting at least q_fC on area area_cm2 (borrowed F, K, Qs)."""
+    if not (area_cm2 > 0 and math.isfinite(area_cm2)):
+        raise PpulseError(f"area {area_cm2} cm2 is not positive")
+    return limits.FLUX_F * limits.CONSTANT_K * area_cm2 * np.exp(-np.asarray(q_fC, dtype=float) / limits.CHARGE_QS_FC)
+
+
+@dataclass(frozen=True)
+class PpulseTable:
+    w_edges_ps: np.ndarray          # n+1
+    q_edges_fC: np.ndarray          # n+1
+    pcharge_per_s: np.ndarray       # n
+    ppulse_per_s_per_ps: np.ndarray  # n
+    integral_per_s: float           # sum(ppulse * dW)
+    expected_per_s: float           # Pcollect(Qcrit) - Pcollect(Qmax)
+
+    @property
+    def residual(self) -> float:
+        return abs(self.integral_per_s - self.expected_per_s) / self.expected_per_s
+
+    def rows(self):
+        for k in range(len(self.pcharge_per_s)):
+            yield (self.w_edges_ps[k], self.w_edges_ps[k + 1], self.q_edges_fC[k], self.q_edges_fC[k + 1],
+                   self.pcharge_per_s[k], self.ppulse_per_s_per_ps[k])
+
+
+def _check_range(fit: PolyFit, qcrit_fC: float, qmax_fC: float, n: int):
+    if not all(math.isfinite(v) for v in (qcrit_fC, qmax_fC)) or not qmax_fC > qcrit_fC > 0:
+        raise PpulseError(f"charge range {qcrit_fC} .. {qmax_fC} fC is not an increasing positive range")
+    if not isinstance(n, int) or n < 1:
+        raise PpulseError(f"n = {n} intervals")
+    if not all(math.isfinite(c) for c in fit.coef_ps):
+        raise PpulseError("fit coefficients are not numbers")
+
+
+def monotonic_rise(fit: PolyFit, qcrit_fC: float, qmax_fC: float, grid: int = 2001) -> bool:
+    if fit.turning_points(qcrit_fC, qmax_fC):
+        return False
+    s = fit.slope(np.linspace(qcrit_fC, qmax_fC, grid))
+    return bool(np.all(s > 0))
+
+
+def identity_holds(integral: float, expected: float, rel_tol: float = IDENTITY_REL_TOL) -> bool:
+    if not (math.isfinite(integral) and math.isfinite(expected) and expected > 0):
+        raise PpulseError(f"integral {integral} or expected {expected} is not a positive number")
+    return abs(integral - expected) <= rel_tol * expected
+
+
+def ppulse_table(fit: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
+                 n: int = N_INTERVALS) -> PpulseTable:
+    _check_range(fit, qcrit_fC, qmax_fC, n)
+    if not monotonic_rise(fit, qcrit_fC, qmax_fC):
+        raise PpulseError(f"degree-{fit.degree} fit does not rise monotonically on {qcrit_fC:.6g} .. "
+                          f"{qmax_fC:.6g} fC (turning points {fit.turning_points(qcrit_fC, qmax_fC)}); "
+                          f"Ppulse(W) has no single charge per width")
+    wmin, wmax = float(fit(qcrit_fC)), float(fit(qmax_fC))
+    w_edges = np.linspace(wmin, wmax, n + 1)
+    q_edges = np.empty(n + 1)
+    q_edges[0], q_edges[-1] = qcrit_fC, qmax_fC
+    for k in range(1, n):
+        q_edges[k] = brentq(lambda q: float(fit(q)) - w_edges[k], qcrit_fC, qmax_fC, xtol=1e-12, rtol=1e-14)
+    if not np.all(np.diff(q_edges) > 0):
+        raise PpulseError("interval charges do not increase")
+    pc = pcollect(q_edges, area_cm2)
+    pcharge = pc[:-1] - pc[1:]
+    dw = np.diff(w_edges)
+    if not np.all(dw > 0):
+        raise PpulseError("interval widths are not positive")
+    pp = pcharge / dw
+    integral = float(np.sum(pp * dw))
+    expected = float(pcollect(qcrit_fC, area_cm2) - pcollect(qmax_fC, area_cm2))
+    table = PpulseTable(w_edges, q_edges, pcharge, pp, integral, expected)
+    if not identity_holds(integral, expected):
+        raise PpulseError(f"sum(Ppulse*dW) = {integral:.9g}/s differs from Pcollect(Qcrit) - Pcollect(Qmax) = "
+                          f"{expected:.9g}/s by {table.residual:.3g} (relative), more than {IDENTITY_REL_TOL}")
+    return table
+
+
+def quadratic_report(fit2: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
+                     n: int = N_INTERVALS) -> dict:
+    """Where a fit (meant: degree 2) gives negative probability on [Qcrit, Qmax]."""
+    _check_range(fit2, qcrit_fC, qmax_fC, n)
+    q = np.linspace(qcrit_fC, qmax_fC, n + 1)
+    w = fit2(q)
+    pc = pcollect(q, area_cm2)
+    dw = np.diff(w)
+    if np.any(dw == 0):
+        raise PpulseError("a charge interval of zero width change: probability undefined")
+    pp = (pc[:-1] - pc[1:]) / dw
+    neg = np.nonzero(pp < 0)[0]
+    rep = {"degree": fit2.degree, "negative_probability": bool(len(neg)), "intervals": n,
+           "negative_intervals": int(len(neg)),
+           "turning_points_fC": fit2.turning_points(qcrit_fC, qmax_fC),
+           "most_negative_per_s_per_ps": float(pp.min()) if len(neg) else None,
+           "negative_q_ranges_fC": []}
+    if len(neg):
+        runs, start = [], neg[0]
+        for a, b in zip(neg, neg[1:]):
+            if b != a + 1:
+                runs.append((start, a))
+                start = b
+        runs.append((start, neg[-1]))
+        rep["negative_q_ranges_fC"] = [[float(q[s]), float(q[e + 1])] for s, e in runs]
+    return rep

@@ -1,0 +1,121 @@
+"""Writers of SET results (the specification, section 3.12).
+
+Per cell: <cell>.set.json with every state (passed or flagged), and per state that PASSED its
+playback two CSV tables:
+  <cell>.<pin>_<state>.wq.csv      q_fC, w_ps (measured sample), w_fit_ps (the written fit)
+  <cell>.<pin>_<state>.ppulse.csv  w_lo_ps, w_hi_ps, q_lo_fC, q_hi_fC, pcharge_per_s, ppulse_per_s_per_ps
+A flagged state (playback missed, or no Ppulse table could be built) is left out of the tables
+and reported in the JSON with its measured worst error. A state that was not played back is
+undecided: the writers raise SetError rather than write it as if it had passed.
+Probabilities use the borrowed F, K, Qs (pohit.set.ppulse.BORROWED_NOTE).
+"""
+from __future__ import annotations
+
+import csv
+import json
+from pathlib import Path
+
+from .. import limits
+from . import SetError
+from .ppulse import BORROWED_NOTE, IDENTITY_REL_TOL
+
+WQ_COLUMNS = ("q_fC", "w_ps", "w_fit_ps")
+PPULSE_COLUMNS = ("w_lo_ps", "w_hi_ps", "q_lo_fC", "q_hi_fC", "pcharge_per_s", "ppulse_per_s_per_ps")
+
+
+def _tag(r) -> str:
+    return f"{r.cell}.{r.pin}_{r.state}"
+
+
+def write_wq(r, path: Path) -> Path:
+    fit = r.fits[r.written_degree]
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(WQ_COLUMNS)
+        for q, wp in r.samples:
+            w.writerow([f"{q:.6f}", f"{wp:.4f}", f"{float(fit(q)):.4f}"])
+    return Path(path)
+
+
+def write_ppulse(r, path: Path) -> Path:
+    if r.ppulse is None:
+        raise SetError(f"{_tag(r)}: no Ppulse table ({r.ppulse_error})")
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(PPULSE_COLUMNS)
+        for row in r.ppulse.rows():
+            w.writerow([f"{row[0]:.6f}", f"{row[1]:.6f}", f"{row[2]:.6f}", f"{row[3]:.6f}",
+                        f"{row[4]:.9e}", f"{row[5]:.9e}"])
+    return Path(path)
+
+
+def _judgement(j, charges) -> dict:
+    return {"count": j.count, "passed": j.passed, "worst_error_ps": j.worst_error_s * 1e12,
+            "worst_at_q_fC": charges[j.worst_index], "worst_bound_ps": j.bounds_s[j.worst_index] * 1e12,
+            "worst_ratio_to_bound": j.worst_ratio, "max_abs_error_ps": j.max_abs_error_s * 1e12}
+
+
+def state_record(r) -> dict:
+    rec = {
+        "pin": r.pin, "state": r.state, "vector": r.vector,
+        "qcrit_fC": r.qcrit_fC, "qcrit_fine_fC": r.qcrit_fine_fC,
+        "qcrit_resolution_fC": r.bisect_coarse.resolution_fC,
+        "qcrit_fine_resolution_fC": r.bisect_fine.resolution_fC,
+        "tmax_step_s": r.bisect_coarse.tmax_step, "fine_tmax_step_s": r.bisect_fine.tmax_step,
+        "qcrit_by_vector_fC": [{"vector": v, "qcrit_fC": q} for v, q in r.qcrit_by_vector],
+        "qmax_fC": r.qmax_fC, "area_um2": r.area_um2, "area_cm2": r.area_cm2,
+        "off_devices_on_node": list(r.off_devices),
+        "samples": len(r.samples), "w_range_ps": list(r.w_range_ps),
+        "written_fit_degree": r.written_degree,
+        "fits": {str(d): f.to_dict() for d, f in sorted(r.fits.items())},
+        "quadratic_negative_probability": r.quadratic,
+        "ppulse_intervals": None if r.ppulse is None else len(r.ppulse.pcharge_per_s),
+        "ppulse_error": r.ppulse_error,
+        "integral_identity_residual": r.identity_residual, "integral_identity_tolerance": IDENTITY_REL_TOL,
+        "passed": r.passed,
+    }
+    pb = r.playback
+    if pb is not None:
+        rec["playback"] = {
+            "reference_deck": pb.reference_deck.name,
+            "unseen_count": len(pb.unseen_fC),
+            "by_degree": {str(d): _judgement(j, pb.unseen_fC) for d, j in sorted(pb.by_degree.items())},
+            "sample_check": _judgement(pb.sample_check, pb.sample_check_fC),
+        }
+    return rec
+
+
+def write_cell(cell_result, out_dir: Path, histogram: bool = True) -> dict:
+    """Write the JSON, the tables of every passed state and (optionally) the error histogram.
+    Returns {'json': path, 'tables': [paths], 'skipped': [pin_state], 'histogram': path or None}."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    undecided = [f"{r.pin}={r.state}" for r in cell_result.states if r.passed is None]
+    if undecided:
+        raise SetError(f"{cell_result.cell}: states {undecided} were not played back; nothing written")
+    tables, skipped = [], []
+    for r in cell_result.states:
+        if not r.passed:
+            skipped.append(f"{r.pin}_{r.state}")
+            continue
+        tables.append(write_wq(r, out_dir / f"{_tag(r)}.wq.csv"))
+        tables.append(write_ppulse(r, out_dir / f"{_tag(r)}.ppulse.csv"))
+    doc = {
+        "cell": cell_result.cell, "kit": cell_result.kit, "corner": cell_result.corner,
+        "method": "Pulse-width generation probability for gate SER, sections 2-3 (the specification, section 3)",
+        "current": {"tau_alpha_ps": limits.SPEC["tau_alpha"][0], "tau_beta_ps": limits.SPEC["tau_beta"][0]},
+        "fanout": limits.FANOUT, "width_threshold_vdd": limits.WIDTH_THRESHOLD,
+        "borrowed": {"flux_F_per_cm2_s": limits.FLUX_F, "constant_K": limits.CONSTANT_K,
+                     "charge_Qs_fC": limits.CHARGE_QS_FC, "note": BORROWED_NOTE},
+        "unseen_bound": {"unseen_rel_percent": limits.SPEC["unseen_rel"][0],
+                         "unseen_abs_ps": limits.SPEC["unseen_abs"][0]},
+        "states": [state_record(r) for r in cell_result.states],
+        "tables_left_out": skipped,
+    }
+    jpath = out_dir / f"{cell_result.cell}.set.json"
+    jpath.write_text(json.dumps(doc, indent=1) + "\n")
+    png = None
+    if histogram:
+        from ..checks.playback import error_histogram
+        png = error_histogram(cell_result.states, out_dir / f"{cell_result.cell}.set_errors.png")
+    return {"json": jpath, "tables": tables, "skipped": skipped, "histogram": png}

@@ -1,0 +1,571 @@
+"""NLDM timing of a cell by ngspice: cell_rise, cell_fall, rise_transition, fall_transition of every
+arc on the kit's own index grid, and the input pins' capacitance (the specification, section 5).
+
+Method (the kit Liberty's own conventions, read from its header; see kit_thresholds()):
+- driver: an ideal linear ramp over the full rail whose slew_lower..slew_upper threshold time
+  (20 %..80 %) is the table's input_net_transition, so the full ramp lasts slew / 0.6
+  (the kit's driver_waveform "ramp");
+- load: one capacitor of the table's total_output_net_capacitance at the output;
+- delay: input crossing input_threshold_pct (50 %) to output crossing output_threshold_pct (50 %);
+- transition: the output's slew_lower..slew_upper time (20 %..80 %), written as is
+  (slew_derate_from_library 1.0);
+- cell_rise and rise_transition belong to the output's rising edge.
+
+Only the kit Liberty's GRID (index_1 in ns, index_2 in pF of each arc's table), its thresholds,
+pin directions and output functions are read; no value of its tables is used here.
+
+Input pin capacitance: the ramp drives the pin at the mid-grid slew (index_1[3]) with the
+output loaded by the mid-grid load (index_2[3]) and the side inputs at their sensitising values;
+the driver's current integrated over the whole ramp (0 %..100 %), divided by the full swing VDD,
+gives rise_capacitance (rising input) and fall_capacitance (falling input); capacitance is their
+mean.
+
+Every point is checked: the output must start and end within SETTLE_FRACTION of its rails (the
+run settled and the arc switched the way its timing sense says), and the largest time step must
+be at most 1/STEP_DIVISOR_CHECK of both the input ramp and the measured output transition. A
+point that fails a check is run again with twice the stop time or a finer step, at most
+MAX_ATTEMPTS times in all (a count, not seconds); a point still failing leaves its arc marked
+failed with NaN in its tables, never a default value.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import libread
+from ..kit import Kit, KitError
+from ..spice import SpiceError, deck_template, render, run_deck
+from .arcs import NON_UNATE, Arc, CellLogic, cell_logic
+
+TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# --- run-control constants (method settings, not specification limits) ------------------------
+T0_NS = 0.05                 # input ramp starts here; the operating point holds before it
+R_WEAK_KOHM = 3.0            # drive guessed for the first stop time (checked by settling; a point
+                             # that has not settled runs again with twice the stop time)
+R_STRONG_KOHM = 0.3          # drive guessed strong, for the first step (checked against the edge)
+TAU_FLOOR_NS = 0.02          # added to the guessed RC so tiny loads still get a settling tail
+STOP_TAUS = 4.0              # first stop time: ramp end + STOP_TAUS weak RC + STOP_MARGIN_NS
+STOP_MARGIN_NS = 0.2
+STEP_DIVISOR = 40            # step = shortest edge / STEP_DIVISOR (at 400 instead, the full 7x7
+                             # tables of inv_1 and clkbuf_8 moved by at most 0.08 %)
+STEP_DIVISOR_CHECK = 20      # a point passes when step <= shortest edge / STEP_DIVISOR_CHECK
+MIN_STEP_NS = 1e-5           # 0.01 ps
+SETTLE_FRACTION = 0.02       # output within 2 % of VDD of its rail at the start and the end
+MAX_ATTEMPTS = 4             # runs of one point in all
+POINTS_PER_DECK = 7          # grid points per ngspice process
+CAP_INDEX = 3                # the mid-grid index (of 7) for the pin capacitance run
+
+
+class TimingError(Exception):
+    """A cell or arc Pohit cannot characterise as asked."""
+
+
+# ---------------------------------------------------------------------------------------------
+# data model
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class ArcTiming:
+    related_pin: str
+    out_pin: str
+    timing_sense: str
+    side_inputs: dict                       # {pin: 0 or 1} held during the arc's runs
+    index_1_ns: np.ndarray                  # input_net_transition
+    index_2_pF: np.ndarray                  # total_output_net_capacitance
+    tables: dict                            # {cell_rise, cell_fall, rise_transition, fall_transition: ndarray ns}
+    failed: str = ""                        # why the arc has no complete tables ("" when it has)
+
+    @property
+    def key(self) -> tuple:
+        return (self.related_pin, self.out_pin)
+
+
+@dataclass
+class CellTiming:
+    cell: str                               # full cell name, e.g. sky130_fd_sc_hd__inv_1
+    area_um2: float
+    pins: dict                              # {input pin: {capacitance, rise_capacitance, fall_capacitance} pF}
+    outputs: dict                           # {output pin: function (Liberty syntax)}
+    arcs: list                              # [ArcTiming]
+    pg_pins: dict = field(default_factory=dict)   # {pin: pg_type} of the kit's cell
+    failed: list = field(default_factory=list)    # reasons for anything not measured
+    info: dict = field(default_factory=dict)      # run facts: workers, wall time, points, reruns
+
+    def arc(self, related_pin: str, out_pin: str) -> ArcTiming:
+        got = [a for a in self.arcs if a.key == (related_pin, out_pin)]
+        if len(got) != 1:
+            raise TimingError(f"{self.cell}: {len(got)} arcs {related_pin}->{out_pin}")
+        return got[0]
+
+
+# ---------------------------------------------------------------------------------------------
+# what is read from the kit
+# ---------------------------------------------------------------------------------------------
+def kit_lef(kit: Kit) -> Path:
+    return kit.root / "libs.ref" / kit.library / "lef" / f"{kit.library}.lef"
+
+
+def cell_area_um2(kit: Kit, cell: str) -> float:
+    """Area of the cell's layout: the SIZE of its macro in the kit's LEF (um x um)."""
+    lef = kit_lef(kit)
+    if not lef.is_file():
+        raise KitError(f"kit {kit.name}: no LEF {lef}")
+    name = kit.cell_name(cell)
+    text = lef.read_text()
+    m = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    if not m:
+        raise KitError(f"kit {kit.name}: no MACRO {name} in {lef.name}")
+    s = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", m.group(1), re.M)
+    if not s:
+        raise KitError(f"kit {kit.name}: MACRO {name} has no SIZE")
+    return float(s.group(1)) * float(s.group(2))
+
+
+_HEADER_CACHE: dict = {}
+
+
+def kit_header(kit: Kit) -> libread.Group:
+    """The kit Liberty's library group without its cells."""
+    p = kit.reference_liberty
+    if p not in _HEADER_CACHE:
+        text = p.read_text()
+        m = re.search(r"^\s*cell\s*\(", text, re.M)
+        if not m:
+            raise libread.LibertyParseError(f"{p.name}: no cell group")
+        _HEADER_CACHE[p] = libread.parse(text[:m.start()] + "\n}\n")
+    return _HEADER_CACHE[p]
+
+
+THRESHOLD_ATTRS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                   "output_threshold_pct_rise", "output_threshold_pct_fall",
+                   "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                   "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                   "slew_derate_from_library")
+
+
+def kit_thresholds(kit: Kit) -> dict:
+    """The kit Liberty's measurement thresholds (percent of VDD; slew_derate_from_library as is).
+
+    This module handles one delay threshold and one slew band for both edges, with a slew
+    derate of 1; a kit whose Liberty says otherwise raises TimingError."""
+    h = kit_header(kit)
+    missing = [a for a in THRESHOLD_ATTRS if a not in h.attrs]
+    if missing:
+        raise TimingError(f"{kit.reference_liberty.name}: no {', '.join(missing)}")
+    t = {a: float(h.attrs[a]) for a in THRESHOLD_ATTRS}
+    same = (t["input_threshold_pct_rise"] == t["input_threshold_pct_fall"] == t["output_threshold_pct_rise"]
+            == t["output_threshold_pct_fall"]
+            and t["slew_lower_threshold_pct_rise"] == t["slew_lower_threshold_pct_fall"]
+            and t["slew_upper_threshold_pct_rise"] == t["slew_upper_threshold_pct_fall"])
+    if not same or t["slew_derate_from_library"] != 1.0:
+        raise TimingError(f"{kit.reference_liberty.name}: thresholds {t} are not one delay level, one slew band "
+                          f"and a slew derate of 1, which is all this module handles")
+    if not 0 < t["slew_lower_threshold_pct_rise"] < t["slew_upper_threshold_pct_rise"] < 100:
+        raise TimingError(f"slew thresholds {t} out of order")
+    return t
+
+
+def pg_pins(kit: Kit, cell: str) -> dict:
+    """{pin: pg_type} of the cell's power and ground pins in the kit Liberty."""
+    g = libread.read_cell(kit.reference_liberty, kit.cell_name(cell))
+    out = {p.name: p.attrs.get("pg_type", "") for p in g.sub("pg_pin")}
+    if not out:
+        raise TimingError(f"{cell}: the kit Liberty names no pg_pin, so supply pins cannot be told apart")
+    return out
+
+
+def kit_grid(kit: Kit, cell: str, related_pin: str, out_pin: str) -> tuple[np.ndarray, np.ndarray]:
+    """(index_1 ns, index_2 pF) of the kit's tables of one arc; the four tables must share them.
+    Only the grid is taken, never the values."""
+    g = libread.read_cell(kit.reference_liberty, kit.cell_name(cell))
+    tabs = libread.arc_tables(g, out_pin, related_pin)
+    i1, i2 = tabs["cell_rise"].index_1, tabs["cell_rise"].index_2
+    for k in TABLE_TYPES:
+        if not (np.array_equal(tabs[k].index_1, i1) and np.array_equal(tabs[k].index_2, i2)):
+            raise TimingError(f"{cell} {related_pin}->{out_pin}: the kit's {k} has another grid than cell_rise")
+    return i1.copy(), i2.copy()
+
+
+# ---------------------------------------------------------------------------------------------
+# decks
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class Point:
+    label: str
+    i: int
+    j: int
+    slew_ns: float
+    load_pF: float
+    tstop_ns: float
+    step_ns: float
+    cap_window: bool = False                # also measure the driver's charge over the ramp
+    attempt: int = 1
+
+
+@dataclass
+class Job:
+    arc: Arc
+    edge: str                               # input edge: rise or fall
+    points: list
+    name: str
+
+
+def _fmt(x: float) -> str:
+    return repr(float(x))
+
+
+def _ramp_ns(slew_ns: float, th: dict) -> float:
+    return slew_ns / ((th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]) / 100.0)
+
+
+def first_point(label, i, j, slew_ns, load_pF, th, cap_window=False) -> Point:
+    """A point with its first stop time and step (see the constants above)."""
+    ramp = _ramp_ns(slew_ns, th)
+    tau_weak = R_WEAK_KOHM * load_pF + TAU_FLOOR_NS
+    tr_strong = R_STRONG_KOHM * load_pF * math.log(4.0) + TAU_FLOOR_NS / 4
+    tstop = T0_NS + ramp + STOP_TAUS * tau_weak + STOP_MARGIN_NS
+    step = max(min(ramp, tr_strong) / STEP_DIVISOR, MIN_STEP_NS)
+    return Point(label, i, j, slew_ns, load_pF, tstop, step, cap_window)
+
+
+def _node_map(kit: Kit, cell: str, arc: Arc, pg: dict, inputs: list, outputs: list) -> list:
+    nodes = []
+    for p in kit.cell_ports(cell):
+        if p == arc.related_pin:
+            nodes.append("in")
+        elif p in arc.side_inputs:
+            nodes.append("vdd" if arc.side_inputs[p] else "vss")
+        elif p == arc.out_pin:
+            nodes.append("out")
+        elif p in outputs:
+            nodes.append(f"open_{p.lower()}")
+        elif p in pg:
+            t = pg[p]
+            if t in ("primary_power", "nwell"):
+                nodes.append("vdd")
+            elif t in ("primary_ground", "pwell"):
+                nodes.append("vss")
+            else:
+                raise TimingError(f"{cell}: pg_pin {p} of type {t!r} is not handled")
+        elif p in inputs:
+            raise TimingError(f"{cell}: input {p} has no value in arc {arc.related_pin}->{arc.out_pin}")
+        else:
+            raise TimingError(f"{cell}: port {p} is neither a pin nor a pg_pin of the kit Liberty")
+    return nodes
+
+
+def _levels(th: dict, vdd: float) -> tuple[float, float, float, float]:
+    """(input delay level, output delay level, slew lower level, slew upper level) in V."""
+    return (th["input_threshold_pct_rise"] / 100.0 * vdd, th["output_threshold_pct_rise"] / 100.0 * vdd,
+            th["slew_lower_threshold_pct_rise"] / 100.0 * vdd, th["slew_upper_threshold_pct_rise"] / 100.0 * vdd)
+
+
+def table_names(out_edge: str) -> tuple[str, str]:
+    """(delay table, transition table) of an output edge: cell_rise/rise_transition belong to the
+    output's rising edge."""
+    if out_edge == "rise":
+        return "cell_rise", "rise_transition"
+    if out_edge == "fall":
+        return "cell_fall", "fall_transition"
+    raise TimingError(f"output edge {out_edge!r}")
+
+
+def point_block(p: Point, in_edge: str, out_edge: str, th: dict, vdd: float) -> str:
+    """The .control lines of one point: marker, parameters, run and measures."""
+    d, t = table_names(out_edge)
+    vin, vout, lo, hi = _levels(th, vdd)
+    if out_edge == "rise":
+        tr = f"meas tran {t} trig v(out) val={_fmt(lo)} rise=1 targ v(out) val={_fmt(hi)} rise=1"
+    else:
+        tr = f"meas tran {t} trig v(out) val={_fmt(hi)} fall=1 targ v(out) val={_fmt(lo)} fall=1"
+    tstop = p.tstop_ns * 1e-9
+    step = p.step_ns * 1e-9
+    lines = [f'echo "@@POINT {p.label}"',
+             f"alterparam slew_ns={_fmt(p.slew_ns)}",
+             f"alterparam load_pF={_fmt(p.load_pF)}",
+             "reset",
+             f"tran {step:.6e} {tstop:.6e} 0 {step:.6e}",
+             f"meas tran {d} trig v(in) val={_fmt(vin)} {in_edge}=1 targ v(out) val={_fmt(vout)} {out_edge}=1",
+             tr,
+             "meas tran v_start find v(out) at=0",
+             # just before the stop time: ngspice fails a find at the stop time itself
+             f"meas tran v_end find v(out) at={tstop * (1 - 1e-4):.6e}"]
+    if p.cap_window:
+        t0 = T0_NS * 1e-9
+        t1 = (T0_NS + _ramp_ns(p.slew_ns, th)) * 1e-9
+        lines.append(f"meas tran q_drv integ i(Vdrv) from={t0:.9e} to={t1:.9e}")
+    lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def render_deck(kit: Kit, cell: str, netlist: Path, arc: Arc, in_edge: str, points: list, th: dict,
+                pg: dict, inputs: list, outputs: list) -> str:
+    vdd = kit.conditions.vdd
+    out_edge = arc.output_edge(in_edge)
+    span = (th["slew_upper_threshold_pct_rise"] - th["slew_lower_threshold_pct_rise"]) / 100.0
+    v_from, v_to = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    side = ", ".join(f"{k}={v}" for k, v in arc.side_inputs.items()) or "(none)"
+    return render(deck_template("nldm_arc.sp"),
+                  cell=kit.cell_name(cell), related_pin=arc.related_pin, out_pin=arc.out_pin,
+                  timing_sense=arc.timing_sense, input_edge=in_edge, side_text=side,
+                  kit=kit.name, corner=kit.conditions.corner, section=kit.conditions.section,
+                  temperature=_fmt(kit.conditions.temperature), vdd=_fmt(vdd), slew_span=_fmt(span),
+                  model_lines="\n".join(kit.model_lines("short")), netlist=str(Path(netlist).resolve()),
+                  t0_ns=_fmt(T0_NS), v_from=_fmt(v_from), v_to=_fmt(v_to),
+                  dut_nodes=" ".join(_node_map(kit, cell, arc, pg, inputs, outputs)),
+                  subckt=kit.cell_name(cell),
+                  points="\n".join(point_block(p, in_edge, out_edge, th, vdd) for p in points))
+
+
+def check_point(p: Point, meas: dict, out_edge: str, th: dict, vdd: float) -> tuple[str, Point | None]:
+    """('' , None) when the point passes; else (reason, the point to run next or None when its
+    attempts are used up)."""
+    d, t = table_names(out_edge)
+    start_rail, end_rail = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    tol = SETTLE_FRACTION * vdd
+    vs, ve = meas.get("v_start"), meas.get("v_end")
+    if vs is None:
+        # v(out) at time 0 is there whenever the run started at all
+        raise SpiceError(f"point {p.label}: no output value at time 0, the simulation did not run")
+    if abs(vs - start_rail) > tol:
+        reason = f"output starts at {vs} V, not at {start_rail} V: the arc does not switch as its sense says"
+        return reason, None                              # a longer run cannot mend the start state
+    nxt = None
+    if meas.get(d) is None or meas.get(t) is None or ve is None or abs(ve - end_rail) > tol:
+        reason = f"not settled by {p.tstop_ns:.4g} ns (v_end={ve}, {d}={meas.get(d)}, {t}={meas.get(t)})"
+        nxt = Point(p.label, p.i, p.j, p.slew_ns, p.load_pF, 2 * p.tstop_ns, p.step_ns, p.cap_window,
+                    p.attempt + 1)
+    elif meas[t] <= 0:
+        # a delay may be negative (a slow input and a light load: the output crosses its
+        # threshold before the input does), a transition may not
+        return f"{t}={meas[t]} s: not positive", None
+    else:
+        edge_ns = min(_ramp_ns(p.slew_ns, th), meas[t] * 1e9)
+        if p.step_ns > edge_ns / STEP_DIVISOR_CHECK:
+            reason = f"step {p.step_ns:.3g} ns > 1/{STEP_DIVISOR_CHECK} of the shortest edge {edge_ns:.3g} ns"
+            nxt = Point(p.label, p.i, p.j, p.slew_ns, p.load_pF, p.tstop_ns,
+                        max(edge_ns / STEP_DIVISOR, MIN_STEP_NS), p.cap_window, p.attempt + 1)
+        else:
+            return "", None
+    if nxt.attempt > MAX_ATTEMPTS:
+        return reason + f" after {MAX_ATTEMPTS} attempts", None
+    return reason, nxt
+
+
+def run_job(kit: Kit, cell: str, netlist: Path, job: Job, th: dict, pg: dict, inputs: list, outputs: list,
+            run_dir: Path, log: list) -> dict:
+    """Run one job's points (rerunning failing ones) in run_dir.
+    Returns {label: (meas dict or None, reason, attempts)}; reruns and their reasons go to `log`."""
+    vdd = kit.conditions.vdd
+    out_edge = job.arc.output_edge(job.edge)
+    d, t = table_names(out_edge)
+    expect = [d, t, "v_start", "v_end"] + (["q_drv"] if any(p.cap_window for p in job.points) else [])
+    results, todo, attempt = {}, list(job.points), 1
+    while todo:
+        deck = render_deck(kit, cell, netlist, job.arc, job.edge, todo, th, pg, inputs, outputs)
+        res = run_deck(deck, run_dir, name=f"{job.name}_a{attempt}", expect=expect, allow_failed=expect)
+        got = dict(res.points)
+        nxt = []
+        for p in todo:
+            if p.label not in got:
+                raise SpiceError(f"{job.name}: point {p.label} printed nothing (deck in {run_dir})")
+            reason, again = check_point(p, got[p.label], out_edge, th, vdd)
+            if not reason:
+                results[p.label] = (got[p.label], "", p.attempt)
+            elif again is not None:
+                nxt.append(again)
+                log.append(f"{job.name} {p.label} attempt {p.attempt}: {reason}")
+            else:
+                results[p.label] = (None, reason, p.attempt)
+        todo, attempt = nxt, attempt + 1
+    return results
+
+
+# ---------------------------------------------------------------------------------------------
+# the cell
+# ---------------------------------------------------------------------------------------------
+def default_workers() -> int:
+    return max(1, min(os.cpu_count() or 1, 2))
+
+
+def _pool(jobs: list, workers: int, run_dir: Path, fn) -> list:
+    """Run jobs on `workers` threads (each drives one ngspice process at a time), each worker in
+    its own run folder run_dir/w<k>, the jobs dealt to workers in a fixed round-robin order."""
+    shares = [jobs[k::workers] for k in range(workers)]
+
+    def work(k):
+        d = run_dir / f"w{k}"
+        return [(job, fn(job, d)) for job in shares[k]]
+
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        out = list(ex.map(work, range(workers)))
+    return [x for share in out for x in share]
+
+
+def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers: int | None = None,
+                      rows: list | None = None, cols: list | None = None,
+                      points_per_deck: int = POINTS_PER_DECK, pins_capacitance: bool = True) -> CellTiming:
+    """NLDM tables of every arc of `cell` and its input pins' capacitance, from ngspice runs on
+    `netlist` (a file holding the cell's subckt with the kit's name and port order, e.g.
+    pohit.extract.extract_and_lvs(...).rc_netlist).
+
+    rows / cols select grid indices of index_1 / index_2 (default: the whole kit grid); the
+    tables then hold just those. Non-unate arcs raise TimingError (not built)."""
+    t_start = time.monotonic()
+    workers = workers or default_workers()
+    if workers < 1:
+        raise TimingError(f"workers={workers}")
+    run_dir = Path(run_dir)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise TimingError(f"no netlist {netlist}")
+    name = kit.cell_name(cell)
+    th = kit_thresholds(kit)
+    logic: CellLogic = cell_logic(kit.reference_liberty, name)
+    pg = pg_pins(kit, cell)
+    outputs = list(logic.outputs)
+    for a in logic.arcs:
+        if a.timing_sense == NON_UNATE:
+            raise TimingError(f"{name}: arc {a.related_pin}->{a.out_pin} is non_unate; "
+                              f"state-dependent (when) arcs are not built")
+    grids, jobs = {}, []
+    for a in logic.arcs:
+        i1, i2 = kit_grid(kit, cell, a.related_pin, a.out_pin)
+        ri = list(range(len(i1))) if rows is None else list(rows)
+        cj = list(range(len(i2))) if cols is None else list(cols)
+        if (not ri or not cj or max(ri) >= len(i1) or max(cj) >= len(i2) or min(ri + cj) < 0
+                or ri != sorted(set(ri)) or cj != sorted(set(cj))):
+            raise TimingError(f"grid selection rows={rows} cols={cols}: not increasing indices inside the "
+                              f"{len(i1)}x{len(i2)} grid")
+        grids[(a.related_pin, a.out_pin)] = (i1, i2, ri, cj)
+        for edge in ("rise", "fall"):
+            pts = [first_point(f"{i}_{j}", i, j, i1[i], i2[j], th) for i in ri for j in cj]
+            for c in range(0, len(pts), points_per_deck):
+                jobs.append(Job(a, edge, pts[c:c + points_per_deck],
+                                f"{a.related_pin}_{a.out_pin}_{edge}_{c // points_per_deck}"))
+    cap_arcs = {}
+    if pins_capacitance:
+        for pin in logic.inputs:
+            arcs_of_pin = [a for a in logic.arcs if a.related_pin == pin]
+            if not arcs_of_pin:
+                raise TimingError(f"{name}: input {pin} drives no output; its capacitance run has no arc")
+            a = arcs_of_pin[0]
+            cap_arcs[pin] = a
+            i1, i2 = kit_grid(kit, cell, a.related_pin, a.out_pin)
+            if len(i1) <= CAP_INDEX or len(i2) <= CAP_INDEX:
+                raise TimingError(f"{name}: grid too small for the mid-grid capacitance point")
+            for edge in ("rise", "fall"):
+                p = first_point("cap", CAP_INDEX, CAP_INDEX, i1[CAP_INDEX], i2[CAP_INDEX], th, cap_window=True)
+                jobs.append(Job(a, edge, [p], f"cap_{pin}_{edge}"))
+
+    rerun_log: list = []
+    results = _pool(jobs, workers, run_dir,
+                    lambda job, d: run_job(kit, cell, netlist, job, th, pg, logic.inputs, outputs, d, rerun_log))
+
+    arcs_out, failed = [], []
+    n_points = sum(len(j.points) for j in jobs)
+    reruns = 0
+    by_arc: dict = {}
+    caps: dict = {}
+    for job, res in results:
+        reruns += sum(att - 1 for _, _, att in res.values())
+        if job.name.startswith("cap_"):
+            meas, reason, _ = res["cap"]
+            caps[(job.arc.related_pin, job.edge)] = (meas, reason)
+        else:
+            by_arc.setdefault((job.arc.related_pin, job.arc.out_pin), []).append((job, res))
+    for a in logic.arcs:
+        i1, i2, ri, cj = grids[(a.related_pin, a.out_pin)]
+        tabs = {k: np.full((len(ri), len(cj)), np.nan) for k in TABLE_TYPES}
+        reasons = []
+        for job, res in by_arc[(a.related_pin, a.out_pin)]:
+            oe = a.output_edge(job.edge)
+            d, t = table_names(oe)
+            for p in job.points:
+                meas, reason, _ = res[p.label]
+                if reason:
+                    reasons.append(f"input {job.edge} at {p.label}: {reason}")
+                    continue
+                r, c = ri.index(p.i), cj.index(p.j)
+                tabs[d][r, c] = meas[d] * 1e9                  # s -> ns
+                tabs[t][r, c] = meas[t] * 1e9
+        if not reasons and any(np.isnan(v).any() for v in tabs.values()):
+            reasons.append("a table point has no measure")
+        why = "; ".join(reasons)
+        if why:
+            failed.append(f"arc {a.related_pin}->{a.out_pin}: {why}")
+        arcs_out.append(ArcTiming(related_pin=a.related_pin, out_pin=a.out_pin, timing_sense=a.timing_sense,
+                                  side_inputs=dict(a.side_inputs), index_1_ns=i1[ri].copy(),
+                                  index_2_pF=i2[cj].copy(), tables=tabs, failed=why))
+    pins = {}
+    vdd = kit.conditions.vdd
+    for pin in (logic.inputs if pins_capacitance else []):
+        got = {}
+        for edge in ("rise", "fall"):
+            meas, reason = caps[(pin, edge)]
+            if reason:
+                failed.append(f"pin {pin} {edge}_capacitance: {reason}")
+                continue
+            got[edge] = pin_charge_capacitance_pF(meas["q_drv"], edge, vdd)
+        if len(got) == 2:
+            # capacitance: the mean of rise_capacitance and fall_capacitance
+            pins[pin] = {"capacitance": 0.5 * (got["rise"] + got["fall"]),
+                         "rise_capacitance": got["rise"], "fall_capacitance": got["fall"]}
+    info = {"workers": workers, "points": n_points, "reruns": reruns, "decks": len(jobs),
+            "wall_s": time.monotonic() - t_start, "netlist": str(netlist), "rerun_log": sorted(rerun_log)}
+    return CellTiming(cell=name, area_um2=cell_area_um2(kit, cell), pins=pins,
+                      outputs={k: v.liberty() for k, v in logic.outputs.items()}, arcs=arcs_out,
+                      pg_pins=pg, failed=failed, info=info)
+
+
+def pin_charge_capacitance_pF(q_drv_C: float, edge: str, vdd: float) -> float:
+    """Capacitance (pF) from the driver's integrated branch current (C) over the full input ramp.
+
+    ngspice's i(Vdrv) is positive into the source's + terminal, so charge delivered into the pin
+    is -q_drv: positive on a rising input, negative on a falling one. The swing is the full rail
+    (the integration window is the whole ramp, 0 % to 100 %)."""
+    q_into_pin = -q_drv_C
+    sign = 1.0 if edge == "rise" else -1.0
+    if sign * q_into_pin <= 0:
+        raise TimingError(f"input {edge}: the driver delivered {q_into_pin:.4g} C into the pin, "
+                          f"of the wrong sign for that edge")
+    return sign * q_into_pin / vdd * 1e12
+
+
+def characterise_extracted(kit: Kit, cell: str, run_dir: Path, **kw) -> CellTiming:
+    """Extract the cell from the kit's layout (with LVS) and characterise the extracted netlist."""
+    from ..extract import extract_and_lvs
+    run_dir = Path(run_dir)
+    ex = extract_and_lvs(kit, cell, run_dir / "extract")
+    ct = characterise_cell(kit, cell, ex.rc_netlist, run_dir / "spice", **kw)
+    ct.info["netlist_kind"] = "extracted"
+    return ct
+
+
+def plain_netlist(kit: Kit, cell: str, run_dir: Path) -> Path:
+    """The kit's own SPICE netlist of the cell (no parasitics) in a file of its own."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    p = run_dir / f"{kit.cell_name(cell)}.kit.spice"
+    p.write_text(kit.cell_subckt(cell))
+    return p
+
+
+def exclusions(cells: list) -> list:
+    """The exclusion list for pohit.liberty.write_library: (cell, related_pin, out_pin) of every
+    failed arc, and the cell name of every cell whose pin capacitance is missing."""
+    out = []
+    for c in cells:
+        for a in c.arcs:
+            if a.failed:
+                out.append((c.cell, a.related_pin, a.out_pin))
+        if any(p not in c.pins for p in {a.related_pin for a in c.arcs}):
+            out.append(c.cell)
+    return out

@@ -1,0 +1,53 @@
+* pohit-reference: cell=sky130_fd_sc_hd__inv_1 pin=Y corner=tt_025C_1v80
+* Direct SET runs of sky130_fd_sc_hd__inv_1, output Y, for playback (the specification, section 6.4).
+* Written separately from pohit/decks/set_strike.sp and not generated from it: its own current
+* source (a B source of the formula of section 3.1), its own circuit text and its own width
+* measure (two `when` crossings of 0.9 V, the width taken as their difference by the reader).
+* Fields filled by pohit.checks.playback: model_lines (the kit's model include lines), netlist
+* (the extracted netlist of the cell), out_state (0 or 1: the logic level of Y before the strike),
+* charges_fC (the charges to run, in fC).
+* Conditions are this deck's own: tt models, 25 C, 1.8 V (the kit's tt_025C_1v80 corner).
+{{model_lines}}
+.include "{{netlist}}"
+.temp 25
+
+.param ystate = {{out_state}}
+.param qf = 1
+* inverter: Y = !A, so Y = 0 needs A at 1.8 V and Y = 1 needs A at 0 V
+.param ain = {ystate == 0 ? 1.8 : 0}
+* +1: charge pushed into Y (Y at 0 is raised); -1: charge drawn out of Y (Y at 1 is lowered)
+.param hitdir = {ystate == 0 ? 1 : -1}
+
+vpwr pwr 0 1.8
+vin a 0 {ain}
+* port order of the cell: A VGND VNB VPB VPWR Y
+xhit a 0 0 pwr pwr y sky130_fd_sc_hd__inv_1
+* fanout of four copies of the cell on Y
+xf1 y 0 0 pwr pwr f1 sky130_fd_sc_hd__inv_1
+xf2 y 0 0 pwr pwr f2 sky130_fd_sc_hd__inv_1
+xf3 y 0 0 pwr pwr f3 sky130_fd_sc_hd__inv_1
+xf4 y 0 0 pwr pwr f4 sky130_fd_sc_hd__inv_1
+
+* i(t) = Q/(150p - 50p) * (exp(-t/150p) - exp(-t/50p)) from t = 50 ps.
+* A B source "I = x" between n+ and n- drives x from n+ to n- through itself, so with n+ = 0
+* a positive x enters node hitnode; vmeter passes it on to y and reads it as i(vmeter).
+bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
+vmeter hitnode y 0
+
+.control
+foreach qv {{charges_fC}}
+  alterparam qf = $qv
+  reset
+  echo "@@POINT $qv"
+  tran 0.5p 2n 0 0.5p
+  meas tran tc1 when v(y)=0.9 cross=1
+  meas tran tc2 when v(y)=0.9 cross=2
+  meas tran tc3 when v(y)=0.9 cross=3
+  meas tran vhi max v(y)
+  meas tran vlo min v(y)
+  meas tran vlast find v(y) at=1.99n
+  meas tran qin integ i(vmeter) from=0 to=2n
+end
+quit
+.endc
+.end

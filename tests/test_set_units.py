@@ -1,0 +1,462 @@
+"""SET method pieces without ngspice: bisection, the Qcrit agreement gate, Qmax, samples, fits,
+Ppulse and its integral identity, the least Qcrit over vectors, the Liberty function reader,
+the point judges of the strike and reference decks, the playback gate and the writers."""
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from pohit import limits
+from pohit.checks import CheckError, GateFailed
+from pohit.checks import playback as pbk
+from pohit.set import SetError
+from pohit.set import bisect as bs
+from pohit.set.characterise import (CellPins, least_qcrit, load_side, parse_function, vectors_by_state)
+from pohit.set.fit import fit_poly
+from pohit.set.ppulse import (IDENTITY_REL_TOL, PpulseError, identity_holds, pcollect, ppulse_table,
+                              quadratic_report)
+from pohit.set.sample import QMAX_GRID_FC, M_SAMPLES, pcollect_ratio, qmax_for, sample_charges
+from pohit.set.strike import judge_point
+from pohit.spice import SpiceError, parse_output
+
+VDD = 1.8
+
+
+# --- bisection ----------------------------------------------------------------------------------
+@pytest.mark.parametrize("true_q", [0.37, 7.123456, 40.4321, 85.97])
+def test_bisection_reaches_resolution(true_q):
+    calls = []
+
+    def crosses(q):
+        calls.append(q)
+        return q >= true_q
+    r = bs.bisect(crosses, bs.COARSE_RES_FC)
+    assert r.qcrit_fC >= true_q > r.q_below_fC
+    assert r.qcrit_fC - r.q_below_fC <= bs.COARSE_RES_FC
+    assert r.qcrit_fC - true_q <= bs.COARSE_RES_FC
+    assert r.count == len(calls) <= bs.MAX_EVALUATIONS
+
+
+def test_fine_bisection_from_own_bracket_moves_both_ends():
+    # the coarse figure is off by more than the margin on either side: the fine search must
+    # still find the true charge from its own runs
+    for start in (10.0, 13.0):
+        r = bs.bisect(lambda q: q >= 11.4321, bs.FINE_RES_FC, start - bs.FINE_MARGIN_FC, start + bs.FINE_MARGIN_FC)
+        assert 0 <= r.qcrit_fC - 11.4321 <= bs.FINE_RES_FC
+
+
+def test_bisection_count_bound_raises():
+    with pytest.raises(SetError, match="within 5 runs"):
+        bs.bisect(lambda q: q >= 50.0, 0.001, max_evaluations=5)
+    with pytest.raises(SetError):   # never crosses
+        bs.bisect(lambda q: False, 0.05)
+
+
+def test_bisection_rejects_non_boolean_and_bad_input():
+    with pytest.raises(SetError):
+        bs.bisect(lambda q: None, 0.05)
+    with pytest.raises(SetError):
+        bs.bisect(lambda q: True, 0.0)
+    with pytest.raises(SetError):
+        bs.bisect(lambda q: True, 0.05, 5.0, 4.0)
+
+
+def test_qcrit_agreement_gate_each_side():
+    lim = limits.QCRIT_AGREEMENT_FC
+    assert lim == 0.2
+    for sign in (1, -1):
+        assert bs.qcrit_agrees(40.0, 40.0 + sign * (lim - 1e-6))
+        assert not bs.qcrit_agrees(40.0, 40.0 + sign * (lim + 1e-6))
+        bs.check_agreement(40.0, 40.0 + sign * (lim - 1e-6))
+        with pytest.raises(bs.QcritDisagreement):
+            bs.check_agreement(40.0, 40.0 + sign * (lim + 1e-6))
+    with pytest.raises(SetError):
+        bs.qcrit_agrees(math.nan, 1.0)
+
+
+# --- Qmax and samples ---------------------------------------------------------------------------
+@pytest.mark.parametrize("qc", [0.5, 12.345678, 40.4375, 85.96875])
+def test_qmax_ratio_just_past_the_limit(qc):
+    qm = qmax_for(qc)
+    assert pcollect_ratio(qm, qc) < limits.QMAX_RATIO
+    assert pcollect_ratio(qm - QMAX_GRID_FC, qc) >= limits.QMAX_RATIO
+    # independent form: Qs ln(1/0.01) above Qcrit
+    assert abs((qm - qc) - 6.775 * math.log(100.0)) <= QMAX_GRID_FC
+    # through the area-dependent Pcollect too (A cancels)
+    assert pcollect(qm, 2.6e-9) / pcollect(qc, 2.6e-9) < 0.01
+
+
+def test_qmax_rejects_bad_qcrit():
+    for bad in (0.0, -1.0, math.nan):
+        with pytest.raises(SetError):
+            qmax_for(bad)
+
+
+def test_sample_spacing():
+    qc, qm = 40.4375, 71.6376
+    q = sample_charges(qc, qm)
+    assert len(q) == M_SAMPLES == 20
+    assert q[0] == qc and abs(q[-1] - qm) < 1e-12
+    d = np.diff(q)
+    assert np.allclose(d, (qm - qc) / 19, rtol=0, atol=1e-12)
+    with pytest.raises(SetError):
+        sample_charges(qm, qc)
+    with pytest.raises(SetError):
+        sample_charges(qc, qm, 1)
+
+
+# --- fits ---------------------------------------------------------------------------------------
+@pytest.mark.parametrize("degree", [2, 3, 4])
+def test_fit_recovers_known_polynomial(degree):
+    q = np.array(sample_charges(40.0, 71.0))
+    true = {2: lambda x: 5 + 300 * x - 80 * x ** 2,
+            3: lambda x: 7 + 500 * x - 400 * x ** 2 + 150 * x ** 3,
+            4: lambda x: 9 + 900 * x - 1500 * x ** 2 + 1400 * x ** 3 - 450 * x ** 4}[degree]
+    x = (q - 40.0) / 31.0
+    f = fit_poly(q, true(x), degree, q0_fC=40.0, span_fC=31.0)
+    assert f.rms_ps < 1e-9
+    qq = np.array([40.3, 55.55, 70.9])          # off the samples
+    assert np.allclose(f(qq), true((qq - 40.0) / 31.0), rtol=0, atol=1e-8)
+    # the slope too, against a finite difference of the known form
+    h = 1e-5
+    num = (true((qq + h - 40) / 31) - true((qq - h - 40) / 31)) / (2 * h)
+    assert np.allclose(f.slope(qq), num, rtol=1e-6)
+
+
+def test_fit_rejects_garbled_samples():
+    q = sample_charges(40.0, 71.0)
+    with pytest.raises(SetError):
+        fit_poly(q, [1.0] * 19, 3)
+    with pytest.raises(SetError):
+        fit_poly(q[:4], [1, 2, 3, math.nan], 3)
+    with pytest.raises(SetError):
+        fit_poly(q[:4], [1, 2, 3, 4], 4)
+
+
+# --- Ppulse -------------------------------------------------------------------------------------
+def _sqrtish_fit():
+    q = np.array(sample_charges(40.0, 71.2))
+    w = 6 + 60 * np.sqrt(q - 40.0 + 0.01)
+    return fit_poly(q, w, 4, q0_fC=40.0, span_fC=31.2)
+
+
+def test_ppulse_identity_and_units():
+    f = _sqrtish_fit()
+    a = 1.69e-9
+    t = ppulse_table(f, 40.0, 71.2, a, n=40)
+    expected = limits.FLUX_F * limits.CONSTANT_K * a * (math.exp(-40.0 / 6.775) - math.exp(-71.2 / 6.775))
+    assert abs(t.expected_per_s - expected) <= 1e-12 * expected
+    assert abs(np.sum(t.ppulse_per_s_per_ps * np.diff(t.w_edges_ps)) - expected) <= IDENTITY_REL_TOL * expected
+    assert np.all(t.ppulse_per_s_per_ps > 0)
+    assert np.allclose(f(t.q_edges_fC), t.w_edges_ps, rtol=0, atol=1e-8)
+    assert t.q_edges_fC[0] == 40.0 and t.q_edges_fC[-1] == 71.2
+    assert len(t.pcharge_per_s) == 40
+
+
+def test_identity_gate_each_side():
+    assert identity_holds(1.0 + 0.9 * IDENTITY_REL_TOL, 1.0)
+    assert not identity_holds(1.0 + 1.1 * IDENTITY_REL_TOL, 1.0)
+    assert not identity_holds(1.0 - 1.1 * IDENTITY_REL_TOL, 1.0)
+    with pytest.raises(PpulseError):
+        identity_holds(math.nan, 1.0)
+
+
+def test_ppulse_non_monotonic_and_garbled_raise():
+    q = np.array(sample_charges(40.0, 71.2))
+    x = (q - 40.0) / 31.2
+    hump = fit_poly(q, 10 + 400 * x - 380 * x ** 2, 2, q0_fC=40.0, span_fC=31.2)   # peaks inside
+    with pytest.raises(PpulseError, match="monotonic"):
+        ppulse_table(hump, 40.0, 71.2, 1e-9)
+    good = _sqrtish_fit()
+    with pytest.raises(PpulseError):
+        ppulse_table(good, 71.2, 40.0, 1e-9)
+    with pytest.raises(PpulseError):
+        ppulse_table(good, 40.0, 71.2, 0.0)
+    with pytest.raises(PpulseError):
+        ppulse_table(good, 40.0, 71.2, 1e-9, n=0)
+    bad = good.__class__(degree=4, q0_fC=40.0, span_fC=31.2, coef_ps=(1.0, math.nan, 0, 0, 0), rms_ps=0.0)
+    with pytest.raises(PpulseError):
+        ppulse_table(bad, 40.0, 71.2, 1e-9)
+
+
+def test_quadratic_report_tells_negative_probability():
+    q = np.array(sample_charges(40.0, 71.2))
+    x = (q - 40.0) / 31.2
+    hump = fit_poly(q, 10 + 400 * x - 380 * x ** 2, 2, q0_fC=40.0, span_fC=31.2)
+    rep = quadratic_report(hump, 40.0, 71.2, 1e-9)
+    assert rep["negative_probability"] and rep["negative_intervals"] > 0
+    turn = 40.0 + 31.2 * 400 / 760
+    assert abs(rep["turning_points_fC"][0] - turn) < 1e-6
+    lo, hi = rep["negative_q_ranges_fC"][0]
+    assert lo <= turn + 31.2 / 40 and hi == pytest.approx(71.2)
+    rising = fit_poly(q, 10 + 400 * x - 150 * x ** 2, 2, q0_fC=40.0, span_fC=31.2)
+    rep2 = quadratic_report(rising, 40.0, 71.2, 1e-9)
+    assert not rep2["negative_probability"] and rep2["turning_points_fC"] == []
+
+
+# --- least Qcrit over vectors -------------------------------------------------------------------
+def test_least_qcrit_both_orders():
+    a = ({"A": 0, "B": 1}, SimpleNamespace(qcrit_fC=31.5))
+    b = ({"A": 1, "B": 0}, SimpleNamespace(qcrit_fC=27.25))
+    assert least_qcrit([a, b]) is b
+    assert least_qcrit([b, a]) is b
+    with pytest.raises(SetError):
+        least_qcrit([])
+
+
+# --- Liberty functions --------------------------------------------------------------------------
+def _pins(funcs, inputs):
+    return CellPins("c", tuple(inputs) + ("Y",), tuple(inputs), tuple(funcs), {}, funcs)
+
+
+def test_function_reader():
+    f = parse_function("(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)")
+    assert f({"A1_N": 1, "A2_N": 0, "B1": 0, "B2": 1}) == 1
+    assert f({"A1_N": 0, "A2_N": 0, "B1": 0, "B2": 0}) == 0
+    g = parse_function("A B + C'")
+    assert g({"A": 1, "B": 1, "C": 1}) == 1 and g({"A": 1, "B": 0, "C": 1}) == 0 and g({"A": 0, "B": 0, "C": 0}) == 1
+    assert parse_function("A^B")({"A": 1, "B": 0}) == 1
+    assert parse_function("!(A|B)")({"A": 0, "B": 0}) == 1
+    for bad in ("A &", "(A|B", "A # B", ""):
+        with pytest.raises(SetError):
+            parse_function(bad)(dict(A=1, B=1))
+
+
+def test_vectors_and_load_side():
+    inv = _pins({"Y": "(!A)"}, ["A"])
+    assert vectors_by_state(inv, "Y") == {0: [{"A": 1}], 1: [{"A": 0}]}
+    nor3 = _pins({"Y": "(!A&!B&!C)"}, ["A", "B", "C"])
+    v = vectors_by_state(nor3, "Y")
+    assert v[1] == [{"A": 0, "B": 0, "C": 0}] and len(v[0]) == 7
+    assert load_side(nor3, "Y", "A") == {"B": 0, "C": 0}
+    nand = _pins({"Y": "(!A) | (!B)"}, ["A", "B"])
+    assert load_side(nand, "Y", "A") == {"B": 1}
+    const = _pins({"Y": "(B)"}, ["A", "B"])
+    with pytest.raises(SetError):
+        load_side(const, "Y", "A")
+
+
+# --- the strike deck's point judge ---------------------------------------------------------------
+def _meas(state, q=50.0, w=2e-10, **kw):
+    base = {"vstart": 0.0 if state == 0 else VDD, "vpeak": 1.3 if state == 0 else 0.5,
+            "w": w, "vend": 0.0 if state == 0 else VDD, "qinj": (q if state == 0 else -q) * 1e-15}
+    base.update(kw)
+    return base
+
+
+def test_judge_point_good_and_no_crossing():
+    for s in (0, 1):
+        p = judge_point(s, VDD, 50.0, _meas(s))
+        assert p.w_s == 2e-10 and p.crossed
+        short = 0.4 if s == 0 else 1.4
+        p = judge_point(s, VDD, 50.0, _meas(s, w=None, vpeak=short))
+        assert p.w_s == 0.0 and not p.crossed
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_judge_point_inconsistent_raises(state):
+    past, short = (1.3, 0.4) if state == 0 else (0.5, 1.4)
+    q = 50.0
+    cases = [
+        dict(w=None, vpeak=past),                       # failed measure, node past the level
+        dict(vpeak=short),                              # W measured, node short of it
+        dict(qinj=-(q if state == 0 else -q) * 1e-15),  # current in the wrong direction
+        dict(qinj=(q if state == 0 else -q) * 1e-12),   # charge in pC instead of fC
+        dict(qinj=(q if state == 0 else -q) * 1.006e-15),   # 0.6 % off
+        dict(vstart=VDD if state == 0 else 0.0),        # node not in the state
+        dict(vend=0.9),                                 # not recovered
+        dict(vpeak=None),                               # missing measure
+        dict(w=-1e-12),
+    ]
+    for kw in cases:
+        with pytest.raises(SetError):
+            judge_point(state, VDD, q, _meas(state, q=q, **kw))
+    judge_point(state, VDD, q, _meas(state, q=q, qinj=(q if state == 0 else -q) * 1.004e-15))
+
+
+def test_unparsed_measure_line_raises():
+    good = "@@POINT 1.0\nvstart = 1.0e-05\nw = 2.0e-10 targ= 3e-10 trig= 1e-10\n"
+    assert parse_output(good, expect=("vstart", "w"))[0][1]["w"] == 2e-10
+    with pytest.raises(SpiceError):
+        parse_output(good.replace("2.0e-10", "2.0x-10"), expect=("vstart", "w"))
+    with pytest.raises(SpiceError):
+        parse_output("@@POINT 1.0\nvstart = 1.0e-05\n", expect=("vstart", "w"))
+
+
+# --- the reference deck's reader ---------------------------------------------------------------
+def _ref(state, q=50.0, **kw):
+    m = {"tc1": 1e-10, "tc2": 3e-10, "tc3": None, "vhi": 1.3 if state == 0 else VDD,
+         "vlo": 0.0 if state == 0 else 0.5, "vlast": 0.0 if state == 0 else VDD,
+         "qin": (q if state == 0 else -q) * 1e-15}
+    m.update(kw)
+    return m
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_reference_width(state):
+    assert pbk.reference_width(state, VDD, 50.0, _ref(state)) == pytest.approx(2e-10)
+    short = {"vhi": 0.5} if state == 0 else {"vlo": 1.4}
+    assert pbk.reference_width(state, VDD, 50.0, _ref(state, tc1=None, tc2=None, **short)) == 0.0
+    for kw in (dict(tc3=5e-10), dict(tc2=None), dict(tc1=None, tc2=None),
+               dict(qin=-(50 if state == 0 else -50) * 1e-15), dict(vlast=0.9), dict(vhi=None)):
+        with pytest.raises(CheckError):
+            pbk.reference_width(state, VDD, 50.0, _ref(state, **kw))
+    with pytest.raises(CheckError):
+        pbk.reference_width(state, VDD, 50.0, _ref(state, **short))   # crossings but node short
+
+
+# --- the playback gate --------------------------------------------------------------------------
+def test_unseen_gate_relative_term_each_side():
+    d = 100e-12                               # bound 5 ps (relative term larger)
+    b = limits.unseen_bound(d)
+    assert b == pytest.approx(5e-12)
+    for sign in (1, -1):
+        assert pbk.judge([d + sign * (b - 1e-15)], [d]).passed
+        assert not pbk.judge([d + sign * (b + 1e-15)], [d]).passed
+
+
+def test_unseen_gate_absolute_term_each_side():
+    d = 10e-12                                # 5 % is 0.5 ps; the absolute 2 ps applies
+    b = limits.unseen_bound(d)
+    assert b == pytest.approx(2e-12)
+    for sign in (1, -1):
+        assert pbk.judge([d + sign * (b - 1e-15)], [d]).passed
+        assert not pbk.judge([d + sign * (b + 1e-15)], [d]).passed
+
+
+def test_unseen_gate_one_point_fails():
+    direct = [50e-12, 100e-12, 200e-12, 300e-12]
+    model = [d * 1.01 for d in direct]
+    assert pbk.judge(model, direct).passed
+    model[2] = direct[2] * 1.06
+    j = pbk.judge(model, direct)
+    assert not j.passed and j.worst_index == 2
+
+
+def test_worst_error_both_orders():
+    direct = [100e-12, 100e-12]
+    small, big = 100e-12 + 1e-12, 100e-12 + 4e-12
+    j1 = pbk.judge([small, big], direct)
+    j2 = pbk.judge([big, small], direct)
+    assert j1.worst_index == 1 and j2.worst_index == 0
+    assert j1.worst_error_s == pytest.approx(4e-12) == j2.worst_error_s
+    assert j1.max_abs_error_s == pytest.approx(4e-12)
+    # worst by ratio to the bound, not by absolute error: 3 ps on 10 ps (bound 2) beats 4 ps on 100 ps (bound 5)
+    j3 = pbk.judge([13e-12, 104e-12], [10e-12, 100e-12])
+    j4 = pbk.judge([104e-12, 13e-12], [100e-12, 10e-12])
+    assert j3.worst_index == 0 and j4.worst_index == 1 and j3.worst_ratio == pytest.approx(1.5)
+
+
+def test_judge_garbled_raises():
+    with pytest.raises(CheckError):
+        pbk.judge([], [])
+    with pytest.raises(CheckError):
+        pbk.judge([1e-12], [1e-12, 2e-12])
+    with pytest.raises(CheckError):
+        pbk.judge([math.nan], [1e-12])
+
+
+def test_unseen_charges():
+    q = sample_charges(40.0, 71.2)
+    u = pbk.unseen_charges(q)
+    assert len(u) == 19 + len(pbk.FIRST_INTERVAL_FRACTIONS)
+    assert all(q[i] < u[i] < q[i + 1] for i in range(19))
+    assert all(q[0] < x < q[1] for x in u[19:])
+    with pytest.raises(CheckError):
+        pbk.unseen_charges([3.0, 2.0, 4.0])
+
+
+def test_missing_or_wrong_reference_deck(tmp_path):
+    with pytest.raises(CheckError):
+        pbk.read_reference(tmp_path / "nope.sp", "c", "Y", "tt_025C_1v80")
+    p = tmp_path / "r.sp"
+    p.write_text("* no header\n.end\n")
+    with pytest.raises(CheckError, match="header"):
+        pbk.read_reference(p, "c", "Y", "tt_025C_1v80")
+    real = Path(__file__).parent / "cases" / "inv_1_set_direct.sp"
+    pbk.read_reference(real, "sky130_fd_sc_hd__inv_1", "Y", "tt_025C_1v80")
+    for cell, pin, corner in (("sky130_fd_sc_hd__inv_2", "Y", "tt_025C_1v80"),
+                              ("sky130_fd_sc_hd__inv_1", "A", "tt_025C_1v80"),
+                              ("sky130_fd_sc_hd__inv_1", "Y", "ss_100C_1v60")):
+        with pytest.raises(CheckError):
+            pbk.read_reference(real, cell, pin, corner)
+
+
+# --- one state fails, the other passes: gate and writers ---------------------------------------
+def _fake_state(state, passed, tmp_path):
+    from pohit.set.characterise import StateResult
+    q = sample_charges(40.0, 71.2)
+    ws = [6 + 60 * math.sqrt(x - 40.0 + 0.01) for x in q]
+    fits = {d: fit_poly(q, ws, d, q0_fC=40.0, span_fC=31.2) for d in (2, 3, 4)}
+    table = ppulse_table(fits[4], 40.0, 71.2, 1.69e-9)
+    unseen = pbk.unseen_charges(q)
+    direct = [float(fits[4](x)) * 1e-12 * (1.0 if passed else 1.2) for x in unseen]
+    jd = {d: pbk.judge(np.asarray(fits[d](unseen)) * 1e-12, direct) for d in (2, 3, 4)}
+    sc = pbk.judge([ws[10] * 1e-12], [ws[10] * 1e-12])
+    pb = pbk.PlaybackResult("Y", state, tmp_path / "ref.sp", unseen, [x * 1e12 for x in direct], jd, 4,
+                            [q[10]], sc)
+    bis = bs.BisectResult(40.0, 39.96, 0.05, 1e-12, [(40.0, True)])
+    return StateResult(cell="sky130_fd_sc_hd__inv_1", pin="Y", state=state, vector={"A": 1 - state},
+                       qcrit_fC=40.0, qcrit_fine_fC=40.01, qcrit_by_vector=[("A=1", 40.0)], qmax_fC=71.2,
+                       area_um2=0.169, area_cm2=1.69e-9, off_devices=("X0",), samples=list(zip(q, ws)),
+                       fits=fits, written_degree=4, quadratic=quadratic_report(fits[2], 40.0, 71.2, 1.69e-9),
+                       ppulse=table, ppulse_error=None, identity_residual=table.residual, bisect_coarse=bis,
+                       bisect_fine=bis, setup=None, extracted=None, playback=pb)
+
+
+@pytest.mark.parametrize("failing", [0, 1])
+def test_one_state_fails_other_passes(tmp_path, failing):
+    from pohit.set.characterise import CellResult
+    from pohit.set.write import write_cell
+    states = [_fake_state(s, s != failing, tmp_path) for s in (0, 1)]
+    assert [r.passed for r in states] == [s != failing for s in (0, 1)]
+    with pytest.raises(GateFailed, match=f"Y={failing}"):
+        pbk.gate(states)
+    out = write_cell(CellResult("sky130_fd_sc_hd__inv_1", "sky130A", "tt_025C_1v80", states), tmp_path / "out")
+    names = sorted(p.name for p in out["tables"])
+    ok = 1 - failing
+    assert names == [f"sky130_fd_sc_hd__inv_1.Y_{ok}.ppulse.csv", f"sky130_fd_sc_hd__inv_1.Y_{ok}.wq.csv"]
+    assert out["skipped"] == [f"Y_{failing}"]
+    import json
+    doc = json.loads(out["json"].read_text())
+    st = {s["state"]: s for s in doc["states"]}
+    assert st[failing]["passed"] is False and st[ok]["passed"] is True
+    assert st[failing]["playback"]["by_degree"]["4"]["worst_error_ps"] > 2.0
+    assert out["histogram"].is_file() and out["histogram"].stat().st_size > 1000
+    # the written table keeps the integral identity after rounding
+    import csv
+    rows = list(csv.DictReader(open(tmp_path / "out" / f"sky130_fd_sc_hd__inv_1.Y_{ok}.ppulse.csv")))
+    integral = sum(float(r["ppulse_per_s_per_ps"]) * (float(r["w_hi_ps"]) - float(r["w_lo_ps"])) for r in rows)
+    assert integral == pytest.approx(states[ok].ppulse.expected_per_s, rel=1e-6)
+
+
+def test_writers_refuse_undecided(tmp_path):
+    from pohit.set.characterise import CellResult
+    from pohit.set.write import write_cell
+    states = [_fake_state(s, True, tmp_path) for s in (0, 1)]
+    states[1].playback = None
+    assert states[1].passed is None
+    with pytest.raises(SetError, match="not played back"):
+        write_cell(CellResult("sky130_fd_sc_hd__inv_1", "sky130A", "tt_025C_1v80", states), tmp_path / "out")
+    with pytest.raises(GateFailed):
+        pbk.gate(states)
+
+
+def test_ignored_control_command_is_seen():
+    from pohit.set.strike import ignored_commands
+    log = "@@POINT 1.0\nfoo: no such command available in ngspice\nvstart = 1e-5\n"
+    assert ignored_commands(log) == ["foo: no such command available in ngspice"]
+    assert ignored_commands("@@POINT 1.0\nvstart = 1e-5\n") == []
+
+
+def test_bisection_does_not_rerun_a_known_charge():
+    calls = []
+
+    def crosses(q):
+        calls.append(q)
+        return q >= 5.0
+    r = bs.bisect(crosses, 0.05, 6.0, 7.0)      # lo crosses: moved down, old lo known to cross
+    assert len(calls) == len(set(calls)) == r.count
+    assert 0 <= r.qcrit_fC - 5.0 <= 0.05
