@@ -1,0 +1,28 @@
+"""UNMET.md: every item not built and every measured miss, with reasons; empty only when all is met."""
+from pathlib import Path
+
+from pohit.unmet import NOT_BUILT, Row, render
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+def test_empty_only_when_nothing_stands():
+    assert "None:" in render([])
+    assert "None:" not in render([Row("x", "9", "why", "1 ps")])
+
+
+def test_not_built_items_of_the_specification_are_listed():
+    items = " ".join(r.item for r in NOT_BUILT)
+    for cell in ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8"):
+        assert f"SET of {cell}" in items
+    for cell in ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1"):
+        assert f"timing of {cell}" in items
+    assert "gate SER" in items and "sg13g2" in items
+    assert all(r.reason for r in NOT_BUILT)
+
+
+def test_committed_unmet_holds_every_row():
+    text = (REPO / "UNMET.md").read_text()
+    for r in NOT_BUILT:
+        assert f"| {r.item} |" in text, r.item
+    assert "Made by `pohit run" in text
