@@ -21,7 +21,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)(?:\s+(?:targ|trig|at|from|to)\s*=.*)?\s*$")
 _FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!\s*$", re.I)
 _POINT = re.compile(r"^@@POINT\s+(\S+)\s*$")
-_ERROR = re.compile(r"^\s*(Error|ERROR|fatal)\b|.*(no such command available|unknown command|Expression err|Undefined parameter)")
+_ERROR = re.compile(r"^\s*(Error|ERROR|[Ff]atal)\b|.*(no such command available|unknown command|Expression err|Undefined parameter)")
 _MEAS_ERROR = re.compile(r"^\s*Error: measure\s")
 # Errors ngspice prints about a measure whose result we then read as failed, and the note
 # it prints when `$&name` of a failed measure is echoed.

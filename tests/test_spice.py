@@ -79,3 +79,8 @@ def test_measure_failure_stays_at_its_point(tmp_path):
             "echo \"@@POINT p2\"\nmeas tran vb find v(b) at=4n\nmeas tran tx when v(b)=0.5 rise=1\n.endc\n.end\n")
     pts = run_deck(deck, tmp_path, expect=["vb", "tx"], allow_failed=["tx"]).points
     assert pts[0][1]["tx"] is None and pts[1][1]["tx"] is not None
+
+
+def test_fatal_error_line_raises():
+    with pytest.raises(SpiceError):
+        parse_output("Fatal error: out of memory\ntpd = 1e-11\n", expect=["tpd"])
