@@ -128,7 +128,7 @@ def extract_cell(kit: Kit, cell: str, run_dir: Path, layout: Path | None = None)
     mag = Path(layout) if layout is not None else kit.layout(cell)
     if not mag.is_file() or mag.stat().st_size == 0:
         raise ExtractError(f"layout of {name} is missing or empty: {mag}")
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     lvs_out, rc_out = run_dir / f"{name}.lvs.spice", run_dir / f"{name}.rc.spice"
     for p in (lvs_out, rc_out):
@@ -190,7 +190,7 @@ def parse_lvs_report(text: str) -> str:
 def lvs(kit: Kit, extracted_netlist: Path, cell: str, run_dir: Path, reference: Path | None = None) -> LvsResult:
     """Netgen LVS of an extracted netlist against the kit's netlist of `cell` (or `reference`)."""
     name = kit.cell_name(cell)
-    run_dir = Path(run_dir)
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     if reference is None:
         reference = run_dir / f"{name}.kit.spice"

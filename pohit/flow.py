@@ -233,7 +233,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
 
     t0 = time.monotonic()
     kit = load_kit(kit_name, corner)
-    out = Path(out)
+    out = Path(out).resolve()
     out_dir = out / kit.library / corner
     runs = out / "runs"
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -77,3 +77,10 @@ def test_missing_netgen_fails(extracted, kit, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ExtractError, match="netgen is not on PATH"):
         lvs(kit, ex.lvs_netlist, "inv_1", tmp_path / "lvs")
+
+
+def test_relative_run_folder(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    from pohit.extract import extract_and_lvs
+    ex = extract_and_lvs(kit, "inv_1", "rel/inv_1")
+    assert ex.rc_netlist.is_file()
