@@ -18,15 +18,6 @@ def _cells(s: str) -> list:
     return [c for c in s.split(",") if c] if s not in ("", "none") else []
 
 
-def _indices(s: str | None):
-    if s is None:
-        return None
-    try:
-        return [int(x) for x in s.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"not a list of grid indices: {s!r}") from None
-
-
 def main(argv=None) -> int:
     os.environ.setdefault("MPLCONFIGDIR", str(Path(os.environ.get("TMPDIR", "/tmp")) / "pohit-mpl"))
     p = argparse.ArgumentParser(prog="pohit", description=__doc__.splitlines()[0])
@@ -38,8 +29,6 @@ def main(argv=None) -> int:
     r.add_argument("--set-cells", default="inv_1", type=_cells, help="comma-separated, or none")
     r.add_argument("--timing-cells", default="inv_1,nand2_1,clkbuf_8", type=_cells, help="comma-separated, or none")
     r.add_argument("--workers", default=2, type=int, help="ngspice processes at once (one thread each)")
-    r.add_argument("--rows", type=_indices, default=None, help="index_1 positions of the kit grid (default all)")
-    r.add_argument("--cols", type=_indices, default=None, help="index_2 positions of the kit grid (default all)")
     a = p.parse_args(argv)
     if a.cmd == "run":
         from .flow import run
@@ -48,7 +37,7 @@ def main(argv=None) -> int:
             p.error("--workers must be at least 1")
         cmd = "pohit " + " ".join(shlex.quote(x) for x in (argv if argv is not None else sys.argv[1:]))
         try:
-            res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, a.rows, a.cols, command=cmd)
+            res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd)
         except KitError as e:
             print(f"pohit: {e}", file=sys.stderr)
             return 2

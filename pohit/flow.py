@@ -110,8 +110,7 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
 # ------------------------------------------------------------------------------------------------
 # timing
 # ------------------------------------------------------------------------------------------------
-def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int,
-               rows=None, cols=None) -> Path | None:
+def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int) -> Path:
     from .checks import kit_tables, opensta, path, unseen, yosys
     from .liberty import library_name, write_library
     from .timing.nldm import characterise_cell, exclusions
@@ -119,8 +118,7 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
     t = time.monotonic()
     timed = []
     for cell in cells:
-        ct = characterise_cell(kit, cell, extracted[cell].rc_netlist, runs / "timing" / cell, workers=workers,
-                               rows=rows, cols=cols)
+        ct = characterise_cell(kit, cell, extracted[cell].rc_netlist, runs / "timing" / cell, workers=workers)
         ct.info["netlist_kind"] = "extracted"
         timed.append(ct)
     res.facts["timing_sweeps_s"] = round(time.monotonic() - t, 1)
@@ -135,9 +133,17 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
     cand = runs / "candidate" / f"{library_name(kit)}.lib"
     cand.parent.mkdir(parents=True, exist_ok=True)
     write_library(cand, timed, kit, exclude=exclude)
-    full_grid = rows is None and cols is None
     rep = kit_tables.compare(cand)
     for cname, st in rep.per_cell.items():
+        cap = rep.pin_cap_per_cell.get(cname)
+        if cap is not None and not cap.median <= limits.KIT_MEDIAN_EXTRACTED:
+            exclude.append(cname)
+            res.unmet.append(Row(f"timing of {cname.split('__')[-1]}", "5, 9 (kit_median_extracted)",
+                                 "its input pin capacitance misses the kit's by more than the limit; left out of "
+                                 "the written library",
+                                 f"median {100 * cap.median:.2f}% over {cap.n} entries (limit "
+                                 f"{limits.SPEC['kit_median_extracted'][0]:g}%)"))
+            continue
         if not st.median <= limits.KIT_MEDIAN_EXTRACTED:
             exclude.append(cname)
             res.unmet.append(Row(f"timing of {cname.split('__')[-1]}", "5, 9 (kit_median_extracted)",
@@ -192,43 +198,102 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
                            kit_tables.markdown(r), ""])
         return f"library median {100 * r.library.median:.2f}%"
     gate("kit median (9)", kit_gate)
-    if full_grid:
-        def unseen_gate():
-            pts = unseen.check(lib, written, runs / "unseen", kit=kit, netlists=nets)
-            res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
-                               unseen.markdown(pts), ""])
-            w = max(pts, key=lambda p: p.ratio)
-            base_miss = [p for p in pts if not p.base_ok]
-            if base_miss:
-                b = max(base_miss, key=lambda p: p.error_s / p.base_bound_s)
-                classes = sorted({(p.table, p.sense) for p in base_miss})
-                res.unmet.append(Row(
-                    "unseen_rel/unseen_abs at the specification's own bound for "
-                    + ", ".join(f"{t} of {s} arcs" for t, s in classes), "9",
-                    f"{len(base_miss)} of {len(pts)} unseen comparisons miss the base bound; they pass only the "
-                    "specification's wider bound for their class (limits.WIDER_UNSEEN, with its measured reason)",
-                    f"worst {b.where()}: error {b.error_s * 1e12:.2f} ps, base bound {b.base_bound_s * 1e12:.2f} ps "
-                    f"({100 * b.error_s / b.reference_s:.1f}%), wider bound {b.bound_s * 1e12:.2f} ps"))
-            return (f"{len(pts)} comparisons, worst {w.error_s * 1e12:.2f} ps ({w.ratio:.2f} of its bound); "
-                    f"{len(base_miss)} pass only a class's wider bound")
-        gate("unseen points (9)", unseen_gate)
+    try:
+        res.report.extend(drive_report(lib, kit))
+    except Exception as e:  # a report section, not a gate: say that it is missing and why
+        res.report.extend(["## Output drive against the kit's tables", "", f"not made: {type(e).__name__}: {e}", ""])
 
-        def path_gate():
-            r = path.check(lib, runs / "path", netlists={c: nets[c] for c in nets}, kit=kit)
-            txt = "; ".join(f"{e}: STA {r.sta_s[e] * 1e12:.1f} ps, ngspice {r.reference_s[e] * 1e12:.1f} ps "
-                            f"({100 * r.rel(e):.2f}%)" for e in sorted(r.sta_s))
-            res.report.extend(["## Timed path (the specification, section 9, path_rel)", "", txt, ""])
-            return txt
-        gate("timed path (9)", path_gate)
-    else:
-        res.facts["grid"] = f"rows {rows}, cols {cols}: a partial grid; unseen-points and path checks need the full grid"
+    def unseen_gate():
+        pts = unseen.check(lib, written, runs / "unseen", kit=kit, netlists=nets)
+        res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
+                           unseen.markdown(pts), ""])
+        w = max(pts, key=lambda p: p.ratio)
+        base_miss = [p for p in pts if not p.base_ok]
+        if base_miss:
+            b = max(base_miss, key=lambda p: p.error_s / p.base_bound_s)
+            classes = sorted({(p.table, p.sense) for p in base_miss})
+            res.unmet.append(Row(
+                "unseen_rel/unseen_abs at the specification's own bound for "
+                + ", ".join(f"{t} of {s} arcs" for t, s in classes), "9",
+                f"{len(base_miss)} of {len(pts)} unseen comparisons miss the base bound; they pass only the "
+                "specification's wider bound for their class (limits.WIDER_UNSEEN, with its measured reason)",
+                f"worst {b.where()}: error {b.error_s * 1e12:.2f} ps, base bound {b.base_bound_s * 1e12:.2f} ps "
+                f"({100 * b.error_s / b.reference_s:.1f}%), wider bound {b.bound_s * 1e12:.2f} ps"))
+        return (f"{len(pts)} comparisons, worst {w.error_s * 1e12:.2f} ps ({w.ratio:.2f} of its bound); "
+                f"{len(base_miss)} pass only a class's wider bound")
+    gate("unseen points (9)", unseen_gate)
+
+    def path_gate():
+        r = path.check(lib, runs / "path", netlists={c: nets[c] for c in nets}, kit=kit)
+        txt = "; ".join(f"{e}: STA {r.sta_s[e] * 1e12:.1f} ps, ngspice {r.reference_s[e] * 1e12:.1f} ps "
+                        f"({100 * r.rel(e):.2f}%)" for e in sorted(r.sta_s))
+        res.report.extend(["## Timed path (the specification, section 9, path_rel)", "", txt, ""])
+        return txt
+    gate("timed path (9)", path_gate)
+
+    def plain_gate():
+        # The kit's own netlists (no diffusion geometry, no parasitics), written to a library of
+        # their own in the run folder: the specification, section 9, kit_median_plain.
+        from .timing.nldm import plain_netlist
+        plain = []
+        for c in cells:
+            net = plain_netlist(kit, c, runs / "plain" / c)
+            ct = characterise_cell(kit, c, net, runs / "plain" / c / "spice", workers=workers)
+            ct.info["netlist_kind"] = "plain"
+            plain.append(ct)
+        plib = runs / "plain" / f"{library_name(kit)}.plain.lib"
+        write_library(plib, plain, kit, exclude=exclusions(plain))
+        r = kit_tables.check(plib, limit=limits.KIT_MEDIAN_PLAIN)
+        res.report.extend(["## Kit median on the kit's plain netlists (the specification, section 9, "
+                           "kit_median_plain)", "", kit_tables.markdown(r, limit=limits.KIT_MEDIAN_PLAIN), ""])
+        return (f"library median {100 * r.library.median:.2f}%; "
+                + ", ".join(f"{k.split('__')[-1]} {100 * s.median:.2f}%" for k, s in r.per_cell.items()))
+    gate("kit median, plain netlists (9)", plain_gate)
     return lib
+
+
+def drive_slopes(cell_group, out_pin: str, related: str) -> dict:
+    """Output drive resistance (kohm) each transition table implies: the slope of the 20-80%
+    transition over the last load interval at the fastest input, divided by ln 4 (20-80% of an
+    RC step is RC ln 4). Units: ns / pF = kohm."""
+    import math
+
+    from . import libread
+    t = libread.arc_tables(cell_group, out_pin, related)
+    out = {}
+    for k in ("rise_transition", "fall_transition"):
+        tab = t[k]
+        out[k] = (tab.values[0, -1] - tab.values[0, -2]) / (tab.index_2[-1] - tab.index_2[-2]) / math.log(4)
+    return out
+
+
+def drive_report(lib: Path, kit: Kit) -> list:
+    """Per written arc: the drive the kit's tables and ours imply, and their ratio. The kit's
+    pfet_01v8_hvt of W = 1 um is the pull-up of inv_1, of each nand2_1 input and (eight in
+    parallel) of clkbuf_8's output: one device, so one drive, if the tables were made alike."""
+    from . import libread
+    w = libread.parse(Path(lib).read_text())
+    lines = ["## Output drive against the kit's tables", "",
+             "Drive resistance (kohm) from the 20-80% transition's slope over the last load interval at the "
+             "fastest input, divided by ln 4; the kit's Liberty is read as a reference only.", "",
+             "| arc | pull-up kit | pull-up Pohit | Pohit/kit | pull-down kit | pull-down Pohit | Pohit/kit |",
+             "|---|---|---|---|---|---|---|"]
+    for cg in w.sub("cell"):
+        kg = libread.read_cell(kit.reference_liberty, cg.name)
+        for pin in cg.sub("pin"):
+            for tg in pin.sub("timing"):
+                rel = tg.attrs["related_pin"]
+                ours, theirs = drive_slopes(cg, pin.name, rel), drive_slopes(kg, pin.name, rel)
+                r, f = "rise_transition", "fall_transition"
+                lines.append(f"| {cg.name.split('__')[-1]} {rel}->{pin.name} | {theirs[r]:.3f} | {ours[r]:.3f} | "
+                             f"{ours[r] / theirs[r]:.3f} | {theirs[f]:.3f} | {ours[f]:.3f} | {ours[f] / theirs[f]:.3f} |")
+    return lines + [""]
 
 
 # ------------------------------------------------------------------------------------------------
 def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Path("out"),
         set_cells=DEFAULT_SET_CELLS, timing_cells=DEFAULT_TIMING_CELLS, workers: int = 2,
-        rows=None, cols=None, command: str = "") -> Outcome:
+        command: str = "") -> Outcome:
     from .extract import extract_and_lvs
 
     t0 = time.monotonic()
@@ -255,7 +320,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
                                               extracted, res)))
     if timing_cells:
         stages.append(("timing and Liberty", lambda: run_timing(kit, [c for c in timing_cells if c in extracted],
-                                                                out_dir, runs, extracted, res, workers, rows, cols)))
+                                                                out_dir, runs, extracted, res, workers)))
     for label, fn in stages:
         try:
             fn()

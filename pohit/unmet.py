@@ -31,7 +31,6 @@ NOT_BUILT = [
     Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),
     Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
     Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet"),
-    Row("kit_median_plain (plain kit netlists against the kit's tables)", "9", "not built yet: only extracted netlists are characterised"),
 ]
 
 

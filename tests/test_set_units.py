@@ -215,11 +215,11 @@ def test_function_reader():
     f = parse_function("(A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2)")
     assert f({"A1_N": 1, "A2_N": 0, "B1": 0, "B2": 1}) == 1
     assert f({"A1_N": 0, "A2_N": 0, "B1": 0, "B2": 0}) == 0
-    g = parse_function("A B + C'")
+    g = parse_function("A * B + C'")
     assert g({"A": 1, "B": 1, "C": 1}) == 1 and g({"A": 1, "B": 0, "C": 1}) == 0 and g({"A": 0, "B": 0, "C": 0}) == 1
     assert parse_function("A^B")({"A": 1, "B": 0}) == 1
     assert parse_function("!(A|B)")({"A": 0, "B": 0}) == 1
-    for bad in ("A &", "(A|B", "A # B", ""):
+    for bad in ("A &", "(A|B", "A # B", "", "A B"):
         with pytest.raises(SetError):
             parse_function(bad)(dict(A=1, B=1))
 

@@ -7,8 +7,13 @@ The kit's Liberty is read with pohit.libread as a reference only. Every entry of
 compared with the kit's entry at the same index: relative error |written - kit| / |kit|. The
 written table's index_1 and index_2 must equal the kit's (to print rounding, INDEX_RTOL); a
 different grid fails, nothing is interpolated. The median over each cell's entries and over the
-whole library must not exceed the limit. Medians per table type and the input pin capacitances'
-errors are reported beside them.
+whole library must not exceed the limit. Medians per table type are reported beside them.
+
+Input pin capacitance: every capacitance, rise_capacitance and fall_capacitance the kit gives an
+input pin is compared with the written library's the same way; the median of a cell's pin
+capacitance entries must not exceed the same limit (the specification, section 9: the kit median
+applies to every written entry). A written pin that lacks one of them fails; the median over the
+whole library's pin capacitance entries is reported.
 """
 from __future__ import annotations
 
@@ -74,6 +79,7 @@ class KitReport:
     per_type: dict
     pin_cap: Stat | None
     library: Stat
+    pin_cap_per_cell: dict = field(default_factory=dict)   # cell -> Stat of its pin capacitance entries
     problems: list = field(default_factory=list)   # structural misses found while comparing
 
 
@@ -127,11 +133,17 @@ def compare_cell(written: libread.Group, kit: libread.Group) -> tuple[list, list
         if len(wp) != 1:
             problems.append(f"{name}: input pin {kp.name} missing from the written library")
             continue
-        if "capacitance" not in wp[0].attrs:
-            problems.append(f"{name}: pin {kp.name} has no capacitance in the written library")
-        for a in PIN_CAP_ATTRS:
-            if a in kp.attrs and a in wp[0].attrs:
-                caps.append(Entry(name, "", kp.name, a, 0, 0, float(wp[0].attrs[a]), float(kp.attrs[a])))
+        kit_attrs = [a for a in PIN_CAP_ATTRS if a in kp.attrs]
+        if not kit_attrs:
+            raise CheckError(f"{name}: the kit's input pin {kp.name} has no {', '.join(PIN_CAP_ATTRS)} to compare with")
+        for a in kit_attrs:
+            if a not in wp[0].attrs:
+                problems.append(f"{name}: pin {kp.name} has no {a} in the written library")
+                continue
+            kv = float(kp.attrs[a])
+            if kv == 0.0:
+                raise CheckError(f"{name} pin {kp.name} {a}: the kit's value is 0, no relative error")
+            caps.append(Entry(name, "", kp.name, a, 0, 0, float(wp[0].attrs[a]), kv))
     return entries, caps, problems
 
 
@@ -152,7 +164,7 @@ def compare(written_path, kit_path=None, cells=None) -> KitReport:
     if not names:
         raise CheckError(f"{written_path}: no cells to compare")
     entries, caps, problems = [], [], []
-    per_cell = {}
+    per_cell, pin_cap_per_cell = {}, {}
     for n in names:
         if n not in w_cells:
             raise GateFailed(f"cell {n} is not in the written library {written_path}")
@@ -167,10 +179,15 @@ def compare(written_path, kit_path=None, cells=None) -> KitReport:
         caps += c
         problems += p
         per_cell[n] = Stat.of(e)
+        if c:
+            pin_cap_per_cell[n] = Stat.of(c)
+        elif not p:
+            # no pin entry and no pin named missing: the kit's cell has no input pin to compare
+            raise CheckError(f"cell {n}: no input pin capacitance to compare")
     per_type = {ty: Stat.of([x for x in entries if x.table == ty]) for ty in TABLE_TYPES}
     return KitReport(written=written_path, kit=kit_path, entries=entries, pin_caps=caps, per_cell=per_cell,
                      per_type=per_type, pin_cap=Stat.of(caps) if caps else None, library=Stat.of(entries),
-                     problems=problems)
+                     problems=problems, pin_cap_per_cell=pin_cap_per_cell)
 
 
 def judge(report: KitReport, limit: float = limits.KIT_MEDIAN_EXTRACTED) -> list[str]:
@@ -179,6 +196,10 @@ def judge(report: KitReport, limit: float = limits.KIT_MEDIAN_EXTRACTED) -> list
     for cell, s in report.per_cell.items():
         if not s.median <= limit:
             fails.append(f"{cell}: median error {100 * s.median:.3f}% > {100 * limit:g}% over {s.n} entries")
+    for cell, s in report.pin_cap_per_cell.items():
+        if not s.median <= limit:
+            fails.append(f"{cell}: pin capacitance median error {100 * s.median:.3f}% > {100 * limit:g}% "
+                         f"over {s.n} entries (worst {s.worst_where}, {100 * s.worst:.3f}%)")
     if not report.library.median <= limit:
         fails.append(f"library: median error {100 * report.library.median:.3f}% > {100 * limit:g}% "
                      f"over {report.library.n} entries")
@@ -197,7 +218,7 @@ def check(written_path, kit_path=None, limit: float = limits.KIT_MEDIAN_EXTRACTE
 def markdown(report: KitReport, limit: float = limits.KIT_MEDIAN_EXTRACTED) -> str:
     """The report as a Markdown table (errors in %)."""
     lines = [f"Kit median gate (the specification, section 9): limit {100 * limit:g}% on the median "
-             f"per cell and over the library", "",
+             f"per cell (its table entries; its pin capacitance entries) and over the library's table entries", "",
              "| scope | entries | median % | worst % | worst at | verdict |", "|---|---|---|---|---|---|"]
 
     def row(scope, s: Stat, gated: bool):
@@ -206,10 +227,12 @@ def markdown(report: KitReport, limit: float = limits.KIT_MEDIAN_EXTRACTED) -> s
 
     for c, s in report.per_cell.items():
         row(f"cell {c}", s, True)
+    for c, s in report.pin_cap_per_cell.items():
+        row(f"pin capacitance of {c}", s, True)
     for t, s in report.per_type.items():
         row(t, s, False)
     if report.pin_cap is not None:
-        row("pin capacitance", report.pin_cap, False)
+        row("pin capacitance (library)", report.pin_cap, False)
     row("library", report.library, True)
     for p in report.problems:
         lines.append(f"\nFAIL: {p}")

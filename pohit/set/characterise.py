@@ -39,113 +39,26 @@ SUPPLY_TYPES = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "vss",
 
 
 # --- Liberty boolean functions ----------------------------------------------------------------
-_FTOK = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
-
-
 def parse_function(text: str):
-    """A Liberty `function` string -> f(values: dict pin -> 0/1) -> 0/1.
+    """A Liberty `function` string -> f(values: dict pin -> 0/1) -> 0/1, by the one reader of
+    functions, pohit.timing.arcs.parse_function; what it cannot read raises SetError."""
+    from ..timing.arcs import FunctionError, parse_function as parse_expr
+    try:
+        expr = parse_expr(text)
+    except FunctionError as e:
+        raise SetError(f"function {text!r}: {e}") from None
 
-    Operators: ! and postfix ' (not), ^ (xor), & or * or juxtaposition (and), | or + (or);
-    parentheses; constants 0 and 1. Precedence as Liberty gives it, highest first: not, xor,
-    and, or. Anything else raises SetError."""
-    toks = []
-    for m in _FTOK.finditer(text):
-        if m.group(0).strip() == "":
-            continue
-        name, const, op = m.groups()
-        if name:
-            toks.append(("id", name))
-        elif const:
-            toks.append(("c", int(const)))
-        elif op in "!'^&*|+()":
-            toks.append(("op", op))
-        else:
-            raise SetError(f"function {text!r}: cannot read {op!r}")
-    if not toks:
-        raise SetError(f"function {text!r} is empty")
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else (None, None)
-
-    def take():
-        nonlocal pos
-        pos += 1
-        return toks[pos - 1]
-
-    def p_or():
-        node = p_and()
-        while peek() in (("op", "|"), ("op", "+")):
-            take()
-            r = p_and()
-            node = (lambda a, b: lambda v: a(v) | b(v))(node, r)
-        return node
-
-    def starts_factor(t):
-        return t[0] in ("id", "c") or t == ("op", "(") or t == ("op", "!")
-
-    def p_and():
-        node = p_xor()
-        while True:
-            t = peek()
-            if t in (("op", "&"), ("op", "*")):
-                take()
-            elif not starts_factor(t):
-                break
-            r = p_xor()
-            node = (lambda a, b: lambda v: a(v) & b(v))(node, r)
-        return node
-
-    def p_xor():
-        node = p_not()
-        while peek() == ("op", "^"):
-            take()
-            r = p_not()
-            node = (lambda a, b: lambda v: a(v) ^ b(v))(node, r)
-        return node
-
-    def p_not():
-        if peek() == ("op", "!"):
-            take()
-            a = p_not()
-            return lambda v: 1 - a(v)
-        node = p_atom()
-        while peek() == ("op", "'"):
-            take()
-            node = (lambda a: lambda v: 1 - a(v))(node)
-        return node
-
-    def p_atom():
-        t = peek()
-        if t[0] is not None:
-            take()
-        if t[0] == "id":
-            name = t[1]
-
-            def get(v, name=name):
-                if name not in v:
-                    raise SetError(f"function {text!r} uses {name}, which the vector does not set")
-                return int(v[name])
-            return get
-        if t[0] == "c":
-            c = t[1]
-            return lambda v: c
-        if t == ("op", "("):
-            node = p_or()
-            if peek() != ("op", ")"):
-                raise SetError(f"function {text!r}: no closing parenthesis")
-            take()
-            return node
-        raise SetError(f"function {text!r}: unexpected {t[1]!r}")
-
-    f = p_or()
-    if pos != len(toks):
-        raise SetError(f"function {text!r}: unread text from token {pos}")
+    def f(values: dict) -> int:
+        try:
+            return expr.eval(values)
+        except FunctionError as e:
+            raise SetError(f"function {text!r}: {e}") from None
+    f.variables = expr.variables()
     return f
 
 
 def function_inputs(text: str) -> set:
-    return {m.group(1) for m in _FTOK.finditer(text) if m.group(1)}
+    return set(parse_function(text).variables)
 
 
 @dataclass(frozen=True)

@@ -1,0 +1,294 @@
+"""Planted faults (the specification, sections 6.6 and 7).
+
+Each fault is a patch under tests/faults/ whose first lines say it is a deliberate test bug. A
+test copies the project (the files `git ls-files -co --exclude-standard` lists, from the
+repository this file lies in) to a temporary folder, applies the patch there with
+`patch -p1 --batch --forward` (a patch that does not apply cleanly fails the test), runs a fixed
+workload in a subprocess with the copy as cwd and PYTHONPATH (the workload checks that it
+imports pohit from the copy) and reads the values the workload prints. The fault must show as a
+value outside its tolerance on the state or arc it touches; a workload that crashes (an ngspice
+error, an exception) fails the test, it is not a catch. Each workload also runs once on an
+unpatched copy (the control), whose values must be within their tolerances, so that a catch is
+due to the fault. Tolerances come from this project's own pohit (not the copy's).
+
+| fault | patch | workload | caught by |
+|---|---|---|---|
+| 7.1 charge in pC instead of fC | 7_1_charge_in_pC.patch: the strike deck template converts q_fC with 1e-12 | workload_set.py | the strike deck's measured injected charge (qinj) against +-Q, tolerance QINJ_REL_TOL (0.5 %), and W against the separately written reference deck tests/cases/inv_1_set_direct.sp outside limits.unseen_bound, for inv_1 Y=0 and Y=1 |
+| 7.2 current in the wrong direction | 7_2_strike_direction.patch: the strike current source's terminals swapped in pohit/set/strike.py | workload_set.py | qinj of the wrong sign against +-Q, and W = 0 where the reference deck gives a pulse (outside limits.unseen_bound), for Y=0 and Y=1 |
+| 7.3 one transistor's length doubled | 7_3_length_doubled.patch: pohit/extract.py doubles the first device's l in the simulation netlist after LVS | workload_timing.py | the kit median of inv_1's tables over limits.KIT_MEDIAN_EXTRACTED (pohit.checks.kit_tables); its pin capacitance median misses too |
+| 7.4 rise and fall swapped on an arc | 7_4_rise_fall_swapped.patch: the Liberty writer writes each table under the other edge's name | workload_timing.py | the kit median of inv_1's tables over the limit (the kit's own rise and fall differ by more than it), and the unseen-points comparison outside limits.unseen_bound on every table type |
+| 7.5 a unit off by 1000 | 7_5_pin_cap_in_fF.patch: the Liberty writer writes input pin capacitances in fF in a pF library | workload_timing.py | the kit median of inv_1's pin capacitance entries over the limit (pohit.checks.kit_tables) |
+| 7.6 a wrong timing sense | 7_6_wrong_timing_sense.patch: the Liberty writer writes the other unate sense | workload_timing.py | the written timing_sense against the one a run of tests/cases/nldm_unseen_ref.sp shows (pohit.checks.unseen.compare_arc raises GateFailed naming both), and the kit gate's timing_sense problem |
+
+workload_set.py: inv_1, output Y at 0 and at 1, the product's strike deck and the reference
+deck at the fixed charges 0.1, 0.15, 120 and 200 fC (two below both states' Qcrit, two above).
+workload_timing.py: inv_1's arc A->Y and pin capacitance on the kit's whole 7x7 grid (2
+workers), written with pohit.liberty.write_library and judged by pohit.checks.kit_tables, with
+the senses and pohit.checks.unseen.compare_arc on the written arc.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from pohit import limits
+from pohit.checks.playback import REF_QIN_REL_TOL
+from pohit.set.strike import QINJ_REL_TOL
+
+REPO = Path(__file__).resolve().parents[1]
+FAULTS = REPO / "tests" / "faults"
+SPEC = REPO.parent / "shared" / "specification.md"
+
+PATCHES = {
+    "7.1": "7_1_charge_in_pC.patch",
+    "7.2": "7_2_strike_direction.patch",
+    "7.3": "7_3_length_doubled.patch",
+    "7.4": "7_4_rise_fall_swapped.patch",
+    "7.5": "7_5_pin_cap_in_fF.patch",
+    "7.6": "7_6_wrong_timing_sense.patch",
+}
+INV = "sky130_fd_sc_hd__inv_1"
+LIMIT = limits.KIT_MEDIAN_EXTRACTED
+LOW_FC = (0.1, 0.15)          # the workload's charges below both states' Qcrit
+HIGH_FC = (120.0, 200.0)      # and above it
+
+
+# --- copies, patches, workloads ------------------------------------------------------------------
+def project_files() -> list[str]:
+    out = subprocess.run(["git", "-C", str(REPO), "ls-files", "-z", "-co", "--exclude-standard"],
+                         capture_output=True, text=True)
+    assert out.returncode == 0, f"git ls-files failed in {REPO}: {out.stderr}"
+    files = [f for f in out.stdout.split("\0") if f]
+    assert "pohit/__init__.py" in files and "tests/faults/workload_set.py" in files
+    return files
+
+
+def make_copy(dest: Path) -> Path:
+    for rel in project_files():
+        src = REPO / rel
+        if not src.is_file():          # tracked but deleted in the working tree
+            continue
+        (dest / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(src, dest / rel)
+    return dest
+
+
+def apply_patch(copy: Path, patch: Path) -> str:
+    cmd = ["patch", "-p1", "--batch", "--forward", "-i", str(patch)]
+    r = subprocess.run(cmd, cwd=copy, capture_output=True, text=True)
+    assert r.returncode == 0, f"{patch.name} does not apply cleanly:\n{r.stdout}{r.stderr}"
+    assert not list(copy.rglob("*.rej")), f"{patch.name} left rejects"
+    return r.stdout
+
+
+def run_workload(copy: Path, workload: str, run_dir: Path) -> dict:
+    env = dict(os.environ, PYTHONPATH=str(copy))
+    r = subprocess.run([sys.executable, str(copy / "tests" / "faults" / f"workload_{workload}.py"), str(run_dir)],
+                       cwd=copy, env=env, capture_output=True, text=True)
+    # a workload that does not finish is never a catch: the fault must show as a value
+    assert r.returncode == 0, f"workload {workload} crashed in {copy}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"
+    lines = [ln for ln in r.stdout.splitlines() if ln.startswith("@@RESULT ")]
+    assert len(lines) == 1, f"workload {workload} printed {len(lines)} result lines"
+    res = json.loads(lines[0][len("@@RESULT "):])
+    assert Path(res["pohit"]).resolve().is_relative_to(copy.resolve()), res["pohit"]
+    return res
+
+
+@pytest.fixture(scope="module")
+def outcome(tmp_path_factory):
+    """outcome(fault or None, workload) -> the workload's values on a copy with that fault
+    planted (None: the control); each runs once per module."""
+    cache = {}
+
+    def get(fault, workload):
+        key = (fault, workload)
+        if key not in cache:
+            root = tmp_path_factory.mktemp(f"fault_{(fault or 'control').replace('.', '_')}_{workload}")
+            copy = make_copy(root / "copy")
+            if fault is not None:
+                apply_patch(copy, FAULTS / PATCHES[fault])
+            t = time.monotonic()
+            res = run_workload(copy, workload, root / "run")
+            res["elapsed_s"] = time.monotonic() - t
+            print(f"\n[{fault or 'control'} {workload}] {res['elapsed_s']:.1f} s")
+            cache[key] = res
+        return cache[key]
+    return get
+
+
+# --- the patches themselves (fast) -----------------------------------------------------------------
+def test_every_fault_of_section_7_has_a_patch():
+    assert SPEC.is_file(), f"the specification is missing: {SPEC}"
+    m = re.search(r"^## 7\. .*?$(.*?)(?=^## |\Z)", SPEC.read_text(), re.M | re.S)
+    assert m, "no section 7 in the specification"
+    listed = re.findall(r"^(7\.\d+) ", m.group(1), re.M)
+    assert listed and set(listed) == set(PATCHES)
+    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted(PATCHES.values())
+
+
+@pytest.mark.parametrize("fault", sorted(PATCHES))
+def test_patch_says_it_is_a_test_bug_and_applies(fault, tmp_path):
+    text = (FAULTS / PATCHES[fault]).read_text()
+    head = text[:text.index("\n--- a/")]
+    assert head.startswith(f"Deliberate test bug (the specification, section {fault}):")
+    touched = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+    assert touched and all(t.startswith("pohit/") for t in touched), touched   # never the checks' inputs
+    copy = make_copy(tmp_path / "copy")
+    before = {t: (copy / t).read_text() for t in touched}
+    apply_patch(copy, FAULTS / PATCHES[fault])
+    assert all((copy / t).read_text() != before[t] for t in touched)
+
+
+# --- SET faults ----------------------------------------------------------------------------------
+def _qinj_rel(p: dict, state: int) -> float:
+    want = p["q_fC"] if state == 0 else -p["q_fC"]
+    return abs(p["qinj_fC"] - want) / p["q_fC"]
+
+
+def _w_ok(p: dict):
+    """None when the product gave no width to compare, else W within limits.unseen_bound."""
+    if p["w_product_ps"] is None:
+        return None
+    return limits.within_unseen(p["w_product_ps"] * 1e-12, p["w_reference_ps"] * 1e-12)
+
+
+def _points(res, state):
+    got = [s for s in res["states"] if s["state"] == state]
+    assert len(got) == 1
+    pts = got[0]["points"]
+    assert [p["q_fC"] for p in pts] == list(LOW_FC + HIGH_FC)
+    return pts
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("state", [0, 1])
+def test_set_control_is_within_tolerance(outcome, state):
+    res = outcome(None, "set")
+    for p in _points(res, state):
+        assert p["product_judge_point"] == "ok", p
+        assert _qinj_rel(p, state) <= QINJ_REL_TOL, p
+        assert _w_ok(p) is True, p
+        # the reference's W: none below Qcrit, a pulse above it (so both kinds of miss can show)
+        assert (p["w_reference_ps"] == 0.0) == (p["q_fC"] in LOW_FC), p
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("state", [0, 1])
+def test_7_1_charge_in_pC_is_caught(outcome, state):
+    ctl = _points(outcome(None, "set"), state)
+    assert all(_qinj_rel(p, state) <= QINJ_REL_TOL and _w_ok(p) is True for p in ctl)
+    pts = _points(outcome("7.1", "set"), state)
+    sign = 1 if state == 0 else -1
+    for p in pts:
+        # the deck's own measured injected charge: 1000 times Q, far outside 0.5 %
+        assert _qinj_rel(p, state) > QINJ_REL_TOL and _qinj_rel(p, state) > REF_QIN_REL_TOL
+        assert sign * p["qinj_fC"] / p["q_fC"] == pytest.approx(1000, rel=QINJ_REL_TOL), p
+    for p in pts:
+        if p["q_fC"] in LOW_FC:
+            # below Qcrit the reference deck gives no pulse; the product's 1000-fold strike does
+            assert p["w_reference_ps"] == 0.0 and p["w_product_ps"] is not None
+            assert _w_ok(p) is False, p
+            assert p["w_product_ps"] * 1e-12 > 10 * limits.unseen_bound(0.0), p
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("state", [0, 1])
+def test_7_2_wrong_direction_is_caught(outcome, state):
+    ctl = _points(outcome(None, "set"), state)
+    assert all(_qinj_rel(p, state) <= QINJ_REL_TOL and _w_ok(p) is True for p in ctl)
+    pts = _points(outcome("7.2", "set"), state)
+    sign = 1 if state == 0 else -1
+    for p in pts:
+        # charge of the wrong sign: -Q where +Q is due (and the other way round)
+        assert _qinj_rel(p, state) > QINJ_REL_TOL
+        assert -sign * p["qinj_fC"] / p["q_fC"] == pytest.approx(1.0, rel=QINJ_REL_TOL), p
+    for p in pts:
+        if p["q_fC"] in HIGH_FC:
+            # the node is pushed away from VDD/2, so no pulse where the reference deck has one
+            assert p["w_product_ps"] == 0.0 and p["w_reference_ps"] > 100.0, p
+            assert _w_ok(p) is False, p
+
+
+# --- timing faults -------------------------------------------------------------------------------
+@pytest.mark.slow
+def test_timing_control_is_within_tolerance(outcome):
+    res = outcome(None, "timing")
+    k = res["kit"]
+    assert k["fails"] == [] and k["problems"] == [], k["fails"]
+    assert k["per_cell"][INV]["median"] <= LIMIT
+    assert k["pin_cap_per_cell"][INV]["median"] <= LIMIT
+    assert res["sense"] == {**res["sense"], "written": "negative_unate", "function": "negative_unate",
+                            "reference_run": "negative_unate"}
+    assert res["unseen"]["raised"] is None and res["unseen"]["points"] == 20
+    assert [d["l"] for d in res["devices"]] == [0.15, 0.15]
+    # the arc's rise and fall differ by more than the tolerance (the specification, section 7.4)
+    assert res["rise_fall"]["kit"]["cell"] > LIMIT and res["rise_fall"]["kit"]["transition"] > LIMIT
+    assert res["rise_fall"]["product"]["cell"] > LIMIT and res["rise_fall"]["product"]["transition"] > LIMIT
+
+
+@pytest.mark.slow
+def test_7_3_length_doubled_is_caught(outcome):
+    ctl = outcome(None, "timing")
+    assert ctl["kit"]["per_cell"][INV]["median"] <= LIMIT
+    res = outcome("7.3", "timing")
+    # the simulation netlist has one device's l doubled, and LVS passed before it
+    assert sorted(d["l"] for d in res["devices"]) == [0.15, 0.3]
+    k = res["kit"]
+    assert k["per_cell"][INV]["median"] > LIMIT, k["per_cell"]
+    assert any(f.startswith(f"{INV}: median error") for f in k["fails"]), k["fails"]
+    assert k["pin_cap_per_cell"][INV]["median"] > LIMIT      # the doubled gate adds input capacitance
+
+
+@pytest.mark.slow
+def test_7_4_rise_fall_swapped_is_caught(outcome):
+    ctl = outcome(None, "timing")
+    assert ctl["kit"]["per_cell"][INV]["median"] <= LIMIT
+    assert all(w["ok"] for w in ctl["unseen"]["worst"].values())
+    res = outcome("7.4", "timing")
+    k = res["kit"]
+    assert k["per_cell"][INV]["median"] > LIMIT, k["per_cell"]
+    assert any(f.startswith(f"{INV}: median error") for f in k["fails"]), k["fails"]
+    for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        assert k["per_type"][t]["median"] > LIMIT, (t, k["per_type"][t])
+    # the written tables against runs of the separately written reference deck at unseen points
+    assert res["unseen"]["raised"] is None
+    for t, w in res["unseen"]["worst"].items():
+        assert not w["ok"] and w["error_ps"] > w["bound_ps"], (t, w)
+
+
+@pytest.mark.slow
+def test_7_5_unit_off_by_1000_is_caught(outcome):
+    res, ctl = outcome("7.5", "timing"), outcome(None, "timing")
+    assert ctl["kit"]["pin_cap_per_cell"][INV]["median"] <= LIMIT
+    k = res["kit"]
+    assert k["pin_cap_per_cell"][INV]["median"] > LIMIT
+    assert len(k["pin_caps"]) == 3 and all(e["rel"] > LIMIT for e in k["pin_caps"]), k["pin_caps"]
+    assert [f for f in k["fails"] if "pin capacitance" in f and INV in f], k["fails"]
+    assert k["per_cell"][INV]["median"] <= LIMIT          # its tables are untouched
+    for a, v in res["written_pin"].items():
+        assert v == pytest.approx(1000 * ctl["written_pin"][a], rel=1e-6)
+
+
+@pytest.mark.slow
+def test_7_6_wrong_timing_sense_is_caught(outcome):
+    ctl = outcome(None, "timing")
+    assert ctl["sense"]["written"] == ctl["sense"]["reference_run"] == "negative_unate"
+    res = outcome("7.6", "timing")
+    s = res["sense"]
+    assert s["written"] == "positive_unate"
+    assert s["reference_run"] == "negative_unate" and s["function"] == "negative_unate"
+    assert s["written"] != s["reference_run"]
+    u = res["unseen"]
+    assert u["raised"] == "GateFailed"
+    assert "'positive_unate'" in u["message"] and "'negative_unate'" in u["message"]
+    k = res["kit"]
+    assert any("timing_sense 'positive_unate'" in p and "'negative_unate'" in p for p in k["problems"])
+    assert any("timing_sense" in f for f in k["fails"])
