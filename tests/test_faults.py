@@ -67,7 +67,7 @@ def project_files() -> list[str]:
                          capture_output=True, text=True)
     assert out.returncode == 0, f"git ls-files failed in {REPO}: {out.stderr}"
     files = [f for f in out.stdout.split("\0") if f]
-    assert "pohit/__init__.py" in files and "tests/faults/workload_set.py" in files
+    assert "pohit/__init__.py" in files and "tests/fault_workloads/workload_set.py" in files
     return files
 
 
@@ -91,7 +91,7 @@ def apply_patch(copy: Path, patch: Path) -> str:
 
 def run_workload(copy: Path, workload: str, run_dir: Path) -> dict:
     env = dict(os.environ, PYTHONPATH=str(copy))
-    r = subprocess.run([sys.executable, str(copy / "tests" / "faults" / f"workload_{workload}.py"), str(run_dir)],
+    r = subprocess.run([sys.executable, str(copy / "tests" / "fault_workloads" / f"workload_{workload}.py"), str(run_dir)],
                        cwd=copy, env=env, capture_output=True, text=True)
     # a workload that does not finish is never a catch: the fault must show as a value
     assert r.returncode == 0, f"workload {workload} crashed in {copy}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"

@@ -17,20 +17,16 @@ Usage: python workload_set.py <run folder>; prints one line `@@RESULT <json>`.
 """
 from __future__ import annotations
 
-import json
-import sys
 from pathlib import Path
+
+from common import pohit_from_copy, run
 
 CHARGES_FC = (0.1, 0.15, 120.0, 200.0)   # two far below both states' Qcrit, two above it
 STATES = ((0, {"A": 1}), (1, {"A": 0}))
 
 
 def main(run_root: Path) -> dict:
-    import pohit
-    here = Path.cwd().resolve()
-    src = Path(pohit.__file__).resolve()
-    if here not in src.parents:
-        raise SystemExit(f"pohit imported from {src}, not from the copy {here}")
+    here, src = pohit_from_copy()
     from pohit.checks import playback
     from pohit.extract import extract_and_lvs
     from pohit.kit import load_kit
@@ -73,5 +69,4 @@ def main(run_root: Path) -> dict:
 
 
 if __name__ == "__main__":
-    result = main(Path(sys.argv[1]).resolve())
-    print("@@RESULT " + json.dumps(result))
+    run(main)

@@ -25,9 +25,9 @@ Usage: python workload_timing.py <run folder>; prints one line `@@RESULT <json>`
 """
 from __future__ import annotations
 
-import json
-import sys
 from pathlib import Path
+
+from common import pohit_from_copy, run
 
 import numpy as np
 
@@ -36,11 +36,7 @@ WORKERS = 2
 
 
 def main(run_root: Path) -> dict:
-    import pohit
-    here = Path.cwd().resolve()
-    src = Path(pohit.__file__).resolve()
-    if here not in src.parents:
-        raise SystemExit(f"pohit imported from {src}, not from the copy {here}")
+    here, src = pohit_from_copy()
     from pohit import libread
     from pohit.checks import GateFailed, kit_tables, unseen
     from pohit.extract import extract_and_lvs, parse_netlist
@@ -110,5 +106,4 @@ def main(run_root: Path) -> dict:
 
 
 if __name__ == "__main__":
-    result = main(Path(sys.argv[1]).resolve())
-    print("@@RESULT " + json.dumps(result))
+    run(main)
