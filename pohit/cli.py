@@ -38,7 +38,7 @@ def main(argv=None) -> int:
         cmd = "pohit " + " ".join(shlex.quote(x) for x in (argv if argv is not None else sys.argv[1:]))
         try:
             res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd)
-        except KitError as e:
+        except (KitError, ValueError) as e:
             print(f"pohit: {e}", file=sys.stderr)
             return 2
         for k, v in res.gates.items():

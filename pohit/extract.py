@@ -38,10 +38,13 @@ class Device:
     def area_on(self, node: str) -> float:
         """Diffusion area (um2, at the netlist's scale) of this device's terminals on `node`."""
         a = 0.0
-        if self.d == node:
-            a += self.params.get("ad", 0.0)
-        if self.s == node:
-            a += self.params.get("as", 0.0)
+        try:
+            if self.d == node:
+                a += self.params["ad"]
+            if self.s == node:
+                a += self.params["as"]
+        except KeyError as e:
+            raise ExtractError(f"device {self.name} has no {e.args[0]} in the extraction") from None
         return a
 
     @property

@@ -5,11 +5,15 @@ Ppulse(W) tables, the <cell>.set.json files, the error histogram and one Liberty
 <out>/<library>/<corner>/, runs every check on what it wrote, and writes report.md there and
 UNMET.md in <out>.
 
-What misses is handled as the specification asks: a SET state whose fit misses the playback
-gate is left out of the tables; a timing cell whose kit median misses, or an arc that misses the
-unseen-points gate, is left out of the written library. Each stands in UNMET.md with its measured
-error. The checks on the written library itself (OpenSTA read, Yosys map, kit median, unseen
-points, timed path) must all pass, else run() reports them as failed and the command exits 1.
+What misses is handled as the specification asks. A SET state whose fit misses the playback
+gate is left out of the tables and stands in UNMET.md with its measured error (the fit form is a
+later study). A timing cell whose kit median misses, or an arc that misses the unseen-points gate,
+is left out of the written library and stands in UNMET.md with its measured error; the accuracy
+gate it missed fails all the same (section 6.5: an accuracy gate fails CI and never stands on
+that list only). The checks on the written library (OpenSTA read, Yosys map, kit median, unseen
+points, timed path, kit median on plain netlists) must all pass, else run() reports them as failed
+and the command exits 1. A stage that fails is reported as failed; what the stages before it
+made is still written.
 """
 from __future__ import annotations
 
@@ -67,6 +71,7 @@ def git_commit(repo: Path) -> str:
 # SET
 # ------------------------------------------------------------------------------------------------
 def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome) -> None:
+    from .set.bisect import qcrit_agrees
     from .set.characterise import characterise_cell
     from .set.write import write_cell
 
@@ -91,7 +96,18 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
                 f"({s.qcrit_fine_fC:.3f}) | {s.qmax_fC:.3f} | {s.area_cm2:.3e} | {s.w_range_ps[0]:.2f}-{s.w_range_ps[1]:.2f} "
                 f"| {len(pb.unseen_fC)} | {w3.max_abs_error_s * 1e12:.2f} ({w3.worst_ratio:.2f}) / "
                 f"{w4.max_abs_error_s * 1e12:.2f} ({w4.worst_ratio:.2f}) | {'written' if s.passed else 'left out'} |")
-            if not s.passed:
+            if not pb.sample_check.passed:
+                # the product's strike deck against the separately written one at two sample
+                # charges: a miss is a fault of the product, not a fit to study, so it fails CI
+                sc = pb.sample_check
+                res.gate(f"SET strike deck against the reference deck {cell} {s.pin}={s.state} (6.4)", False,
+                         f"worst {sc.worst_error_s * 1e12:.3f} ps at {pb.sample_check_fC[sc.worst_index]:.3f} fC, "
+                         f"{sc.worst_ratio:.2f} times its bound")
+            if s.ppulse is None:
+                res.unmet.append(Row(
+                    f"SET W(Q)/Ppulse(W) of {cell} {s.pin}={s.state}", "3.10",
+                    "no Ppulse(W) table could be made from the fit; its tables are left out", s.ppulse_error or ""))
+            elif not s.passed:
                 j = pb.worst
                 res.unmet.append(Row(
                     f"SET W(Q)/Ppulse(W) of {cell} {s.pin}={s.state}", "3.9, 6.4, 9 (unseen_rel, unseen_abs)",
@@ -103,14 +119,15 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
         lines += ["", "F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; "
                   "they are not sky130 data.", ""]
         res.report += lines
-        res.gate(f"SET Qcrit agreement {cell}", True,
-                 "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states))
+        res.gate(f"SET Qcrit agreement {cell} (3.5)", all(qcrit_agrees(s.qcrit_fC, s.qcrit_fine_fC) for s in cr.states),
+                 "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
+                 + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
 
 
 # ------------------------------------------------------------------------------------------------
 # timing
 # ------------------------------------------------------------------------------------------------
-def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int) -> Path:
+def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int) -> Path | None:
     from .checks import kit_tables, opensta, path, unseen, yosys
     from .liberty import library_name, write_library
     from .timing.nldm import characterise_cell, exclusions
@@ -123,47 +140,47 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
         timed.append(ct)
     res.facts["timing_sweeps_s"] = round(time.monotonic() - t, 1)
     exclude = list(exclusions(timed))
+    dropped = {"kit median": [], "unseen points": []}   # what a gate's miss left out, by gate
     for c in timed:
         for a in c.arcs:
             if a.failed:
-                res.unmet.append(Row(f"timing arc {c.cell} {a.related_pin}->{a.out_pin}", "5",
-                                     f"its sweep did not complete: {a.failed}"))
+                res.unmet.append(Row(f"timing arc {c.cell.split('__')[-1]} {a.related_pin}->{a.out_pin}", "5",
+                                     f"its sweep did not complete; left out of the written library: {a.failed}"))
+        if c.cell in exclude:
+            res.unmet.append(Row(f"timing of {c.cell.split('__')[-1]}", "5",
+                                 "an input pin capacitance was not measured; left out of the written library",
+                                 "; ".join(c.failed)))
+    limit_txt = f"the specification's limit {limits.SPEC['kit_median_extracted'][0]:g}%"
 
     # Candidate library: every cell measured; the gates per cell and arc decide what is written.
     cand = runs / "candidate" / f"{library_name(kit)}.lib"
     cand.parent.mkdir(parents=True, exist_ok=True)
     write_library(cand, timed, kit, exclude=exclude)
-    rep = kit_tables.compare(cand)
+    rep = kit_tables.compare(cand, kit.reference_liberty)
     for cname, st in rep.per_cell.items():
         cap = rep.pin_cap_per_cell.get(cname)
-        if cap is not None and not cap.median <= limits.KIT_MEDIAN_EXTRACTED:
-            exclude.append(cname)
-            res.unmet.append(Row(f"timing of {cname.split('__')[-1]}", "5, 9 (kit_median_extracted)",
-                                 "its input pin capacitance misses the kit's by more than the limit; left out of "
-                                 "the written library",
-                                 f"median {100 * cap.median:.2f}% over {cap.n} entries (limit "
-                                 f"{limits.SPEC['kit_median_extracted'][0]:g}%)"))
-            continue
-        if not st.median <= limits.KIT_MEDIAN_EXTRACTED:
-            exclude.append(cname)
-            res.unmet.append(Row(f"timing of {cname.split('__')[-1]}", "5, 9 (kit_median_extracted)",
-                                 "its median error against the kit's tables misses the limit; left out of the "
-                                 "written library",
-                                 f"median {100 * st.median:.2f}% over {st.n} entries (limit "
-                                 f"{limits.SPEC['kit_median_extracted'][0]:g}%)"))
+        for what, stat in (("tables", st), ("input pin capacitance", cap)):
+            if stat is not None and not stat.median <= limits.KIT_MEDIAN_EXTRACTED:
+                exclude.append(cname)
+                dropped["kit median"].append(f"{cname.split('__')[-1]} {what} {100 * stat.median:.2f}%")
+                res.unmet.append(Row(f"timing of {cname.split('__')[-1]}", "5, 9 (kit_median_extracted)",
+                                     f"the median error of its {what} against the kit's misses {limit_txt}; "
+                                     "left out of the written library",
+                                     f"median {100 * stat.median:.2f}% over {stat.n} entries, worst "
+                                     f"{100 * stat.worst:.1f}% at {stat.worst_where}"))
+                break
     nets = {kit.cell_name(c): extracted[c].rc_netlist for c in cells}
-    upts = []
     for c in timed:
         if c.cell in exclude:
             continue
         pts = unseen.compare_cell(cand, c.cell, nets[c.cell], runs / "unseen_candidate" / c.cell, kit=kit)
-        upts += pts
         for arc in sorted({p.arc for p in pts}):
             ap = [p for p in pts if p.arc == arc]
             if unseen.judge(ap):
                 rel, out = arc.split("->")
                 exclude.append((c.cell, rel, out))
                 w = max(ap, key=lambda p: p.ratio)
+                dropped["unseen points"].append(f"{c.cell.split('__')[-1]} {arc}")
                 res.unmet.append(Row(f"timing arc {c.cell.split('__')[-1]} {arc}", "5, 9 (unseen_rel, unseen_abs)",
                                      "the written table misses direct runs at unseen points; arc left out of the "
                                      "written library",
@@ -172,39 +189,55 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
                                      f"({100 * w.error_s / w.reference_s:.1f}%)"))
 
     lib = out_dir / f"{library_name(kit)}.lib"
+    asked = [kit.cell_name(c) for c in cells]
+    if all(c.cell in exclude for c in timed):
+        res.gate("the library holds every cell asked (5)", False,
+                 f"every cell asked ({', '.join(cells)}) was left out: no library written")
+        for g, items in dropped.items():
+            if items:
+                res.gate(f"{g} (9)", False, "left out of the written library for missing it: " + "; ".join(items))
+        return None
     wr = write_library(lib, timed, kit, exclude=exclude)
     res.files.append(lib)
     res.facts["library_cells"] = wr.cells
     res.facts["library_left_out"] = wr.left_out
-    written = [c for c in wr.cells]
+    res.gate("the library holds every cell asked (5)", sorted(wr.cells) == sorted(asked),
+             f"written {', '.join(c.split('__')[-1] for c in wr.cells) or 'none'}; asked "
+             f"{', '.join(cells)}; left out: {wr.left_out or 'nothing'}")
 
     # Checks on the written library: each failing CI when missed.
     def gate(name, fn):
         try:
             detail = fn()
             res.gate(name, True, detail or "")
-        except (CheckFailed, Exception) as e:  # a check that cannot run fails
+        except Exception as e:  # a check that misses, or cannot run, fails
             res.gate(name, False, f"{type(e).__name__}: {e}")
 
     gate("OpenSTA reads the library (6.2)",
          lambda: "; ".join(f"{l.library}: {len(l.cells)} cells" for l in
-                           opensta.read_check([lib], runs / "opensta", required_cells=written)))
+                           opensta.read_check([lib], runs / "opensta", required_cells=asked)))
     gate("Yosys maps adder2 (6.3)",
          lambda: (lambda m: f"cells {m.cells}, area {m.area}")(yosys.map_check(lib, run_dir=runs / "yosys")))
 
     def kit_gate():
-        r = kit_tables.check(lib)
+        r = kit_tables.check(lib, kit.reference_liberty)
         res.report.extend(["## Kit median (the specification, section 9, kit_median_extracted)", "",
                            kit_tables.markdown(r), ""])
+        if dropped["kit median"]:
+            raise GateFailed("left out of the written library for missing it: " + "; ".join(dropped["kit median"]))
         return f"library median {100 * r.library.median:.2f}%"
     gate("kit median (9)", kit_gate)
-    try:
-        res.report.extend(drive_report(lib, kit))
-    except Exception as e:  # a report section, not a gate: say that it is missing and why
-        res.report.extend(["## Output drive against the kit's tables", "", f"not made: {type(e).__name__}: {e}", ""])
+
+    def drive():
+        lines = drive_report(lib, kit)
+        res.report.extend(lines)
+        return f"{len(lines) - 7} arcs"
+    gate("output drive report", drive)
 
     def unseen_gate():
-        pts = unseen.check(lib, written, runs / "unseen", kit=kit, netlists=nets)
+        if dropped["unseen points"]:
+            raise GateFailed("arcs left out of the written library for missing it: " + "; ".join(dropped["unseen points"]))
+        pts = unseen.check(lib, wr.cells, runs / "unseen", kit=kit, netlists=nets)
         res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
                            unseen.markdown(pts), ""])
         w = max(pts, key=lambda p: p.ratio)
@@ -297,11 +330,19 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
     from .extract import extract_and_lvs
 
     t0 = time.monotonic()
+    if not set_cells and not timing_cells:
+        raise ValueError("nothing to run: no SET cell and no timing cell asked")
     kit = load_kit(kit_name, corner)
     out = Path(out).resolve()
     out_dir = out / kit.library / corner
     runs = out / "runs"
+    # a run starts afresh: nothing of an earlier run may stand beside this one's report
+    for d in (out_dir, runs):
+        if d.exists():
+            shutil.rmtree(d)
+    (out / "UNMET.md").unlink(missing_ok=True)
     out_dir.mkdir(parents=True, exist_ok=True)
+    runs.mkdir(parents=True, exist_ok=True)
     res = Outcome()
     res.facts.update(command=command, commit=git_commit(Path(__file__).resolve().parents[1]),
                      date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),

@@ -1,8 +1,9 @@
 """The project's limits and method constants.
 
 Every value here is one of the specification's (section 9's table, by the same name).
-tests/test_limits.py reads that table from ../shared/specification.md and compares each
-constant with it, so a value changed here without the specification fails CI.
+tests/test_spec_values.py reads that table from the specification (in shared/, beside the
+repository) and compares each constant with it, so a value changed here without the
+specification fails CI.
 Units are the table's own; the SI forms below them are derived, not separate limits.
 """
 
@@ -57,8 +58,9 @@ BORROWED_FROM = "Pulse-width generation probability for gate SER, section 4.1 (F
 # Wider bounds. The specification, section 9: "A wider bound than a limit here needs a measured
 # reason, is one figure for a class of arcs, and is at most twice the limit; never a single
 # point's." Each entry: (table type, timing_sense) -> (factor on unseen_rel and unseen_abs, reason).
-# The reason's figures come from the run named in README.md; UNMET.md keeps the base limit's miss
-# on the list while a wider bound is in use.
+# The reason's figures come from the main job's unseen-points check (each run's report.md gives
+# them afresh; README.md names the run quoted here); UNMET.md keeps the base limit's miss on the
+# list while a wider bound is in use.
 WIDER_UNSEEN = {
     ("cell_fall", "negative_unate"): (
         2.0,

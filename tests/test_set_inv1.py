@@ -1,6 +1,6 @@
 """Full SET characterisation of sky130_fd_sc_hd__inv_1 (output Y at 0 and at 1) with playback
 against the separately written deck tests/cases/inv_1_set_direct.sp, and its reported figures
-checked against independent readings: Qcrit and W by the reference deck, Qmax by its formula,
+checked against independent readings: Qcrit and W by the reference deck, Qmax by the specification's formula (section 3.7) written out with its numbers,
 A from the extracted netlist's text by a separate regex."""
 import json
 import math

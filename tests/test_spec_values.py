@@ -1,7 +1,7 @@
 """The project's figures against the specification's: section 9's table, row by row, against
 pohit.limits.SPEC; section 2.1's kit and conditions against the kit record the checks use; and
 the timed path's constraints against the kit's table grids. The specification lies beside the
-repository (../shared/specification.md); a missing file fails, it is not skipped."""
+repository, in shared/; a missing file fails, it is not skipped."""
 import re
 from pathlib import Path
 

@@ -1,5 +1,5 @@
 """NLDM sweeps (pohit.timing.nldm): kit grid and conventions, point checks, and one real small
-sweep of inv_1's extracted netlist against the hand-written reference deck
+sweep of inv_1's extracted netlist against the separately written reference deck
 tests/cases/inv_1_arc_ref.sp."""
 import re
 import shutil
@@ -40,7 +40,7 @@ def inv_sweep(kit, inv_netlist, tmp_path_factory):
 
 
 def run_reference(netlist: Path, models: list, run_dir: Path) -> dict:
-    """Run the hand-written reference deck with ngspice directly and read its measures."""
+    """Run the separately written reference deck with ngspice directly and read its measures."""
     run_dir.mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / "inv_1_arc_ref.sp", run_dir / "ref.sp")
     shutil.copy(netlist, run_dir / "cell.spice")

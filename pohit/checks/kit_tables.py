@@ -195,13 +195,13 @@ def judge(report: KitReport, limit: float = limits.KIT_MEDIAN_EXTRACTED) -> list
     fails = list(report.problems)
     for cell, s in report.per_cell.items():
         if not s.median <= limit:
-            fails.append(f"{cell}: median error {100 * s.median:.3f}% > {100 * limit:g}% over {s.n} entries")
+            fails.append(f"{cell}: median error {100 * s.median:.3f}% > the specification's limit of {100 * limit:g}% over {s.n} entries")
     for cell, s in report.pin_cap_per_cell.items():
         if not s.median <= limit:
-            fails.append(f"{cell}: pin capacitance median error {100 * s.median:.3f}% > {100 * limit:g}% "
+            fails.append(f"{cell}: pin capacitance median error {100 * s.median:.3f}% > the specification's limit of {100 * limit:g}% "
                          f"over {s.n} entries (worst {s.worst_where}, {100 * s.worst:.3f}%)")
     if not report.library.median <= limit:
-        fails.append(f"library: median error {100 * report.library.median:.3f}% > {100 * limit:g}% "
+        fails.append(f"library: median error {100 * report.library.median:.3f}% > the specification's limit of {100 * limit:g}% "
                      f"over {report.library.n} entries")
     return fails
 

@@ -269,7 +269,7 @@ def judge(sta_s: dict, ref_s: dict, limit: float = limits.PATH_REL) -> list[str]
         rel = abs(s - r) / r
         if not rel <= limit:
             fails.append(f"{e} input: STA {s * 1e12:.2f} ps, ngspice {r * 1e12:.2f} ps, error {100 * rel:.3f}% "
-                         f"> {100 * limit:g}%")
+                         f"> the specification's limit of {100 * limit:g}%")
     return fails
 
 

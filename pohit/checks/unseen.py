@@ -63,6 +63,12 @@ class LibFigures:
     name: str
 
 
+def _required(a: dict, key: str, path) -> str:
+    if key not in a:
+        raise CheckError(f"{path}: no {key}")
+    return a[key]
+
+
 def _same(a: dict, k1: str, k2: str) -> float:
     for k in (k1, k2):
         if k not in a:
@@ -95,7 +101,7 @@ def library_figures(path) -> LibFigures:
         output_pct=_same(a, "output_threshold_pct_rise", "output_threshold_pct_fall"),
         slew_lo_pct=_same(a, "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall"),
         slew_hi_pct=_same(a, "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"),
-        slew_derate=float(a.get("slew_derate_from_library", 1.0)),
+        slew_derate=float(_required(a, "slew_derate_from_library", path)),
         vdd=float(a["nom_voltage"]) if "nom_voltage" in a else None,
         name=head.name)
 

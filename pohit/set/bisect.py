@@ -33,7 +33,7 @@ MAX_EVALUATIONS = 40          # runs of one bisection, bracket search included
 
 
 class QcritDisagreement(SetError):
-    """The finer bisection's Qcrit differs from the coarse one by more than the limit."""
+    """The finer bisection's Qcrit differs from the coarse one by more than the specification's limit."""
 
 
 @dataclass

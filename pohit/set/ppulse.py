@@ -9,7 +9,11 @@ edges are mapped back to charges through the fit (which must rise monotonically 
 [Qcrit, Qmax], else PpulseError); each interval's Pcharge = Pcollect(q_lo) - Pcollect(q_hi) is
 divided by its width in ps (the document's eq. 5 and 6; the finite form of dQ/dW). The table's
 integral sum(Ppulse * dW) must equal Pcollect(Qcrit) - Pcollect(Qmax) to a relative
-IDENTITY_REL_TOL, else PpulseError.
+IDENTITY_REL_TOL, else PpulseError. That sum telescopes, so it checks the table's scaling only;
+each interval is therefore also integrated afresh in W, by adaptive quadrature of the
+density pdf(Q(W)) / W'(Q(W)) (pdf(Q) = Pcollect(Q) / Qs, Q(W) by inverting the fit at every
+node): every interval's Pcharge and the whole must agree with it to QUADRATURE_REL_TOL, else
+PpulseError. A wrong interval edge, a wrong inversion or a wrong dQ/dW shows there.
 
 quadratic_report() tells whether a degree-2 fit gives negative probability on [Qcrit, Qmax]
 (section 3.11): the same split in charge, each interval's Pcharge divided by its change of W.
@@ -28,6 +32,8 @@ from .fit import PolyFit
 
 N_INTERVALS = 40              # n of the specification, section 3.10
 IDENTITY_REL_TOL = 1e-9       # relative: table integral against Pcollect(Qcrit) - Pcollect(Qmax)
+QUADRATURE_REL_TOL = 1e-6     # relative: each interval's Pcharge against its quadrature in W
+QUADRATURE_EPSREL = 1e-10     # asked of the adaptive quadrature
 BORROWED_NOTE = ("F, K and Qs are borrowed values of Pulse-width generation probability for gate SER, "
                  "section 4.1, not sky130 data")
 
@@ -84,6 +90,36 @@ def identity_holds(integral: float, expected: float, rel_tol: float = IDENTITY_R
     return abs(integral - expected) <= rel_tol * expected
 
 
+def density_per_s_per_ps(fit: PolyFit, w_ps, qcrit_fC: float, qmax_fC: float, area_cm2: float) -> np.ndarray:
+    """Ppulse as a density in W (1/s per ps) at widths w_ps: pdf(Q(W)) * dQ/dW, with
+    pdf(Q) = -dPcollect/dQ = Pcollect(Q) / Qs and dQ/dW = 1 / W'(Q), Q(W) from the fit."""
+    out = []
+    for w in np.atleast_1d(w_ps):
+        q = brentq(lambda x: float(fit(x)) - w, qcrit_fC, qmax_fC, xtol=1e-12, rtol=1e-14)
+        out.append(float(pcollect(q, area_cm2)) / limits.CHARGE_QS_FC / float(fit.slope(q)))
+    return np.array(out)
+
+
+def quadrature_pcharge(fit: PolyFit, w_edges_ps, qcrit_fC: float, qmax_fC: float, area_cm2: float) -> np.ndarray:
+    """Each interval's probability (1/s) as the integral over W of the density, by adaptive
+    quadrature (scipy.integrate.quad, relative accuracy QUADRATURE_EPSREL)."""
+    from scipy.integrate import quad
+    out = []
+    scale = float(pcollect(qcrit_fC, area_cm2))
+    for a, b in zip(w_edges_ps[:-1], w_edges_ps[1:]):
+        val, _ = quad(lambda w: float(density_per_s_per_ps(fit, w, qcrit_fC, qmax_fC, area_cm2)[0]) / scale,
+                      a, b, epsrel=QUADRATURE_EPSREL, epsabs=0.0, limit=200)
+        out.append(val * scale)
+    return np.array(out)
+
+
+def quadrature_agrees(table_pcharge, quad_pcharge, rel_tol: float = QUADRATURE_REL_TOL) -> bool:
+    t, q = np.asarray(table_pcharge, dtype=float), np.asarray(quad_pcharge, dtype=float)
+    if t.shape != q.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(q))):
+        raise PpulseError("table and quadrature are not comparable arrays of numbers")
+    return bool(np.all(np.abs(t - q) <= rel_tol * np.abs(q)) and abs(t.sum() - q.sum()) <= rel_tol * abs(q.sum()))
+
+
 def ppulse_table(fit: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
                  n: int = N_INTERVALS) -> PpulseTable:
     _check_range(fit, qcrit_fC, qmax_fC, n)
@@ -111,6 +147,14 @@ def ppulse_table(fit: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
     if not identity_holds(integral, expected):
         raise PpulseError(f"sum(Ppulse*dW) = {integral:.9g}/s differs from Pcollect(Qcrit) - Pcollect(Qmax) = "
                           f"{expected:.9g}/s by {table.residual:.3g} (relative), more than {IDENTITY_REL_TOL}")
+    quad = quadrature_pcharge(fit, w_edges, qcrit_fC, qmax_fC, area_cm2)
+    if not quadrature_agrees(pcharge, quad):
+        k = int(np.argmax(np.abs(pcharge - quad) / np.abs(quad)))
+        raise PpulseError(f"interval {k} ({w_edges[k]:.4g}..{w_edges[k + 1]:.4g} ps): Pcharge {pcharge[k]:.9g}/s, its "
+                          f"quadrature in W {quad[k]:.9g}/s: off by more than {QUADRATURE_REL_TOL} (relative)")
+    if not identity_holds(float(quad.sum()), expected, QUADRATURE_REL_TOL):
+        raise PpulseError(f"the quadrature of Ppulse over W, {quad.sum():.9g}/s, misses Pcollect(Qcrit) - "
+                          f"Pcollect(Qmax) = {expected:.9g}/s by more than {QUADRATURE_REL_TOL} (relative)")
     return table
 
 

@@ -66,6 +66,8 @@ def state_record(r) -> dict:
         "qmax_fC": r.qmax_fC, "area_um2": r.area_um2, "area_cm2": r.area_cm2,
         "off_devices_on_node": list(r.off_devices),
         "samples": len(r.samples), "w_range_ps": list(r.w_range_ps),
+        # the direct ngspice runs the fits are made from (data, not the model: written for every state)
+        "samples_direct": [{"q_fC": q, "w_ps": w} for q, w in r.samples],
         "written_fit_degree": r.written_degree,
         "fits": {str(d): f.to_dict() for d, f in sorted(r.fits.items())},
         "quadratic_negative_probability": r.quadratic,
