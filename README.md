@@ -4,9 +4,9 @@ Pohit characterises standard cells for single-event transients (SET) and for NLD
 ngspice. For each cell it learns the collected-charge to pulse-width curve W(Q) from a few
 ngspice runs, by the method of *Pulse-width generation probability for gate SER* (sections 2 to
 3.3), writes per-state W(Q) and Ppulse(W) tables, and writes an NLDM Liberty library of the cells
-it runs, which OpenSTA, Yosys and the kit's own tables then check. The specification
-(`../shared/specification.md`) holds the method, the cells, the checks and every limit; this
-repository cites it as "the specification, section N".
+it runs, which OpenSTA, Yosys and the kit's own tables then check. The specification (kept in
+shared/, beside this repository) holds the method, the cells, the checks and every limit; this
+repository cites it as "the specification, section N" and its limits as the specification's.
 
 Now built: sky130A / sky130_fd_sc_hd at tt_025C_1v80 (model section tt, 25 C, 1.80 V), with
 SET of inv_1 and timing of inv_1, nand2_1 and clkbuf_8, from netlists that Magic extracts from
@@ -50,4 +50,58 @@ names the command, commit and date that made it.
 
 ## What is measured
 
-FIGURES_TABLE
+Every figure below comes from one run of the main job: `pohit run --out out --workers 4` at
+commit 84cdeb6e14eb on 2026-12-17 19:46 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 168 s on
+4 workers). Its output is the committed sample; its report.md has every table in full. CI runs
+the same job afresh on every landing and prints its UNMET.md.
+
+| figure | measured | the specification's limit | verdict |
+|---|---|---|---|
+| LVS of inv_1, nand2_1, clkbuf_8 (extracted from the kit's layouts) | Circuits match uniquely, no property error | unique match | pass |
+| Qcrit of inv_1, Y=0 (A=1) / Y=1 (A=0); bisection to 0.05 fC at 1 ps step | 85.969 / 40.438 fC | - | - |
+| Qcrit by the finer bisection (0.005 fC at 0.25 ps step) | 85.941 / 40.430 fC: 0.027 / 0.008 fC apart | qcrit_agreement 0.2 fC | pass |
+| Qmax of inv_1, Y=0 / Y=1 | 117.169 / 71.638 fC | qmax_ratio 0.01 | - |
+| A (off transistors' diffusion on Y), Y=0 / Y=1 | 2.60e-9 cm2 (pfet X1) / 1.69e-9 cm2 (nfet X0) | - | - |
+| W over the 20 samples, Y=0 / Y=1 | 6.38-254.10 ps / 6.38-401.96 ps | - | - |
+| W(Q) fit of degree 4 against direct runs at 24 unseen charges, Y=0 / Y=1 | worst 7.54 ps (3.77 of its bound) / 14.02 ps (4.75 of its bound); degree 3: 6.93 / 18.55 ps | unseen_rel 5 %, unseen_abs 2 ps | miss: both states left out of the tables, in UNMET.md |
+| the product's strike deck against the separately written deck at two sample charges | within 0.02 ps | unseen_rel, unseen_abs | pass |
+| kit median, extracted netlists: inv_1 / nand2_1 / clkbuf_8 / library | 8.64 / 8.86 / 5.47 / 7.80 % | kit_median_extracted 10 % | pass |
+| the same per table type: cell_rise / cell_fall / rise_transition / fall_transition | 17.68 / 3.91 / 19.21 / 5.48 % | reported | - |
+| input pin capacitance against the kit's, per cell: inv_1 / nand2_1 / clkbuf_8 | 5.32 / 5.83 / 2.97 % | kit_median_extracted 10 % | pass |
+| kit median, the kit's plain netlists: inv_1 / nand2_1 / clkbuf_8 / library | 12.87 / 7.96 / 19.26 / 12.43 % | kit_median_plain 25 % | pass |
+| unseen points: 5 off-grid points per arc, 4 arcs, 4 tables (80 comparisons) | worst 0.80 of its bound; 3 cell_fall points of negative-unate arcs at 1075 ps input slew miss the base bound (worst 10.59 ps, 8.0 %) | unseen_rel 5 %, unseen_abs 2 ps; 2x for cell_fall of negative-unate arcs (limits.WIDER_UNSEEN) | pass at the class's bound; the base-bound miss stands in UNMET.md |
+| timed path inv_1 -> nand2_1 -> clkbuf_8, OpenSTA against ngspice, rising / falling input | 232.2 vs 242.7 ps (4.34 %) / 266.1 vs 278.1 ps (4.33 %) | path_rel 10 % | pass |
+| OpenSTA reads the written library | 3 cells, no warning, no error | no warning | pass |
+| Yosys maps a 2-bit adder with abc -liberty | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
+| planted faults 7.1 to 7.6 | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
+
+### Why the rise tables are slower than the kit's
+
+The kit median passes, but the rise tables of inv_1 and nand2_1 are 18 to 30 % slower than the
+kit's (signed medians per table) while the fall tables agree within 7 %. The pull-up of inv_1, of each nand2_1 input
+and (eight in parallel) of clkbuf_8's output is the same device, sky130_fd_pr__pfet_01v8_hvt of
+W = 1 um, L = 0.15 um. The output drive each table implies (the 20-80 % transition's slope over
+the last load interval at the fastest input, divided by ln 4; report.md, "Output drive against
+the kit's tables") is, for that one device:
+
+| cell | kit's Liberty | Pohit (ngspice, the kit's current models) |
+|---|---|---|
+| inv_1 | 5.79 kohm | 7.57 kohm |
+| nand2_1 (input A / B) | 6.36 / 6.27 kohm | 7.57 / 7.57 kohm |
+| clkbuf_8 (8 in parallel: 1.183 / 0.946 kohm) | 9.46 kohm | 7.57 kohm |
+
+Pohit's drive is the same in all three cells, as one device's must be; the kit's tables give the
+same device three drives 1.6 times apart, so no single model of that device reproduces all three
+cells. The pull-down (nfet_01v8) agrees within 3.5 to 12 %. The cause lies in the kit's shipped
+tables, not in the runs: in an investigation run on 2026-12-17 on the code committed as 1a8bc84, with throwaway
+scripts (not repeated by CI), swapping the hvt pfet for the standard pfet_01v8 brought inv_1's rise
+within 1.7 % of the kit's but made nand2_1 7 % and clkbuf_8 21 to 38 % fast, and the kit's older
+model set (libs.tech/ngspice) left inv_1's rise 14 to 16 % slow. Nothing was tuned to the kit.
+
+### Not met or not built
+
+UNMET.md lists them with reasons and measured errors: the W(Q) fits of both inv_1 states, which
+miss within about 2 to 4 fC above Qcrit where W rises steeply (the fit form is a later study); the
+base unseen bound for the cell_fall class above; SET of nor3_2, a2bb2oi_1, mux2i_4, fa_1 and
+clkbuf_8; timing of nor3_2, a2bb2oi_1, mux2i_4 and fa_1; the gate SER of section 4; the
+sg13g2_stdcell pass; the other cells and corners.

@@ -1,6 +1,6 @@
 # Unmet figures and items not yet built
 
-Made by `pohit run --out /tmp/out1 --workers 4` at commit f217e2d0bbae+uncommitted changes on 2026-12-17 19:09 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
+Made by `pohit run --out out --workers 4` at commit 84cdeb6e14eb on 2026-12-17 19:46 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
 
 | item | specification | reason | measured |
 |---|---|---|---|
@@ -20,6 +20,5 @@ Made by `pohit run --out /tmp/out1 --workers 4` at commit f217e2d0bbae+uncommitt
 | ihp-sg13g2 sg13g2_stdcell pass | 2.3 | not built yet: no kit record for ihp-sg13g2 | - |
 | rest of sky130_fd_sc_hd's combinational cells | 2.3 | not built yet | - |
 | sky130_fd_sc_hd corners other than tt_025C_1v80 | 2.3 | not built yet | - |
-| kit_median_plain (plain kit netlists against the kit's tables) | 9 | not built yet: only extracted netlists are characterised | - |
 
-17 rows. No release while this list holds a row.
+16 rows. No release while this list holds a row.
