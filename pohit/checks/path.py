@@ -97,12 +97,16 @@ _KNOWN = [re.compile(p) for p in (
 def parse_report(text: str, edge: str) -> StaPath:
     """One `report_checks -format full` section of the chain; CheckError on a missing section
     (start, end, the chain's pins, data arrival time) or a line it does not know."""
-    start = end = None
+    start = end = ptype = None
     rows, arrival = [], None
     for raw in text.splitlines():
         line = raw.strip()
         if not line:
             continue
+        if line.startswith("Path Type:"):
+            if ptype is not None:
+                raise CheckError("two path types in one report")
+            ptype = line.split(":", 1)[1].strip()
         if line.startswith("Startpoint:"):
             start = line.split()[1]
         if line.startswith("Endpoint:"):
@@ -132,6 +136,8 @@ def parse_report(text: str, edge: str) -> StaPath:
         raise CheckError(f"STA report is not the path {IN_PORT} -> {OUT_PORT} (start {start}, end {end})")
     if arrival is None:
         raise CheckError("STA report has no data arrival time")
+    if ptype != "max":
+        raise CheckError(f"STA report's path type is {ptype!r}, not max")
     pins = [r.pin for r in rows]
     need = [IN_PORT] + [f"{inst}/{out}" for _, inst, out, _ in CHAIN] + [OUT_PORT]
     it = iter(pins)

@@ -213,10 +213,22 @@ def gate(results) -> None:
         if r.passed is None:
             bad.append(f"{r.pin}={r.state}: not played back")
         elif not r.passed:
-            j = r.playback.worst if r.playback is not None else None
-            what = (f"worst error {j.worst_error_s * 1e12:.3g} ps at {r.playback.unseen_fC[j.worst_index]:.4g} fC "
-                    f"({j.worst_ratio:.2f} of its bound)" if j else (r.ppulse_error or "no table"))
-            bad.append(f"{r.pin}={r.state}: {what}")
+            pb, parts = r.playback, []
+            if pb is None:
+                parts.append(r.ppulse_error or "no table")
+            else:
+                if r.ppulse is None:
+                    parts.append(r.ppulse_error or "no table")
+                j = pb.worst
+                if not j.passed:
+                    parts.append(f"worst error {j.worst_error_s * 1e12:.3g} ps at {pb.unseen_fC[j.worst_index]:.4g} fC "
+                                 f"({j.worst_ratio:.2f} of its bound)")
+                sc = pb.sample_check
+                if not sc.passed:
+                    parts.append(f"sample check: the strike deck's W is off the reference deck's by "
+                                 f"{sc.worst_error_s * 1e12:.3g} ps at {pb.sample_check_fC[sc.worst_index]:.4g} fC "
+                                 f"({sc.worst_ratio:.2f} of its bound)")
+            bad.append(f"{r.pin}={r.state}: {'; '.join(parts) or 'missed'}")
     if bad:
         raise GateFailed("SET playback (the specification, sections 6.4 and 9, unseen_rel/unseen_abs): "
                          + "; ".join(bad))

@@ -108,7 +108,9 @@ def qcrit_agrees(qcrit_fC: float, qcrit_fine_fC: float, limit_fC: float = limits
     for v in (qcrit_fC, qcrit_fine_fC):
         if not math.isfinite(v):
             raise SetError(f"Qcrit {v} is not a number")
-    return abs(qcrit_fC - qcrit_fine_fC) <= limit_fC
+    # both charges lie on the charge grid: their gap is read on it too, so a gap of exactly the
+    # limit is not refused for a float's last digit
+    return round_charge(abs(qcrit_fC - qcrit_fine_fC)) <= limit_fC
 
 
 def check_agreement(qcrit_fC: float, qcrit_fine_fC: float) -> None:

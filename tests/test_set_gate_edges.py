@@ -1,0 +1,201 @@
+"""Edges of the SET gates left open by tests/test_set_units.py: the injected-charge check of the
+strike deck (pohit.set.strike.judge_point) and of the reference deck
+(pohit.checks.playback.reference_width) on both sides of Q and for both states, the playback
+result when only its sample check misses, the Qcrit agreement at exactly its limit, and the
+Ppulse integral identity on its under side and at magnitudes where a relative and an absolute
+tolerance differ. No ngspice."""
+import math
+import re
+
+import pytest
+
+from pohit import limits
+from pohit.checks import CheckError, GateFailed
+from pohit.checks import playback as pbk
+from pohit.set import SetError
+from pohit.set import bisect as bs
+from pohit.set import strike
+from pohit.set.ppulse import IDENTITY_REL_TOL, identity_holds
+from pohit.set.strike import QINJ_REL_TOL, judge_point
+
+VDD = 1.8
+Q_FC = 50.0
+
+# (fraction of the tolerance, passes): 1.2 and 0.8 of QINJ_REL_TOL are the audit's 0.6 % and 0.4 %
+# for the module's 0.5 %; 1.001 and 0.999 are just past and just inside.
+OFFSETS = [(1.2, False), (0.8, True), (1.001, False), (0.999, True)]
+
+
+def _strike_meas(state, qinj_fC):
+    return {"vstart": 0.0 if state == 0 else VDD, "vpeak": 1.3 if state == 0 else 0.5, "w": 2e-10,
+            "vend": 0.0 if state == 0 else VDD, "qinj": qinj_fC * 1e-15}
+
+
+def _signed(state, magnitude_fC):
+    """The charge into the node for a state: +Q at logic 0, -Q (drawn out) at logic 1."""
+    return magnitude_fC if state == 0 else -magnitude_fC
+
+
+# --- strike deck: injected charge on each side, both states --------------------------------------
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("side", ["under", "over"])
+@pytest.mark.parametrize("frac, passes", OFFSETS)
+def test_strike_injected_charge_each_side(state, side, frac, passes):
+    """|qinj| short of Q (under) or past it (over) by frac * QINJ_REL_TOL of Q, with the state's
+    sign (state 1's charge is negative, so 'under' is -Q*(1-x), nearer zero).
+    Catches: a one-sided check (qinj - expected > tol, no abs), which passes every 'under' case
+    of state 0 and every 'over' case of state 1; a bound taken on the signed expected value
+    (tol * expected, negative for state 1), which fails every state-1 case; a widened tolerance
+    (fails the 1.001 cases); a narrowed one (fails the 0.999 cases)."""
+    mag = Q_FC * (1 + (frac if side == "over" else -frac) * QINJ_REL_TOL)
+    meas = _strike_meas(state, _signed(state, mag))
+    if passes:
+        p = judge_point(state, VDD, Q_FC, meas)
+        assert p.qinj_fC == pytest.approx(_signed(state, mag), rel=1e-12)
+    else:
+        with pytest.raises(SetError, match="integral of the current"):
+            judge_point(state, VDD, Q_FC, meas)
+
+
+def test_strike_tolerance_is_the_documented_one():
+    """The module's docstring and the audit speak of 0.5 %; a changed constant shows here (the
+    edge tests above read it from the module and would follow it silently)."""
+    assert strike.QINJ_REL_TOL == pytest.approx(0.005)
+
+
+# --- reference deck: injected charge on each side, both states -----------------------------------
+def _ref_meas(state, qin_fC):
+    return {"tc1": 1e-10, "tc2": 3e-10, "tc3": None, "vhi": 1.3 if state == 0 else VDD,
+            "vlo": 0.0 if state == 0 else 0.5, "vlast": 0.0 if state == 0 else VDD, "qin": qin_fC * 1e-15}
+
+
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("side", ["under", "over"])
+@pytest.mark.parametrize("frac, passes", OFFSETS)
+def test_reference_injected_charge_each_side(state, side, frac, passes):
+    """The reference deck's own injected charge (qin) against +-Q within REF_QIN_REL_TOL, each
+    side, both states. Catches the same mutations as the strike deck's test, on
+    playback.reference_width (a one-sided or sign-blind bound, a widened or narrowed one)."""
+    mag = Q_FC * (1 + (frac if side == "over" else -frac) * pbk.REF_QIN_REL_TOL)
+    meas = _ref_meas(state, _signed(state, mag))
+    if passes:
+        assert pbk.reference_width(state, VDD, Q_FC, meas) == pytest.approx(2e-10)
+    else:
+        with pytest.raises(CheckError, match="injected"):
+            pbk.reference_width(state, VDD, Q_FC, meas)
+
+
+def test_reference_tolerance_is_the_documented_one():
+    assert pbk.REF_QIN_REL_TOL == pytest.approx(0.005)
+
+
+# --- playback: only the sample check misses ------------------------------------------------------
+def _only_sample_check_misses(state, tmp_path):
+    """A StateResult whose unseen judgement passes and whose sample check misses (the strike
+    deck's W 20 % off the reference deck's at both check charges)."""
+    from test_set_units import _fake_state
+    r = _fake_state(state, True, tmp_path)
+    pb = r.playback
+    assert pb.by_degree[pb.written_degree].passed and pb.sample_check.passed
+    w = [30e-12, 80e-12]
+    pb.sample_check = pbk.judge([x * 1.2 for x in w], w)
+    pb.sample_check_fC = [55.0, 71.2]
+    assert not pb.sample_check.passed
+    return r
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_sample_check_alone_fails_the_state(state, tmp_path):
+    """PlaybackResult.passed is False when only sample_check misses, and so is the state's.
+    Catches: `passed` reading the unseen judgement only (dropping `and sample_check.passed`)."""
+    r = _only_sample_check_misses(state, tmp_path)
+    assert r.playback.passed is False
+    assert r.passed is False
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_gate_refuses_a_sample_check_miss(state, tmp_path):
+    """gate() raises for a state whose only miss is the sample check.
+    Catches: gate() judging states by the unseen judgement (playback.worst) alone."""
+    with pytest.raises(GateFailed, match=f"Y={state}"):
+        pbk.gate([_only_sample_check_misses(state, tmp_path)])
+
+
+# gate() once described every missed state by the unseen judgement alone, so a state that
+# missed only its sample check was reported with figures that passed; this test keeps it named.
+@pytest.mark.parametrize("state", [0, 1])
+def test_gate_names_the_sample_check(state, tmp_path):
+    """gate()'s message names the sample check and its error (20 % of 80 ps = 16 ps) when that
+    is what missed. Catches: a message that names only the unseen judgement."""
+    with pytest.raises(GateFailed) as e:
+        pbk.gate([_only_sample_check_misses(state, tmp_path)])
+    msg = str(e.value)
+    assert "sample" in msg
+    assert re.search(r"\b16(\.0+)? ps", msg), msg
+
+
+# --- Qcrit agreement at exactly its limit ---------------------------------------------------------
+# Charges are run and reported on a grid of 10**-CHARGE_DECIMALS fC (strike.round_charge); the
+# limit is the specification's, section 9 (qcrit_agreement), "differ by at most".
+FINE_QCRIT = [0.5, 12.345678, 40.0, 85.96875]
+
+
+def _grid(q):
+    return strike.round_charge(q)
+
+
+# qcrit_agrees once compared the raw float difference, so 40.2 and 40.0 fC (both on the
+# charge grid, 0.2 fC apart) "disagreed"; a gap of exactly the limit must agree.
+@pytest.mark.parametrize("fine", FINE_QCRIT)
+@pytest.mark.parametrize("side", [1, -1], ids=["coarse_above", "coarse_below"])
+def test_qcrit_agrees_at_exactly_the_limit(fine, side):
+    """Coarse Qcrit exactly limits.QCRIT_AGREEMENT_FC above or below the fine one (on the
+    charge grid) agrees. Catches: '<' for '<=' in the gate; and, as written today, the raw
+    float difference (40.2 - 40.0 = 0.20000000000000284 > 0.2)."""
+    lim = limits.QCRIT_AGREEMENT_FC
+    coarse = _grid(fine + side * lim)
+    assert bs.qcrit_agrees(coarse, fine)
+    bs.check_agreement(coarse, fine)
+
+
+@pytest.mark.parametrize("fine", FINE_QCRIT)
+@pytest.mark.parametrize("side", [1, -1], ids=["coarse_above", "coarse_below"])
+def test_qcrit_agreement_one_grid_step_each_side_of_the_limit(fine, side):
+    """One charge-grid step (1e-6 fC) past the limit fails, one step inside passes, coarse above
+    and below the fine figure, at several magnitudes.
+    Catches: a widened limit, a comparison rounded coarser than the charge grid (which would
+    let limit + 1e-6 pass), a one-sided check (coarse - fine <= limit without abs)."""
+    lim = limits.QCRIT_AGREEMENT_FC
+    step = 10.0 ** -strike.CHARGE_DECIMALS
+    past = _grid(fine + side * (lim + step))
+    inside = _grid(fine + side * (lim - step))
+    assert not bs.qcrit_agrees(past, fine)
+    assert not bs.qcrit_agrees(fine, past)
+    with pytest.raises(bs.QcritDisagreement):
+        bs.check_agreement(past, fine)
+    assert bs.qcrit_agrees(inside, fine)
+    assert bs.qcrit_agrees(fine, inside)
+
+
+# --- Ppulse integral identity: under side, and relative not absolute ------------------------------
+@pytest.mark.parametrize("expected", [1.0, 2.5e-13, 3.7e3])
+@pytest.mark.parametrize("frac, passes", [(0.9, True), (1.1, False), (0.999, True), (1.001, False)])
+def test_identity_each_side_relative(expected, frac, passes):
+    """The table integral below (under) and above (over) Pcollect(Qcrit) - Pcollect(Qmax) by
+    frac * IDENTITY_REL_TOL of it. Realistic rates are ~1e-13/s: at 2.5e-13 an ABSOLUTE
+    tolerance of 1e-9 would pass the 1.1 case, at 3.7e3 it would fail the 0.9 case; at 1.0 the
+    two coincide (the only magnitude tests/test_set_units.py uses).
+    Catches: a one-sided check (under side missed), an absolute tolerance, a widened one."""
+    for sign in (-1, 1):
+        integral = expected * (1 + sign * frac * IDENTITY_REL_TOL)
+        assert identity_holds(integral, expected) is passes, (sign, frac, expected)
+
+
+def test_identity_refuses_garbled_expected():
+    """A zero, negative or infinite expected value is undecided, never a pass.
+    Catches: dropping the expected > 0 / isfinite guard (a verdict would then be returned for an
+    expected rate that is no rate, instead of raising)."""
+    from pohit.set.ppulse import PpulseError
+    for bad in (0.0, -1.0, math.inf):
+        with pytest.raises(PpulseError):
+            identity_holds(1.0, bad)
