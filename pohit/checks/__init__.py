@@ -43,3 +43,18 @@ def existing_file(path, what: str) -> Path:
 
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases"
+
+
+def run_sta(script: Path, run_dir: Path, log_name: str) -> str:
+    """Run OpenSTA on a Tcl script in run_dir and return what it printed (kept as log_name).
+    OpenSTA prints warnings on stdout and exits 0, so callers parse the log; a non-zero exit is a
+    CheckError here."""
+    import subprocess
+    sta = tool("sta")
+    proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (Path(run_dir) / log_name).write_text(log)
+    if proc.returncode != 0:
+        raise CheckError(f"OpenSTA exited {proc.returncode}: " + " | ".join(log.strip().splitlines()[-8:]))
+    return log

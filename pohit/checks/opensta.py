@@ -9,12 +9,11 @@ library, of the name the file gives, holding exactly the cells the file defines.
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import libread
-from . import CheckError, existing_file, tool
+from . import CheckError, existing_file, run_sta, tool
 
 TCL = Path(__file__).with_name("read_liberty.tcl")
 
@@ -100,7 +99,7 @@ def read_check(liberty_paths, run_dir, required_cells=()) -> list[LoadedLibrary]
              ([liberty_paths] if isinstance(liberty_paths, (str, Path)) else liberty_paths)]
     if not paths:
         raise CheckError("no Liberty file given")
-    sta = tool("sta")
+    tool("sta")  # fail at once, naming it, when OpenSTA is missing
     expected = [file_cells(p) for p in paths]
     names = [e[0] for e in expected]
     if len(set(names)) != len(names):
@@ -110,13 +109,7 @@ def read_check(liberty_paths, run_dir, required_cells=()) -> list[LoadedLibrary]
     wrapper = run_dir / "read_liberty_run.tcl"
     wrapper.write_text("set pohit_liberty_files [list " + " ".join(_tcl_word(p) for p in paths) + "]\n"
                        f"source {_tcl_word(TCL)}\n")
-    proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(wrapper)], cwd=run_dir,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (run_dir / "opensta_read.log").write_text(log)
-    if proc.returncode != 0:
-        tail = "\n".join(log.strip().splitlines()[-8:])
-        raise CheckError(f"OpenSTA exited {proc.returncode}:\n{tail}")
+    log = run_sta(wrapper, run_dir, "opensta_read.log")
     loaded = parse_log(log, len(paths))
     out = []
     for i, p in enumerate(paths):

@@ -11,12 +11,11 @@ library's slew thresholds (20-80 %: full ramp = transition / 0.6) and the SDC's 
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import limits, spice
-from . import CASES, CheckError, GateFailed, existing_file, tool
+from . import CASES, CheckError, GateFailed, existing_file, run_sta, tool
 from .unseen import LibFigures, library_figures, ramp_s, subckt_ports
 
 CHAIN_V = Path(__file__).with_name("chain.v")
@@ -183,7 +182,7 @@ def sta_path(liberty_path, run_dir, verilog=CHAIN_V, sdc=CHAIN_SDC) -> dict:
     lib = existing_file(Path(liberty_path).resolve(), "Liberty file")
     verilog = existing_file(Path(verilog).resolve(), "chain Verilog")
     sdc = existing_file(Path(sdc).resolve(), "chain SDC")
-    sta = tool("sta")
+    tool("sta")  # fail at once, naming it, when OpenSTA is missing
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for p in (lib, verilog, sdc):
@@ -202,13 +201,7 @@ def sta_path(liberty_path, run_dir, verilog=CHAIN_V, sdc=CHAIN_SDC) -> dict:
                       f"report_checks -unconstrained -path_delay max -fall_from [get_ports {IN_PORT}] "
                       f"-to [get_ports {OUT_PORT}] {fields}\n"
                       f'puts "@@END"\n')
-    proc = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=run_dir,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = proc.stdout + proc.stderr
-    (run_dir / "chain_sta.log").write_text(log)
-    if proc.returncode != 0:
-        raise CheckError(f"OpenSTA exited {proc.returncode}: " + " | ".join(log.strip().splitlines()[-5:]))
-    return parse_sta_log(log)
+    return parse_sta_log(run_sta(script, run_dir, "chain_sta.log"))
 
 
 # --- ngspice ----------------------------------------------------------------------------------
