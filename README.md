@@ -74,6 +74,7 @@ the same job afresh on every landing and prints its UNMET.md.
 | OpenSTA reads the written library | 3 cells, no warning, no error | no warning | pass |
 | Yosys maps a 2-bit adder with abc -liberty | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
 | planted faults 7.1 to 7.6 | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
+| CI (`.ci/run` on a fresh clone at commit 65446c4, `HOME=` empty, `taskset -c 0,1`, 2026-12-17) | 395 s, main job and every test | ci_minutes 60 min on 2 cores | pass |
 
 ### Why the rise tables are slower than the kit's
 
