@@ -333,6 +333,9 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
     if not set_cells and not timing_cells:
         raise ValueError("nothing to run: no SET cell and no timing cell asked")
     kit = load_kit(kit_name, corner)
+    for c in list(set_cells) + list(timing_cells):   # a cell the kit lacks is bad input: say so first
+        kit.cell_subckt(c)
+        kit.layout(c)
     out = Path(out).resolve()
     out_dir = out / kit.library / corner
     runs = out / "runs"

@@ -91,3 +91,9 @@ def test_a_cell_that_misses_the_kit_median_is_left_out_and_fails(tmp_path, monke
     assert len(row) == 1 and "median" in row[0]
     median = float(row[0].split("median ")[-1].split("%")[0])
     assert 10.0 < median < 60.0
+
+
+def test_unknown_cell_is_a_clear_error(tmp_path, capsys):
+    assert main(["run", "--set-cells", "nocell_1", "--timing-cells", "none", "--out", str(tmp_path)]) == 2
+    assert "nocell_1" in capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
