@@ -51,7 +51,7 @@ names the command, commit and date that made it.
 ## What is measured
 
 Every figure below comes from one run of the main job: `pohit run --out out --workers 4` at
-commit 84cdeb6e14eb on 2026-12-17 19:46 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 168 s on
+commit 466f93c72806 on 2026-12-17 19:57 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 171 s on
 4 workers). Its output is the committed sample; its report.md has every table in full. CI runs
 the same job afresh on every landing and prints its UNMET.md.
 

@@ -1,6 +1,6 @@
 # Unmet figures and items not yet built
 
-Made by `pohit run --out out --workers 4` at commit 84cdeb6e14eb on 2026-12-17 19:46 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
+Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 19:57 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
 
 | item | specification | reason | measured |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 4` at commit 84cdeb6e14eb on 2026-12-17 19:46 UTC; 4 workers, 168.3 s in all.
+Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 19:57 UTC; 4 workers, 171.3 s in all.
 
 ## Checks
 
@@ -102,20 +102,20 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 ```
 {
  "command": "pohit run --out out --workers 4",
- "commit": "84cdeb6e14eb",
- "date": "2026-12-17 19:46 UTC",
+ "commit": "466f93c72806",
+ "date": "2026-12-17 19:57 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 4,
- "set_inv_1_s": 44.6,
- "timing_sweeps_s": 39.6,
+ "set_inv_1_s": 45.8,
+ "timing_sweeps_s": 40.4,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
   "sky130_fd_sc_hd__clkbuf_8"
  ],
  "library_left_out": [],
- "total_s": 168.3
+ "total_s": 171.3
 }
 ```
