@@ -46,7 +46,7 @@ names the command, commit and date that made it.
 | `pohit/checks/` | OpenSTA read, Yosys map, kit median, unseen points, timed path, SET playback |
 | `pohit/flow.py`, `pohit/cli.py` | the main job and the `pohit` command |
 | `tests/cases/` | inputs the project writes itself: the separately written reference decks, synthetic Liberty |
-| `tests/faults/` | planted faults of the specification, section 7, as patches applied to a copy |
+| `tests/faults/`, `tests/fault_workloads/` | planted faults of the specification, section 7, as patches applied to a copy, and the fixed workloads that must catch them |
 
 ## What is measured
 
