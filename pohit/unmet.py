@@ -17,21 +17,18 @@ class Row:
 
 
 # Items of the specification not built yet (the specification's sections in brackets).
-NOT_BUILT = [
-    Row("SET of nor3_2", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
-    Row("SET of a2bb2oi_1", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
-    Row("SET of mux2i_4", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
-    Row("SET of fa_1 (outputs COUT and SUM)", "2.2, 3", "not built yet: only inv_1's SET is characterised"),
-    Row("SET of clkbuf_8", "2.2, 3", "not built yet: clkbuf_8 is characterised for timing only"),
-    Row("timing of nor3_2", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
-    Row("timing of a2bb2oi_1", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
-    Row("timing of mux2i_4", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
-    Row("timing of fa_1", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8"),
-    Row("gate SER and cell ranking", "4", "not built yet: latch-window masking Platch(W) and SER = integral of Ppulse*Platch are not computed"),
-    Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),
-    Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
-    Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet"),
-]
+SET_NOT_BUILT = ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1 (outputs COUT and SUM)")
+TIMING_NOT_BUILT = ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1")
+NOT_BUILT = (
+    [Row(f"SET of {c}", "2.2, 3", "not built yet: only inv_1's SET is characterised") for c in SET_NOT_BUILT]
+    + [Row("SET of clkbuf_8", "2.2, 3", "not built yet: clkbuf_8 is characterised for timing only")]
+    + [Row(f"timing of {c}", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8")
+       for c in TIMING_NOT_BUILT]
+    + [Row("gate SER and cell ranking", "4", "not built yet: latch-window masking Platch(W) and SER = integral "
+           "of Ppulse*Platch are not computed"),
+       Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),
+       Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
+       Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet")])
 
 
 def render(rows: list[Row], header: str = "") -> str:
