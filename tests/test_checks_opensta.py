@@ -38,7 +38,7 @@ def test_row_of_six_in_a_7x7_table_fails(tmp_path):
 
 def test_one_bad_file_among_good_ones_fails(tmp_path):
     bad = write(tmp_path, "bad.lib", GOOD.read_text().replace(ROW7, ROW6).replace("pohit_synthetic_hd", "bad_copy"))
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match="row has 6 columns but axis has 7"):
         opensta.read_check([GOOD, bad, KITLIKE], tmp_path / "run")
 
 
@@ -48,14 +48,15 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_no_file_fails(tmp_path):
-    with pytest.raises(CheckFailed):
+    with pytest.raises(CheckFailed, match="no Liberty file given"):
         opensta.read_check([], tmp_path)
 
 
 def test_truncated_file_fails(tmp_path):
+    """A file cut in half is refused by Pohit's own Liberty reader (after OpenSTA is found)."""
     text = GOOD.read_text()
     bad = write(tmp_path, "cut.lib", text[: len(text) // 2])
-    with pytest.raises(CheckFailed):
+    with pytest.raises(CheckFailed, match="Pohit's Liberty reader cannot read it"):
         opensta.read_check([bad], tmp_path / "run")
 
 
@@ -110,5 +111,5 @@ def test_function_on_an_unknown_pin_fails(tmp_path):
     text = GOOD.read_text()
     assert text.count('function : "(!A)";') == 1
     bad = write(tmp_path, "bad.lib", text.replace('function : "(!A)";', 'function : "(!Q)";'))
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match="function references unknown port Q"):
         opensta.read_check([bad], tmp_path / "run")

@@ -93,7 +93,7 @@ def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
 def test_library_without_a_chain_cell_fails(tmp_path):
     from checks_support import without_cell
     lib = write(tmp_path, "w.lib", without_cell(GOOD.read_text(), NAND))
-    with pytest.raises(CheckFailed):
+    with pytest.raises(CheckFailed, match="module sky130_fd_sc_hd__nand2_1 not found"):
         path.sta_path(lib, tmp_path / "run")
 
 

@@ -14,15 +14,20 @@ def test_good_library_maps_the_adder(tmp_path):
     assert "sky130_fd_sc_hd__nand2_1" in r.mapped_verilog.read_text()
 
 
+# abc maps nothing without a two-input gate (the specification, section 5): yosys stops with an
+# ABC error, or, should abc map anyway, the two-input rule of map_check refuses the mapping.
+NO_TWO_INPUT = r"yosys \(map\.ys\) reports: ERROR: ABC|no two-input cell"
+
+
 def test_library_without_nand2_fails(tmp_path):
     lib = write(tmp_path, "nonand.lib", without_cell(GOOD.read_text(), NAND))
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match=NO_TWO_INPUT):
         yosys.map_check(lib, yosys.ADDER2, tmp_path / "run")
 
 
 def test_inv_nor3_clkbuf_library_fails(tmp_path):
     """Three cell classes but no two-input gate: the adder must not pass."""
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match=NO_TWO_INPUT):
         yosys.map_check(NOR3, yosys.ADDER2, tmp_path)
 
 
@@ -50,7 +55,7 @@ def test_wrong_mapped_netlist_is_not_equivalent(tmp_path):
     i = text.index(".A(a[0])")
     bad = write(tmp_path, "bad_mapped.v", text[:i] + ".A(a[1])" + text[i + 8:])
     (tmp_path / "eq").mkdir()
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match="proof did fail|did not prove the mapped netlist equivalent"):
         yosys.prove_equivalent(yosys.ADDER2, bad, GOOD, tmp_path / "eq", "adder2")
 
 
@@ -71,7 +76,7 @@ def test_missing_files_fail(tmp_path):
 def test_garbled_library_fails(tmp_path):
     text = GOOD.read_text()
     lib = write(tmp_path, "cut.lib", text[: len(text) // 3])
-    with pytest.raises(CheckFailed):
+    with pytest.raises(CheckFailed, match="Pohit's Liberty reader cannot read it"):
         yosys.map_check(lib, yosys.ADDER2, tmp_path / "run")
 
 

@@ -41,7 +41,7 @@ def test_missing_device_fails_lvs(extracted, kit, tmp_path):
     ref = "\n".join(l for l in kit.cell_subckt("inv_1").splitlines() if not l.startswith("X1")) + "\n"
     p = tmp_path / "short.spice"
     p.write_text(ref)
-    with pytest.raises(LvsError):
+    with pytest.raises(LvsError, match=r"LVS failed: verdict 'Netlists do not match\.'"):
         lvs(kit, ex.lvs_netlist, "inv_1", tmp_path / "lvs", reference=p)
 
 
@@ -55,7 +55,7 @@ def test_empty_layout_fails(kit, tmp_path):
 def test_garbled_layout_fails(kit, tmp_path):
     p = tmp_path / "sky130_fd_sc_hd__inv_1.mag"
     p.write_text("magic\ntech sky130A\nthis is not a layout\n<< garbage >>\nrect a b c\n<< end >>\n")
-    with pytest.raises(ExtractError):
+    with pytest.raises(ExtractError, match="Magic did not extract sky130_fd_sc_hd__inv_1"):
         extract_cell(kit, "inv_1", tmp_path / "x", layout=p)
 
 
@@ -64,7 +64,7 @@ def test_lvs_verdict_parsing():
     assert parse_lvs_report(good) == "Circuits match uniquely."
     with pytest.raises(LvsError, match="Property errors"):
         parse_lvs_report(good + "Property errors were found.\n")
-    with pytest.raises(LvsError):
+    with pytest.raises(LvsError, match=r"LVS failed: verdict 'Netlists do not match\.'"):
         parse_lvs_report("Netlists do not match.\nFinal result: Netlists do not match.\n")
     with pytest.raises(LvsError, match="no 'Final result'"):
         parse_lvs_report("Cell pin lists are equivalent.\n")

@@ -44,13 +44,13 @@ def test_ngspice_error_line_raises():
 
 
 def test_crash_raises(tmp_path):
-    with pytest.raises(SpiceError):
+    with pytest.raises(SpiceError, match=r"ngspice exited [1-9]\d* on "):
         run_deck("* broken\nV1 a 0 1\nX1 a b nosuchcell\n.tran 1p 1n\n.end\n", tmp_path, expect=["x"])
 
 
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(SpiceError, match="not on PATH"):
+    with pytest.raises(SpiceError, match="ngspice is not on PATH"):
         run_deck("* x\n.end\n", tmp_path / "r", expect=["x"])
 
 
