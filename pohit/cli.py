@@ -4,6 +4,10 @@
               [--timing-cells inv_1,nand2_1,clkbuf_8] [--workers 2]
 
 runs the main job (pohit.flow.run) and exits 1 when any check on what it wrote failed.
+
+    pohit study-set-form [--cell inv_1] [--out docs/set_model_study.md] [--runs runs/study]
+
+runs the study that fixed the written W(Q) model's form and m (pohit.set.study).
 """
 from __future__ import annotations
 
@@ -20,8 +24,13 @@ def _cells(s: str) -> list:
 
 def main(argv=None) -> int:
     os.environ.setdefault("MPLCONFIGDIR", str(Path(os.environ.get("TMPDIR", "/tmp")) / "pohit-mpl"))
+    args = list(sys.argv[1:] if argv is None else argv)
+    if args[:1] == ["study-set-form"]:
+        from .set.study import main as study_main
+        return study_main(args[1:])
     p = argparse.ArgumentParser(prog="pohit", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("study-set-form", help="the study that fixed the written W(Q) model (pohit.set.study)")
     r = sub.add_parser("run", help="characterise, write the models and check them")
     r.add_argument("--kit", default="sky130A")
     r.add_argument("--corner", default="tt_025C_1v80")
@@ -43,6 +52,8 @@ def main(argv=None) -> int:
             return 2
         for k, v in res.gates.items():
             print(f"{'pass' if v['passed'] else 'FAIL'}  {k}: {v['detail']}")
+        for n in res.notes:
+            print(f"note: {n}")
         print(f"unmet rows measured: {len(res.unmet)}; written: {', '.join(str(f) for f in res.files)}")
         if res.failed:
             print(f"pohit: {len(res.failed)} checks failed: {', '.join(res.failed)}", file=sys.stderr)

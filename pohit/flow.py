@@ -5,9 +5,10 @@ Ppulse(W) tables, the <cell>.set.json files, the error histogram and one Liberty
 <out>/<library>/<corner>/, runs every check on what it wrote, and writes report.md there and
 UNMET.md in <out>.
 
-What misses is handled as the specification asks. A SET state whose fit misses the playback
-gate is left out of the tables and stands in UNMET.md with its measured error (the fit form is a
-later study). A timing cell whose kit median misses, or an arc that misses the unseen-points gate,
+What misses is handled as the specification asks. A SET state whose written model misses the
+playback gate is left out of the tables and stands in UNMET.md with its measured error; unless it
+is on the committed known-miss list (pohit.known_misses) the playback gate fails too, and a
+listed state that now passes is reported for removal from the list. A timing cell whose kit median misses, or an arc that misses the unseen-points gate,
 is left out of the written library and stands in UNMET.md with its measured error; the accuracy
 gate it missed fails all the same (section 6.5: an accuracy gate fails CI and never stands on
 that list only). The checks on the written library (OpenSTA read, Yosys map, kit median, unseen
@@ -42,6 +43,7 @@ class Outcome:
     files: list = field(default_factory=list)
     report: list = field(default_factory=list)      # Markdown sections
     facts: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)       # things the run says to the user (known-miss list)
 
     def gate(self, name: str, passed: bool, detail: str = "") -> None:
         self.gates[name] = {"passed": bool(passed), "detail": detail}
@@ -54,6 +56,24 @@ class Outcome:
 def reference_set_deck(cell: str) -> Path:
     """The separately written direct-run deck of a cell's SET playback (tests/cases/)."""
     return CASES / f"{cell}_set_direct.sp"
+
+
+CHECKOUT = Path(__file__).resolve().parents[1]     # the repository this package runs from
+
+
+def worst_by_ratio(points):
+    """The point of largest error relative to its bound (p.ratio)."""
+    return max(points, key=lambda p: p.ratio)
+
+
+def worst_base_miss(points):
+    """The point that misses the specification's own bound by the most (error / base bound)."""
+    return max(points, key=lambda p: p.error_s / p.base_bound_s)
+
+
+def checkout_commit() -> str:
+    """The commit of the checkout this package runs from, as report.md and UNMET.md name it."""
+    return git_commit(CHECKOUT)
 
 
 def git_commit(repo: Path) -> str:
@@ -70,55 +90,127 @@ def git_commit(repo: Path) -> str:
 # ------------------------------------------------------------------------------------------------
 # SET
 # ------------------------------------------------------------------------------------------------
-def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome) -> None:
+def _j(j, charges) -> str:
+    """A judgement's worst point (largest error relative to its own bound): ratio, error, charge."""
+    return (f"{j.worst_ratio:.2f} ({j.worst_error_s * 1e12:.2f} ps at {charges[j.worst_index]:.3f} fC)")
+
+
+def _max_abs(j, charges) -> str:
+    i = max(range(j.count), key=lambda k: abs(j.errors_s[k]))
+    return f"{abs(j.errors_s[i]) * 1e12:.2f} ps at {charges[i]:.3f} fC"
+
+
+def set_report(cell: str, states) -> list:
+    """report.md's section of one SET cell."""
+    from .checks.playback import WRITTEN
+    lines = [f"## SET of {cell} (the specification, section 3)", "",
+             "| pin=state | vector | Qcrit fC (finer) | Q0 fC | Qmax fC | A cm2 | W range ps | model points | tables |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for s in states:
+        lines.append(
+            f"| {s.pin}={s.state} | {' '.join(f'{k}={v}' for k, v in s.vector.items())} | {s.qcrit_fC:.3f} "
+            f"({s.qcrit_fine_fC:.3f}) | {s.model.q0_fC if s.model else float('nan'):.4f} | {s.qmax_fC:.3f} | "
+            f"{s.area_cm2:.3e} | {s.w_range_ps[0]:.2f}-{s.w_range_ps[1]:.2f} | "
+            f"{len(s.model_points_in_range)} | {'written' if s.passed else 'left out'} |")
+    lines += ["", "Playback against the separately written reference deck at charges no model saw (dense in the "
+              "first 2 fC above Qcrit, and a quarter, half and three quarters of every interval between model "
+              "points). Each entry: the worst error as a fraction of its own bound max(5 % of W, 2 ps), with that "
+              "point's error and charge; then the largest absolute error and its charge, which may be another "
+              "point. The written model is judged; the baseline (the method as written: a polynomial in Q "
+              "through the m samples) is reported only.", "",
+              "| pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | "
+              "baseline deg 4 | strike deck vs reference deck |", "|---|---|---|---|---|---|---|"]
+    for s in states:
+        pb = s.playback
+        if pb is None:
+            lines.append(f"| {s.pin}={s.state} | - | not played back: {s.miss_text()} | | | | |")
+            continue
+        bm = pb.by_model
+        lines.append(f"| {s.pin}={s.state} | {len(pb.unseen_fC)} | {_j(bm[WRITTEN], pb.unseen_fC)} | "
+                     f"{_max_abs(bm[WRITTEN], pb.unseen_fC)} | "
+                     + " | ".join(_j(bm[k], pb.unseen_fC) if k in bm else "-" for k in ("baseline3", "baseline4"))
+                     + f" | {_j(pb.sample_check, pb.sample_check_fC)} |")
+    lines += ["", "Transients per state by kind (the target: at most 20 outside the two checks, the finer "
+              "bisection and the playback):", "",
+              "| pin=state | coarse bisection | samples | outside the checks | finer-bisection check | playback |",
+              "|---|---|---|---|---|---|"]
+    for s in states:
+        t = s.transients
+        lines.append(f"| {s.pin}={s.state} | {t['coarse_bisection']} | {t['samples']} | "
+                     f"{t['outside_the_two_checks']} | {t['fine_bisection_check']} | {t['playback']} |")
+    lines += ["", "Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by "
+              "construction; the check (the specification, section 3.10) is the quadrature in W of the model's "
+              "density, met by every written table.", "",
+              "Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the same n charge "
+              "intervals, beside the written model (the <cell>.<pin>_<state>.quadratic.csv tables).", "",
+              "| pin=state | negative intervals | most negative Ppulse 1/(s ps) | least written-model Ppulse there |",
+              "|---|---|---|---|"]
+    for s in states:
+        q = s.quadratic or {}
+        if "error" in q:
+            lines.append(f"| {s.pin}={s.state} | not computed: {q['error']} | | |")
+            continue
+        b = q.get("beside")
+        least = "-"
+        if b and q.get("negative_intervals"):
+            neg = [k for k, v in enumerate(b["quadratic_ppulse_per_s_per_ps"]) if v < 0]
+            least = f"{min(b['model_ppulse_per_s_per_ps'][k] for k in neg):.3e}"
+        mn = q.get("most_negative_per_s_per_ps")
+        lines.append(f"| {s.pin}={s.state} | {q.get('negative_intervals')} of {q.get('intervals')} | "
+                     f"{'-' if mn is None else f'{mn:.3e}'} | {least} |")
+    lines += ["", "F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; "
+              "they are not sky130 data.", ""]
+    return lines
+
+
+def set_misses(kit: Kit, cell: str, states, res: Outcome, known=None) -> None:
+    """The playback gate and the known-miss list (pohit.known_misses) on one cell's states."""
+    from .known_misses import set_verdicts
+    name = kit.cell_name(cell)
+    v = set_verdicts(kit.name, kit.conditions.corner, name, states, known)
+    for pin, st, text in v.listed_misses + v.unlisted_misses:
+        res.unmet.append(Row(f"SET W(Q)/Ppulse(W) of {cell} {pin}={st}", "3.9, 6.4, 9 (unseen_rel, unseen_abs)",
+                             "the written model misses its playback against direct runs at unseen charges; its "
+                             "tables are left out" + ("" if (pin, st, text) in v.listed_misses else
+                                                      " (NOT on the known-miss list: fails CI)"), text))
+    for pin, st, listed in v.now_pass:
+        res.notes.append(f"SET {cell} {pin}={st} now passes: take it off the list (pohit/known_misses.py; "
+                         f"listed as: {listed})")
+    res.gate(f"SET playback {cell} (6.4, 9)", v.gate_passed,
+             "; ".join(f"{p}={st}: {t}" for p, st, t in v.unlisted_misses) or
+             "every state's written model within its bound, or on the known-miss list: "
+             + "; ".join(f"{p}={st} {'written' if (p, st) in v.written else 'listed miss'}"
+                         for p, st in [(s.pin, s.state) for s in states]))
+
+
+# ------------------------------------------------------------------------------------------------
+# SET
+# ------------------------------------------------------------------------------------------------
+def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, known=None) -> None:
     from .set.bisect import qcrit_agrees
     from .set.characterise import characterise_cell
     from .set.write import write_cell
 
     for cell in cells:
-        name = kit.cell_name(cell)
         deck = reference_set_deck(cell)
         if not deck.is_file():
             raise CheckFailed(f"SET playback of {cell}: no separately written reference deck {deck}")
         t = time.monotonic()
         cr = characterise_cell(kit, cell, runs / "set" / cell, reference_deck=deck, extracted=extracted[cell])
+        set_misses(kit, cell, cr.states, res, known)
         written = write_cell(cr, out_dir)
         res.files += [written["json"], *written["tables"]] + ([written["histogram"]] if written["histogram"] else [])
         res.facts[f"set_{cell}_s"] = round(time.monotonic() - t, 1)
-        lines = [f"## SET of {cell} (the specification, section 3)", "",
-                 "| pin=state | vector | Qcrit fC (fine) | Qmax fC | A cm2 | W range ps | unseen | worst error deg 3 / 4 ps (bound ratio) | tables |",
-                 "|---|---|---|---|---|---|---|---|---|"]
         for s in cr.states:
             pb = s.playback
-            w3, w4 = pb.by_degree[3], pb.by_degree[4]
-            lines.append(
-                f"| {s.pin}={s.state} | {' '.join(f'{k}={v}' for k, v in s.vector.items())} | {s.qcrit_fC:.3f} "
-                f"({s.qcrit_fine_fC:.3f}) | {s.qmax_fC:.3f} | {s.area_cm2:.3e} | {s.w_range_ps[0]:.2f}-{s.w_range_ps[1]:.2f} "
-                f"| {len(pb.unseen_fC)} | {w3.max_abs_error_s * 1e12:.2f} ({w3.worst_ratio:.2f}) / "
-                f"{w4.max_abs_error_s * 1e12:.2f} ({w4.worst_ratio:.2f}) | {'written' if s.passed else 'left out'} |")
-            if not pb.sample_check.passed:
+            if pb is not None and not pb.sample_check.passed:
                 # the product's strike deck against the separately written one at two sample
-                # charges: a miss is a fault of the product, not a fit to study, so it fails CI
+                # charges: a miss is a fault of the product, not a model to study, so it fails CI
                 sc = pb.sample_check
                 res.gate(f"SET strike deck against the reference deck {cell} {s.pin}={s.state} (6.4)", False,
                          f"worst {sc.worst_error_s * 1e12:.3f} ps at {pb.sample_check_fC[sc.worst_index]:.3f} fC, "
                          f"{sc.worst_ratio:.2f} times its bound")
-            if s.ppulse is None:
-                res.unmet.append(Row(
-                    f"SET W(Q)/Ppulse(W) of {cell} {s.pin}={s.state}", "3.10",
-                    "no Ppulse(W) table could be made from the fit; its tables are left out", s.ppulse_error or ""))
-            elif not s.passed:
-                j = pb.worst
-                res.unmet.append(Row(
-                    f"SET W(Q)/Ppulse(W) of {cell} {s.pin}={s.state}", "3.9, 6.4, 9 (unseen_rel, unseen_abs)",
-                    f"degree-{s.written_degree} fit misses the playback gate against direct runs at "
-                    f"{len(pb.unseen_fC)} unseen charges; its tables are left out",
-                    f"worst error {j.worst_error_s * 1e12:.2f} ps at {pb.unseen_fC[j.worst_index]:.3f} fC, "
-                    f"{j.worst_ratio:.2f} times its bound of {j.bounds_s[j.worst_index] * 1e12:.2f} ps; "
-                    f"{sum(1 for e, b in zip(j.errors_s, j.bounds_s) if abs(e) > b)} of {j.count} unseen charges miss"))
-        lines += ["", "F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; "
-                  "they are not sky130 data.", ""]
-        res.report += lines
+        res.report += set_report(cell, cr.states)
         res.gate(f"SET Qcrit agreement {cell} (3.5)", all(qcrit_agrees(s.qcrit_fC, s.qcrit_fine_fC) for s in cr.states),
                  "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
                  + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
@@ -179,7 +271,7 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
             if unseen.judge(ap):
                 rel, out = arc.split("->")
                 exclude.append((c.cell, rel, out))
-                w = max(ap, key=lambda p: p.ratio)
+                w = worst_by_ratio(ap)
                 dropped["unseen points"].append(f"{c.cell.split('__')[-1]} {arc}")
                 res.unmet.append(Row(f"timing arc {c.cell.split('__')[-1]} {arc}", "5, 9 (unseen_rel, unseen_abs)",
                                      "the written table misses direct runs at unseen points; arc left out of the "
@@ -240,10 +332,10 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
         pts = unseen.check(lib, wr.cells, runs / "unseen", kit=kit, netlists=nets)
         res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
                            unseen.markdown(pts), ""])
-        w = max(pts, key=lambda p: p.ratio)
+        w = worst_by_ratio(pts)
         base_miss = [p for p in pts if not p.base_ok]
         if base_miss:
-            b = max(base_miss, key=lambda p: p.error_s / p.base_bound_s)
+            b = worst_base_miss(base_miss)
             classes = sorted({(p.table, p.sense) for p in base_miss})
             res.unmet.append(Row(
                 "unseen_rel/unseen_abs at the specification's own bound for "
@@ -347,7 +439,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
     out_dir.mkdir(parents=True, exist_ok=True)
     runs.mkdir(parents=True, exist_ok=True)
     res = Outcome()
-    res.facts.update(command=command, commit=git_commit(Path(__file__).resolve().parents[1]),
+    res.facts.update(command=command, commit=checkout_commit(),
                      date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
                      kit=kit.name, library=kit.library, corner=corner, workers=workers)
     cells = list(dict.fromkeys(list(set_cells) + list(timing_cells)))
@@ -378,6 +470,8 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
                                                      indent=1, default=str) + "\n")
     header = (f"Made by `{res.facts['command']}` at commit {res.facts['commit']} on {res.facts['date']} "
               f"({kit.name} {kit.library} {corner}).")
+    for n in res.notes:
+        header += f" {n}."
     if res.failed:
         header += " Checks that FAILED on this run (they fail CI; they are not unmet items): " + "; ".join(res.failed)
     write_unmet(out / "UNMET.md", res.unmet, header)
@@ -393,6 +487,8 @@ def write_report(path: Path, res: Outcome) -> None:
     for k, v in res.gates.items():
         lines.append(f"| {k} | {'pass' if v['passed'] else 'FAIL'} | {v['detail'].replace('|', '/')} |")
     lines.append("")
+    if res.notes:
+        lines += ["## Notes", ""] + [f"- {n}" for n in res.notes] + [""]
     lines += res.report
     lines += ["## Unmet", "", f"{len(res.unmet)} measured misses stand in UNMET.md beside the items not yet built.", ""]
     lines += ["## Run facts", "", "```", json.dumps({k: v for k, v in f.items()}, indent=1, default=str), "```", ""]

@@ -18,7 +18,7 @@ def pt(model_ps, ref_ps, table="cell_rise", slew_ps=50.0):
 
 def test_limits_are_the_specification_s():
     assert limits.UNSEEN_REL == pytest.approx(0.05)
-    assert limits.UNSEEN_ABS == pytest.approx(2e-12)
+    assert limits.UNSEEN_ABS == pytest.approx(2e-12, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -110,7 +110,7 @@ def test_library_figures_and_ramp():
     fig = unseen.library_figures(GOOD)
     assert (fig.time_s, fig.cap_F) == (1e-9, 1e-12)
     assert (fig.input_pct, fig.output_pct, fig.slew_lo_pct, fig.slew_hi_pct) == (50, 50, 20, 80)
-    assert unseen.ramp_s(0.1e-9, fig) == pytest.approx(0.1e-9 / 0.6)
+    assert unseen.ramp_s(0.1e-9, fig) == pytest.approx(0.1e-9 / 0.6, rel=1e-9, abs=0)
 
 
 def test_library_without_thresholds_fails(tmp_path):
@@ -127,8 +127,8 @@ MEAS = {"v_out_start": 1.8, "v_out_between": 0.001, "v_out_stop": 1.799, "t_in_1
 
 def test_edges_from_measures():
     e = unseen.edges_from_measures(MEAS, 1.8, FIG)
-    assert e["cell_fall"] == pytest.approx(50e-12) and e["cell_rise"] == pytest.approx(80e-12)
-    assert e["fall_transition"] == pytest.approx(40e-12) and e["rise_transition"] == pytest.approx(60e-12)
+    assert e["cell_fall"] == pytest.approx(50e-12, rel=1e-9, abs=0) and e["cell_rise"] == pytest.approx(80e-12, rel=1e-9, abs=0)
+    assert e["fall_transition"] == pytest.approx(40e-12, rel=1e-9, abs=0) and e["rise_transition"] == pytest.approx(60e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("key, v", [("v_out_between", 0.9), ("v_out_stop", 0.2), ("v_out_start", 1.0)])

@@ -18,15 +18,28 @@ def test_set_json_holds_every_field():
     assert doc["cell"] == "sky130_fd_sc_hd__inv_1" and doc["corner"] == "tt_025C_1v80"
     assert {s["state"] for s in doc["states"]} == {0, 1}
     for s in doc["states"]:
-        for k in ("pin", "vector", "qcrit_fC", "qmax_fC", "area_cm2", "written_fit_degree", "fits", "samples_direct"):
+        for k in ("pin", "vector", "qcrit_fC", "qmax_fC", "area_cm2", "model", "baseline_fits_in_q",
+                  "samples_direct", "bisection_crossing_runs", "transients"):
             assert k in s, k
-        assert s["fits"][str(s["written_fit_degree"])]["coef_ps"]
-        pb = s["playback"]
-        assert pb["unseen_count"] > 0
+        assert s["model"]["form"] == "pchip" and s["model"]["points"]
         for d in ("3", "4"):
-            assert pb["by_degree"][d]["worst_error_ps"] >= 0
+            assert s["baseline_fits_in_q"][d]["coef_ps"]
+        pb = s["playback"]
+        assert pb["unseen_count"] == len(pb["unseen_fC"]) > 0
+        for k in ("written", "baseline3", "baseline4"):
+            assert pb["by_model"][k]["worst_error_ps"] >= 0
+        assert s["transients"]["outside_the_two_checks"] <= 20
         assert s["qmax_fC"] > s["qcrit_fC"] > 0 and s["area_cm2"] > 0
     assert "borrowed" in doc and "4.1" in doc["borrowed"]["note"]
+
+
+def test_both_states_of_inv_1_are_written():
+    """inv_1's W(Q), Ppulse(W) and quadratic tables for both states, made by the main job, and
+    the histogram."""
+    for s in (0, 1):
+        for k in ("wq", "ppulse", "quadratic"):
+            assert (SAMPLE / f"sky130_fd_sc_hd__inv_1.Y_{s}.{k}.csv").is_file(), (s, k)
+    assert (SAMPLE / "sky130_fd_sc_hd__inv_1.set_errors.png").stat().st_size > 10000
 
 
 def test_left_out_states_have_no_tables():

@@ -3,10 +3,13 @@ strike deck (pohit.set.strike.judge_point) and of the reference deck
 (pohit.checks.playback.reference_width) on both sides of Q and for both states, the playback
 result when only its sample check misses, the Qcrit agreement at exactly its limit, and the
 Ppulse integral identity on its under side and at magnitudes where a relative and an absolute
-tolerance differ. No ngspice."""
+tolerance differ; a strike peak exactly at the crossing level, the reference deck's end-of-run
+level just past and just inside 10 % of VDD, and the Ppulse quadrature tolerance of 1e-6 on
+literal numbers. No ngspice."""
 import math
 import re
 
+import numpy as np
 import pytest
 
 from pohit import limits
@@ -15,14 +18,15 @@ from pohit.checks import playback as pbk
 from pohit.set import SetError
 from pohit.set import bisect as bs
 from pohit.set import strike
-from pohit.set.ppulse import IDENTITY_REL_TOL, identity_holds
+from pohit.set.ppulse import IDENTITY_REL_TOL, identity_holds, quadrature_agrees
 from pohit.set.strike import QINJ_REL_TOL, judge_point
 
 VDD = 1.8
 Q_FC = 50.0
 
-# (fraction of the tolerance, passes): 1.2 and 0.8 of QINJ_REL_TOL are the audit's 0.6 % and 0.4 %
-# for the module's 0.5 %; 1.001 and 0.999 are just past and just inside.
+# (fraction of the tolerance, passes): 1.2 and 0.8 of QINJ_REL_TOL (0.6 % and 0.4 % of Q against
+# the strike module's 0.5 %) are well past and well inside it; 1.001 and 0.999 just past and just
+# inside.
 OFFSETS = [(1.2, False), (0.8, True), (1.001, False), (0.999, True)]
 
 
@@ -57,9 +61,26 @@ def test_strike_injected_charge_each_side(state, side, frac, passes):
             judge_point(state, VDD, Q_FC, meas)
 
 
+# --- strike deck: a peak exactly at the crossing level -------------------------------------------
+@pytest.mark.parametrize("state", [0, 1])
+def test_peak_exactly_at_the_level_is_no_pulse(state):
+    """A peak exactly at VDD/2 (width_threshold 0.5 VDD, the specification, section 9; W counts
+    crossings of that level, section 3.3) only touches the level: with the W measure failed the
+    point is W = 0, and a W measured with that peak is refused as inconsistent, in both states.
+    Catches: '>=' for '>' (state 0) or '<=' for '<' (state 1) in judge_point's crossing test."""
+    level = 0.9                                   # 0.5 * 1.8 V, exactly in binary floating point
+    assert 0.5 * VDD == level == limits.WIDTH_THRESHOLD * VDD
+    meas = {**_strike_meas(state, _signed(state, Q_FC)), "vpeak": level, "w": None}
+    p = judge_point(state, VDD, Q_FC, meas)
+    assert p.w_s == 0.0 and not p.crossed
+    with pytest.raises(SetError, match="stays short of"):
+        judge_point(state, VDD, Q_FC, {**meas, "w": 2e-10})
+
+
 def test_strike_tolerance_is_the_documented_one():
-    """The module's docstring and the audit speak of 0.5 %; a changed constant shows here (the
-    edge tests above read it from the module and would follow it silently)."""
+    """The injected-charge tolerance is 0.5 % of Q, as pohit/set/strike.py states beside the
+    constant; a changed constant shows here (the edge tests above read it from the module and
+    would follow it silently)."""
     assert strike.QINJ_REL_TOL == pytest.approx(0.005)
 
 
@@ -79,7 +100,7 @@ def test_reference_injected_charge_each_side(state, side, frac, passes):
     mag = Q_FC * (1 + (frac if side == "over" else -frac) * pbk.REF_QIN_REL_TOL)
     meas = _ref_meas(state, _signed(state, mag))
     if passes:
-        assert pbk.reference_width(state, VDD, Q_FC, meas) == pytest.approx(2e-10)
+        assert pbk.reference_width(state, VDD, Q_FC, meas) == pytest.approx(2e-10, rel=1e-9, abs=0)
     else:
         with pytest.raises(CheckError, match="injected"):
             pbk.reference_width(state, VDD, Q_FC, meas)
@@ -89,6 +110,24 @@ def test_reference_tolerance_is_the_documented_one():
     assert pbk.REF_QIN_REL_TOL == pytest.approx(0.005)
 
 
+# --- reference deck: the node back near its rail at the end of the run ---------------------------
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("side", [1, -1], ids=["above_rail", "below_rail"])
+@pytest.mark.parametrize("frac, passes", [(0.105, False), (0.095, True)])
+def test_reference_end_level_each_side(state, side, frac, passes):
+    """The reference deck's node must end within 10 % of VDD of its rail (the playback's method,
+    pohit/checks/playback.py; playback is the specification, section 6.4): 10.5 % of VDD off the
+    rail is refused, 9.5 % is read, on either side of the rail and in both states. The fractions
+    are literal numbers, so a changed REF_LEVEL_FRACTION (0.2, or 0.09) fails here."""
+    rail = 0.0 if state == 0 else VDD
+    meas = {**_ref_meas(state, _signed(state, Q_FC)), "vlast": rail + side * frac * VDD}
+    if passes:
+        assert pbk.reference_width(state, VDD, Q_FC, meas) == pytest.approx(2e-10, rel=1e-9, abs=0)
+    else:
+        with pytest.raises(CheckError, match="at the end, not back at"):
+            pbk.reference_width(state, VDD, Q_FC, meas)
+
+
 # --- playback: only the sample check misses ------------------------------------------------------
 def _only_sample_check_misses(state, tmp_path):
     """A StateResult whose unseen judgement passes and whose sample check misses (the strike
@@ -96,7 +135,7 @@ def _only_sample_check_misses(state, tmp_path):
     from test_set_units import _fake_state
     r = _fake_state(state, True, tmp_path)
     pb = r.playback
-    assert pb.by_degree[pb.written_degree].passed and pb.sample_check.passed
+    assert pb.worst.passed and pb.sample_check.passed
     w = [30e-12, 80e-12]
     pb.sample_check = pbk.judge([x * 1.2 for x in w], w)
     pb.sample_check_fC = [55.0, 71.2]
@@ -199,3 +238,33 @@ def test_identity_refuses_garbled_expected():
     for bad in (0.0, -1.0, math.inf):
         with pytest.raises(PpulseError):
             identity_holds(1.0, bad)
+
+
+# --- Ppulse quadrature: its tolerance, 1e-6 relative, on literal numbers --------------------------
+QUAD = np.array([1.0, 2.0, 3.0]) * 1e-13          # interval probabilities (1/s) of a realistic size
+
+
+@pytest.mark.parametrize("k", [0, 1, 2])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quadrature_interval_tolerance_is_one_in_a_million(k, sign):
+    """Each interval's Pcharge must agree with its quadrature in W (the specification, section
+    3.10) to 1e-6 relative (pohit/set/ppulse.py's method): one interval 2e-6 off is refused,
+    5e-7 off is accepted, at the default rel_tol. Literal numbers, so a changed
+    QUADRATURE_REL_TOL (1e-3, or 1e-7) fails here."""
+    past, inside = QUAD.copy(), QUAD.copy()
+    past[k] *= 1 + sign * 2e-6
+    inside[k] *= 1 + sign * 5e-7
+    assert not quadrature_agrees(past, QUAD)
+    assert quadrature_agrees(inside, QUAD)
+
+
+def test_quadrature_sum_tolerance_is_one_in_a_million():
+    """The sum over intervals is held to 1e-6 relative too. With every interval of one sign the
+    sum can be no further off than its worst interval, so this check bites only on intervals of
+    both signs: here each interval is 4e-7 off (within) and the sum 2e-6 off (refused); with
+    each 1e-7 off the sum is 5e-7 off (accepted). Literal numbers, not the module's constant."""
+    quad = np.array([3.0, -2.0]) * 1e-13                      # sums to 1e-13
+    for each, passes in ((4e-7, False), (1e-7, True)):
+        table = np.array([3.0 * (1 + each), -2.0 * (1 - each)]) * 1e-13
+        assert abs(table.sum() - quad.sum()) / quad.sum() == pytest.approx(5 * each, rel=1e-6, abs=0)
+        assert quadrature_agrees(table, quad) is passes, each

@@ -54,12 +54,13 @@ def test_qcrit_bisection_and_fine_agreement(inv1, s):
 
 @pytest.mark.parametrize("s", [0, 1])
 def test_qcrit_against_reference_deck(inv1, tmp_path, s):
-    """The separately written deck gives no pulse 0.5 fC below the reported Qcrit and a pulse
-    0.5 fC above it (a factor of 2, a swapped state or a pC/fC slip would all show)."""
+    """The separately written deck gives no pulse qcrit_agreement (0.2 fC, the specification,
+    section 9) below the reported Qcrit and a pulse that much above it (a factor of 2, a swapped
+    state or a pC/fC slip would all show)."""
     kit, res, _, _ = inv1
     r = _state(res, s)
     w = pbk.run_reference(kit, REF, r.cell, "Y", s, r.extracted.rc_netlist,
-                          [r.qcrit_fC - 0.5, r.qcrit_fC + 0.5], tmp_path)
+                          [r.qcrit_fC - 0.2, r.qcrit_fC + 0.2], tmp_path)
     assert w[0] == 0.0 and w[1] > 0.0
 
 
@@ -78,11 +79,36 @@ def test_qmax_and_samples(inv1, s):
     assert abs(r.qmax_fC - (r.qcrit_fC + 6.775 * math.log(100))) <= 1e-4
     assert math.exp(-(r.qmax_fC - r.qcrit_fC) / 6.775) < 0.01
     q = [x for x, _ in r.samples]
-    assert len(q) == 20 and q[0] == r.qcrit_fC and q[-1] == pytest.approx(r.qmax_fC, abs=1e-6)
+    assert len(q) == 8 and q[0] == r.qcrit_fC and q[-1] == pytest.approx(r.qmax_fC, abs=1e-6)
     w = [y for _, y in r.samples]
     assert all(b > a for a, b in zip(w, w[1:]))        # W rises with Q
     assert r.w_range_ps == (w[0], w[-1])
     assert w[0] > 0
+    # the sample at Qcrit is the coarse bisection's own run there
+    assert r.samples[0] == (r.qcrit_fC, r.bisect_coarse.widths[r.qcrit_fC])
+
+
+@pytest.mark.parametrize("s", [0, 1])
+def test_transients_within_the_target(inv1, s):
+    """At most 20 transients outside the two checks (the coarse bisection and m - 1 samples)."""
+    _, res, _, _ = inv1
+    t = _state(res, s).transients
+    assert t["outside_the_two_checks"] == t["coarse_bisection"] + t["samples"] <= 20
+    assert t["samples"] == 7 and t["playback"] >= 40
+
+
+@pytest.mark.parametrize("s", [0, 1])
+def test_written_model_onset_and_points(inv1, s):
+    """Q0 lies in the coarse bisection's last bracket; the model goes through its points (the
+    samples and every crossing run of the bisection) and rises over [Qcrit, Qmax]."""
+    _, res, _, _ = inv1
+    r = _state(res, s)
+    m = r.model
+    assert r.bisect_coarse.q_below_fC <= m.q0_fC <= r.qcrit_fC
+    pts = dict(zip(m.q_fC, m.w_ps))
+    for q, w in r.samples + r.bisect_coarse.crossing_runs:
+        assert pts[q] == w and float(m(q)) == pytest.approx(w, rel=1e-12)
+    assert m.monotonic_rise(r.qcrit_fC, r.qmax_fC)
 
 
 @pytest.mark.parametrize("s", [0, 1])
@@ -99,7 +125,7 @@ def test_area_against_netlist_text(inv1, s):
             kv = dict(re.findall(r"(\w+)=([\d.eE+-]+)", m.group(4)))
             total += (float(kv["ad"]) if m.group(1) == "Y" else 0) + (float(kv["as"]) if m.group(2) == "Y" else 0)
     assert total > 0
-    assert r.area_cm2 == pytest.approx(total * 1e-8, rel=1e-12)
+    assert r.area_cm2 == pytest.approx(total * 1e-8, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("s", [0, 1])
@@ -107,7 +133,7 @@ def test_w_against_reference_deck(inv1, tmp_path, s):
     """W at the middle sample by the separately written deck within 1 % of the reported one."""
     kit, res, _, _ = inv1
     r = _state(res, s)
-    q, w = r.samples[7]
+    q, w = r.samples[4]
     ref, = pbk.run_reference(kit, REF, r.cell, "Y", s, r.extracted.rc_netlist, [q], tmp_path)
     assert ref > 0
     assert abs(w * 1e-12 - ref) <= 0.01 * ref
@@ -125,26 +151,35 @@ def test_fits_and_ppulse(inv1, s):
     assert r.fits[4].rms_ps <= r.fits[3].rms_ps <= r.fits[2].rms_ps
     assert isinstance(r.quadratic["negative_probability"], bool)
     assert r.ppulse is not None and r.identity_residual <= 1e-9
+    # the table is the written model's: its width edges are the model's widths at its charge edges
+    assert r.ppulse.w_edges_ps[0] == pytest.approx(float(r.model(r.qcrit_fC)), rel=1e-12)
+    assert r.ppulse.w_edges_ps[-1] == pytest.approx(float(r.model(r.qmax_fC)), rel=1e-12)
+    for q, w in zip(r.ppulse.q_edges_fC[1:-1], r.ppulse.w_edges_ps[1:-1]):
+        assert float(r.model(q)) == pytest.approx(w, rel=1e-9)
     expected = limits.FLUX_F * limits.CONSTANT_K * r.area_cm2 * (
         math.exp(-r.qcrit_fC / 6.775) - math.exp(-r.qmax_fC / 6.775))
-    assert r.ppulse.expected_per_s == pytest.approx(expected, rel=1e-12)
+    assert r.ppulse.expected_per_s == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("s", [0, 1])
 def test_playback_verdict_recomputed(inv1, s):
-    """The verdict equals an independent recomputation from the direct widths and the fit."""
+    """The verdict equals an independent recomputation from the direct widths and the models,
+    with the bound written out (5 % of W, at least 2 ps)."""
     _, res, _, _ = inv1
     r = _state(res, s)
     pb = r.playback
-    assert len(pb.unseen_fC) == 24
-    for d in (3, 4):
-        fit = r.fits[d]
-        errs = [abs(float(fit(q)) - w) for q, w in zip(pb.unseen_fC, pb.w_direct_ps)]
+    assert len(pb.unseen_fC) >= 40
+    assert sum(1 for q in pb.unseen_fC if q <= r.qcrit_fC + 2.0) >= 17     # dense above Qcrit
+    seen = {round(q, 6) for q in r.model.q_fC} | {round(q, 6) for q, _ in r.samples}
+    assert not seen & {round(q, 6) for q in pb.unseen_fC}
+    models = {"written": r.model, "baseline3": r.fits[3], "baseline4": r.fits[4]}
+    for k, f in models.items():
+        errs = [abs(float(f(q)) - w) for q, w in zip(pb.unseen_fC, pb.w_direct_ps)]
         ok = all(e <= max(0.05 * w, 2.0) + 1e-9 for e, w in zip(errs, pb.w_direct_ps))
-        assert pb.by_degree[d].passed == ok
-        assert pb.by_degree[d].max_abs_error_s * 1e12 == pytest.approx(max(errs), rel=1e-9)
+        assert pb.by_model[k].passed == ok
+        assert pb.by_model[k].max_abs_error_s * 1e12 == pytest.approx(max(errs), rel=1e-9)
     assert pb.sample_check.passed
-    assert r.passed == (pb.by_degree[4].passed and pb.sample_check.passed)
+    assert r.passed == (pb.by_model["written"].passed and pb.sample_check.passed)
 
 
 def test_written_files_follow_the_verdicts(inv1):
@@ -155,7 +190,8 @@ def test_written_files_follow_the_verdicts(inv1):
         rec = [x for x in doc["states"] if x["state"] == r.state][0]
         assert rec["qcrit_fC"] == r.qcrit_fC and rec["qmax_fC"] == r.qmax_fC
         assert rec["area_cm2"] == r.area_cm2 and rec["passed"] == r.passed
-        assert rec["playback"]["unseen_count"] == 24
+        assert rec["playback"]["unseen_count"] == len(r.playback.unseen_fC)
+        assert rec["transients"]["outside_the_two_checks"] == r.transients["outside_the_two_checks"]
         tag = f"{r.cell}.Y_{r.state}"
         written = (root / "out" / f"{tag}.wq.csv").exists()
         assert written == bool(r.passed)

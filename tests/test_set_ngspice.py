@@ -76,7 +76,7 @@ def test_area_from_operating_point_and_independent_regex(inv, tmp_path):
         want[key] = want.get(key, 0.0) + a
     for state in (0, 1):
         r = area_for_state(setups[state], ex, tmp_path / f"op{state}")
-        assert r.area_cm2 == pytest.approx(want[state] * 1e-8, rel=1e-12)
+        assert r.area_cm2 == pytest.approx(want[state] * 1e-8, rel=1e-12, abs=0)
         assert r.levels["Y"] == pytest.approx(0.0 if state == 0 else 1.8, abs=0.01)
     assert want[0] != pytest.approx(want[1], rel=0.2)      # a swapped state would show
 

@@ -21,7 +21,7 @@ def test_table_agrees_with_quadrature_and_identity():
     quad = quadrature_pcharge(FIT, t.w_edges_ps, QC, QM, AREA)
     assert quadrature_agrees(t.pcharge_per_s, quad)
     expected = float(pcollect(QC, AREA) - pcollect(QM, AREA))
-    assert quad.sum() == pytest.approx(expected, rel=1e-8)
+    assert quad.sum() == pytest.approx(expected, rel=1e-8, abs=0)
 
 
 def test_density_is_the_analytic_one():
@@ -31,7 +31,7 @@ def test_density_is_the_analytic_one():
     w = 5 + 300 * x - 120 * x ** 2 + 40 * x ** 3
     dwdq = (300 - 240 * x + 120 * x ** 2) / (QM - QC)
     pdf = limits.FLUX_F * limits.CONSTANT_K * AREA * math.exp(-q / limits.CHARGE_QS_FC) / limits.CHARGE_QS_FC
-    assert density_per_s_per_ps(FIT, w, QC, QM, AREA)[0] == pytest.approx(pdf / dwdq, rel=1e-9)
+    assert density_per_s_per_ps(FIT, w, QC, QM, AREA)[0] == pytest.approx(pdf / dwdq, rel=1e-9, abs=0)
 
 
 def test_a_moved_interval_edge_is_caught():
@@ -41,7 +41,7 @@ def test_a_moved_interval_edge_is_caught():
     q[5] += 0.05                                  # one edge off by 0.05 fC: the sum still telescopes
     pc = pcollect(q, AREA)
     moved = pc[:-1] - pc[1:]
-    assert moved.sum() == pytest.approx(t.pcharge_per_s.sum(), rel=1e-12)
+    assert moved.sum() == pytest.approx(t.pcharge_per_s.sum(), rel=1e-12, abs=0)
     assert not quadrature_agrees(moved, quad)
 
 

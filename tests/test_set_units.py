@@ -2,6 +2,7 @@
 Ppulse and its integral identity, the least Qcrit over vectors, the Liberty function reader,
 the point judges of the strike and reference decks, the playback gate and the writers."""
 import math
+from itertools import permutations
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -97,10 +98,10 @@ def test_qmax_rejects_bad_qcrit():
 def test_sample_spacing():
     qc, qm = 40.4375, 71.6376
     q = sample_charges(qc, qm)
-    assert len(q) == M_SAMPLES == 20
+    assert len(q) == M_SAMPLES == 8            # the study's choice (docs/set_model_study.md)
     assert q[0] == qc and abs(q[-1] - qm) < 1e-12
     d = np.diff(q)
-    assert np.allclose(d, (qm - qc) / 19, rtol=0, atol=1e-12)
+    assert np.allclose(d, (qm - qc) / 7, rtol=0, atol=1e-12)
     with pytest.raises(SetError):
         sample_charges(qm, qc)
     with pytest.raises(SetError):
@@ -194,6 +195,38 @@ def test_quadratic_report_tells_negative_probability():
     rising = fit_poly(q, 10 + 400 * x - 150 * x ** 2, 2, q0_fC=40.0, span_fC=31.2)
     rep2 = quadratic_report(rising, 40.0, 71.2, 1e-9)
     assert not rep2["negative_probability"] and rep2["turning_points_fC"] == []
+
+
+# W(Q) of degree 2 in x = (Q - 40) / 31.2 on [40, 71.2] fC that turns over at x = 400/760: a hump
+# (negative intervals after the turn, the most negative the first of them) and its mirror in W, a
+# valley (negative intervals before the turn, the most negative the last of them).
+HUMP, VALLEY = (10.0, 400.0, -380.0), (300.0, -400.0, 380.0)
+
+
+@pytest.mark.parametrize("coef, most_negative_is", [(HUMP, "first"), (VALLEY, "last")])
+def test_quadratic_report_gives_the_most_negative_ppulse(coef, most_negative_is):
+    """most_negative_per_s_per_ps is the least (most negative) Ppulse over the intervals
+    (the specification, section 3.11), recomputed here: the n = 40 equal charge intervals,
+    Pcollect(Q) = F K A exp(-Q / Qs) with section 9's F = 0.00565, K = 2.2e-5, Qs = 6.775 fC,
+    each interval's Pcollect drop over its change of W. It lies below every other negative
+    interval's value, whether it is the first negative interval or the last.
+    Catches: max for min (a positive value, or the least negative one)."""
+    from pohit.set.fit import PolyFit
+    a, n = 1.69e-9, 40
+    fit2 = PolyFit(degree=2, q0_fC=40.0, span_fC=31.2, coef_ps=coef, rms_ps=0.0)
+    q = [40.0 + k * 31.2 / n for k in range(n + 1)]
+    w = [coef[0] + coef[1] * x + coef[2] * x * x for x in ((qk - 40.0) / 31.2 for qk in q)]
+    pc = [0.00565 * 2.2e-5 * a * math.exp(-qk / 6.775) for qk in q]
+    pp = [(pc[k] - pc[k + 1]) / (w[k + 1] - w[k]) for k in range(n)]
+    neg = [k for k in range(n) if pp[k] < 0]
+    assert len(neg) >= 10 and any(v > 0 for v in pp)
+    least = min(neg, key=lambda k: pp[k])
+    assert least == (neg[0] if most_negative_is == "first" else neg[-1])
+    rep = quadratic_report(fit2, 40.0, 71.2, a, n=n)
+    assert rep["negative_intervals"] == len(neg)
+    got = rep["most_negative_per_s_per_ps"]
+    assert got == pytest.approx(pp[least], rel=1e-9, abs=0)
+    assert all(got < pp[k] for k in neg if k != least)
 
 
 # --- least Qcrit over vectors -------------------------------------------------------------------
@@ -296,7 +329,7 @@ def _ref(state, q=50.0, **kw):
 
 @pytest.mark.parametrize("state", [0, 1])
 def test_reference_width(state):
-    assert pbk.reference_width(state, VDD, 50.0, _ref(state)) == pytest.approx(2e-10)
+    assert pbk.reference_width(state, VDD, 50.0, _ref(state)) == pytest.approx(2e-10, rel=1e-9, abs=0)
     short = {"vhi": 0.5} if state == 0 else {"vlo": 1.4}
     assert pbk.reference_width(state, VDD, 50.0, _ref(state, tc1=None, tc2=None, **short)) == 0.0
     for kw in (dict(tc3=5e-10), dict(tc2=None), dict(tc1=None, tc2=None),
@@ -311,7 +344,7 @@ def test_reference_width(state):
 def test_unseen_gate_relative_term_each_side():
     d = 100e-12                               # bound 5 ps (relative term larger)
     b = limits.unseen_bound(d)
-    assert b == pytest.approx(5e-12)
+    assert b == pytest.approx(5e-12, rel=1e-9, abs=0)
     for sign in (1, -1):
         assert pbk.judge([d + sign * (b - 1e-15)], [d]).passed
         assert not pbk.judge([d + sign * (b + 1e-15)], [d]).passed
@@ -320,7 +353,7 @@ def test_unseen_gate_relative_term_each_side():
 def test_unseen_gate_absolute_term_each_side():
     d = 10e-12                                # 5 % is 0.5 ps; the absolute 2 ps applies
     b = limits.unseen_bound(d)
-    assert b == pytest.approx(2e-12)
+    assert b == pytest.approx(2e-12, rel=1e-9, abs=0)
     for sign in (1, -1):
         assert pbk.judge([d + sign * (b - 1e-15)], [d]).passed
         assert not pbk.judge([d + sign * (b + 1e-15)], [d]).passed
@@ -341,12 +374,34 @@ def test_worst_error_both_orders():
     j1 = pbk.judge([small, big], direct)
     j2 = pbk.judge([big, small], direct)
     assert j1.worst_index == 1 and j2.worst_index == 0
-    assert j1.worst_error_s == pytest.approx(4e-12) == j2.worst_error_s
-    assert j1.max_abs_error_s == pytest.approx(4e-12)
+    assert j1.worst_error_s == pytest.approx(4e-12, rel=1e-9, abs=0) == j2.worst_error_s
+    assert j1.max_abs_error_s == pytest.approx(4e-12, rel=1e-9, abs=0) == j2.max_abs_error_s
     # worst by ratio to the bound, not by absolute error: 3 ps on 10 ps (bound 2) beats 4 ps on 100 ps (bound 5)
     j3 = pbk.judge([13e-12, 104e-12], [10e-12, 100e-12])
     j4 = pbk.judge([104e-12, 13e-12], [100e-12, 10e-12])
     assert j3.worst_index == 0 and j4.worst_index == 1 and j3.worst_ratio == pytest.approx(1.5)
+
+
+# (direct, error): the largest |error| (4 ps, negative) is not the worst against its bound
+# (the specification, section 9: the larger of 5 % of the direct value and 2 ps): 4 ps on 100 ps
+# is 0.8 of its 5 ps bound, 3 ps on 10 ps is 1.5 of its 2 ps bound, 1 ps on 50 ps 0.4 of 2.5 ps.
+SPLIT = [(100e-12, -4e-12), (10e-12, 3e-12), (50e-12, 1e-12)]
+
+
+@pytest.mark.parametrize("order", list(permutations(range(3))))
+def test_judge_largest_error_and_worst_ratio_each_at_its_own_point(order):
+    """judge() reports max_abs_error_s as the largest |error| (4 ps) and worst_index,
+    worst_ratio, worst_error_s at the point of largest error relative to its bound (1.5 at the
+    3 ps point), in every order of the three points.
+    Catches: min for max in either figure, or the signed error (max gives 3 ps) for |error|.
+    abs=0: pytest.approx's default absolute tolerance, 1e-12, is a whole picosecond."""
+    pts = [SPLIT[i] for i in order]
+    j = pbk.judge([d + e for d, e in pts], [d for d, _ in pts])
+    assert j.max_abs_error_s == pytest.approx(4e-12, rel=1e-9, abs=0)
+    assert j.errors_s[order.index(0)] == pytest.approx(-4e-12, rel=1e-9, abs=0)
+    assert j.worst_index == order.index(1)
+    assert j.worst_ratio == pytest.approx(1.5, rel=1e-9, abs=0)
+    assert j.worst_error_s == pytest.approx(3e-12, rel=1e-9, abs=0)
 
 
 def test_judge_garbled_raises():
@@ -359,13 +414,24 @@ def test_judge_garbled_raises():
 
 
 def test_unseen_charges():
-    q = sample_charges(40.0, 71.2)
-    u = pbk.unseen_charges(q)
-    assert len(u) == 19 + len(pbk.FIRST_INTERVAL_FRACTIONS)
-    assert all(q[i] < u[i] < q[i + 1] for i in range(19))
-    assert all(q[0] < x < q[1] for x in u[19:])
+    """Dense above Qcrit (the offsets), then a quarter, half and three quarters of every interval
+    between model points; none on a point; in increasing order."""
+    q = [40.0, 40.05, 40.2, 41.0, 45.0, 60.0, 71.2, 80.0]      # 80: a crossing run above Qmax
+    u = pbk.unseen_charges(q, 40.0, 71.2)
+    assert u == sorted(u) and len(set(u)) == len(u)
+    assert not set(u) & set(q)
+    assert all(40.0 < x < 71.2 for x in u)
+    for d in pbk.ONSET_OFFSETS_FC:
+        assert (round(40.0 + d, 6) in u) == (round(40.0 + d, 6) not in q)
+    inner = [x for x in q if x <= 71.2]
+    for a, b in zip(inner, inner[1:]):
+        for f in (0.25, 0.5, 0.75):
+            assert round(a + f * (b - a), 6) in u
+    assert sum(1 for x in u if x <= 42.0) >= 17          # dense in the first 2 fC
     with pytest.raises(CheckError):
-        pbk.unseen_charges([3.0, 2.0, 4.0])
+        pbk.unseen_charges([40.0, 71.2], 40.1, 71.2)      # points do not start at Qcrit
+    with pytest.raises(CheckError):
+        pbk.unseen_charges([40.0], 40.0, 71.2)
 
 
 def test_missing_or_wrong_reference_deck(tmp_path):
@@ -386,22 +452,31 @@ def test_missing_or_wrong_reference_deck(tmp_path):
 
 # --- one state fails, the other passes: gate and writers ---------------------------------------
 def _fake_state(state, passed, tmp_path):
+    """A played-back state of made-up widths W = 6 + 60 sqrt(Q - 39.99); the direct runs are the
+    written model's own values (passed) or 1.2 times them (missed)."""
     from pohit.set.characterise import StateResult
-    q = sample_charges(40.0, 71.2)
-    ws = [6 + 60 * math.sqrt(x - 40.0 + 0.01) for x in q]
+    from pohit.set.model import fit_model, model_points, onset_charge
+    q = [round(x, 6) for x in sample_charges(40.0, 71.2)]
+    wf = lambda x: 6 + 60 * math.sqrt(x - 40.0 + 0.01)
+    ws = [wf(x) for x in q]
+    cross = [(40.0, wf(40.0)), (40.2, wf(40.2)), (48.0, wf(48.0))]
     fits = {d: fit_poly(q, ws, d, q0_fC=40.0, span_fC=31.2) for d in (2, 3, 4)}
-    table = ppulse_table(fits[4], 40.0, 71.2, 1.69e-9)
-    unseen = pbk.unseen_charges(q)
-    direct = [float(fits[4](x)) * 1e-12 * (1.0 if passed else 1.2) for x in unseen]
-    jd = {d: pbk.judge(np.asarray(fits[d](unseen)) * 1e-12, direct) for d in (2, 3, 4)}
-    sc = pbk.judge([ws[10] * 1e-12], [ws[10] * 1e-12])
-    pb = pbk.PlaybackResult("Y", state, tmp_path / "ref.sp", unseen, [x * 1e12 for x in direct], jd, 4,
-                            [q[10]], sc)
-    bis = bs.BisectResult(40.0, 39.96, 0.05, 1e-12, [(40.0, True)])
+    model = fit_model(model_points(list(zip(q, ws)), cross), onset_charge(cross, 39.8, 40.0))
+    table = ppulse_table(model, 40.0, 71.2, 1.69e-9)
+    unseen = pbk.unseen_charges(model.q_fC, 40.0, 71.2)
+    direct = [float(model(x)) * 1e-12 * (1.0 if passed else 1.2) for x in unseen]
+    jd = {pbk.WRITTEN: pbk.judge(np.asarray(model(unseen)) * 1e-12, direct)}
+    jd.update({f"baseline{d}": pbk.judge(np.asarray(fits[d](unseen)) * 1e-12, direct) for d in (3, 4)})
+    sc = pbk.judge([ws[4] * 1e-12], [ws[4] * 1e-12])
+    pb = pbk.PlaybackResult("Y", state, tmp_path / "ref.sp", unseen, [x * 1e12 for x in direct], jd,
+                            [q[4]], sc)
+    bis = bs.BisectResult(40.0, 39.8, 0.2, 1e-12, [(39.8, False), (40.0, True), (40.2, True), (48.0, True)],
+                          dict(cross))
     return StateResult(cell="sky130_fd_sc_hd__inv_1", pin="Y", state=state, vector={"A": 1 - state},
                        qcrit_fC=40.0, qcrit_fine_fC=40.01, qcrit_by_vector=[("A=1", 40.0)], qmax_fC=71.2,
                        area_um2=0.169, area_cm2=1.69e-9, off_devices=("X0",), samples=list(zip(q, ws)),
-                       fits=fits, written_degree=4, quadratic=quadratic_report(fits[2], 40.0, 71.2, 1.69e-9),
+                       fits=fits, model=model,
+                       quadratic=quadratic_report(fits[2], 40.0, 71.2, 1.69e-9, model=model),
                        ppulse=table, ppulse_error=None, identity_residual=table.residual, bisect_coarse=bis,
                        bisect_fine=bis, setup=None, extracted=None, playback=pb)
 
@@ -417,19 +492,20 @@ def test_one_state_fails_other_passes(tmp_path, failing):
     out = write_cell(CellResult("sky130_fd_sc_hd__inv_1", "sky130A", "tt_025C_1v80", states), tmp_path / "out")
     names = sorted(p.name for p in out["tables"])
     ok = 1 - failing
-    assert names == [f"sky130_fd_sc_hd__inv_1.Y_{ok}.ppulse.csv", f"sky130_fd_sc_hd__inv_1.Y_{ok}.wq.csv"]
+    assert names == [f"sky130_fd_sc_hd__inv_1.Y_{ok}.{k}.csv" for k in ("ppulse", "quadratic", "wq")]
     assert out["skipped"] == [f"Y_{failing}"]
     import json
     doc = json.loads(out["json"].read_text())
     st = {s["state"]: s for s in doc["states"]}
     assert st[failing]["passed"] is False and st[ok]["passed"] is True
-    assert st[failing]["playback"]["by_degree"]["4"]["worst_error_ps"] > 2.0
+    assert st[failing]["playback"]["by_model"]["written"]["worst_error_ps"] > 2.0
+    assert st[ok]["playback"]["by_model"]["written"]["misses"] == 0
     assert out["histogram"].is_file() and out["histogram"].stat().st_size > 1000
     # the written table keeps the integral identity after rounding
     import csv
     rows = list(csv.DictReader(open(tmp_path / "out" / f"sky130_fd_sc_hd__inv_1.Y_{ok}.ppulse.csv")))
     integral = sum(float(r["ppulse_per_s_per_ps"]) * (float(r["w_hi_ps"]) - float(r["w_lo_ps"])) for r in rows)
-    assert integral == pytest.approx(states[ok].ppulse.expected_per_s, rel=1e-6)
+    assert integral == pytest.approx(states[ok].ppulse.expected_per_s, rel=1e-6, abs=0)
 
 
 def test_writers_refuse_undecided(tmp_path):

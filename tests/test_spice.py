@@ -16,7 +16,7 @@ vmax                =  1.800000e+00 at=  1.445000e-10
 def test_parse_points():
     pts = parse_output(GOOD, expect=["tpd", "vmax"])
     assert [p[0] for p in pts] == ["a", "b"]
-    assert pts[0][1]["tpd"] == pytest.approx(4.369888e-11)
+    assert pts[0][1]["tpd"] == pytest.approx(4.369888e-11, abs=0)
     assert pts[1][1]["vmax"] == pytest.approx(1.8)
 
 

@@ -46,7 +46,7 @@ def test_other_classes_keep_the_base_bound():
 def test_base_miss_is_seen_beside_the_wider_pass():
     p = point("cell_fall", "negative_unate", 108, 100)
     assert p.ok and not p.base_ok
-    assert p.base_bound_s == pytest.approx(5e-12) and p.bound_s == pytest.approx(10e-12)
+    assert p.base_bound_s == pytest.approx(5e-12, rel=1e-9, abs=0) and p.bound_s == pytest.approx(10e-12, rel=1e-9, abs=0)
 
 
 def test_one_point_of_several_fails_alone():

@@ -1,20 +1,22 @@
 """Playback of the SET model W(Q) against direct ngspice runs (the specification, section 6.4).
 
-A model no timing tool reads is played back in ngspice against the transistor netlist: the fit
-W(Q) of a state is compared with direct runs of a SEPARATELY WRITTEN reference deck (committed in
-tests/cases/, read by path; it has its own current source and its own width measure) at charges
-the fit never saw:
-  - the midpoint between every pair of adjacent samples, and
-  - FIRST_INTERVAL_FRACTIONS of the first sample interval above Qcrit (where W rises steeply).
-Each error |W_fit - W_direct| is judged against limits.unseen_bound(W_direct) =
+A model no timing tool reads is played back in ngspice against the transistor netlist: the
+written model W(Q) of a state (pohit.set.model) and, for the record, the baseline polynomials in
+Q of section 3.9 are compared with direct runs of a SEPARATELY WRITTEN reference deck (committed
+in tests/cases/, read by path; it has its own current source and its own width measure) at
+charges the model never saw (unseen_charges):
+  - ONSET_OFFSETS_FC above Qcrit: dense in the first 2 fC, where W rises as sqrt(Q - Q0);
+  - INTERVAL_FRACTIONS of every interval between adjacent model points (the samples and the
+    bisection's crossing runs) in [Qcrit, Qmax]: across the knee and the whole range.
+Each error |W_model - W_direct| is judged against limits.unseen_bound(W_direct) =
 max(unseen_rel * W_direct, unseen_abs) (the specification, section 9). The product's own
-measured sample widths at the middle sample (index m // 2) and at Qmax are judged the same way against the reference
-deck (a check of the strike deck itself, which the fit could hide).
+measured sample widths at the middle sample (index m // 2) and at Qmax are judged the same way
+against the reference deck (a check of the strike deck itself, which the model could hide).
 
-A state passes when every unseen point of the written fit (and every sample check) is within its
-bound; otherwise it is flagged (passed False, with its worst error) and the writers leave it out.
-A reference deck that is missing, for another cell, pin or corner, that crashes, or whose output
-cannot be read raises CheckError: never a pass.
+A state passes when every unseen point of the written model (and every sample check) is within
+its bound; otherwise it is flagged (passed False, with its worst error) and the writers leave it
+out. The baselines' verdicts are reported only. A reference deck that is missing, for another
+cell, pin or corner, that crashes, or whose output cannot be read raises CheckError: never a pass.
 """
 from __future__ import annotations
 
@@ -31,7 +33,10 @@ from ..set.strike import ignored_commands
 from ..spice import SpiceError, render, run_deck
 from . import CheckError, GateFailed, existing_file
 
-FIRST_INTERVAL_FRACTIONS = (1 / 7, 2 / 7, 3 / 7, 4 / 7, 5 / 7)
+ONSET_OFFSETS_FC = (0.01, 0.02, 0.04, 0.07, 0.11, 0.16, 0.22, 0.3, 0.4, 0.52, 0.66, 0.82, 1.0, 1.2, 1.42,
+                    1.66, 1.92)
+INTERVAL_FRACTIONS = (0.25, 0.5, 0.75)
+WRITTEN = "written"                    # the key of the written model's judgement
 REF_MEASURES = ("tc1", "tc2", "tc3", "vhi", "vlo", "vlast", "qin")
 REF_ALLOW_FAILED = ("tc1", "tc2", "tc3")
 REF_QIN_REL_TOL = 0.005                # the reference's injected charge within 0.5 % of Q
@@ -75,18 +80,20 @@ def judge(model_s, direct_s) -> Judgement:
                      max_abs_error_s=max(abs(e) for e in errs))
 
 
-def unseen_charges(samples_fC) -> list[float]:
-    """Midpoints of adjacent samples, then FIRST_INTERVAL_FRACTIONS of the first interval."""
-    q = [float(x) for x in samples_fC]
-    if len(q) < 2 or any(b <= a for a, b in zip(q, q[1:])):
-        raise CheckError(f"playback: samples {q} do not increase")
-    mids = [(a + b) / 2 for a, b in zip(q, q[1:])]
-    first = [q[0] + f * (q[1] - q[0]) for f in FIRST_INTERVAL_FRACTIONS]
-    out = mids + first
-    r = [round(x, 6) for x in out]
-    if len(set(r)) != len(r) or set(r) & {round(x, 6) for x in q}:
-        raise CheckError("playback: unseen charges repeat or fall on samples")
-    return out
+def unseen_charges(points_fC, qcrit_fC: float, qmax_fC: float) -> list[float]:
+    """The playback's charges: ONSET_OFFSETS_FC above Qcrit, then INTERVAL_FRACTIONS of every
+    interval between adjacent model points in [Qcrit, Qmax]; none on a point, each once,
+    rounded to 1e-6 fC, in increasing order."""
+    q = sorted({round(float(x), 6) for x in points_fC if qcrit_fC - 1e-9 <= float(x) <= qmax_fC + 1e-9})
+    if len(q) < 2 or q[0] != round(qcrit_fC, 6) or q[-1] != round(qmax_fC, 6):
+        raise CheckError(f"playback: model points {q} do not run from Qcrit {qcrit_fC} to Qmax {qmax_fC} fC")
+    out = {round(qcrit_fC + d, 6) for d in ONSET_OFFSETS_FC if qcrit_fC + d < qmax_fC}
+    for a, b in zip(q, q[1:]):
+        out |= {round(a + f * (b - a), 6) for f in INTERVAL_FRACTIONS}
+    out -= set(q)
+    if not out:
+        raise CheckError("playback: no unseen charge")
+    return sorted(out)
 
 
 def read_reference(path: Path, cell: str, pin: str, corner: str) -> str:
@@ -169,40 +176,42 @@ class PlaybackResult:
     reference_deck: Path
     unseen_fC: list
     w_direct_ps: list                       # at unseen_fC
-    by_degree: dict                         # degree -> Judgement of the fit at unseen_fC
-    written_degree: int
+    by_model: dict                          # WRITTEN, "baseline3", "baseline4" -> Judgement at unseen_fC
     sample_check_fC: list
     sample_check: Judgement                 # product's measured W against the reference there
     w_sample_direct_ps: list = field(default_factory=list)
 
     @property
     def passed(self) -> bool:
-        return bool(self.by_degree[self.written_degree].passed and self.sample_check.passed)
+        return bool(self.by_model[WRITTEN].passed and self.sample_check.passed)
 
     @property
     def worst(self) -> Judgement:
-        return self.by_degree[self.written_degree]
+        return self.by_model[WRITTEN]
 
 
 def playback_state(kit: Kit, result, reference_deck: Path, run_dir: Path) -> PlaybackResult:
     """Play one characterised state (pohit.set.characterise.StateResult) back against the deck."""
     qs = [q for q, _ in result.samples]
     ws = [w for _, w in result.samples]
-    unseen = unseen_charges(qs)
     if len(qs) < 3:
         raise CheckError(f"playback: {len(qs)} samples")
+    if result.model is None:
+        raise CheckError(f"playback: {result.pin}={result.state} has no written model")
+    unseen = unseen_charges(result.model.q_fC, result.qcrit_fC, result.qmax_fC)
     idx = [len(qs) // 2, len(qs) - 1]
     check_q = [qs[i] for i in idx]
     direct = run_reference(kit, reference_deck, result.cell, result.pin, result.state,
                            result.extracted.rc_netlist, unseen + check_q, run_dir)
     d_unseen, d_check = direct[:len(unseen)], direct[len(unseen):]
-    by_degree = {d: judge(np.asarray(f(unseen)) * 1e-12, d_unseen) for d, f in sorted(result.fits.items())}
-    if result.written_degree not in by_degree:
-        raise CheckError(f"playback: no fit of the written degree {result.written_degree}")
+    by_model = {WRITTEN: judge(np.asarray(result.model(unseen)) * 1e-12, d_unseen)}
+    for d in sorted(result.fits):
+        if d >= limits.FIT_DEGREE_MIN:
+            by_model[f"baseline{d}"] = judge(np.asarray(result.fits[d](unseen)) * 1e-12, d_unseen)
     sample_j = judge([ws[i] * 1e-12 for i in idx], d_check)
     return PlaybackResult(pin=result.pin, state=result.state, reference_deck=Path(reference_deck),
-                          unseen_fC=unseen, w_direct_ps=[w * 1e12 for w in d_unseen], by_degree=by_degree,
-                          written_degree=result.written_degree, sample_check_fC=check_q, sample_check=sample_j,
+                          unseen_fC=unseen, w_direct_ps=[w * 1e12 for w in d_unseen], by_model=by_model,
+                          sample_check_fC=check_q, sample_check=sample_j,
                           w_sample_direct_ps=[w * 1e12 for w in d_check])
 
 
@@ -235,7 +244,10 @@ def gate(results) -> None:
 
 
 def error_histogram(results, png: Path) -> Path:
-    """Histogram of fit-minus-direct errors (ps) per state and fit degree."""
+    """Per played-back state two panels: (1) the errors at the unseen charges as a fraction of
+    their own bound, error / max(unseen_rel * W, unseen_abs), baselines and written model side by
+    side, with +-1 drawn; (2) W(Q) of the written model over the direct points, with an inset on
+    the first 2 fC above Qcrit."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -243,26 +255,50 @@ def error_histogram(results, png: Path) -> Path:
     played = [r for r in results if r.playback is not None]
     if not played:
         raise CheckError("error histogram: no state was played back")
-    fig, axes = plt.subplots(1, len(played), figsize=(5 * len(played), 3.6), squeeze=False)
-    for ax, r in zip(axes[0], played):
+    fig, axes = plt.subplots(2, len(played), figsize=(6 * len(played), 7.5), squeeze=False)
+    for k, r in enumerate(played):
         pb = r.playback
-        degs = [d for d in sorted(pb.by_degree) if d >= limits.FIT_DEGREE_MIN]
-        errs = [np.asarray(pb.by_degree[d].errors_s) * 1e12 for d in degs]
-        lim = max(float(np.max(np.abs(e))) for e in errs)
-        bins = np.linspace(-lim, lim, 25) if lim > 0 else 10
-        for d, e in zip(degs, errs):
-            ax.hist(e, bins=bins, alpha=0.55, label=f"degree {d} (worst {pb.by_degree[d].max_abs_error_s * 1e12:.2f} ps)")
-        ax.axvline(-limits.UNSEEN_ABS * 1e12, color="k", ls="--", lw=0.8,
-                   label=f"+-unseen_abs {limits.SPEC['unseen_abs'][0]:g} ps (bound: larger of it and "
-                         f"{limits.SPEC['unseen_rel'][0]:g} % of W)")
-        ax.axvline(limits.UNSEEN_ABS * 1e12, color="k", ls="--", lw=0.8)
-        ax.set_title(f"{r.cell.split('__')[-1]} {r.pin}={r.state}: {'pass' if pb.passed else 'MISS'}")
-        ax.set_xlabel("W fit - W direct (ps)")
+        ax = axes[0][k]
+        names = [n for n in pb.by_model if n != WRITTEN] + [WRITTEN]
+        fr = {n: np.asarray(pb.by_model[n].errors_s) / np.asarray(pb.by_model[n].bounds_s) for n in names}
+        lim = max(1.2, max(float(np.max(np.abs(v))) for v in fr.values()) * 1.05)
+        bins = np.linspace(-lim, lim, 41)
+        for n in names:
+            j = pb.by_model[n]
+            label = ("written " + r.model.form if n == WRITTEN else n.replace("baseline", "baseline degree ") + " in Q")
+            ax.hist(fr[n], bins=bins, alpha=0.5 if n != WRITTEN else 0.8,
+                    label=f"{label}: worst {j.worst_ratio:.2f} of bound ({j.worst_error_s * 1e12:.2f} ps)")
+        for x in (-1, 1):
+            ax.axvline(x, color="k", ls="--", lw=0.9)
+        ax.set_title(f"{r.cell.split('__')[-1]} {r.pin}={r.state}: written model "
+                     f"{'passes' if pb.passed else 'MISSES'} ({len(pb.unseen_fC)} unseen charges)")
+        ax.set_xlabel(f"(W model - W direct) / max({limits.SPEC['unseen_rel'][0]:g} % of W, "
+                      f"{limits.SPEC['unseen_abs'][0]:g} ps); +-1 is the bound")
         ax.set_ylabel("unseen charges")
         ax.legend(fontsize=7)
+        ax = axes[1][k]
+        qd, wd = np.asarray(pb.unseen_fC), np.asarray(pb.w_direct_ps)
+        qq = np.linspace(r.qcrit_fC, r.qmax_fC, 600)
+        qz = np.linspace(r.qcrit_fC, min(r.qcrit_fC + 2.0, r.qmax_fC), 300)
+        pq = np.array([q for q, _ in r.model_points_in_range])
+        pw = np.array([w for _, w in r.model_points_in_range])
+        ax.plot(qq, r.model(qq), "-", lw=1.2, label=f"written model ({r.model.form} in sqrt(Q - Q0))")
+        ax.plot(qd, wd, "x", ms=4, label="direct runs (reference deck), unseen")
+        ax.plot(pq, pw, "o", ms=3, mfc="none", label="model points (samples, bisection)")
+        ax.set_xlabel("Q (fC)")
+        ax.set_ylabel("W (ps)")
+        ax.legend(fontsize=7, loc="upper left")
+        ins = ax.inset_axes([0.56, 0.1, 0.41, 0.42])
+        ins.plot(qz, r.model(qz), "-", lw=1.0)
+        sel = qd <= r.qcrit_fC + 2.0
+        ins.plot(qd[sel], wd[sel], "x", ms=4)
+        selp = pq <= r.qcrit_fC + 2.0
+        ins.plot(pq[selp], pw[selp], "o", ms=3, mfc="none")
+        ins.set_title("first 2 fC above Qcrit", fontsize=7)
+        ins.tick_params(labelsize=6)
     fig.tight_layout()
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=100)
+    fig.savefig(png, dpi=90)
     plt.close(fig)
     return png

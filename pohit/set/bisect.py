@@ -7,7 +7,9 @@ cross below one that does), then halves it until it is no wider than the stated 
 Every evaluation counts against a bound on the NUMBER of evaluations; running past it raises.
 Qcrit is reported as the upper end of the final bracket: the least charge seen to cross.
 
-Coarse search: resolution COARSE_RES_FC at the strike runs' max time step strike.TMAX_STEP,
+Coarse search: resolution COARSE_RES_FC at the strike runs' max time step strike.TMAX_STEP
+(0.2 fC: the study docs/set_model_study.md, "Choice", chose it with the model's form and m; the
+finer bisection must still agree within qcrit_agreement, which check_agreement gates),
 bracket grown from [0, Q_START_FC] by doubling (zero charge gives no pulse).
 Fine search (the check): resolution FINE_RES_FC and max time step strike.TMAX_STEP /
 FINE_STEP_DIVISOR, from its own bracket around the coarse figure (+-FINE_MARGIN_FC, each end
@@ -24,7 +26,7 @@ from .. import limits
 from . import SetError
 from .strike import TMAX_STEP, StrikeSetup, round_charge, run_charges
 
-COARSE_RES_FC = 0.05          # fC: bracket width at which the coarse bisection stops
+COARSE_RES_FC = 0.2           # fC: bracket width at which the coarse bisection stops (the study's choice)
 FINE_RES_FC = 0.005           # fC: the same for the finer bisection
 FINE_STEP_DIVISOR = 4         # the finer bisection's max time step is TMAX_STEP / 4
 Q_START_FC = 16.0             # fC: first upper end tried by the coarse search
@@ -43,10 +45,16 @@ class BisectResult:
     resolution_fC: float
     tmax_step: float | None = None        # s, of the runs (None for a synthetic evaluator)
     evaluations: list = field(default_factory=list)   # (q_fC, crossed) in run order
+    widths: dict = field(default_factory=dict)        # q_fC -> W (ps) of each strike run (0: no pulse)
 
     @property
     def count(self) -> int:
         return len(self.evaluations)
+
+    @property
+    def crossing_runs(self) -> list:
+        """[(q_fC, w_ps)] of the runs that crossed, by charge (strike runs only)."""
+        return sorted((q, self.widths[q]) for q, c in self.evaluations if c and q in self.widths)
 
 
 def bisect(crosses: Callable[[float], bool], resolution_fC: float, lo_fC: float = 0.0,
@@ -121,25 +129,29 @@ def check_agreement(qcrit_fC: float, qcrit_fine_fC: float) -> None:
             f"(the specification, section 3.5)")
 
 
-def _strike_crosses(setup: StrikeSetup, run_dir: Path, tag: str, tmax_step: float):
+def _strike_crosses(setup: StrikeSetup, run_dir: Path, tag: str, tmax_step: float, widths: dict):
+    """crosses(q) by one strike run; each run's W (ps) is kept in `widths`."""
     counter = {"n": 0}
 
     def crosses(q: float) -> bool:
         counter["n"] += 1
         pt, = run_charges(setup, [q], Path(run_dir), name=f"{tag}{counter['n']:02d}", tmax_step=tmax_step)
+        widths[pt.q_fC] = pt.w_s * 1e12
         return pt.crossed
     return crosses
 
 
-def qcrit_coarse(setup: StrikeSetup, run_dir: Path) -> BisectResult:
-    r = bisect(_strike_crosses(setup, run_dir, "bisect", TMAX_STEP), COARSE_RES_FC, 0.0, Q_START_FC)
-    r.tmax_step = TMAX_STEP
+def qcrit_coarse(setup: StrikeSetup, run_dir: Path, resolution_fC: float = COARSE_RES_FC) -> BisectResult:
+    widths = {}
+    r = bisect(_strike_crosses(setup, run_dir, "bisect", TMAX_STEP, widths), resolution_fC, 0.0, Q_START_FC)
+    r.tmax_step, r.widths = TMAX_STEP, widths
     return r
 
 
 def qcrit_fine(setup: StrikeSetup, run_dir: Path, qcrit_fC: float) -> BisectResult:
     step = TMAX_STEP / FINE_STEP_DIVISOR
     lo = max(0.0, qcrit_fC - FINE_MARGIN_FC)
-    r = bisect(_strike_crosses(setup, run_dir, "fine", step), FINE_RES_FC, lo, qcrit_fC + FINE_MARGIN_FC)
-    r.tmax_step = step
+    widths = {}
+    r = bisect(_strike_crosses(setup, run_dir, "fine", step, widths), FINE_RES_FC, lo, qcrit_fC + FINE_MARGIN_FC)
+    r.tmax_step, r.widths = step, widths
     return r

@@ -5,8 +5,12 @@ Liberty `function` in the kit's reference Liberty (read with pohit.libread; only
 and pin directions are read, no value), evaluated by the small boolean evaluator below. Qcrit is
 found for every such vector; the state's reported figure is the least Qcrit over them, with its
 vector named (section 3.4). For that vector: the finer bisection and its agreement gate (3.5),
-the area A (3.6), Qmax (3.7), m samples (3.8), fits of degree 3 and 4 (3.9) and 2 (3.11),
-Ppulse(W) (3.10) and, when a reference deck is given, playback against it (6.4, pohit.checks.playback).
+the area A (3.6), Qmax (3.7), m samples (3.8; the sample at Qcrit is the coarse bisection's own
+run at that charge, not run again), the baseline fits in Q of degree 3 and 4 (3.9, reported) and
+2 (3.11), the written model in sqrt(Q - Q0) through the samples and the bisection's crossing
+runs (3.9, pohit.set.model), Ppulse(W) from the written model (3.10) and, when a reference deck
+is given, playback against it (6.4, pohit.checks.playback). The transients of each kind are
+counted: coarse bisection, samples, finer-bisection check, playback.
 
 The load copies (3.2) take the struck node on LOAD_PIN when the cell has it (else on its first
 input) and hold their other inputs at the first vector, in enumeration order, under which the
@@ -15,7 +19,6 @@ copy's output follows that pin (so the load pin is not masked).
 from __future__ import annotations
 
 import itertools
-import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,12 +30,12 @@ from . import SetError
 from .area import area_for_state
 from .bisect import BisectResult, check_agreement, qcrit_coarse, qcrit_fine
 from .fit import fit_poly
+from .model import SqrtModel, fit_model, model_points, onset_charge
 from .ppulse import PpulseError, PpulseTable, ppulse_table, quadratic_report
 from .sample import qmax_for, sample_charges
 from .strike import StrikeSetup, run_charges
 
 LOAD_PIN = "A"
-WRITTEN_DEGREE = limits.FIT_DEGREE_MAX      # the fit the W(Q) and Ppulse(W) tables use
 FIT_DEGREES = tuple(range(limits.FIT_DEGREE_MIN, limits.FIT_DEGREE_MAX + 1))
 REPORT_DEGREE = 2                           # the specification, section 3.11
 SUPPLY_TYPES = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "vss", "pwell": "vss"}
@@ -163,8 +166,8 @@ class StateResult:
     area_cm2: float
     off_devices: tuple
     samples: list                         # [(q_fC, w_ps)]
-    fits: dict                            # degree -> PolyFit (3, 4 and the report's 2)
-    written_degree: int
+    fits: dict                            # degree -> PolyFit in Q: the baseline's 3 and 4, the report's 2
+    model: SqrtModel | None               # the written model (section 3.9)
     quadratic: dict                       # section 3.11 report
     ppulse: PpulseTable | None
     ppulse_error: str | None              # why no table could be built, if so
@@ -175,15 +178,56 @@ class StateResult:
     extracted: Extracted
     playback: object = None               # pohit.checks.playback.PlaybackResult
     times_s: dict = field(default_factory=dict)
+    model_error: str | None = None        # why no written model could be made, if so
+
+    @property
+    def transients(self) -> dict:
+        """Transient runs of each kind for this state (the coarse bisection of the chosen vector)."""
+        out = {"coarse_bisection": self.bisect_coarse.count, "samples": len(self.samples) - 1,
+               "fine_bisection_check": self.bisect_fine.count,
+               "playback": None if self.playback is None else
+               len(self.playback.unseen_fC) + len(self.playback.sample_check_fC)}
+        out["outside_the_two_checks"] = out["coarse_bisection"] + out["samples"]
+        return out
+
+    @property
+    def model_points_in_range(self) -> list:
+        """The written model's points in [Qcrit, Qmax] as [(q_fC, w_ps)]."""
+        if self.model is None:
+            return []
+        return [(q, w) for q, w in zip(self.model.q_fC, self.model.w_ps) if self.qcrit_fC <= q <= self.qmax_fC]
 
     @property
     def passed(self) -> bool | None:
         """True/False after playback; None (undecided, never a pass) before."""
-        if self.ppulse is None:
+        if self.model is None or self.ppulse is None:
             return False
         if self.playback is None:
             return None
         return bool(self.playback.passed)
+
+    def miss_text(self) -> str:
+        """The measured error of a state that missed (or why it has no verdict figures)."""
+        if self.model is None:
+            return self.model_error or "no written model"
+        parts = []
+        if self.ppulse is None:
+            parts.append(f"no Ppulse(W) table: {self.ppulse_error}")
+        pb = self.playback
+        if pb is not None:
+            j = pb.worst
+            if not j.passed:
+                parts.append(f"written {self.model.form} model: worst error {j.worst_error_s * 1e12:.2f} ps at "
+                             f"{pb.unseen_fC[j.worst_index]:.3f} fC, {j.worst_ratio:.2f} times its bound of "
+                             f"{j.bounds_s[j.worst_index] * 1e12:.2f} ps; "
+                             f"{sum(1 for e, b in zip(j.errors_s, j.bounds_s) if abs(e) > b)} of {j.count} "
+                             f"unseen charges miss")
+            sc = pb.sample_check
+            if not sc.passed:
+                parts.append(f"sample check: the strike deck's W is off the reference deck's by "
+                             f"{sc.worst_error_s * 1e12:.3g} ps at {pb.sample_check_fC[sc.worst_index]:.4g} fC "
+                             f"({sc.worst_ratio:.2f} of its bound)")
+        return "; ".join(parts) or "missed"
 
     @property
     def w_range_ps(self) -> tuple:
@@ -216,29 +260,41 @@ def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: di
     times["area"] = time.perf_counter() - t
     qcrit = coarse.qcrit_fC
     qmax = qmax_for(qcrit)
+    charges = sample_charges(qcrit, qmax)
+    if charges[0] not in coarse.widths or not coarse.widths[charges[0]] > 0:
+        raise SetError(f"{setup.cell} {out_pin}={state}: the coarse bisection has no crossing run at Qcrit {qcrit} fC")
     t = time.perf_counter()
-    pts = run_charges(setup, sample_charges(qcrit, qmax), run_dir / "samples", name="samples")
+    pts = run_charges(setup, charges[1:], run_dir / "samples", name="samples")
     times["samples"] = time.perf_counter() - t
-    if not pts[0].crossed:
-        raise SetError(f"{setup.cell} {out_pin}={state}: the sample at Qcrit {qcrit} fC does not cross")
-    samples = [(p.q_fC, p.w_s * 1e12) for p in pts]
+    samples = [(charges[0], coarse.widths[charges[0]])] + [(p.q_fC, p.w_s * 1e12) for p in pts]
     qs, ws = [q for q, _ in samples], [w for _, w in samples]
     fits = {d: fit_poly(qs, ws, d, q0_fC=qcrit, span_fC=qmax - qcrit) for d in (REPORT_DEGREE,) + FIT_DEGREES}
-    quad = quadratic_report(fits[REPORT_DEGREE], qcrit, qmax, area.area_cm2)
-    table, err = None, None
+    model, model_err, table, err, quad = None, None, None, None, None
     try:
-        table = ppulse_table(fits[WRITTEN_DEGREE], qcrit, qmax, area.area_cm2)
+        q0 = onset_charge(coarse.crossing_runs, coarse.q_below_fC, qcrit)
+        model = fit_model(model_points(samples, coarse.crossing_runs), q0)
+    except SetError as e:
+        model_err = err = f"no written model: {e}"
+    if model is not None:
+        try:
+            table = ppulse_table(model, qcrit, qmax, area.area_cm2)
+        except PpulseError as e:
+            err = str(e)
+    try:
+        quad = quadratic_report(fits[REPORT_DEGREE], qcrit, qmax, area.area_cm2,
+                                model=model if table is not None else None)
     except PpulseError as e:
-        err = str(e)
+        quad = {"error": str(e)}
     res = StateResult(
         cell=setup.cell, pin=out_pin, state=state, vector=dict(vector), qcrit_fC=qcrit,
         qcrit_fine_fC=fine.qcrit_fC,
         qcrit_by_vector=list(qcrit_by_vector or [(vector_text(vector), qcrit)]),
         qmax_fC=qmax, area_um2=area.area_um2, area_cm2=area.area_cm2, off_devices=area.off_devices,
-        samples=samples, fits=fits, written_degree=WRITTEN_DEGREE, quadratic=quad, ppulse=table,
+        samples=samples, fits=fits, model=model, quadratic=quad, ppulse=table,
         ppulse_error=err, identity_residual=None if table is None else table.residual,
-        bisect_coarse=coarse, bisect_fine=fine, setup=setup, extracted=extracted, times_s=times)
-    if reference_deck is not None:
+        bisect_coarse=coarse, bisect_fine=fine, setup=setup, extracted=extracted, times_s=times,
+        model_error=model_err)
+    if reference_deck is not None and model is not None:
         from ..checks.playback import playback_state
         t = time.perf_counter()
         res.playback = playback_state(kit, res, Path(reference_deck), run_dir / "playback")

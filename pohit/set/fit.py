@@ -1,5 +1,7 @@
-"""Least-squares polynomial W(Q) (the specification, section 3.9: degree 3 or 4; degree 2 only
-for the report of section 3.11).
+"""Least-squares polynomial W(Q) in Q: the method as the document writes it (the specification,
+section 3.9: degree 3 or 4, computed and reported for every cell-state as the baseline, never
+written as the model while it misses; degree 2 only for the report of section 3.11). The written
+model is pohit.set.model's form in sqrt(Q - Q0).
 
 The polynomial is written in the normalised charge x = (Q - q0) / span, with q0 = Qcrit and
 span = Qmax - Qcrit, so the least-squares system stays well conditioned:
@@ -34,6 +36,16 @@ class PolyFit:
         """dW/dQ in ps/fC."""
         d = np.polynomial.polynomial.polyder(self.coef_ps)
         return np.polynomial.polynomial.polyval(self.x(q_fC), d) / self.span_fC
+
+    def dq_dw(self, q_fC):
+        """dQ/dW in fC/ps: 1 / (dW/dQ)."""
+        return 1.0 / self.slope(q_fC)
+
+    def monotonic_rise(self, q_lo_fC: float, q_hi_fC: float, grid: int = 2001) -> bool:
+        """No turning point on [q_lo, q_hi] and dW/dQ > 0 on a grid of it."""
+        if self.turning_points(q_lo_fC, q_hi_fC):
+            return False
+        return bool(np.all(self.slope(np.linspace(q_lo_fC, q_hi_fC, grid)) > 0))
 
     def turning_points(self, q_lo_fC: float, q_hi_fC: float) -> list[float]:
         """Charges in (q_lo, q_hi) where dW/dQ changes sign."""

@@ -4,19 +4,23 @@ Pcollect(Q) = F * K * A * exp(-Q / Qs) in 1/s, Q in fC, A in cm2. F, K and Qs ar
 the values of "Pulse-width generation probability for gate SER, section 4.1" (limits.FLUX_F,
 limits.CONSTANT_K, limits.CHARGE_QS_FC), not data of the kit on this machine.
 
-Ppulse(W): [Wmin, Wmax] = [W(Qcrit), W(Qmax)] of the fit is split into n equal intervals; the
-edges are mapped back to charges through the fit (which must rise monotonically on
-[Qcrit, Qmax], else PpulseError); each interval's Pcharge = Pcollect(q_lo) - Pcollect(q_hi) is
-divided by its width in ps (the document's eq. 5 and 6; the finite form of dQ/dW). The table's
-integral sum(Ppulse * dW) must equal Pcollect(Qcrit) - Pcollect(Qmax) to a relative
-IDENTITY_REL_TOL, else PpulseError. That sum telescopes, so it checks the table's scaling only;
-each interval is therefore also integrated afresh in W, by adaptive quadrature of the
-density pdf(Q(W)) / W'(Q(W)) (pdf(Q) = Pcollect(Q) / Qs, Q(W) by inverting the fit at every
-node): every interval's Pcharge and the whole must agree with it to QUADRATURE_REL_TOL, else
-PpulseError. A wrong interval edge, a wrong inversion or a wrong dQ/dW shows there.
+Ppulse(W) is made from a model W(Q): the written one (pohit.set.model.SqrtModel, whose dQ/dW is
+2u / (dW/du), u = sqrt(Q - Q0)) or a polynomial in Q (pohit.set.fit.PolyFit, dQ/dW = 1 / W'(Q)).
+Either provides __call__ (W in ps), dq_dw (fC/ps) and monotonic_rise.
+[Wmin, Wmax] = [W(Qcrit), W(Qmax)] of the model is split into n equal intervals; the edges are
+mapped back to charges through the model (which must rise monotonically on [Qcrit, Qmax], else
+PpulseError); each interval's Pcharge = Pcollect(q_lo) - Pcollect(q_hi) is divided by its width
+in ps (the document's eq. 5 and 6; the finite form of dQ/dW). The sum of the interval
+probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) BY CONSTRUCTION (it telescopes): it is
+computed and kept to IDENTITY_REL_TOL, but it is not the check. The check of the specification,
+section 3.10, is the quadrature in W of the model's density pdf(Q(W)) * dQ/dW (pdf(Q) =
+Pcollect(Q) / Qs, Q(W) by inverting the model at every node): every interval's Pcharge and the
+whole must agree with it to QUADRATURE_REL_TOL, else PpulseError. A wrong interval edge, a wrong
+inversion or a wrong dQ/dW shows there.
 
 quadratic_report() tells whether a degree-2 fit gives negative probability on [Qcrit, Qmax]
-(section 3.11): the same split in charge, each interval's Pcharge divided by its change of W.
+(section 3.11): the same split in charge, each interval's Pcharge divided by its change of W;
+given the written model, it puts the model's Ppulse on the same charge intervals beside it.
 """
 from __future__ import annotations
 
@@ -28,7 +32,6 @@ from scipy.optimize import brentq
 
 from .. import limits
 from . import SetError
-from .fit import PolyFit
 
 N_INTERVALS = 40              # n of the specification, section 3.10
 IDENTITY_REL_TOL = 1e-9       # relative: table integral against Pcollect(Qcrit) - Pcollect(Qmax)
@@ -68,20 +71,21 @@ class PpulseTable:
                    self.pcharge_per_s[k], self.ppulse_per_s_per_ps[k])
 
 
-def _check_range(fit: PolyFit, qcrit_fC: float, qmax_fC: float, n: int):
+def _check_range(model, qcrit_fC: float, qmax_fC: float, n: int):
     if not all(math.isfinite(v) for v in (qcrit_fC, qmax_fC)) or not qmax_fC > qcrit_fC > 0:
         raise PpulseError(f"charge range {qcrit_fC} .. {qmax_fC} fC is not an increasing positive range")
     if not isinstance(n, int) or n < 1:
         raise PpulseError(f"n = {n} intervals")
-    if not all(math.isfinite(c) for c in fit.coef_ps):
-        raise PpulseError("fit coefficients are not numbers")
+    if not all(math.isfinite(c) for c in getattr(model, "coef_ps", ())):
+        raise PpulseError("model coefficients are not numbers")
 
 
-def monotonic_rise(fit: PolyFit, qcrit_fC: float, qmax_fC: float, grid: int = 2001) -> bool:
-    if fit.turning_points(qcrit_fC, qmax_fC):
-        return False
-    s = fit.slope(np.linspace(qcrit_fC, qmax_fC, grid))
-    return bool(np.all(s > 0))
+def _name(model) -> str:
+    return f"degree-{model.degree} fit" if hasattr(model, "degree") else f"{model.form} model"
+
+
+def monotonic_rise(model, qcrit_fC: float, qmax_fC: float) -> bool:
+    return model.monotonic_rise(qcrit_fC, qmax_fC)
 
 
 def identity_holds(integral: float, expected: float, rel_tol: float = IDENTITY_REL_TOL) -> bool:
@@ -90,24 +94,24 @@ def identity_holds(integral: float, expected: float, rel_tol: float = IDENTITY_R
     return abs(integral - expected) <= rel_tol * expected
 
 
-def density_per_s_per_ps(fit: PolyFit, w_ps, qcrit_fC: float, qmax_fC: float, area_cm2: float) -> np.ndarray:
+def density_per_s_per_ps(model, w_ps, qcrit_fC: float, qmax_fC: float, area_cm2: float) -> np.ndarray:
     """Ppulse as a density in W (1/s per ps) at widths w_ps: pdf(Q(W)) * dQ/dW, with
-    pdf(Q) = -dPcollect/dQ = Pcollect(Q) / Qs and dQ/dW = 1 / W'(Q), Q(W) from the fit."""
+    pdf(Q) = -dPcollect/dQ = Pcollect(Q) / Qs and dQ/dW the model's, Q(W) from the model."""
     out = []
     for w in np.atleast_1d(w_ps):
-        q = brentq(lambda x: float(fit(x)) - w, qcrit_fC, qmax_fC, xtol=1e-12, rtol=1e-14)
-        out.append(float(pcollect(q, area_cm2)) / limits.CHARGE_QS_FC / float(fit.slope(q)))
+        q = brentq(lambda x: float(model(x)) - w, qcrit_fC, qmax_fC, xtol=1e-12, rtol=1e-14)
+        out.append(float(pcollect(q, area_cm2)) / limits.CHARGE_QS_FC * float(model.dq_dw(q)))
     return np.array(out)
 
 
-def quadrature_pcharge(fit: PolyFit, w_edges_ps, qcrit_fC: float, qmax_fC: float, area_cm2: float) -> np.ndarray:
+def quadrature_pcharge(model, w_edges_ps, qcrit_fC: float, qmax_fC: float, area_cm2: float) -> np.ndarray:
     """Each interval's probability (1/s) as the integral over W of the density, by adaptive
     quadrature (scipy.integrate.quad, relative accuracy QUADRATURE_EPSREL)."""
     from scipy.integrate import quad
     out = []
     scale = float(pcollect(qcrit_fC, area_cm2))
     for a, b in zip(w_edges_ps[:-1], w_edges_ps[1:]):
-        val, _ = quad(lambda w: float(density_per_s_per_ps(fit, w, qcrit_fC, qmax_fC, area_cm2)[0]) / scale,
+        val, _ = quad(lambda w: float(density_per_s_per_ps(model, w, qcrit_fC, qmax_fC, area_cm2)[0]) / scale,
                       a, b, epsrel=QUADRATURE_EPSREL, epsabs=0.0, limit=200)
         out.append(val * scale)
     return np.array(out)
@@ -120,13 +124,15 @@ def quadrature_agrees(table_pcharge, quad_pcharge, rel_tol: float = QUADRATURE_R
     return bool(np.all(np.abs(t - q) <= rel_tol * np.abs(q)) and abs(t.sum() - q.sum()) <= rel_tol * abs(q.sum()))
 
 
-def ppulse_table(fit: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
+def ppulse_table(model, qcrit_fC: float, qmax_fC: float, area_cm2: float,
                  n: int = N_INTERVALS) -> PpulseTable:
+    """Ppulse(W) of `model` (see the module text) on n intervals of W(Qcrit) .. W(Qmax)."""
+    fit = model
     _check_range(fit, qcrit_fC, qmax_fC, n)
-    if not monotonic_rise(fit, qcrit_fC, qmax_fC):
-        raise PpulseError(f"degree-{fit.degree} fit does not rise monotonically on {qcrit_fC:.6g} .. "
-                          f"{qmax_fC:.6g} fC (turning points {fit.turning_points(qcrit_fC, qmax_fC)}); "
-                          f"Ppulse(W) has no single charge per width")
+    if not fit.monotonic_rise(qcrit_fC, qmax_fC):
+        tp = f" (turning points {fit.turning_points(qcrit_fC, qmax_fC)})" if hasattr(fit, "turning_points") else ""
+        raise PpulseError(f"{_name(fit)} does not rise monotonically on {qcrit_fC:.6g} .. "
+                          f"{qmax_fC:.6g} fC{tp}; Ppulse(W) has no single charge per width")
     wmin, wmax = float(fit(qcrit_fC)), float(fit(qmax_fC))
     w_edges = np.linspace(wmin, wmax, n + 1)
     q_edges = np.empty(n + 1)
@@ -158,9 +164,10 @@ def ppulse_table(fit: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
     return table
 
 
-def quadratic_report(fit2: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: float,
-                     n: int = N_INTERVALS) -> dict:
-    """Where a fit (meant: degree 2) gives negative probability on [Qcrit, Qmax]."""
+def quadratic_report(fit2, qcrit_fC: float, qmax_fC: float, area_cm2: float,
+                     n: int = N_INTERVALS, model=None) -> dict:
+    """Where a fit (meant: degree 2) gives negative probability on [Qcrit, Qmax]; with `model`
+    (the written one), its Ppulse on the same charge intervals beside the fit's."""
     _check_range(fit2, qcrit_fC, qmax_fC, n)
     q = np.linspace(qcrit_fC, qmax_fC, n + 1)
     w = fit2(q)
@@ -183,4 +190,11 @@ def quadratic_report(fit2: PolyFit, qcrit_fC: float, qmax_fC: float, area_cm2: f
                 start = b
         runs.append((start, neg[-1]))
         rep["negative_q_ranges_fC"] = [[float(q[s]), float(q[e + 1])] for s, e in runs]
+    if model is not None:
+        wm = np.asarray(model(q), dtype=float)
+        dwm = np.diff(wm)
+        if not np.all(dwm > 0):
+            raise PpulseError(f"the {_name(model)} does not rise over every charge interval")
+        rep["beside"] = {"q_edges_fC": q.tolist(), "quadratic_ppulse_per_s_per_ps": pp.tolist(),
+                         "model_ppulse_per_s_per_ps": ((pc[:-1] - pc[1:]) / dwm).tolist()}
     return rep

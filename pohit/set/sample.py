@@ -4,9 +4,10 @@ Qmax is the least charge above Qcrit, on a grid of QMAX_GRID_FC, with
 Pcollect(Qmax) / Pcollect(Qcrit) = exp(-(Qmax - Qcrit) / Qs) < limits.QMAX_RATIO, i.e. just past
 Qcrit + Qs * ln(1 / QMAX_RATIO) (Qs borrowed, limits.CHARGE_QS_FC). The ratio does not depend
 on the area A or on F and K.
-Samples: Qi = Qcrit + i (Qmax - Qcrit) / (m - 1), i = 0 .. m-1, with M_SAMPLES = 20 (the
-document found 20 samples enough for degree 3 and 4 fits: Pulse-width generation probability
-for gate SER, section 4.2.2).
+Samples: Qi = Qcrit + i (Qmax - Qcrit) / (m - 1), i = 0 .. m-1, with M_SAMPLES = 8: the m the
+study docs/set_model_study.md chose with the written model's form (section "Choice" there; the
+document itself used 20 samples for its fits in Q: Pulse-width generation probability for gate
+SER, section 4.2.2).
 """
 from __future__ import annotations
 
@@ -16,7 +17,7 @@ from .. import limits
 from . import SetError
 
 QMAX_GRID_FC = 1e-4      # fC: Qmax is the least multiple of this past the ratio limit
-M_SAMPLES = 20
+M_SAMPLES = 8            # docs/set_model_study.md, "Choice"
 
 
 def pcollect_ratio(q_fC: float, qcrit_fC: float) -> float:

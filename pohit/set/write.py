@@ -1,12 +1,18 @@
 """Writers of SET results (the specification, section 3.12).
 
-Per cell: <cell>.set.json with every state (passed or flagged), and per state that PASSED its
-playback two CSV tables:
-  <cell>.<pin>_<state>.wq.csv      q_fC, w_ps (measured sample), w_fit_ps (the written fit)
-  <cell>.<pin>_<state>.ppulse.csv  w_lo_ps, w_hi_ps, q_lo_fC, q_hi_fC, pcharge_per_s, ppulse_per_s_per_ps
-A flagged state (playback missed, or no Ppulse table could be built) is left out of the tables
-and reported in the JSON with its measured worst error. A state that was not played back is
-undecided: the writers raise SetError rather than write it as if it had passed.
+Per cell: <cell>.set.json with every state (passed or flagged), and per state whose written
+model PASSED its playback three CSV tables:
+  <cell>.<pin>_<state>.wq.csv         q_fC, w_model_ps (the written model, section 3.9), w_run_ps
+                                      (the measured width where the charge is one of the model's
+                                      points, else empty); rows: the model's points in
+                                      [Qcrit, Qmax] and WQ_GRID charges evenly over it
+  <cell>.<pin>_<state>.ppulse.csv     w_lo_ps, w_hi_ps, q_lo_fC, q_hi_fC, pcharge_per_s, ppulse_per_s_per_ps
+  <cell>.<pin>_<state>.quadratic.csv  q_lo_fC, q_hi_fC, ppulse_quadratic_per_s_per_ps,
+                                      ppulse_model_per_s_per_ps: section 3.11's degree-2 fit in Q
+                                      and the written model on the same charge intervals
+A flagged state (playback missed, or no model or Ppulse table could be made) is left out of the
+tables and reported in the JSON with its measured worst error. A state that was not played back
+is undecided: the writers raise SetError rather than write it as if it had passed.
 Probabilities use the borrowed F, K, Qs (pohit.set.ppulse.BORROWED_NOTE).
 """
 from __future__ import annotations
@@ -15,11 +21,20 @@ import csv
 import json
 from pathlib import Path
 
+import numpy as np
+
 from .. import limits
 from . import SetError
-from .ppulse import BORROWED_NOTE, IDENTITY_REL_TOL
+from .ppulse import BORROWED_NOTE, IDENTITY_REL_TOL, QUADRATURE_REL_TOL
 
-WQ_COLUMNS = ("q_fC", "w_ps", "w_fit_ps")
+PPULSE_NOTE = ("the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction "
+               "(integral_identity_residual); the check of the specification, section 3.10, is the quadrature in W of "
+               "the written model's density Pcollect(Q)/Qs * dQ/dW, dQ/dW = 2u/(dW/du), which every interval and the "
+               "whole met within quadrature_rel_tol (else no table is made)")
+
+WQ_COLUMNS = ("q_fC", "w_model_ps", "w_run_ps")
+WQ_GRID = 41
+QUADRATIC_COLUMNS = ("q_lo_fC", "q_hi_fC", "ppulse_quadratic_per_s_per_ps", "ppulse_model_per_s_per_ps")
 PPULSE_COLUMNS = ("w_lo_ps", "w_hi_ps", "q_lo_fC", "q_hi_fC", "pcharge_per_s", "ppulse_per_s_per_ps")
 
 
@@ -28,12 +43,29 @@ def _tag(r) -> str:
 
 
 def write_wq(r, path: Path) -> Path:
-    fit = r.fits[r.written_degree]
+    if r.model is None:
+        raise SetError(f"{_tag(r)}: no written model ({r.model_error})")
+    runs = {round(q, 6): w for q, w in r.model_points_in_range}
+    grid = {round(float(q), 6) for q in np.linspace(r.qcrit_fC, r.qmax_fC, WQ_GRID)}
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(WQ_COLUMNS)
-        for q, wp in r.samples:
-            w.writerow([f"{q:.6f}", f"{wp:.4f}", f"{float(fit(q)):.4f}"])
+        for q in sorted(grid | set(runs)):
+            q = min(max(q, r.qcrit_fC), r.qmax_fC)
+            w.writerow([f"{q:.6f}", f"{float(r.model(q)):.4f}", f"{runs[q]:.4f}" if q in runs else ""])
+    return Path(path)
+
+
+def write_quadratic(r, path: Path) -> Path:
+    b = (r.quadratic or {}).get("beside")
+    if not b:
+        raise SetError(f"{_tag(r)}: no quadratic report beside the written model")
+    q = b["q_edges_fC"]
+    with open(path, "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(QUADRATIC_COLUMNS)
+        for k, (pq, pm) in enumerate(zip(b["quadratic_ppulse_per_s_per_ps"], b["model_ppulse_per_s_per_ps"])):
+            w.writerow([f"{q[k]:.6f}", f"{q[k + 1]:.6f}", f"{pq:.9e}", f"{pm:.9e}"])
     return Path(path)
 
 
@@ -50,9 +82,13 @@ def write_ppulse(r, path: Path) -> Path:
 
 
 def _judgement(j, charges) -> dict:
+    """A judgement's figures. The worst point is the one of largest error relative to its own
+    bound (worst_*); the largest absolute error may fall at another point (max_abs_*)."""
     return {"count": j.count, "passed": j.passed, "worst_error_ps": j.worst_error_s * 1e12,
             "worst_at_q_fC": charges[j.worst_index], "worst_bound_ps": j.bounds_s[j.worst_index] * 1e12,
-            "worst_ratio_to_bound": j.worst_ratio, "max_abs_error_ps": j.max_abs_error_s * 1e12}
+            "worst_ratio_to_bound": j.worst_ratio, "max_abs_error_ps": j.max_abs_error_s * 1e12,
+            "max_abs_at_q_fC": charges[max(range(j.count), key=lambda i: abs(j.errors_s[i]))],
+            "misses": sum(1 for e, b in zip(j.errors_s, j.bounds_s) if abs(e) > b)}
 
 
 def state_record(r) -> dict:
@@ -66,14 +102,18 @@ def state_record(r) -> dict:
         "qmax_fC": r.qmax_fC, "area_um2": r.area_um2, "area_cm2": r.area_cm2,
         "off_devices_on_node": list(r.off_devices),
         "samples": len(r.samples), "w_range_ps": list(r.w_range_ps),
-        # the direct ngspice runs the fits are made from (data, not the model: written for every state)
+        # the direct ngspice runs the model is made from (data, not the model: written for every state)
         "samples_direct": [{"q_fC": q, "w_ps": w} for q, w in r.samples],
-        "written_fit_degree": r.written_degree,
-        "fits": {str(d): f.to_dict() for d, f in sorted(r.fits.items())},
+        "bisection_crossing_runs": [{"q_fC": q, "w_ps": w} for q, w in r.bisect_coarse.crossing_runs],
+        "transients": r.transients,
+        "model": None if r.model is None else r.model.to_dict(),
+        "model_error": r.model_error,
+        "baseline_fits_in_q": {str(d): f.to_dict() for d, f in sorted(r.fits.items())},
         "quadratic_negative_probability": r.quadratic,
         "ppulse_intervals": None if r.ppulse is None else len(r.ppulse.pcharge_per_s),
         "ppulse_error": r.ppulse_error,
         "integral_identity_residual": r.identity_residual, "integral_identity_tolerance": IDENTITY_REL_TOL,
+        "quadrature_rel_tol": QUADRATURE_REL_TOL, "ppulse_note": PPULSE_NOTE,
         "passed": r.passed,
     }
     pb = r.playback
@@ -81,7 +121,8 @@ def state_record(r) -> dict:
         rec["playback"] = {
             "reference_deck": pb.reference_deck.name,
             "unseen_count": len(pb.unseen_fC),
-            "by_degree": {str(d): _judgement(j, pb.unseen_fC) for d, j in sorted(pb.by_degree.items())},
+            "unseen_fC": list(pb.unseen_fC), "w_direct_ps": list(pb.w_direct_ps),
+            "by_model": {k: _judgement(j, pb.unseen_fC) for k, j in pb.by_model.items()},
             "sample_check": _judgement(pb.sample_check, pb.sample_check_fC),
         }
     return rec
@@ -102,6 +143,7 @@ def write_cell(cell_result, out_dir: Path, histogram: bool = True) -> dict:
             continue
         tables.append(write_wq(r, out_dir / f"{_tag(r)}.wq.csv"))
         tables.append(write_ppulse(r, out_dir / f"{_tag(r)}.ppulse.csv"))
+        tables.append(write_quadratic(r, out_dir / f"{_tag(r)}.quadratic.csv"))
     doc = {
         "cell": cell_result.cell, "kit": cell_result.kit, "corner": cell_result.corner,
         "method": "Pulse-width generation probability for gate SER, sections 2-3 (the specification, section 3)",
