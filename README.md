@@ -9,9 +9,30 @@ shared/, beside this repository) holds the method, the cells, the checks and eve
 repository cites it as "the specification, section N" and its limits as the specification's.
 
 Now built: sky130A / sky130_fd_sc_hd at tt_025C_1v80 (model section tt, 25 C, 1.80 V), with
-SET of inv_1 and timing of inv_1, nand2_1 and clkbuf_8, from netlists that Magic extracts from
-the kit's layouts and Netgen matches against the kit's netlists. Everything else the
-specification asks for stands in [UNMET.md](UNMET.md) with its reason.
+SET of inv_1 (W(Q) and Ppulse(W) tables of both output states) and timing of inv_1, nand2_1
+and clkbuf_8, from netlists that Magic extracts from the kit's layouts and Netgen matches
+against the kit's netlists. Everything else the specification asks for stands in
+[UNMET.md](UNMET.md) with its reason.
+
+### The W(Q) model
+
+The method as the document writes it (a least-squares polynomial of degree 3 or 4 in Q through
+m even charges) is computed for every cell-state and reported as the baseline; on inv_1 it
+misses the specification's unseen limit by about 5 to 6 times, within the first 2 fC above
+Qcrit, because W rises there as the square root of (Q - Q0). The written model is one fixed form
+for every cell-state (the specification, section 3.9): a monotone piecewise cubic (scipy's
+PchipInterpolator) in u = sqrt(Q - Q0) through (Q0, 0), the m = 8 samples and every run of the
+coarse bisection that crossed; Q0 is where W^2 extrapolates to zero through the two crossing
+runs nearest Qcrit, clamped to the bisection's last bracket. Ppulse(W) comes from its
+dQ/dW = 2u / (dW/du). The form, m and the coarse bisection's resolution (0.2 fC) were chosen by
+the study [docs/set_model_study.md](docs/set_model_study.md) (`pohit study-set-form`) on inv_1 at
+charges that are not the playback's, by a rule fixed in its code before it ran; a test compares
+the product's constants with the study's choice line.
+
+A state whose written model misses its playback is left out of the tables and stands in
+UNMET.md; it fails CI unless it is on the committed known-miss list `pohit/known_misses.py` (each
+entry with its measured error), and a listed state that passes again makes the main job say
+"now passes: take it off the list". The list is empty now.
 
 ## On a fresh machine
 
@@ -23,9 +44,11 @@ Needs ngspice, magic, netgen, sta (OpenSTA) and yosys on PATH and the kits in `$
     $ tests: .venv/bin/pytest -q -p no:cacheprovider
 
 The main job writes into `out/` (not committed): `out/sky130_fd_sc_hd/tt_025C_1v80/` gets the
-Liberty, `sky130_fd_sc_hd__inv_1.set.json`, the W(Q) and Ppulse(W) CSVs of every state whose fit
-passes its playback, the error histogram, `report.md` and `summary.json`; `out/UNMET.md` is the
-list of unmet figures. It exits 1 if any check on what it wrote fails. `.ci/run` does the
+Liberty, `sky130_fd_sc_hd__inv_1.set.json`, the W(Q), Ppulse(W) and quadratic-report CSVs of
+every state whose written model passes its playback, the error histogram
+(`sky130_fd_sc_hd__inv_1.set_errors.png`: errors as fractions of their own bound, baseline and
+written model side by side, and W(Q) over the direct runs), `report.md` and `summary.json`;
+`out/UNMET.md` is the list of unmet figures. It exits 1 if any check on what it wrote fails. `.ci/run` does the
 install, runs both commands, prints UNMET.md and fails on any failure.
 
 A small sample of the main job's output is committed in
@@ -40,7 +63,9 @@ names the command, commit and date that made it.
 | `pohit/extract.py` | Magic extraction (ad/as/pd/ps, parasitic capacitance, the kit's port order) and Netgen LVS (its verdict parsed) |
 | `pohit/decks/` | SPICE deck templates: SET strike, operating point, NLDM arc sweep |
 | `pohit/spice.py` | runs ngspice in a run folder, one thread; parses measures, raises on anything unparsed |
-| `pohit/set/` | strike, bisection (Qcrit), Qmax and samples, fit, area A, Ppulse(W), writers |
+| `pohit/set/` | strike, bisection (Qcrit), Qmax and samples, area A, the baseline fits in Q (fit), the written model in sqrt(Q - Q0) (model) and its study (study), Ppulse(W), writers |
+| `pohit/known_misses.py` | the committed list of cell-states whose written SET model misses its playback |
+| `docs/` | the study that fixed the written W(Q) model |
 | `pohit/timing/` | arcs and timing_sense from the function, NLDM sweeps on the kit's index grid, pin capacitance |
 | `pohit/liberty.py`, `pohit/libread.py` | Liberty writer in Liberty's names; a reader for the kit's reference tables and read-back |
 | `pohit/checks/` | OpenSTA read, Yosys map, kit median, unseen points, timed path, SET playback |
@@ -50,31 +75,41 @@ names the command, commit and date that made it.
 
 ## What is measured
 
-Every figure below comes from one run of the main job: `pohit run --out out --workers 4` at
-commit 466f93c72806 on 2026-12-17 19:57 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 171 s on
-4 workers). Its output is the committed sample; its report.md has every table in full. CI runs
-the same job afresh on every landing and prints its UNMET.md.
+Each figure below names the run that made it:
+- **main**: the main job `pohit run --out out --workers 4` at commit 5f61467c0688 on 2026-12-17
+  22:36 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 106 s on 4 workers). Its output is the
+  committed sample; its report.md has every table in full.
+- **study**: `pohit study-set-form --out docs/set_model_study.md` at commit 308b7e592192 on
+  2026-12-17 22:36 UTC; docs/set_model_study.md has every table.
+- **CI**: `.ci/run` on a fresh clone, named in its row.
 
-| figure | measured | the specification's limit | verdict |
-|---|---|---|---|
-| LVS of inv_1, nand2_1, clkbuf_8 (extracted from the kit's layouts) | Circuits match uniquely, no property error | unique match | pass |
-| Qcrit of inv_1, Y=0 (A=1) / Y=1 (A=0); bisection to 0.05 fC at 1 ps step | 85.969 / 40.438 fC | - | - |
-| Qcrit by the finer bisection (0.005 fC at 0.25 ps step) | 85.941 / 40.430 fC: 0.027 / 0.008 fC apart | qcrit_agreement 0.2 fC | pass |
-| Qmax of inv_1, Y=0 / Y=1 | 117.169 / 71.638 fC | qmax_ratio 0.01 | - |
-| A (off transistors' diffusion on Y), Y=0 / Y=1 | 2.60e-9 cm2 (pfet X1) / 1.69e-9 cm2 (nfet X0) | - | - |
-| W over the 20 samples, Y=0 / Y=1 | 6.38-254.10 ps / 6.38-401.96 ps | - | - |
-| W(Q) fit of degree 4 against direct runs at 24 unseen charges, Y=0 / Y=1 | worst 7.54 ps (3.77 of its bound) / 14.02 ps (4.75 of its bound); degree 3: 6.93 / 18.55 ps | unseen_rel 5 %, unseen_abs 2 ps | miss: both states left out of the tables, in UNMET.md |
-| the product's strike deck against the separately written deck at two sample charges | within 0.02 ps | unseen_rel, unseen_abs | pass |
-| kit median, extracted netlists: inv_1 / nand2_1 / clkbuf_8 / library | 8.64 / 8.86 / 5.47 / 7.80 % | kit_median_extracted 10 % | pass |
-| the same per table type: cell_rise / cell_fall / rise_transition / fall_transition | 17.68 / 3.91 / 19.21 / 5.48 % | reported | - |
-| input pin capacitance against the kit's, per cell: inv_1 / nand2_1 / clkbuf_8 | 5.32 / 5.83 / 2.97 % | kit_median_extracted 10 % | pass |
-| kit median, the kit's plain netlists: inv_1 / nand2_1 / clkbuf_8 / library | 12.87 / 7.96 / 19.26 / 12.43 % | kit_median_plain 25 % | pass |
-| unseen points: 5 off-grid points per arc, 4 arcs, 4 tables (80 comparisons) | worst 0.80 of its bound; 3 cell_fall points of negative-unate arcs at 1075 ps input slew miss the base bound (worst 10.59 ps, 8.0 %) | unseen_rel 5 %, unseen_abs 2 ps; 2x for cell_fall of negative-unate arcs (limits.WIDER_UNSEEN) | pass at the class's bound; the base-bound miss stands in UNMET.md |
-| timed path inv_1 -> nand2_1 -> clkbuf_8, OpenSTA against ngspice, rising / falling input | 232.2 vs 242.7 ps (4.34 %) / 266.1 vs 278.1 ps (4.33 %) | path_rel 10 % | pass |
-| OpenSTA reads the written library | 3 cells, no warning, no error | no warning | pass |
-| Yosys maps a 2-bit adder with abc -liberty | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
-| planted faults 7.1 to 7.6 | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
-| CI (`.ci/run` on a fresh clone at commit 65446c4, `HOME=` empty, `taskset -c 0,1`, 2026-12-17) | 395 s, main job and every test | ci_minutes 60 min on 2 cores | pass |
+CI runs the main job afresh on every landing and prints its UNMET.md.
+
+| figure | run | measured | the specification's limit | verdict |
+|---|---|---|---|---|
+| LVS of inv_1, nand2_1, clkbuf_8 (extracted from the kit's layouts) | main | Circuits match uniquely, no property error | unique match | pass |
+| Qcrit of inv_1, Y=0 (A=1) / Y=1 (A=0); coarse bisection to 0.2 fC at 1 ps step | main | 86.000 / 40.500 fC | - | - |
+| Qcrit by the finer bisection (0.005 fC at 0.25 ps step) | main | 85.941 / 40.430 fC: 0.059 / 0.070 fC apart | qcrit_agreement 0.2 fC | pass |
+| Qmax of inv_1, Y=0 / Y=1 | main | 117.200 / 71.700 fC | qmax_ratio 0.01 | - |
+| Q0 (W^2 extrapolated to zero), Y=0 / Y=1 | main | 85.939 / 40.429 fC | - | - |
+| A (off transistors' diffusion on Y), Y=0 / Y=1 | main | 2.60e-9 cm2 (pfet X1) / 1.69e-9 cm2 (nfet X0) | - | - |
+| W over the 8 samples, Y=0 / Y=1 | main | 9.09-254.23 ps / 18.60-402.41 ps | - | - |
+| written W(Q) model (pchip in sqrt(Q - Q0)) against the reference deck at 43 / 52 unseen charges, Y=0 / Y=1: worst ratio to its bound (that point's error) | main | 0.24 (1.31 ps at 92.686 fC) / 0.09 (0.52 ps at 43.000 fC); largest error 1.31 ps / 0.83 ps at 50.529 fC | unseen_rel 5 %, unseen_abs 2 ps; target 0.5 of the bound | pass: both states' tables written |
+| baseline fit in Q at the same charges, degree 3 / 4: worst ratio (error), Y=0 | main | 5.21 (10.41 ps at 87.000 fC) / 5.04 (10.08 ps at 87.000 fC) | unseen_rel, unseen_abs | miss (reported, not written) |
+| the same, Y=1 | main | 5.88 (19.41 ps at 41.320 fC) / 6.00 (16.14 ps at 41.020 fC) | unseen_rel, unseen_abs | miss (reported, not written) |
+| transients per state outside the two checks (coarse bisection + samples), Y=0 / Y=1 | main | 13 + 7 = 20 / 11 + 7 = 18; finer bisection 10 / 10; playback 45 / 54 | target 20 | met |
+| the study's choice: worst ratio of the pchip in u at m = 8, 0.2 fC, over both states (poly3 / poly4 in u at the same set-up) | study | 0.27 (1.14 / 0.83) | unseen_rel, unseen_abs | - |
+| the product's strike deck against the separately written deck at two sample charges | main | within 0.02 ps | unseen_rel, unseen_abs | pass |
+| kit median, extracted netlists: inv_1 / nand2_1 / clkbuf_8 / library | main | 8.64 / 8.86 / 5.47 / 7.80 % | kit_median_extracted 10 % | pass |
+| the same per table type: cell_rise / cell_fall / rise_transition / fall_transition | main | 17.68 / 3.91 / 19.21 / 5.48 % | reported | - |
+| input pin capacitance against the kit's, per cell: inv_1 / nand2_1 / clkbuf_8 | main | 5.32 / 5.83 / 2.97 % | kit_median_extracted 10 % | pass |
+| kit median, the kit's plain netlists: inv_1 / nand2_1 / clkbuf_8 / library | main | 12.87 / 7.96 / 19.26 / 12.43 % | kit_median_plain 25 % | pass |
+| unseen points: 5 off-grid points per arc, 4 arcs, 4 tables (80 comparisons) | main | worst 0.80 of its bound; 3 cell_fall points of negative-unate arcs at 1075 ps input slew miss the base bound (worst 10.59 ps, 8.0 %) | unseen_rel 5 %, unseen_abs 2 ps; 2x for cell_fall of negative-unate arcs (limits.WIDER_UNSEEN) | pass at the class's bound; the base-bound miss stands in UNMET.md |
+| timed path inv_1 -> nand2_1 -> clkbuf_8, OpenSTA against ngspice, rising / falling input | main | 232.2 vs 242.7 ps (4.34 %) / 266.1 vs 278.1 ps (4.33 %) | path_rel 10 % | pass |
+| OpenSTA reads the written library | main | 3 cells, no warning, no error | no warning | pass |
+| Yosys maps a 2-bit adder with abc -liberty | main | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
+| planted faults 7.1 to 7.6 | CI | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
+@@CI_ROW@@
 
 ### Why the rise tables are slower than the kit's
 
@@ -101,8 +136,7 @@ model set (libs.tech/ngspice) left inv_1's rise 14 to 16 % slow. Nothing was tun
 
 ### Not met or not built
 
-UNMET.md lists them with reasons and measured errors: the W(Q) fits of both inv_1 states, which
-miss within about 2 to 4 fC above Qcrit where W rises steeply (the fit form is a later study); the
-base unseen bound for the cell_fall class above; SET of nor3_2, a2bb2oi_1, mux2i_4, fa_1 and
-clkbuf_8; timing of nor3_2, a2bb2oi_1, mux2i_4 and fa_1; the gate SER of section 4; the
-sg13g2_stdcell pass; the other cells and corners.
+UNMET.md lists them with reasons and measured errors: the base unseen bound for the cell_fall
+class above; SET of nor3_2, a2bb2oi_1, mux2i_4, fa_1 and clkbuf_8; timing of nor3_2, a2bb2oi_1,
+mux2i_4 and fa_1; the gate SER of section 4; the sg13g2_stdcell pass; the other cells and
+corners.

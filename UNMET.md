@@ -1,11 +1,9 @@
 # Unmet figures and items not yet built
 
-Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 19:57 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
+Made by `pohit run --out out --workers 4` at commit 5f61467c0688 on 2026-12-17 22:36 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
 
 | item | specification | reason | measured |
 |---|---|---|---|
-| SET W(Q)/Ppulse(W) of inv_1 Y=0 | 3.9, 6.4, 9 (unseen_rel, unseen_abs) | degree-4 fit misses the playback gate against direct runs at 24 unseen charges; its tables are left out | worst error 7.54 ps at 86.907 fC, 3.77 times its bound of 2.00 ps; 7 of 24 unseen charges miss |
-| SET W(Q)/Ppulse(W) of inv_1 Y=1 | 3.9, 6.4, 9 (unseen_rel, unseen_abs) | degree-4 fit misses the playback gate against direct runs at 24 unseen charges; its tables are left out | worst error 14.02 ps at 41.141 fC, 4.75 times its bound of 2.95 ps; 7 of 24 unseen charges miss |
 | unseen_rel/unseen_abs at the specification's own bound for cell_fall of negative_unate arcs | 9 | 3 of 80 unseen comparisons miss the base bound; they pass only the specification's wider bound for their class (limits.WIDER_UNSEEN, with its measured reason) | worst sky130_fd_sc_hd__inv_1 A->Y cell_fall at slew 1075.37 ps, load 6.245 fF: error 10.59 ps, base bound 6.59 ps (8.0%), wider bound 13.18 ps |
 | SET of nor3_2 | 2.2, 3 | not built yet: only inv_1's SET is characterised | - |
 | SET of a2bb2oi_1 | 2.2, 3 | not built yet: only inv_1's SET is characterised | - |
@@ -21,4 +19,4 @@ Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 1
 | rest of sky130_fd_sc_hd's combinational cells | 2.3 | not built yet | - |
 | sky130_fd_sc_hd corners other than tt_025C_1v80 | 2.3 | not built yet | - |
 
-16 rows. No release while this list holds a row.
+14 rows. No release while this list holds a row.

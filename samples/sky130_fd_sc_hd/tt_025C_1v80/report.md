@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 19:57 UTC; 4 workers, 171.3 s in all.
+Made by `pohit run --out out --workers 4` at commit 5f61467c0688 on 2026-12-17 22:36 UTC; 4 workers, 106.4 s in all.
 
 ## Checks
 
@@ -9,7 +9,8 @@ Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 1
 | LVS inv_1 | pass | Circuits match uniquely |
 | LVS nand2_1 | pass | Circuits match uniquely |
 | LVS clkbuf_8 | pass | Circuits match uniquely |
-| SET Qcrit agreement inv_1 (3.5) | pass | Y=0: 0.027 fC; Y=1: 0.008 fC (the specification's limit 0.2 fC) |
+| SET playback inv_1 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: Y=0 written; Y=1 written |
+| SET Qcrit agreement inv_1 (3.5) | pass | Y=0: 0.059 fC; Y=1: 0.070 fC (the specification's limit 0.2 fC) |
 | the library holds every cell asked (5) | pass | written inv_1, nand2_1, clkbuf_8; asked inv_1, nand2_1, clkbuf_8; left out: nothing |
 | OpenSTA reads the library (6.2) | pass | pohit_sky130_fd_sc_hd__tt_025C_1v80: 3 cells |
 | Yosys maps adder2 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 10, 'sky130_fd_sc_hd__nand2_1': 14}, area 90.0864 |
@@ -21,10 +22,33 @@ Made by `pohit run --out out --workers 4` at commit 466f93c72806 on 2026-12-17 1
 
 ## SET of inv_1 (the specification, section 3)
 
-| pin=state | vector | Qcrit fC (fine) | Qmax fC | A cm2 | W range ps | unseen | worst error deg 3 / 4 ps (bound ratio) | tables |
+| pin=state | vector | Qcrit fC (finer) | Q0 fC | Qmax fC | A cm2 | W range ps | model points | tables |
 |---|---|---|---|---|---|---|---|---|
-| Y=0 | A=1 | 85.969 (85.941) | 117.169 | 2.600e-09 | 6.38-254.10 | 24 | 6.93 (3.45) / 7.54 (3.77) | left out |
-| Y=1 | A=0 | 40.438 (40.430) | 71.638 | 1.690e-09 | 6.38-401.96 | 24 | 18.55 (3.77) / 16.51 (4.75) | left out |
+| Y=0 | A=1 | 86.000 (85.941) | 85.9394 | 117.200 | 2.600e-09 | 9.09-254.23 | 10 | written |
+| Y=1 | A=0 | 40.500 (40.430) | 40.4293 | 71.700 | 1.690e-09 | 18.60-402.41 | 13 | written |
+
+Playback against the separately written reference deck at charges no model saw (dense in the first 2 fC above Qcrit, and a quarter, half and three quarters of every interval between model points). Each entry: the worst error as a fraction of its own bound max(5 % of W, 2 ps), with that point's error and charge; then the largest absolute error and its charge, which may be another point. The written model is judged; the baseline (the method as written: a polynomial in Q through the m samples) is reported only.
+
+| pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
+|---|---|---|---|---|---|---|
+| Y=0 | 43 | 0.24 (1.31 ps at 92.686 fC) | 1.31 ps at 92.686 fC | 5.21 (10.41 ps at 87.000 fC) | 5.04 (10.08 ps at 87.000 fC) | 0.00 (0.02 ps at 117.200 fC) |
+| Y=1 | 52 | 0.09 (0.52 ps at 43.000 fC) | 0.83 ps at 50.529 fC | 5.88 (19.41 ps at 41.320 fC) | 6.00 (16.14 ps at 41.020 fC) | 0.00 (0.01 ps at 71.700 fC) |
+
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback):
+
+| pin=state | coarse bisection | samples | outside the checks | finer-bisection check | playback |
+|---|---|---|---|---|---|
+| Y=0 | 13 | 7 | 20 | 10 | 45 |
+| Y=1 | 11 | 7 | 18 | 10 | 54 |
+
+Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
+
+Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the same n charge intervals, beside the written model (the <cell>.<pin>_<state>.quadratic.csv tables).
+
+| pin=state | negative intervals | most negative Ppulse 1/(s ps) | least written-model Ppulse there |
+|---|---|---|---|
+| Y=0 | 0 of 40 | - | - |
+| Y=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
 
@@ -95,27 +119,27 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 
 ## Unmet
 
-3 measured misses stand in UNMET.md beside the items not yet built.
+1 measured misses stand in UNMET.md beside the items not yet built.
 
 ## Run facts
 
 ```
 {
  "command": "pohit run --out out --workers 4",
- "commit": "466f93c72806",
- "date": "2026-12-17 19:57 UTC",
+ "commit": "5f61467c0688",
+ "date": "2026-12-17 22:36 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 4,
- "set_inv_1_s": 45.8,
- "timing_sweeps_s": 40.4,
+ "set_inv_1_s": 35.8,
+ "timing_sweeps_s": 23.0,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
   "sky130_fd_sc_hd__clkbuf_8"
  ],
  "library_left_out": [],
- "total_s": 171.3
+ "total_s": 106.4
 }
 ```
