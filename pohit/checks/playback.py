@@ -216,28 +216,14 @@ def playback_state(kit: Kit, result, reference_deck: Path, run_dir: Path) -> Pla
 
 
 def gate(results) -> None:
-    """GateFailed naming every state that missed or was not played back."""
+    """GateFailed naming every state that missed (with its measured error, StateResult.miss_text)
+    or was not played back."""
     bad = []
     for r in results:
         if r.passed is None:
             bad.append(f"{r.pin}={r.state}: not played back")
         elif not r.passed:
-            pb, parts = r.playback, []
-            if pb is None:
-                parts.append(r.ppulse_error or "no table")
-            else:
-                if r.ppulse is None:
-                    parts.append(r.ppulse_error or "no table")
-                j = pb.worst
-                if not j.passed:
-                    parts.append(f"worst error {j.worst_error_s * 1e12:.3g} ps at {pb.unseen_fC[j.worst_index]:.4g} fC "
-                                 f"({j.worst_ratio:.2f} of its bound)")
-                sc = pb.sample_check
-                if not sc.passed:
-                    parts.append(f"sample check: the strike deck's W is off the reference deck's by "
-                                 f"{sc.worst_error_s * 1e12:.3g} ps at {pb.sample_check_fC[sc.worst_index]:.4g} fC "
-                                 f"({sc.worst_ratio:.2f} of its bound)")
-            bad.append(f"{r.pin}={r.state}: {'; '.join(parts) or 'missed'}")
+            bad.append(f"{r.pin}={r.state}: {r.miss_text()}")
     if bad:
         raise GateFailed("SET playback (the specification, sections 6.4 and 9, unseen_rel/unseen_abs): "
                          + "; ".join(bad))
