@@ -536,3 +536,25 @@ def test_bisection_does_not_rerun_a_known_charge():
     r = bs.bisect(crosses, 0.05, 6.0, 7.0)      # lo crosses: moved down, old lo known to cross
     assert len(calls) == len(set(calls)) == r.count
     assert 0 <= r.qcrit_fC - 5.0 <= 0.05
+
+
+def test_wq_table_is_the_written_model(tmp_path):
+    """The W(Q) CSV: rows from Qcrit to Qmax in increasing charge, w_model_ps the written model's
+    value there, w_run_ps the measured width exactly at the model's points in range, and rows
+    dense near the onset (evenly spaced in sqrt(Q - Q0))."""
+    import csv
+    from pohit.set.write import WQ_GRID, write_wq
+    r = _fake_state(0, True, tmp_path)
+    rows = list(csv.DictReader(open(write_wq(r, tmp_path / "t.wq.csv"))))
+    q = [float(x["q_fC"]) for x in rows]
+    assert q == sorted(q) and q[0] == 40.0 and q[-1] == 71.2
+    for x in rows:
+        assert float(x["w_model_ps"]) == pytest.approx(float(r.model(float(x["q_fC"]))), abs=5e-5)
+    runs = {round(a, 6): b for a, b in r.model_points_in_range}
+    for x in rows:
+        k = round(float(x["q_fC"]), 6)
+        assert (x["w_run_ps"] != "") == (k in runs)
+        if k in runs:
+            assert float(x["w_run_ps"]) == pytest.approx(runs[k], abs=5e-5)
+    assert len(rows) >= WQ_GRID
+    assert sum(1 for v in q if v <= 42.0) >= 8          # the first 2 fC hold a fifth of the grid

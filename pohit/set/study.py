@@ -206,7 +206,7 @@ def markdown(study: dict, choice: dict, command: str, commit: str, date: str, ga
               "Study charges per resolution (dropped for lying within "
               f"{GATE_MIN_DISTANCE_FC:g} fC of a playback charge): "
               + ", ".join(f"{r:g} fC: {len(st['study_q'][r])} ({st['dropped'][r]})" for r in RESOLUTIONS_FC) + "; "
-              f" {st['per_run_s']:.3f} s per transient in one ngspice process. "
+              f"{st['per_run_s']:.3f} s per transient in one ngspice process. "
               "Coarse bisection per resolution: runs, Qcrit, last charge not crossing, crossing runs; finer bisection "
               "(0.005 fC at a quarter of the time step): runs, Qcrit.", ""]
         for r in RESOLUTIONS_FC:

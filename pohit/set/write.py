@@ -5,7 +5,8 @@ model PASSED its playback three CSV tables:
   <cell>.<pin>_<state>.wq.csv         q_fC, w_model_ps (the written model, section 3.9), w_run_ps
                                       (the measured width where the charge is one of the model's
                                       points, else empty); rows: the model's points in
-                                      [Qcrit, Qmax] and WQ_GRID charges evenly over it
+                                      [Qcrit, Qmax] and WQ_GRID charges evenly spaced in
+                                      u = sqrt(Q - Q0) over it (dense where W rises fastest)
   <cell>.<pin>_<state>.ppulse.csv     w_lo_ps, w_hi_ps, q_lo_fC, q_hi_fC, pcharge_per_s, ppulse_per_s_per_ps
   <cell>.<pin>_<state>.quadratic.csv  q_lo_fC, q_hi_fC, ppulse_quadratic_per_s_per_ps,
                                       ppulse_model_per_s_per_ps: section 3.11's degree-2 fit in Q
@@ -46,7 +47,9 @@ def write_wq(r, path: Path) -> Path:
     if r.model is None:
         raise SetError(f"{_tag(r)}: no written model ({r.model_error})")
     runs = {round(q, 6): w for q, w in r.model_points_in_range}
-    grid = {round(float(q), 6) for q in np.linspace(r.qcrit_fC, r.qmax_fC, WQ_GRID)}
+    q0 = r.model.q0_fC
+    u = np.linspace(np.sqrt(r.qcrit_fC - q0), np.sqrt(r.qmax_fC - q0), WQ_GRID)
+    grid = {round(float(q0 + x * x), 6) for x in u}
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(WQ_COLUMNS)
