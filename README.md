@@ -76,11 +76,11 @@ names the command, commit and date that made it.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 4` at commit 5f61467c0688 on 2026-12-17
-  22:36 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 106 s on 4 workers). Its output is the
+- **main**: the main job `pohit run --out out --workers 4` at commit 99a8bf66b393 on 2026-12-17
+  22:50 UTC (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 124 s on 4 workers). Its output is the
   committed sample; its report.md has every table in full.
-- **study**: `pohit study-set-form --out docs/set_model_study.md` at commit 308b7e592192 on
-  2026-12-17 22:36 UTC; docs/set_model_study.md has every table.
+- **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
+  docs/set_model_study.md has every table.
 - **CI**: `.ci/run` on a fresh clone, named in its row.
 
 CI runs the main job afresh on every landing and prints its UNMET.md.
@@ -109,7 +109,7 @@ CI runs the main job afresh on every landing and prints its UNMET.md.
 | OpenSTA reads the written library | main | 3 cells, no warning, no error | no warning | pass |
 | Yosys maps a 2-bit adder with abc -liberty | main | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
 | planted faults 7.1 to 7.6 | CI | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
-@@CI_ROW@@
+| CI (`.ci/run` on a fresh clone at commit 1a078e0, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-17 22:41 UTC) | CI | 332 s: the main job on 2 workers and 572 tests, all passed | ci_minutes 60 min on 2 cores | pass |
 
 ### Why the rise tables are slower than the kit's
 

@@ -1,6 +1,6 @@
 # Unmet figures and items not yet built
 
-Made by `pohit run --out out --workers 4` at commit 5f61467c0688 on 2026-12-17 22:36 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
+Made by `pohit run --out out --workers 4` at commit 99a8bf66b393 on 2026-12-17 22:50 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
 
 | item | specification | reason | measured |
 |---|---|---|---|

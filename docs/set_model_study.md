@@ -1,12 +1,12 @@
 # Study: the written W(Q) model's form and m (inv_1)
 
-Made by `pohit study-set-form --out docs/set_model_study.md --runs /tmp/proto/studyruns` at commit 308b7e592192 on 2026-12-17 22:36 UTC (sky130A, tt_025C_1v80). The specification, section 3.9: the written model is one fixed form in u = sqrt(Q - Q0), chosen with m by a study on charges that are not the playback's. Module text of pohit/set/study.py gives the method.
+Made by `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC (sky130A, tt_025C_1v80). The specification, section 3.9: the written model is one fixed form in u = sqrt(Q - Q0), chosen with m by a study on charges that are not the playback's. Module text of pohit/set/study.py gives the method.
 
 Each figure is the worst error at the study's own charges as a fraction of its bound max(5 % of W, 2 ps) (the specification, section 9; above 1 misses), with the charge above Qcrit where it falls. Forms: pchip = monotone piecewise cubic in u through (Q0, 0) and the points; poly3/poly4 = least-squares polynomial in u, no constant term, weighted by 1/max(5 % of W, 2 ps); baseline3/baseline4 = the method as written, polynomial in Q through the m samples (reported, never written). Transients per state: the coarse bisection's runs plus m - 1 samples (the sample at Qcrit is the bisection's run).
 
 ## Y=0 (vector A=1)
 
-Study charges per resolution (dropped for lying within 0.005 fC of a playback charge): 0.05 fC: 51 (9), 0.1 fC: 52 (8), 0.2 fC: 52 (8);  0.087 s per transient in one ngspice process. Coarse bisection per resolution: runs, Qcrit, last charge not crossing, crossing runs; finer bisection (0.005 fC at a quarter of the time step): runs, Qcrit.
+Study charges per resolution (dropped for lying within 0.005 fC of a playback charge): 0.05 fC: 51 (9), 0.1 fC: 52 (8), 0.2 fC: 52 (8); 0.091 s per transient in one ngspice process. Coarse bisection per resolution: runs, Qcrit, last charge not crossing, crossing runs; finer bisection (0.005 fC at a quarter of the time step): runs, Qcrit.
 
 - 0.05 fC: 15 runs, Qcrit 85.96875 fC, below 85.93750 fC, 5 crossing runs; finer 10 runs, 85.94141 fC (0.027 fC apart)
 - 0.1 fC: 14 runs, Qcrit 86.00000 fC, below 85.93750 fC, 4 crossing runs; finer 10 runs, 85.94141 fC (0.059 fC apart)
@@ -44,7 +44,7 @@ Study charges per resolution (dropped for lying within 0.005 fC of a playback ch
 
 ## Y=1 (vector A=0)
 
-Study charges per resolution (dropped for lying within 0.005 fC of a playback charge): 0.05 fC: 53 (7), 0.1 fC: 53 (7), 0.2 fC: 50 (10);  0.087 s per transient in one ngspice process. Coarse bisection per resolution: runs, Qcrit, last charge not crossing, crossing runs; finer bisection (0.005 fC at a quarter of the time step): runs, Qcrit.
+Study charges per resolution (dropped for lying within 0.005 fC of a playback charge): 0.05 fC: 53 (7), 0.1 fC: 53 (7), 0.2 fC: 50 (10); 0.092 s per transient in one ngspice process. Coarse bisection per resolution: runs, Qcrit, last charge not crossing, crossing runs; finer bisection (0.005 fC at a quarter of the time step): runs, Qcrit.
 
 - 0.05 fC: 13 runs, Qcrit 40.43750 fC, below 40.40625 fC, 7 crossing runs; finer 10 runs, 40.42969 fC (0.008 fC apart)
 - 0.1 fC: 12 runs, Qcrit 40.43750 fC, below 40.37500 fC, 7 crossing runs; finer 10 runs, 40.42969 fC (0.008 fC apart)

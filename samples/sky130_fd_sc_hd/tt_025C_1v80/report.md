@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 4` at commit 5f61467c0688 on 2026-12-17 22:36 UTC; 4 workers, 106.4 s in all.
+Made by `pohit run --out out --workers 4` at commit 99a8bf66b393 on 2026-12-17 22:50 UTC; 4 workers, 123.6 s in all.
 
 ## Checks
 
@@ -126,20 +126,20 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 ```
 {
  "command": "pohit run --out out --workers 4",
- "commit": "5f61467c0688",
- "date": "2026-12-17 22:36 UTC",
+ "commit": "99a8bf66b393",
+ "date": "2026-12-17 22:50 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 4,
- "set_inv_1_s": 35.8,
- "timing_sweeps_s": 23.0,
+ "set_inv_1_s": 39.0,
+ "timing_sweeps_s": 25.8,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
   "sky130_fd_sc_hd__clkbuf_8"
  ],
  "library_left_out": [],
- "total_s": 106.4
+ "total_s": 123.6
 }
 ```
