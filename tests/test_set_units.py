@@ -363,9 +363,11 @@ def test_unseen_gate_one_point_fails():
     direct = [50e-12, 100e-12, 200e-12, 300e-12]
     model = [d * 1.01 for d in direct]
     assert pbk.judge(model, direct).passed
-    model[2] = direct[2] * 1.06
-    j = pbk.judge(model, direct)
-    assert not j.passed and j.worst_index == 2
+    for f in (1.06, 0.94):                    # one point past its bound, above and below
+        bad = list(model)
+        bad[2] = direct[2] * f
+        j = pbk.judge(bad, direct)
+        assert not j.passed and j.worst_index == 2
 
 
 def test_worst_error_both_orders():
@@ -451,9 +453,9 @@ def test_missing_or_wrong_reference_deck(tmp_path):
 
 
 # --- one state fails, the other passes: gate and writers ---------------------------------------
-def _fake_state(state, passed, tmp_path):
+def _fake_state(state, passed, tmp_path, miss_factor=1.2):
     """A played-back state of made-up widths W = 6 + 60 sqrt(Q - 39.99); the direct runs are the
-    written model's own values (passed) or 1.2 times them (missed)."""
+    written model's own values (passed) or miss_factor times them (missed)."""
     from pohit.set.characterise import StateResult
     from pohit.set.model import fit_model, model_points, onset_charge
     q = [round(x, 6) for x in sample_charges(40.0, 71.2)]
@@ -464,7 +466,7 @@ def _fake_state(state, passed, tmp_path):
     model = fit_model(model_points(list(zip(q, ws)), cross), onset_charge(cross, 39.8, 40.0))
     table = ppulse_table(model, 40.0, 71.2, 1.69e-9)
     unseen = pbk.unseen_charges(model.q_fC, 40.0, 71.2)
-    direct = [float(model(x)) * 1e-12 * (1.0 if passed else 1.2) for x in unseen]
+    direct = [float(model(x)) * 1e-12 * (1.0 if passed else miss_factor) for x in unseen]
     jd = {pbk.WRITTEN: pbk.judge(np.asarray(model(unseen)) * 1e-12, direct)}
     jd.update({f"baseline{d}": pbk.judge(np.asarray(fits[d](unseen)) * 1e-12, direct) for d in (3, 4)})
     sc = pbk.judge([ws[4] * 1e-12], [ws[4] * 1e-12])
@@ -481,11 +483,12 @@ def _fake_state(state, passed, tmp_path):
                        bisect_fine=bis, setup=None, extracted=None, playback=pb)
 
 
+@pytest.mark.parametrize("miss_factor", [1.2, 0.8])      # the model below the direct runs, then above
 @pytest.mark.parametrize("failing", [0, 1])
-def test_one_state_fails_other_passes(tmp_path, failing):
+def test_one_state_fails_other_passes(tmp_path, failing, miss_factor):
     from pohit.set.characterise import CellResult
     from pohit.set.write import write_cell
-    states = [_fake_state(s, s != failing, tmp_path) for s in (0, 1)]
+    states = [_fake_state(s, s != failing, tmp_path, miss_factor) for s in (0, 1)]
     assert [r.passed for r in states] == [s != failing for s in (0, 1)]
     with pytest.raises(GateFailed, match=f"Y={failing}"):
         pbk.gate(states)

@@ -84,10 +84,6 @@ def _name(model) -> str:
     return f"degree-{model.degree} fit" if hasattr(model, "degree") else f"{model.form} model"
 
 
-def monotonic_rise(model, qcrit_fC: float, qmax_fC: float) -> bool:
-    return model.monotonic_rise(qcrit_fC, qmax_fC)
-
-
 def identity_holds(integral: float, expected: float, rel_tol: float = IDENTITY_REL_TOL) -> bool:
     if not (math.isfinite(integral) and math.isfinite(expected) and expected > 0):
         raise PpulseError(f"integral {integral} or expected {expected} is not a positive number")
@@ -127,18 +123,17 @@ def quadrature_agrees(table_pcharge, quad_pcharge, rel_tol: float = QUADRATURE_R
 def ppulse_table(model, qcrit_fC: float, qmax_fC: float, area_cm2: float,
                  n: int = N_INTERVALS) -> PpulseTable:
     """Ppulse(W) of `model` (see the module text) on n intervals of W(Qcrit) .. W(Qmax)."""
-    fit = model
-    _check_range(fit, qcrit_fC, qmax_fC, n)
-    if not fit.monotonic_rise(qcrit_fC, qmax_fC):
-        tp = f" (turning points {fit.turning_points(qcrit_fC, qmax_fC)})" if hasattr(fit, "turning_points") else ""
-        raise PpulseError(f"{_name(fit)} does not rise monotonically on {qcrit_fC:.6g} .. "
+    _check_range(model, qcrit_fC, qmax_fC, n)
+    if not model.monotonic_rise(qcrit_fC, qmax_fC):
+        tp = f" (turning points {model.turning_points(qcrit_fC, qmax_fC)})" if hasattr(model, "turning_points") else ""
+        raise PpulseError(f"{_name(model)} does not rise monotonically on {qcrit_fC:.6g} .. "
                           f"{qmax_fC:.6g} fC{tp}; Ppulse(W) has no single charge per width")
-    wmin, wmax = float(fit(qcrit_fC)), float(fit(qmax_fC))
+    wmin, wmax = float(model(qcrit_fC)), float(model(qmax_fC))
     w_edges = np.linspace(wmin, wmax, n + 1)
     q_edges = np.empty(n + 1)
     q_edges[0], q_edges[-1] = qcrit_fC, qmax_fC
     for k in range(1, n):
-        q_edges[k] = brentq(lambda q: float(fit(q)) - w_edges[k], qcrit_fC, qmax_fC, xtol=1e-12, rtol=1e-14)
+        q_edges[k] = brentq(lambda q: float(model(q)) - w_edges[k], qcrit_fC, qmax_fC, xtol=1e-12, rtol=1e-14)
     if not np.all(np.diff(q_edges) > 0):
         raise PpulseError("interval charges do not increase")
     pc = pcollect(q_edges, area_cm2)
@@ -153,7 +148,7 @@ def ppulse_table(model, qcrit_fC: float, qmax_fC: float, area_cm2: float,
     if not identity_holds(integral, expected):
         raise PpulseError(f"sum(Ppulse*dW) = {integral:.9g}/s differs from Pcollect(Qcrit) - Pcollect(Qmax) = "
                           f"{expected:.9g}/s by {table.residual:.3g} (relative), more than {IDENTITY_REL_TOL}")
-    quad = quadrature_pcharge(fit, w_edges, qcrit_fC, qmax_fC, area_cm2)
+    quad = quadrature_pcharge(model, w_edges, qcrit_fC, qmax_fC, area_cm2)
     if not quadrature_agrees(pcharge, quad):
         k = int(np.argmax(np.abs(pcharge - quad) / np.abs(quad)))
         raise PpulseError(f"interval {k} ({w_edges[k]:.4g}..{w_edges[k + 1]:.4g} ps): Pcharge {pcharge[k]:.9g}/s, its "
