@@ -1,6 +1,7 @@
 """The `pohit` command.
 
-    pohit run [--kit sky130A] [--corner tt_025C_1v80] [--out out] [--set-cells inv_1]
+    pohit run [--kit sky130A] [--corner tt_025C_1v80] [--out out]
+              [--set-cells inv_1,nor3_2,a2bb2oi_1,mux2i_4,fa_1,clkbuf_8]
               [--timing-cells inv_1,nand2_1,clkbuf_8] [--workers 2]
 
 runs the main job (pohit.flow.run) and exits 1 when any check on what it wrote failed.
@@ -35,8 +36,10 @@ def main(argv=None) -> int:
     r.add_argument("--kit", default="sky130A")
     r.add_argument("--corner", default="tt_025C_1v80")
     r.add_argument("--out", default="out", type=Path)
-    r.add_argument("--set-cells", default="inv_1", type=_cells, help="comma-separated, or none")
-    r.add_argument("--timing-cells", default="inv_1,nand2_1,clkbuf_8", type=_cells, help="comma-separated, or none")
+    from .flow import DEFAULT_SET_CELLS, DEFAULT_TIMING_CELLS
+    r.add_argument("--set-cells", default=",".join(DEFAULT_SET_CELLS), type=_cells, help="comma-separated, or none")
+    r.add_argument("--timing-cells", default=",".join(DEFAULT_TIMING_CELLS), type=_cells,
+                   help="comma-separated, or none")
     r.add_argument("--workers", default=2, type=int, help="ngspice processes at once (one thread each)")
     a = p.parse_args(argv)
     if a.cmd == "run":

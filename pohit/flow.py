@@ -32,7 +32,7 @@ from .checks import CheckFailed, GateFailed, CASES
 from .kit import Kit, load_kit
 from .unmet import Row, write as write_unmet
 
-DEFAULT_SET_CELLS = ("inv_1",)
+DEFAULT_SET_CELLS = ("inv_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8")   # section 2.2
 DEFAULT_TIMING_CELLS = ("inv_1", "nand2_1", "clkbuf_8")
 
 
@@ -100,6 +100,39 @@ def _max_abs(j, charges) -> str:
     return f"{abs(j.errors_s[i]) * 1e12:.2f} ps at {charges[i]:.3f} fC"
 
 
+def _vec(v: dict) -> str:
+    return " ".join(f"{k}={x}" for k, x in v.items()) or "(none)"
+
+
+def vector_report(states) -> list:
+    """Qcrit under every vector of each state (the specification, section 3.4), its spread where it
+    exceeds qcrit_agreement, the load convention's pin and side levels (3.2), and the transistors
+    on the struck node (those off in the state carry the area A, 3.6)."""
+    lim = limits.QCRIT_AGREEMENT_FC
+    lines = ["", f"Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is "
+             f"the least, its vector named above. The spread is the greatest less the least, reported where it "
+             f"exceeds qcrit_agreement ({lim:g} fC). Load (the specification, section 3.2): four copies take the "
+             "struck node on the load pin, their other inputs at the side levels.", "",
+             "| pin=state | Qcrit fC by vector | spread fC | load pin | side levels |", "|---|---|---|---|---|"]
+    for s in states:
+        by = "; ".join(f"{v}: {q:.3f}" for v, q in s.qcrit_by_vector)
+        spread = s.qcrit_spread_fC
+        lines.append(f"| {s.pin}={s.state} | {by} | {f'{spread:.3f}' if spread > lim else f'within {lim:g}'} | "
+                     f"{s.load_pin} | {_vec(s.load_side)} |")
+    lines += ["", "Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). "
+              "A counts every off transistor on the node, as the specification, section 3.6, says; of it, only "
+              "the p-channel part (output at 0) or the n-channel part (output at 1) collects charge in the "
+              "direction of section 3.1, and that share is given beside it.", "",
+              "| pin=state | devices | A um2 | share of A in section 3.1's direction |", "|---|---|---|---|"]
+    for s in states:
+        split = s.off_area_by_polarity_um2
+        own = split["p" if s.state == 0 else "n"]
+        lines.append(f"| {s.pin}={s.state} | " + ", ".join(
+            f"{n} ({pol}, {a:.4f}{', off' if off else ''})" for n, pol, a, off in s.node_devices)
+            + f" | {s.area_um2:.4f} | {own:.4f} ({own / s.area_um2:.2f}) |")
+    return lines
+
+
 def set_report(cell: str, states) -> list:
     """report.md's section of one SET cell."""
     from .checks.playback import WRITTEN
@@ -112,6 +145,7 @@ def set_report(cell: str, states) -> list:
             f"({s.qcrit_fine_fC:.3f}) | {s.model.q0_fC if s.model else float('nan'):.4f} | {s.qmax_fC:.3f} | "
             f"{s.area_cm2:.3e} | {s.w_range_ps[0]:.2f}-{s.w_range_ps[1]:.2f} | "
             f"{len(s.model_points_in_range)} | {'written' if s.passed else 'left out'} |")
+    lines += vector_report(states)
     lines += ["", "Playback against the separately written reference deck at charges no model saw (dense in the "
               "first 2 fC above Qcrit, and a quarter, half and three quarters of every interval between model "
               "points). Each entry: the worst error as a fraction of its own bound max(5 % of W, 2 ps), with that "
@@ -131,13 +165,14 @@ def set_report(cell: str, states) -> list:
                      + " | ".join(_j(bm[k], pb.unseen_fC) if k in bm else "-" for k in ("baseline3", "baseline4"))
                      + f" | {_j(pb.sample_check, pb.sample_check_fC)} |")
     lines += ["", "Transients per state by kind (the target: at most 20 outside the two checks, the finer "
-              "bisection and the playback):", "",
-              "| pin=state | coarse bisection | samples | outside the checks | finer-bisection check | playback |",
-              "|---|---|---|---|---|---|"]
+              "bisection and the playback; the coarse bisections of the state's other vectors apart):", "",
+              "| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | "
+              "finer-bisection check | playback |", "|---|---|---|---|---|---|---|"]
     for s in states:
         t = s.transients
         lines.append(f"| {s.pin}={s.state} | {t['coarse_bisection']} | {t['samples']} | "
-                     f"{t['outside_the_two_checks']} | {t['fine_bisection_check']} | {t['playback']} |")
+                     f"{t['outside_the_two_checks']} | {t['coarse_bisection_other_vectors']} | "
+                     f"{t['fine_bisection_check']} | {t['playback']} |")
     lines += ["", "Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by "
               "construction; the check (the specification, section 3.10) is the quadrature in W of the model's "
               "density, met by every written table.", "",
@@ -186,21 +221,38 @@ def set_misses(kit: Kit, cell: str, states, res: Outcome, known=None) -> None:
 # ------------------------------------------------------------------------------------------------
 # SET
 # ------------------------------------------------------------------------------------------------
-def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, known=None) -> None:
+def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, known=None,
+            workers: int = 1) -> None:
+    """SET of every cell (pohit.set.characterise on `workers` threads), its gates and files; then
+    the first ranking of the cells that ran (pohit.set.rank). A cell that raises is a failed
+    check named by its error; the other cells go on."""
+    from .set import rank
     from .set.bisect import qcrit_agrees
     from .set.characterise import characterise_cell
     from .set.write import write_cell
+    from .spice import ngspice_seconds
 
+    ranked, timing = [], []
     for cell in cells:
         deck = reference_set_deck(cell)
-        if not deck.is_file():
-            raise CheckFailed(f"SET playback of {cell}: no separately written reference deck {deck}")
         t = time.monotonic()
-        cr = characterise_cell(kit, cell, runs / "set" / cell, reference_deck=deck, extracted=extracted[cell])
-        set_misses(kit, cell, cr.states, res, known)
-        written = write_cell(cr, out_dir)
+        try:
+            if not deck.is_file():
+                raise CheckFailed(f"SET playback of {cell}: no separately written reference deck {deck}")
+            cr = characterise_cell(kit, cell, runs / "set" / cell, reference_deck=deck, extracted=extracted[cell],
+                                   workers=workers)
+            set_misses(kit, cell, cr.states, res, known)
+            written = write_cell(cr, out_dir)
+        except Exception as e:
+            res.gate(f"SET of {cell} ran", False, f"{type(e).__name__}: {e}")
+            (runs / "set").mkdir(parents=True, exist_ok=True)
+            (runs / "set" / f"{cell}_error.txt").write_text(traceback.format_exc())
+            continue
+        wall = time.monotonic() - t
         res.files += [written["json"], *written["tables"]] + ([written["histogram"]] if written["histogram"] else [])
-        res.facts[f"set_{cell}_s"] = round(time.monotonic() - t, 1)
+        n_proc, spice_s = ngspice_seconds(runs / "set" / cell)
+        res.facts[f"set_{cell}_s"] = round(wall, 1)
+        timing.append((cell, wall, n_proc, spice_s, sum(s.transients["outside_the_two_checks"] for s in cr.states)))
         for s in cr.states:
             pb = s.playback
             if pb is not None and not pb.sample_check.passed:
@@ -214,6 +266,38 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
         res.gate(f"SET Qcrit agreement {cell} (3.5)", all(qcrit_agrees(s.qcrit_fC, s.qcrit_fine_fC) for s in cr.states),
                  "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
                  + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
+        ranked.append(rank.cell_rank(cell, cr.states))
+    if timing:
+        res.report += set_timing_report(timing, workers)
+        res.facts["set_wall_s"] = round(sum(t[1] for t in timing), 1)
+        res.facts["set_ngspice_s"] = round(sum(t[3] for t in timing), 1)
+    if ranked:
+        rows = rank.rank(ranked)
+        missing = [c for c in cells if c not in {r.cell for r in rows}]
+        res.files.append(rank.write_csv(rows, out_dir / RANKING_CSV))
+        res.report += rank.markdown(rows)
+        if missing:
+            res.report += [f"Not ranked (their SET did not run; see the checks): {', '.join(missing)}.", ""]
+
+
+RANKING_CSV = "set_ranking.csv"
+
+
+def set_timing_report(timing, workers: int) -> list:
+    """Per cell: wall time on `workers` threads, ngspice processes and their summed wall time."""
+    lines = [f"## SET run time ({workers} workers)", "",
+             "Wall time of each cell's SET (bisections, samples, finer-bisection check, playback) on "
+             f"{workers} worker threads, against the summed wall time of its ngspice processes (each process "
+             "loads the models and runs its transients). Their ratio, summed process time / (wall time x "
+             "workers), is the share of the workers' time spent inside ngspice.", "",
+             "| cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside "
+             "the two checks |", "|---|---|---|---|---|---|"]
+    for cell, wall, n, spice_s, outside in timing:
+        lines.append(f"| {cell} | {wall:.1f} | {n} | {spice_s:.1f} | {spice_s / (wall * workers):.2f} | {outside} |")
+    tw, ts = sum(t[1] for t in timing), sum(t[3] for t in timing)
+    lines.append(f"| all | {tw:.1f} | {sum(t[2] for t in timing)} | {ts:.1f} | {ts / (tw * workers):.2f} | "
+                 f"{sum(t[4] for t in timing)} |")
+    return lines + [""]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -453,7 +537,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
     stages = []
     if set_cells:
         stages.append(("SET", lambda: run_set(kit, [c for c in set_cells if c in extracted], out_dir, runs,
-                                              extracted, res)))
+                                              extracted, res, workers=workers)))
     if timing_cells:
         stages.append(("timing and Liberty", lambda: run_timing(kit, [c for c in timing_cells if c in extracted],
                                                                 out_dir, runs, extracted, res, workers)))

@@ -13,6 +13,7 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -111,10 +112,14 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
     # stderr is merged into stdout so that each message stays at its point in the run
+    t = time.perf_counter()
     proc = subprocess.run([ngspice_path(), "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
                           stderr=subprocess.STDOUT, text=True)
+    elapsed = time.perf_counter() - t
     out = proc.stdout
     (run_dir / f"{name}.log").write_text(out)
+    # the process's wall time, summed per cell by ngspice_seconds()
+    (run_dir / f"{name}{TIME_SUFFIX}").write_text(f"{elapsed:.6f}\n")
     if proc.returncode != 0:
         tail = "\n".join(out.strip().splitlines()[-8:])
         raise SpiceError(f"ngspice exited {proc.returncode} on {sp}:\n{tail}")
@@ -122,7 +127,22 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
         points = parse_output(out, expect=expect, allow_failed=allow_failed)
     except SpiceError as e:
         raise type(e)(f"{e} (deck {sp})") from None
-    return SpiceResult(points=points, stdout=out, run_dir=run_dir)
+    return SpiceResult(points=points, stdout=out, run_dir=run_dir, extra={"elapsed_s": elapsed})
+
+
+TIME_SUFFIX = ".ngspice_s"
+
+
+def ngspice_seconds(folder: Path) -> tuple[int, float]:
+    """(processes, summed wall seconds) of every ngspice run that run_deck made under `folder`."""
+    n, total = 0, 0.0
+    for f in sorted(Path(folder).rglob(f"*{TIME_SUFFIX}")):
+        try:
+            total += float(f.read_text())
+        except ValueError:
+            raise SpiceError(f"unreadable run time in {f}") from None
+        n += 1
+    return n, total
 
 
 def render(template: str, **values) -> str:

@@ -17,12 +17,9 @@ class Row:
 
 
 # Items of the specification not built yet (the specification's sections in brackets).
-SET_NOT_BUILT = ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1 (outputs COUT and SUM)")
 TIMING_NOT_BUILT = ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1")
 NOT_BUILT = (
-    [Row(f"SET of {c}", "2.2, 3", "not built yet: only inv_1's SET is characterised") for c in SET_NOT_BUILT]
-    + [Row("SET of clkbuf_8", "2.2, 3", "not built yet: clkbuf_8 is characterised for timing only")]
-    + [Row(f"timing of {c}", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8")
+    [Row(f"timing of {c}", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8")
        for c in TIMING_NOT_BUILT]
     + [Row("gate SER and cell ranking", "4", "not built yet: latch-window masking Platch(W) and SER = integral "
            "of Ppulse*Platch are not computed"),

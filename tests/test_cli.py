@@ -26,20 +26,25 @@ def test_bad_workers_is_refused(tmp_path):
 
 
 def test_failed_stage_fails_the_run_and_keeps_what_was_made(tmp_path, monkeypatch, capsys):
-    """No separately written reference deck for the SET playback: the SET stage fails (it is
-    never skipped), the command exits 1, and the report, summary and UNMET.md are written."""
+    """No separately written reference deck for the SET playback: each SET cell fails its own
+    "SET of <cell> ran" check (never skipped; the other cells go on), the command exits 1, and the
+    report, summary and UNMET.md are written."""
     monkeypatch.setattr(flow, "reference_set_deck", lambda cell: tmp_path / "none.sp")
     rc = main(["run", "--out", str(tmp_path / "out"), "--timing-cells", "none", "--workers", "1"])
     assert rc == 1
     err = capsys.readouterr().err
-    assert "SET stage ran" in err
     d = tmp_path / "out" / "sky130_fd_sc_hd" / "tt_025C_1v80"
     summary = json.loads((d / "summary.json").read_text())
     assert summary["gates"]["LVS inv_1"]["passed"] is True
-    assert summary["gates"]["SET stage ran"]["passed"] is False
-    assert "reference deck" in summary["gates"]["SET stage ran"]["detail"]
+    unmet = (tmp_path / "out" / "UNMET.md").read_text()
+    for cell in flow.DEFAULT_SET_CELLS:
+        g = f"SET of {cell} ran"
+        assert g in err
+        assert summary["gates"][g]["passed"] is False
+        assert "reference deck" in summary["gates"][g]["detail"]
+        assert g in unmet
+    assert "SET stage ran" not in summary["gates"]      # the stage itself ended; each cell failed apart
     assert "FAIL" in (d / "report.md").read_text()
-    assert "SET stage ran" in (tmp_path / "out" / "UNMET.md").read_text()
     assert (tmp_path / "out" / "runs" / "extract" / "inv_1" / "sky130_fd_sc_hd__inv_1.rc.spice").is_file()
 
 

@@ -18,10 +18,13 @@ due to the fault. Tolerances come from this project's own pohit (not the copy's)
 | 7.3 one transistor's length doubled | 7_3_length_doubled.patch: pohit/extract.py doubles the first device's l in the simulation netlist after LVS | workload_timing.py | the kit median of inv_1's tables over limits.KIT_MEDIAN_EXTRACTED (pohit.checks.kit_tables); its pin capacitance median misses too |
 | 7.4 rise and fall swapped on an arc | 7_4_rise_fall_swapped.patch: the Liberty writer writes each table under the other edge's name | workload_timing.py | the kit median of inv_1's tables over the limit (the kit's own rise and fall differ by more than it), and the unseen-points comparison outside limits.unseen_bound on every table type |
 | 7.5 a unit off by 1000 | 7_5_pin_cap_in_fF.patch: the Liberty writer writes input pin capacitances in fF in a pF library | workload_timing.py | the kit median of inv_1's pin capacitance entries over the limit (pohit.checks.kit_tables) |
+| 3.4 greatest Qcrit over the vectors instead of the least (guards the choice of vector; not a fault of section 7) | vectors_greatest_qcrit.patch: least_qcrit in pohit/set/characterise.py keeps the greater | workload_vectors.py | the reference deck under every vector of nor3_2 Y=0 gives a pulse at qcrit_agreement (0.2 fC) below the reported Qcrit under some vector (the reported figure is not the least), where the control gives none under any |
 | 7.6 a wrong timing sense | 7_6_wrong_timing_sense.patch: the Liberty writer writes the other unate sense | workload_timing.py | the written timing_sense against the one a run of tests/cases/nldm_unseen_ref.sp shows (pohit.checks.unseen.compare_arc raises GateFailed naming both), and the kit gate's timing_sense problem |
 
 workload_set.py: inv_1, output Y at 0 and at 1, the product's strike deck and the reference
 deck at the fixed charges 0.1, 0.15, 120 and 200 fC (two below both states' Qcrit, two above).
+workload_vectors.py: nor3_2, output Y at 0: the product's coarse bisection of all seven vectors
+and its choice, then the reference deck under each vector 0.2 fC below and above the reported Qcrit.
 workload_timing.py: inv_1's arc A->Y and pin capacitance on the kit's whole 7x7 grid (2
 workers), written with pohit.liberty.write_library and judged by pohit.checks.kit_tables, with
 the senses and pohit.checks.unseen.compare_arc on the written arc.
@@ -55,6 +58,11 @@ PATCHES = {
     "7.5": "7_5_pin_cap_in_fF.patch",
     "7.6": "7_6_wrong_timing_sense.patch",
 }
+# planted faults that guard parts beyond section 7's list (the brief: a new part comes with its own)
+GUARD_PATCHES = {
+    "3.4": "vectors_greatest_qcrit.patch",
+}
+ALL_PATCHES = {**PATCHES, **GUARD_PATCHES}
 INV = "sky130_fd_sc_hd__inv_1"
 LIMIT = limits.KIT_MEDIAN_EXTRACTED
 LOW_FC = (0.1, 0.15)          # the workload's charges below both states' Qcrit
@@ -114,7 +122,7 @@ def outcome(tmp_path_factory):
             root = tmp_path_factory.mktemp(f"fault_{(fault or 'control').replace('.', '_')}_{workload}")
             copy = make_copy(root / "copy")
             if fault is not None:
-                apply_patch(copy, FAULTS / PATCHES[fault])
+                apply_patch(copy, FAULTS / ALL_PATCHES[fault])
             t = time.monotonic()
             res = run_workload(copy, workload, root / "run")
             res["elapsed_s"] = time.monotonic() - t
@@ -131,19 +139,19 @@ def test_every_fault_of_section_7_has_a_patch():
     assert m, "no section 7 in the specification"
     listed = re.findall(r"^(7\.\d+) ", m.group(1), re.M)
     assert listed and set(listed) == set(PATCHES)
-    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted(PATCHES.values())
+    assert sorted(p.name for p in FAULTS.glob("*.patch")) == sorted(ALL_PATCHES.values())
 
 
-@pytest.mark.parametrize("fault", sorted(PATCHES))
+@pytest.mark.parametrize("fault", sorted(ALL_PATCHES))
 def test_patch_says_it_is_a_test_bug_and_applies(fault, tmp_path):
-    text = (FAULTS / PATCHES[fault]).read_text()
+    text = (FAULTS / ALL_PATCHES[fault]).read_text()
     head = text[:text.index("\n--- a/")]
     assert head.startswith(f"Deliberate test bug (the specification, section {fault}):")
     touched = re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
     assert touched and all(t.startswith("pohit/") for t in touched), touched   # never the checks' inputs
     copy = make_copy(tmp_path / "copy")
     before = {t: (copy / t).read_text() for t in touched}
-    apply_patch(copy, FAULTS / PATCHES[fault])
+    apply_patch(copy, FAULTS / ALL_PATCHES[fault])
     assert all((copy / t).read_text() != before[t] for t in touched)
 
 
@@ -215,6 +223,44 @@ def test_7_2_wrong_direction_is_caught(outcome, state):
             # the node is pushed away from VDD/2, so no pulse where the reference deck has one
             assert p["w_product_ps"] == 0.0 and p["w_reference_ps"] > 100.0, p
             assert _w_ok(p) is False, p
+
+
+# --- the choice of vector (section 3.4) ----------------------------------------------------------
+def _vectors(res):
+    assert res["cell"] == "sky130_fd_sc_hd__nor3_2" and (res["pin"], res["state"]) == ("Y", 0)
+    assert res["offset_fC"] == limits.QCRIT_AGREEMENT_FC
+    ref = res["reference"]
+    assert len(ref) == 7 and len(res["product_qcrit_by_vector"]) == 7
+    return ref
+
+
+@pytest.mark.slow
+def test_vectors_control_is_within_tolerance(outcome):
+    res = outcome(None, "vectors")
+    ref = _vectors(res)
+    # no vector gives a pulse qcrit_agreement below the reported figure: it is the least
+    assert all(r["w_below_ps"] == 0.0 for r in ref), ref
+    # and the reported vector does cross that much above it
+    mine, = [r for r in ref if r["vector"] == res["reported_vector"]]
+    assert mine["w_above_ps"] > 0.0, mine
+    # the vectors differ by more than qcrit_agreement, so the choice matters
+    qs = [v["qcrit_fC"] for v in res["product_qcrit_by_vector"]]
+    assert max(qs) - min(qs) > 10 * limits.QCRIT_AGREEMENT_FC
+    assert res["reported_qcrit_fC"] == min(qs)
+
+
+@pytest.mark.slow
+def test_3_4_greatest_qcrit_over_vectors_is_caught(outcome):
+    ctl = _vectors(outcome(None, "vectors"))
+    assert all(r["w_below_ps"] == 0.0 for r in ctl)
+    res = outcome("3.4", "vectors")
+    ref = _vectors(res)
+    # under some vector the separately written deck crosses well below the reported Qcrit: the
+    # reported figure is not the state's least (a pulse of many bounds' width, not a marginal one)
+    crossing = [r for r in ref if r["w_below_ps"] > 0.0]
+    assert crossing, ref
+    assert max(r["w_below_ps"] for r in crossing) * 1e-12 > 10 * limits.unseen_bound(0.0), crossing
+    assert res["reported_qcrit_fC"] > min(v["qcrit_fC"] for v in res["product_qcrit_by_vector"])
 
 
 # --- timing faults -------------------------------------------------------------------------------

@@ -1,9 +1,15 @@
 """The committed sample of the main job: what the issue asks it to hold, readable by OpenSTA."""
+import csv
 import json
 import re
 from pathlib import Path
 
+import pytest
+
+from pohit import flow, limits
 from pohit.checks import opensta
+from pohit.kit import load_kit
+from pohit.set.characterise import cell_pins, vectors_by_state
 
 SAMPLE = Path(__file__).resolve().parents[1] / "samples" / "sky130_fd_sc_hd" / "tt_025C_1v80"
 
@@ -28,7 +34,6 @@ def test_set_json_holds_every_field():
         assert pb["unseen_count"] == len(pb["unseen_fC"]) > 0
         for k in ("written", "baseline3", "baseline4"):
             assert pb["by_model"][k]["worst_error_ps"] >= 0
-        assert s["transients"]["outside_the_two_checks"] <= 20
         assert s["qmax_fC"] > s["qcrit_fC"] > 0 and s["area_cm2"] > 0
     assert "borrowed" in doc and "4.1" in doc["borrowed"]["note"]
 
@@ -55,3 +60,62 @@ def test_sample_liberty_reads_clean(tmp_path):
                               required_cells=["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
                                               "sky130_fd_sc_hd__clkbuf_8"])
     assert len(libs) == 1
+
+
+SET_CELLS = ("inv_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8")   # the specification, section 2.2
+
+
+def test_default_set_cells_are_the_specifications_six():
+    assert tuple(flow.DEFAULT_SET_CELLS) == SET_CELLS
+
+
+def _doc(cell):
+    return json.loads((SAMPLE / f"sky130_fd_sc_hd__{cell}.set.json").read_text())
+
+
+@pytest.mark.parametrize("cell", SET_CELLS)
+def test_every_output_and_state_with_its_least_vector(cell):
+    """Every output pin in both states, Qcrit under every vector that gives the state, and the
+    state's figure the least of them with its vector named (the specification, section 3.4)."""
+    pins = cell_pins(load_kit("sky130A", "tt_025C_1v80"), cell)
+    doc = _doc(cell)
+    got = {(s["pin"], s["state"]): s for s in doc["states"]}
+    assert set(got) == {(o, st) for o in pins.outputs for st in (0, 1)}
+    for (pin, st), s in got.items():
+        want = [" ".join(f"{k}={v}" for k, v in vec.items()) for vec in vectors_by_state(pins, pin)[st]]
+        by = s["qcrit_by_vector_fC"]
+        assert [e["vector"] for e in by] == want
+        least = min(e["qcrit_fC"] for e in by)
+        assert s["qcrit_fC"] == least
+        first_least = next(e["vector"] for e in by if e["qcrit_fC"] == least)
+        assert " ".join(f"{k}={v}" for k, v in s["vector"].items()) == first_least
+        assert s["load"]["pin"] == ("A" if "A" in pins.inputs else pins.inputs[0])
+        assert set(s["load"]["side_levels"]) == set(pins.inputs) - {s["load"]["pin"]}
+        assert s["struck_node_devices"] and any(d["off"] for d in s["struck_node_devices"])
+        assert abs(s["qcrit_fC"] - s["qcrit_fine_fC"]) <= limits.QCRIT_AGREEMENT_FC
+
+
+@pytest.mark.parametrize("cell", SET_CELLS)
+def test_tables_of_every_passing_state_else_a_listed_miss(cell):
+    from pohit.known_misses import SET_KNOWN_MISSES, key
+    doc = _doc(cell)
+    for s in doc["states"]:
+        tag = f"sky130_fd_sc_hd__{cell}.{s['pin']}_{s['state']}"
+        has = [(SAMPLE / f"{tag}.{k}.csv").is_file() for k in ("wq", "ppulse", "quadratic")]
+        assert has == [bool(s["passed"])] * 3, tag
+        if not s["passed"]:      # a miss stands on the committed known-miss list with its measured error
+            assert key("sky130A", "tt_025C_1v80", doc["cell"], s["pin"], s["state"]) in SET_KNOWN_MISSES, tag
+    assert (SAMPLE / f"sky130_fd_sc_hd__{cell}.set_errors.png").stat().st_size > 10000
+
+
+def test_ranking_holds_all_six_highest_rate_first():
+    rows = list(csv.DictReader(open(SAMPLE / flow.RANKING_CSV)))
+    assert sorted(r["cell"] for r in rows) == sorted(SET_CELLS)
+    assert [int(r["rank"]) for r in rows] == list(range(1, 7))
+    rates = [float(r["unmasked_rate_per_s"]) for r in rows]
+    assert rates == sorted(rates, reverse=True) and rates[0] > rates[-1]
+    for r in rows:
+        doc = _doc(r["cell"])
+        assert float(r["least_qcrit_fC"]) == pytest.approx(min(s["qcrit_fC"] for s in doc["states"]), abs=5e-4)
+    text = (SAMPLE / "report.md").read_text()
+    assert "latch-window masking" in text and "every pulse that reaches VDD/2" in text

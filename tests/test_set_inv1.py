@@ -60,7 +60,7 @@ def test_qcrit_against_reference_deck(inv1, tmp_path, s):
     kit, res, _, _ = inv1
     r = _state(res, s)
     w = pbk.run_reference(kit, REF, r.cell, "Y", s, r.extracted.rc_netlist,
-                          [r.qcrit_fC - 0.2, r.qcrit_fC + 0.2], tmp_path)
+                          [r.qcrit_fC - 0.2, r.qcrit_fC + 0.2], tmp_path, vector=r.vector)
     assert w[0] == 0.0 and w[1] > 0.0
 
 
@@ -134,7 +134,7 @@ def test_w_against_reference_deck(inv1, tmp_path, s):
     kit, res, _, _ = inv1
     r = _state(res, s)
     q, w = r.samples[4]
-    ref, = pbk.run_reference(kit, REF, r.cell, "Y", s, r.extracted.rc_netlist, [q], tmp_path)
+    ref, = pbk.run_reference(kit, REF, r.cell, "Y", s, r.extracted.rc_netlist, [q], tmp_path, vector=r.vector)
     assert ref > 0
     assert abs(w * 1e-12 - ref) <= 0.01 * ref
 

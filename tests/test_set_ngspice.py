@@ -98,18 +98,22 @@ def test_broken_deck_raises(inv, tmp_path):
 def test_reference_deck_missing_or_broken(inv, tmp_path):
     kit, ex, _ = inv
     with pytest.raises(CheckError):
-        pbk.run_reference(kit, tmp_path / "none.sp", ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r0")
+        pbk.run_reference(kit, tmp_path / "none.sp", ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r0",
+                          vector={"A": 1})
     bad = tmp_path / "bad.sp"
     bad.write_text(REF.read_text().replace("tran 0.5p 2n 0 0.5p", "tran 0.5p 2n 0 0.5p\n  foo bar baz"))
     with pytest.raises(CheckError):
-        pbk.run_reference(kit, bad, ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r1")
+        pbk.run_reference(kit, bad, ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r1",
+                          vector={"A": 1})
     crash = tmp_path / "crash.sp"
     crash.write_text(REF.read_text().replace("xhit a 0 0 pwr pwr y", "xhit a 0 0 pwr y"))
     with pytest.raises(CheckError):
-        pbk.run_reference(kit, crash, ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r2")
+        pbk.run_reference(kit, crash, ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r2",
+                          vector={"A": 1})
     # the netlist the deck includes is missing
     with pytest.raises(CheckError):
-        pbk.run_reference(kit, REF, ex.cell, "Y", 0, tmp_path / "gone.spice", [50.0], tmp_path / "r3")
+        pbk.run_reference(kit, REF, ex.cell, "Y", 0, tmp_path / "gone.spice", [50.0], tmp_path / "r3",
+                          vector={"A": 1})
 
 
 @pytest.mark.parametrize("state", [0, 1])
@@ -120,7 +124,8 @@ def test_strike_deck_against_reference_deck(inv, tmp_path, state):
     kit, ex, setups = inv
     charges = [20.0, 100.0, 120.0] if state == 0 else [20.0, 50.0, 70.0]
     mine = [p.w_s for p in run_charges(setups[state], charges, tmp_path / "m")]
-    ref = pbk.run_reference(kit, REF, ex.cell, "Y", state, ex.rc_netlist, charges, tmp_path / "r")
+    ref = pbk.run_reference(kit, REF, ex.cell, "Y", state, ex.rc_netlist, charges, tmp_path / "r",
+                            vector={"A": 1 - state})
     assert mine[0] == 0.0 and ref[0] == 0.0
     for a, b in zip(mine[1:], ref[1:]):
         assert b > 50e-12

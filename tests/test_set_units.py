@@ -453,9 +453,11 @@ def test_missing_or_wrong_reference_deck(tmp_path):
 
 
 # --- one state fails, the other passes: gate and writers ---------------------------------------
-def _fake_state(state, passed, tmp_path, miss_factor=1.2):
+def _fake_state(state, passed, tmp_path, miss_factor=1.2, pin="Y", cell="sky130_fd_sc_hd__inv_1",
+                vector=None, load_side=None):
     """A played-back state of made-up widths W = 6 + 60 sqrt(Q - 39.99); the direct runs are the
-    written model's own values (passed) or miss_factor times them (missed)."""
+    written model's own values (passed) or miss_factor times them (missed). Its setup is a small
+    stand-in holding only what the writers and the report read (the load pin and side levels)."""
     from pohit.set.characterise import StateResult
     from pohit.set.model import fit_model, model_points, onset_charge
     q = [round(x, 6) for x in sample_charges(40.0, 71.2)]
@@ -470,17 +472,22 @@ def _fake_state(state, passed, tmp_path, miss_factor=1.2):
     jd = {pbk.WRITTEN: pbk.judge(np.asarray(model(unseen)) * 1e-12, direct)}
     jd.update({f"baseline{d}": pbk.judge(np.asarray(fits[d](unseen)) * 1e-12, direct) for d in (3, 4)})
     sc = pbk.judge([ws[4] * 1e-12], [ws[4] * 1e-12])
-    pb = pbk.PlaybackResult("Y", state, tmp_path / "ref.sp", unseen, [x * 1e12 for x in direct], jd,
+    pb = pbk.PlaybackResult(pin, state, tmp_path / "ref.sp", unseen, [x * 1e12 for x in direct], jd,
                             [q[4]], sc)
     bis = bs.BisectResult(40.0, 39.8, 0.2, 1e-12, [(39.8, False), (40.0, True), (40.2, True), (48.0, True)],
                           dict(cross))
-    return StateResult(cell="sky130_fd_sc_hd__inv_1", pin="Y", state=state, vector={"A": 1 - state},
-                       qcrit_fC=40.0, qcrit_fine_fC=40.01, qcrit_by_vector=[("A=1", 40.0)], qmax_fC=71.2,
-                       area_um2=0.169, area_cm2=1.69e-9, off_devices=("X0",), samples=list(zip(q, ws)),
+    vector = {"A": 1 - state} if vector is None else dict(vector)
+    setup = SimpleNamespace(load_pin="A", load_side={} if load_side is None else dict(load_side))
+    return StateResult(cell=cell, pin=pin, state=state, vector=vector,
+                       qcrit_fC=40.0, qcrit_fine_fC=40.01,
+                       qcrit_by_vector=[(" ".join(f"{k}={v}" for k, v in vector.items()), 40.0)], qmax_fC=71.2,
+                       area_um2=0.169, area_cm2=1.69e-9, off_devices=("X1",) if state == 0 else ("X0",),
+                       samples=list(zip(q, ws)),
                        fits=fits, model=model,
                        quadratic=quadratic_report(fits[2], 40.0, 71.2, 1.69e-9, model=model),
                        ppulse=table, ppulse_error=None, identity_residual=table.residual, bisect_coarse=bis,
-                       bisect_fine=bis, setup=None, extracted=None, playback=pb)
+                       bisect_fine=bis, setup=setup, extracted=None, playback=pb,
+                       node_devices=(("X0", "n", 0.169, state == 1), ("X1", "p", 0.169, state == 0)))
 
 
 @pytest.mark.parametrize("miss_factor", [1.2, 0.8])      # the model below the direct runs, then above
@@ -503,6 +510,10 @@ def test_one_state_fails_other_passes(tmp_path, failing, miss_factor):
     assert st[failing]["passed"] is False and st[ok]["passed"] is True
     assert st[failing]["playback"]["by_model"]["written"]["worst_error_ps"] > 2.0
     assert st[ok]["playback"]["by_model"]["written"]["misses"] == 0
+    for s in (0, 1):    # the load convention and the struck node's devices are recorded per state
+        assert st[s]["load"]["pin"] == "A" and st[s]["load"]["side_levels"] == {}
+        assert st[s]["qcrit_spread_over_vectors_fC"] == 0.0
+        assert [(d["name"], d["off"]) for d in st[s]["struck_node_devices"]] == [("X0", s == 1), ("X1", s == 0)]
     assert out["histogram"].is_file() and out["histogram"].stat().st_size > 1000
     # the written table keeps the integral identity after rounding
     import csv

@@ -13,8 +13,9 @@ def test_empty_only_when_nothing_stands():
 
 def test_not_built_items_of_the_specification_are_listed():
     items = " ".join(r.item for r in NOT_BUILT)
-    for cell in ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8"):
-        assert f"SET of {cell}" in items
+    # the SET of the six cells of section 2.2 is built now: no "SET of <cell>" row stands
+    for cell in ("inv_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8"):
+        assert f"SET of {cell}" not in items
     for cell in ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1"):
         assert f"timing of {cell}" in items
     assert "gate SER" in items and "sg13g2" in items

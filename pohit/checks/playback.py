@@ -97,18 +97,55 @@ def unseen_charges(points_fC, qcrit_fC: float, qmax_fC: float) -> list[float]:
 
 
 def read_reference(path: Path, cell: str, pin: str, corner: str) -> str:
-    """The reference deck's text; CheckError when missing or written for another cell/pin/corner."""
+    """The reference deck's text; CheckError when missing or written for another cell, pin or
+    corner. The header names the cell, the corner and, comma-separated, the output pins the deck
+    can strike (`pins=COUT,SUM`)."""
     p = existing_file(path, "reference deck")
     text = p.read_text()
     m = _HEADER.search(text)
     if not m:
         raise CheckError(f"reference deck {p} has no '* pohit-reference:' header")
     fields = dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv)
-    want = {"cell": cell, "pin": pin, "corner": corner}
-    for k, v in want.items():
+    for k, v in {"cell": cell, "corner": corner}.items():
         if fields.get(k) != v:
             raise CheckError(f"reference deck {p} is for {k}={fields.get(k)!r}, not {v!r}")
+    pins = [x for x in fields.get("pins", "").split(",") if x]
+    if pin not in pins:
+        raise CheckError(f"reference deck {p} strikes pins {pins}, not {pin!r}")
     return text
+
+
+def fill_reference(text: str, deck: Path, *, model_lines: str, netlist: Path, pin: str, state: int,
+                   vector: dict, charges_fC) -> str:
+    """The reference deck with its fields filled (pohit.spice.render: a field left unfilled raises).
+
+    Every deck takes model_lines, netlist, out_pin (the struck output: the deck's own node of that
+    name), out_state (its level before the strike), charges_fC, and in_<PIN> (0 or 1) for every
+    input of the vector, which is the product's chosen vector: a deck without a field for one of
+    the inputs, or with one for a pin the vector lacks, raises CheckError. A deck for a cell of
+    several outputs may also take is_<OUT> (1 for the struck output, else 0) for each output it
+    names in its header, to set what depends on the struck output (its load copies' side inputs)."""
+    fields = set(re.findall(r"\{\{(\w+)\}\}", text))
+    missing = [p for p in vector if f"in_{p}" not in fields]
+    extra = sorted(f for f in fields if f.startswith("in_") and f[3:] not in vector)
+    if missing or extra:
+        raise CheckError(f"reference deck {deck}: its input fields {sorted(f for f in fields if f.startswith('in_'))} "
+                         f"do not match the vector's inputs {list(vector)}")
+    for p, v in vector.items():
+        if v not in (0, 1):
+            raise CheckError(f"reference deck {deck}: input {p} = {v!r} is not 0 or 1")
+    values = {"model_lines": model_lines, "netlist": str(netlist), "out_pin": pin, "out_state": str(int(state)),
+              "charges_fC": " ".join(f"{q:.6f}" for q in charges_fC)}
+    values.update({f"in_{p}": str(int(v)) for p, v in vector.items()})
+    m = _HEADER.search(text)
+    if not m:
+        raise CheckError(f"reference deck {deck} has no '* pohit-reference:' header")
+    pins = [x for x in dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv).get("pins", "").split(",") if x]
+    values.update({f"is_{o}": "1" if o == pin else "0" for o in pins if f"is_{o}" in fields})
+    try:
+        return render(text, **values)
+    except SpiceError as e:
+        raise CheckError(f"reference deck {deck}: {e}") from e
 
 
 def reference_width(state: int, vdd: float, q_fC: float, meas: dict) -> float:
@@ -140,14 +177,14 @@ def reference_width(state: int, vdd: float, q_fC: float, meas: dict) -> float:
 
 
 def run_reference(kit: Kit, deck: Path, cell: str, pin: str, state: int, netlist: Path, charges_fC,
-                  run_dir: Path) -> list[float]:
-    """W (s) of the reference deck at each charge, in order."""
+                  run_dir: Path, *, vector: dict) -> list[float]:
+    """W (s) of the reference deck at each charge, in order, with the cell's inputs at `vector`."""
     text = read_reference(deck, cell, pin, kit.conditions.corner)
     qs = [round(float(q), 6) for q in charges_fC]
     if not qs or len(set(qs)) != len(qs) or min(qs) <= 0:
         raise CheckError(f"playback charges {qs} are not distinct positive charges")
-    filled = render(text, model_lines="\n".join(kit.model_lines("short")), netlist=str(netlist),
-                    out_state=str(state), charges_fC=" ".join(f"{q:.6f}" for q in qs))
+    filled = fill_reference(text, deck, model_lines="\n".join(kit.model_lines("short")), netlist=netlist,
+                            pin=pin, state=state, vector=vector, charges_fC=qs)
     try:
         res = run_deck(filled, Path(run_dir), "direct", expect=REF_MEASURES, allow_failed=REF_ALLOW_FAILED)
     except SpiceError as e:
@@ -202,7 +239,7 @@ def playback_state(kit: Kit, result, reference_deck: Path, run_dir: Path) -> Pla
     idx = [len(qs) // 2, len(qs) - 1]
     check_q = [qs[i] for i in idx]
     direct = run_reference(kit, reference_deck, result.cell, result.pin, result.state,
-                           result.extracted.rc_netlist, unseen + check_q, run_dir)
+                           result.extracted.rc_netlist, unseen + check_q, run_dir, vector=result.vector)
     d_unseen, d_check = direct[:len(unseen)], direct[len(unseen):]
     by_model = {WRITTEN: judge(np.asarray(result.model(unseen)) * 1e-12, d_unseen)}
     for d in sorted(result.fits):

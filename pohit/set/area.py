@@ -30,6 +30,7 @@ class AreaResult:
     area_cm2: float
     off_devices: tuple          # names of the off devices with a terminal on the node
     levels: dict                # net -> V at the operating point
+    node_devices: tuple = ()    # every device with diffusion on the node: (name, n/p, um2, off?)
 
 
 def node_levels(setup: StrikeSetup, extracted: Extracted, run_dir: Path) -> dict:
@@ -108,4 +109,16 @@ def area_for_state(setup: StrikeSetup, extracted: Extracted, run_dir: Path) -> A
     if not um2 > 0:
         raise SetError(f"{setup.cell}: no off transistor has diffusion on {setup.out_pin} in state {setup.state}")
     return AreaResult(node=setup.out_pin, state=setup.state, area_um2=um2, area_cm2=um2 * UM2_TO_CM2,
-                      off_devices=names, levels=levels)
+                      off_devices=names, levels=levels,
+                      node_devices=node_devices(extracted, setup.out_pin, {d.name for d in off}))
+
+
+def node_devices(extracted: Extracted, node: str, off_names=frozenset()) -> tuple:
+    """Every transistor with diffusion on `node`: (name, polarity n/p, um2 on the node, off in
+    this state), in netlist order. These are the struck node's devices (report.md, the JSON)."""
+    out = []
+    for d in extracted.devices:
+        a = d.area_on(node)
+        if a > 0:
+            out.append((d.name, d.polarity, a, d.name in off_names))
+    return tuple(out)

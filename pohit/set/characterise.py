@@ -20,6 +20,7 @@ from __future__ import annotations
 
 import itertools
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,7 +34,7 @@ from .fit import fit_poly
 from .model import SqrtModel, fit_model, model_points, onset_charge
 from .ppulse import PpulseError, PpulseTable, ppulse_table, quadratic_report
 from .sample import qmax_for, sample_charges
-from .strike import StrikeSetup, run_charges
+from .strike import StrikeSetup, round_charge, run_charges
 
 LOAD_PIN = "A"
 FIT_DEGREES = tuple(range(limits.FIT_DEGREE_MIN, limits.FIT_DEGREE_MAX + 1))
@@ -179,11 +180,40 @@ class StateResult:
     playback: object = None               # pohit.checks.playback.PlaybackResult
     times_s: dict = field(default_factory=dict)
     model_error: str | None = None        # why no written model could be made, if so
+    node_devices: tuple = ()              # every transistor on the struck node: (name, n/p, um2, off?)
+    coarse_other_vectors: int = 0         # coarse-bisection runs of the state's other vectors
+
+    @property
+    def load_pin(self) -> str:
+        return self.setup.load_pin
+
+    @property
+    def load_side(self) -> dict:
+        return dict(self.setup.load_side)
+
+    @property
+    def off_area_by_polarity_um2(self) -> dict:
+        """A's parts (um2) from off n-channel and off p-channel transistors. A counts both (the
+        specification, section 3.6); of them, only the p-channel diffusion (state 0) or the
+        n-channel one (state 1) collects charge of section 3.1's direction."""
+        out = {"n": 0.0, "p": 0.0}
+        for _, pol, a, off in self.node_devices:
+            if off:
+                out[pol] += a
+        return out
+
+    @property
+    def qcrit_spread_fC(self) -> float:
+        """Greatest less least Qcrit over the state's vectors (coarse bisections), fC."""
+        qs = [q for _, q in self.qcrit_by_vector]
+        return round_charge(max(qs) - min(qs))      # read on the charge grid, as qcrit_agrees reads a gap
 
     @property
     def transients(self) -> dict:
-        """Transient runs of each kind for this state (the coarse bisection of the chosen vector)."""
-        out = {"coarse_bisection": self.bisect_coarse.count, "samples": len(self.samples) - 1,
+        """Transient runs of each kind for this state: the coarse bisection of the chosen vector and,
+        apart, those of its other vectors; outside_the_two_checks counts the chosen vector's."""
+        out = {"coarse_bisection": self.bisect_coarse.count, "coarse_bisection_other_vectors": self.coarse_other_vectors,
+               "samples": len(self.samples) - 1,
                "fine_bisection_check": self.bisect_fine.count,
                "playback": None if self.playback is None else
                len(self.playback.unseen_fC) + len(self.playback.sample_check_fC)}
@@ -293,7 +323,7 @@ def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: di
         samples=samples, fits=fits, model=model, quadratic=quad, ppulse=table,
         ppulse_error=err, identity_residual=None if table is None else table.residual,
         bisect_coarse=coarse, bisect_fine=fine, setup=setup, extracted=extracted, times_s=times,
-        model_error=model_err)
+        model_error=model_err, node_devices=area.node_devices)
     if reference_deck is not None and model is not None:
         from ..checks.playback import playback_state
         t = time.perf_counter()
@@ -325,31 +355,105 @@ class CellResult:
     states: list                      # [StateResult]
     extract_s: float = 0.0
     total_s: float = 0.0
+    workers: int = 1
+
+
+def deal(jobs: list, workers: int, fn) -> list:
+    """fn(job) for every job on `workers` threads, each thread driving one ngspice process at a
+    time; the jobs are dealt to the threads round-robin in a fixed order and the results come
+    back in the jobs' order. Every job has its own run folder, so no two threads share one. A job
+    that raises does not stop the others; when all have ended, the error of the first job in the
+    jobs' order that raised is raised here."""
+    if workers < 1:
+        raise SetError(f"workers={workers}")
+    shares = [list(range(k, len(jobs), workers)) for k in range(workers)]
+    out: list = [None] * len(jobs)
+    errors: dict = {}
+
+    def work(k):
+        for i in shares[k]:
+            try:
+                out[i] = fn(jobs[i])
+            except BaseException as e:      # kept, raised below in the jobs' order
+                errors[i] = e
+
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futures = [ex.submit(work, k) for k in range(workers)]
+    for f in futures:
+        f.result()
+    if errors:
+        raise errors[min(errors)]
+    return out
+
+
+@dataclass
+class VectorChoice:
+    """One output state's coarse bisections over its vectors and the least (section 3.4)."""
+    pin: str
+    state: int
+    entries: list                     # [(vector, BisectResult)] in enumeration order
+    vector: dict                      # the vector of least Qcrit
+    coarse: BisectResult              # its bisection
+    seconds: float                    # summed wall time of the state's coarse bisections
+
+    @property
+    def table(self) -> list:
+        return [(vector_text(v), r.qcrit_fC) for v, r in self.entries]
+
+    @property
+    def other_runs(self) -> int:
+        return sum(r.count for _, r in self.entries) - self.coarse.count
+
+
+def coarse_over_vectors(kit: Kit, pins: CellPins, extracted: Extracted, run_root: Path, workers: int = 1,
+                        which=None) -> list[VectorChoice]:
+    """The coarse bisection of every input vector of every (output, state) in `which` (default:
+    every output in both states), on `workers` threads, and per state the least (least_qcrit)."""
+    run_root = Path(run_root)
+    which = [(o, s) for o in pins.outputs for s in (0, 1)] if which is None else list(which)
+    jobs = []                         # (out_pin, state, index, vector)
+    for out_pin, state in which:
+        jobs += [(out_pin, state, i, vec) for i, vec in enumerate(vectors_by_state(pins, out_pin)[state])]
+
+    def coarse(job):
+        out_pin, state, i, vec = job
+        t = time.perf_counter()
+        setup = make_setup(kit, pins, out_pin, state, vec, extracted)
+        r = qcrit_coarse(setup, run_root / f"{out_pin}_{state}" / f"vector{i}" / "bisect")
+        return r, time.perf_counter() - t
+
+    done = deal(jobs, workers, coarse)
+    out = []
+    for out_pin, state in which:
+        mine = [(job, rd) for job, rd in zip(jobs, done) if job[:2] == (out_pin, state)]
+        entries = [(job[3], r) for job, (r, _) in mine]
+        vec, r = least_qcrit(entries)
+        out.append(VectorChoice(out_pin, state, entries, vec, r, sum(dt for _, (_, dt) in mine)))
+    return out
 
 
 def characterise_cell(kit: Kit, cell: str, run_root: Path, reference_deck: Path | None = None,
-                      extracted: Extracted | None = None) -> CellResult:
-    """Every output pin of `cell` in both states; per state the vector of least Qcrit."""
+                      extracted: Extracted | None = None, workers: int = 1) -> CellResult:
+    """Every output pin of `cell` in both states; per state the vector of least Qcrit.
+
+    First the coarse bisection of every (output, state, vector) (coarse_over_vectors), then the
+    rest of each state at its least vector (characterise_state); each stage's jobs on `workers`
+    threads (deal)."""
     t0 = time.perf_counter()
     run_root = Path(run_root)
     pins = cell_pins(kit, cell)
     if extracted is None:
         extracted = extract_and_lvs(kit, cell, run_root / "extract")
     t_ex = time.perf_counter() - t0
-    states = []
-    for out_pin in pins.outputs:
-        by_state = vectors_by_state(pins, out_pin)
-        for state in (0, 1):
-            entries = []
-            t = time.perf_counter()
-            for i, vec in enumerate(by_state[state]):
-                setup = make_setup(kit, pins, out_pin, state, vec, extracted)
-                entries.append((vec, qcrit_coarse(setup, run_root / f"{out_pin}_{state}" / f"vector{i}" / "bisect")))
-            t_coarse = time.perf_counter() - t
-            vec, coarse = least_qcrit(entries)
-            table = [(vector_text(v), r.qcrit_fC) for v, r in entries]
-            states.append(characterise_state(kit, cell, out_pin, state, vec, run_root / f"{out_pin}_{state}",
-                                             extracted, coarse=coarse, qcrit_by_vector=table,
-                                             reference_deck=reference_deck, coarse_s=t_coarse))
+    chosen = coarse_over_vectors(kit, pins, extracted, run_root, workers)
+
+    def finish(c: VectorChoice):
+        res = characterise_state(kit, cell, c.pin, c.state, c.vector, run_root / f"{c.pin}_{c.state}", extracted,
+                                 coarse=c.coarse, qcrit_by_vector=c.table, reference_deck=reference_deck,
+                                 coarse_s=c.seconds)
+        res.coarse_other_vectors = c.other_runs
+        return res
+
+    states = deal(chosen, workers, finish)
     return CellResult(cell=pins.cell, kit=kit.name, corner=kit.conditions.corner, states=states,
-                      extract_s=t_ex, total_s=time.perf_counter() - t0)
+                      extract_s=t_ex, total_s=time.perf_counter() - t0, workers=workers)

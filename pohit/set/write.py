@@ -102,6 +102,12 @@ def state_record(r) -> dict:
         "qcrit_fine_resolution_fC": r.bisect_fine.resolution_fC,
         "tmax_step_s": r.bisect_coarse.tmax_step, "fine_tmax_step_s": r.bisect_fine.tmax_step,
         "qcrit_by_vector_fC": [{"vector": v, "qcrit_fC": q} for v, q in r.qcrit_by_vector],
+        "qcrit_spread_over_vectors_fC": r.qcrit_spread_fC,
+        "load": {"copies": limits.FANOUT, "pin": r.load_pin, "side_levels": r.load_side,
+                 "convention": "the specification, section 3.2"},
+        "struck_node_devices": [{"name": n, "polarity": pol, "area_on_node_um2": a, "off": off}
+                                for n, pol, a, off in r.node_devices],
+        "off_area_by_polarity_um2": r.off_area_by_polarity_um2,
         "qmax_fC": r.qmax_fC, "area_um2": r.area_um2, "area_cm2": r.area_cm2,
         "off_devices_on_node": list(r.off_devices),
         "samples": len(r.samples), "w_range_ps": list(r.w_range_ps),

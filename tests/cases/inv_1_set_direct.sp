@@ -1,11 +1,12 @@
-* pohit-reference: cell=sky130_fd_sc_hd__inv_1 pin=Y corner=tt_025C_1v80
+* pohit-reference: cell=sky130_fd_sc_hd__inv_1 pins=Y corner=tt_025C_1v80
 * Direct SET runs of sky130_fd_sc_hd__inv_1, output Y, for playback (the specification, section 6.4).
 * Written separately from pohit/decks/set_strike.sp and not generated from it: its own current
 * source (a B source of the formula of section 3.1), its own circuit text and its own width
 * measure (two `when` crossings of 0.9 V, the width taken as their difference by the reader).
 * Fields filled by pohit.checks.playback: model_lines (the kit's model include lines), netlist
-* (the extracted netlist of the cell), out_state (0 or 1: the logic level of Y before the strike),
-* charges_fC (the charges to run, in fC).
+* (the extracted netlist of the cell), out_pin (the struck output, Y), out_state (0 or 1: the
+* logic level of Y before the strike), in_A (0 or 1: the input vector), charges_fC (the charges
+* to run, in fC).
 * Conditions are this deck's own: tt models, 25 C, 1.8 V (the kit's tt_025C_1v80 corner).
 {{model_lines}}
 .include "{{netlist}}"
@@ -13,8 +14,9 @@
 
 .param ystate = {{out_state}}
 .param qf = 1
-* inverter: Y = !A, so Y = 0 needs A at 1.8 V and Y = 1 needs A at 0 V
-.param ain = {ystate == 0 ? 1.8 : 0}
+* the input vector; for the inverter Y = !A, so Y = 0 comes with A = 1 and Y = 1 with A = 0
+* (a vector that does not give out_state leaves Y at the other rail, which the reader refuses)
+.param ain = {1.8 * {{in_A}}}
 * +1: charge pushed into Y (Y at 0 is raised); -1: charge drawn out of Y (Y at 1 is lowered)
 .param hitdir = {ystate == 0 ? 1 : -1}
 
@@ -32,7 +34,7 @@ xf4 y 0 0 pwr pwr f4 sky130_fd_sc_hd__inv_1
 * A B source "I = x" between n+ and n- drives x from n+ to n- through itself, so with n+ = 0
 * a positive x enters node hitnode; vmeter passes it on to y and reads it as i(vmeter).
 bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
-vmeter hitnode y 0
+vmeter hitnode {{out_pin}} 0
 
 .control
 foreach qv {{charges_fC}}

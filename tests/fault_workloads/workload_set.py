@@ -47,7 +47,7 @@ def main(run_root: Path) -> dict:
         if len(res.points) != len(CHARGES_FC):
             raise SystemExit(f"product deck printed {len(res.points)} points for {len(CHARGES_FC)} charges")
         ref = playback.run_reference(kit, deck, pins.cell, "Y", state, ex.rc_netlist, CHARGES_FC,
-                                     run_root / f"reference_{state}")
+                                     run_root / f"reference_{state}", vector=vector)
         level = 0.5 * kit.conditions.vdd
         points = []
         for q, (label, m), w_ref in zip(CHARGES_FC, res.points, ref):

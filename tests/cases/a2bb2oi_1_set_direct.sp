@@ -1,0 +1,71 @@
+* pohit-reference: cell=sky130_fd_sc_hd__a2bb2oi_1 pins=Y corner=tt_025C_1v80
+* Direct SET runs of sky130_fd_sc_hd__a2bb2oi_1, output Y, for playback (the specification, section 6.4).
+* Written separately from pohit/decks/set_strike.sp and not generated from it: its own current
+* source (a B source of the formula of section 3.1), its own circuit text and its own width
+* measure (two `when` crossings of 0.9 V, the width taken as their difference by the reader).
+* Fields filled by pohit.checks.playback: model_lines (the kit's model include lines), netlist
+* (the extracted netlist of the cell), out_pin (the struck output, Y), out_state (0 or 1: the
+* logic level of Y before the strike), in_A1_N, in_A2_N, in_B1, in_B2 (0 or 1 each: the input
+* vector), charges_fC (the charges to run, in fC).
+* Conditions are this deck's own: tt models, 25 C, 1.8 V (the kit's tt_025C_1v80 corner).
+*
+* Load (the specification, section 3.2): four copies of the cell on Y. The cell has no pin A, so
+* each copy takes Y on its first input in the kit's port order, A1_N. Their other inputs A2_N,
+* B1, B2 sit at the first vector (binary order over A2_N B1 B2, A2_N most significant) under
+* which the Liberty function
+*   Y = (A1_N&!B1) | (A1_N&!B2) | (A2_N&!B1) | (A2_N&!B2) = (A1_N | A2_N) & !(B1 & B2)
+* depends on A1_N. It does when A2_N = 0 (else the first factor is 1 whatever A1_N) and
+* !(B1 & B2) = 1 (else Y = 0 whatever A1_N):
+*   A2_N=0 B1=0 B2=0: Y = A1_N -> taken (the first vector). So each copy has A2_N = B1 = B2 = 0.
+* The copies' outputs are left open (nodes f1..f4).
+{{model_lines}}
+.include "{{netlist}}"
+.temp 25
+
+.param ystate = {{out_state}}
+.param qf = 1
+* the input vector (a vector that does not give out_state leaves Y at the other rail, which the
+* reader refuses)
+.param lva1n = {1.8 * {{in_A1_N}}}
+.param lva2n = {1.8 * {{in_A2_N}}}
+.param lvb1 = {1.8 * {{in_B1}}}
+.param lvb2 = {1.8 * {{in_B2}}}
+* +1: charge pushed into Y (Y at 0 is raised); -1: charge drawn out of Y (Y at 1 is lowered)
+.param hitdir = {ystate == 0 ? 1 : -1}
+
+vpwr pwr 0 1.8
+va1n a1n 0 {lva1n}
+va2n a2n 0 {lva2n}
+vb1 b1 0 {lvb1}
+vb2 b2 0 {lvb2}
+* port order of the cell: A1_N A2_N B1 B2 VGND VNB VPB VPWR Y
+xhit a1n a2n b1 b2 0 0 pwr pwr y sky130_fd_sc_hd__a2bb2oi_1
+* fanout of four copies of the cell on Y: A1_N = y, A2_N = 0, B1 = 0, B2 = 0
+xf1 y 0 0 0 0 0 pwr pwr f1 sky130_fd_sc_hd__a2bb2oi_1
+xf2 y 0 0 0 0 0 pwr pwr f2 sky130_fd_sc_hd__a2bb2oi_1
+xf3 y 0 0 0 0 0 pwr pwr f3 sky130_fd_sc_hd__a2bb2oi_1
+xf4 y 0 0 0 0 0 pwr pwr f4 sky130_fd_sc_hd__a2bb2oi_1
+
+* i(t) = Q/(150p - 50p) * (exp(-t/150p) - exp(-t/50p)) from t = 50 ps.
+* A B source "I = x" between n+ and n- drives x from n+ to n- through itself, so with n+ = 0
+* a positive x enters node hitnode; vmeter passes it on to y and reads it as i(vmeter).
+bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
+vmeter hitnode {{out_pin}} 0
+
+.control
+foreach qv {{charges_fC}}
+  alterparam qf = $qv
+  reset
+  echo "@@POINT $qv"
+  tran 0.5p 2n 0 0.5p
+  meas tran tc1 when v({{out_pin}})=0.9 cross=1
+  meas tran tc2 when v({{out_pin}})=0.9 cross=2
+  meas tran tc3 when v({{out_pin}})=0.9 cross=3
+  meas tran vhi max v({{out_pin}})
+  meas tran vlo min v({{out_pin}})
+  meas tran vlast find v({{out_pin}}) at=1.99n
+  meas tran qin integ i(vmeter) from=0 to=2n
+end
+quit
+.endc
+.end

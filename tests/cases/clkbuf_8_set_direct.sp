@@ -1,0 +1,59 @@
+* pohit-reference: cell=sky130_fd_sc_hd__clkbuf_8 pins=X corner=tt_025C_1v80
+* Direct SET runs of sky130_fd_sc_hd__clkbuf_8, output X, for playback (the specification, section 6.4).
+* Written separately from pohit/decks/set_strike.sp and not generated from it: its own current
+* source (a B source of the formula of section 3.1), its own circuit text and its own width
+* measure (two `when` crossings of 0.9 V, the width taken as their difference by the reader).
+* Fields filled by pohit.checks.playback: model_lines (the kit's model include lines), netlist
+* (the extracted netlist of the cell), out_pin (the struck output, X), out_state (0 or 1: the
+* logic level of X before the strike), in_A (0 or 1: the input vector), charges_fC (the charges
+* to run, in fC).
+* Conditions are this deck's own: tt models, 25 C, 1.8 V (the kit's tt_025C_1v80 corner).
+*
+* Load (the specification, section 3.2): four copies of the cell on X, each taking X on its pin A,
+* its only input: the Liberty function X = (A) depends on A with no other input to set.
+* The copies' outputs are left open (nodes f1..f4).
+{{model_lines}}
+.include "{{netlist}}"
+.temp 25
+
+.param xstate = {{out_state}}
+.param qf = 1
+* the input vector; the buffer gives X = A, so X = 0 comes with A = 0 and X = 1 with A = 1
+* (a vector that does not give out_state leaves X at the other rail, which the reader refuses)
+.param lva = {1.8 * {{in_A}}}
+* +1: charge pushed into X (X at 0 is raised); -1: charge drawn out of X (X at 1 is lowered)
+.param hitdir = {xstate == 0 ? 1 : -1}
+
+vpwr pwr 0 1.8
+va a 0 {lva}
+* port order of the cell: A VGND VNB VPB VPWR X
+xhit a 0 0 pwr pwr x sky130_fd_sc_hd__clkbuf_8
+* fanout of four copies of the cell on X
+xf1 x 0 0 pwr pwr f1 sky130_fd_sc_hd__clkbuf_8
+xf2 x 0 0 pwr pwr f2 sky130_fd_sc_hd__clkbuf_8
+xf3 x 0 0 pwr pwr f3 sky130_fd_sc_hd__clkbuf_8
+xf4 x 0 0 pwr pwr f4 sky130_fd_sc_hd__clkbuf_8
+
+* i(t) = Q/(150p - 50p) * (exp(-t/150p) - exp(-t/50p)) from t = 50 ps.
+* A B source "I = x" between n+ and n- drives x from n+ to n- through itself, so with n+ = 0
+* a positive x enters node hitnode; vmeter passes it on to node x and reads it as i(vmeter).
+bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
+vmeter hitnode {{out_pin}} 0
+
+.control
+foreach qv {{charges_fC}}
+  alterparam qf = $qv
+  reset
+  echo "@@POINT $qv"
+  tran 0.5p 2n 0 0.5p
+  meas tran tc1 when v({{out_pin}})=0.9 cross=1
+  meas tran tc2 when v({{out_pin}})=0.9 cross=2
+  meas tran tc3 when v({{out_pin}})=0.9 cross=3
+  meas tran vhi max v({{out_pin}})
+  meas tran vlo min v({{out_pin}})
+  meas tran vlast find v({{out_pin}}) at=1.99n
+  meas tran qin integ i(vmeter) from=0 to=2n
+end
+quit
+.endc
+.end

@@ -1,0 +1,77 @@
+* pohit-reference: cell=sky130_fd_sc_hd__fa_1 pins=COUT,SUM corner=tt_025C_1v80
+* Direct SET runs of sky130_fd_sc_hd__fa_1, output COUT or SUM, for playback (the specification,
+* section 6.4).
+* Written separately from pohit/decks/set_strike.sp and not generated from it: its own current
+* source (a B source of the formula of section 3.1), its own circuit text and its own width
+* measure (two `when` crossings of 0.9 V, the width taken as their difference by the reader).
+* Fields filled by pohit.checks.playback: model_lines (the kit's model include lines), netlist
+* (the extracted netlist of the cell), out_pin (the struck output, COUT or SUM: also the name of
+* its node here, cout or sum), out_state (0 or 1: the logic level of the struck output before the
+* strike), in_A, in_B, in_CIN (0 or 1 each: the input vector), is_COUT (1 when COUT is struck,
+* 0 when SUM is; this deck takes no is_SUM field), charges_fC (the charges to run, in fC).
+* Conditions are this deck's own: tt models, 25 C, 1.8 V (the kit's tt_025C_1v80 corner).
+*
+* Load (the specification, section 3.2): four copies of the cell on the struck output, each
+* taking it on its pin A. Their other inputs B and CIN sit at the first vector (binary order over
+* B CIN, B most significant) under which the struck output's Liberty function depends on A:
+*   COUT = (A&B) | (A&CIN) | (B&CIN), the majority of A B CIN:
+*     B=0 CIN=0: COUT = 0 whatever A -> not taken;
+*     B=0 CIN=1: COUT = A -> taken. So with COUT struck: B = 0, CIN = 1.
+*   SUM = (A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN) = A xor B xor CIN:
+*     B=0 CIN=0: SUM = A -> taken. So with SUM struck: B = 0, CIN = 0.
+* So B = 0 in both cases and CIN = 1 exactly when COUT is struck: CIN = 1.8 V * is_COUT.
+* The copies' outputs are left open (nodes f1c, f1s .. f4c, f4s), and so is the struck cell's
+* other output (cout or sum, whichever is not struck).
+{{model_lines}}
+.include "{{netlist}}"
+.temp 25
+
+.param ostate = {{out_state}}
+.param qf = 1
+* the input vector (a vector that does not give out_state on the struck output leaves it at the
+* other rail, which the reader refuses)
+.param lva = {1.8 * {{in_A}}}
+.param lvb = {1.8 * {{in_B}}}
+.param lvcin = {1.8 * {{in_CIN}}}
+* the load copies' CIN: 1.8 V with COUT struck, 0 with SUM struck
+.param lvldcin = {1.8 * {{is_COUT}}}
+* +1: charge pushed into the struck node (at 0 it is raised); -1: drawn out of it (at 1 lowered)
+.param hitdir = {ostate == 0 ? 1 : -1}
+
+vpwr pwr 0 1.8
+va a 0 {lva}
+vb b 0 {lvb}
+vcin cin 0 {lvcin}
+vldcin ldcin 0 {lvldcin}
+* port order of the cell: A B CIN VGND VNB VPB VPWR COUT SUM
+xhit a b cin 0 0 pwr pwr cout sum sky130_fd_sc_hd__fa_1
+* fanout of four copies of the cell on the struck output: A = the struck node, B = 0, CIN = ldcin
+xf1 {{out_pin}} 0 ldcin 0 0 pwr pwr f1c f1s sky130_fd_sc_hd__fa_1
+xf2 {{out_pin}} 0 ldcin 0 0 pwr pwr f2c f2s sky130_fd_sc_hd__fa_1
+xf3 {{out_pin}} 0 ldcin 0 0 pwr pwr f3c f3s sky130_fd_sc_hd__fa_1
+xf4 {{out_pin}} 0 ldcin 0 0 pwr pwr f4c f4s sky130_fd_sc_hd__fa_1
+
+* i(t) = Q/(150p - 50p) * (exp(-t/150p) - exp(-t/50p)) from t = 50 ps.
+* A B source "I = x" between n+ and n- drives x from n+ to n- through itself, so with n+ = 0
+* a positive x enters node hitnode; vmeter passes it on to the struck node and reads it as
+* i(vmeter).
+bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
+vmeter hitnode {{out_pin}} 0
+
+.control
+foreach qv {{charges_fC}}
+  alterparam qf = $qv
+  reset
+  echo "@@POINT $qv"
+  tran 0.5p 2n 0 0.5p
+  meas tran tc1 when v({{out_pin}})=0.9 cross=1
+  meas tran tc2 when v({{out_pin}})=0.9 cross=2
+  meas tran tc3 when v({{out_pin}})=0.9 cross=3
+  meas tran vhi max v({{out_pin}})
+  meas tran vlo min v({{out_pin}})
+  meas tran vlast find v({{out_pin}}) at=1.99n
+  meas tran qin integ i(vmeter) from=0 to=2n
+end
+quit
+.endc
+.end

@@ -1,0 +1,70 @@
+"""The product's SET strike deck against the separately written reference decks of five cells
+(tests/cases/<cell>_set_direct.sp: nor3_2, a2bb2oi_1, mux2i_4, fa_1 with both outputs, clkbuf_8).
+
+Per cell, output and state: a fixed input vector giving that state (the least-Qcrit vector of
+the coarse search over all vectors, written here with its coarse Qcrit in fC), the product's
+strike setup (pohit.set.characterise.make_setup, whose load follows the specification, section
+3.2) run by pohit.set.strike.run_charges, and the reference deck run by
+pohit.checks.playback.run_reference, at two charges above Qcrit (Qcrit + 2 fC, near the onset,
+and Qcrit + 25 fC) and one well below it (0.8 Qcrit). Above Qcrit every product W must be within
+the specification's unseen bound (limits.within_unseen: the larger of unseen_rel of W and
+unseen_abs) of the reference's W, both > 0; below, both W = 0.
+"""
+from pathlib import Path
+
+import pytest
+
+from pohit import limits
+from pohit.checks import playback as pbk
+from pohit.set.characterise import cell_pins, make_setup
+from pohit.set.strike import run_charges
+
+CASES = Path(__file__).parent / "cases"
+pytestmark = pytest.mark.slow
+
+# (cell, struck output, state) -> (input vector, coarse Qcrit in fC under it)
+VECTORS = {
+    ("nor3_2", "Y", 0): ({"A": 0, "B": 0, "C": 1}, 169.375),
+    ("nor3_2", "Y", 1): ({"A": 0, "B": 0, "C": 0}, 45.875),
+    ("a2bb2oi_1", "Y", 0): ({"A1_N": 0, "A2_N": 1, "B1": 1, "B2": 1}, 57.375),
+    ("a2bb2oi_1", "Y", 1): ({"A1_N": 0, "A2_N": 1, "B1": 1, "B2": 0}, 27.75),
+    ("mux2i_4", "Y", 0): ({"A0": 0, "A1": 1, "S": 1}, 227.75),
+    ("mux2i_4", "Y", 1): ({"A0": 0, "A1": 1, "S": 0}, 110.25),
+    ("fa_1", "COUT", 0): ({"A": 0, "B": 0, "CIN": 0}, 110.75),
+    ("fa_1", "COUT", 1): ({"A": 1, "B": 1, "CIN": 1}, 63.5),
+    ("fa_1", "SUM", 0): ({"A": 1, "B": 1, "CIN": 0}, 112.5),
+    ("fa_1", "SUM", 1): ({"A": 0, "B": 0, "CIN": 1}, 63.625),
+    ("clkbuf_8", "X", 0): ({"A": 0}, 389.625),
+    ("clkbuf_8", "X", 1): ({"A": 1}, 256.5),
+}
+ABOVE_FC = (2.0, 25.0)       # charges above Qcrit: Qcrit + these
+BELOW_FRACTION = 0.8         # a charge well below Qcrit: this fraction of it
+
+
+@pytest.fixture(scope="module")
+def cells(kit, extracted):
+    """cell -> (its pins, its extraction): one extraction per cell (conftest's `extracted`)."""
+    cache = {}
+
+    def get(cell):
+        if cell not in cache:
+            cache[cell] = (cell_pins(kit, cell), extracted(cell))
+        return cache[cell]
+    return get
+
+
+@pytest.mark.parametrize("cell,pin,state", list(VECTORS), ids=[f"{c}-{p}{s}" for c, p, s in VECTORS])
+def test_strike_deck_against_reference_deck(kit, cells, tmp_path, cell, pin, state):
+    vector, qcrit = VECTORS[(cell, pin, state)]
+    pins, ex = cells(cell)
+    setup = make_setup(kit, pins, pin, state, vector, ex)
+    charges = [round(BELOW_FRACTION * qcrit, 6)] + [qcrit + d for d in ABOVE_FC]
+    mine = [p.w_s for p in run_charges(setup, charges, tmp_path / "product")]
+    ref = pbk.run_reference(kit, CASES / f"{cell}_set_direct.sp", setup.cell, pin, state, ex.rc_netlist,
+                            charges, tmp_path / "reference", vector=vector)
+    text = ", ".join(f"{q:g} fC: product {a * 1e12:.3f} ps, reference {b * 1e12:.3f} ps"
+                     for q, a, b in zip(charges, mine, ref))
+    assert mine[0] == 0.0 and ref[0] == 0.0, text
+    for a, b in zip(mine[1:], ref[1:]):
+        assert a > 0.0 and b > 0.0, text
+        assert limits.within_unseen(a, b), text
