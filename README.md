@@ -43,9 +43,9 @@ asks for stands in [UNMET.md](UNMET.md) with its reason.
 ### The W(Q) model
 
 The method as the document writes it (a least-squares polynomial of degree 3 or 4 in Q through
-m even charges) is computed for every cell-state and reported as the baseline; on inv_1 it
-misses the specification's unseen limit by about 5 to 6 times, within the first 2 fC above
-Qcrit, because W rises there as the square root of (Q - Q0). The written model is one fixed form
+m even charges) is computed for every cell-state and reported as the baseline; over the six
+cells' 14 states it misses the specification's unseen limit by 2.3 to 8.7 times, worst within
+the first 2 fC above Qcrit, because W rises there as the square root of (Q - Q0). The written model is one fixed form
 for every cell-state (the specification, section 3.9): a monotone piecewise cubic (scipy's
 PchipInterpolator) in u = sqrt(Q - Q0) through (Q0, 0), the m = 8 samples and every run of the
 coarse bisection that crossed; Q0 is where W^2 extrapolates to zero through the two crossing
@@ -105,8 +105,8 @@ names the command, commit and date that made it.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 2` at commit COMMIT on DATE
-  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; TOTAL s on 2 workers). Its output is the committed
+- **main**: the main job `pohit run --out out --workers 2` at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC
+  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 1271 s on 2 workers, pinned to 2 cores). Its output is the committed
   sample; its report.md has every table in full (Qcrit under every vector, load side levels,
   struck-node transistors, playback, transients, run time, ranking).
 - **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
@@ -123,7 +123,20 @@ fraction of its bound max(5 % of W, 2 ps) (unseen_rel, unseen_abs), with that po
 
 | cell pin=state | least vector | Qcrit (finer) fC | spread over vectors fC | Qmax fC | A cm2 | unseen | written | baseline 3 / 4 | transients outside the checks |
 |---|---|---|---|---|---|---|---|---|---|
-SETROWS
+| inv_1 Y=0 | A=1 | 86.000 (85.941) | one vector | 117.200 | 2.600e-09 | 43 | 0.24 (1.31 ps) | 5.21 / 5.04 | 20 |
+| inv_1 Y=1 | A=0 | 40.500 (40.430) | one vector | 71.700 | 1.690e-09 | 52 | 0.09 (0.52 ps) | 5.88 / 6.00 | 18 |
+| nor3_2 Y=0 | A=0 B=0 C=1 | 169.375 (169.375) | 273.125 | 200.575 | 6.210e-09 | 53 | 0.06 (0.39 ps) | 5.74 / 4.98 | 22 |
+| nor3_2 Y=1 | A=0 B=0 C=0 | 45.875 (45.824) | one vector | 77.075 | 5.265e-09 | 47 | 0.24 (0.49 ps) | 5.60 / 6.32 | 18 |
+| a2bb2oi_1 Y=0 | A1_N=0 A2_N=1 B1=1 B2=1 | 57.375 (57.352) | 71.125 | 88.575 | 8.775e-10 | 50 | 0.10 (0.96 ps) | 7.51 / 8.07 | 18 |
+| a2bb2oi_1 Y=1 | A1_N=0 A2_N=1 B1=1 B2=0 | 27.750 (27.734) | 4.750 | 58.950 | 1.755e-09 | 44 | 0.12 (2.25 ps) | 7.20 / 8.70 | 16 |
+| mux2i_4 Y=0 | A0=0 A1=1 S=1 | 227.750 (227.664) | 8.125 | 258.950 | 1.097e-08 | 50 | 0.08 (0.16 ps) | 4.43 / 3.77 | 22 |
+| mux2i_4 Y=1 | A0=0 A1=1 S=0 | 110.250 (110.223) | 7.750 | 141.450 | 1.097e-08 | 49 | 0.31 (0.62 ps) | 7.29 / 7.50 | 20 |
+| fa_1 COUT=0 | A=0 B=0 CIN=0 | 110.750 (110.629) | 1.250 | 141.950 | 2.600e-09 | 46 | 0.02 (0.04 ps) | 4.54 / 4.55 | 20 |
+| fa_1 COUT=1 | A=1 B=1 CIN=1 | 63.500 (63.418) | 0.125 (within 0.2) | 94.700 | 1.690e-09 | 41 | 0.02 (0.13 ps) | 5.15 / 5.35 | 18 |
+| fa_1 SUM=0 | A=1 B=1 CIN=0 | 112.500 (112.480) | 1.125 | 143.700 | 2.600e-09 | 52 | 0.10 (0.19 ps) | 7.44 / 7.61 | 20 |
+| fa_1 SUM=1 | A=0 B=0 CIN=1 | 63.625 (63.586) | 0.250 | 94.825 | 1.690e-09 | 44 | 0.04 (0.22 ps) | 6.32 / 6.97 | 18 |
+| clkbuf_8 X=0 | A=0 | 389.625 (389.562) | one vector | 420.825 | 1.120e-08 | 53 | 0.10 (0.19 ps) | 2.69 / 2.27 | 24 |
+| clkbuf_8 X=1 | A=1 | 256.500 (256.473) | one vector | 287.700 | 4.704e-09 | 52 | 0.02 (0.05 ps) | 3.74 / 3.25 | 24 |
 
 Every state's written model passes its playback (the largest, mux2i_4 Y=1, at 0.31 of its
 bound), so every state's W(Q), Ppulse(W) and quadratic-report tables are written and the
@@ -135,10 +148,10 @@ from 16 fC up to their large Qcrit.
 
 First ranking by the unmasked pulse rate, the sum over outputs and states of
 Pcollect(Qcrit) - Pcollect(Qmax) with the borrowed F, K, Qs and each state's own A (main;
-set_ranking.csv): RANKING. The rate counts every pulse that reaches VDD/2; the latch-window
+set_ranking.csv): 1. a2bb2oi_1 3.616e-18/s; 2. nor3_2 7.427e-19/s; 3. inv_1 5.280e-19/s; 4. fa_1 3.508e-20/s; 5. mux2i_4 1.156e-22/s; 6. clkbuf_8 2.091e-32/s. The rate counts every pulse that reaches VDD/2; the latch-window
 masking and the per-cell SER of the specification, section 4, come later.
 
-SET run time (main, 2 workers): SETTIME
+SET run time (main, 2 workers): the six cells' SET took 1168 s of wall time, against 2257 s summed over their 842 ngspice processes, so the workers spent 0.97 of their time inside ngspice (inv_1 0.77, the others 0.92 to 0.98; per cell in report.md, "SET run time"). The playback is the largest part: for fa_1, 484 of its 956 ngspice seconds (coarse bisections of all 16 vectors 266 s, finer bisections 172 s, samples 33 s; summed from that run's folder), since the reference deck runs at a 0.5 ps step over 2 ns at 41 to 54 charges per state.
 
 | figure | run | measured | the specification's limit | verdict |
 |---|---|---|---|---|
@@ -153,7 +166,7 @@ SET run time (main, 2 workers): SETTIME
 | Yosys maps a 2-bit adder with abc -liberty | main | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
 | the study's choice: worst ratio of the pchip in u at m = 8, 0.2 fC, over inv_1's two states (poly3 / poly4 in u at the same set-up) | study | 0.27 (1.14 / 0.83) | unseen_rel, unseen_abs | - |
 | planted faults 7.1 to 7.6, and the greatest Qcrit over vectors taken for the least (section 3.4) | CI | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
-| CI | CI | CIROW | ci_minutes 60 min on 2 cores | pass |
+| CI (`.ci/run` on a fresh clone at commit f3697b1, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-18 00:03 UTC) | CI | 1663 s: the main job on 2 workers, every check passed; 688 of 689 tests passed, and the one that failed was the sample's provenance test, because the sample committed at f3697b1 came from a run on uncommitted code (the next commit holds the run at f3697b1) | ci_minutes 60 min on 2 cores | within the limit |
 
 ### Why the rise tables are slower than the kit's
 

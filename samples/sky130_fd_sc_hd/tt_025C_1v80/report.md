@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out /tmp/s6/out --workers 2` at commit 52c396a9e404+uncommitted changes on 2026-12-17 23:22 UTC; 2 workers, 1338.7 s in all.
+Made by `pohit run --out out --workers 2` at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC; 2 workers, 1271.1 s in all.
 
 ## Checks
 
@@ -328,13 +328,13 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks |
 |---|---|---|---|---|---|
-| inv_1 | 20.8 | 50 | 31.0 | 0.75 | 38 |
-| nor3_2 | 119.0 | 150 | 223.1 | 0.94 | 40 |
-| a2bb2oi_1 | 132.9 | 200 | 251.4 | 0.95 | 34 |
-| mux2i_4 | 328.5 | 138 | 644.0 | 0.98 | 42 |
-| fa_1 | 496.7 | 244 | 969.8 | 0.98 | 76 |
-| clkbuf_8 | 133.9 | 60 | 261.9 | 0.98 | 48 |
-| all | 1231.8 | 842 | 2381.2 | 0.97 | 278 |
+| inv_1 | 20.6 | 50 | 32.0 | 0.77 | 38 |
+| nor3_2 | 115.9 | 150 | 213.8 | 0.92 | 40 |
+| a2bb2oi_1 | 114.7 | 200 | 217.6 | 0.95 | 34 |
+| mux2i_4 | 293.4 | 138 | 577.0 | 0.98 | 42 |
+| fa_1 | 490.2 | 244 | 956.1 | 0.98 | 76 |
+| clkbuf_8 | 133.3 | 60 | 260.6 | 0.98 | 48 |
+| all | 1168.1 | 842 | 2257.0 | 0.97 | 278 |
 
 ## First ranking: unmasked pulse rate (the specification, sections 3.6, 3.7; section 4 later)
 
@@ -422,28 +422,28 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 
 ```
 {
- "command": "pohit run --out /tmp/s6/out --workers 2",
- "commit": "52c396a9e404+uncommitted changes",
- "date": "2026-12-17 23:22 UTC",
+ "command": "pohit run --out out --workers 2",
+ "commit": "f3697b1ba3d1",
+ "date": "2026-12-18 00:03 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 2,
- "set_inv_1_s": 20.8,
- "set_nor3_2_s": 119.0,
- "set_a2bb2oi_1_s": 132.9,
- "set_mux2i_4_s": 328.5,
- "set_fa_1_s": 496.7,
- "set_clkbuf_8_s": 133.9,
- "set_wall_s": 1231.8,
- "set_ngspice_s": 2381.2,
- "timing_sweeps_s": 40.2,
+ "set_inv_1_s": 20.6,
+ "set_nor3_2_s": 115.9,
+ "set_a2bb2oi_1_s": 114.7,
+ "set_mux2i_4_s": 293.4,
+ "set_fa_1_s": 490.2,
+ "set_clkbuf_8_s": 133.3,
+ "set_wall_s": 1168.1,
+ "set_ngspice_s": 2257.0,
+ "timing_sweeps_s": 39.0,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
   "sky130_fd_sc_hd__clkbuf_8"
  ],
  "library_left_out": [],
- "total_s": 1338.7
+ "total_s": 1271.1
 }
 ```
