@@ -100,14 +100,11 @@ def _max_abs(j, charges) -> str:
     return f"{abs(j.errors_s[i]) * 1e12:.2f} ps at {charges[i]:.3f} fC"
 
 
-def _vec(v: dict) -> str:
-    return " ".join(f"{k}={x}" for k, x in v.items()) or "(none)"
-
-
 def vector_report(states) -> list:
     """Qcrit under every vector of each state (the specification, section 3.4), its spread where it
     exceeds qcrit_agreement, the load convention's pin and side levels (3.2), and the transistors
     on the struck node (those off in the state carry the area A, 3.6)."""
+    from .set.characterise import vector_text
     lim = limits.QCRIT_AGREEMENT_FC
     lines = ["", f"Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is "
              f"the least, its vector named above. The spread is the greatest less the least, reported where it "
@@ -118,7 +115,7 @@ def vector_report(states) -> list:
         by = "; ".join(f"{v}: {q:.3f}" for v, q in s.qcrit_by_vector)
         spread = s.qcrit_spread_fC
         lines.append(f"| {s.pin}={s.state} | {by} | {f'{spread:.3f}' if spread > lim else f'within {lim:g}'} | "
-                     f"{s.load_pin} | {_vec(s.load_side)} |")
+                     f"{s.load_pin} | {vector_text(s.load_side) or '(none)'} |")
     lines += ["", "Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). "
               "A counts every off transistor on the node, as the specification, section 3.6, says; of it, only "
               "the p-channel part (output at 0) or the n-channel part (output at 1) collects charge in the "
@@ -136,12 +133,13 @@ def vector_report(states) -> list:
 def set_report(cell: str, states) -> list:
     """report.md's section of one SET cell."""
     from .checks.playback import WRITTEN
+    from .set.characterise import vector_text
     lines = [f"## SET of {cell} (the specification, section 3)", "",
              "| pin=state | vector | Qcrit fC (finer) | Q0 fC | Qmax fC | A cm2 | W range ps | model points | tables |",
              "|---|---|---|---|---|---|---|---|---|"]
     for s in states:
         lines.append(
-            f"| {s.pin}={s.state} | {' '.join(f'{k}={v}' for k, v in s.vector.items())} | {s.qcrit_fC:.3f} "
+            f"| {s.pin}={s.state} | {vector_text(s.vector)} | {s.qcrit_fC:.3f} "
             f"({s.qcrit_fine_fC:.3f}) | {s.model.q0_fC if s.model else float('nan'):.4f} | {s.qmax_fC:.3f} | "
             f"{s.area_cm2:.3e} | {s.w_range_ps[0]:.2f}-{s.w_range_ps[1]:.2f} | "
             f"{len(s.model_points_in_range)} | {'written' if s.passed else 'left out'} |")

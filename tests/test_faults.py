@@ -58,7 +58,7 @@ PATCHES = {
     "7.5": "7_5_pin_cap_in_fF.patch",
     "7.6": "7_6_wrong_timing_sense.patch",
 }
-# planted faults that guard parts beyond section 7's list (the brief: a new part comes with its own)
+# planted faults that guard parts of the specification beyond section 7's list: each new part comes with its own
 GUARD_PATCHES = {
     "3.4": "vectors_greatest_qcrit.patch",
 }

@@ -96,20 +96,25 @@ def unseen_charges(points_fC, qcrit_fC: float, qmax_fC: float) -> list[float]:
     return sorted(out)
 
 
+def _header(text: str, deck: Path) -> tuple[dict, list]:
+    """The deck's `* pohit-reference:` fields and the output pins it names (pins=COUT,SUM)."""
+    m = _HEADER.search(text)
+    if not m:
+        raise CheckError(f"reference deck {deck} has no '* pohit-reference:' header")
+    fields = dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv)
+    return fields, [x for x in fields.get("pins", "").split(",") if x]
+
+
 def read_reference(path: Path, cell: str, pin: str, corner: str) -> str:
     """The reference deck's text; CheckError when missing or written for another cell, pin or
     corner. The header names the cell, the corner and, comma-separated, the output pins the deck
     can strike (`pins=COUT,SUM`)."""
     p = existing_file(path, "reference deck")
     text = p.read_text()
-    m = _HEADER.search(text)
-    if not m:
-        raise CheckError(f"reference deck {p} has no '* pohit-reference:' header")
-    fields = dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv)
+    fields, pins = _header(text, p)
     for k, v in {"cell": cell, "corner": corner}.items():
         if fields.get(k) != v:
             raise CheckError(f"reference deck {p} is for {k}={fields.get(k)!r}, not {v!r}")
-    pins = [x for x in fields.get("pins", "").split(",") if x]
     if pin not in pins:
         raise CheckError(f"reference deck {p} strikes pins {pins}, not {pin!r}")
     return text
@@ -137,10 +142,7 @@ def fill_reference(text: str, deck: Path, *, model_lines: str, netlist: Path, pi
     values = {"model_lines": model_lines, "netlist": str(netlist), "out_pin": pin, "out_state": str(int(state)),
               "charges_fC": " ".join(f"{q:.6f}" for q in charges_fC)}
     values.update({f"in_{p}": str(int(v)) for p, v in vector.items()})
-    m = _HEADER.search(text)
-    if not m:
-        raise CheckError(f"reference deck {deck} has no '* pohit-reference:' header")
-    pins = [x for x in dict(kv.split("=", 1) for kv in m.group(1).split() if "=" in kv).get("pins", "").split(",") if x]
+    _, pins = _header(text, deck)
     values.update({f"is_{o}": "1" if o == pin else "0" for o in pins if f"is_{o}" in fields})
     try:
         return render(text, **values)

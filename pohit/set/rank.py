@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import SetError
+from .characterise import vector_text
 from .ppulse import BORROWED_NOTE, pcollect
 
 RANKING_NOTE = ("The unmasked pulse rate counts every pulse that reaches VDD/2: the latch-window masking "
@@ -51,13 +52,10 @@ def cell_rank(cell: str, states) -> CellRank:
     states = list(states)
     if not states:
         raise SetError(f"{cell}: no characterised state to rank")
-    least = states[0]
-    for s in states[1:]:
-        if s.qcrit_fC < least.qcrit_fC:
-            least = s
-    vec = " ".join(f"{k}={v}" for k, v in least.vector.items())
+    least = min(states, key=lambda s: s.qcrit_fC)      # the first of equal ones
     return CellRank(cell=cell, rate_per_s=sum(state_rate(s) for s in states), least_qcrit_fC=least.qcrit_fC,
-                    least_pin=least.pin, least_state=least.state, least_vector=vec, states=len(states))
+                    least_pin=least.pin, least_state=least.state, least_vector=vector_text(least.vector),
+                    states=len(states))
 
 
 def rank(rows) -> list[CellRank]:
