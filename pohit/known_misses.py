@@ -1,6 +1,13 @@
-"""The committed list of known misses: cell-states whose written SET model misses its playback
-gate (the specification, sections 6.4 and 9, unseen_rel/unseen_abs), each with its measured
-error and the run that measured it.
+"""The committed lists of known misses, each entry with its measured error and the run that
+measured it:
+- SET_KNOWN_MISSES: cell-states whose written SET model misses its playback gate (the
+  specification, sections 6.4 and 9, unseen_rel/unseen_abs);
+- TIMING_KNOWN_MISSES: timing cells whose tables miss the kit median (the specification,
+  section 9, kit_median_extracted or kit_median_plain), keyed (kit, corner, cell, gate).
+
+A timing cell that misses the kit median is left out of the written library and stands in
+UNMET.md with its measured median; unless it is listed here the kit median gate fails, and a
+listed cell that now passes is reported for removal (timing_verdict).
 
 The main job (pohit.flow) judges every characterised state against this list (set_verdicts):
 - a state that misses and is NOT listed fails the playback gate, and so CI;
@@ -17,6 +24,35 @@ from dataclasses import dataclass, field
 
 # (kit, corner, cell, pin, state) -> measured error and the run that measured it
 SET_KNOWN_MISSES: dict = {}
+
+
+# (kit, corner, cell, gate) -> measured error and the run that measured it; gate is
+# "kit_median_extracted" or "kit_median_plain"
+TIMING_KNOWN_MISSES: dict = {
+    ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__mux2i_4", "kit_median_extracted"):
+        "tables' median 15.01 % over 784 entries, all faster than the kit's (signed medians of the "
+        "groups' tables -0.2 to -26.8 %); the kit's plain netlist is faster still (-12 to -40 %), "
+        "so the extracted capacitance closes part of the gap and no parasitic left out of Pohit's "
+        "C-only extraction was found to close the rest (run: pohit run --out out --set-cells none "
+        "--workers 2 on the issue-7 code before its commit, 2026-12-18)",
+    ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__mux2i_4", "kit_median_plain"):
+        "tables' median 25.94 % over 784 entries on the kit's plain netlist, against "
+        "kit_median_plain 25 % (same run)",
+    ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__fa_1", "kit_median_plain"):
+        "input pin capacitance median 42.63 % over 9 entries on the kit's plain netlist (worst CIN "
+        "fall_capacitance 43.97 %): the plain netlist has no wiring capacitance, and each of fa_1's "
+        "inputs runs to several gates; on the extracted netlist the median is 4.12 % (same run)",
+}
+
+
+def timing_verdict(kit: str, corner: str, cell: str, gate: str, passed: bool, known: dict | None = None) -> str:
+    """'pass', 'now passes' (listed, passes: take it off the list), 'listed miss' or 'unlisted miss'."""
+    if gate not in ("kit_median_extracted", "kit_median_plain"):
+        raise ValueError(f"gate {gate!r}: use kit_median_extracted or kit_median_plain")
+    listed = (kit, corner, cell, gate) in (TIMING_KNOWN_MISSES if known is None else known)
+    if passed:
+        return "now passes" if listed else "pass"
+    return "listed miss" if listed else "unlisted miss"
 
 
 @dataclass

@@ -2,8 +2,9 @@
 
 One library per call, in Liberty's own names: the header carries the units, the kit Liberty's
 thresholds, the corner as nominal and operating conditions; each cell its area, pg_pins, input
-pins with capacitance and output pins with function and one timing() group per arc, each table
-with its own index_1 and index_2. Every number written comes from a CellTiming (Pohit's own
+pins with capacitance and output pins with function and one timing() group per arc and sense (a
+non-unate pin gets a positive_unate and a negative_unate group, as the kit writes them), each
+table with its own index_1 and index_2. Every number written comes from a CellTiming (Pohit's own
 ngspice runs, the layout's area, the kit grid's indices and the corner's conditions): nothing is
 copied from the kit's shipped Liberty tables.
 
@@ -63,19 +64,23 @@ def template_name(n1: int, n2: int) -> str:
 
 
 def _exclusion_sets(exclude, cells) -> tuple[set, set]:
+    """(cells left out whole, timing groups left out as (cell, related_pin, out_pin, timing_sense)).
+    An exclusion (cell, related_pin, out_pin) leaves out every group of that pin pair."""
     whole, arcs = set(), set()
     known_cells = {c.cell for c in cells}
-    known_arcs = {(c.cell, a.related_pin, a.out_pin) for c in cells for a in c.arcs}
+    known = {(c.cell, *a.key) for c in cells for a in c.arcs}
     for e in exclude or ():
         if isinstance(e, str):
             if e not in known_cells:
                 raise LibertyWriteError(f"exclusion {e!r} names no cell given to the writer")
             whole.add(e)
-        else:
-            e = tuple(e)
-            if len(e) != 3 or e not in known_arcs:
-                raise LibertyWriteError(f"exclusion {e!r} is not (cell, related_pin, out_pin) of a given arc")
-            arcs.add(e)
+            continue
+        e = tuple(e)
+        hit = {k for k in known if k[:len(e)] == e} if len(e) in (3, 4) else set()
+        if not hit:
+            raise LibertyWriteError(f"exclusion {e!r} is not (cell, related_pin, out_pin[, timing_sense]) of a "
+                                    f"given timing group")
+        arcs |= hit
     return whole, arcs
 
 
@@ -118,8 +123,9 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
                   pg_pins: bool = True) -> WriteReport:
     """Write `cells` (CellTiming) as one Liberty library at `path`.
 
-    exclude: cell names (the whole cell is left out) and (cell, related_pin, out_pin) tuples
-    (that arc is left out). A cell left with an output without any arc is left out whole, as
+    exclude: cell names (the whole cell is left out), (cell, related_pin, out_pin) tuples (every
+    timing group of that arc is left out) and (cell, related_pin, out_pin, timing_sense) tuples
+    (that group is left out). A cell left with an output without any arc is left out whole, as
     is a cell with no arc at all. Returns what was written and left out."""
     path = Path(path)
     if not cells:
@@ -139,8 +145,9 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
             continue
         arcs = []
         for a in c.arcs:
-            if (c.cell, a.related_pin, a.out_pin) in arc_ex:
-                report.left_out.append(f"arc {c.cell} {a.related_pin}->{a.out_pin}: excluded by the caller")
+            if (c.cell, *a.key) in arc_ex:
+                report.left_out.append(f"arc {c.cell} {a.related_pin}->{a.out_pin} {a.timing_sense}: excluded by "
+                                       f"the caller")
                 continue
             if a.failed:
                 raise LibertyWriteError(f"{c.cell} {a.related_pin}->{a.out_pin} is marked failed ({a.failed}) "

@@ -200,16 +200,28 @@ def table(g: Group) -> Table:
 TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def arc_tables(cell: Group, out_pin: str, related_pin: str) -> dict:
-    """{table type: Table, 'timing_sense': str} of the arc related_pin -> out_pin."""
+def arc_groups(cell: Group, out_pin: str, related_pin: str) -> list:
+    """[{table type: Table, 'timing_sense': str}] of every timing group related_pin -> out_pin
+    (a non-unate pin has a positive_unate and a negative_unate one), in the file's order."""
     pin = cell.one("pin", out_pin)
-    arcs = [t for t in pin.sub("timing") if t.attrs.get("related_pin") == related_pin]
-    if len(arcs) != 1:
-        raise LibertyParseError(f"{cell.name}: {len(arcs)} timing groups from {related_pin} to {out_pin}")
-    t = arcs[0]
-    out = {k: table(t.one(k)) for k in TABLE_TYPES}
-    out["timing_sense"] = t.attrs.get("timing_sense", "")
+    out = []
+    for t in pin.sub("timing"):
+        if t.attrs.get("related_pin") != related_pin:
+            continue
+        d = {k: table(t.one(k)) for k in TABLE_TYPES}
+        d["timing_sense"] = t.attrs.get("timing_sense", "")
+        out.append(d)
     return out
+
+
+def arc_tables(cell: Group, out_pin: str, related_pin: str, sense: str | None = None) -> dict:
+    """{table type: Table, 'timing_sense': str} of the timing group related_pin -> out_pin; with
+    `sense`, the group of that timing_sense. Anything but exactly one such group raises."""
+    groups = [g for g in arc_groups(cell, out_pin, related_pin) if sense is None or g["timing_sense"] == sense]
+    if len(groups) != 1:
+        raise LibertyParseError(f"{cell.name}: {len(groups)} timing groups from {related_pin} to {out_pin}"
+                                + (f" with timing_sense {sense}" if sense else ""))
+    return groups[0]
 
 
 def pin_capacitance(cell: Group, pin: str) -> dict:

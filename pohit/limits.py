@@ -61,15 +61,13 @@ BORROWED_FROM = "Pulse-width generation probability for gate SER, section 4.1 (F
 # The reason's figures come from the main job's unseen-points check (each run's report.md gives
 # them afresh; README.md names the run quoted here); UNMET.md keeps the base limit's miss on the
 # list while a wider bound is in use.
-WIDER_UNSEEN = {
-    ("cell_fall", "negative_unate"): (
-        2.0,
-        "the falling delay of an inverting arc turns over in slew inside the kit grid's last index_1 "
-        "interval (0.65 to 1.5 ns): at its middle ngspice gives a delay above the chord of the grid's "
-        "own end points by 6 to 8% (inv_1 10.6 ps of 131.8 ps at 6.25 fF, nand2_1 11.4 ps at 6.0 fF), "
-        "an error of bilinear interpolation on that grid, not of the measured entries (the unseen "
-        "reference deck and the sweep deck agree within 0.8 ps at grid points)"),
-}
+WIDER_UNSEEN: dict = {}
+# Empty: no class needs a wider bound. The one class that had one (cell_fall of negative_unate
+# arcs, up to 10.59 ps at the middle of the kit grid's last slew interval against a base bound of
+# 6.59 ps) meets the base bound since the index grids are refined where bilinear interpolation
+# on them misses half of it (pohit.timing.grid; the specification, section 5). The rule stays
+# here, unused: an entry needs the measured reason above, and unseen_factor refuses more than
+# WIDER_FACTOR_MAX.
 WIDER_FACTOR_MAX = 2.0   # the specification, section 9: at most twice the limit
 
 

@@ -17,11 +17,8 @@ class Row:
 
 
 # Items of the specification not built yet (the specification's sections in brackets).
-TIMING_NOT_BUILT = ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1")
 NOT_BUILT = (
-    [Row(f"timing of {c}", "2.2, 5", "not built yet: the written library holds inv_1, nand2_1 and clkbuf_8")
-     for c in TIMING_NOT_BUILT]
-    + [Row("gate SER and the cell ranking by it", "4", "not built yet: latch-window masking Platch(W) and SER = "
+    [Row("gate SER and the cell ranking by it", "4", "not built yet: latch-window masking Platch(W) and SER = "
            "integral of Ppulse*Platch are not computed; the first ranking (report.md, set_ranking.csv) is by the "
            "unmasked pulse rate, which counts every pulse that reaches VDD/2"),
        Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),

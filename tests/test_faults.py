@@ -19,15 +19,30 @@ due to the fault. Tolerances come from this project's own pohit (not the copy's)
 | 7.4 rise and fall swapped on an arc | 7_4_rise_fall_swapped.patch: the Liberty writer writes each table under the other edge's name | workload_timing.py | the kit median of inv_1's tables over the limit (the kit's own rise and fall differ by more than it), and the unseen-points comparison outside limits.unseen_bound on every table type |
 | 7.5 a unit off by 1000 | 7_5_pin_cap_in_fF.patch: the Liberty writer writes input pin capacitances in fF in a pF library | workload_timing.py | the kit median of inv_1's pin capacitance entries over the limit (pohit.checks.kit_tables) |
 | 3.4 greatest Qcrit over the vectors instead of the least (guards the choice of vector; not a fault of section 7) | vectors_greatest_qcrit.patch: least_qcrit in pohit/set/characterise.py keeps the greater | workload_vectors.py | the reference deck under every vector of nor3_2 Y=0 gives a pulse at qcrit_agreement (0.2 fC) below the reported Qcrit under some vector (the reported figure is not the least), where the control gives none under any |
-| 7.6 a wrong timing sense | 7_6_wrong_timing_sense.patch: the Liberty writer writes the other unate sense | workload_timing.py | the written timing_sense against the one a run of tests/cases/nldm_unseen_ref.sp shows (pohit.checks.unseen.compare_arc raises GateFailed naming both), and the kit gate's timing_sense problem |
+| 7.6 a wrong timing sense | 7_6_wrong_timing_sense.patch: the Liberty writer writes the other unate sense | workload_timing.py, workload_path.py | the timed path inv_buf (a -> inv_1 -> clkbuf_8 -> y, no side inputs): OpenSTA still finds it but takes each arc's table of the other output edge, and its delay leaves path_rel on both input edges (measured: rising input STA 238.8 ps against ngspice 191.7 ps, 24.6 %; falling 167.5 ps against 221.1 ps, 24.2 %; the control 189.6 / 191.7 ps, 1.1 %, and 214.4 / 221.1 ps, 3.0 %); and the labels: the written timing_sense against the one a run of tests/cases/nldm_unseen_ref.sp shows (pohit.checks.unseen.compare_arc raises GateFailed naming both), and the kit gate's timing_sense problem |
 
 workload_set.py: inv_1, output Y at 0 and at 1, the product's strike deck and the reference
 deck at the fixed charges 0.1, 0.15, 120 and 200 fC (two below both states' Qcrit, two above).
 workload_vectors.py: nor3_2, output Y at 0: the product's coarse bisection of all seven vectors
 and its choice, then the reference deck under each vector 0.2 fC below and above the reported Qcrit.
-workload_timing.py: inv_1's arc A->Y and pin capacitance on the kit's whole 7x7 grid (2
-workers), written with pohit.liberty.write_library and judged by pohit.checks.kit_tables, with
+workload_timing.py: inv_1's arc A->Y and pin capacitance on the kit's whole 7x7 grid, refined as
+the main job refines it (2 workers), written with pohit.liberty.write_library and judged by pohit.checks.kit_tables, with
 the senses and pohit.checks.unseen.compare_arc on the written arc.
+workload_path.py: two paths of the timed path gate, its first (pohit.checks.path.CHAIN_SPEC:
+a -> inv_1 -> nand2_1 pin A, B tied to 1 -> clkbuf_8 -> y) and inv_buf (a -> inv_1 -> clkbuf_8
+-> y, no side inputs): the three cells on the kit's whole grid (2 workers, no grid refinement),
+written as one library, the senses written and the ones each function gives, and per path
+OpenSTA's arrival at y (pohit.checks.path.sta_path, the edge at y the path's deck gives) and its
+reference deck (tests/cases/chain_ref.sp, chain_inv_buf_ref.sp) in ngspice (spice_path) per
+input edge, their relative errors and judge(). Its control (test_path_control_is_within_tolerance)
+must be within limits.PATH_REL on both edges of both paths. The first path cannot catch fault 7.6:
+with it planted OpenSTA 3.1 reports no path for either edge at y (it disables nand2_1's A->Y,
+written positive_unate, because the function under B = 1 is negative unate), which the gate
+turns into a CheckError, and that is not a catch. inv_buf has no constant to disable an arc: with
+inv_1 written positive_unate and clkbuf_8 negative_unate a rising input still gives a falling y,
+as in ngspice, and OpenSTA reads inv_1's cell_rise and rise_transition for what is in the circuit
+its falling output (and cell_fall, fall_transition for its rising one), which takes its delay
+out of path_rel (test_7_6_wrong_timing_sense_is_caught_by_the_path).
 """
 from __future__ import annotations
 
@@ -65,6 +80,8 @@ GUARD_PATCHES = {
 ALL_PATCHES = {**PATCHES, **GUARD_PATCHES}
 INV = "sky130_fd_sc_hd__inv_1"
 LIMIT = limits.KIT_MEDIAN_EXTRACTED
+PATH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__clkbuf_8"]
+INV_BUF_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__clkbuf_8"]
 LOW_FC = (0.1, 0.15)          # the workload's charges below both states' Qcrit
 HIGH_FC = (120.0, 200.0)      # and above it
 
@@ -338,3 +355,73 @@ def test_7_6_wrong_timing_sense_is_caught(outcome):
     k = res["kit"]
     assert any("timing_sense 'positive_unate'" in p and "'negative_unate'" in p for p in k["problems"])
     assert any("timing_sense" in f for f in k["fails"])
+
+
+# --- the timed path (section 9: path_rel) ---------------------------------------------------------
+def _path_within(p: dict) -> None:
+    """One path of the path workload: STA found the edge at y the deck gives and not the other,
+    and STA is within limits.PATH_REL of ngspice on both input edges."""
+    assert p["sta"]["found"], p["sta"]["error"]
+    assert not p["other_edge"]["found"] and "No paths found." in p["other_edge"]["log"]
+    assert p["judge_fails"] == []
+    for e in ("rise", "fall"):
+        sta, ref = p["sta"]["arrival_s"][e], p["spice_s"][e]
+        assert ref > 0
+        rel = abs(sta - ref) / ref
+        assert rel == pytest.approx(p["rel"][e])
+        assert rel <= limits.PATH_REL, (p["path"], e, sta, ref, rel)
+
+
+@pytest.mark.slow
+def test_path_control_is_within_tolerance(outcome):
+    res = outcome(None, "path")
+    assert res["cells"] == PATH_CELLS and res["y_edges"] == [["rise", "rise"], ["fall", "fall"]]
+    b = res["inv_buf"]
+    assert b["cells"] == INV_BUF_CELLS and b["y_edges"] == [["rise", "fall"], ["fall", "rise"]]
+    # every timing group written with the one sense its cell's function gives
+    assert len(res["senses"]) == 4, res["senses"]
+    for arc, s in res["senses"].items():
+        assert len(s["function"]) == 1 and s["written"] == s["function"], (arc, s)
+    assert res["senses"][f"{INV} A->Y"]["written"] == ["negative_unate"]
+    assert res["senses"]["sky130_fd_sc_hd__clkbuf_8 A->X"]["written"] == ["positive_unate"]
+    # on both paths OpenSTA times the edge at y the deck gives, and not the other one (the arcs
+    # are unate), within path_rel of ngspice
+    _path_within(res)
+    _path_within(b)
+
+
+@pytest.mark.slow
+def test_7_6_wrong_timing_sense_is_caught_by_the_path(outcome):
+    """The inv_buf path (a -> inv_1 -> clkbuf_8 -> y, no side inputs) on the library written with
+    every timing_sense the other way: OpenSTA still finds the path for the edge at y the deck
+    gives (a rising input, a falling y), but through inv_1 written positive_unate and clkbuf_8
+    written negative_unate it takes each arc's table of the other output edge, and its delay
+    leaves path_rel on at least one input edge. The transistor-level delays are the control's
+    (the fault is in the Liberty writer only). A path STA does not find (CheckError, 'No paths
+    found.') is not a catch."""
+    ctl = outcome(None, "path")["inv_buf"]
+    _path_within(ctl)
+    res = outcome("7.6", "path")
+    b = res["inv_buf"]
+    senses = res["senses"]
+    assert senses[f"{INV} A->Y"]["written"] == ["positive_unate"]
+    assert senses[f"{INV} A->Y"]["function"] == ["negative_unate"]
+    assert senses["sky130_fd_sc_hd__clkbuf_8 A->X"]["written"] == ["negative_unate"]
+    # STA found the path, of the path's cells, with the deck's edges at a and y
+    assert b["sta"]["found"] and b["sta"]["error"] is None, b["sta"]
+    for e, y in (("rise", "v"), ("fall", "^")):
+        rows = b["sta"]["rows"][e]
+        assert [r["pin"] for r in rows if r["cell"].startswith("sky130")] == ["u1/Y", "u2/X"]
+        assert rows[-1]["pin"] == "y" and rows[-1]["edge"] == y, rows
+        # the faulted senses: STA carries inv_1's output with the input's edge
+        inv = next(r for r in rows if r["pin"] == "u1/Y")
+        assert inv["edge"] == {"rise": "^", "fall": "v"}[e], inv
+    # the transistor-level run is the control's: the deck and the netlists do not change
+    for e in ("rise", "fall"):
+        assert b["spice_s"][e] == pytest.approx(ctl["spice_s"][e], rel=1e-9)
+    # the value: STA off ngspice by more than path_rel on at least one edge
+    rel = {e: abs(b["sta"]["arrival_s"][e] - b["spice_s"][e]) / b["spice_s"][e] for e in ("rise", "fall")}
+    assert rel == pytest.approx(b["rel"])
+    missed = [e for e in ("rise", "fall") if rel[e] > limits.PATH_REL]
+    assert missed, rel
+    assert b["judge_fails"] and [f.split(" input")[0] for f in b["judge_fails"]] == missed

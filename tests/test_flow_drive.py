@@ -169,9 +169,9 @@ def test_drive_report_columns_and_ratio(tmp_path):
     lines = drive_report(lib, SimpleNamespace(reference_liberty=klib))
     rows = _rows(lines)
     assert rows == [
-        "| inv_1 A->Y | 5.000 | 4.000 | 0.800 | 2.000 | 3.000 | 1.500 |",
-        "| nand2_1 A->Y | 3.000 | 6.000 | 2.000 | 2.000 | 1.000 | 0.500 |",
-        "| nand2_1 B->Y | 3.500 | 7.000 | 2.000 | 1.000 | 1.500 | 1.500 |",
+        "| inv_1 A->Y negative_unate | 5.000 | 4.000 | 0.800 | 2.000 | 3.000 | 1.500 |",
+        "| nand2_1 A->Y negative_unate | 3.000 | 6.000 | 2.000 | 2.000 | 1.000 | 0.500 |",
+        "| nand2_1 B->Y negative_unate | 3.500 | 7.000 | 2.000 | 1.000 | 1.500 | 1.500 |",
     ]
     assert "pull-up kit | pull-up Pohit | Pohit/kit | pull-down kit" in "\n".join(lines)
     assert lines[-1] == "" and len(lines) - 7 == len(rows)     # flow's "N arcs" count

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from pohit import flow, limits
-from pohit.checks import opensta
+from pohit import flow, known_misses, limits
+from pohit.checks import CheckError, opensta
 from pohit.kit import load_kit
 from pohit.set.characterise import cell_pins, vectors_by_state
 
@@ -55,11 +55,78 @@ def test_left_out_states_have_no_tables():
         assert has == bool(s["passed"]), tag
 
 
+LIB = SAMPLE / "pohit_sky130_fd_sc_hd__tt_025C_1v80.lib"
+TIMING_CELLS = ("inv_1", "nand2_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8")   # 2.2 and 5
+# a cell on the committed known-miss list of the kit median is left out of the written library
+LISTED = tuple(c for c in TIMING_CELLS if ("sky130A", "tt_025C_1v80", f"sky130_fd_sc_hd__{c}",
+                                           "kit_median_extracted") in known_misses.TIMING_KNOWN_MISSES)
+WRITTEN = tuple(c for c in TIMING_CELLS if c not in LISTED)
+
+
 def test_sample_liberty_reads_clean(tmp_path):
-    libs = opensta.read_check([SAMPLE / "pohit_sky130_fd_sc_hd__tt_025C_1v80.lib"], tmp_path,
-                              required_cells=["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
-                                              "sky130_fd_sc_hd__clkbuf_8"])
+    libs = opensta.read_check([LIB], tmp_path, required_cells=[f"sky130_fd_sc_hd__{c}" for c in WRITTEN])
     assert len(libs) == 1
+    assert sorted(libs[0].cells) == sorted(f"sky130_fd_sc_hd__{c}" for c in WRITTEN)
+
+
+@pytest.mark.parametrize("cell", LISTED)
+def test_a_listed_cell_is_left_out_and_stands_in_unmet(cell):
+    text = LIB.read_text()
+    assert f"sky130_fd_sc_hd__{cell}" not in text
+    unmet = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
+    rows = [l for l in unmet.splitlines() if l.startswith(f"| timing of {cell} |")]
+    assert len(rows) == 1 and "known-miss list" in rows[0] and "median" in rows[0], rows
+
+
+def test_default_timing_cells_are_the_six_and_nand2_1():
+    assert sorted(flow.DEFAULT_TIMING_CELLS) == sorted(TIMING_CELLS)
+
+
+@pytest.mark.parametrize("cell", WRITTEN)
+def test_every_arc_with_the_senses_its_function_gives(cell):
+    """Every (input, output) pair the written function depends on has a timing group of each sense
+    the function gives it (a non-unate pin: a positive_unate and a negative_unate group), read by
+    the unseen gate's own reading of the function, not the product's; every group's tables hold
+    every index value of the kit's grid for that arc (the refinement keeps them)."""
+    from pohit import libread
+    from pohit.checks import kit_tables, unseen
+    kit = load_kit()
+    name = f"sky130_fd_sc_hd__{cell}"
+    g = libread.read_cell(LIB, name)
+    kg = libread.read_cell(kit.reference_liberty, name)
+    inputs = [p.name for p in g.sub("pin") if p.attrs.get("direction") == "input"]
+    outputs = [p for p in g.sub("pin") if p.attrs.get("direction") == "output"]
+    assert outputs
+    for out in outputs:
+        for rel in inputs:
+            try:
+                want = sorted({s for _, s in unseen.sensitize_all(out.attrs["function"], inputs, rel)})
+            except CheckError:          # the output does not depend on this input: no group
+                want = []
+            got = libread.arc_groups(g, out.name, rel)
+            assert sorted(x["timing_sense"] for x in got) == want, (cell, rel, out.name)
+            for grp in got:
+                k = libread.arc_tables(kg, out.name, rel, grp["timing_sense"] if len(got) > 1 else None)
+                for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    kit_tables._check_index("index_1", grp[t].index_1, k[t].index_1, f"{cell} {rel}->{out.name}")
+                    kit_tables._check_index("index_2", grp[t].index_2, k[t].index_2, f"{cell} {rel}->{out.name}")
+
+
+def test_report_names_vectors_refinement_and_paths():
+    text = (SAMPLE / "report.md").read_text()
+    for head in ("## Timing groups and side vectors", "Grid refinement", "## Timed paths", "## Unseen points",
+                 "## Kit median (the specification, section 9, kit_median_extracted)",
+                 "## Kit median on the kit's plain netlists"):
+        assert head in text, head
+    from pohit.checks import path
+    unmet = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
+    for spec in path.PATHS:
+        if any(c.cell.split("__")[-1] in LISTED for c in spec.cells):
+            assert f"| timed path {spec.name} |" in unmet, spec.name        # not timed: a cell left out
+        else:
+            assert f"| {spec.name} |" in text, spec.name
+    assert "mux2i_4 | S->Y positive_unate" in text and "mux2i_4 | S->Y negative_unate" in text
+    assert "fa_1 | A->SUM positive_unate" in text and "fa_1 | A->SUM negative_unate" in text
 
 
 SET_CELLS = ("inv_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8")   # the specification, section 2.2

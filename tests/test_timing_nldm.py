@@ -165,7 +165,7 @@ def test_check_step_limit_each_side(factor, ok):
     reason, nxt = nldm.check_point(point(step_ns=step), good_rise(), "rise", TH, 1.8)
     assert (reason == "") == ok
     if not ok:
-        assert "step" in reason and nxt.step_ns == pytest.approx(0.040 / nldm.STEP_DIVISOR)
+        assert "step" in reason and nxt.step_ns == pytest.approx(0.040 / nldm.STEP_RERUN_DIVISOR)
 
 
 def test_check_step_uses_the_ramp_when_it_is_shorter():
@@ -267,7 +267,7 @@ def test_attempts_used_up_marks_the_arc_failed(kit, inv_netlist, tmp_path, monke
     (a,) = ct.arcs
     assert a.failed and "attempts" in a.failed and ct.failed
     assert np.isnan(a.tables["cell_rise"]).any()
-    assert (ct.cell, "A", "Y") in nldm.exclusions([ct])
+    assert (ct.cell, "A", "Y", "negative_unate") in nldm.exclusions([ct])
 
 
 def test_wrong_sense_is_caught_by_the_run(kit, inv_netlist, tmp_path):
@@ -301,8 +301,20 @@ def test_bad_grid_selection_raises(kit, inv_netlist, tmp_path, rows, cols):
         nldm.characterise_cell(kit, "inv_1", inv_netlist, tmp_path, rows=rows, cols=cols)
 
 
-def test_non_unate_cell_is_not_built(kit, tmp_path):
-    # xor2_1's arcs are non_unate: state-dependent arcs are not built, so the sweep refuses
+def test_non_unate_cell_gets_a_group_of_each_sense(kit, tmp_path):
+    """xor2_1's arcs are non-unate: each pin gets a positive_unate and a negative_unate group
+    (the specification, section 5), each run under its own sense's side vector and switching the
+    way that sense says (a run that did not would leave the group failed)."""
     net = nldm.plain_netlist(kit, "xor2_1", tmp_path)
-    with pytest.raises(nldm.TimingError, match="non_unate"):
-        nldm.characterise_cell(kit, "xor2_1", net, tmp_path)
+    ct = nldm.characterise_cell(kit, "xor2_1", net, tmp_path / "run", workers=2, rows=[3], cols=[3],
+                                pins_capacitance=False)
+    assert not ct.failed, ct.failed
+    keys = sorted(a.key for a in ct.arcs)
+    assert keys == [("A", "X", "negative_unate"), ("A", "X", "positive_unate"),
+                    ("B", "X", "negative_unate"), ("B", "X", "positive_unate")]
+    assert ct.arc("A", "X", "positive_unate").vectors == [{"B": 0}]
+    assert ct.arc("A", "X", "negative_unate").vectors == [{"B": 1}]
+    with pytest.raises(nldm.TimingError):
+        ct.arc("A", "X")                      # two groups: the sense must be named
+
+

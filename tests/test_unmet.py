@@ -16,8 +16,9 @@ def test_not_built_items_of_the_specification_are_listed():
     # the SET of the six cells of section 2.2 is built now: no "SET of <cell>" row stands
     for cell in ("inv_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8"):
         assert f"SET of {cell}" not in items
-    for cell in ("nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1"):
-        assert f"timing of {cell}" in items
+    # the timing of the six cells and nand2_1 is built now (issue 7): a miss stands as a measured row
+    for cell in ("inv_1", "nand2_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8"):
+        assert f"timing of {cell}" not in items
     assert "gate SER" in items and "sg13g2" in items
     assert all(r.reason for r in NOT_BUILT)
 

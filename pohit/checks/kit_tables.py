@@ -4,9 +4,12 @@ extracted netlists, limits.KIT_MEDIAN_PLAIN on plain ones).
 
 The kit's Liberty is read with pohit.libread as a reference only. Every entry of every table
 (cell_rise, cell_fall, rise_transition, fall_transition of every arc) of the written library is
-compared with the kit's entry at the same index: relative error |written - kit| / |kit|. The
-written table's index_1 and index_2 must equal the kit's (to print rounding, INDEX_RTOL); a
-different grid fails, nothing is interpolated. The median over each cell's entries and over the
+compared with the kit's entry at the same index values: relative error |written - kit| / |kit|.
+Timing groups are matched by related pin, output pin and timing_sense (a non-unate pin has a
+positive_unate and a negative_unate group in both). The written table's index_1 and index_2 must
+hold every index value of the kit's (to print rounding, INDEX_RTOL); the written grid may hold more
+(the refinement of the specification, section 5), and only the kit's own points are compared:
+nothing is interpolated, and a grid that lacks a kit value fails. The median over each cell's entries and over the
 whole library must not exceed the limit. Medians per table type are reported beside them.
 
 Input pin capacitance: every capacitance, rise_capacitance and fall_capacitance the kit gives an
@@ -42,6 +45,7 @@ class Entry:
     j: int
     written: float
     kit: float
+    sense: str = ""     # the timing group's timing_sense, named where its pin has two groups
 
     @property
     def rel(self) -> float:
@@ -50,7 +54,8 @@ class Entry:
     def where(self) -> str:
         if self.out_pin == "":
             return f"{self.cell} pin {self.related_pin} {self.table}"
-        return f"{self.cell} {self.related_pin}->{self.out_pin} {self.table}[{self.i}][{self.j}]"
+        s = f" {self.sense}" if self.sense else ""
+        return f"{self.cell} {self.related_pin}->{self.out_pin}{s} {self.table}[{self.i}][{self.j}]"
 
 
 @dataclass(frozen=True)
@@ -83,17 +88,29 @@ class KitReport:
     problems: list = field(default_factory=list)   # structural misses found while comparing
 
 
-def _check_index(name: str, w: np.ndarray, k: np.ndarray, where: str):
-    if len(w) != len(k) or not np.allclose(w, k, rtol=INDEX_RTOL, atol=0.0):
-        raise GateFailed(f"{where}: written {name} {w.tolist()} is not the kit's {k.tolist()}; "
-                         f"the gate compares on the kit's grid only")
+def _check_index(name: str, w: np.ndarray, k: np.ndarray, where: str) -> list:
+    """Where each of the kit's index values sits in the written index (to INDEX_RTOL); GateFailed
+    when one is not there or the written index is not increasing."""
+    w, k = np.asarray(w, dtype=float), np.asarray(k, dtype=float)
+    if len(w) < len(k) or np.any(np.diff(w) <= 0):
+        raise GateFailed(f"{where}: written {name} {w.tolist()} does not hold the kit's {k.tolist()} in order")
+    pos = []
+    for x in k:
+        hit = np.nonzero(np.isclose(w, x, rtol=INDEX_RTOL, atol=0.0))[0]
+        if len(hit) != 1:
+            raise GateFailed(f"{where}: written {name} {w.tolist()} lacks the kit's index value {x} (it holds "
+                             f"{k.tolist()}); the gate compares on the kit's grid only, at the kit's own points")
+        pos.append(int(hit[0]))
+    if pos != sorted(pos):
+        raise GateFailed(f"{where}: written {name} holds the kit's values out of order")
+    return pos
 
 
 def _arcs(cell: libread.Group) -> list:
     out = []
     for pin in cell.sub("pin"):
         for t in pin.sub("timing"):
-            out.append((pin.name, t.attrs.get("related_pin", "")))
+            out.append((pin.name, t.attrs.get("related_pin", ""), t.attrs.get("timing_sense", "")))
     return out
 
 
@@ -102,30 +119,39 @@ def compare_cell(written: libread.Group, kit: libread.Group) -> tuple[list, list
     name = written.name
     entries, caps, problems = [], [], []
     w_arcs, k_arcs = set(_arcs(written)), set(_arcs(kit))
-    for o, r in sorted(k_arcs - w_arcs):
+    w_pairs, k_pairs = {a[:2] for a in w_arcs}, {a[:2] for a in k_arcs}
+    for o, r in sorted(k_pairs - w_pairs):
         problems.append(f"{name}: the arc {r}->{o} of the kit is missing from the written library")
-    for o, r in sorted(w_arcs - k_arcs):
+    for o, r in sorted(w_pairs - k_pairs):
         problems.append(f"{name}: the written arc {r}->{o} is not in the kit's library")
-    for o, r in sorted(w_arcs & k_arcs):
-        try:
-            w_t = libread.arc_tables(written, o, r)
-        except libread.LibertyParseError as e:
-            raise GateFailed(f"{name} {r}->{o}: written library: {e}") from None
-        k_t = libread.arc_tables(kit, o, r)
-        if w_t["timing_sense"] != k_t["timing_sense"]:
-            problems.append(f"{name} {r}->{o}: timing_sense {w_t['timing_sense']!r}, the kit's is "
-                            f"{k_t['timing_sense']!r}")
-        for ty in TABLE_TYPES:
-            wt, kt = w_t[ty], k_t[ty]
-            where = f"{name} {r}->{o} {ty}"
-            _check_index("index_1", wt.index_1, kt.index_1, where)
-            _check_index("index_2", wt.index_2, kt.index_2, where)
-            for i in range(kt.values.shape[0]):
-                for j in range(kt.values.shape[1]):
-                    kv = float(kt.values[i, j])
-                    if kv == 0.0:
-                        raise CheckError(f"{where}[{i}][{j}]: the kit's value is 0, no relative error")
-                    entries.append(Entry(name, o, r, ty, i, j, float(wt.values[i, j]), kv))
+    for o, r in sorted(w_pairs & k_pairs):
+        ws = sorted(s for oo, rr, s in w_arcs if (oo, rr) == (o, r))
+        ks = sorted(s for oo, rr, s in k_arcs if (oo, rr) == (o, r))
+        if ws != ks:
+            problems.append(f"{name} {r}->{o}: timing_sense {', '.join(map(repr, ws))}, the kit's is "
+                            f"{', '.join(map(repr, ks))}")
+        two = len(ks) > 1
+        # one group on each side: its tables are compared whatever the senses (a wrong sense is a
+        # problem above); two: each sense with the kit's group of that sense
+        pairs = [(ws[0], ks[0])] if len(ws) == len(ks) == 1 else [(x, x) for x in sorted(set(ws) & set(ks))]
+        for w_sense, sense in pairs:
+            try:
+                w_t = libread.arc_tables(written, o, r, w_sense)
+            except libread.LibertyParseError as e:
+                raise GateFailed(f"{name} {r}->{o}: written library: {e}") from None
+            k_t = libread.arc_tables(kit, o, r, sense)
+            for ty in TABLE_TYPES:
+                wt, kt = w_t[ty], k_t[ty]
+                where = f"{name} {r}->{o}{' ' + sense if two else ''} {ty}"
+                rows = _check_index("index_1", wt.index_1, kt.index_1, where)
+                cols = _check_index("index_2", wt.index_2, kt.index_2, where)
+                for i in range(kt.values.shape[0]):
+                    for j in range(kt.values.shape[1]):
+                        kv = float(kt.values[i, j])
+                        if kv == 0.0:
+                            raise CheckError(f"{where}[{i}][{j}]: the kit's value is 0, no relative error")
+                        entries.append(Entry(name, o, r, ty, i, j, float(wt.values[rows[i], cols[j]]), kv,
+                                             sense if two else ""))
     for kp in kit.sub("pin"):
         if kp.attrs.get("direction") != "input":
             continue

@@ -1,12 +1,17 @@
 """Unseen-points gate (the specification, section 9: unseen_rel 5 %, unseen_abs 2 ps, the larger
 bound applies; limits.within_unseen).
 
-For each arc of a written cell, the written tables are looked up (bilinear, pohit.checks.interp)
-at a fixed list of (input slew, output load) points that lie off the table's grid in both axes,
-including the last interval of each axis, and compared with ngspice runs at the same points.
-The runs use a reference deck written apart from Pohit's characterisation decks
-(tests/cases/nldm_unseen_ref.sp: its own ramp source and measures) on the cell's extracted
-netlist. Per table type the worst point (largest error over its bound) must be within bound.
+For each timing group of a written cell (a non-unate pin has a positive_unate and a negative_unate
+group), the written tables are looked up (bilinear, pohit.checks.interp) at a fixed list of
+(input slew, output load) points that lie off the table's grid in both axes, including the last
+interval of each axis, and, on a refined grid (the specification, section 5), at the middle of every
+interval that the refinement made. Each is compared with the worst, per table type, of ngspice runs
+under every side vector of the group's sense that the cell's function gives (this module's own
+reading of the function, apart from pohit.timing.arcs). The runs use a reference deck written apart
+from Pohit's characterisation decks (tests/cases/nldm_unseen_ref.sp: its own ramp source and
+measures) on the cell's extracted netlist. Per table type the worst point (largest error over its
+bound) must be within bound. The written senses of each pin must be the function's, and each run
+must show its vector's sense.
 
 Input slew: a table's slew (index_1 and the transition values) times slew_derate_from_library is
 the time between the library's slew thresholds; the ramp's 0-100 % time is that divided by the
@@ -42,6 +47,15 @@ POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 MEASURES = ("v_out_start", "v_out_between", "v_out_stop", "t_in_1", "t_in_2", "t_out_1", "t_out_2",
             "t_lo_1", "t_hi_1", "t_lo_2", "t_hi_2")
 RAIL_FRACTION = 0.02      # an output counts as settled within 2 % of VDD of its rail
+# Time the output is given to settle after each input ramp ends: floor + a share of the ramp + a
+# time per pF of load (an RC of 10 kohm four times over is 40 ns/pF). A run that has not settled
+# within 2 % of a rail by the next edge or the end is refused as undecided (edges_from_measures),
+# never read. Each was 2 ns, 3 ramps and 60 ns/pF before fa_1 and mux2i_4 came in, whose runs
+# took 2 s each at that length.
+SETTLE_FLOOR_NS = 0.5
+SETTLE_PER_RAMP = 1.0
+SETTLE_NS_PER_PF = 40.0
+REF_STEPS = 20000         # the reference run's time step is its stop time / REF_STEPS (at least 1 ps)
 
 
 # --- library figures ------------------------------------------------------------------------
@@ -188,6 +202,22 @@ def eval_function(expr: str, values: dict) -> int:
     return v
 
 
+def sensitize_all(function: str, inputs: list, related: str) -> list[tuple[dict, str]]:
+    """Every assignment of the other inputs (counting in binary, first input the most significant)
+    under which the output follows `related`, each with 'positive_unate' or 'negative_unate'."""
+    others = [p for p in inputs if p != related]
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        lo = eval_function(function, {**side, related: 0})
+        hi = eval_function(function, {**side, related: 1})
+        if lo != hi:
+            out.append((side, "positive_unate" if hi > lo else "negative_unate"))
+    if not out:
+        raise CheckError(f"no input values make {function!r} follow {related}")
+    return out
+
+
 def sensitize(function: str, inputs: list, related: str) -> tuple[dict, str]:
     """(values of the other inputs, 'positive_unate' or 'negative_unate'): the first assignment
     of the other inputs (counting in binary, first input the most significant) under which the
@@ -221,8 +251,9 @@ class ArcRun:
 
 
 def reference_run(netlist, subckt: str, related: str, out_pin: str, side: dict, slew_s: float, load_F: float,
-                  fig: LibFigures, run_dir, kit=None, deck_path=REF_DECK) -> ArcRun:
-    """Run the reference deck for one arc at one point; the first input edge rises, the second falls."""
+                  fig: LibFigures, run_dir, kit=None, deck_path=REF_DECK, open_pins=()) -> ArcRun:
+    """Run the reference deck for one arc at one point, once with the input rising first and once
+    falling first (first_edges); open_pins: the cell's other outputs, left open."""
     from ..kit import load_kit
     kit = kit or load_kit()
     netlist = existing_file(netlist, "extracted netlist")
@@ -240,28 +271,51 @@ def reference_run(netlist, subckt: str, related: str, out_pin: str, side: dict, 
             nodes.append("vdd" if side[p] else "0")
         elif p in POWER_PORTS:
             nodes.append(POWER_PORTS[p])
+        elif p in open_pins:
+            nodes.append(f"open_{p.lower()}")        # another output of the cell, left open
         else:
-            raise CheckError(f"{subckt}: port {p} is neither an arc pin, a side input nor a supply")
+            raise CheckError(f"{subckt}: port {p} is neither an arc pin, a side input, another output nor a supply")
     ramp_ns = ramp_s(slew_s, fig) * 1e9
     load_pF = load_F * 1e12
-    settle_ns = 2.0 + 3.0 * ramp_ns + 60.0 * load_pF
+    settle_ns = SETTLE_FLOOR_NS + SETTLE_PER_RAMP * ramp_ns + SETTLE_NS_PER_PF * load_pF
     t_rise = 0.2
     t_fall = t_rise + ramp_ns + settle_ns
     t_end = t_fall + ramp_ns + settle_ns
     t_stop = t_end + 0.1
-    step_ns = max(0.001, t_stop / 20000.0)
-    deck = spice.render(template, models="\n".join(kit.model_lines("short")), netlist=str(netlist.resolve()),
-                        dut_nodes=" ".join(nodes), subckt=subckt, vdd=f"{vdd:g}",
-                        temp_C=f"{kit.conditions.temperature:g}", ramp_ns=f"{ramp_ns:.9g}",
-                        load_pF=f"{load_pF:.9g}", t_rise_ns=f"{t_rise:.9g}", t_fall_ns=f"{t_fall:.9g}",
-                        t_end_ns=f"{t_end:.9g}", t_stop_ns=f"{t_stop:.9g}", step_ns=f"{step_ns:.6g}",
-                        v_in_mid=f"{vdd * fig.input_pct / 100:.9g}", v_out_mid=f"{vdd * fig.output_pct / 100:.9g}",
-                        v_lo=f"{vdd * fig.slew_lo_pct / 100:.9g}", v_hi=f"{vdd * fig.slew_hi_pct / 100:.9g}")
-    try:
-        m = spice.run_deck(deck, run_dir, "unseen_ref", expect=MEASURES).only()
-    except spice.SpiceError as e:
-        raise CheckError(f"reference run of {subckt} {related}->{out_pin}: {e}") from None
-    return ArcRun(slew_s=slew_s, load_F=load_F, values=edges_from_measures(m, vdd, fig), sense=_sense(m, vdd))
+    step_ns = max(0.001, t_stop / REF_STEPS)
+    runs = []
+    for first, second in ((0.0, vdd), (vdd, 0.0)):
+        deck = spice.render(template, models="\n".join(kit.model_lines("short")), netlist=str(netlist.resolve()),
+                            dut_nodes=" ".join(nodes), subckt=subckt, vdd=f"{vdd:g}",
+                            temp_C=f"{kit.conditions.temperature:g}", ramp_ns=f"{ramp_ns:.9g}",
+                            load_pF=f"{load_pF:.9g}", t_rise_ns=f"{t_rise:.9g}", t_fall_ns=f"{t_fall:.9g}",
+                            t_end_ns=f"{t_end:.9g}", t_stop_ns=f"{t_stop:.9g}", step_ns=f"{step_ns:.6g}",
+                            v_first=f"{first:g}", v_second=f"{second:g}",
+                            v_in_mid=f"{vdd * fig.input_pct / 100:.9g}", v_out_mid=f"{vdd * fig.output_pct / 100:.9g}",
+                            v_lo=f"{vdd * fig.slew_lo_pct / 100:.9g}", v_hi=f"{vdd * fig.slew_hi_pct / 100:.9g}")
+        name = "unseen_ref" if first == 0.0 else "unseen_ref_falling_first"
+        try:
+            runs.append(spice.run_deck(deck, run_dir, name, expect=MEASURES).only())
+        except spice.SpiceError as e:
+            raise CheckError(f"reference run of {subckt} {related}->{out_pin}: {e}") from None
+    return ArcRun(slew_s=slew_s, load_F=load_F, values=first_edges(runs[0], runs[1], vdd, fig),
+                  sense=_sense(runs[0], vdd))
+
+
+def first_edges(m_rising: dict, m_falling: dict, vdd: float, fig: LibFigures) -> dict:
+    """Delays and transitions (s) by table type, each output edge from the run whose FIRST input
+    edge gave it: the rising input from the run that starts low, the falling input from the run
+    that starts high (each edge from the operating point). Each run must settle at its rails
+    (edges_from_measures) and the two must agree on the sense; CheckError otherwise."""
+    a = edges_from_measures(m_rising, vdd, fig)
+    b = edges_from_measures(m_falling, vdd, fig)
+    first_a = "fall" if _rail(m_rising["v_out_start"], vdd) == 1 else "rise"
+    first_b = "fall" if _rail(m_falling["v_out_start"], vdd) == 1 else "rise"
+    if first_a == first_b:
+        raise CheckError(f"the output's first edge is {first_a} whether the input first rises or falls: "
+                         f"undecided")
+    return {f"cell_{first_a}": a[f"cell_{first_a}"], f"{first_a}_transition": a[f"{first_a}_transition"],
+            f"cell_{first_b}": b[f"cell_{first_b}"], f"{first_b}_transition": b[f"{first_b}_transition"]}
 
 
 def _rail(v: float, vdd: float) -> int | None:
@@ -273,7 +327,13 @@ def _rail(v: float, vdd: float) -> int | None:
 
 
 def _sense(m: dict, vdd: float) -> str:
+    """The unateness a run shows from its output before the first input edge (the input is low
+    then): high for negative_unate, low for positive_unate; CheckError (undecided) when that
+    value is at neither rail (within RAIL_FRACTION of VDD of it)."""
     start = _rail(m["v_out_start"], vdd)
+    if start is None:
+        raise CheckError(f"output at {m['v_out_start']:.4g} V before the first input edge, at neither rail "
+                         f"(within {RAIL_FRACTION:.0%} of {vdd:g} V): sense undecided")
     return "negative_unate" if start == 1 else "positive_unate"
 
 
@@ -306,6 +366,29 @@ def unseen_points(index_1, index_2) -> list[tuple[float, float]]:
     return [(at(index_1, a, fa), at(index_2, b, fb)) for a, fa, b, fb in POINTS]
 
 
+def refined_points(index_1, index_2, kit_1, kit_2) -> list[tuple[float, float]]:
+    """The middle of every refined interval: an interval of the written axis whose two ends are not
+    both index values of the kit's grid. A refined slew interval is taken at the middle of the first
+    load interval, a refined load interval at the middle of the first slew interval (the light load
+    and the fast input, where the written tables' interpolation misses by most against its bound,
+    as the refinement probes of sky130_fd_sc_hd measured). [] when the written grid is the kit's.
+    CheckError when the written axis does not hold every kit value (it is then no refinement)."""
+    def refined(axis, kit_axis):
+        axis = [float(x) for x in axis]
+        for k in kit_axis:
+            if not any(abs(a - float(k)) <= 1e-6 * abs(float(k)) for a in axis):
+                raise CheckError(f"written index {axis} does not hold the kit's value {k}: not a refined kit grid")
+        kit = [float(k) for k in kit_axis]
+
+        def is_kit(a):
+            return any(abs(a - k) <= 1e-6 * abs(k) for k in kit)
+        return [0.5 * (axis[k] + axis[k + 1]) for k in range(len(axis) - 1)
+                if not (is_kit(axis[k]) and is_kit(axis[k + 1]))]
+    mid1 = 0.5 * (float(index_1[0]) + float(index_1[1]))
+    mid2 = 0.5 * (float(index_2[0]) + float(index_2[1]))
+    return [(x, mid2) for x in refined(index_1, kit_1)] + [(mid1, y) for y in refined(index_2, kit_2)]
+
+
 @dataclass(frozen=True)
 class UnseenPoint:
     cell: str
@@ -316,6 +399,7 @@ class UnseenPoint:
     model_s: float
     reference_s: float
     sense: str = ""         # the arc's timing_sense: it selects a wider bound's class, if any
+    vector: str = ""        # the side vector whose run gave the reference (the worst over the sense's vectors)
 
     @property
     def error_s(self) -> float:
@@ -343,7 +427,8 @@ class UnseenPoint:
         return limits.within_unseen(self.model_s, self.reference_s, self.table, self.sense)
 
     def where(self) -> str:
-        return (f"{self.cell} {self.arc} {self.table} at slew {self.slew_s * 1e12:.2f} ps, "
+        s = f" {self.sense}" if self.sense else ""
+        return (f"{self.cell} {self.arc}{s} {self.table} at slew {self.slew_s * 1e12:.2f} ps, "
                 f"load {self.load_F * 1e15:.3f} fF")
 
 
@@ -385,55 +470,113 @@ def markdown(points) -> str:
 
 # --- the gate ----------------------------------------------------------------------------------
 
+def _vtext(v: dict) -> str:
+    return " ".join(f"{k}={x}" for k, x in v.items()) or "(none)"
+
+
+def _pool(tasks: list, workers: int) -> list:
+    """Run the callables on `workers` threads (each drives one ngspice process at a time); results
+    in order; the first task's error (in task order) is raised after all have run."""
+    from concurrent.futures import ThreadPoolExecutor
+    if workers <= 1:
+        return [t() for t in tasks]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = [ex.submit(t) for t in tasks]
+    out = []
+    for f in futs:
+        out.append(f.result())
+    return out
+
+
 def compare_arc(liberty_path, cell: str, out_pin: str, related: str, netlist, run_dir, kit=None,
-                deck_path=REF_DECK) -> list[UnseenPoint]:
-    """UnseenPoints of one arc: the written tables at the fixed points against reference runs."""
+                deck_path=REF_DECK, sense: str | None = None, kit_axes=None, workers: int = 1) -> list[UnseenPoint]:
+    """UnseenPoints of one timing group (related -> out_pin, of `sense` when the pin has two): its
+    written tables at the fixed points (and, with kit_axes = (kit index_1, kit index_2), at the
+    middle of every refined interval) against the worst, per table type, of reference runs under
+    every side vector of the group's sense that the function gives. The written senses of the pin
+    must be the function's; each run must show its vector's sense."""
     liberty_path = existing_file(liberty_path, "written Liberty")
     fig = library_figures(liberty_path)
     try:
         group = libread.read_cell(liberty_path, cell)
-        tables = libread.arc_tables(group, out_pin, related)
+        written = libread.arc_groups(group, out_pin, related)
     except libread.LibertyParseError as e:
         raise GateFailed(f"{cell} {related}->{out_pin}: {e}") from None
     inputs = [p.name for p in group.sub("pin") if p.attrs.get("direction") == "input"]
     function = group.one("pin", out_pin).attrs.get("function")
     if not function:
         raise CheckError(f"{cell} pin {out_pin} has no function")
-    side, sense = sensitize(function, inputs, related)
-    if tables["timing_sense"] != sense:
-        raise GateFailed(f"{cell} {related}->{out_pin}: timing_sense {tables['timing_sense']!r}, its function "
-                         f"{function!r} gives {sense!r}")
+    vectors = sensitize_all(function, inputs, related)
+    f_senses = sorted({s for _, s in vectors})
+    w_senses = sorted(g["timing_sense"] for g in written)
+    if w_senses != f_senses:
+        raise GateFailed(f"{cell} {related}->{out_pin}: timing_sense {', '.join(map(repr, w_senses))}, its function "
+                         f"{function!r} gives {', '.join(map(repr, f_senses))}")
+    if sense is None:
+        if len(written) != 1:
+            raise CheckError(f"{cell} {related}->{out_pin} has {len(written)} timing groups: name the sense")
+        sense = written[0]["timing_sense"]
+    tables = libread.arc_tables(group, out_pin, related, sense)
     grid = tables["cell_rise"]
     for t in TABLE_TYPES:
         if (list(tables[t].index_1), list(tables[t].index_2)) != (list(grid.index_1), list(grid.index_2)):
             raise CheckError(f"{cell} {related}->{out_pin}: {t} has another grid than cell_rise")
+    pts = unseen_points(grid.index_1, grid.index_2)
+    if kit_axes is not None:
+        pts += refined_points(grid.index_1, grid.index_2, *kit_axes)
+    mine = [v for v, s in vectors if s == sense]
+    others = [p.name for p in group.sub("pin") if p.attrs.get("direction") == "output" and p.name != out_pin]
+    tag = f"{related}_{out_pin}_{sense[:3]}"
+    tasks = []
+    for k, (x1, x2) in enumerate(pts):
+        for m, v in enumerate(mine):
+            tasks.append(lambda x1=x1, x2=x2, v=v, k=k, m=m: reference_run(
+                netlist, cell, related, out_pin, v, x1 * fig.time_s, x2 * fig.cap_F, fig,
+                Path(run_dir) / f"{tag}_p{k}_v{m}", kit=kit, deck_path=deck_path, open_pins=others))
+    runs = _pool(tasks, workers)
     out = []
-    for k, (x1, x2) in enumerate(unseen_points(grid.index_1, grid.index_2)):
-        slew_s, load_F = x1 * fig.time_s, x2 * fig.cap_F
-        run = reference_run(netlist, cell, related, out_pin, side, slew_s, load_F, fig,
-                            Path(run_dir) / f"{related}_{out_pin}_p{k}", kit=kit, deck_path=deck_path)
-        if run.sense != sense:
-            raise GateFailed(f"{cell} {related}->{out_pin}: the reference run is {run.sense}, the function gives {sense}")
+    for k, (x1, x2) in enumerate(pts):
+        mine_runs = runs[k * len(mine):(k + 1) * len(mine)]
+        for v, run in zip(mine, mine_runs):
+            if run.sense != sense:
+                raise GateFailed(f"{cell} {related}->{out_pin}: the reference run under {_vtext(v)} is {run.sense}, "
+                                 f"the function gives {sense}")
         for t in TABLE_TYPES:
+            m = max(range(len(mine)), key=lambda i: mine_runs[i].values[t])
             model = bilinear(tables[t], x1, x2) * fig.time_s
-            out.append(UnseenPoint(cell, f"{related}->{out_pin}", t, slew_s, load_F, model, run.values[t], sense))
+            out.append(UnseenPoint(cell, f"{related}->{out_pin}", t, x1 * fig.time_s, x2 * fig.cap_F, model,
+                                   mine_runs[m].values[t], sense, _vtext(mine[m])))
     return out
 
 
-def compare_cell(liberty_path, cell: str, netlist, run_dir, kit=None, deck_path=REF_DECK) -> list[UnseenPoint]:
-    """UnseenPoints of every arc of `cell` in the written library."""
+def kit_axes_of(kit, cell: str, out_pin: str, related: str):
+    """(index_1, index_2) of the kit's own tables of an arc (its grid only, never its values)."""
+    g = libread.read_cell(kit.reference_liberty, cell)
+    groups = libread.arc_groups(g, out_pin, related)
+    if not groups:
+        raise CheckError(f"{cell} {related}->{out_pin}: not an arc of the kit's Liberty")
+    return groups[0]["cell_rise"].index_1, groups[0]["cell_rise"].index_2
+
+
+def compare_cell(liberty_path, cell: str, netlist, run_dir, kit=None, deck_path=REF_DECK,
+                 refined: bool = False, workers: int = 1) -> list[UnseenPoint]:
+    """UnseenPoints of every timing group of `cell` in the written library (refined=True: also at
+    the middle of every refined interval against the kit's grid, which needs `kit`)."""
     group = libread.read_cell(existing_file(liberty_path, "written Liberty"), cell)
     pts = []
     for pin in group.sub("pin"):
         for t in pin.sub("timing"):
-            pts += compare_arc(liberty_path, cell, pin.name, t.attrs.get("related_pin", ""), netlist,
-                               run_dir, kit=kit, deck_path=deck_path)
+            rel = t.attrs.get("related_pin", "")
+            axes = kit_axes_of(kit, cell, pin.name, rel) if refined else None
+            pts += compare_arc(liberty_path, cell, pin.name, rel, netlist, run_dir, kit=kit, deck_path=deck_path,
+                               sense=t.attrs.get("timing_sense", ""), kit_axes=axes, workers=workers)
     if not pts:
         raise CheckError(f"{cell}: no timing arc in the written library")
     return pts
 
 
-def check(liberty_path, cells, run_dir, kit=None, netlists: dict | None = None, deck_path=REF_DECK) -> list[UnseenPoint]:
+def check(liberty_path, cells, run_dir, kit=None, netlists: dict | None = None, deck_path=REF_DECK,
+          refined: bool = False, workers: int = 1) -> list[UnseenPoint]:
     """The gate over `cells` (names as in the library); netlists maps a cell to its extracted
     netlist, else the cell is extracted (and LVS-checked) into run_dir. GateFailed on a miss."""
     from ..extract import extract_and_lvs
@@ -444,7 +587,8 @@ def check(liberty_path, cells, run_dir, kit=None, netlists: dict | None = None, 
         net = (netlists or {}).get(c)
         if net is None:
             net = extract_and_lvs(kit, c, Path(run_dir) / c / "extract").rc_netlist
-        pts += compare_cell(liberty_path, c, net, Path(run_dir) / c, kit=kit, deck_path=deck_path)
+        pts += compare_cell(liberty_path, c, net, Path(run_dir) / c, kit=kit, deck_path=deck_path,
+                            refined=refined, workers=workers)
     fails = judge(pts)
     if fails:
         raise GateFailed("unseen-points gate failed:\n  " + "\n  ".join(fails))

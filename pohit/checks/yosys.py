@@ -9,12 +9,21 @@ It fails unless:
   - at least one cell with two inputs was used: Yosys's abc maps nothing with fewer than three
     cell classes or without a two-input gate (the specification, section 5), so a library of an
     inverter, a three-input gate and a buffer must not pass, whatever abc makes of it;
+  - when `must_use` names cells (full names or base names such as nor3_2), the mapped netlist
+    holds at least one of them: a library that lacks the cells a design was chosen to exercise
+    fails even where abc maps the design onto the remaining cells;
   - `stat -liberty` reports the same cells and a chip area;
   - a second yosys run proves the mapped netlist equivalent to the design (miter and SAT, with
     the cells' functions read from the same library).
+
+DESIGN_SIX (pohit/checks/mux_nor_aoi.v) is the design that exercises the written cells beyond the
+inverter, two-input gate and buffer; DESIGN_SIX_MUST_USE names the cells its mapping must use
+(one of them at least). fa_1 is not among them: Yosys's abc leaves cells with two outputs out of
+the cells it maps onto.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import os
 import re
@@ -27,6 +36,8 @@ from .. import libread
 from . import CheckError, existing_file, tool
 
 ADDER2 = Path(__file__).with_name("adder2.v")
+DESIGN_SIX = Path(__file__).with_name("mux_nor_aoi.v")
+DESIGN_SIX_MUST_USE = ("sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__a2bb2oi_1", "sky130_fd_sc_hd__mux2i_4")
 
 
 @dataclass(frozen=True)
@@ -36,6 +47,7 @@ class MapResult:
     area: float                    # stat -liberty's chip area
     warnings: tuple = field(default=())
     mapped_verilog: Path | None = None
+    must_use_used: tuple = field(default=())   # cells of `must_use` the mapping holds
 
 
 def library_cells(liberty_path: Path) -> dict:
@@ -121,6 +133,33 @@ def judge_mapping(used: dict, lib_cells: dict) -> tuple:
     return two
 
 
+def _must_use_names(must_use) -> tuple:
+    names = (must_use,) if isinstance(must_use, str) else tuple(must_use)
+    if any(not isinstance(n, str) or not n.strip() for n in names):
+        raise CheckError(f"must_use holds a name that is not a cell name: {names!r}")
+    return names
+
+
+def _names_cell(name: str, cell: str) -> bool:
+    """A full cell name, or a base name (nor3_2) matching the part after the library's `__`."""
+    return cell == name or ("__" not in name and cell.endswith("__" + name))
+
+
+def judge_must_use(used: dict, lib_cells: dict, must_use) -> tuple:
+    """The cells of the mapping that `must_use` names (sorted); CheckError naming them when the
+    mapping holds none of them. An empty `must_use` asks for nothing and returns ()."""
+    names = _must_use_names(must_use)
+    if not names:
+        return ()
+    hit = tuple(sorted(c for c in used if used[c] > 0 and any(_names_cell(n, c) for n in names)))
+    if not hit:
+        absent = [n for n in names if not any(_names_cell(n, c) for c in lib_cells)]
+        note = f"; not in the library: {absent}" if absent else ""
+        raise CheckError(f"the mapped netlist uses none of the cells it must use {list(names)}{note} "
+                         f"(mapped cells: {dict(used)})")
+    return hit
+
+
 def prove_equivalent(design, mapped_verilog, liberty_path, run_dir, top: str) -> None:
     """Prove with yosys (miter and SAT, cell functions from the library) that the mapped netlist
     computes what the design does; CheckError if the proof is not found."""
@@ -143,8 +182,25 @@ def prove_equivalent(design, mapped_verilog, liberty_path, run_dir, top: str) ->
         raise CheckError("yosys did not prove the mapped netlist equivalent to the design")
 
 
-def map_check(liberty_path, design_verilog=ADDER2, run_dir=".", top: str | None = None) -> MapResult:
-    """Map `design_verilog` onto the library at `liberty_path` in run_dir; raise CheckError on a miss."""
+def _abc_copy(lib: Path, run_dir: Path) -> Path:
+    """A copy of the library named by its content, for `abc -liberty`. Yosys keeps the library it
+    converts for abc in a cache under /tmp found by the file's path and reused while the file is
+    not newer than the cache entry (seen with Yosys 0.69: a library rewritten at the same path
+    within the same second was mapped with the cells of the old one); a name that changes with
+    the content keeps a rewritten library from being mapped with an earlier one's cells."""
+    data = lib.read_bytes()
+    copy = run_dir / f"abc_{hashlib.sha256(data).hexdigest()[:16]}.lib"
+    if not copy.is_file() or copy.read_bytes() != data:
+        copy.write_bytes(data)
+    return copy
+
+
+def map_check(liberty_path, design_verilog=ADDER2, run_dir=".", top: str | None = None,
+              must_use=()) -> MapResult:
+    """Map `design_verilog` onto the library at `liberty_path` in run_dir; raise CheckError on a miss.
+    `must_use`: cell names (full, or base names such as nor3_2) of which the mapping must hold at
+    least one; empty asks for nothing beyond the other rules."""
+    names = _must_use_names(must_use)
     lib = existing_file(Path(liberty_path).resolve(), "Liberty file")
     design = existing_file(Path(design_verilog).resolve(), "design")
     top = top or _top_module(design)
@@ -154,10 +210,11 @@ def map_check(liberty_path, design_verilog=ADDER2, run_dir=".", top: str | None 
     mapped_v, mapped_json = run_dir / "mapped.v", run_dir / "mapped.json"
     for p in (mapped_v, mapped_json):
         p.unlink(missing_ok=True)
+    abc_lib = _abc_copy(lib, run_dir)
     script = run_dir / "map.ys"
     script.write_text(f"read_verilog {_path(design)}\n"
                       f"synth -flatten -top {top}\n"
-                      f"abc -liberty {_path(lib)}\n"
+                      f"abc -liberty {_path(abc_lib)}\n"
                       f"opt_clean\n"
                       f"stat -liberty {_path(lib)}\n"
                       f"write_json {_path(mapped_json)}\n"
@@ -174,6 +231,7 @@ def map_check(liberty_path, design_verilog=ADDER2, run_dir=".", top: str | None 
     if internal:
         raise CheckError(f"cells left unmapped by abc: {internal}")
     two = judge_mapping(dict(used), lib_cells)
+    hit = judge_must_use(dict(used), lib_cells, names)
     stat_cells, area = parse_stat(log, top)
     if stat_cells != dict(used):
         raise CheckError(f"stat -liberty reports {stat_cells}, the netlist holds {dict(used)}")
@@ -182,4 +240,5 @@ def map_check(liberty_path, design_verilog=ADDER2, run_dir=".", top: str | None 
     prove_equivalent(design, mapped_v, lib, run_dir, top)
     warnings = tuple(dict.fromkeys(ln.strip() for ln in log.splitlines()
                                    if "Warning" in ln and "network is combinational" not in ln))
-    return MapResult(cells=dict(used), two_input_cells=two, area=area, warnings=warnings, mapped_verilog=mapped_v)
+    return MapResult(cells=dict(used), two_input_cells=two, area=area, warnings=warnings, mapped_verilog=mapped_v,
+                     must_use_used=hit)

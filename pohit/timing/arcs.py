@@ -7,8 +7,12 @@ and derives for every input -> output pair:
 - timing_sense: positive_unate when the output never falls as the input rises (with the other
   inputs held), negative_unate when it never rises, non_unate when both happen under different
   side-input vectors;
-- the side-input vectors that make the output sensitive to the input, and one chosen vector
-  (the first in binary order over the other inputs in pin order) at which the arc is simulated.
+- the side-input vectors that make the output sensitive to the input, each with the sense of the
+  output's response, and one chosen vector (the first in binary order over the other inputs in pin
+  order);
+- its timing groups (groups()): one for a unate arc; for a non-unate one a positive_unate and a
+  negative_unate group, as the kit's Liberty writes them (the specification, section 5), each
+  holding the sensitising vectors of its own sense, all of which are simulated.
 
 Liberty function syntax handled: identifiers, the constants 0 and 1, ! (prefix NOT), ' (postfix
 NOT), ^ (XOR), & and * (AND), | and + (OR), parentheses. Inversion binds first, then XOR, then
@@ -195,7 +199,33 @@ class Arc:
     timing_sense: str
     side_inputs: dict                       # the chosen vector: {other input: 0 or 1}
     # every sensitising side vector with the sense of the output's response to a rising input
-    sensitising: tuple = field(default=())  # ((frozen vector items, POSITIVE or NEGATIVE), ...)
+    sensitising: tuple = field(default=())  # ((vector items in pin order, POSITIVE or NEGATIVE), ...)
+
+    @property
+    def key(self) -> tuple:
+        """(related_pin, out_pin, timing_sense): one timing group of a written library."""
+        return (self.related_pin, self.out_pin, self.timing_sense)
+
+    def vectors(self) -> list:
+        """Every sensitising side vector of this arc's own sense ({pin: 0 or 1}, binary order).
+        A non-unate arc has two senses: take its groups() first."""
+        if self.timing_sense == NON_UNATE:
+            raise FunctionError(f"arc {self.related_pin}->{self.out_pin} is non_unate: its groups() hold "
+                                f"the vectors of each sense")
+        got = [dict(v) for v, s in self.sensitising if s == self.timing_sense]
+        return got or [dict(self.side_inputs)]
+
+    def groups(self) -> list:
+        """The arc's timing groups: itself when unate; for a non-unate arc a positive_unate and a
+        negative_unate group, each with its own sense's vectors and the first of them chosen."""
+        if self.timing_sense != NON_UNATE:
+            return [self]
+        out = []
+        for sense in (POSITIVE, NEGATIVE):
+            sens = tuple((v, s) for v, s in self.sensitising if s == sense)
+            out.append(Arc(related_pin=self.related_pin, out_pin=self.out_pin, timing_sense=sense,
+                           side_inputs=dict(sens[0][0]), sensitising=sens))
+        return out
 
     def output_edge(self, input_edge: str) -> str:
         """'rise' or 'fall' of the output for an input edge 'rise' or 'fall' (unate arcs only)."""
@@ -248,7 +278,7 @@ def derive_arcs(outputs: dict, inputs: list) -> list:
                 continue
             chosen = dict(sens[0][0])
             arcs.append(Arc(related_pin=pin, out_pin=out_pin, timing_sense=sense, side_inputs=chosen,
-                            sensitising=tuple((tuple(sorted(v.items())), s) for v, s in sens)))
+                            sensitising=tuple((tuple(v.items()), s) for v, s in sens)))
     return arcs
 
 
@@ -257,7 +287,12 @@ class CellLogic:
     cell: str                 # full cell name
     inputs: list              # input pins in the kit Liberty's order
     outputs: dict             # {output pin: Expr}
-    arcs: list
+    arcs: list                # one per (input, output) pair the function depends on
+
+    @property
+    def groups(self) -> list:
+        """Every timing group of the cell (Arc.groups of each arc, in arc order)."""
+        return [g for a in self.arcs for g in a.groups()]
 
 
 def cell_logic(liberty: Path, cell: str) -> CellLogic:

@@ -1,5 +1,12 @@
 """NLDM timing of a cell by ngspice: cell_rise, cell_fall, rise_transition, fall_transition of every
-arc on the kit's own index grid, and the input pins' capacitance (the specification, section 5).
+timing group on the kit's own index grid (refined where bilinear interpolation on it misses the
+unseen bound, pohit.timing.grid), and the input pins' capacitance (the specification, section 5).
+
+Timing groups (pohit.timing.arcs): one per unate arc; a non-unate pin gets a positive_unate and a
+negative_unate group, as the kit writes them. Every sensitising side vector of a group's sense is
+run at every grid point, and the group's tables are the entry-wise worst over them
+(WORST_OVER_VECTORS, "max"); each group keeps every vector's own tables, the vector that gave each
+table's worst entries and the largest spread between vectors.
 
 Method (the kit Liberty's own conventions, read from its header; see kit_thresholds()):
 - driver: an ideal linear ramp over the full rail whose slew_lower..slew_upper threshold time
@@ -15,7 +22,8 @@ Only the kit Liberty's GRID (index_1 in ns, index_2 in pF of each arc's table), 
 pin directions and output functions are read; no value of its tables is used here.
 
 Input pin capacitance: the ramp drives the pin at the mid-grid slew (index_1[3]) with the
-output loaded by the mid-grid load (index_2[3]) and the side inputs at their sensitising values;
+output loaded by the mid-grid load (index_2[3]) and the side inputs at the first sensitising vector
+of the first timing group the pin drives;
 the driver's current integrated over the whole ramp (0 %..100 %), divided by the full swing VDD,
 gives rise_capacitance (rising input) and fall_capacitance (falling input); capacitance is their
 mean.
@@ -34,7 +42,7 @@ import os
 import re
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -42,7 +50,7 @@ import numpy as np
 from .. import libread
 from ..kit import Kit, KitError
 from ..spice import SpiceError, deck_template, render, run_deck
-from .arcs import NON_UNATE, Arc, CellLogic, cell_logic
+from .arcs import Arc, CellLogic, cell_logic
 
 TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -52,15 +60,24 @@ R_WEAK_KOHM = 3.0            # drive guessed for the first stop time (checked by
                              # that has not settled runs again with twice the stop time)
 R_STRONG_KOHM = 0.3          # drive guessed strong, for the first step (checked against the edge)
 TAU_FLOOR_NS = 0.02          # added to the guessed RC so tiny loads still get a settling tail
+EDGE_FLOOR_NS = 0.02         # least output edge guessed for the first step (checked against the
+                             # measured edge: a faster edge runs again with a finer step)
 STOP_TAUS = 4.0              # first stop time: ramp end + STOP_TAUS weak RC + STOP_MARGIN_NS
 STOP_MARGIN_NS = 0.2
-STEP_DIVISOR = 40            # step = shortest edge / STEP_DIVISOR (at 400 instead, the full 7x7
-                             # tables of inv_1 and clkbuf_8 moved by at most 0.08 %)
+STEP_DIVISOR = 20            # first step = shortest guessed edge / STEP_DIVISOR. Earlier settings (a
+                             # 5 ps edge floor, STEP_DIVISOR 40) took 69 s for nor3_2's 7x7 grid on
+                             # 2 workers; a 20 ps floor and 30 took 31 s, its tables within 0.16 %
+                             # (0.12 ps) of the earlier ones. At 400 instead of 40, the 7x7 tables of
+                             # inv_1 and clkbuf_8 moved by at most 0.08 %. (A weak drive of 8 kohm
+                             # saved reruns on nor3_2 but made mux2i_4's large loads run far longer;
+                             # a stop time learned from each group's first vector saved fa_1's
+                             # reruns but took longer in all, 560 s against 399 s: neither is kept.)
+STEP_RERUN_DIVISOR = 30      # a point whose step was too coarse runs again at its edge / this
 STEP_DIVISOR_CHECK = 20      # a point passes when step <= shortest edge / STEP_DIVISOR_CHECK
 MIN_STEP_NS = 1e-5           # 0.01 ps
 SETTLE_FRACTION = 0.02       # output within 2 % of VDD of its rail at the start and the end
 MAX_ATTEMPTS = 4             # runs of one point in all
-POINTS_PER_DECK = 7          # grid points per ngspice process
+POINTS_PER_DECK = 14         # grid points per ngspice process (each loads the models once, about 0.25 s)
 CAP_INDEX = 3                # the mid-grid index (of 7) for the pin capacitance run
 
 
@@ -73,17 +90,29 @@ class TimingError(Exception):
 # ---------------------------------------------------------------------------------------------
 @dataclass
 class ArcTiming:
+    """One timing group: an arc of one sense (a non-unate pin has a positive_unate and a
+    negative_unate group), its tables the entry-wise worst over that sense's side vectors."""
     related_pin: str
     out_pin: str
-    timing_sense: str
-    side_inputs: dict                       # {pin: 0 or 1} held during the arc's runs
-    index_1_ns: np.ndarray                  # input_net_transition
+    timing_sense: str                       # positive_unate or negative_unate
+    side_inputs: dict                       # the first sensitising vector of the group's sense
+    index_1_ns: np.ndarray                  # input_net_transition (the kit's, plus added points)
     index_2_pF: np.ndarray                  # total_output_net_capacitance
     tables: dict                            # {cell_rise, cell_fall, rise_transition, fall_transition: ndarray ns}
-    failed: str = ""                        # why the arc has no complete tables ("" when it has)
+    failed: str = ""                        # why the group has no complete tables ("" when it has)
+    vectors: list = field(default_factory=list)       # every side vector run ({pin: 0/1}, binary order)
+    per_vector: dict = field(default_factory=dict)    # {vector text: {table type: ndarray ns}}
+    worst_from: dict = field(default_factory=dict)    # {table type: {vector text: entries it gave}}
+    spread_ns: dict = field(default_factory=dict)     # {table type: (largest spread ns, slew ns, load pF)}
+    kit_index: tuple = ()                   # (rows, cols) of the kit's own index values in this grid
+    refinement: dict = field(default_factory=dict)    # what the grid refinement ran and added
 
     @property
     def key(self) -> tuple:
+        return (self.related_pin, self.out_pin, self.timing_sense)
+
+    @property
+    def pair(self) -> tuple:
         return (self.related_pin, self.out_pin)
 
 
@@ -93,16 +122,49 @@ class CellTiming:
     area_um2: float
     pins: dict                              # {input pin: {capacitance, rise_capacitance, fall_capacitance} pF}
     outputs: dict                           # {output pin: function (Liberty syntax)}
-    arcs: list                              # [ArcTiming]
+    arcs: list                              # [ArcTiming], one per timing group
     pg_pins: dict = field(default_factory=dict)   # {pin: pg_type} of the kit's cell
     failed: list = field(default_factory=list)    # reasons for anything not measured
     info: dict = field(default_factory=dict)      # run facts: workers, wall time, points, reruns
 
-    def arc(self, related_pin: str, out_pin: str) -> ArcTiming:
-        got = [a for a in self.arcs if a.key == (related_pin, out_pin)]
+    def arc(self, related_pin: str, out_pin: str, timing_sense: str | None = None) -> ArcTiming:
+        """The timing group related_pin -> out_pin (of that sense, when the pin has two)."""
+        got = [a for a in self.arcs if a.pair == (related_pin, out_pin)
+               and (timing_sense is None or a.timing_sense == timing_sense)]
         if len(got) != 1:
-            raise TimingError(f"{self.cell}: {len(got)} arcs {related_pin}->{out_pin}")
+            raise TimingError(f"{self.cell}: {len(got)} timing groups {related_pin}->{out_pin}"
+                              + (f" {timing_sense}" if timing_sense else ""))
         return got[0]
+
+
+# ---------------------------------------------------------------------------------------------
+# the worst over side vectors
+# ---------------------------------------------------------------------------------------------
+# A group's table is made from its vectors' tables by one named criterion, as CharLib passes
+# "max" or "average": here the entry-wise greatest (the worst, the specification, section 5).
+WORST_OVER_VECTORS = "max"
+CRITERIA = ("max", "average")
+
+
+def vector_text(v: dict) -> str:
+    return " ".join(f"{k}={x}" for k, x in v.items()) or "(none)"
+
+
+def worst_over_vectors(tables: dict, criterion: str = WORST_OVER_VECTORS) -> tuple[np.ndarray, list]:
+    """(table, which) from {vector text: table} of one table type, all of one shape.
+
+    criterion "max": each entry the greatest over the vectors, `which` the vector text that gave
+    it (the first of equal ones, in the given order); "average": their mean, `which` all None."""
+    if criterion not in CRITERIA:
+        raise TimingError(f"criterion {criterion!r}: use one of {CRITERIA}")
+    if not tables:
+        raise TimingError("no vector's table to take the worst of")
+    names = list(tables)
+    stack = np.stack([np.asarray(tables[n], dtype=float) for n in names])
+    if criterion == "average":
+        return stack.mean(axis=0), [[None] * stack.shape[2] for _ in range(stack.shape[1])]
+    k = np.argmax(stack, axis=0)
+    return np.take_along_axis(stack, k[None], axis=0)[0], [[names[x] for x in row] for row in k]
 
 
 # ---------------------------------------------------------------------------------------------
@@ -182,14 +244,17 @@ def pg_pins(kit: Kit, cell: str) -> dict:
 
 
 def kit_grid(kit: Kit, cell: str, related_pin: str, out_pin: str) -> tuple[np.ndarray, np.ndarray]:
-    """(index_1 ns, index_2 pF) of the kit's tables of one arc; the four tables must share them.
-    Only the grid is taken, never the values."""
+    """(index_1 ns, index_2 pF) of the kit's tables of one arc; the tables of all its timing groups
+    must share them. Only the grid is taken, never the values."""
     g = libread.read_cell(kit.reference_liberty, kit.cell_name(cell))
-    tabs = libread.arc_tables(g, out_pin, related_pin)
-    i1, i2 = tabs["cell_rise"].index_1, tabs["cell_rise"].index_2
-    for k in TABLE_TYPES:
-        if not (np.array_equal(tabs[k].index_1, i1) and np.array_equal(tabs[k].index_2, i2)):
-            raise TimingError(f"{cell} {related_pin}->{out_pin}: the kit's {k} has another grid than cell_rise")
+    groups = libread.arc_groups(g, out_pin, related_pin)
+    if not groups:
+        raise TimingError(f"{cell}: the kit's Liberty has no timing group {related_pin}->{out_pin}")
+    i1, i2 = groups[0]["cell_rise"].index_1, groups[0]["cell_rise"].index_2
+    for tabs in groups:
+        for k in TABLE_TYPES:
+            if not (np.array_equal(tabs[k].index_1, i1) and np.array_equal(tabs[k].index_2, i2)):
+                raise TimingError(f"{cell} {related_pin}->{out_pin}: the kit's {k} has another grid than cell_rise")
     return i1.copy(), i2.copy()
 
 
@@ -229,7 +294,7 @@ def first_point(label, i, j, slew_ns, load_pF, th, cap_window=False) -> Point:
     """A point with its first stop time and step (see the constants above)."""
     ramp = _ramp_ns(slew_ns, th)
     tau_weak = R_WEAK_KOHM * load_pF + TAU_FLOOR_NS
-    tr_strong = R_STRONG_KOHM * load_pF * math.log(4.0) + TAU_FLOOR_NS / 4
+    tr_strong = R_STRONG_KOHM * load_pF * math.log(4.0) + EDGE_FLOOR_NS
     tstop = T0_NS + ramp + STOP_TAUS * tau_weak + STOP_MARGIN_NS
     step = max(min(ramp, tr_strong) / STEP_DIVISOR, MIN_STEP_NS)
     return Point(label, i, j, slew_ns, load_pF, tstop, step, cap_window)
@@ -351,7 +416,7 @@ def check_point(p: Point, meas: dict, out_edge: str, th: dict, vdd: float) -> tu
         if p.step_ns > edge_ns / STEP_DIVISOR_CHECK:
             reason = f"step {p.step_ns:.3g} ns > 1/{STEP_DIVISOR_CHECK} of the shortest edge {edge_ns:.3g} ns"
             nxt = Point(p.label, p.i, p.j, p.slew_ns, p.load_pF, p.tstop_ns,
-                        max(edge_ns / STEP_DIVISOR, MIN_STEP_NS), p.cap_window, p.attempt + 1)
+                        max(edge_ns / STEP_RERUN_DIVISOR, MIN_STEP_NS), p.cap_window, p.attempt + 1)
         else:
             return "", None
     if nxt.attempt > MAX_ATTEMPTS:
@@ -395,33 +460,166 @@ def default_workers() -> int:
     return max(1, min(os.cpu_count() or 1, 2))
 
 
+def job_cost(job) -> float:
+    """A job's expected cost: the time steps its points take (stop time / step, summed)."""
+    return sum(p.tstop_ns / p.step_ns for p in getattr(job, "points", ()))
+
+
 def _pool(jobs: list, workers: int, run_dir: Path, fn) -> list:
     """Run jobs on `workers` threads (each drives one ngspice process at a time), each worker in
-    its own run folder run_dir/w<k>, the jobs dealt to workers in a fixed round-robin order."""
-    shares = [jobs[k::workers] for k in range(workers)]
+    its own run folder run_dir/w<k>. A worker takes the next job from one queue, the costliest
+    first (job_cost), so that no worker is left with the long ones at the end; which worker runs
+    a job changes only the folder its deck lies in, never its result. Results come back in the
+    order of `jobs`; the first error (in that order) is raised after every job has run."""
+    import queue
+    import threading
+    order = sorted(range(len(jobs)), key=lambda i: (-job_cost(jobs[i]), i))
+    q: queue.Queue = queue.Queue()
+    for i in order:
+        q.put(i)
+    results: list = [None] * len(jobs)
+    errors: dict = {}
+    lock = threading.Lock()
 
     def work(k):
         d = run_dir / f"w{k}"
-        return [(job, fn(job, d)) for job in shares[k]]
+        while True:
+            try:
+                i = q.get_nowait()
+            except queue.Empty:
+                return
+            try:
+                r = fn(jobs[i], d)
+                with lock:
+                    results[i] = (jobs[i], r)
+            except BaseException as e:          # kept, raised below in job order
+                with lock:
+                    errors[i] = e
 
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        out = list(ex.map(work, range(workers)))
-    return [x for share in out for x in share]
+        list(ex.map(work, range(workers)))
+    if errors:
+        raise errors[min(errors)]
+    return results
+
+
+def _grid_selection(i1, i2, rows, cols) -> tuple[list, list]:
+    ri = list(range(len(i1))) if rows is None else list(rows)
+    cj = list(range(len(i2))) if cols is None else list(cols)
+    if (not ri or not cj or max(ri) >= len(i1) or max(cj) >= len(i2) or min(ri + cj) < 0
+            or ri != sorted(set(ri)) or cj != sorted(set(cj))):
+        raise TimingError(f"grid selection rows={rows} cols={cols}: not increasing indices inside the "
+                          f"{len(i1)}x{len(i2)} grid")
+    return ri, cj
+
+
+class _Sweeper:
+    """Runs (group, vector, input edge, [(slew ns, load pF)]) requests on the worker pool and keeps
+    every point's result, so that no point runs twice."""
+
+    def __init__(self, kit, cell, netlist, th, pg, inputs, outputs, run_dir, workers, points_per_deck):
+        self.kit, self.cell, self.netlist, self.th, self.pg = kit, cell, netlist, th, pg
+        self.inputs, self.outputs, self.run_dir, self.workers = inputs, outputs, run_dir, workers
+        self.points_per_deck = points_per_deck
+        self.store: dict = {}          # (group key, vector text, edge) -> {(slew, load): (meas, reason, attempts)}
+        self.log: list = []
+        self.points = self.reruns = self.decks = 0
+        self.rounds = 0
+
+    def run(self, requests: list) -> int:
+        """Run the points not yet run; returns how many ran."""
+        self.rounds += 1
+        jobs, n = [], 0
+        for group, vector, edge, pts in requests:
+            have = self.store.setdefault((group.key, vector_text(vector), edge), {})
+            todo = [p for p in dict.fromkeys((float(x), float(y)) for x, y in pts) if p not in have]
+            if not todo:
+                continue
+            varc = replace(group, side_inputs=dict(vector))
+            made = [first_point(f"p{k}", k, 0, x, y, self.th) for k, (x, y) in enumerate(todo)]
+            tag = f"r{self.rounds}_{group.related_pin}_{group.out_pin}_{group.timing_sense[:3]}_" \
+                  + ("".join(str(b) for b in vector.values()) or "x") + f"_{edge}"
+            for c in range(0, len(made), self.points_per_deck):
+                jobs.append((Job(varc, edge, made[c:c + self.points_per_deck], f"{tag}_{c // self.points_per_deck}"),
+                             (group.key, vector_text(vector), edge), todo))
+            n += len(todo)
+        if not jobs:
+            return 0
+        results = _pool([j for j, _, _ in jobs], self.workers, self.run_dir,
+                        lambda job, d: run_job(self.kit, self.cell, self.netlist, job, self.th, self.pg,
+                                               self.inputs, self.outputs, d, self.log))
+        keyed = {id(j): (key, todo) for j, key, todo in jobs}
+        for job, res in results:
+            key, todo = keyed[id(job)]
+            for p in job.points:
+                self.store[key][todo[p.i]] = res[p.label]
+                self.reruns += res[p.label][2] - 1
+        self.points += n
+        self.decks += len(jobs)
+        return n
+
+    def values(self, group, vector, slew: float, load: float) -> tuple[dict, list]:
+        """({table type: ns}, reasons) of one point, both input edges."""
+        out, reasons = {}, []
+        for edge in ("rise", "fall"):
+            meas, reason, _ = self.store[(group.key, vector_text(vector), edge)][(float(slew), float(load))]
+            if reason:
+                reasons.append(f"{vector_text(vector)} input {edge} at slew {slew:.6g} ns, load {load:.6g} pF: "
+                               f"{reason}")
+                continue
+            d, t = table_names(group.output_edge(edge))
+            out[d], out[t] = meas[d] * 1e9, meas[t] * 1e9
+        return out, reasons
+
+    def tables(self, group, vector, i1, i2) -> tuple[dict, list]:
+        tabs = {k: np.full((len(i1), len(i2)), np.nan) for k in TABLE_TYPES}
+        reasons = []
+        for r, x in enumerate(i1):
+            for c, y in enumerate(i2):
+                v, why = self.values(group, vector, x, y)
+                reasons += why
+                for k, val in v.items():
+                    tabs[k][r, c] = val
+        return tabs, reasons
+
+
+def _combine(group, vectors, per_vector: dict, i1, i2) -> tuple[dict, dict, dict]:
+    """(tables, worst_from, spread_ns) of a group from its vectors' tables."""
+    tables, worst_from, spread = {}, {}, {}
+    for k in TABLE_TYPES:
+        by = {vector_text(v): per_vector[vector_text(v)][k] for v in vectors}
+        tables[k], which = worst_over_vectors(by)
+        counts: dict = {}
+        for row in which:
+            for w in row:
+                counts[w] = counts.get(w, 0) + 1
+        worst_from[k] = dict(sorted(counts.items(), key=lambda kv: -kv[1]))
+        stack = np.stack(list(by.values()))
+        sp = stack.max(axis=0) - stack.min(axis=0)
+        r, c = np.unravel_index(int(np.nanargmax(sp)) if np.isfinite(sp).any() else 0, sp.shape)
+        spread[k] = (float(sp[r, c]), float(i1[r]), float(i2[c]))
+    return tables, worst_from, spread
 
 
 def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers: int | None = None,
                       rows: list | None = None, cols: list | None = None,
-                      points_per_deck: int = POINTS_PER_DECK, pins_capacitance: bool = True) -> CellTiming:
-    """NLDM tables of every arc of `cell` and its input pins' capacitance, from ngspice runs on
-    `netlist` (a file holding the cell's subckt with the kit's name and port order, e.g.
+                      points_per_deck: int = POINTS_PER_DECK, pins_capacitance: bool = True,
+                      refine: bool = False) -> CellTiming:
+    """NLDM tables of every timing group of `cell` and its input pins' capacitance, from ngspice
+    runs on `netlist` (a file holding the cell's subckt with the kit's name and port order, e.g.
     pohit.extract.extract_and_lvs(...).rc_netlist).
 
-    rows / cols select grid indices of index_1 / index_2 (default: the whole kit grid); the
-    tables then hold just those. Non-unate arcs raise TimingError (not built)."""
+    Every sensitising side vector of each group's sense is run on the kit's grid; the group's
+    tables are their entry-wise worst (WORST_OVER_VECTORS). rows / cols select grid indices of
+    index_1 / index_2 (default: the whole kit grid); the tables then hold just those. refine=True
+    refines the whole kit grid by pohit.timing.grid's rule (not with rows / cols)."""
+    from . import grid as gridmod
     t_start = time.monotonic()
     workers = workers or default_workers()
     if workers < 1:
         raise TimingError(f"workers={workers}")
+    if refine and (rows is not None or cols is not None):
+        raise TimingError("grid refinement runs on the whole kit grid: give no rows or cols with refine=True")
     run_dir = Path(run_dir)
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -431,79 +629,147 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
     logic: CellLogic = cell_logic(kit.reference_liberty, name)
     pg = pg_pins(kit, cell)
     outputs = list(logic.outputs)
-    for a in logic.arcs:
-        if a.timing_sense == NON_UNATE:
-            raise TimingError(f"{name}: arc {a.related_pin}->{a.out_pin} is non_unate; "
-                              f"state-dependent (when) arcs are not built")
-    grids, jobs = {}, []
-    for a in logic.arcs:
-        i1, i2 = kit_grid(kit, cell, a.related_pin, a.out_pin)
-        ri = list(range(len(i1))) if rows is None else list(rows)
-        cj = list(range(len(i2))) if cols is None else list(cols)
-        if (not ri or not cj or max(ri) >= len(i1) or max(cj) >= len(i2) or min(ri + cj) < 0
-                or ri != sorted(set(ri)) or cj != sorted(set(cj))):
-            raise TimingError(f"grid selection rows={rows} cols={cols}: not increasing indices inside the "
-                              f"{len(i1)}x{len(i2)} grid")
-        grids[(a.related_pin, a.out_pin)] = (i1, i2, ri, cj)
-        for edge in ("rise", "fall"):
-            pts = [first_point(f"{i}_{j}", i, j, i1[i], i2[j], th) for i in ri for j in cj]
-            for c in range(0, len(pts), points_per_deck):
-                jobs.append(Job(a, edge, pts[c:c + points_per_deck],
-                                f"{a.related_pin}_{a.out_pin}_{edge}_{c // points_per_deck}"))
-    cap_arcs = {}
+    groups = logic.groups
+    sw = _Sweeper(kit, cell, netlist, th, pg, logic.inputs, outputs, run_dir, workers, points_per_deck)
+
+    # 1. every vector of every group on the kit's grid (or the selected part of it)
+    kit_axes, reqs = {}, []
+    for g in groups:
+        i1, i2 = kit_grid(kit, cell, g.related_pin, g.out_pin)
+        ri, cj = _grid_selection(i1, i2, rows, cols)
+        kit_axes[g.key] = (i1, i2, i1[ri].copy(), i2[cj].copy())
+        pts = [(x, y) for x in i1[ri] for y in i2[cj]]
+        reqs.append((g, pts))
+    sw.run([(g, v, e, pts) for g, pts in reqs for v in g.vectors() for e in ("rise", "fall")])
+    kit_points = sw.points
+
+    # 2. grid refinement: centre probes at each group's dominant worst vector, edge probes where a
+    # centre misses, then every vector at the added points
+    axes = {g.key: (kit_axes[g.key][2], kit_axes[g.key][3]) for g in groups}
+    refinement = {}
+    if refine:
+        plan = {}
+        for g in groups:
+            i1, i2 = axes[g.key]
+            per = {}
+            for v in g.vectors():
+                per[vector_text(v)], why = sw.tables(g, v, i1, i2)
+                if why:
+                    break
+            if any(np.isnan(t).any() for tabs in per.values() for t in tabs.values()) or len(per) < len(g.vectors()):
+                plan[g.key] = None                           # the sweep failed: no refinement to plan
+                continue
+            _, wf, _ = _combine(g, g.vectors(), per, i1, i2)
+            score: dict = {}
+            for k in TABLE_TYPES:
+                for vt, n in wf[k].items():
+                    score[vt] = score.get(vt, 0) + n
+            pv = next(v for v in g.vectors() if vector_text(v) == max(score, key=lambda vt: (score[vt], -list(score).index(vt))))
+            plan[g.key] = (pv, per[vector_text(pv)], gridmod.centre_probes(i1, i2))
+        sw.run([(g, plan[g.key][0], e, [(p.slew, p.load) for p in plan[g.key][2]])
+                for g in groups if plan[g.key] for e in ("rise", "fall")])
+        flagged = {}
+        for g in groups:
+            if not plan[g.key]:
+                continue
+            pv, tabs, probes = plan[g.key]
+            i1, i2 = axes[g.key]
+            flagged[g.key] = []
+            for p in probes:
+                direct, why = sw.values(g, pv, p.slew, p.load)
+                if why:
+                    raise TimingError(f"{name} {g.related_pin}->{g.out_pin} {g.timing_sense}: refinement probe "
+                                      f"did not complete: {'; '.join(why)}")
+                m = gridmod.misses(tabs, i1, i2, p, direct)
+                if m:
+                    flagged[g.key].append((p, m))
+        sw.run([(g, plan[g.key][0], e, [(q.slew, q.load) for q in
+                                         gridmod.edge_probes(*axes[g.key], [(p.i, p.j) for p, _ in flagged[g.key]])])
+                for g in groups if flagged.get(g.key) for e in ("rise", "fall")])
+        for g in groups:
+            if not plan[g.key]:
+                continue
+            pv, tabs, probes = plan[g.key]
+            i1, i2 = axes[g.key]
+            split_i, split_j, notes = set(), set(), []
+            for p, m in flagged[g.key]:
+                edge_miss: dict = {}
+                for q in gridmod.edge_probes(i1, i2, [(p.i, p.j)]):
+                    direct, why = sw.values(g, pv, q.slew, q.load)
+                    if why:
+                        raise TimingError(f"{name} {g.related_pin}->{g.out_pin} {g.timing_sense}: refinement "
+                                          f"probe did not complete: {'; '.join(why)}")
+                    edge_miss[q.kind] = gridmod.worst_ratio(gridmod.errors(tabs, i1, i2, q, direct))
+                si, sj = gridmod.split_axes(True, edge_miss["slew_edge"], edge_miss["load_edge"])
+                if si:
+                    split_i.add(p.i)
+                if sj:
+                    split_j.add(p.j)
+                worst = max(m, key=lambda x: x[3] / x[4])
+                notes.append(f"interval ({p.i},{p.j}) {worst[0]} error {worst[3] * 1e3:.2f} ps > "
+                             f"{worst[4] * 1e3:.2f} ps: split {'slew' if si else ''}{' and ' if si and sj else ''}"
+                             f"{'load' if sj else ''}")
+            n1, n2 = gridmod.refined_axis(i1, split_i), gridmod.refined_axis(i2, split_j)
+            axes[g.key] = (n1, n2)
+            refinement[g.key] = {"probe_vector": vector_text(pv), "centre_probes": len(probes),
+                                 "edge_probes": 2 * len(flagged[g.key]), "flagged": notes,
+                                 "split_slew": sorted(split_i), "split_load": sorted(split_j),
+                                 "kit_size": [len(i1), len(i2)], "size": [len(n1), len(n2)]}
+        before = sw.points
+        sw.run([(g, v, e, [(x, y) for x in axes[g.key][0] for y in axes[g.key][1]])
+                for g in groups for v in g.vectors() for e in ("rise", "fall")])
+        for g in groups:
+            if g.key in refinement:
+                n1, n2 = axes[g.key]
+                k1, k2 = kit_axes[g.key][2], kit_axes[g.key][3]
+                refinement[g.key]["added_points"] = 2 * len(g.vectors()) * (len(n1) * len(n2) - len(k1) * len(k2))
+        refinement_points = sw.points - kit_points
+        added_points = sw.points - before
+    else:
+        refinement_points = added_points = 0
+
+    # 3. pin capacitance: the first group of each input at its first vector, mid-grid point
+    cap_jobs = []
     if pins_capacitance:
         for pin in logic.inputs:
-            arcs_of_pin = [a for a in logic.arcs if a.related_pin == pin]
-            if not arcs_of_pin:
+            gs = [g for g in groups if g.related_pin == pin]
+            if not gs:
                 raise TimingError(f"{name}: input {pin} drives no output; its capacitance run has no arc")
-            a = arcs_of_pin[0]
-            cap_arcs[pin] = a
-            i1, i2 = kit_grid(kit, cell, a.related_pin, a.out_pin)
+            i1, i2 = kit_grid(kit, cell, gs[0].related_pin, gs[0].out_pin)
             if len(i1) <= CAP_INDEX or len(i2) <= CAP_INDEX:
                 raise TimingError(f"{name}: grid too small for the mid-grid capacitance point")
             for edge in ("rise", "fall"):
                 p = first_point("cap", CAP_INDEX, CAP_INDEX, i1[CAP_INDEX], i2[CAP_INDEX], th, cap_window=True)
-                jobs.append(Job(a, edge, [p], f"cap_{pin}_{edge}"))
-
-    rerun_log: list = []
-    results = _pool(jobs, workers, run_dir,
-                    lambda job, d: run_job(kit, cell, netlist, job, th, pg, logic.inputs, outputs, d, rerun_log))
-
-    arcs_out, failed = [], []
-    n_points = sum(len(j.points) for j in jobs)
-    reruns = 0
-    by_arc: dict = {}
+                cap_jobs.append(Job(gs[0], edge, [p], f"cap_{pin}_{edge}"))
     caps: dict = {}
-    for job, res in results:
-        reruns += sum(att - 1 for _, _, att in res.values())
-        if job.name.startswith("cap_"):
-            meas, reason, _ = res["cap"]
+    if cap_jobs:
+        for job, res in _pool(cap_jobs, workers, run_dir,
+                              lambda job, d: run_job(kit, cell, netlist, job, th, pg, logic.inputs, outputs, d, sw.log)):
+            meas, reason, att = res["cap"]
+            sw.reruns += att - 1
             caps[(job.arc.related_pin, job.edge)] = (meas, reason)
-        else:
-            by_arc.setdefault((job.arc.related_pin, job.arc.out_pin), []).append((job, res))
-    for a in logic.arcs:
-        i1, i2, ri, cj = grids[(a.related_pin, a.out_pin)]
-        tabs = {k: np.full((len(ri), len(cj)), np.nan) for k in TABLE_TYPES}
-        reasons = []
-        for job, res in by_arc[(a.related_pin, a.out_pin)]:
-            oe = a.output_edge(job.edge)
-            d, t = table_names(oe)
-            for p in job.points:
-                meas, reason, _ = res[p.label]
-                if reason:
-                    reasons.append(f"input {job.edge} at {p.label}: {reason}")
-                    continue
-                r, c = ri.index(p.i), cj.index(p.j)
-                tabs[d][r, c] = meas[d] * 1e9                  # s -> ns
-                tabs[t][r, c] = meas[t] * 1e9
-        if not reasons and any(np.isnan(v).any() for v in tabs.values()):
+
+    # 4. the groups' tables: the worst over their vectors
+    arcs_out, failed = [], []
+    for g in groups:
+        i1, i2 = axes[g.key]
+        per, reasons = {}, []
+        for v in g.vectors():
+            per[vector_text(v)], why = sw.tables(g, v, i1, i2)
+            reasons += why
+        tables, worst_from, spread = _combine(g, g.vectors(), per, i1, i2)
+        if not reasons and any(np.isnan(v).any() for v in tables.values()):
             reasons.append("a table point has no measure")
         why = "; ".join(reasons)
         if why:
-            failed.append(f"arc {a.related_pin}->{a.out_pin}: {why}")
-        arcs_out.append(ArcTiming(related_pin=a.related_pin, out_pin=a.out_pin, timing_sense=a.timing_sense,
-                                  side_inputs=dict(a.side_inputs), index_1_ns=i1[ri].copy(),
-                                  index_2_pF=i2[cj].copy(), tables=tabs, failed=why))
+            failed.append(f"arc {g.related_pin}->{g.out_pin} {g.timing_sense}: {why}")
+        k1, k2 = kit_axes[g.key][2], kit_axes[g.key][3]
+        arcs_out.append(ArcTiming(related_pin=g.related_pin, out_pin=g.out_pin, timing_sense=g.timing_sense,
+                                  side_inputs=dict(g.side_inputs), index_1_ns=np.asarray(i1, dtype=float).copy(),
+                                  index_2_pF=np.asarray(i2, dtype=float).copy(), tables=tables, failed=why,
+                                  vectors=[dict(v) for v in g.vectors()], per_vector=per, worst_from=worst_from,
+                                  spread_ns=spread, kit_index=(grid_positions(i1, k1), grid_positions(i2, k2)),
+                                  refinement=refinement.get(g.key, {})))
     pins = {}
     vdd = kit.conditions.vdd
     for pin in (logic.inputs if pins_capacitance else []):
@@ -518,11 +784,19 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
             # capacitance: the mean of rise_capacitance and fall_capacitance
             pins[pin] = {"capacitance": 0.5 * (got["rise"] + got["fall"]),
                          "rise_capacitance": got["rise"], "fall_capacitance": got["fall"]}
-    info = {"workers": workers, "points": n_points, "reruns": reruns, "decks": len(jobs),
-            "wall_s": time.monotonic() - t_start, "netlist": str(netlist), "rerun_log": sorted(rerun_log)}
+    info = {"workers": workers, "points": sw.points + len(cap_jobs), "reruns": sw.reruns,
+            "decks": sw.decks + len(cap_jobs), "kit_grid_points": kit_points,
+            "refinement_points": refinement_points, "added_grid_points": added_points,
+            "wall_s": time.monotonic() - t_start, "netlist": str(netlist), "rerun_log": sorted(sw.log)}
     return CellTiming(cell=name, area_um2=cell_area_um2(kit, cell), pins=pins,
                       outputs={k: v.liberty() for k, v in logic.outputs.items()}, arcs=arcs_out,
                       pg_pins=pg, failed=failed, info=info)
+
+
+def grid_positions(refined, kit_axis) -> list:
+    """Where each of the kit's index values sits in a (refined) axis."""
+    from .grid import positions
+    return positions(refined, kit_axis)
 
 
 def pin_charge_capacitance_pF(q_drv_C: float, edge: str, vdd: float) -> float:
@@ -559,13 +833,13 @@ def plain_netlist(kit: Kit, cell: str, run_dir: Path) -> Path:
 
 
 def exclusions(cells: list) -> list:
-    """The exclusion list for pohit.liberty.write_library: (cell, related_pin, out_pin) of every
-    failed arc, and the cell name of every cell whose pin capacitance is missing."""
+    """The exclusion list for pohit.liberty.write_library: (cell, related_pin, out_pin, timing_sense)
+    of every failed timing group, and the cell name of every cell whose pin capacitance is missing."""
     out = []
     for c in cells:
         for a in c.arcs:
             if a.failed:
-                out.append((c.cell, a.related_pin, a.out_pin))
+                out.append((c.cell, *a.key))
         if any(p not in c.pins for p in {a.related_pin for a in c.arcs}):
             out.append(c.cell)
     return out

@@ -2,8 +2,8 @@
 sections 6.6 and 7.3 to 7.6), run in a copy of the project with that copy as cwd and PYTHONPATH.
 
 sky130_fd_sc_hd__inv_1 is extracted and LVS-checked (pohit.extract.extract_and_lvs), its arc A->Y
-and input pin capacitance are characterised on the kit's whole 7x7 grid
-(pohit.timing.nldm.characterise_cell, 2 workers), and the cell is written as one Liberty library
+and input pin capacitance are characterised on the kit's whole 7x7 grid, refined as the main job
+refines it (pohit.timing.nldm.characterise_cell with refine=True, 2 workers), and the cell is written as one Liberty library
 (pohit.liberty.write_library). Then, as values:
   kit       the kit median gate on that library (pohit.checks.kit_tables.compare and judge):
             per-cell median, per-table-type medians, the cell's pin capacitance median, the
@@ -50,7 +50,7 @@ def main(run_root: Path) -> dict:
     # the devices of the simulation netlist as the runs read it (after LVS passed)
     devices = [{"name": d.name, "model": d.model, "w": d.params["w"], "l": d.params["l"]}
                for d in parse_netlist(ex.rc_netlist.read_text(), name)[1]]
-    ct = characterise_cell(kit, CELL, ex.rc_netlist, run_root / "timing", workers=WORKERS)
+    ct = characterise_cell(kit, CELL, ex.rc_netlist, run_root / "timing", workers=WORKERS, refine=True)
     if ct.failed:
         raise SystemExit(f"{name}: the sweep did not complete: {ct.failed}")
     lib = run_root / "written.lib"

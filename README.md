@@ -12,9 +12,12 @@ Now built: sky130A / sky130_fd_sc_hd at tt_025C_1v80 (model section tt, 25 C, 1.
 SET of the specification's six cells (section 2.2: inv_1, nor3_2, a2bb2oi_1, mux2i_4, fa_1 with
 its two outputs COUT and SUM, clkbuf_8; every output in both states under every input vector,
 with W(Q) and Ppulse(W) tables of every state whose model passes its playback and a first
-ranking), and timing of inv_1, nand2_1 and clkbuf_8, from netlists that Magic extracts from the
-kit's layouts and Netgen matches against the kit's netlists. Everything else the specification
-asks for stands in [UNMET.md](UNMET.md) with its reason.
+ranking), and NLDM timing of the six cells and nand2_1 (every arc, non-unate pins as a
+positive_unate and a negative_unate group, on the kit's index grids refined where bilinear
+interpolation misses), from netlists that Magic extracts from the kit's layouts and Netgen
+matches against the kit's netlists. mux2i_4's timing misses the kit median and is left out of the
+written library as a listed known miss. Everything else the specification asks for stands in
+[UNMET.md](UNMET.md) with its reason.
 
 ### SET set-up
 
@@ -39,6 +42,41 @@ asks for stands in [UNMET.md](UNMET.md) with its reason.
   sum over outputs and states of Pcollect(Qcrit) - Pcollect(Qmax), higher first. It counts every
   pulse that reaches VDD/2: the latch-window masking and the per-cell SER of the specification,
   section 4, come later. F, K and Qs are borrowed from the document; A is each state's own.
+
+### Timing set-up
+
+- **Arcs and groups** (the specification, section 5): every input an output's function depends
+  on gives an arc; a unate arc is one timing group with its timing_sense, a non-unate one
+  (mux2i_4's S, fa_1's SUM from each input) a positive_unate and a negative_unate group, as the
+  kit writes them. Every side-input vector that sensitises a group's sense is run at every grid
+  point, and the group's tables are the entry-wise worst over them, by one named criterion
+  (`WORST_OVER_VECTORS = "max"` in pohit/timing/nldm.py). report.md names every vector run, the
+  vector that gave each table's worst entries, and the spread between vectors where it exceeds
+  the unseen bound.
+- **Index grids**: each group starts on the kit's own grid for that arc. A direct run at the
+  middle of every interval (both axes) is compared with bilinear interpolation; where it misses
+  half the base unseen bound, two more runs on the interval's edges say which axis to split, and
+  the interval's middle is added on that axis (pohit/timing/grid.py). Every kit index value is
+  kept; the kit median compares only at the kit's own points. report.md gives each group's table
+  size before and after and the runs the refinement cost.
+- **Unseen points**: five fixed points off each written grid (both axes, the last interval of
+  each and of both) and the middle of every refined interval, each against the worst over the
+  group's vectors of a separately written reference deck (tests/cases/nldm_unseen_ref.sp), run
+  once with the input rising first and once falling first, so that each edge starts from the
+  operating point as the characterisation's runs do. No class of arcs needs a wider bound
+  (limits.WIDER_UNSEEN is empty).
+- **Timed paths** (pohit/checks/path.py): seven short chains, each with its own separately
+  written deck: inv_1 -> nand2_1 -> clkbuf_8; inv_1 -> mux2i_4 S -> clkbuf_8 under each sense of
+  S; inv_1 -> fa_1 A -> COUT -> clkbuf_8; inv_1 -> fa_1 A -> SUM -> clkbuf_8 under each sense;
+  inv_1 -> clkbuf_8. OpenSTA propagates the tied side inputs and times the group whose sense they
+  give. A path through a cell left out of the written library as a listed known miss is not
+  timed and stands in UNMET.md.
+- **Yosys**: a 2-bit adder and pohit/checks/mux_nor_aoi.v, a small design whose mapping must use
+  nor3_2, a2bb2oi_1 or mux2i_4; both are proved equal to the mapped netlists. abc leaves fa_1
+  (two outputs) unused.
+- **Known misses** (pohit/known_misses.py, TIMING_KNOWN_MISSES): a timing cell whose kit median
+  misses is left out of the written library and stands in UNMET.md; the kit median gate fails
+  unless the cell is listed there with its measured error.
 
 ### The W(Q) model
 
@@ -93,13 +131,13 @@ names the command, commit and date that made it.
 | `pohit/decks/` | SPICE deck templates: SET strike, operating point, NLDM arc sweep |
 | `pohit/spice.py` | runs ngspice in a run folder, one thread; parses measures, raises on anything unparsed |
 | `pohit/set/` | strike, bisection (Qcrit), the vectors and their least (characterise), Qmax and samples, area A, the baseline fits in Q (fit), the written model in sqrt(Q - Q0) (model) and its study (study), Ppulse(W), the first ranking (rank), writers |
-| `pohit/known_misses.py` | the committed list of cell-states whose written SET model misses its playback |
+| `pohit/known_misses.py` | the committed lists of cell-states whose written SET model misses its playback and of timing cells that miss the kit median |
 | `docs/` | the study that fixed the written W(Q) model |
-| `pohit/timing/` | arcs and timing_sense from the function, NLDM sweeps on the kit's index grid, pin capacitance |
+| `pohit/timing/` | arcs, timing groups and side vectors from the function, NLDM sweeps on the kit's index grid and its refinement (grid), pin capacitance |
 | `pohit/liberty.py`, `pohit/libread.py` | Liberty writer in Liberty's names; a reader for the kit's reference tables and read-back |
-| `pohit/checks/` | OpenSTA read, Yosys map, kit median, unseen points, timed path, SET playback |
+| `pohit/checks/` | OpenSTA read, Yosys map (adder2.v, mux_nor_aoi.v), kit median, unseen points, timed paths (chain*.v), SET playback |
 | `pohit/flow.py`, `pohit/cli.py` | the main job and the `pohit` command |
-| `tests/cases/` | inputs the project writes itself: the separately written reference decks (one SET deck per cell), synthetic Liberty |
+| `tests/cases/` | inputs the project writes itself: the separately written reference decks (one SET deck per cell, the unseen-points deck, one deck per timed path), synthetic Liberty |
 | `tests/faults/`, `tests/fault_workloads/` | planted faults of the specification, section 7, and one guarding the choice of vector (section 3.4), as patches applied to a copy, and the fixed workloads that must catch them |
 
 ## What is measured
