@@ -30,18 +30,19 @@ SET_KNOWN_MISSES: dict = {}
 # "kit_median_extracted" or "kit_median_plain"
 TIMING_KNOWN_MISSES: dict = {
     ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__mux2i_4", "kit_median_extracted"):
-        "tables' median 15.01 % over 784 entries, all faster than the kit's (signed medians of the "
-        "groups' tables -0.2 to -26.8 %); the kit's plain netlist is faster still (-12 to -40 %), "
-        "so the extracted capacitance closes part of the gap and no parasitic left out of Pohit's "
-        "C-only extraction was found to close the rest (run: pohit run --out out --set-cells none "
-        "--workers 2 on the issue-7 code before its commit, 2026-12-18)",
+        "tables' median 15.00 % over 784 entries (run: pohit run --out out --workers 2 at commit "
+        "911fe87f3554, 2026-12-18), every table faster than the kit's: signed medians of the groups' "
+        "tables -0.2 to -26.8 %, and -12 to -40 % at 9 grid points on the kit's plain netlist "
+        "(throwaway scripts on an earlier working state of this code, 2026-12-18, not repeated by "
+        "CI); the extracted capacitance closes part of the "
+        "gap, the rest is not traced to a cause yet",
     ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__mux2i_4", "kit_median_plain"):
-        "tables' median 25.94 % over 784 entries on the kit's plain netlist, against "
-        "kit_median_plain 25 % (same run)",
+        "tables' median 25.94 % over 784 entries on the kit's plain netlist, against kit_median_plain "
+        "25 % (same run)",
     ("sky130A", "tt_025C_1v80", "sky130_fd_sc_hd__fa_1", "kit_median_plain"):
         "input pin capacitance median 42.63 % over 9 entries on the kit's plain netlist (worst CIN "
-        "fall_capacitance 43.97 %): the plain netlist has no wiring capacitance, and each of fa_1's "
-        "inputs runs to several gates; on the extracted netlist the median is 4.12 % (same run)",
+        "fall_capacitance 43.98 %; same run): the plain netlist has no wiring capacitance, and each of "
+        "fa_1's inputs runs to several gates; on the extracted netlist the median is 4.11 %",
 }
 
 

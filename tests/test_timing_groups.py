@@ -374,3 +374,35 @@ def test_failed_group_excluded_by_exclusions(kit, tmp_path):
 def test_exclusion_naming_no_group_raises(kit, tmp_path, bad):
     with pytest.raises(LibertyWriteError):
         write_library(tmp_path / "x.lib", [mux_timing()], kit, exclude=[bad])
+
+
+# --- the refinement's probe vector and the spread between vectors ---------------------------------
+def test_dominant_vector_is_the_one_with_the_most_worst_entries_in_either_order():
+    from pohit.timing.nldm import dominant_vector
+    a, b = {"B": 0}, {"B": 1}
+    wf = {"cell_rise": {"B=0": 10, "B=1": 39}, "cell_fall": {"B=0": 30, "B=1": 19},
+          "rise_transition": {"B=0": 25, "B=1": 24}, "fall_transition": {"B=1": 49}}
+    # B=1: 39 + 19 + 24 + 49 = 131 against B=0: 65, whichever order the vectors come in
+    assert dominant_vector([a, b], wf) == b and dominant_vector([b, a], wf) == b
+    tie = {"cell_rise": {"B=0": 20, "B=1": 20}}
+    assert dominant_vector([a, b], tie) == a and dominant_vector([b, a], tie) == b
+    with pytest.raises(nldm.TimingError):
+        dominant_vector([a], {"cell_rise": {"B=7": 1}})
+    with pytest.raises(nldm.TimingError):
+        dominant_vector([], wf)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_spread_is_the_greatest_less_the_least_in_either_order(order):
+    """_combine's spread: the largest (greatest - least) over the entries, at its grid point; a
+    spread taken the other way round (least - greatest) would be negative and fail."""
+    i1, i2 = np.array([0.1, 0.2]), np.array([0.001, 0.002])
+    lo = {k: np.array([[1.0, 2.0], [3.0, 4.0]]) for k in nldm.TABLE_TYPES}
+    hi = {k: np.array([[1.5, 2.1], [3.0, 9.0]]) for k in nldm.TABLE_TYPES}
+    vs = [{"B": 0}, {"B": 1}] if order == 0 else [{"B": 1}, {"B": 0}]
+    per = {"B=0": lo, "B=1": hi}
+    tables, worst_from, spread = nldm._combine(None, vs, per, i1, i2)
+    for k in nldm.TABLE_TYPES:
+        assert np.array_equal(tables[k], np.maximum(lo[k], hi[k]))
+        assert spread[k] == (pytest.approx(5.0), 0.2, 0.002)
+        assert sum(worst_from[k].values()) == 4

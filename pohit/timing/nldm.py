@@ -583,6 +583,21 @@ class _Sweeper:
         return tabs, reasons
 
 
+def dominant_vector(vectors: list, worst_from: dict) -> dict:
+    """The vector that gave the most worst entries over all table types (worst_from, as _combine
+    makes it); of equal ones the first in `vectors`."""
+    if not vectors:
+        raise TimingError("no vector to choose from")
+    score = {vector_text(v): 0 for v in vectors}
+    for counts in worst_from.values():
+        for vt, n in counts.items():
+            if vt not in score:
+                raise TimingError(f"worst entries from {vt!r}, which is not one of the vectors")
+            score[vt] += n
+    best = max(score.values())
+    return next(dict(v) for v in vectors if score[vector_text(v)] == best)
+
+
 def _combine(group, vectors, per_vector: dict, i1, i2) -> tuple[dict, dict, dict]:
     """(tables, worst_from, spread_ns) of a group from its vectors' tables."""
     tables, worst_from, spread = {}, {}, {}
@@ -660,11 +675,7 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
                 plan[g.key] = None                           # the sweep failed: no refinement to plan
                 continue
             _, wf, _ = _combine(g, g.vectors(), per, i1, i2)
-            score: dict = {}
-            for k in TABLE_TYPES:
-                for vt, n in wf[k].items():
-                    score[vt] = score.get(vt, 0) + n
-            pv = next(v for v in g.vectors() if vector_text(v) == max(score, key=lambda vt: (score[vt], -list(score).index(vt))))
+            pv = dominant_vector(g.vectors(), wf)
             plan[g.key] = (pv, per[vector_text(pv)], gridmod.centre_probes(i1, i2))
         sw.run([(g, plan[g.key][0], e, [(p.slew, p.load) for p in plan[g.key][2]])
                 for g in groups if plan[g.key] for e in ("rise", "fall")])

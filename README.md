@@ -113,8 +113,9 @@ least one's vector, load pin and side levels, struck-node transistors, model, pl
 W(Q), Ppulse(W) and quadratic-report CSVs of every state whose written model passes its playback,
 and the error histogram `<cell>.set_errors.png` (errors as fractions of their own bound, baseline
 and written model side by side, and W(Q) over the direct runs); `set_ranking.csv`; `report.md`
-and `summary.json`. `out/UNMET.md` is the list of unmet figures. The main job takes about 22
-minutes on 2 workers, most of it the SET of the six cells. It exits 1 if any check on what it
+and `summary.json`. `out/UNMET.md` is the list of unmet figures. The main job took 46
+minutes on 2 workers in the run named "main" below: 24 for the SET of the six cells, 12 for the timing sweeps of the
+seven cells and 10 for the checks on what they wrote. It exits 1 if any check on what it
 wrote fails. `.ci/run` does the install, runs both commands, prints UNMET.md and fails on any
 failure.
 
@@ -143,8 +144,9 @@ names the command, commit and date that made it.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 2` at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC
-  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 1271 s on 2 workers, pinned to 2 cores). Its output is the committed
+- **main**: the main job `pohit run --out out --workers 2` at commit 911fe87f3554 on 2026-12-18 03:47 UTC
+  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 2740 s on 2 workers, pinned to 2 cores while another
+  2-core job ran on the same machine). Its output is the committed
   sample; its report.md has every table in full (Qcrit under every vector, load side levels,
   struck-node transistors, playback, transients, run time, ranking).
 - **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
@@ -189,21 +191,28 @@ Pcollect(Qcrit) - Pcollect(Qmax) with the borrowed F, K, Qs and each state's own
 set_ranking.csv): 1. a2bb2oi_1 3.616e-18/s; 2. nor3_2 7.427e-19/s; 3. inv_1 5.280e-19/s; 4. fa_1 3.508e-20/s; 5. mux2i_4 1.156e-22/s; 6. clkbuf_8 2.091e-32/s. The rate counts every pulse that reaches VDD/2; the latch-window
 masking and the per-cell SER of the specification, section 4, come later.
 
-SET run time (main, 2 workers): the six cells' SET took 1168 s of wall time, against 2257 s summed over their 842 ngspice processes, so the workers spent 0.97 of their time inside ngspice (inv_1 0.77, the others 0.92 to 0.98; per cell in report.md, "SET run time"). The playback is the largest part: for fa_1, 484 of its 956 ngspice seconds (coarse bisections of all 16 vectors 266 s, finer bisections 172 s, samples 33 s; summed from that run's folder), since the reference deck runs at a 0.5 ps step over 2 ns at 41 to 54 charges per state.
+SET run time (the main job at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC, alone on 2 pinned cores; 2 workers): the six cells' SET took 1168 s of wall time (1416 s in main, beside another job), against 2257 s summed over their 842 ngspice processes, so the workers spent 0.97 of their time inside ngspice (inv_1 0.77, the others 0.92 to 0.98; per cell in report.md, "SET run time"). The playback is the largest part: for fa_1, 484 of its 956 ngspice seconds (coarse bisections of all 16 vectors 266 s, finer bisections 172 s, samples 33 s; summed from that run's folder), since the reference deck runs at a 0.5 ps step over 2 ns at 41 to 54 charges per state.
 
 | figure | run | measured | the specification's limit | verdict |
 |---|---|---|---|---|
 | LVS of the six SET cells and nand2_1 (extracted from the kit's layouts) | main | Circuits match uniquely, no property error | unique match | pass |
-| kit median, extracted netlists: inv_1 / nand2_1 / clkbuf_8 / library | main | 8.64 / 8.86 / 5.47 / 7.80 % | kit_median_extracted 10 % | pass |
-| the same per table type: cell_rise / cell_fall / rise_transition / fall_transition | main | 17.68 / 3.91 / 19.21 / 5.48 % | reported | - |
-| input pin capacitance against the kit's, per cell: inv_1 / nand2_1 / clkbuf_8 | main | 5.32 / 5.83 / 2.97 % | kit_median_extracted 10 % | pass |
-| kit median, the kit's plain netlists: inv_1 / nand2_1 / clkbuf_8 / library | main | 12.87 / 7.96 / 19.26 / 12.43 % | kit_median_plain 25 % | pass |
-| unseen points: 5 off-grid points per arc, 4 arcs, 4 tables (80 comparisons) | main | worst 0.80 of its bound; 3 cell_fall points of negative-unate arcs at 1075 ps input slew miss the base bound (worst 10.59 ps, 8.0 %) | unseen_rel 5 %, unseen_abs 2 ps; 2x for cell_fall of negative-unate arcs (limits.WIDER_UNSEEN) | pass at the class's bound; the base-bound miss stands in UNMET.md |
-| timed path inv_1 -> nand2_1 -> clkbuf_8, OpenSTA against ngspice, rising / falling input | main | 232.2 vs 242.7 ps (4.34 %) / 266.1 vs 278.1 ps (4.33 %) | path_rel 10 % | pass |
-| OpenSTA reads the written library | main | 3 cells, no warning, no error | no warning | pass |
-| Yosys maps a 2-bit adder with abc -liberty | main | 10 inv_1, 14 nand2_1, proved equal to the design | maps | pass |
-| the study's choice: worst ratio of the pchip in u at m = 8, 0.2 fC, over inv_1's two states (poly3 / poly4 in u at the same set-up) | study | 0.27 (1.14 / 0.83) | unseen_rel, unseen_abs | - |
-| planted faults 7.1 to 7.6, and the greatest Qcrit over vectors taken for the least (section 3.4) | CI | each caught by a value outside its tolerance (tests/test_faults.py) | caught | pass |
+| kit median, extracted netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 / library of the six | main | 8.64 / 8.89 / 4.05 / 5.54 / 8.88 / 5.45 / 6.92 % | kit_median_extracted 10 % | pass |
+| the same, mux2i_4 (left out of the written library; a listed known miss) | main | 15.00 % (every table faster than the kit's) | kit_median_extracted 10 % | miss, in UNMET.md |
+| the same per table type (the six): cell_rise / cell_fall / rise_transition / fall_transition | main | 9.62 / 4.82 / 9.01 / 5.81 % | reported | - |
+| input pin capacitance against the kit's: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 | main | 5.33 / 5.86 / 1.66 / 4.88 / 4.11 / 3.00 % | kit_median_extracted 10 % | pass |
+| kit median, the kit's plain netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / mux2i_4 / fa_1 / clkbuf_8 / library | main | 12.87 / 7.95 / 10.71 / 8.69 / 25.94 / 17.93 / 19.26 / 16.20 % | kit_median_plain 25 % | pass but mux2i_4's tables and fa_1's pin capacitance (42.63 %), listed known misses in UNMET.md |
+| index grid refinement: 24 timing groups of the seven cells, kit grids 7x7 | main | written grids 7x7 to 11x10; 2648 probe runs and 1476 runs at added points (report.md, "Grid refinement") | unseen_rel, unseen_abs at half the base bound | - |
+| unseen points: 5 off-grid points per group and the middle of every refined interval, against the worst over the group's vectors (776 comparisons of the seven cells) | main | worst 0.83 of its bound (nor3_2 C->Y cell_fall at 1288 ps slew, 4.6 fF: 2.45 ps against 2.95 ps); none needs a wider bound | unseen_rel 5 %, unseen_abs 2 ps | pass |
+| timed paths, OpenSTA against ngspice, rising / falling input: inv_1 -> nand2_1 -> clkbuf_8 | main | 233.1 vs 242.7 ps (3.97 %) / 266.4 vs 278.1 ps (4.22 %) | path_rel 10 % | pass |
+| the same: inv_1 -> fa_1 A -> COUT -> clkbuf_8 | main | 679.0 vs 678.0 ps (0.15 %) / 439.0 vs 447.3 ps (1.85 %) | path_rel 10 % | pass |
+| the same: inv_1 -> fa_1 A -> SUM (non-unate; positive under B = 0, CIN = 0) -> clkbuf_8 | main | 731.4 vs 729.7 ps (0.23 %) / 438.6 vs 410.7 ps (6.80 %) | path_rel 10 % | pass |
+| the same: inv_1 -> fa_1 A -> SUM (negative under B = 0, CIN = 1) -> clkbuf_8 | main | 804.9 vs 810.9 ps (0.73 %) / 697.4 vs 687.5 ps (1.44 %) | path_rel 10 % | pass |
+| the same: inv_1 -> clkbuf_8 | main | 190.7 vs 191.7 ps (0.50 %) / 213.9 vs 221.0 ps (3.23 %) | path_rel 10 % | pass |
+| the same through mux2i_4 S under each sense | main | not timed: mux2i_4 is left out of the written library | path_rel 10 % | in UNMET.md |
+| OpenSTA reads the written library | main | 6 cells, no warning, no error | no warning | pass |
+| Yosys maps a 2-bit adder with abc -liberty | main | 12 inv_1, 13 nand2_1, 2 nor3_2, proved equal to the design | maps | pass |
+| Yosys maps mux_nor_aoi.v with abc -liberty | main | 9 inv_1, 16 nand2_1, 4 nor3_2, 1 a2bb2oi_1, proved equal; abc does not use fa_1 (two outputs) | maps, using nor3_2, a2bb2oi_1 or mux2i_4 | pass |
+| planted faults 7.1 to 7.6, and the greatest Qcrit over vectors taken for the least (section 3.4) | CI | each caught by a value outside its tolerance (tests/test_faults.py); 7.6 (wrong timing sense) by the inv_1 -> clkbuf_8 path's STA delay, 24.6 / 24.2 % off ngspice against 1.1 / 3.0 % on the control, beside the sense checks | caught | pass |
 | CI (`.ci/run` on a fresh clone at commit f3697b1, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-18 00:03 UTC) | CI | 1663 s: the main job on 2 workers, every check passed; 688 of 689 tests passed, and the one that failed was the sample's provenance test, because the sample committed at f3697b1 came from a run on uncommitted code (the next commit holds the run at f3697b1) | ci_minutes 60 min on 2 cores | within the limit |
 
 ### Why the rise tables are slower than the kit's
@@ -229,8 +238,22 @@ scripts (not repeated by CI), swapping the hvt pfet for the standard pfet_01v8 b
 within 1.7 % of the kit's but made nand2_1 7 % and clkbuf_8 21 to 38 % fast, and the kit's older
 model set (libs.tech/ngspice) left inv_1's rise 14 to 16 % slow. Nothing was tuned to the kit.
 
+### Why mux2i_4 misses the kit median
+
+mux2i_4's tables are faster than the kit's in every group (median 15.00 % in main, against
+kit_median_extracted 10 %), so the cell is left out of the written library and stands on the
+committed known-miss list and in UNMET.md. In an investigation on 2026-12-18 with throwaway
+scripts on an earlier working state of this code (not repeated by CI), the signed medians of its
+groups' tables ran from -0.2 to -26.8 %, and on the kit's plain netlist, at 9 grid points, from
+-12 to -40 %: the capacitance Magic extracts
+closes part of the gap; the rest is not traced to a cause yet. As with inv_1's pull-up
+above, the kit's tables are not what its own models give for this layout; nothing was tuned to
+them.
+
 ### Not met or not built
 
-UNMET.md lists them with reasons and measured errors: the base unseen bound for the cell_fall
-class above; timing of nor3_2, a2bb2oi_1, mux2i_4 and fa_1; the gate SER of section 4 and the
-ranking by it; the sg13g2_stdcell pass; the other cells and corners.
+UNMET.md lists them with reasons and measured errors: mux2i_4's timing, left out of the written
+library for missing the kit median (a listed known miss), and the two timed paths through it; the
+kit median on the kit's plain netlists of mux2i_4's tables and of fa_1's input pin capacitance
+(listed known misses); the gate SER of section 4 and the ranking by it; the sg13g2_stdcell pass;
+the other cells and corners.

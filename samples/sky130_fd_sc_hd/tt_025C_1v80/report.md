@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 2` at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC; 2 workers, 1271.1 s in all.
+Made by `pohit run --out out --workers 2` at commit 911fe87f3554 on 2026-12-18 03:47 UTC; 2 workers, 2739.5 s in all.
 
 ## Checks
 
@@ -25,14 +25,15 @@ Made by `pohit run --out out --workers 2` at commit f3697b1ba3d1 on 2026-12-18 0
 | SET Qcrit agreement fa_1 (3.5) | pass | COUT=0: 0.121 fC; COUT=1: 0.082 fC; SUM=0: 0.020 fC; SUM=1: 0.039 fC (the specification's limit 0.2 fC) |
 | SET playback clkbuf_8 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: X=0 written; X=1 written |
 | SET Qcrit agreement clkbuf_8 (3.5) | pass | X=0: 0.062 fC; X=1: 0.027 fC (the specification's limit 0.2 fC) |
-| the library holds every cell asked (5) | pass | written inv_1, nand2_1, clkbuf_8; asked inv_1, nand2_1, clkbuf_8; left out: nothing |
-| OpenSTA reads the library (6.2) | pass | pohit_sky130_fd_sc_hd__tt_025C_1v80: 3 cells |
-| Yosys maps adder2 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 10, 'sky130_fd_sc_hd__nand2_1': 14}, area 90.0864 |
-| kit median (9) | pass | library median 7.80% |
-| output drive report | pass | 4 arcs |
-| unseen points (9) | pass | 80 comparisons, worst 10.59 ps (0.80 of its bound); 3 pass only a class's wider bound |
-| timed path (9) | pass | fall: STA 266.1 ps, ngspice 278.1 ps (4.33%); rise: STA 232.2 ps, ngspice 242.7 ps (4.34%) |
-| kit median, plain netlists (9) | pass | library median 12.43%; inv_1 12.87%, nand2_1 7.96%, clkbuf_8 19.26% |
+| the library holds every cell asked (5) | pass | written inv_1, nand2_1, nor3_2, a2bb2oi_1, fa_1, clkbuf_8; asked inv_1, nand2_1, nor3_2, a2bb2oi_1, mux2i_4, fa_1, clkbuf_8; left out: ['cell sky130_fd_sc_hd__mux2i_4: excluded by the caller']; of them on the known-miss list: mux2i_4 |
+| OpenSTA reads the library (6.2) | pass | pohit_sky130_fd_sc_hd__tt_025C_1v80: 6 cells |
+| Yosys maps adder2 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 12, 'sky130_fd_sc_hd__nand2_1': 13, 'sky130_fd_sc_hd__nor3_2': 2}, area 113.8592 |
+| Yosys maps mux_nor_aoi with nor3_2, a2bb2oi_1 or mux2i_4 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 9, 'sky130_fd_sc_hd__nand2_1': 16, 'sky130_fd_sc_hd__nor3_2': 4, 'sky130_fd_sc_hd__a2bb2oi_1': 1}, area 142.6368; abc does not use fa_1 |
+| kit median (9) | pass | library median 6.92% |
+| output drive report | pass | 20 arcs |
+| unseen points (9) | pass | 776 comparisons, worst 2.45 ps (0.83 of its bound); 0 pass only a class's wider bound |
+| timed paths (9) | pass | chain fall: STA 266.4 ps, ngspice 278.1 ps (4.22%); chain rise: STA 233.1 ps, ngspice 242.7 ps (3.97%); fa_cout fall: STA 439.0 ps, ngspice 447.3 ps (1.85%); fa_cout rise: STA 679.0 ps, ngspice 678.0 ps (0.15%); inv_buf fall: STA 213.9 ps, ngspice 221.0 ps (3.23%); inv_buf rise: STA 190.7 ps, ngspice 191.7 ps (0.50%); fa_sum_pos fall: STA 438.6 ps, ngspice 410.7 ps (6.80%); fa_sum_pos rise: STA 731.4 ps, ngspice 729.7 ps (0.23%); fa_sum_neg fall: STA 697.4 ps, ngspice 687.5 ps (1.44%); fa_sum_neg rise: STA 804.9 ps, ngspice 810.9 ps (0.73%) |
+| kit median, plain netlists (9) | pass | library median 16.20%; inv_1 12.87%, nand2_1 7.95%, nor3_2 10.71%, a2bb2oi_1 8.69%, mux2i_4 25.94%, fa_1 17.93%, clkbuf_8 19.26% |
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -328,13 +329,13 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks |
 |---|---|---|---|---|---|
-| inv_1 | 20.6 | 50 | 32.0 | 0.77 | 38 |
-| nor3_2 | 115.9 | 150 | 213.8 | 0.92 | 40 |
-| a2bb2oi_1 | 114.7 | 200 | 217.6 | 0.95 | 34 |
-| mux2i_4 | 293.4 | 138 | 577.0 | 0.98 | 42 |
-| fa_1 | 490.2 | 244 | 956.1 | 0.98 | 76 |
-| clkbuf_8 | 133.3 | 60 | 260.6 | 0.98 | 48 |
-| all | 1168.1 | 842 | 2257.0 | 0.97 | 278 |
+| inv_1 | 23.9 | 50 | 36.6 | 0.77 | 38 |
+| nor3_2 | 137.7 | 150 | 255.7 | 0.93 | 40 |
+| a2bb2oi_1 | 142.8 | 200 | 271.2 | 0.95 | 34 |
+| mux2i_4 | 370.6 | 138 | 726.5 | 0.98 | 42 |
+| fa_1 | 586.6 | 244 | 1147.2 | 0.98 | 76 |
+| clkbuf_8 | 154.0 | 60 | 301.6 | 0.98 | 48 |
+| all | 1415.6 | 842 | 2738.7 | 0.97 | 278 |
 
 ## First ranking: unmasked pulse rate (the specification, sections 3.6, 3.7; section 4 later)
 
@@ -349,24 +350,103 @@ Each cell's rate is the sum over its outputs and both states of Pcollect(Qcrit) 
 | 5 | mux2i_4 | 1.156e-22 | 110.250 | Y=1 | A0=0 A1=1 S=0 | 2 |
 | 6 | clkbuf_8 | 2.091e-32 | 256.500 | X=1 | A=1 | 2 |
 
+## Timing groups and side vectors (the specification, section 5)
+
+Each group's table is the entry-wise worst over its sense's side vectors (criterion `max`); a non-unate pin has a positive_unate and a negative_unate group. Worst: the vector that gave a table's worst entries, with how many of its entries it gave. Spread: the largest difference between vectors over a table's entries, named where it exceeds the unseen bound (max(5 % of the larger, 2 ps); the specification, section 9).
+
+| cell | group | vectors run | worst by table | spread beyond the unseen bound |
+|---|---|---|---|---|
+| inv_1 | A->Y negative_unate | (none) | cell_rise: (none) (110); cell_fall: (none) (110); rise_transition: (none) (110); fall_transition: (none) (110) | - |
+| nand2_1 | A->Y negative_unate | B=1 | cell_rise: B=1 (99); cell_fall: B=1 (99); rise_transition: B=1 (99); fall_transition: B=1 (99) | - |
+| nand2_1 | B->Y negative_unate | A=1 | cell_rise: A=1 (77); cell_fall: A=1 (77); rise_transition: A=1 (77); fall_transition: A=1 (77) | - |
+| nor3_2 | A->Y negative_unate | B=0 C=0 | cell_rise: B=0 C=0 (77); cell_fall: B=0 C=0 (77); rise_transition: B=0 C=0 (77); fall_transition: B=0 C=0 (77) | - |
+| nor3_2 | B->Y negative_unate | A=0 C=0 | cell_rise: A=0 C=0 (77); cell_fall: A=0 C=0 (77); rise_transition: A=0 C=0 (77); fall_transition: A=0 C=0 (77) | - |
+| nor3_2 | C->Y negative_unate | A=0 B=0 | cell_rise: A=0 B=0 (77); cell_fall: A=0 B=0 (77); rise_transition: A=0 B=0 (77); fall_transition: A=0 B=0 (77) | - |
+| a2bb2oi_1 | A1_N->Y positive_unate | A2_N=0 B1=0 B2=0; A2_N=0 B1=0 B2=1; A2_N=0 B1=1 B2=0 | cell_rise: A2_N=0 B1=0 B2=1 (56); cell_fall: A2_N=0 B1=0 B2=1 (56); rise_transition: A2_N=0 B1=0 B2=1 (56); fall_transition: A2_N=0 B1=0 B2=1 (56) | cell_rise 315.85 ps at slew 23.1 ps, load 69.59 fF; rise_transition 401.78 ps at slew 10.0 ps, load 69.59 fF |
+| a2bb2oi_1 | A2_N->Y positive_unate | A1_N=0 B1=0 B2=0; A1_N=0 B1=0 B2=1; A1_N=0 B1=1 B2=0 | cell_rise: A1_N=0 B1=0 B2=1 (63); cell_fall: A1_N=0 B1=0 B2=1 (63); rise_transition: A1_N=0 B1=0 B2=1 (63); fall_transition: A1_N=0 B1=0 B2=1 (63) | cell_rise 316.09 ps at slew 23.1 ps, load 69.59 fF; rise_transition 401.80 ps at slew 53.1 ps, load 69.59 fF |
+| a2bb2oi_1 | B1->Y negative_unate | A1_N=0 A2_N=1 B2=1; A1_N=1 A2_N=0 B2=1; A1_N=1 A2_N=1 B2=1 | cell_rise: A1_N=1 A2_N=0 B2=1 (34), A1_N=0 A2_N=1 B2=1 (29); cell_fall: A1_N=0 A2_N=1 B2=1 (27), A1_N=1 A2_N=0 B2=1 (26), A1_N=1 A2_N=1 B2=1 (10); rise_transition: A1_N=0 A2_N=1 B2=1 (55), A1_N=1 A2_N=1 B2=1 (6), A1_N=1 A2_N=0 B2=1 (2); fall_transition: A1_N=0 A2_N=1 B2=1 (41), A1_N=1 A2_N=0 B2=1 (22) | - |
+| a2bb2oi_1 | B2->Y negative_unate | A1_N=0 A2_N=1 B1=1; A1_N=1 A2_N=0 B1=1; A1_N=1 A2_N=1 B1=1 | cell_rise: A1_N=1 A2_N=0 B1=1 (44), A1_N=0 A2_N=1 B1=1 (33); cell_fall: A1_N=1 A2_N=0 B1=1 (35), A1_N=0 A2_N=1 B1=1 (23), A1_N=1 A2_N=1 B1=1 (19); rise_transition: A1_N=0 A2_N=1 B1=1 (62), A1_N=1 A2_N=1 B1=1 (9), A1_N=1 A2_N=0 B1=1 (6); fall_transition: A1_N=0 A2_N=1 B1=1 (44), A1_N=1 A2_N=0 B1=1 (33) | - |
+| mux2i_4 | A0->Y negative_unate | A1=0 S=0; A1=1 S=0 | cell_rise: A1=1 S=0 (99); cell_fall: A1=0 S=0 (99); rise_transition: A1=0 S=0 (99); fall_transition: A1=1 S=0 (99) | cell_rise 77.65 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.77 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 70.82 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 53.77 ps at slew 1500.0 ps, load 0.50 fF |
+| mux2i_4 | A1->Y negative_unate | A0=0 S=1; A0=1 S=1 | cell_rise: A0=1 S=1 (99); cell_fall: A0=0 S=1 (99); rise_transition: A0=0 S=1 (99); fall_transition: A0=1 S=1 (99) | cell_rise 83.30 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.08 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 69.37 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 59.39 ps at slew 1500.0 ps, load 0.50 fF |
+| mux2i_4 | S->Y positive_unate | A0=1 A1=0 | cell_rise: A0=1 A1=0 (49); cell_fall: A0=1 A1=0 (49); rise_transition: A0=1 A1=0 (49); fall_transition: A0=1 A1=0 (49) | - |
+| mux2i_4 | S->Y negative_unate | A0=0 A1=1 | cell_rise: A0=0 A1=1 (63); cell_fall: A0=0 A1=1 (63); rise_transition: A0=0 A1=1 (63); fall_transition: A0=0 A1=1 (63) | - |
+| fa_1 | A->COUT positive_unate | B=0 CIN=1; B=1 CIN=0 | cell_rise: B=0 CIN=1 (44), B=1 CIN=0 (12); cell_fall: B=0 CIN=1 (56); rise_transition: B=1 CIN=0 (42), B=0 CIN=1 (14); fall_transition: B=0 CIN=1 (32), B=1 CIN=0 (24) | - |
+| fa_1 | B->COUT positive_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=1 CIN=0 (56); cell_fall: A=0 CIN=1 (56); rise_transition: A=0 CIN=1 (35), A=1 CIN=0 (21); fall_transition: A=1 CIN=0 (31), A=0 CIN=1 (25) | cell_fall 143.67 ps at slew 1500.0 ps, load 8.85 fF |
+| fa_1 | CIN->COUT positive_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (35), A=1 B=0 (21); cell_fall: A=0 B=1 (56); rise_transition: A=0 B=1 (50), A=1 B=0 (6); fall_transition: A=1 B=0 (44), A=0 B=1 (12) | - |
+| fa_1 | A->SUM positive_unate | B=0 CIN=0; B=1 CIN=1 | cell_rise: B=1 CIN=1 (56); cell_fall: B=0 CIN=0 (56); rise_transition: B=1 CIN=1 (56); fall_transition: B=0 CIN=0 (56) | cell_fall 200.91 ps at slew 10.0 ps, load 155.65 fF |
+| fa_1 | A->SUM negative_unate | B=0 CIN=1; B=1 CIN=0 | cell_rise: B=0 CIN=1 (48), B=1 CIN=0 (1); cell_fall: B=0 CIN=1 (49); rise_transition: B=0 CIN=1 (35), B=1 CIN=0 (14); fall_transition: B=1 CIN=0 (35), B=0 CIN=1 (14) | - |
+| fa_1 | B->SUM positive_unate | A=0 CIN=0; A=1 CIN=1 | cell_rise: A=1 CIN=1 (56); cell_fall: A=0 CIN=0 (56); rise_transition: A=1 CIN=1 (56); fall_transition: A=0 CIN=0 (56) | cell_fall 227.41 ps at slew 1500.0 ps, load 155.65 fF |
+| fa_1 | B->SUM negative_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=0 CIN=1 (49); cell_fall: A=0 CIN=1 (46), A=1 CIN=0 (3); rise_transition: A=0 CIN=1 (29), A=1 CIN=0 (20); fall_transition: A=1 CIN=0 (35), A=0 CIN=1 (14) | cell_rise 134.62 ps at slew 1500.0 ps, load 22.97 fF; cell_fall 62.61 ps at slew 23.1 ps, load 1.30 fF |
+| fa_1 | CIN->SUM positive_unate | A=0 B=0; A=1 B=1 | cell_rise: A=1 B=1 (56); cell_fall: A=0 B=0 (56); rise_transition: A=1 B=1 (56); fall_transition: A=0 B=0 (56) | cell_rise 87.52 ps at slew 1500.0 ps, load 3.39 fF; cell_fall 302.04 ps at slew 1500.0 ps, load 155.65 fF |
+| fa_1 | CIN->SUM negative_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (49); cell_fall: A=0 B=1 (49); rise_transition: A=1 B=0 (49); fall_transition: A=0 B=1 (49) | - |
+| clkbuf_8 | A->X positive_unate | (none) | cell_rise: (none) (70); cell_fall: (none) (70); rise_transition: (none) (70); fall_transition: (none) (70) | - |
+
+Grid refinement (pohit/timing/grid.py): centre probes of every kit interval at the group's dominant worst vector; an interval whose bilinear value misses half the base unseen bound is split on the axis its edge probes name; every vector then runs at the added points. The kit median compares only at the kit's own points.
+
+| cell | group | kit grid | written grid | slew intervals split | load intervals split | probe runs | added runs |
+|---|---|---|---|---|---|---|---|
+| inv_1 | A->Y negative_unate | 7x7 | 11x10 | 2, 3, 4, 5 | 2, 3, 4 | 156 | 122 |
+| nand2_1 | A->Y negative_unate | 7x7 | 11x9 | 2, 3, 4, 5 | 3, 4 | 144 | 100 |
+| nand2_1 | B->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 128 | 56 |
+| nor3_2 | A->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 164 | 56 |
+| nor3_2 | B->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 164 | 56 |
+| nor3_2 | C->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 160 | 56 |
+| a2bb2oi_1 | A1_N->Y positive_unate | 7x7 | 8x7 | 5 | - | 76 | 42 |
+| a2bb2oi_1 | A2_N->Y positive_unate | 7x7 | 9x7 | 3, 5 | - | 84 | 84 |
+| a2bb2oi_1 | B1->Y negative_unate | 7x7 | 9x7 | 4, 5 | - | 112 | 84 |
+| a2bb2oi_1 | B2->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 144 | 168 |
+| mux2i_4 | A0->Y negative_unate | 7x7 | 11x9 | 2, 3, 4, 5 | 4, 5 | 156 | 200 |
+| mux2i_4 | A1->Y negative_unate | 7x7 | 11x9 | 2, 3, 4, 5 | 4, 5 | 156 | 200 |
+| mux2i_4 | S->Y positive_unate | 7x7 | 7x7 | - | - | 72 | 0 |
+| mux2i_4 | S->Y negative_unate | 7x7 | 9x7 | 4, 5 | - | 116 | 28 |
+| fa_1 | A->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
+| fa_1 | B->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
+| fa_1 | CIN->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
+| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 5 | - | 80 | 28 |
+| fa_1 | A->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
+| fa_1 | B->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
+| fa_1 | B->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
+| fa_1 | CIN->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
+| fa_1 | CIN->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
+| clkbuf_8 | A->X positive_unate | 7x7 | 10x7 | 3, 4, 5 | - | 100 | 42 |
+| all | | | | | | 2648 | 1462 |
+
+Points run per cell (each point one transient of one input edge):
+
+| cell | kit grid | refinement (probes and added points) | pin capacitance and reruns | wall s |
+|---|---|---|---|---|
+| inv_1 | 98 | 190 | 2 + 59 reruns | 5.5 |
+| nand2_1 | 196 | 338 | 4 + 121 reruns | 13.7 |
+| nor3_2 | 294 | 520 | 6 + 329 reruns | 50.0 |
+| a2bb2oi_1 | 1176 | 730 | 8 + 597 reruns | 106.1 |
+| mux2i_4 | 588 | 770 | 6 + 0 reruns | 137.2 |
+| fa_1 | 1764 | 850 | 6 + 1216 reruns | 388.4 |
+| clkbuf_8 | 98 | 128 | 2 + 0 reruns | 15.8 |
+
 ## Kit median (the specification, section 9, kit_median_extracted)
 
 Kit median gate (the specification, section 9): limit 10% on the median per cell (its table entries; its pin capacitance entries) and over the library's table entries
 
 | scope | entries | median % | worst % | worst at | verdict |
 |---|---|---|---|---|---|
-| cell sky130_fd_sc_hd__inv_1 | 196 | 8.64 | 170.51 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__nand2_1 | 392 | 8.86 | 43.44 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__clkbuf_8 | 196 | 5.47 | 20.40 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[1][6] | pass |
-| pin capacitance of sky130_fd_sc_hd__inv_1 | 3 | 5.32 | 5.59 | sky130_fd_sc_hd__inv_1 pin A fall_capacitance | pass |
-| pin capacitance of sky130_fd_sc_hd__nand2_1 | 6 | 5.83 | 9.87 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | pass |
-| pin capacitance of sky130_fd_sc_hd__clkbuf_8 | 3 | 2.97 | 4.67 | sky130_fd_sc_hd__clkbuf_8 pin A rise_capacitance | pass |
-| cell_rise | 196 | 17.68 | 60.13 | sky130_fd_sc_hd__inv_1 A->Y cell_rise[6][0] | reported |
-| cell_fall | 196 | 3.91 | 170.51 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | reported |
-| rise_transition | 196 | 19.21 | 38.85 | sky130_fd_sc_hd__inv_1 A->Y rise_transition[0][0] | reported |
-| fall_transition | 196 | 5.48 | 19.87 | sky130_fd_sc_hd__nand2_1 A->Y fall_transition[0][0] | reported |
-| pin capacitance (library) | 12 | 5.26 | 9.87 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | reported |
-| library | 784 | 7.80 | 170.51 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__inv_1 | 196 | 8.64 | 170.46 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nand2_1 | 392 | 8.89 | 43.36 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nor3_2 | 588 | 4.05 | 4687.45 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__a2bb2oi_1 | 784 | 5.54 | 36.76 | sky130_fd_sc_hd__a2bb2oi_1 B2->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__fa_1 | 1764 | 8.88 | 18.37 | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate cell_rise[6][0] | pass |
+| cell sky130_fd_sc_hd__clkbuf_8 | 196 | 5.45 | 20.40 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[1][6] | pass |
+| pin capacitance of sky130_fd_sc_hd__inv_1 | 3 | 5.33 | 5.61 | sky130_fd_sc_hd__inv_1 pin A fall_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__nand2_1 | 6 | 5.86 | 9.89 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__nor3_2 | 9 | 1.66 | 8.01 | sky130_fd_sc_hd__nor3_2 pin C fall_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__a2bb2oi_1 | 12 | 4.88 | 11.12 | sky130_fd_sc_hd__a2bb2oi_1 pin A2_N fall_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__fa_1 | 9 | 4.11 | 6.11 | sky130_fd_sc_hd__fa_1 pin CIN rise_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__clkbuf_8 | 3 | 3.00 | 4.70 | sky130_fd_sc_hd__clkbuf_8 pin A rise_capacitance | pass |
+| cell_rise | 980 | 9.62 | 60.13 | sky130_fd_sc_hd__inv_1 A->Y cell_rise[6][0] | reported |
+| cell_fall | 980 | 4.82 | 4687.45 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | reported |
+| rise_transition | 980 | 9.01 | 38.91 | sky130_fd_sc_hd__inv_1 A->Y rise_transition[0][0] | reported |
+| fall_transition | 980 | 5.81 | 19.90 | sky130_fd_sc_hd__nand2_1 A->Y fall_transition[0][0] | reported |
+| pin capacitance (library) | 42 | 4.61 | 11.12 | sky130_fd_sc_hd__a2bb2oi_1 pin A2_N fall_capacitance | reported |
+| library | 3920 | 6.92 | 4687.45 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
 
 
 ## Output drive against the kit's tables
@@ -375,24 +455,53 @@ Drive resistance (kohm) from the 20-80% transition's slope over the last load in
 
 | arc | pull-up kit | pull-up Pohit | Pohit/kit | pull-down kit | pull-down Pohit | Pohit/kit |
 |---|---|---|---|---|---|---|
-| inv_1 A->Y | 5.790 | 7.566 | 1.307 | 3.156 | 3.047 | 0.965 |
-| nand2_1 A->Y | 6.363 | 7.566 | 1.189 | 4.875 | 5.160 | 1.058 |
-| nand2_1 B->Y | 6.272 | 7.567 | 1.207 | 4.833 | 5.160 | 1.067 |
-| clkbuf_8 A->X | 1.183 | 0.946 | 0.799 | 0.693 | 0.608 | 0.877 |
+| inv_1 A->Y negative_unate | 5.790 | 7.566 | 1.307 | 3.156 | 3.047 | 0.965 |
+| nand2_1 A->Y negative_unate | 6.363 | 7.566 | 1.189 | 4.875 | 5.160 | 1.058 |
+| nand2_1 B->Y negative_unate | 6.272 | 7.567 | 1.207 | 4.833 | 5.160 | 1.067 |
+| nor3_2 A->Y negative_unate | 10.751 | 11.244 | 1.046 | 1.552 | 1.519 | 0.979 |
+| nor3_2 B->Y negative_unate | 10.770 | 11.244 | 1.044 | 1.592 | 1.523 | 0.957 |
+| nor3_2 C->Y negative_unate | 10.835 | 11.244 | 1.038 | 1.609 | 1.524 | 0.947 |
+| a2bb2oi_1 A1_N->Y positive_unate | 14.614 | 14.986 | 1.025 | 2.832 | 2.949 | 1.041 |
+| a2bb2oi_1 A2_N->Y positive_unate | 14.706 | 14.986 | 1.019 | 2.829 | 2.949 | 1.042 |
+| a2bb2oi_1 B1->Y negative_unate | 14.691 | 14.986 | 1.020 | 4.581 | 5.161 | 1.127 |
+| a2bb2oi_1 B2->Y negative_unate | 13.817 | 14.979 | 1.084 | 4.561 | 5.161 | 1.131 |
+| fa_1 A->COUT positive_unate | 6.775 | 7.553 | 1.115 | 3.007 | 2.826 | 0.940 |
+| fa_1 B->COUT positive_unate | 6.805 | 7.553 | 1.110 | 3.006 | 2.802 | 0.932 |
+| fa_1 CIN->COUT positive_unate | 6.811 | 7.551 | 1.109 | 3.003 | 2.794 | 0.931 |
+| fa_1 A->SUM positive_unate | 6.848 | 7.564 | 1.105 | 3.027 | 2.856 | 0.944 |
+| fa_1 A->SUM negative_unate | 6.838 | 7.562 | 1.106 | 3.135 | 2.893 | 0.923 |
+| fa_1 B->SUM positive_unate | 6.849 | 7.565 | 1.105 | 3.035 | 2.858 | 0.942 |
+| fa_1 B->SUM negative_unate | 6.855 | 7.560 | 1.103 | 3.156 | 2.896 | 0.918 |
+| fa_1 CIN->SUM positive_unate | 6.851 | 7.565 | 1.104 | 3.038 | 2.857 | 0.941 |
+| fa_1 CIN->SUM negative_unate | 6.864 | 7.560 | 1.101 | 3.162 | 2.933 | 0.928 |
+| clkbuf_8 A->X positive_unate | 1.183 | 0.946 | 0.799 | 0.693 | 0.608 | 0.877 |
 
 ## Unseen points (the specification, section 9, unseen_rel/unseen_abs)
 
+776 comparisons: at the five fixed points off each group's written grid (both axes, the last interval of each and of both) and at the middle of every refined interval; each against the worst, per table type, of reference runs under every side vector of the group's sense.
+
 | table | worst at | model ps | reference ps | error ps | bound ps | verdict |
 |---|---|---|---|---|---|---|
-| cell_rise | sky130_fd_sc_hd__inv_1 A->Y cell_rise at slew 1075.37 ps, load 6.245 fF | 389.351 | 403.300 | 13.949 | 20.165 | pass |
-| cell_fall | sky130_fd_sc_hd__inv_1 A->Y cell_fall at slew 1075.37 ps, load 6.245 fF | 121.179 | 131.770 | 10.591 | 13.177 | pass |
-| rise_transition | sky130_fd_sc_hd__inv_1 A->Y rise_transition at slew 1075.37 ps, load 6.245 fF | 237.601 | 247.100 | 9.499 | 12.355 | pass |
-| fall_transition | sky130_fd_sc_hd__inv_1 A->Y fall_transition at slew 990.45 ps, load 135.926 fF | 670.081 | 648.740 | 21.341 | 32.437 | pass |
+| cell_rise | sky130_fd_sc_hd__nand2_1 A->Y negative_unate cell_rise at slew 1287.69 ps, load 6.014 fF | 442.131 | 450.030 | 7.899 | 22.502 | pass |
+| cell_fall | sky130_fd_sc_hd__nor3_2 C->Y negative_unate cell_fall at slew 1287.69 ps, load 4.627 fF | 56.476 | 58.930 | 2.454 | 2.946 | pass |
+| rise_transition | sky130_fd_sc_hd__nand2_1 A->Y negative_unate rise_transition at slew 1287.69 ps, load 6.014 fF | 272.178 | 277.750 | 5.572 | 13.888 | pass |
+| fall_transition | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 73.462 | 71.410 | 2.052 | 3.571 | pass |
 
 
-## Timed path (the specification, section 9, path_rel)
+## Timed paths (the specification, section 9, path_rel)
 
-fall: STA 266.1 ps, ngspice 278.1 ps (4.33%); rise: STA 232.2 ps, ngspice 242.7 ps (4.34%)
+| path | side inputs | input edge | STA ps | ngspice ps | error % |
+|---|---|---|---|---|---|
+| chain | nand2_1 B = 1 | fall | 266.4 | 278.1 | 4.22 |
+| chain | nand2_1 B = 1 | rise | 233.1 | 242.7 | 3.97 |
+| fa_cout | fa_1 B = 0, CIN = 1 (COUT = A), SUM open | fall | 439.0 | 447.3 | 1.85 |
+| fa_cout | fa_1 B = 0, CIN = 1 (COUT = A), SUM open | rise | 679.0 | 678.0 | 0.15 |
+| inv_buf | none | fall | 213.9 | 221.0 | 3.23 |
+| inv_buf | none | rise | 190.7 | 191.7 | 0.50 |
+| fa_sum_pos | fa_1 B = 0, CIN = 0 (SUM = A), COUT open | fall | 438.6 | 410.7 | 6.80 |
+| fa_sum_pos | fa_1 B = 0, CIN = 0 (SUM = A), COUT open | rise | 731.4 | 729.7 | 0.23 |
+| fa_sum_neg | fa_1 B = 0, CIN = 1 (SUM = !A), COUT open | fall | 697.4 | 687.5 | 1.44 |
+| fa_sum_neg | fa_1 B = 0, CIN = 1 (SUM = !A), COUT open | rise | 804.9 | 810.9 | 0.73 |
 
 ## Kit median on the kit's plain netlists (the specification, section 9, kit_median_plain)
 
@@ -400,50 +509,70 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 
 | scope | entries | median % | worst % | worst at | verdict |
 |---|---|---|---|---|---|
-| cell sky130_fd_sc_hd__inv_1 | 196 | 12.87 | 297.96 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__nand2_1 | 392 | 7.96 | 182.50 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__clkbuf_8 | 196 | 19.26 | 37.81 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[2][0] | pass |
-| pin capacitance of sky130_fd_sc_hd__inv_1 | 3 | 19.62 | 20.28 | sky130_fd_sc_hd__inv_1 pin A fall_capacitance | pass |
-| pin capacitance of sky130_fd_sc_hd__nand2_1 | 6 | 21.41 | 25.35 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | pass |
-| pin capacitance of sky130_fd_sc_hd__clkbuf_8 | 3 | 20.66 | 21.67 | sky130_fd_sc_hd__clkbuf_8 pin A rise_capacitance | pass |
-| cell_rise | 196 | 16.46 | 34.92 | sky130_fd_sc_hd__inv_1 A->Y cell_rise[6][1] | reported |
-| cell_fall | 196 | 9.15 | 297.96 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | reported |
-| rise_transition | 196 | 16.95 | 37.81 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[2][0] | reported |
-| fall_transition | 196 | 7.45 | 42.52 | sky130_fd_sc_hd__inv_1 A->Y fall_transition[0][0] | reported |
-| pin capacitance (library) | 12 | 20.94 | 25.35 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | reported |
-| library | 784 | 12.43 | 297.96 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__inv_1 | 196 | 12.87 | 297.91 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nand2_1 | 392 | 7.95 | 182.40 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nor3_2 | 588 | 10.71 | 15389.76 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__a2bb2oi_1 | 784 | 8.69 | 47.56 | sky130_fd_sc_hd__a2bb2oi_1 B1->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__mux2i_4 | 784 | 25.94 | 61.69 | sky130_fd_sc_hd__mux2i_4 A1->Y cell_fall[6][0] | FAIL |
+| cell sky130_fd_sc_hd__fa_1 | 1764 | 17.93 | 40.11 | sky130_fd_sc_hd__fa_1 A->COUT cell_fall[0][0] | pass |
+| cell sky130_fd_sc_hd__clkbuf_8 | 196 | 19.26 | 37.73 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[2][0] | pass |
+| pin capacitance of sky130_fd_sc_hd__inv_1 | 3 | 19.64 | 20.30 | sky130_fd_sc_hd__inv_1 pin A fall_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__nand2_1 | 6 | 21.42 | 25.37 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__nor3_2 | 9 | 14.16 | 21.85 | sky130_fd_sc_hd__nor3_2 pin C fall_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__a2bb2oi_1 | 12 | 22.39 | 28.38 | sky130_fd_sc_hd__a2bb2oi_1 pin B2 rise_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__mux2i_4 | 9 | 13.13 | 20.73 | sky130_fd_sc_hd__mux2i_4 pin S rise_capacitance | pass |
+| pin capacitance of sky130_fd_sc_hd__fa_1 | 9 | 42.63 | 43.98 | sky130_fd_sc_hd__fa_1 pin CIN fall_capacitance | FAIL |
+| pin capacitance of sky130_fd_sc_hd__clkbuf_8 | 3 | 20.68 | 21.69 | sky130_fd_sc_hd__clkbuf_8 pin A rise_capacitance | pass |
+| cell_rise | 1176 | 17.29 | 45.83 | sky130_fd_sc_hd__mux2i_4 A0->Y cell_rise[0][0] | reported |
+| cell_fall | 1176 | 17.61 | 15389.76 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | reported |
+| rise_transition | 1176 | 13.35 | 52.26 | sky130_fd_sc_hd__mux2i_4 S->Y negative_unate rise_transition[0][0] | reported |
+| fall_transition | 1176 | 15.08 | 53.28 | sky130_fd_sc_hd__mux2i_4 S->Y negative_unate fall_transition[1][0] | reported |
+| pin capacitance (library) | 51 | 20.73 | 43.98 | sky130_fd_sc_hd__fa_1 pin CIN fall_capacitance | reported |
+| library | 4704 | 16.20 | 15389.76 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
 
 
 ## Unmet
 
-1 measured misses stand in UNMET.md beside the items not yet built.
+5 measured misses stand in UNMET.md beside the items not yet built.
 
 ## Run facts
 
 ```
 {
  "command": "pohit run --out out --workers 2",
- "commit": "f3697b1ba3d1",
- "date": "2026-12-18 00:03 UTC",
+ "commit": "911fe87f3554",
+ "date": "2026-12-18 03:47 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 2,
- "set_inv_1_s": 20.6,
- "set_nor3_2_s": 115.9,
- "set_a2bb2oi_1_s": 114.7,
- "set_mux2i_4_s": 293.4,
- "set_fa_1_s": 490.2,
- "set_clkbuf_8_s": 133.3,
- "set_wall_s": 1168.1,
- "set_ngspice_s": 2257.0,
- "timing_sweeps_s": 39.0,
+ "set_inv_1_s": 23.9,
+ "set_nor3_2_s": 137.7,
+ "set_a2bb2oi_1_s": 142.8,
+ "set_mux2i_4_s": 370.6,
+ "set_fa_1_s": 586.6,
+ "set_clkbuf_8_s": 154.0,
+ "set_wall_s": 1415.6,
+ "set_ngspice_s": 2738.7,
+ "timing_inv_1_s": 5.5,
+ "timing_nand2_1_s": 13.7,
+ "timing_nor3_2_s": 50.0,
+ "timing_a2bb2oi_1_s": 106.1,
+ "timing_mux2i_4_s": 137.2,
+ "timing_fa_1_s": 388.4,
+ "timing_clkbuf_8_s": 15.8,
+ "timing_sweeps_s": 716.7,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
+  "sky130_fd_sc_hd__nor3_2",
+  "sky130_fd_sc_hd__a2bb2oi_1",
+  "sky130_fd_sc_hd__fa_1",
   "sky130_fd_sc_hd__clkbuf_8"
  ],
- "library_left_out": [],
- "total_s": 1271.1
+ "library_left_out": [
+  "cell sky130_fd_sc_hd__mux2i_4: excluded by the caller"
+ ],
+ "total_s": 2739.5
 }
 ```
