@@ -73,11 +73,14 @@ STEP_DIVISOR = 20            # first step = shortest guessed edge / STEP_DIVISOR
                              # a stop time learned from each group's first vector saved fa_1's
                              # reruns but took longer in all, 560 s against 399 s: neither is kept.)
 STEP_RERUN_DIVISOR = 30      # a point whose step was too coarse runs again at its edge / this
+RAMP_EDGE_DIVISOR = 30       # the output edge guessed no faster than the input ramp / this (a slow
+                             # ramp drives a slow edge): nor3_2's 7x7 grid 26.3 s -> 23.5 s on 2
+                             # workers, its tables within 0.11 %
 STEP_DIVISOR_CHECK = 20      # a point passes when step <= shortest edge / STEP_DIVISOR_CHECK
 MIN_STEP_NS = 1e-5           # 0.01 ps
 SETTLE_FRACTION = 0.02       # output within 2 % of VDD of its rail at the start and the end
 MAX_ATTEMPTS = 4             # runs of one point in all
-POINTS_PER_DECK = 14         # grid points per ngspice process (each loads the models once, about 0.25 s)
+POINTS_PER_DECK = 28         # grid points per ngspice process (each loads the models once, about 0.25 s)
 CAP_INDEX = 3                # the mid-grid index (of 7) for the pin capacitance run
 
 
@@ -294,7 +297,7 @@ def first_point(label, i, j, slew_ns, load_pF, th, cap_window=False) -> Point:
     """A point with its first stop time and step (see the constants above)."""
     ramp = _ramp_ns(slew_ns, th)
     tau_weak = R_WEAK_KOHM * load_pF + TAU_FLOOR_NS
-    tr_strong = R_STRONG_KOHM * load_pF * math.log(4.0) + EDGE_FLOOR_NS
+    tr_strong = max(R_STRONG_KOHM * load_pF * math.log(4.0) + EDGE_FLOOR_NS, ramp / RAMP_EDGE_DIVISOR)
     tstop = T0_NS + ramp + STOP_TAUS * tau_weak + STOP_MARGIN_NS
     step = max(min(ramp, tr_strong) / STEP_DIVISOR, MIN_STEP_NS)
     return Point(label, i, j, slew_ns, load_pF, tstop, step, cap_window)
