@@ -2,9 +2,16 @@
 
     pohit run [--kit sky130A] [--corner tt_025C_1v80] [--out out]
               [--set-cells inv_1,nor3_2,a2bb2oi_1,mux2i_4,fa_1,clkbuf_8]
-              [--timing-cells inv_1,nand2_1,clkbuf_8] [--workers 2]
+              [--timing-cells inv_1,nand2_1,nor3_2,a2bb2oi_1,mux2i_4,fa_1,clkbuf_8] [--workers 2]
 
-runs the main job (pohit.flow.run) and exits 1 when any check on what it wrote failed.
+runs the main job (pohit.flow.run). Exit codes:
+    0    every check passed
+    1    a check failed (each is printed; the output is in place, with its report)
+    2    bad input, or the preflight refused the job (nothing was deleted or run)
+    3    an internal error (one line here; the traceback is kept in the run folder's
+         runs/pohit-error.log; the earlier output is as it was)
+    130  interrupted (one line; the earlier output is as it was, the unfinished run is kept in
+         <out>.partial, and the same command resumes it)
 
     pohit study-set-form [--cell inv_1] [--out docs/set_model_study.md] [--runs runs/study]
 
@@ -15,12 +22,28 @@ from __future__ import annotations
 import argparse
 import os
 import shlex
+import signal
 import sys
+import tempfile
+import traceback
 from pathlib import Path
+
+EXIT_PASS, EXIT_CHECK_FAILED, EXIT_BAD_INPUT, EXIT_INTERNAL, EXIT_INTERRUPTED = 0, 1, 2, 3, 130
 
 
 def _cells(s: str) -> list:
     return [c for c in s.split(",") if c] if s not in ("", "none") else []
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):                 # one line and exit 2, as for every bad input
+        self.exit(EXIT_BAD_INPUT, f"pohit: {message} (pohit run --help)\n")
+
+
+def _on_sigint(signum, frame):
+    from . import spice
+    spice.abort()                             # no new ngspice run; the running ones are stopped
+    raise KeyboardInterrupt
 
 
 def main(argv=None) -> int:
@@ -29,10 +52,13 @@ def main(argv=None) -> int:
     if args[:1] == ["study-set-form"]:
         from .set.study import main as study_main
         return study_main(args[1:])
-    p = argparse.ArgumentParser(prog="pohit", description=__doc__.splitlines()[0])
-    sub = p.add_subparsers(dest="cmd", required=True)
+    p = _Parser(prog="pohit", description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     sub.add_parser("study-set-form", help="the study that fixed the written W(Q) model (pohit.set.study)")
-    r = sub.add_parser("run", help="characterise, write the models and check them")
+    r = sub.add_parser("run", help="characterise, write the models and check them",
+                       description="Exit codes: 0 every check passed; 1 a check failed; 2 bad input or refused "
+                                   "by the preflight; 3 an internal error (traceback in the run folder); "
+                                   "130 interrupted (the same command resumes).")
     r.add_argument("--kit", default="sky130A")
     r.add_argument("--corner", default="tt_025C_1v80")
     r.add_argument("--out", default="out", type=Path)
@@ -41,28 +67,58 @@ def main(argv=None) -> int:
     r.add_argument("--timing-cells", default=",".join(DEFAULT_TIMING_CELLS), type=_cells,
                    help="comma-separated, or none")
     r.add_argument("--workers", default=2, type=int, help="ngspice processes at once (one thread each)")
-    a = p.parse_args(argv)
-    if a.cmd == "run":
-        from .flow import run
-        from .kit import KitError
-        if a.workers < 1:
-            p.error("--workers must be at least 1")
-        cmd = "pohit " + " ".join(shlex.quote(x) for x in (argv if argv is not None else sys.argv[1:]))
-        try:
-            res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd)
-        except (KitError, ValueError) as e:
-            print(f"pohit: {e}", file=sys.stderr)
-            return 2
-        for k, v in res.gates.items():
-            print(f"{'pass' if v['passed'] else 'FAIL'}  {k}: {v['detail']}")
-        for n in res.notes:
-            print(f"note: {n}")
-        print(f"unmet rows measured: {len(res.unmet)}; written: {', '.join(str(f) for f in res.files)}")
-        if res.failed:
-            print(f"pohit: {len(res.failed)} checks failed: {', '.join(res.failed)}", file=sys.stderr)
-            return 1
-        return 0
-    return 2
+    a = p.parse_args(args)
+    if a.cmd != "run":
+        return EXIT_BAD_INPUT
+    cmd = "pohit " + " ".join(shlex.quote(x) for x in args)
+    old = signal.getsignal(signal.SIGINT)
+    try:
+        signal.signal(signal.SIGINT, _on_sigint)
+    except ValueError:                        # not the main thread: Python's own KeyboardInterrupt stands
+        old = None
+    try:
+        return _run(a, cmd)
+    finally:
+        if old is not None:
+            signal.signal(signal.SIGINT, old)
+
+
+def _run(a, cmd: str) -> int:
+    from . import outdir
+    from .errors import Refused
+    from .flow import run
+    part = outdir.partial_of(a.out.resolve())
+    try:
+        res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd)
+    except KeyboardInterrupt:
+        kept = f"the unfinished run is kept in {part} and the same command resumes it" if part.is_dir() else \
+            "nothing of this run was kept"
+        print(f"pohit: interrupted; {a.out} is as it was; {kept}", file=sys.stderr)
+        return EXIT_INTERRUPTED
+    except Refused as e:
+        print(f"pohit: {e}", file=sys.stderr)
+        return EXIT_BAD_INPUT
+    except Exception as e:
+        log = (part / "runs" if part.is_dir() else Path(tempfile.mkdtemp(prefix="pohit-error-"))) / "pohit-error.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(traceback.format_exc())
+        print(f"pohit: internal error: {type(e).__name__}: {e} (traceback in {log}; {a.out} is as it was)",
+              file=sys.stderr)
+        return EXIT_INTERNAL
+    for k, v in res.gates.items():
+        print(f"{'pass' if v['passed'] else 'FAIL'}  {k}: {v['detail']}")
+    for n in res.notes:
+        print(f"note: {n}")
+    if res.internal:
+        where = ", ".join(w for w, _ in res.internal)
+        print(f"pohit: internal error in {where} (traceback in {res.error_log}; {a.out} is as it was, this run "
+              f"stays in {res.partial})", file=sys.stderr)
+        return EXIT_INTERNAL
+    print(f"unmet rows measured: {len(res.unmet)}; written into {a.out}: {len(res.files)} files")
+    if res.failed:
+        print(f"pohit: {len(res.failed)} checks failed: {', '.join(res.failed)}", file=sys.stderr)
+        return EXIT_CHECK_FAILED
+    return EXIT_PASS
 
 
 if __name__ == "__main__":

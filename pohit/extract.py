@@ -14,14 +14,15 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import PohitError
 from .kit import Kit, KitError
 
 
-class ExtractError(Exception):
+class ExtractError(PohitError):
     """Magic gave no usable netlist."""
 
 
-class LvsError(Exception):
+class LvsError(PohitError):
     """Netgen did not find a unique match without property errors."""
 
 
@@ -124,6 +125,20 @@ def _reorder_ports(text: str, cell: str, ports: list) -> str:
     return text[:m.start()] + f".subckt {cell} {' '.join(ports)}" + text[m.end():]
 
 
+def canonical_caps(text: str) -> str:
+    """The netlist with its parasitic capacitor lines in one fixed order (by their two nodes, then
+    value) and named C0, C1, ... in it. Magic writes the same capacitors in an order that changes
+    from run to run; a fixed order makes every run's netlist, and so every deck that includes it,
+    the same text (the point store, pohit.spice, keys points by it)."""
+    lines = text.split("\n")
+    at = [i for i, l in enumerate(lines) if l[:1] in ("C", "c") and len(l.split()) >= 4]
+    caps = sorted((tuple(sorted(lines[i].split()[1:3])), lines[i].split()[3], lines[i].split()[1:3], lines[i].split()[4:])
+                  for i in at)
+    for k, (i, (_, value, nodes, rest)) in enumerate(zip(at, caps)):
+        lines[i] = " ".join([f"C{k}", *nodes, value, *rest])
+    return "\n".join(lines)
+
+
 def extract_cell(kit: Kit, cell: str, run_dir: Path, layout: Path | None = None) -> Extracted:
     """Extract `cell` from the kit's layout (or from `layout`, a .mag file) into run_dir."""
     name = kit.cell_name(cell)
@@ -155,7 +170,7 @@ def extract_cell(kit: Kit, cell: str, run_dir: Path, layout: Path | None = None)
     if f"{name}" not in proc.stdout and "Extracting" not in proc.stdout:
         raise ExtractError(f"Magic did not report extracting {name}; see {run_dir / 'magic.log'}")
     for p in (lvs_out, rc_out):
-        p.write_text(_reorder_ports(p.read_text(), name, ports))
+        p.write_text(canonical_caps(_reorder_ports(p.read_text(), name, ports)))
     _, devices, caps = parse_netlist(rc_out.read_text(), name)
     if not caps:
         raise ExtractError(f"the extraction of {name} holds no parasitic capacitance")

@@ -3,7 +3,9 @@
 run() characterises the SET cells and the timing cells of one kit corner, writes the W(Q) and
 Ppulse(W) tables, the <cell>.set.json files, the error histogram and one Liberty library into
 <out>/<library>/<corner>/, runs every check on what it wrote, and writes report.md there and
-UNMET.md in <out>.
+UNMET.md in <out>. The preflight (pohit.preflight) refuses a job that cannot run before anything
+is touched; the run is made in <out>.partial and moved into <out> when it has ended and its checks
+are written (pohit.outdir), its ngspice points kept in a point store there (pohit.spice).
 
 What misses is handled as the specification asks. A SET state whose written model misses the
 playback gate is left out of the tables and stands in UNMET.md with its measured error; unless it
@@ -14,16 +16,16 @@ the kit median gate fails unless the cell is on the committed list (pohit.known_
 TIMING_KNOWN_MISSES), and a listed cell that passes is reported for removal. A timed path through
 a cell so left out is not timed and stands in UNMET.md. An arc that misses the unseen-points gate
 is left out of the written library, stands in UNMET.md, and fails the gate (section 6.5: an
-accuracy gate fails CI and never stands on that list only). The checks on the written library (OpenSTA read, Yosys map, kit median, unseen
-points, timed path, kit median on plain netlists) must all pass, else run() reports them as failed
-and the command exits 1. A stage that fails is reported as failed; what the stages before it
-made is still written.
+accuracy gate fails CI and never stands on that list only). The checks on the written library
+(OpenSTA read, Yosys map, kit median, unseen points, timed path, kit median on plain netlists)
+must all pass, else run() reports them as failed and the command exits 1. A stage that fails is reported as failed; what the stages before it
+made is still written. An exception that is not a PohitError is an internal error as well
+(Outcome.fail): the run stays in <out>.partial with its tracebacks, and the command exits 3.
 """
 from __future__ import annotations
 
 import datetime
 import json
-import shutil
 import subprocess
 import time
 import traceback
@@ -31,8 +33,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import limits
-from .checks import CheckFailed, GateFailed, CASES
-from .kit import Kit, load_kit
+from .checks import CheckFailed, GateFailed, REFERENCE_DECKS
+from .errors import PohitError
+from .kit import Kit
+from .progress import Progress
 from .unmet import Row, write as write_unmet
 
 DEFAULT_SET_CELLS = ("inv_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8")   # section 2.2
@@ -47,9 +51,20 @@ class Outcome:
     report: list = field(default_factory=list)      # Markdown sections
     facts: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)       # things the run says to the user (known-miss list)
+    internal: list = field(default_factory=list)    # [(where, traceback)] of internal errors (exit 3)
+    partial: Path | None = None                     # the run folder while it is made (pohit.outdir)
+    error_log: Path | None = None                   # where the internal errors' tracebacks are kept
 
     def gate(self, name: str, passed: bool, detail: str = "") -> None:
         self.gates[name] = {"passed": bool(passed), "detail": detail}
+
+    def fail(self, name: str, e: BaseException) -> None:
+        """The check `name` failed with `e`. An error Pohit raises on purpose (PohitError: a run or
+        check it cannot account for, a missed figure) is a failed check; any other exception is an
+        internal error as well, its traceback kept for the log (the command exits 3)."""
+        self.gate(name, False, f"{type(e).__name__}: {e}")
+        if not isinstance(e, PohitError):
+            self.internal.append((name, traceback.format_exc()))
 
     @property
     def failed(self) -> list:
@@ -57,8 +72,8 @@ class Outcome:
 
 
 def reference_set_deck(cell: str) -> Path:
-    """The separately written direct-run deck of a cell's SET playback (tests/cases/)."""
-    return CASES / f"{cell}_set_direct.sp"
+    """The separately written direct-run deck of a cell's SET playback (pohit/reference_decks/)."""
+    return REFERENCE_DECKS / f"{cell}_set_direct.sp"
 
 
 CHECKOUT = Path(__file__).resolve().parents[1]     # the repository this package runs from
@@ -223,7 +238,7 @@ def set_misses(kit: Kit, cell: str, states, res: Outcome, known=None) -> None:
 # SET
 # ------------------------------------------------------------------------------------------------
 def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, known=None,
-            workers: int = 1) -> None:
+            workers: int = 1, progress: Progress | None = None) -> None:
     """SET of every cell (pohit.set.characterise on `workers` threads), its gates and files; then
     the first ranking of the cells that ran (pohit.set.rank). A cell that raises is a failed
     check named by its error; the other cells go on."""
@@ -231,10 +246,10 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
     from .set.bisect import qcrit_agrees
     from .set.characterise import characterise_cell
     from .set.write import write_cell
-    from .spice import ngspice_seconds
+    from .spice import ngspice_seconds, reused_points
 
     ranked, timing = [], []
-    for cell in cells:
+    for k, cell in enumerate(cells, 1):
         deck = reference_set_deck(cell)
         t = time.monotonic()
         try:
@@ -245,15 +260,18 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
             set_misses(kit, cell, cr.states, res, known)
             written = write_cell(cr, out_dir)
         except Exception as e:
-            res.gate(f"SET of {cell} ran", False, f"{type(e).__name__}: {e}")
+            res.fail(f"SET of {cell} ran", e)
             (runs / "set").mkdir(parents=True, exist_ok=True)
             (runs / "set" / f"{cell}_error.txt").write_text(traceback.format_exc())
+            if progress:
+                progress.done("SET", cell, k, len(cells), "FAILED")
             continue
         wall = time.monotonic() - t
         res.files += [written["json"], *written["tables"]] + ([written["histogram"]] if written["histogram"] else [])
         n_proc, spice_s = ngspice_seconds(runs / "set" / cell)
         res.facts[f"set_{cell}_s"] = round(wall, 1)
-        timing.append((cell, wall, n_proc, spice_s, sum(s.transients["outside_the_two_checks"] for s in cr.states)))
+        timing.append((cell, wall, n_proc, spice_s, sum(s.transients["outside_the_two_checks"] for s in cr.states),
+                       reused_points(runs / "set" / cell)))
         for s in cr.states:
             pb = s.playback
             if pb is not None and not pb.sample_check.passed:
@@ -268,6 +286,8 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
                  "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
                  + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
         ranked.append(rank.cell_rank(cell, cr.states))
+        if progress:
+            progress.done("SET", cell, k, len(cells))
     if timing:
         res.report += set_timing_report(timing, workers)
         res.facts["set_wall_s"] = round(sum(t[1] for t in timing), 1)
@@ -290,14 +310,16 @@ def set_timing_report(timing, workers: int) -> list:
              "Wall time of each cell's SET (bisections, samples, finer-bisection check, playback) on "
              f"{workers} worker threads, against the summed wall time of its ngspice processes (each process "
              "loads the models and runs its transients). Their ratio, summed process time / (wall time x "
-             "workers), is the share of the workers' time spent inside ngspice.", "",
+             "workers), is the share of the workers' time spent inside ngspice. Decks answered from the point "
+             "store (a rerun after an interrupt) are counted apart: they ran in the earlier run.", "",
              "| cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside "
-             "the two checks |", "|---|---|---|---|---|---|"]
-    for cell, wall, n, spice_s, outside in timing:
-        lines.append(f"| {cell} | {wall:.1f} | {n} | {spice_s:.1f} | {spice_s / (wall * workers):.2f} | {outside} |")
+             "the two checks | decks reused from the point store |", "|---|---|---|---|---|---|---|"]
+    for cell, wall, n, spice_s, outside, reused in timing:
+        lines.append(f"| {cell} | {wall:.1f} | {n} | {spice_s:.1f} | {spice_s / (wall * workers):.2f} | {outside} | "
+                     f"{reused} |")
     tw, ts = sum(t[1] for t in timing), sum(t[3] for t in timing)
     lines.append(f"| all | {tw:.1f} | {sum(t[2] for t in timing)} | {ts:.1f} | {ts / (tw * workers):.2f} | "
-                 f"{sum(t[4] for t in timing)} |")
+                 f"{sum(t[4] for t in timing)} | {sum(t[5] for t in timing)} |")
     return lines + [""]
 
 
@@ -377,19 +399,27 @@ def kit_median_verdicts(report, limit: float, gate: str, kit: Kit, res: Outcome,
     return out
 
 
-def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int) -> Path | None:
+def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int,
+               paths=None, progress: Progress | None = None) -> Path | None:
+    """Timing of `cells`: NLDM sweeps, the candidate library and the gates per cell and arc that
+    decide what is written, the written library and every check on it. The timed paths are
+    `paths` (the preflight's choice: those made of the asked cells only; default all of
+    pohit.checks.path.PATHS)."""
     from .checks import kit_tables, opensta, path, unseen, yosys
     from .liberty import library_name, write_library
     from .timing.nldm import characterise_cell, exclusions
 
+    paths = path.PATHS if paths is None else tuple(paths)
+    done = progress.done if progress else (lambda *a, **k: "")
     t = time.monotonic()
     timed = []
-    for cell in cells:
+    for k, cell in enumerate(cells, 1):
         ct = characterise_cell(kit, cell, extracted[cell].rc_netlist, runs / "timing" / cell, workers=workers,
                                refine=True)
         ct.info["netlist_kind"] = "extracted"
         timed.append(ct)
         res.facts[f"timing_{cell}_s"] = round(ct.info["wall_s"], 1)
+        done("timing sweeps", cell, k, len(cells))
     res.facts["timing_sweeps_s"] = round(time.monotonic() - t, 1)
     exclude = list(exclusions(timed))
     dropped = {"kit median": [], "unseen points": []}   # what a gate's miss left out, by gate
@@ -431,11 +461,12 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
                                 " (NOT on the known-miss list: fails CI)"), text))
     nets = {kit.cell_name(c): extracted[c].rc_netlist for c in cells}
     unseen_pts = []
-    for c in timed:
+    for k, c in enumerate(timed, 1):
         if c.cell in exclude:
             continue
         pts = unseen.compare_cell(cand, c.cell, nets[c.cell], runs / "unseen_candidate" / c.cell, kit=kit,
                                   refined=True, workers=workers)
+        done("unseen points", c.cell.split("__")[-1], k, len(timed))
         unseen_pts += pts
         for arc in sorted({(p.arc, p.sense) for p in pts}):
             ap = [p for p in pts if (p.arc, p.sense) == arc]
@@ -478,7 +509,8 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
             detail = fn()
             res.gate(name, True, detail or "")
         except Exception as e:  # a check that misses, or cannot run, fails
-            res.gate(name, False, f"{type(e).__name__}: {e}")
+            res.fail(name, e)
+        done(name)
 
     gate("OpenSTA reads the library (6.2)",
          lambda: "; ".join(f"{l.library}: {len(l.cells)} cells" for l in
@@ -487,12 +519,20 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
     gate("Yosys maps adder2 (6.3)",
          lambda: (lambda m: f"cells {m.cells}, area {m.area}")(yosys.map_check(lib, run_dir=runs / "yosys")))
 
-    def yosys_six():
-        m = yosys.map_check(lib, design_verilog=yosys.DESIGN_SIX, run_dir=runs / "yosys_six",
-                            must_use=yosys.DESIGN_SIX_MUST_USE)
-        fa = "uses" if any(c.endswith("__fa_1") for c in m.cells) else "does not use"
-        return f"cells {m.cells}, area {m.area}; abc {fa} fa_1"
-    gate(f"Yosys maps {yosys.DESIGN_SIX.stem} with nor3_2, a2bb2oi_1 or mux2i_4 (6.3)", yosys_six)
+    # The second design is mapped when the written library holds a cell it must use: the choice
+    # follows the cells written, never a fixed list of them (a library of inv_1, nand2_1 and
+    # clkbuf_8 maps adder2 alone).
+    six_use = [c for c in yosys.DESIGN_SIX_MUST_USE if c in wr.cells]
+    if six_use:
+        def yosys_six():
+            m = yosys.map_check(lib, design_verilog=yosys.DESIGN_SIX, run_dir=runs / "yosys_six", must_use=six_use)
+            fa = "uses" if any(c.endswith("__fa_1") for c in m.cells) else "does not use"
+            return f"cells {m.cells}, area {m.area}; abc {fa} fa_1"
+        gate(f"Yosys maps {yosys.DESIGN_SIX.stem} with {' or '.join(c.split('__')[-1] for c in six_use)} (6.3)",
+             yosys_six)
+    else:
+        res.report += [f"Yosys does not map {yosys.DESIGN_SIX.stem}.v: the written library holds none of the cells "
+                       f"it must use ({', '.join(c.split('__')[-1] for c in yosys.DESIGN_SIX_MUST_USE)}).", ""]
 
     def kit_gate():
         r = kit_tables.check(lib, kit.reference_liberty)
@@ -542,22 +582,22 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
     def path_gate():
         # a path through a cell left out as a listed known miss is not timed: it stands in UNMET.md;
         # a path through a cell missing for any other reason cannot run, and fails
-        paths = []
-        for spec in path.PATHS:
+        chosen = []
+        for spec in paths:
             out = [c.cell for c in spec.cells if c.cell not in wr.cells]
             if out and all(c in listed_out for c in out):
                 res.unmet.append(Row(f"timed path {spec.name}", "9 (path_rel)",
                                      "not timed: " + "; ".join(f"{c.split('__')[-1]} is left out of the written "
                                                                f"library ({listed_out[c]})" for c in out)))
             else:
-                paths.append(spec)
-        got = path.check_paths(lib, runs / "path", netlists={c: nets[c] for c in nets}, kit=kit, paths=paths)
+                chosen.append(spec)
+        got = path.check_paths(lib, runs / "path", netlists={c: nets[c] for c in nets}, kit=kit, paths=chosen)
         txt = "; ".join(f"{name} {e}: STA {r.sta_s[e] * 1e12:.1f} ps, ngspice {r.reference_s[e] * 1e12:.1f} ps "
                         f"({100 * r.rel(e):.2f}%)" for name, r in got.items() for e in sorted(r.sta_s))
         res.report.extend(["## Timed paths (the specification, section 9, path_rel)", "",
                            "| path | side inputs | input edge | STA ps | ngspice ps | error % |", "|---|---|---|---|---|---|"]
                           + [f"| {name} | {spec.ties} | {e} | {r.sta_s[e] * 1e12:.1f} | {r.reference_s[e] * 1e12:.1f} | "
-                             f"{100 * r.rel(e):.2f} |" for spec in path.PATHS if (name := spec.name) in got
+                             f"{100 * r.rel(e):.2f} |" for spec in paths if (name := spec.name) in got
                              for r in [got[name]] for e in sorted(r.sta_s)] + [""])
         return txt
     gate("timed paths (9)", path_gate)
@@ -567,11 +607,12 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
         # to a library of their own in the run folder: the specification, section 9, kit_median_plain.
         from .timing.nldm import plain_netlist
         plain = []
-        for c in cells:
+        for k, c in enumerate(cells, 1):
             net = plain_netlist(kit, c, runs / "plain" / c)
             ct = characterise_cell(kit, c, net, runs / "plain" / c / "spice", workers=workers)
             ct.info["netlist_kind"] = "plain"
             plain.append(ct)
+            done("timing sweeps on the kit's plain netlist", c, k, len(cells))
         plib = runs / "plain" / f"{library_name(kit)}.plain.lib"
         write_library(plib, plain, kit, exclude=exclusions(plain))
         r = kit_tables.compare(plib)
@@ -639,63 +680,80 @@ def drive_report(lib: Path, kit: Kit) -> list:
 # ------------------------------------------------------------------------------------------------
 def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Path("out"),
         set_cells=DEFAULT_SET_CELLS, timing_cells=DEFAULT_TIMING_CELLS, workers: int = 2,
-        command: str = "") -> Outcome:
+        command: str = "", progress: Progress | None = None) -> Outcome:
+    """The main job into `out`. The preflight (pohit.preflight) refuses a job that cannot run
+    (Refused) before anything is deleted or run. The run is made in <out>.partial, beside `out`,
+    with its ngspice points kept in the point store there (pohit.spice), and moved into `out`
+    (pohit.outdir.commit) once it has ended and its checks are written. A run with an internal
+    error stays in <out>.partial with its tracebacks in runs/pohit-error.log (res.error_log); so
+    does an interrupted one (KeyboardInterrupt passes through). `out` is then as it was."""
+    from . import outdir, preflight, spice
     from .extract import extract_and_lvs
 
-    t0 = time.monotonic()
-    if not set_cells and not timing_cells:
-        raise ValueError("nothing to run: no SET cell and no timing cell asked")
-    kit = load_kit(kit_name, corner)
-    for c in list(set_cells) + list(timing_cells):   # a cell the kit lacks is bad input: say so first
-        kit.cell_subckt(c)
-        kit.layout(c)
-    out = Path(out).resolve()
-    out_dir = out / kit.library / corner
-    runs = out / "runs"
-    # a run starts afresh: nothing of an earlier run may stand beside this one's report
-    for d in (out_dir, runs):
-        if d.exists():
-            shutil.rmtree(d)
-    (out / "UNMET.md").unlink(missing_ok=True)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    runs.mkdir(parents=True, exist_ok=True)
-    res = Outcome()
-    res.facts.update(command=command, commit=checkout_commit(),
-                     date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-                     kit=kit.name, library=kit.library, corner=corner, workers=workers)
-    cells = list(dict.fromkeys(list(set_cells) + list(timing_cells)))
-    extracted = {}
-    for c in cells:
-        try:
-            extracted[c] = extract_and_lvs(kit, c, runs / "extract" / c)
-            res.gate(f"LVS {c}", True, "Circuits match uniquely")
-        except Exception as e:
-            res.gate(f"LVS {c}", False, f"{type(e).__name__}: {e}")
-    stages = []
-    if set_cells:
-        stages.append(("SET", lambda: run_set(kit, [c for c in set_cells if c in extracted], out_dir, runs,
-                                              extracted, res, workers=workers)))
-    if timing_cells:
-        stages.append(("timing and Liberty", lambda: run_timing(kit, [c for c in timing_cells if c in extracted],
-                                                                out_dir, runs, extracted, res, workers)))
-    for label, fn in stages:
-        try:
-            fn()
-        except Exception as e:
-            res.gate(f"{label} stage ran", False, f"{type(e).__name__}: {e}")
-            (runs / f"{label.split()[0]}_error.txt").write_text(traceback.format_exc())
-    res.facts["total_s"] = round(time.monotonic() - t0, 1)
-    write_report(out_dir / "report.md", res)
-    (out_dir / "summary.json").write_text(json.dumps({"gates": res.gates, "facts": res.facts,
-                                                      "unmet": [r.__dict__ for r in res.unmet]},
-                                                     indent=1, default=str) + "\n")
-    header = (f"Made by `{res.facts['command']}` at commit {res.facts['commit']} on {res.facts['date']} "
-              f"({kit.name} {kit.library} {corner}).")
-    for n in res.notes:
-        header += f" {n}."
-    if res.failed:
-        header += " Checks that FAILED on this run (they fail CI; they are not unmet items): " + "; ".join(res.failed)
-    write_unmet(out / "UNMET.md", res.unmet, header)
+    plan = preflight.check(kit_name, corner, out, set_cells, timing_cells, workers)
+    kit, out = plan.kit, plan.out
+    set_cells, timing_cells = list(plan.set_cells), list(plan.timing_cells)
+    progress = progress if progress is not None else Progress()
+    part, resumed = outdir.begin(out, command)
+    spice.use_store(part / outdir.POINTS)
+    try:
+        progress.start()
+        t0 = time.monotonic()
+        out_dir = part / kit.library / corner
+        runs = part / "runs"
+        out_dir.mkdir(parents=True, exist_ok=True)
+        runs.mkdir(parents=True, exist_ok=True)
+        res = Outcome(partial=part)
+        res.facts.update(command=command, commit=checkout_commit(),
+                         date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                         kit=kit.name, library=kit.library, corner=corner, workers=workers)
+        cells = plan.cells
+        extracted = {}
+        for k, c in enumerate(cells, 1):
+            try:
+                extracted[c] = extract_and_lvs(kit, c, runs / "extract" / c)
+                res.gate(f"LVS {c}", True, "Circuits match uniquely")
+            except Exception as e:
+                res.fail(f"LVS {c}", e)
+            progress.done("extraction and LVS", c, k, len(cells))
+        stages = []
+        if set_cells:
+            stages.append(("SET", lambda: run_set(kit, [c for c in set_cells if c in extracted], out_dir, runs,
+                                                  extracted, res, workers=workers, progress=progress)))
+        if timing_cells:
+            stages.append(("timing and Liberty", lambda: run_timing(
+                kit, [c for c in timing_cells if c in extracted], out_dir, runs, extracted, res, workers,
+                paths=plan.paths, progress=progress)))
+        for label, fn in stages:
+            try:
+                fn()
+            except Exception as e:
+                res.fail(f"{label} stage ran", e)
+                (runs / f"{label.split()[0]}_error.txt").write_text(traceback.format_exc())
+        n = spice.counts()
+        res.facts.update(total_s=round(time.monotonic() - t0, 1), ngspice_points_run=n["run"],
+                         ngspice_points_reused=n["reused"], resumed_an_unfinished_run=resumed)
+        write_report(out_dir / "report.md", res)
+        (out_dir / "summary.json").write_text(json.dumps({"gates": res.gates, "facts": res.facts,
+                                                          "unmet": [r.__dict__ for r in res.unmet]},
+                                                         indent=1, default=str) + "\n")
+        header = (f"Made by `{res.facts['command']}` at commit {res.facts['commit']} on {res.facts['date']} "
+                  f"({kit.name} {kit.library} {corner}).")
+        for note in res.notes:
+            header += f" {note}."
+        if res.failed:
+            header += " Checks that FAILED on this run (they fail CI; they are not unmet items): " + "; ".join(res.failed)
+        write_unmet(part / "UNMET.md", res.unmet, header)
+        if res.internal:
+            res.error_log = runs / "pohit-error.log"
+            res.error_log.write_text("".join(f"== {where}\n{tb}\n" for where, tb in res.internal))
+            return res
+    finally:
+        spice.use_store(None)
+    moved = outdir.commit(part, out, f"{kit.library}/{corner}")
+    res.files = [out / Path(p).relative_to(part) if Path(p).is_relative_to(part) else p for p in res.files]
+    res.partial = None
+    progress.done("written", note=f"{len(moved)} files into {out}")
     return res
 
 

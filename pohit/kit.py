@@ -11,15 +11,20 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import PohitError
 
-class KitError(Exception):
+
+class KitError(PohitError):
     """A kit, corner, cell or file that is not there."""
 
 
 # The kits Pohit has a record for. ihp-sg13g2 is on this machine but its pass is not built
 # yet (the specification, section 2.3); it stands in UNMET.md.
+# built_corners: the corners the main job can run (pohit.preflight refuses any other before a
+# run): the SET playback's separately written reference decks are written for these conditions,
+# and the rest of the kit's corners stand in UNMET.md as not built (the specification, 2.3).
 KNOWN_KITS = {
-    "sky130A": {"library": "sky130_fd_sc_hd"},
+    "sky130A": {"library": "sky130_fd_sc_hd", "built_corners": ("tt_025C_1v80",)},
 }
 KITS_NOT_YET_BUILT = {"ihp-sg13g2": "the sg13g2_stdcell pass (the specification, section 2.3) is not built yet"}
 

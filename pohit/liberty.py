@@ -20,6 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import PohitError
 from .kit import Kit
 from .timing.nldm import TABLE_TYPES, CellTiming, kit_thresholds
 
@@ -30,7 +31,7 @@ PG_POWER = ("primary_power", "nwell")
 PG_GROUND = ("primary_ground", "pwell")
 
 
-class LibertyWriteError(Exception):
+class LibertyWriteError(PohitError):
     """Something the writer would have to invent, or an exclusion that names nothing."""
 
 

@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import PohitError
 
-class LibertyParseError(Exception):
+
+class LibertyParseError(PohitError):
     pass
 
 
@@ -138,9 +140,14 @@ def parse(text: str) -> Group:
 
 
 def cell_text(lib_text: str, cell: str) -> str:
-    """The text of one `cell (...) { ... }` group of a library, found by brace matching."""
-    m = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', lib_text, re.M)
-    if not m:
+    """The text of one `cell (...) { ... }` group of a library (from its keyword `cell`, which
+    starts a line but for white space), found by brace matching."""
+    # searched without a line anchor, which is ten times faster on a kit's Liberty of 13 MB; the
+    # line's start is checked after
+    for m in re.finditer(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', lib_text):
+        if not lib_text[lib_text.rfind("\n", 0, m.start()) + 1:m.start()].strip():
+            break
+    else:
         raise LibertyParseError(f"no cell {cell} in the library")
     depth, j = 0, m.end() - 1
     while j < len(lib_text):

@@ -7,15 +7,31 @@ starts with an `echo "@@POINT <label>"` line, and the measures printed after it 
 Anything this module cannot account for raises SpiceError: a non-zero exit, an ngspice error
 line, a measure line whose value does not parse, an expected measure that is missing, or a
 measure that failed where the caller did not allow it.
+
+The point store (use_store): while a job runs, every ngspice process that ends with exit 0 is
+kept in the store, keyed by its deck's text (with the .spiceinit and the contents of the files
+the deck includes), and a deck whose key is there is not run again: its kept output is parsed
+as if ngspice had just printed it. A rerun of an interrupted job thus recomputes no finished
+point. counts() says how many processes a job ran and how many it reused.
+
+Interrupts: abort() stops every running ngspice process (each runs in a session of its own, so a
+Ctrl-C on the terminal reaches only Pohit, which then stops them) and makes every later call
+raise Interrupted; a process stopped so is never kept in the store.
 """
 from __future__ import annotations
 
+import hashlib
+import json
+import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .errors import PohitError
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -29,7 +45,7 @@ _MEAS_ERROR = re.compile(r"^\s*Error: measure\s")
 _BENIGN_ERROR = re.compile(r"^\s*Error: (measure\s|&\w+: no such variable)")
 
 
-class SpiceError(Exception):
+class SpiceError(PohitError):
     """ngspice did not give a result this module can account for."""
 
 
@@ -104,37 +120,164 @@ def parse_output(text: str, expect: tuple[str, ...] | list[str] = (), allow_fail
     return points
 
 
+class Interrupted(KeyboardInterrupt):
+    """The job was interrupted: no ngspice process is started, and none stopped by it is kept."""
+
+
+_ABORT = threading.Event()
+_RUNNING: set = set()
+_LOCK = threading.Lock()
+_STATE = {"store": None, "run": 0, "reused": 0}
+_DIGESTS: dict = {}
+_INCLUDE = re.compile(r"""^[ \t]*\.(?:include|inc|lib)[ \t]+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.I | re.M)
+STORE_FORMAT = "pohit point store 1"
+
+
+def use_store(folder: Path | None) -> None:
+    """A job starts: keep and reuse finished ngspice points in `folder`, counts from 0, an earlier
+    abort() forgotten. None: the job has ended, no store (counts and an abort stand)."""
+    if folder is None:
+        with _LOCK:
+            _STATE["store"] = None
+        return
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with _LOCK:
+        _STATE.update(store=Path(folder), run=0, reused=0)
+        _ABORT.clear()
+
+
+def counts() -> dict:
+    """{"run": ngspice processes run, "reused": decks answered from the store} since use_store."""
+    with _LOCK:
+        return {"run": _STATE["run"], "reused": _STATE["reused"]}
+
+
+def abort() -> None:
+    """Stop every running ngspice process; every later run_deck raises Interrupted."""
+    _ABORT.set()
+    with _LOCK:
+        running = list(_RUNNING)
+    for p in running:
+        try:
+            p.terminate()
+        except ProcessLookupError:
+            pass
+
+
+def _file_digest(p: Path) -> str:
+    try:
+        st = p.stat()
+    except OSError:
+        return "missing"
+    k = (str(p), st.st_mtime_ns, st.st_size)
+    if k not in _DIGESTS:
+        h = hashlib.sha256()
+        with open(p, "rb") as fh:
+            for chunk in iter(lambda: fh.read(1 << 20), b""):
+                h.update(chunk)
+        _DIGESTS[k] = h.hexdigest()
+    return _DIGESTS[k]
+
+
+def deck_key(deck: str, run_dir: Path) -> str:
+    """The store's key of a deck: its text, the .spiceinit, and the contents of every file it
+    includes (.include, .inc, .lib; a relative path is read from run_dir, as ngspice would)."""
+    h = hashlib.sha256()
+    for part in (STORE_FORMAT, SPICEINIT, deck):
+        h.update(part.encode())
+        h.update(b"\0")
+    for m in _INCLUDE.finditer(deck):
+        name = next(g for g in m.groups() if g)
+        p = Path(name) if os.path.isabs(name) else Path(run_dir) / name
+        h.update(f"{name}\0{_file_digest(p)}\0".encode())
+    return h.hexdigest()
+
+
+def _stored(key: str) -> Path:
+    return _STATE["store"] / key[:2] / f"{key}.json"
+
+
+def _keep(key: str, name: str, deck: str, elapsed: float, out: str) -> None:
+    p = _stored(key)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_name(f"{p.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    tmp.write_text(json.dumps({"name": name, "deck": deck, "elapsed_s": elapsed, "stdout": out}))
+    os.replace(tmp, p)          # whole or not at all: an interrupt never leaves half an entry
+
+
+def _run_ngspice(sp: Path, run_dir: Path) -> tuple[int, str, float]:
+    if _ABORT.is_set():
+        raise Interrupted("interrupted: no new ngspice run is started")
+    t = time.perf_counter()
+    proc = subprocess.Popen([ngspice_path(), "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    with _LOCK:
+        _RUNNING.add(proc)
+    try:
+        out, _ = proc.communicate()
+    finally:
+        with _LOCK:
+            _RUNNING.discard(proc)
+    if _ABORT.is_set():
+        raise Interrupted(f"interrupted: ngspice on {sp} was stopped")
+    return proc.returncode, out, time.perf_counter() - t
+
+
 def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_failed=()) -> SpiceResult:
-    """Write `deck` as run_dir/name.sp, run ngspice on it there, parse its measures."""
+    """Write `deck` as run_dir/name.sp, run ngspice on it there (or take its output from the
+    point store), parse its measures."""
+    if _ABORT.is_set():
+        raise Interrupted("interrupted: no new ngspice run is started")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     sp = run_dir / f"{name}.sp"
     sp.write_text(deck)
-    # stderr is merged into stdout so that each message stays at its point in the run
-    t = time.perf_counter()
-    proc = subprocess.run([ngspice_path(), "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, text=True)
-    elapsed = time.perf_counter() - t
-    out = proc.stdout
-    (run_dir / f"{name}.log").write_text(out)
-    # the process's wall time, summed per cell by ngspice_seconds()
-    (run_dir / f"{name}{TIME_SUFFIX}").write_text(f"{elapsed:.6f}\n")
-    if proc.returncode != 0:
+    key = deck_key(deck, run_dir) if _STATE["store"] is not None else None
+    kept = _stored(key) if key else None
+    reused = kept is not None and kept.is_file()
+    if reused:
+        try:
+            entry = json.loads(kept.read_text())
+            out, elapsed, rc = entry["stdout"], float(entry["elapsed_s"]), 0
+        except (ValueError, KeyError, TypeError) as e:
+            raise SpiceError(f"point store entry {kept} of deck {sp} is unreadable: {e}") from None
+        if entry.get("deck") != deck:
+            raise SpiceError(f"point store entry {kept} holds another deck than {sp} under the same key")
+        (run_dir / f"{name}.log").write_text(out)
+        (run_dir / f"{name}{REUSED_SUFFIX}").write_text(f"{key}\n")
+        (run_dir / f"{name}{TIME_SUFFIX}").unlink(missing_ok=True)
+        with _LOCK:
+            _STATE["reused"] += 1
+    else:
+        # stderr is merged into stdout so that each message stays at its point in the run
+        rc, out, elapsed = _run_ngspice(sp, run_dir)
+        (run_dir / f"{name}.log").write_text(out)
+        # the process's wall time, summed per cell by ngspice_seconds()
+        (run_dir / f"{name}{TIME_SUFFIX}").write_text(f"{elapsed:.6f}\n")
+        (run_dir / f"{name}{REUSED_SUFFIX}").unlink(missing_ok=True)
+        with _LOCK:
+            _STATE["run"] += 1
+        if key and rc == 0:
+            _keep(key, name, deck, elapsed, out)
+    if rc != 0:
         tail = "\n".join(out.strip().splitlines()[-8:])
-        raise SpiceError(f"ngspice exited {proc.returncode} on {sp}:\n{tail}")
+        raise SpiceError(f"ngspice exited {rc} on {sp}:\n{tail}")
     try:
         points = parse_output(out, expect=expect, allow_failed=allow_failed)
     except SpiceError as e:
         raise type(e)(f"{e} (deck {sp})") from None
-    return SpiceResult(points=points, stdout=out, run_dir=run_dir, extra={"elapsed_s": elapsed})
+    return SpiceResult(points=points, stdout=out, run_dir=run_dir, extra={"elapsed_s": elapsed, "reused": reused})
 
 
+REUSED_SUFFIX = ".reused"
 TIME_SUFFIX = ".ngspice_s"
 
 
 def ngspice_seconds(folder: Path) -> tuple[int, float]:
-    """(processes, summed wall seconds) of every ngspice run that run_deck made under `folder`."""
+    """(processes, summed wall seconds) of every ngspice run that run_deck made under `folder`
+    (a deck answered from the point store is not a process of this run: reused_points counts
+    those)."""
     n, total = 0, 0.0
     for f in sorted(Path(folder).rglob(f"*{TIME_SUFFIX}")):
         try:
@@ -143,6 +286,11 @@ def ngspice_seconds(folder: Path) -> tuple[int, float]:
             raise SpiceError(f"unreadable run time in {f}") from None
         n += 1
     return n, total
+
+
+def reused_points(folder: Path) -> int:
+    """Decks under `folder` that run_deck answered from the point store."""
+    return sum(1 for _ in Path(folder).rglob(f"*{REUSED_SUFFIX}"))
 
 
 def render(template: str, **values) -> str:

@@ -1,104 +1,306 @@
-"""The `pohit` command: bad input gets a clear error; a stage that fails is reported as failed,
-and what was already computed (extractions, report, UNMET.md) is still written."""
+"""The `pohit` command: the preflight refuses a job that cannot run before anything is deleted or
+run (exit 2), with one line, and the earlier output stays byte for byte; a failed check is exit 1
+with the run in place; an internal error is exit 3 with the earlier output as it was and the
+traceback kept in the run folder. (Interrupt and resume, exit 130 and exit 0: test_installed.py.)"""
 import json
+import os
+import shutil
 import subprocess
 import sys
+from contextlib import contextmanager
 
 import pytest
 
-from pohit import flow
+from pohit import flow, outdir
+from pohit.checks import CheckError
 from pohit.cli import main
 
-
-def test_wrong_kit_is_a_clear_error(tmp_path, capsys):
-    assert main(["run", "--kit", "nokit", "--out", str(tmp_path)]) == 2
-    assert "nokit" in capsys.readouterr().err
+CORNER = "sky130_fd_sc_hd/tt_025C_1v80"
 
 
-def test_wrong_corner_is_a_clear_error(tmp_path, capsys):
-    assert main(["run", "--corner", "tt_033C_1v80", "--out", str(tmp_path)]) == 2
-    assert "reference Liberty missing" in capsys.readouterr().err
+def _earlier(out):
+    """An earlier run's output (on Pohit's list) and a user's files beside it."""
+    ours = {f"{CORNER}/report.md": "earlier report", f"{CORNER}/sky130_fd_sc_hd__nand2_1.set.json": "{}",
+            f"{CORNER}/pohit_sky130_fd_sc_hd__tt_025C_1v80.lib": "library (x) {}", "UNMET.md": "earlier list",
+            "runs/extract/nand2_1/magic.log": "log"}
+    for r, text in ours.items():
+        (out / r).parent.mkdir(parents=True, exist_ok=True)
+        (out / r).write_text(text)
+    (out / outdir.MANIFEST).write_text("".join(f"{r}\n" for r in sorted(ours)))
+    (out / "notes.txt").write_text("a user's notes")
+    (out / CORNER / "my_plot.pdf").write_text("a user's plot")
+    return ours
 
 
-def test_bad_workers_is_refused(tmp_path):
-    with pytest.raises(SystemExit):
-        main(["run", "--workers", "0", "--out", str(tmp_path)])
+def _tree(root):
+    return {p.relative_to(root).as_posix(): (p.read_bytes() if p.is_file() else None)
+            for p in sorted(root.rglob("*"))}
 
 
-def test_failed_stage_fails_the_run_and_keeps_what_was_made(tmp_path, monkeypatch, capsys):
-    """No separately written reference deck for the SET playback: each SET cell fails its own
-    "SET of <cell> ran" check (never skipped; the other cells go on), the command exits 1, and the
-    report, summary and UNMET.md are written."""
-    monkeypatch.setattr(flow, "reference_set_deck", lambda cell: tmp_path / "none.sp")
-    rc = main(["run", "--out", str(tmp_path / "out"), "--timing-cells", "none", "--workers", "1"])
+def _one_line(err: str) -> str:
+    lines = [l for l in err.splitlines() if l.strip()]
+    assert len(lines) == 1, err
+    assert "Traceback" not in err
+    return lines[0]
+
+
+REFUSALS = {
+    "wrong kit": (["--kit", "nokit"], "nokit"),
+    "corner the kit lacks": (["--corner", "tt_033C_1v80"], "reference Liberty missing"),
+    "corner not built": (["--corner", "ss_100C_1v60"], "corner ss_100C_1v60 of sky130A is not built yet"),
+    "cell the kit lacks": (["--set-cells", "nocell_1", "--timing-cells", "none"], "nocell_1"),
+    "SET cell without a reference deck": (["--set-cells", "nand2_1", "--timing-cells", "none"],
+                                          "SET of nand2_1: no separately written reference deck"),
+    "timing cells without a two-input gate and a buffer": (["--set-cells", "none", "--timing-cells", "inv_1,nor3_2"],
+                                                            "lack two-input gate and buffer"),
+    "timing cells without an inverter": (["--set-cells", "none", "--timing-cells", "nand2_1,clkbuf_8"],
+                                         "lack inverter"),
+    "nothing asked": (["--set-cells", "none", "--timing-cells", "none"], "nothing to run"),
+    "no worker": (["--workers", "0"], "--workers 0"),
+    "workers not a number": (["--workers", "two"], "invalid int value"),
+}
+
+
+@pytest.mark.parametrize("args, says", REFUSALS.values(), ids=REFUSALS.keys())
+def test_refused_before_anything_is_touched(tmp_path, capsys, args, says):
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(tmp_path)
+    with pytest.raises(SystemExit) if "two" in args else _nothing() as e:
+        rc = main(["run", "--out", str(out)] + args)
+    rc = e.value.code if "two" in args else rc
+    assert rc == 2
+    assert says in _one_line(capsys.readouterr().err)
+    assert _tree(tmp_path) == before                   # no partial folder either
+
+
+@contextmanager
+def _nothing():
+    yield None
+
+
+def test_timing_refusal_cites_the_specification(tmp_path, capsys):
+    assert main(["run", "--out", str(tmp_path / "out"), "--set-cells", "none", "--timing-cells", "inv_1"]) == 2
+    line = _one_line(capsys.readouterr().err)
+    assert "the specification, section 5" in line and "inverter, a two-input gate and a buffer" in line
+
+
+def _path_without(tmp_path, *gone):
+    """A PATH of links to every tool Pohit runs but `gone`."""
+    b = tmp_path / "bin"
+    b.mkdir()
+    for t in ("ngspice", "magic", "netgen", "sta", "yosys", "git"):
+        if t not in gone and shutil.which(t):
+            (b / t).symlink_to(shutil.which(t))
+    return str(b)
+
+
+@pytest.mark.parametrize("gone, args, says", [
+    ("ngspice", ["--timing-cells", "none"], "ngspice (needed by SET)"),
+    ("yosys", ["--set-cells", "none", "--timing-cells", "inv_1,nand2_1,clkbuf_8"], "yosys (needed by timing"),
+    ("magic", ["--timing-cells", "none"], "magic (needed by extraction and LVS)"),
+    ("netgen", ["--set-cells", "inv_1", "--timing-cells", "none"], "netgen"),
+    ("sta", ["--set-cells", "none", "--timing-cells", "inv_1,nand2_1,clkbuf_8"], "sta (needed by timing"),
+])
+def test_missing_tool_is_refused(tmp_path, monkeypatch, capsys, gone, args, says):
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(out)
+    monkeypatch.setenv("PATH", _path_without(tmp_path, gone))
+    assert main(["run", "--out", str(out)] + args) == 2
+    line = _one_line(capsys.readouterr().err)
+    assert line.startswith("pohit: not on PATH: ") and says in line
+    assert _tree(out) == before and not outdir.partial_of(out).exists()
+
+
+def test_set_alone_does_not_need_sta_or_yosys(tmp_path, monkeypatch):
+    from pohit.preflight import missing_tools
+    monkeypatch.setenv("PATH", _path_without(tmp_path, "sta", "yosys"))
+    assert missing_tools(["inv_1"], []) == {}
+    assert set(missing_tools(["inv_1"], ["inv_1"])) == {"sta", "yosys"}
+
+
+def test_out_that_is_a_file_is_refused(tmp_path, capsys):
+    f = tmp_path / "out"
+    f.write_text("a file of the user's")
+    assert main(["run", "--out", str(f)]) == 2
+    assert "is a file, not a folder" in _one_line(capsys.readouterr().err)
+    assert f.read_text() == "a file of the user's" and not outdir.partial_of(f).exists()
+
+
+def _writable(folder) -> bool:
+    try:
+        (folder / ".probe").write_text("")
+        (folder / ".probe").unlink()
+        return True
+    except OSError:
+        return False
+
+
+@contextmanager
+def read_only(folder):
+    """`folder` made read-only for this process: mode 555, and where that does not bind (root),
+    the immutable attribute. Fails, never skips, if neither makes it read-only."""
+    mode = folder.stat().st_mode
+    folder.chmod(0o555)
+    immutable = False
+    try:
+        if _writable(folder):
+            r = subprocess.run(["chattr", "+i", str(folder)], capture_output=True, text=True)
+            immutable = r.returncode == 0
+        if _writable(folder):
+            pytest.fail(f"cannot make {folder} read-only here (chmod 555 and chattr +i both leave it writable)")
+        yield folder
+    finally:
+        if immutable:
+            subprocess.run(["chattr", "-i", str(folder)], check=True)
+        folder.chmod(mode)
+
+
+def test_read_only_out_is_refused(tmp_path, capsys):
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(tmp_path)
+    with read_only(out):
+        assert main(["run", "--out", str(out)]) == 2
+    line = _one_line(capsys.readouterr().err)
+    assert line.startswith(f"pohit: --out {out} cannot be written")
+    assert _tree(tmp_path) == before
+
+
+def test_read_only_folder_around_out_is_refused(tmp_path, capsys):
+    """out does not exist yet and the folder that would hold it and its partial run is read-only."""
+    parent = tmp_path / "p"
+    parent.mkdir()
+    with read_only(parent):
+        assert main(["run", "--out", str(parent / "out")]) == 2
+    assert "cannot be written" in _one_line(capsys.readouterr().err)
+    assert list(parent.iterdir()) == []
+
+
+def test_a_file_pohit_did_not_write_is_never_replaced(tmp_path, capsys):
+    """report.md in the corner folder with no list of Pohit's files (a user's, or an older run's):
+    refused, nothing touched."""
+    out = tmp_path / "out"
+    (out / CORNER).mkdir(parents=True)
+    (out / CORNER / "report.md").write_text("mine")
+    before = _tree(tmp_path)
+    assert main(["run", "--out", str(out)]) == 2
+    assert "did not write" in _one_line(capsys.readouterr().err)
+    assert _tree(tmp_path) == before
+
+
+def _fail_set(monkeypatch, exc):
+    import pohit.set.characterise as ch
+
+    def boom(*a, **k):
+        raise exc
+    monkeypatch.setattr(ch, "characterise_cell", boom)
+
+
+def test_a_failed_check_is_exit_1_and_the_run_moves_in(tmp_path, monkeypatch, capsys):
+    """SET of inv_1 fails its own check (an error raised in the test, after the preflight): exit 1,
+    the run is moved into out with its report, summary and UNMET.md; the earlier run's listed files
+    are replaced, the user's files stay, and the list names this run's files."""
+    out = tmp_path / "out"
+    ours = _earlier(out)
+    _fail_set(monkeypatch, CheckError("planted by the test"))
+    rc = main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
     assert rc == 1
     err = capsys.readouterr().err
-    d = tmp_path / "out" / "sky130_fd_sc_hd" / "tt_025C_1v80"
+    assert "1 checks failed: SET of inv_1 ran" in err and "Traceback" not in err
+    d = out / CORNER
     summary = json.loads((d / "summary.json").read_text())
     assert summary["gates"]["LVS inv_1"]["passed"] is True
-    unmet = (tmp_path / "out" / "UNMET.md").read_text()
-    for cell in flow.DEFAULT_SET_CELLS:
-        g = f"SET of {cell} ran"
-        assert g in err
-        assert summary["gates"][g]["passed"] is False
-        assert "reference deck" in summary["gates"][g]["detail"]
-        assert g in unmet
-    assert "SET stage ran" not in summary["gates"]      # the stage itself ended; each cell failed apart
-    assert "FAIL" in (d / "report.md").read_text()
-    assert (tmp_path / "out" / "runs" / "extract" / "inv_1" / "sky130_fd_sc_hd__inv_1.rc.spice").is_file()
+    assert summary["gates"]["SET of inv_1 ran"] == {"passed": False, "detail": "CheckError: planted by the test"}
+    assert "FAIL" in (d / "report.md").read_text() and "SET of inv_1 ran" in (out / "UNMET.md").read_text()
+    for r in ours:
+        if r not in (f"{CORNER}/report.md", "UNMET.md"):
+            assert not (out / r).exists(), r                  # the earlier run's, on the list: replaced
+    assert (out / "notes.txt").read_text() == "a user's notes"
+    assert (d / "my_plot.pdf").read_text() == "a user's plot"
+    listed = outdir.read_manifest(out)
+    assert f"{CORNER}/summary.json" in listed and "notes.txt" not in listed and f"{CORNER}/my_plot.pdf" not in listed
+    assert (out / "runs" / "extract" / "inv_1" / "sky130_fd_sc_hd__inv_1.rc.spice").is_file()
+    assert not outdir.partial_of(out).exists()
+
+
+def test_an_internal_error_is_exit_3_and_keeps_the_earlier_output(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(out)
+    _fail_set(monkeypatch, ZeroDivisionError("planted by the test"))
+    rc = main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
+    assert rc == 3
+    err = capsys.readouterr().err
+    line = [l for l in err.splitlines() if not l.startswith("pohit: [")]
+    assert len(line) == 1 and "internal error in SET of inv_1 ran" in line[0] and "Traceback" not in err
+    assert _tree(out) == before
+    part = outdir.partial_of(out)
+    log = part / "runs" / "pohit-error.log"
+    assert str(log) in line[0]
+    assert "Traceback" in log.read_text() and "ZeroDivisionError: planted by the test" in log.read_text()
+    assert (part / CORNER / "report.md").is_file()          # what was computed is kept, in the partial run
+
+
+def test_an_internal_error_outside_the_stages_is_exit_3(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(out)
+
+    def boom(*a, **k):
+        raise KeyError("planted by the test")
+    monkeypatch.setattr(flow, "write_report", boom)
+    _fail_set(monkeypatch, CheckError("quick"))
+    rc = main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
+    assert rc == 3
+    line = _one_line("\n".join(l for l in capsys.readouterr().err.splitlines() if not l.startswith("pohit: [")))
+    assert "internal error: KeyError" in line
+    log = outdir.partial_of(out) / "runs" / "pohit-error.log"
+    assert str(log) in line and "KeyError: 'planted by the test'" in log.read_text()
+    assert _tree(out) == before
 
 
 def test_console_script_help():
     r = subprocess.run([sys.executable, "-m", "pohit.cli", "run", "--help"], capture_output=True, text=True)
-    assert r.returncode == 0 and "--timing-cells" in r.stdout
+    assert r.returncode == 0 and "--timing-cells" in r.stdout and "130 interrupted" in " ".join(r.stdout.split())
 
 
-def test_nothing_to_run_is_refused(tmp_path, capsys):
-    assert main(["run", "--set-cells", "none", "--timing-cells", "none", "--out", str(tmp_path)]) == 2
-    assert "nothing to run" in capsys.readouterr().err
+def test_preflight_chooses_the_paths_the_cells_make(kit):
+    from pohit.preflight import check
+    from pohit.checks import path
+    p = check("sky130A", "tt_025C_1v80", "/tmp/pohit-preflight-unused", [], ["inv_1", "nand2_1", "clkbuf_8"], 1)
+    assert [s.name for s in p.paths] == ["chain", "inv_buf"]
+    assert p.kinds == {"inv_1": "inverter", "nand2_1": "two-input gate", "clkbuf_8": "buffer"}
+    full = check("sky130A", "tt_025C_1v80", "/tmp/pohit-preflight-unused", [], flow.DEFAULT_TIMING_CELLS, 1)
+    assert full.paths == path.PATHS
+    assert full.kinds["nor3_2"] is None and full.kinds["fa_1"] is None
 
 
-def test_a_run_starts_afresh(tmp_path, monkeypatch):
-    """A table left by an earlier run must not stand beside a new report."""
-    stale = tmp_path / "out" / "sky130_fd_sc_hd" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.Y_0.wq.csv"
-    stale.parent.mkdir(parents=True)
-    stale.write_text("q_fC,w_ps\n")
-    monkeypatch.setattr(flow, "reference_set_deck", lambda cell: tmp_path / "none.sp")
-    main(["run", "--out", str(tmp_path / "out"), "--timing-cells", "none", "--workers", "1"])
-    assert not stale.exists()
-
-
-@pytest.mark.slow
-def test_a_cell_that_misses_the_kit_median_is_left_out_and_fails(tmp_path, monkeypatch):
+def test_a_cell_that_misses_the_kit_median_is_left_out_and_fails(tmp_path, monkeypatch, kit, extracted):
     """inv_1's delays scaled by 1.5 after its sweep (this test's own change, made in the test):
     the cell is left out of the written library, stands in UNMET.md with its measured median,
-    and the kit median gate and the library's cell check fail."""
+    and the kit median gate and the library's cell check fail. (run_timing on inv_1 alone: every
+    cell asked is left out, so no library is written and its checks do not run.)"""
     import pohit.timing.nldm as nldm
     real = nldm.characterise_cell
 
     def scaled(kit, cell, netlist, run_dir, **kw):
         ct = real(kit, cell, netlist, run_dir, **kw)
-        if getattr(ct, "info", {}).get("netlist_kind") != "plain" and "plain" not in str(run_dir):
-            for a in ct.arcs:
-                for k in ("cell_rise", "cell_fall"):
-                    a.tables[k] = a.tables[k] * 1.5
+        for a in ct.arcs:
+            for k in ("cell_rise", "cell_fall"):
+                a.tables[k] = a.tables[k] * 1.5
         return ct
     monkeypatch.setattr(nldm, "characterise_cell", scaled)
-    out = tmp_path / "out"
-    rc = main(["run", "--out", str(out), "--set-cells", "none", "--timing-cells", "inv_1", "--workers", "2"])
-    assert rc == 1
-    summary = json.loads((out / "sky130_fd_sc_hd" / "tt_025C_1v80" / "summary.json").read_text())
-    g = summary["gates"]
+    res = flow.Outcome()
+    out_dir, runs = tmp_path / "lib", tmp_path / "runs"
+    out_dir.mkdir()
+    lib = flow.run_timing(kit, ["inv_1"], out_dir, runs, {"inv_1": extracted("inv_1")}, res, 2)
+    assert lib is None
+    g = res.gates
     assert g["kit median (9)"]["passed"] is False and "inv_1 tables" in g["kit median (9)"]["detail"]
     assert g["the library holds every cell asked (5)"]["passed"] is False
-    unmet = (out / "UNMET.md").read_text()
-    row = [l for l in unmet.splitlines() if l.startswith("| timing of inv_1 |")]
-    assert len(row) == 1 and "median" in row[0]
-    median = float(row[0].split("median ")[-1].split("%")[0])
+    rows = [r for r in res.unmet if r.item == "timing of inv_1"]
+    assert len(rows) == 1 and "NOT on the known-miss list" in rows[0].reason
+    median = float(rows[0].measured.split("median ")[-1].split("%")[0])
     assert 10.0 < median < 60.0
-
-
-def test_unknown_cell_is_a_clear_error(tmp_path, capsys):
-    assert main(["run", "--set-cells", "nocell_1", "--timing-cells", "none", "--out", str(tmp_path)]) == 2
-    assert "nocell_1" in capsys.readouterr().err
-    assert not (tmp_path / "runs").exists()

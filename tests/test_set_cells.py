@@ -16,6 +16,7 @@ from types import SimpleNamespace
 import pytest
 
 from pohit import flow, limits
+from pohit.checks import REFERENCE_DECKS
 from pohit.checks import CheckError
 from pohit.checks import playback as pbk
 from pohit.set import SetError
@@ -446,7 +447,7 @@ def test_fill_reference_is_field_of_a_pin_not_in_the_header_is_left_unfilled():
 def test_fill_reference_real_fa_1_deck():
     """The committed fa_1 deck takes every vector of both outputs; CIN of its load copies follows
     is_COUT (1 when COUT is struck)."""
-    text = (CASES / "fa_1_set_direct.sp").read_text()
+    text = (REFERENCE_DECKS / "fa_1_set_direct.sp").read_text()
     for pin in ("COUT", "SUM"):
         for bits in range(8):
             vec = {"A": bits >> 2 & 1, "B": bits >> 1 & 1, "CIN": bits & 1}
@@ -474,7 +475,7 @@ def test_read_reference_refuses_a_pin_not_listed(tmp_path):
     p.write_text(_deck().replace(" pins=Y", "").replace("cell=c", f"cell={FA}"))
     with pytest.raises(CheckError, match=r"strikes pins \[\]"):
         pbk.read_reference(p, FA, "Y", CORNER)
-    real = CASES / "fa_1_set_direct.sp"
+    real = REFERENCE_DECKS / "fa_1_set_direct.sp"
     pbk.read_reference(real, FA, "COUT", CORNER)
     pbk.read_reference(real, FA, "SUM", CORNER)
 

@@ -1,5 +1,5 @@
 """Full SET characterisation of sky130_fd_sc_hd__inv_1 (output Y at 0 and at 1) with playback
-against the separately written deck tests/cases/inv_1_set_direct.sp, and its reported figures
+against the separately written deck pohit/reference_decks/inv_1_set_direct.sp, and its reported figures
 checked against independent readings: Qcrit and W by the reference deck, Qmax by the specification's formula (section 3.7) written out with its numbers,
 A from the extracted netlist's text by a separate regex."""
 import json
@@ -12,11 +12,12 @@ import pytest
 
 from pohit import limits
 from pohit.checks import GateFailed
+from pohit.checks import REFERENCE_DECKS
 from pohit.checks import playback as pbk
 from pohit.set.characterise import characterise_cell
 from pohit.set.write import write_cell
 
-REF = Path(__file__).parent / "cases" / "inv_1_set_direct.sp"
+REF = REFERENCE_DECKS / "inv_1_set_direct.sp"
 pytestmark = pytest.mark.slow
 
 

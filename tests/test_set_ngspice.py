@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from pohit.checks import CheckError
+from pohit.checks import REFERENCE_DECKS
 from pohit.checks import playback as pbk
 from pohit.set import SetError
 from pohit.set.area import area_for_state
@@ -13,7 +14,7 @@ from pohit.set.characterise import cell_pins, make_setup
 from pohit.set.strike import MEASURES, build_deck, run_charges
 from pohit.spice import run_deck
 
-REF = Path(__file__).parent / "cases" / "inv_1_set_direct.sp"
+REF = REFERENCE_DECKS / "inv_1_set_direct.sp"
 
 
 @pytest.fixture(scope="module")

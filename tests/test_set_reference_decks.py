@@ -1,5 +1,5 @@
 """The product's SET strike deck against the separately written reference decks of five cells
-(tests/cases/<cell>_set_direct.sp: nor3_2, a2bb2oi_1, mux2i_4, fa_1 with both outputs, clkbuf_8).
+(pohit/reference_decks/<cell>_set_direct.sp: nor3_2, a2bb2oi_1, mux2i_4, fa_1 with both outputs, clkbuf_8).
 
 Per cell, output and state: a fixed input vector giving that state (the least-Qcrit vector of
 the coarse search over all vectors, written here with its coarse Qcrit in fC), the product's
@@ -16,10 +16,10 @@ import pytest
 
 from pohit import limits
 from pohit.checks import playback as pbk
+from pohit.checks import REFERENCE_DECKS
 from pohit.set.characterise import cell_pins, make_setup
 from pohit.set.strike import run_charges
 
-CASES = Path(__file__).parent / "cases"
 pytestmark = pytest.mark.slow
 
 # (cell, struck output, state) -> (input vector, coarse Qcrit in fC under it)
@@ -60,7 +60,7 @@ def test_strike_deck_against_reference_deck(kit, cells, tmp_path, cell, pin, sta
     setup = make_setup(kit, pins, pin, state, vector, ex)
     charges = [round(BELOW_FRACTION * qcrit, 6)] + [qcrit + d for d in ABOVE_FC]
     mine = [p.w_s for p in run_charges(setup, charges, tmp_path / "product")]
-    ref = pbk.run_reference(kit, CASES / f"{cell}_set_direct.sp", setup.cell, pin, state, ex.rc_netlist,
+    ref = pbk.run_reference(kit, REFERENCE_DECKS / f"{cell}_set_direct.sp", setup.cell, pin, state, ex.rc_netlist,
                             charges, tmp_path / "reference", vector=vector)
     text = ", ".join(f"{q:g} fC: product {a * 1e12:.3f} ps, reference {b * 1e12:.3f} ps"
                      for q, a, b in zip(charges, mine, ref))

@@ -11,6 +11,7 @@ import pytest
 
 from pohit import limits
 from pohit.checks import CheckError, GateFailed
+from pohit.checks import REFERENCE_DECKS
 from pohit.checks import playback as pbk
 from pohit.set import SetError
 from pohit.set import bisect as bs
@@ -443,7 +444,7 @@ def test_missing_or_wrong_reference_deck(tmp_path):
     p.write_text("* no header\n.end\n")
     with pytest.raises(CheckError, match="header"):
         pbk.read_reference(p, "c", "Y", "tt_025C_1v80")
-    real = Path(__file__).parent / "cases" / "inv_1_set_direct.sp"
+    real = REFERENCE_DECKS / "inv_1_set_direct.sp"
     pbk.read_reference(real, "sky130_fd_sc_hd__inv_1", "Y", "tt_025C_1v80")
     for cell, pin, corner in (("sky130_fd_sc_hd__inv_2", "Y", "tt_025C_1v80"),
                               ("sky130_fd_sc_hd__inv_1", "A", "tt_025C_1v80"),

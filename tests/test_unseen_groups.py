@@ -6,7 +6,7 @@ Fast: unseen.sensitize_all on four of the specification's cells' functions, chec
 derivations and against pohit.timing.arcs (a separate reading of the same function), and
 unseen.refined_points. Slow (ngspice): mux2i_4 characterised on a 3x3 part of the kit's grid,
 written, and each timing group of its pin S read back against reference runs of the deck the
-gate writes apart from the product's (tests/cases/nldm_unseen_ref.sp)."""
+gate writes apart from the product's (pohit/reference_decks/nldm_unseen_ref.sp)."""
 import numpy as np
 import pytest
 

@@ -11,8 +11,10 @@ import os
 import shutil
 from pathlib import Path
 
+from ..errors import PohitError
 
-class CheckFailed(Exception):
+
+class CheckFailed(PohitError):
     """A sign-off check did not pass."""
 
 
@@ -41,8 +43,10 @@ def existing_file(path, what: str) -> Path:
     return p
 
 
-REPO = Path(__file__).resolve().parents[2]
-CASES = REPO / "tests" / "cases"
+# The separately written reference decks the checks run (SET playback, unseen points, timed
+# paths): package data, kept apart from the product's deck templates (pohit/decks/) and written
+# apart from them.
+REFERENCE_DECKS = Path(__file__).resolve().parents[1] / "reference_decks"
 
 
 def run_sta(script: Path, run_dir: Path, log_name: str) -> str:

@@ -14,9 +14,10 @@ from __future__ import annotations
 import numpy as np
 
 from .. import libread
+from ..errors import PohitError
 
 
-class InterpError(ValueError):
+class InterpError(PohitError, ValueError):
     pass
 
 

@@ -30,7 +30,7 @@ The paths (PATHS, in this order; inv_buf a -> u1 -> u2 -> y, every other a -> u1
                way OpenSTA still finds both fa_sum paths (fa_1's two A -> SUM groups swap their
                senses) with other delays (tests/test_checks_path_paths.py).
 Each path has its Verilog module (pohit/checks/chain.v, chain_<name>.v) and its separately
-written reference deck (tests/cases/chain_ref.sp, chain_<name>_ref.sp). All share the constraints
+written reference deck (pohit/reference_decks/chain_ref.sp, chain_<name>_ref.sp). All share the constraints
 pohit/checks/chain.sdc (input transition on a and load on y, no clock: the paths are reported
 unconstrained); each deck's ramp has the SDC's transition between the library's slew thresholds
 (20-80 %: full ramp = transition / 0.6) and the SDC's load on y.
@@ -56,13 +56,13 @@ from pathlib import Path
 from typing import NamedTuple
 
 from .. import limits, spice
-from . import CASES, CheckError, GateFailed, existing_file, run_sta, tool
+from . import REFERENCE_DECKS, CheckError, GateFailed, existing_file, run_sta, tool
 from .unseen import LibFigures, library_figures, ramp_s, subckt_ports
 
 HERE = Path(__file__).parent
 CHAIN_V = HERE / "chain.v"
 CHAIN_SDC = HERE / "chain.sdc"
-CHAIN_DECK = CASES / "chain_ref.sp"
+CHAIN_DECK = REFERENCE_DECKS / "chain_ref.sp"
 TOP = "chain"
 IN_PORT, OUT_PORT = "a", "y"
 EDGES = ("rise", "fall")
@@ -131,19 +131,26 @@ _BUF_U2 = _BUF._replace(inst="u2")
 
 PATHS = (
     CHAIN_SPEC,
-    PathSpec("mux2i_s_neg", HERE / "chain_mux2i_s_neg.v", "chain_mux2i_s_neg", CASES / "chain_mux2i_s_neg_ref.sp",
+    PathSpec("mux2i_s_neg", HERE / "chain_mux2i_s_neg.v", "chain_mux2i_s_neg", REFERENCE_DECKS / "chain_mux2i_s_neg_ref.sp",
              (_INV, _MUX, _BUF), _SAME, "mux2i_4 A0 = 0, A1 = 1 (Y = !S)"),
-    PathSpec("mux2i_s_pos", HERE / "chain_mux2i_s_pos.v", "chain_mux2i_s_pos", CASES / "chain_mux2i_s_pos_ref.sp",
+    PathSpec("mux2i_s_pos", HERE / "chain_mux2i_s_pos.v", "chain_mux2i_s_pos", REFERENCE_DECKS / "chain_mux2i_s_pos_ref.sp",
              (_INV, _MUX, _BUF), _INVERTED, "mux2i_4 A0 = 1, A1 = 0 (Y = S)"),
-    PathSpec("fa_cout", HERE / "chain_fa_cout.v", "chain_fa_cout", CASES / "chain_fa_cout_ref.sp",
+    PathSpec("fa_cout", HERE / "chain_fa_cout.v", "chain_fa_cout", REFERENCE_DECKS / "chain_fa_cout_ref.sp",
              (_INV, _FA, _BUF), _INVERTED, "fa_1 B = 0, CIN = 1 (COUT = A), SUM open"),
-    PathSpec("inv_buf", HERE / "chain_inv_buf.v", "chain_inv_buf", CASES / "chain_inv_buf_ref.sp",
+    PathSpec("inv_buf", HERE / "chain_inv_buf.v", "chain_inv_buf", REFERENCE_DECKS / "chain_inv_buf_ref.sp",
              (_INV, _BUF_U2), _INVERTED, "none"),
-    PathSpec("fa_sum_pos", HERE / "chain_fa_sum_pos.v", "chain_fa_sum_pos", CASES / "chain_fa_sum_pos_ref.sp",
+    PathSpec("fa_sum_pos", HERE / "chain_fa_sum_pos.v", "chain_fa_sum_pos", REFERENCE_DECKS / "chain_fa_sum_pos_ref.sp",
              (_INV, _FA_SUM, _BUF), _INVERTED, "fa_1 B = 0, CIN = 0 (SUM = A), COUT open"),
-    PathSpec("fa_sum_neg", HERE / "chain_fa_sum_neg.v", "chain_fa_sum_neg", CASES / "chain_fa_sum_neg_ref.sp",
+    PathSpec("fa_sum_neg", HERE / "chain_fa_sum_neg.v", "chain_fa_sum_neg", REFERENCE_DECKS / "chain_fa_sum_neg_ref.sp",
              (_INV, _FA_SUM, _BUF), _SAME, "fa_1 B = 0, CIN = 1 (SUM = !A), COUT open"),
 )
+
+
+def paths_for(cells) -> tuple:
+    """The paths of PATHS whose every cell is in `cells` (full names), in PATHS' order: the paths
+    a library of those cells can time."""
+    have = set(cells)
+    return tuple(p for p in PATHS if all(c.cell in have for c in p.cells))
 
 
 def path_cells(paths=PATHS) -> list:

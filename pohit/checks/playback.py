@@ -3,7 +3,7 @@
 A model no timing tool reads is played back in ngspice against the transistor netlist: the
 written model W(Q) of a state (pohit.set.model) and, for the record, the baseline polynomials in
 Q of section 3.9 are compared with direct runs of a SEPARATELY WRITTEN reference deck (committed
-in tests/cases/, read by path; it has its own current source and its own width measure) at
+in pohit/reference_decks/, read by path; it has its own current source and its own width measure) at
 charges the model never saw (unseen_charges):
   - ONSET_OFFSETS_FC above Qcrit: dense in the first 2 fC, where W rises as sqrt(Q - Q0);
   - INTERVAL_FRACTIONS of every interval between adjacent model points (the samples and the

@@ -8,7 +8,7 @@ interval of each axis, and, on a refined grid (the specification, section 5), at
 interval that the refinement made. Each is compared with the worst, per table type, of ngspice runs
 under every side vector of the group's sense that the cell's function gives (this module's own
 reading of the function, apart from pohit.timing.arcs). The runs use a reference deck written apart
-from Pohit's characterisation decks (tests/cases/nldm_unseen_ref.sp: its own ramp source and
+from Pohit's characterisation decks (pohit/reference_decks/nldm_unseen_ref.sp: its own ramp source and
 measures) on the cell's extracted netlist. Per table type the worst point (largest error over its
 bound) must be within bound. The written senses of each pin must be the function's, and each run
 must show its vector's sense.
@@ -27,10 +27,10 @@ from pathlib import Path
 
 from .. import libread, limits, spice
 from ..libread import TABLE_TYPES
-from . import CASES, CheckError, GateFailed, existing_file
+from . import REFERENCE_DECKS, CheckError, GateFailed, existing_file
 from .interp import bilinear
 
-REF_DECK = CASES / "nldm_unseen_ref.sp"
+REF_DECK = REFERENCE_DECKS / "nldm_unseen_ref.sp"
 
 # The fixed unseen points: (interval on index_1, fraction of it, interval on index_2, fraction).
 # Interval -1 is the last one. Each point is off the grid on both axes; the third to fifth lie

@@ -9,6 +9,8 @@ ties these together and write writes the tables. Anything that cannot be account
 SetError.
 """
 
+from ..errors import PohitError
 
-class SetError(Exception):
+
+class SetError(PohitError):
     """An SET step gave no result it can account for (never a default value)."""

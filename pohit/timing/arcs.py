@@ -26,12 +26,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import PohitError
+
 POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
 NON_UNATE = "non_unate"
 
 
-class FunctionError(Exception):
+class FunctionError(PohitError):
     """A Liberty function string this parser cannot read, or a cell it cannot derive arcs for."""
 
 

@@ -48,6 +48,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import libread
+from ..errors import PohitError
 from ..kit import Kit, KitError
 from ..spice import SpiceError, deck_template, render, run_deck
 from .arcs import Arc, CellLogic, cell_logic
@@ -84,7 +85,7 @@ POINTS_PER_DECK = 28         # grid points per ngspice process (each loads the m
 CAP_INDEX = 3                # the mid-grid index (of 7) for the pin capacitance run
 
 
-class TimingError(Exception):
+class TimingError(PohitError):
     """A cell or arc Pohit cannot characterise as asked."""
 
 

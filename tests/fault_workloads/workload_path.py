@@ -21,7 +21,7 @@ the top level of the result and for inv_buf under the key "inv_buf":
             edge OpenSTA does time through the library's senses; on a library whose senses are
             the function's it finds no path (the paths' arcs are unate);
   spice     pohit.checks.path.spice_path: the path's separately written reference deck
-            (tests/cases/chain_ref.sp, chain_inv_buf_ref.sp) on the extracted netlists, the delay
+            (pohit/reference_decks/chain_ref.sp, chain_inv_buf_ref.sp) on the extracted netlists, the delay
             a -> y per input edge (s);
   rel       |STA - ngspice| / ngspice per input edge, and judge(): the failures against path_rel
             (only when STA found the path).

@@ -4,7 +4,7 @@ sections 6.6 and 7.1, 7.2), run in a copy of the project with that copy as cwd a
 For sky130_fd_sc_hd__inv_1, output Y at logic 0 (A=1) and at logic 1 (A=0), the product's
 strike deck (pohit.set.strike.build_deck, the deck template pohit/decks/set_strike.sp) runs at
 the fixed charges CHARGES_FC, and so does the separately written reference deck
-tests/cases/inv_1_set_direct.sp (pohit.checks.playback.run_reference). The product's raw
+pohit/reference_decks/inv_1_set_direct.sp (pohit.checks.playback.run_reference). The product's raw
 measures are read as values, not through pohit.set.strike.judge_point (whose verdict is
 recorded beside them), so a planted fault shows as numbers:
   w_product_ps   W of the product's deck (0 when its node stays short of VDD/2; null when the
@@ -38,7 +38,7 @@ def main(run_root: Path) -> dict:
     kit = load_kit("sky130A", "tt_025C_1v80")
     ex = extract_and_lvs(kit, "inv_1", run_root / "extract")
     pins = cell_pins(kit, "inv_1")
-    deck = here / "tests" / "cases" / "inv_1_set_direct.sp"
+    deck = here / "pohit" / "reference_decks" / "inv_1_set_direct.sp"
     out = {"pohit": str(src), "cell": pins.cell, "pin": "Y", "vdd": kit.conditions.vdd, "states": []}
     for state, vector in STATES:
         setup = make_setup(kit, pins, "Y", state, vector, ex)

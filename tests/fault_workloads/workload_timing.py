@@ -11,7 +11,7 @@ refines it (pohit.timing.nldm.characterise_cell with refine=True, 2 workers), an
             failures;
   sense     the written timing_sense, the one the cell's function gives
             (pohit.checks.unseen.sensitize) and the one a run of the separately written
-            reference deck tests/cases/nldm_unseen_ref.sp shows at the grid's middle point
+            reference deck pohit/reference_decks/nldm_unseen_ref.sp shows at the grid's middle point
             (pohit.checks.unseen.reference_run);
   devices   w and l of every transistor of the simulation netlist the runs read (LVS passed
             before, or extract_and_lvs would have raised);

@@ -6,7 +6,7 @@ sky130_fd_sc_hd__nor3_2, output Y at logic 0: seven input vectors give it, and t
 by far more than qcrit_agreement (169 to 443 fC: the committed sample's
 sky130_fd_sc_hd__nor3_2.set.json, qcrit_by_vector_fC). The product (pohit.set.characterise.coarse_over_vectors on 2 workers) bisects every
 vector and reports the state's Qcrit and vector. Then the separately written reference deck
-tests/cases/nor3_2_set_direct.sp (pohit.checks.playback.run_reference) runs under EVERY vector
+pohit/reference_decks/nor3_2_set_direct.sp (pohit.checks.playback.run_reference) runs under EVERY vector
 of the state at the reported Qcrit less and plus OFFSET_FC:
   w_below_ps  per vector, W at Qcrit - OFFSET_FC: a pulse under any vector means the reported
               figure is not the least (the worst case) over the vectors
@@ -37,7 +37,7 @@ def main(run_root: Path) -> dict:
     ex = extract_and_lvs(kit, CELL, run_root / "extract")
     pins = cell_pins(kit, CELL)
     choice, = coarse_over_vectors(kit, pins, ex, run_root / "product", WORKERS, which=[(PIN, STATE)])
-    deck = here / "tests" / "cases" / f"{CELL}_set_direct.sp"
+    deck = here / "pohit" / "reference_decks" / f"{CELL}_set_direct.sp"
     q = choice.coarse.qcrit_fC
     vectors = []
     for i, vec in enumerate(vectors_by_state(pins, PIN)[STATE]):

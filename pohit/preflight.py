@@ -1,0 +1,149 @@
+"""The preflight of the main job: everything the asked job needs, checked before anything is
+deleted or run. A job that cannot run is refused here, in a second, with one line naming what is
+missing (Refused; the `pohit` command exits 2), never after minutes of runs.
+
+It checks, in this order:
+- the counts: at least one cell asked, at least one worker;
+- the kit and corner exist (pohit.kit.load_kit), and the corner is one Pohit has built
+  (KNOWN_KITS[kit]["built_corners"]: the SET playback's reference decks are written for it);
+- every asked cell is in the kit's netlist and has a layout;
+- every tool the asked stages need is on PATH (TOOLS);
+- every SET cell has its separately written reference deck, for this corner and every output;
+- the timing cells make a library that Yosys can map and OpenSTA can time: an inverter, a
+  two-input gate and a buffer (the specification, section 5), and at least one timed path of
+  pohit.checks.path made of them only, with the reference decks those checks run;
+- the output folder can take the run (pohit.outdir.preflight).
+"""
+from __future__ import annotations
+
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import PohitError, Refused
+from .kit import KNOWN_KITS, Kit, load_kit
+
+# The programs each stage runs. Extraction (Magic) and LVS (Netgen) come before every stage.
+TOOLS = {
+    "extraction and LVS": ("magic", "netgen"),
+    "SET": ("ngspice",),
+    "timing and its checks": ("ngspice", "sta", "yosys"),
+}
+KINDS_NEEDED = ("inverter", "two-input gate", "buffer")
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What the preflight let through."""
+    kit: Kit
+    out: Path
+    set_cells: tuple
+    timing_cells: tuple
+    workers: int
+    paths: tuple = field(default=())          # the timed paths (pohit.checks.path.PathSpec) to run
+    kinds: dict = field(default_factory=dict)  # timing cell -> inverter / buffer / two-input gate / None
+
+    @property
+    def cells(self) -> list:
+        return list(dict.fromkeys(list(self.set_cells) + list(self.timing_cells)))
+
+
+def _unique(cells) -> tuple:
+    return tuple(dict.fromkeys(c for c in cells if c))
+
+
+def cell_kind(logic) -> str | None:
+    """inverter, buffer or two-input gate, from a cell's pins and function (CellLogic); None for
+    any other cell."""
+    if len(logic.outputs) != 1:
+        return None
+    (expr,) = logic.outputs.values()
+    ins = list(logic.inputs)
+    if len(ins) == 1:
+        got = [expr.eval({ins[0]: v}) for v in (0, 1)]
+        return {(1, 0): "inverter", (0, 1): "buffer"}.get(tuple(got))
+    if len(ins) == 2 and set(expr.variables()) == set(ins):
+        return "two-input gate"
+    return None
+
+
+def missing_tools(set_cells, timing_cells) -> dict:
+    """{tool: the stages that need it} of every needed tool not on PATH."""
+    need = {}
+    stages = ["extraction and LVS"] + (["SET"] if set_cells else []) + (["timing and its checks"] if timing_cells else [])
+    for s in stages:
+        for t in TOOLS[s]:
+            need.setdefault(t, []).append(s)
+    return {t: s for t, s in need.items() if shutil.which(t) is None}
+
+
+def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int) -> Plan:
+    """The Plan of a job that can run; Refused naming the first thing that stops it."""
+    from .checks import playback
+    from .checks.path import paths_for
+    from .checks.unseen import REF_DECK
+    from .outdir import preflight as out_preflight
+    from .timing.arcs import cell_logic
+
+    set_cells, timing_cells = _unique(set_cells), _unique(timing_cells)
+    if not set_cells and not timing_cells:
+        raise Refused("nothing to run: no SET cell and no timing cell asked")
+    if workers < 1:
+        raise Refused(f"--workers {workers}: at least 1")
+    try:
+        kit = load_kit(kit_name, corner)
+    except PohitError as e:
+        raise Refused(str(e)) from None
+    built = KNOWN_KITS[kit.name].get("built_corners", ())
+    if corner not in built:
+        raise Refused(f"corner {corner} of {kit.name} is not built yet: Pohit runs {', '.join(built)} (its SET "
+                      f"reference decks are written for those conditions; the kit's other corners stand in "
+                      f"UNMET.md, the specification, section 2.3)")
+    for c in list(set_cells) + list(timing_cells):
+        try:
+            kit.cell_subckt(c)
+            kit.layout(c)
+        except PohitError as e:
+            raise Refused(str(e)) from None
+
+    gone = missing_tools(set_cells, timing_cells)
+    if gone:
+        raise Refused("not on PATH: " + "; ".join(f"{t} (needed by {', '.join(s)})" for t, s in gone.items()))
+
+    from . import flow
+    for c in set_cells:
+        deck = flow.reference_set_deck(c)
+        if not deck.is_file():
+            raise Refused(f"SET of {c}: no separately written reference deck for its playback ({deck.name} is not in "
+                          f"{deck.parent}); the cells that have one: "
+                          + ", ".join(sorted(p.name[:-len('_set_direct.sp')] for p in deck.parent.glob('*_set_direct.sp'))))
+        try:
+            for pin in cell_logic(kit.reference_liberty, kit.cell_name(c)).outputs:
+                playback.read_reference(deck, kit.cell_name(c), pin, corner)
+        except PohitError as e:
+            raise Refused(f"SET of {c}: {e}") from None
+
+    kinds, paths = {}, ()
+    if timing_cells:
+        for c in timing_cells:
+            try:
+                kinds[c] = cell_kind(cell_logic(kit.reference_liberty, kit.cell_name(c)))
+            except PohitError as e:
+                raise Refused(f"timing of {c}: {e}") from None
+        lack = [k for k in KINDS_NEEDED if k not in kinds.values()]
+        if lack:
+            raise Refused(f"the timing cells ({', '.join(timing_cells)}) lack {' and '.join(lack)}: every written "
+                          "library holds at least an inverter, a two-input gate and a buffer, without which Yosys's "
+                          "abc maps nothing (the specification, section 5; in sky130_fd_sc_hd: inv_1, nand2_1, "
+                          "clkbuf_8)")
+        paths = paths_for(kit.cell_name(c) for c in timing_cells)
+        if not paths:
+            raise Refused(f"no timed path (pohit/checks/path.py) is made of the timing cells only "
+                          f"({', '.join(timing_cells)}): each path runs through inv_1 and clkbuf_8")
+        for d in [REF_DECK] + [p.deck for p in paths]:
+            if not Path(d).is_file():
+                raise Refused(f"the timing checks' reference deck {d} is missing")
+
+    out_preflight(Path(out).resolve(), f"{kit.library}/{corner}")
+    return Plan(kit=kit, out=Path(out).resolve(), set_cells=set_cells, timing_cells=timing_cells, workers=workers,
+                paths=paths, kinds=kinds)

@@ -36,7 +36,7 @@ written library as a listed known miss. Everything else the specification asks f
   diffusion type collects charge in section 3.1's direction (p-channel for an output at 0,
   n-channel at 1), since A as specified counts both.
 - **Reference decks**: playback runs a separately written deck per cell
-  (tests/cases/<cell>_set_direct.sp), each with its own circuit text, current source and width
+  (pohit/reference_decks/<cell>_set_direct.sp), each with its own circuit text, current source and width
   reading, filled with the product's chosen vector.
 - **Ranking**: report.md and set_ranking.csv rank the cells by their unmasked pulse rate, the
   sum over outputs and states of Pcollect(Qcrit) - Pcollect(Qmax), higher first. It counts every
@@ -61,7 +61,7 @@ written library as a listed known miss. Everything else the specification asks f
   size before and after and the runs the refinement cost.
 - **Unseen points**: five fixed points off each written grid (both axes, the last interval of
   each and of both) and the middle of every refined interval, each against the worst over the
-  group's vectors of a separately written reference deck (tests/cases/nldm_unseen_ref.sp), run
+  group's vectors of a separately written reference deck (pohit/reference_decks/nldm_unseen_ref.sp), run
   once with the input rising first and once falling first, so that each edge starts from the
   operating point as the characterisation's runs do. No class of arcs needs a wider bound
   (limits.WIDER_UNSEEN is empty).
@@ -101,11 +101,17 @@ entry with its measured error), and a listed state that passes again makes the m
 ## On a fresh machine
 
 Needs ngspice, magic, netgen, sta (OpenSTA) and yosys on PATH and the kits in `$PDK_ROOT`
-(sky130A). Install, then the two commands (CI runs exactly these two lines):
+(sky130A). Install, then the two commands; each line can be pasted into a shell as it stands (CI
+runs the two lines marked `# main job` and `# tests`, after its own install):
 
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]'
-    $ main job: .venv/bin/pohit run --out out --workers 2
-    $ tests: .venv/bin/pytest -q -p no:cacheprovider
+    .venv/bin/pohit run --out out --workers 2   # main job
+    .venv/bin/pytest -q -p no:cacheprovider -n 2 --dist loadfile   # tests
+
+`pip install .` (not editable) works as well: the separately written reference decks that the
+checks run are package data (pohit/reference_decks/), and nothing is read from the checkout at
+run time (tests/test_installed.py builds a wheel, installs it into a fresh venv and runs a small
+job with it).
 
 The main job writes into `out/` (not committed): `out/sky130_fd_sc_hd/tt_025C_1v80/` gets the
 Liberty; per SET cell `<cell>.set.json` (every output and state: Qcrit under every vector, the
@@ -113,11 +119,51 @@ least one's vector, load pin and side levels, struck-node transistors, model, pl
 W(Q), Ppulse(W) and quadratic-report CSVs of every state whose written model passes its playback,
 and the error histogram `<cell>.set_errors.png` (errors as fractions of their own bound, baseline
 and written model side by side, and W(Q) over the direct runs); `set_ranking.csv`; `report.md`
-and `summary.json`. `out/UNMET.md` is the list of unmet figures. The main job took 46
-minutes on 2 workers in the run named "main" below: 24 for the SET of the six cells, 12 for the timing sweeps of the
-seven cells and 10 for the checks on what they wrote. It exits 1 if any check on what it
-wrote fails. `.ci/run` does the install, runs both commands, prints UNMET.md and fails on any
-failure.
+and `summary.json`. `out/UNMET.md` is the list of unmet figures; `out/runs/` holds the run folder
+(decks, logs, extractions, the point store). The main job took 46 minutes on 2 workers in the run
+named "main" below: 24 for the SET of the six cells, 12 for the timing sweeps of the seven cells
+and 10 for the checks on what they wrote. `.ci/run` does the install, runs both commands, prints
+UNMET.md and fails on any failure.
+
+### What a run does to its output folder
+
+- **Preflight.** Before anything is deleted or run, the job is checked (pohit/preflight.py): the
+  kit, corner and cells exist; the corner is one Pohit has built (tt_025C_1v80); every tool the
+  asked stages need is on PATH (magic and netgen always, ngspice for SET and timing, sta and yosys
+  for timing); every SET cell has its separately written reference deck, for this corner and every
+  output; the timing cells hold an inverter, a two-input gate and a buffer (the specification,
+  section 5) and make at least one timed path; the output folder can be written. A job that fails
+  any of these is refused in about a second with one line naming what is missing.
+- **Written beside, moved in at the end.** The run is made in `out.partial/`, beside `out/`, and
+  moved into `out/` only when it has ended and its checks and report are written (also when a
+  check failed: the report says which). An interrupted run, or one that ended in an internal
+  error, leaves `out/` as it was and stays in `out.partial/`.
+- **Resume.** Every finished ngspice point is kept in `out.partial/runs/points/`, keyed by its
+  deck's text (with the contents of the files the deck includes). Running the same command again
+  after an interrupt reuses every finished point, reruns none of them, and writes the same
+  Liberty and .set.json, byte for byte (tests/test_installed.py interrupts a small job, reruns
+  it and counts the ngspice runs). report.md and summary.json say how many points were reused.
+- **A second run into the same folder** replaces the files the earlier run wrote for that
+  library and corner, its `runs/` and `UNMET.md`; `out/.pohit-files` lists every file Pohit
+  wrote there. It never deletes or replaces a file that is not on that list: any other file stays,
+  and a file in the places a run writes that is not on the list (a `.lib`, `.csv`, `.png`,
+  `.set.json`, `report.md` or `summary.json` in the corner folder, anything in `runs/`, or
+  `UNMET.md`) makes the preflight refuse the job instead. An `out/` written by a Pohit from before
+  this list was kept has no `.pohit-files`, so it is refused the same way: move it away first.
+  `out.partial/` is Pohit's own working folder; a new run empties it of all but its point store.
+- **Progress.** One line per finished stage and cell on stderr: the time since the start, the
+  stage, the cell with its place among the stage's cells, the ngspice points it took (how many
+  reused) and the job's points so far.
+
+### Exit codes
+
+| code | meaning |
+|---|---|
+| 0 | every check passed |
+| 1 | a check failed: each is printed, and the run is in place with its report and UNMET.md |
+| 2 | bad input, or the preflight refused the job: nothing was deleted or run |
+| 3 | an internal error (a fault of Pohit's own code): one line on screen, the traceback in `out.partial/runs/pohit-error.log`; `out/` is as it was |
+| 130 | interrupted (Ctrl-C): one line; `out/` is as it was; the same command resumes from `out.partial/` |
 
 A small sample of the main job's output is committed in
 [samples/sky130_fd_sc_hd/tt_025C_1v80/](samples/sky130_fd_sc_hd/tt_025C_1v80/); its report.md
@@ -137,8 +183,10 @@ names the command, commit and date that made it.
 | `pohit/timing/` | arcs, timing groups and side vectors from the function, NLDM sweeps on the kit's index grid and its refinement (grid), pin capacitance |
 | `pohit/liberty.py`, `pohit/libread.py` | Liberty writer in Liberty's names; a reader for the kit's reference tables and read-back |
 | `pohit/checks/` | OpenSTA read, Yosys map (adder2.v, mux_nor_aoi.v), kit median, unseen points, timed paths (chain*.v), SET playback |
-| `pohit/flow.py`, `pohit/cli.py` | the main job and the `pohit` command |
-| `tests/cases/` | inputs the project writes itself: the separately written reference decks (one SET deck per cell, the unseen-points deck, one deck per timed path), synthetic Liberty |
+| `pohit/reference_decks/` | the separately written reference decks the checks run (one SET playback deck per cell, the unseen-points deck, one deck per timed path): package data, kept apart from the templates in `pohit/decks/` and written apart from them |
+| `pohit/flow.py`, `pohit/cli.py` | the main job and the `pohit` command (its exit codes) |
+| `pohit/preflight.py`, `pohit/outdir.py`, `pohit/progress.py`, `pohit/errors.py` | the preflight that refuses a job that cannot run; the output folder (written beside, moved in at the end, the list of Pohit's files); the progress lines; the one base of the errors Pohit raises on purpose |
+| `tests/cases/` | inputs the tests write themselves: synthetic Liberty (and the script that made it), one arc deck of inv_1 |
 | `tests/faults/`, `tests/fault_workloads/` | planted faults of the specification, section 7, and one guarding the choice of vector (section 3.4), as patches applied to a copy, and the fixed workloads that must catch them |
 
 ## What is measured
