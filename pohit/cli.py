@@ -6,7 +6,8 @@
 
 runs the main job (pohit.flow.run). Exit codes:
     0    every check passed
-    1    a check failed (each is printed; the output is in place, with its report)
+    1    a check failed (each is printed; the run is in place with its report, unless a cell or
+         stage did not run: then it stays in <out>.partial and the earlier output is as it was)
     2    bad input, or the preflight refused the job (nothing was deleted or run)
     3    an internal error (one line here; the traceback is kept in the run folder's
          runs/pohit-error.log; the earlier output is as it was)
@@ -40,9 +41,20 @@ class _Parser(argparse.ArgumentParser):
         self.exit(EXIT_BAD_INPUT, f"pohit: {message} (pohit run --help)\n")
 
 
-def _on_sigint(signum, frame):
+SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+_STOPPING: list = []
+
+
+def _on_signal(signum, frame):
+    """The first SIGINT, SIGTERM or SIGHUP stops the job: no new ngspice run starts, the running
+    ones are stopped (each is in a session of its own, out of the terminal's reach), and
+    KeyboardInterrupt unwinds the job. A second one while it unwinds is not acted on, so that the
+    job still ends with its one line."""
     from . import spice
-    spice.abort()                             # no new ngspice run; the running ones are stopped
+    if _STOPPING:
+        return
+    _STOPPING.append(signum)
+    spice.abort()
     raise KeyboardInterrupt
 
 
@@ -71,35 +83,46 @@ def main(argv=None) -> int:
     if a.cmd != "run":
         return EXIT_BAD_INPUT
     cmd = "pohit " + " ".join(shlex.quote(x) for x in args)
-    old = signal.getsignal(signal.SIGINT)
+    old = {}
+    _STOPPING.clear()
     try:
-        signal.signal(signal.SIGINT, _on_sigint)
+        for s in SIGNALS:
+            old[s] = signal.signal(s, _on_signal)
     except ValueError:                        # not the main thread: Python's own KeyboardInterrupt stands
-        old = None
+        pass
     try:
         return _run(a, cmd)
     finally:
-        if old is not None:
-            signal.signal(signal.SIGINT, old)
+        for s, h in old.items():
+            signal.signal(s, h)
 
 
 def _run(a, cmd: str) -> int:
     from . import outdir
     from .errors import Refused
     from .flow import run
-    part = outdir.partial_of(a.out.resolve())
+
+    def partial():
+        try:
+            p = outdir.partial_of(a.out.resolve())
+            return p if p.is_dir() else None
+        except (ValueError, OSError):
+            return None
     try:
         res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd)
     except KeyboardInterrupt:
-        kept = f"the unfinished run is kept in {part} and the same command resumes it" if part.is_dir() else \
+        part = partial()
+        kept = f"the unfinished run is kept in {part} and the same command resumes it" if part else \
             "nothing of this run was kept"
-        print(f"pohit: interrupted; {a.out} is as it was; {kept}", file=sys.stderr)
+        how = {signal.SIGTERM: " (SIGTERM)", signal.SIGHUP: " (SIGHUP)"}.get(_STOPPING[0] if _STOPPING else None, "")
+        print(f"pohit: interrupted{how}; {a.out} is as it was; {kept}", file=sys.stderr)
         return EXIT_INTERRUPTED
     except Refused as e:
         print(f"pohit: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT
     except Exception as e:
-        log = (part / "runs" if part.is_dir() else Path(tempfile.mkdtemp(prefix="pohit-error-"))) / "pohit-error.log"
+        part = partial()
+        log = (part / "runs" if part else Path(tempfile.mkdtemp(prefix="pohit-error-"))) / "pohit-error.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text(traceback.format_exc())
         print(f"pohit: internal error: {type(e).__name__}: {e} (traceback in {log}; {a.out} is as it was)",
@@ -114,6 +137,10 @@ def _run(a, cmd: str) -> int:
         print(f"pohit: internal error in {where} (traceback in {res.error_log}; {a.out} is as it was, this run "
               f"stays in {res.partial})", file=sys.stderr)
         return EXIT_INTERNAL
+    if res.partial is not None:
+        print(f"pohit: {len(res.failed)} checks failed: {', '.join(res.failed)}; the run was not moved into place: "
+              f"it stays in {res.partial} and {a.out} is as it was", file=sys.stderr)
+        return EXIT_CHECK_FAILED
     print(f"unmet rows measured: {len(res.unmet)}; written into {a.out}: {len(res.files)} files")
     if res.failed:
         print(f"pohit: {len(res.failed)} checks failed: {', '.join(res.failed)}", file=sys.stderr)

@@ -20,7 +20,9 @@ accuracy gate fails CI and never stands on that list only). The checks on the wr
 (OpenSTA read, Yosys map, kit median, unseen points, timed path, kit median on plain netlists)
 must all pass, else run() reports them as failed and the command exits 1. A stage that fails is reported as failed; what the stages before it
 made is still written. An exception that is not a PohitError is an internal error as well
-(Outcome.fail): the run stays in <out>.partial with its tracebacks, and the command exits 3.
+(Outcome.fail): the run stays in <out>.partial with its tracebacks, and the command exits 3. A
+run that did not make all it was asked (a cell's extraction or SET, or a stage, did not run:
+Outcome.did_not_run) stays in <out>.partial too, and the command exits 1.
 """
 from __future__ import annotations
 
@@ -52,6 +54,7 @@ class Outcome:
     facts: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)       # things the run says to the user (known-miss list)
     internal: list = field(default_factory=list)    # [(where, traceback)] of internal errors (exit 3)
+    incomplete: list = field(default_factory=list)  # what did not run: a cell's LVS or SET, a stage
     partial: Path | None = None                     # the run folder while it is made (pohit.outdir)
     error_log: Path | None = None                   # where the internal errors' tracebacks are kept
 
@@ -65,6 +68,12 @@ class Outcome:
         self.gate(name, False, f"{type(e).__name__}: {e}")
         if not isinstance(e, PohitError):
             self.internal.append((name, traceback.format_exc()))
+
+    def did_not_run(self, name: str, e: BaseException) -> None:
+        """A product the run was asked for was not made (a cell's extraction or SET, a stage): the
+        check `name` fails and the run is incomplete, so it is not moved into the output folder."""
+        self.fail(name, e)
+        self.incomplete.append(name)
 
     @property
     def failed(self) -> list:
@@ -95,7 +104,14 @@ def checkout_commit() -> str:
 
 
 def git_commit(repo: Path) -> str:
+    """The commit of the git checkout whose top folder is `repo`. A folder inside another checkout
+    (a venv's site-packages in a clone, where `pip install .` put the package) is not one: its
+    enclosing checkout's commit need not be the code that runs."""
     try:
+        top = subprocess.run(["git", "-C", str(repo), "rev-parse", "--show-toplevel"], capture_output=True,
+                             text=True, check=True).stdout.strip()
+        if Path(top).resolve() != Path(repo).resolve():
+            return "unknown (not a git checkout)"
         out = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short=12", "HEAD"], capture_output=True,
                              text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no"],
@@ -260,7 +276,7 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
             set_misses(kit, cell, cr.states, res, known)
             written = write_cell(cr, out_dir)
         except Exception as e:
-            res.fail(f"SET of {cell} ran", e)
+            res.did_not_run(f"SET of {cell} ran", e)
             (runs / "set").mkdir(parents=True, exist_ok=True)
             (runs / "set" / f"{cell}_error.txt").write_text(traceback.format_exc())
             if progress:
@@ -694,7 +710,8 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
     kit, out = plan.kit, plan.out
     set_cells, timing_cells = list(plan.set_cells), list(plan.timing_cells)
     progress = progress if progress is not None else Progress()
-    part, resumed = outdir.begin(out, command)
+    held = outdir.begin(out, command)
+    part, resumed = held.path, held.resumed
     spice.use_store(part / outdir.POINTS)
     try:
         progress.start()
@@ -714,7 +731,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
                 extracted[c] = extract_and_lvs(kit, c, runs / "extract" / c)
                 res.gate(f"LVS {c}", True, "Circuits match uniquely")
             except Exception as e:
-                res.fail(f"LVS {c}", e)
+                res.did_not_run(f"LVS {c}", e)
             progress.done("extraction and LVS", c, k, len(cells))
         stages = []
         if set_cells:
@@ -728,7 +745,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
             try:
                 fn()
             except Exception as e:
-                res.fail(f"{label} stage ran", e)
+                res.did_not_run(f"{label} stage ran", e)
                 (runs / f"{label.split()[0]}_error.txt").write_text(traceback.format_exc())
         n = spice.counts()
         res.facts.update(total_s=round(time.monotonic() - t0, 1), ngspice_points_run=n["run"],
@@ -748,11 +765,22 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
             res.error_log = runs / "pohit-error.log"
             res.error_log.write_text("".join(f"== {where}\n{tb}\n" for where, tb in res.internal))
             return res
+        if res.incomplete:                      # not all it was asked: the earlier output stays
+            progress.done("not moved in", note=f"the run stays in {part}: {', '.join(res.incomplete)} failed")
+            return res
+        try:
+            moved, signalled = outdir.commit(part, out, f"{kit.library}/{corner}")
+        except outdir.CommitError as e:
+            res.gate("output moved into place", False, str(e))
+            return res
     finally:
         spice.use_store(None)
-    moved = outdir.commit(part, out, f"{kit.library}/{corner}")
+        held.release()
     res.files = [out / Path(p).relative_to(part) if Path(p).is_relative_to(part) else p for p in res.files]
     res.partial = None
+    if signalled:
+        res.notes.append("an interrupt came while the finished run was moved into place; it was held until the "
+                         "move ended, and the output is complete")
     progress.done("written", note=f"{len(moved)} files into {out}")
     return res
 

@@ -22,6 +22,7 @@ from pathlib import Path
 
 from .errors import PohitError, Refused
 from .kit import KNOWN_KITS, Kit, load_kit
+from .outdir import PARTIAL_SUFFIX
 
 # The programs each stage runs. Extraction (Magic) and LVS (Netgen) come before every stage.
 TOOLS = {
@@ -30,6 +31,9 @@ TOOLS = {
     "timing and its checks": ("ngspice", "sta", "yosys"),
 }
 KINDS_NEEDED = ("inverter", "two-input gate", "buffer")
+# characters the tools' scripts cannot take in a path of the run folder (Magic and Yosys scripts
+# name paths bare; OpenSTA's in Tcl braces), besides white space
+UNSAFE_IN_PATHS = '"\\;{}[]$'
 
 
 @dataclass(frozen=True)
@@ -54,7 +58,9 @@ def _unique(cells) -> tuple:
 
 def cell_kind(logic) -> str | None:
     """inverter, buffer or two-input gate, from a cell's pins and function (CellLogic); None for
-    any other cell."""
+    any other cell. A two-input gate is one output of both its two inputs, unate in each (NAND,
+    NOR, AND, OR and their kind): with an inverter it makes every function, which an exclusive-or
+    (binate in both) does not, so abc could map nothing with it."""
     if len(logic.outputs) != 1:
         return None
     (expr,) = logic.outputs.values()
@@ -62,7 +68,11 @@ def cell_kind(logic) -> str | None:
     if len(ins) == 1:
         got = [expr.eval({ins[0]: v}) for v in (0, 1)]
         return {(1, 0): "inverter", (0, 1): "buffer"}.get(tuple(got))
-    if len(ins) == 2 and set(expr.variables()) == set(ins):
+    if len(ins) == 2:
+        for p, q in (ins, ins[::-1]):
+            steps = {expr.eval({p: 1, q: v}) - expr.eval({p: 0, q: v}) for v in (0, 1)}
+            if steps in ({0}, {1, -1}):       # does not depend on p, or binate in it
+                return None
         return "two-input gate"
     return None
 
@@ -138,12 +148,21 @@ def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int
                           "clkbuf_8)")
         paths = paths_for(kit.cell_name(c) for c in timing_cells)
         if not paths:
-            raise Refused(f"no timed path (pohit/checks/path.py) is made of the timing cells only "
-                          f"({', '.join(timing_cells)}): each path runs through inv_1 and clkbuf_8")
+            from .checks.path import PATHS
+            made = sorted({" -> ".join(c.cell.split("__")[-1] for c in p.cells) for p in PATHS})
+            raise Refused(f"no timed path is made of the timing cells ({', '.join(timing_cells)}): a written library "
+                          "is timed (the specification, section 9, path_rel) on a path through its inverter, a "
+                          "two-input gate and a buffer (section 5), and the paths with a separately written reference "
+                          f"deck are {'; '.join(made)}; other cells of the kit are not built yet (UNMET.md)")
         for d in [REF_DECK] + [p.deck for p in paths]:
             if not Path(d).is_file():
                 raise Refused(f"the timing checks' reference deck {d} is missing")
 
-    out_preflight(Path(out).resolve(), f"{kit.library}/{corner}")
+    out = Path(out).resolve()
+    bad = sorted({ch for ch in str(out) + PARTIAL_SUFFIX if ch in UNSAFE_IN_PATHS or ch.isspace()})
+    if bad:
+        raise Refused(f"--out {out}: its path holds {' '.join(repr(c) for c in bad)}, which the Magic, Yosys and "
+                      "OpenSTA scripts of the run cannot take: choose a path without them")
+    out_preflight(out, f"{kit.library}/{corner}")
     return Plan(kit=kit, out=Path(out).resolve(), set_cells=set_cells, timing_cells=timing_cells, workers=workers,
                 paths=paths, kinds=kinds)

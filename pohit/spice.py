@@ -126,7 +126,7 @@ class Interrupted(KeyboardInterrupt):
 
 _ABORT = threading.Event()
 _RUNNING: set = set()
-_LOCK = threading.Lock()
+_LOCK = threading.RLock()
 _STATE = {"store": None, "run": 0, "reused": 0}
 _DIGESTS: dict = {}
 _INCLUDE = re.compile(r"""^[ \t]*\.(?:include|inc|lib)[ \t]+(?:"([^"]+)"|'([^']+)'|(\S+))""", re.I | re.M)
@@ -153,15 +153,18 @@ def counts() -> dict:
 
 
 def abort() -> None:
-    """Stop every running ngspice process; every later run_deck raises Interrupted."""
+    """Stop every running ngspice process; every later run_deck raises Interrupted. It takes no
+    lock, so that a signal handler may call it while its own thread holds one."""
     _ABORT.set()
-    with _LOCK:
-        running = list(_RUNNING)
-    for p in running:
-        try:
-            p.terminate()
-        except ProcessLookupError:
-            pass
+    for p in list(_RUNNING):
+        _stop(p)
+
+
+def _stop(p) -> None:
+    try:
+        p.terminate()
+    except ProcessLookupError:
+        pass
 
 
 def _file_digest(p: Path) -> str:
@@ -179,11 +182,27 @@ def _file_digest(p: Path) -> str:
     return _DIGESTS[k]
 
 
+_VERSION: list = []
+
+
+def ngspice_version() -> str:
+    """What `ngspice -v` prints (once per process): part of every key, so that points of another
+    ngspice are never reused."""
+    if not _VERSION:
+        try:
+            r = subprocess.run([ngspice_path(), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            _VERSION.append(f"{ngspice_path()}\n{r.stdout.strip()}")
+        except OSError as e:
+            raise SpiceError(f"ngspice -v: {e}") from None
+    return _VERSION[0]
+
+
 def deck_key(deck: str, run_dir: Path) -> str:
-    """The store's key of a deck: its text, the .spiceinit, and the contents of every file it
-    includes (.include, .inc, .lib; a relative path is read from run_dir, as ngspice would)."""
+    """The store's key of a deck: its text, the .spiceinit, the ngspice that runs it (its path and
+    version), and the contents of every file it includes (.include, .inc, .lib; a relative path is
+    read from run_dir, as ngspice would)."""
     h = hashlib.sha256()
-    for part in (STORE_FORMAT, SPICEINIT, deck):
+    for part in (STORE_FORMAT, SPICEINIT, ngspice_version(), deck):
         h.update(part.encode())
         h.update(b"\0")
     for m in _INCLUDE.finditer(deck):
@@ -213,6 +232,8 @@ def _run_ngspice(sp: Path, run_dir: Path) -> tuple[int, str, float]:
                             stderr=subprocess.STDOUT, text=True, start_new_session=True)
     with _LOCK:
         _RUNNING.add(proc)
+    if _ABORT.is_set():                  # abort() came between the check above and the add
+        _stop(proc)
     try:
         out, _ = proc.communicate()
     finally:

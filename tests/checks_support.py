@@ -1,8 +1,13 @@
-"""Helpers of the sign-off check tests: paths of the synthetic libraries and text edits on them."""
+"""Helpers of the tests: paths of the synthetic libraries and text edits on them (the sign-off checks);
+a folder made read-only (the output folder's refusals)."""
 from __future__ import annotations
 
 import re
+import subprocess
+from contextlib import contextmanager
 from pathlib import Path
+
+import pytest
 
 from pohit import libread
 
@@ -52,3 +57,32 @@ def map_values(text: str, fn) -> str:
         pos = m.end()
     out.append(text[pos:])
     return "".join(out)
+
+
+def _writable(folder) -> bool:
+    try:
+        (folder / ".probe").write_text("")
+        (folder / ".probe").unlink()
+        return True
+    except OSError:
+        return False
+
+
+@contextmanager
+def read_only(folder):
+    """`folder` made read-only for this process: mode 555, and where that does not bind (root),
+    the immutable attribute. Fails, never skips, if neither makes it read-only."""
+    mode = folder.stat().st_mode
+    folder.chmod(0o555)
+    immutable = False
+    try:
+        if _writable(folder):
+            r = subprocess.run(["chattr", "+i", str(folder)], capture_output=True, text=True)
+            immutable = r.returncode == 0
+        if _writable(folder):
+            pytest.fail(f"cannot make {folder} read-only here (chmod 555 and chattr +i both leave it writable)")
+        yield folder
+    finally:
+        if immutable:
+            subprocess.run(["chattr", "-i", str(folder)], check=True)
+        folder.chmod(mode)

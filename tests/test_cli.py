@@ -15,6 +15,8 @@ from pohit import flow, outdir
 from pohit.checks import CheckError
 from pohit.cli import main
 
+from checks_support import read_only
+
 CORNER = "sky130_fd_sc_hd/tt_025C_1v80"
 
 
@@ -55,6 +57,11 @@ REFUSALS = {
                                                             "lack two-input gate and buffer"),
     "timing cells without an inverter": (["--set-cells", "none", "--timing-cells", "nand2_1,clkbuf_8"],
                                          "lack inverter"),
+    "an exclusive-or is no two-input gate": (["--set-cells", "none", "--timing-cells", "inv_1,xor2_1,clkbuf_8"],
+                                             "lack two-input gate"),
+    "cells that make no timed path": (["--set-cells", "none", "--timing-cells", "inv_2,nand2_1,buf_1"],
+                                      "no timed path is made of the timing cells"),
+    "out without a name of its own": (["--out", "/"], "name a folder of its own"),
     "nothing asked": (["--set-cells", "none", "--timing-cells", "none"], "nothing to run"),
     "no worker": (["--workers", "0"], "--workers 0"),
     "workers not a number": (["--workers", "two"], "invalid int value"),
@@ -67,7 +74,7 @@ def test_refused_before_anything_is_touched(tmp_path, capsys, args, says):
     _earlier(out)
     before = _tree(tmp_path)
     with pytest.raises(SystemExit) if "two" in args else _nothing() as e:
-        rc = main(["run", "--out", str(out)] + args)
+        rc = main(["run", "--out", str(out)] + args)    # a second --out, where one is given, wins
     rc = e.value.code if "two" in args else rc
     assert rc == 2
     assert says in _one_line(capsys.readouterr().err)
@@ -79,10 +86,18 @@ def _nothing():
     yield None
 
 
-def test_timing_refusal_cites_the_specification(tmp_path, capsys):
-    assert main(["run", "--out", str(tmp_path / "out"), "--set-cells", "none", "--timing-cells", "inv_1"]) == 2
+@pytest.mark.parametrize("cells", ["inv_1", "inv_2,nand2_1,buf_1"])
+def test_timing_refusal_cites_the_specification(tmp_path, capsys, cells):
+    assert main(["run", "--out", str(tmp_path / "out"), "--set-cells", "none", "--timing-cells", cells]) == 2
     line = _one_line(capsys.readouterr().err)
-    assert "the specification, section 5" in line and "inverter, a two-input gate and a buffer" in line
+    assert "section 5" in line and "inverter, a two-input gate and a buffer" in line
+
+
+@pytest.mark.parametrize("name", ["my out", "out;x", "out{1}", "out$x"])
+def test_an_out_path_the_tools_cannot_take_is_refused(tmp_path, capsys, name):
+    assert main(["run", "--out", str(tmp_path / name), "--set-cells", "inv_1", "--timing-cells", "none"]) == 2
+    assert "which the Magic, Yosys and OpenSTA scripts of the run cannot take" in _one_line(capsys.readouterr().err)
+    assert list(tmp_path.iterdir()) == []
 
 
 def _path_without(tmp_path, *gone):
@@ -128,35 +143,6 @@ def test_out_that_is_a_file_is_refused(tmp_path, capsys):
     assert f.read_text() == "a file of the user's" and not outdir.partial_of(f).exists()
 
 
-def _writable(folder) -> bool:
-    try:
-        (folder / ".probe").write_text("")
-        (folder / ".probe").unlink()
-        return True
-    except OSError:
-        return False
-
-
-@contextmanager
-def read_only(folder):
-    """`folder` made read-only for this process: mode 555, and where that does not bind (root),
-    the immutable attribute. Fails, never skips, if neither makes it read-only."""
-    mode = folder.stat().st_mode
-    folder.chmod(0o555)
-    immutable = False
-    try:
-        if _writable(folder):
-            r = subprocess.run(["chattr", "+i", str(folder)], capture_output=True, text=True)
-            immutable = r.returncode == 0
-        if _writable(folder):
-            pytest.fail(f"cannot make {folder} read-only here (chmod 555 and chattr +i both leave it writable)")
-        yield folder
-    finally:
-        if immutable:
-            subprocess.run(["chattr", "-i", str(folder)], check=True)
-        folder.chmod(mode)
-
-
 def test_read_only_out_is_refused(tmp_path, capsys):
     out = tmp_path / "out"
     _earlier(out)
@@ -198,22 +184,40 @@ def _fail_set(monkeypatch, exc):
     monkeypatch.setattr(ch, "characterise_cell", boom)
 
 
+def _inv_1_set(out) -> int:
+    """The job: SET of inv_1 into `out`, one worker."""
+    return main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
+
+
+def _said(capsys) -> list:
+    """What the command said on stderr besides its progress lines."""
+    return [l for l in capsys.readouterr().err.splitlines() if not l.startswith("pohit: [")]
+
+
+def _set_stage(monkeypatch, passed: bool):
+    """The SET stage replaced by one that records a check (passed or failed, planted by the test)
+    and makes nothing else: the run is complete once inv_1's LVS has run."""
+    def stage(kit, cells, out_dir, runs, extracted, res, **kw):
+        res.gate("planted check", passed, "planted by the test")
+    monkeypatch.setattr(flow, "run_set", stage)
+
+
 def test_a_failed_check_is_exit_1_and_the_run_moves_in(tmp_path, monkeypatch, capsys):
-    """SET of inv_1 fails its own check (an error raised in the test, after the preflight): exit 1,
-    the run is moved into out with its report, summary and UNMET.md; the earlier run's listed files
-    are replaced, the user's files stay, and the list names this run's files."""
+    """Every product was made and a check failed: exit 1, the run is moved into out with its
+    report, summary and UNMET.md; the earlier run's listed files are replaced, the user's files
+    stay, and the list names this run's files."""
     out = tmp_path / "out"
     ours = _earlier(out)
-    _fail_set(monkeypatch, CheckError("planted by the test"))
-    rc = main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
+    _set_stage(monkeypatch, passed=False)
+    rc = _inv_1_set(out)
     assert rc == 1
     err = capsys.readouterr().err
-    assert "1 checks failed: SET of inv_1 ran" in err and "Traceback" not in err
+    assert "pohit: 1 checks failed: planted check" in err and "Traceback" not in err
     d = out / CORNER
     summary = json.loads((d / "summary.json").read_text())
     assert summary["gates"]["LVS inv_1"]["passed"] is True
-    assert summary["gates"]["SET of inv_1 ran"] == {"passed": False, "detail": "CheckError: planted by the test"}
-    assert "FAIL" in (d / "report.md").read_text() and "SET of inv_1 ran" in (out / "UNMET.md").read_text()
+    assert summary["gates"]["planted check"] == {"passed": False, "detail": "planted by the test"}
+    assert "FAIL" in (d / "report.md").read_text() and "planted check" in (out / "UNMET.md").read_text()
     for r in ours:
         if r not in (f"{CORNER}/report.md", "UNMET.md"):
             assert not (out / r).exists(), r                  # the earlier run's, on the list: replaced
@@ -225,12 +229,54 @@ def test_a_failed_check_is_exit_1_and_the_run_moves_in(tmp_path, monkeypatch, ca
     assert not outdir.partial_of(out).exists()
 
 
+def test_every_check_passing_is_exit_0(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "out"
+    _set_stage(monkeypatch, passed=True)
+    assert _inv_1_set(out) == 0
+    assert (out / CORNER / "report.md").is_file() and not outdir.partial_of(out).exists()
+
+
+def test_a_run_that_did_not_make_all_it_was_asked_stays_partial(tmp_path, monkeypatch, capsys):
+    """SET of inv_1 does not run (an error raised in the test, after the preflight): exit 1, the
+    earlier output byte for byte as it was, the run with its report in out.partial."""
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(out)
+    _fail_set(monkeypatch, CheckError("planted by the test"))
+    rc = _inv_1_set(out)
+    assert rc == 1
+    said = _said(capsys)
+    part = outdir.partial_of(out)
+    assert said == [f"pohit: 1 checks failed: SET of inv_1 ran; the run was not moved into place: it stays in "
+                    f"{part} and {out} is as it was"]
+    assert _tree(out) == before
+    summary = json.loads((part / CORNER / "summary.json").read_text())
+    assert summary["gates"]["SET of inv_1 ran"] == {"passed": False, "detail": "CheckError: planted by the test"}
+    assert "SET of inv_1 ran" in (part / "UNMET.md").read_text()
+
+
+def test_a_run_that_cannot_be_moved_in_stays_partial(tmp_path, monkeypatch, capsys):
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(out)
+    _set_stage(monkeypatch, passed=True)
+
+    def refuse(part, out_, corner_dir):
+        raise outdir.CommitError("planted by the test")
+    monkeypatch.setattr(outdir, "commit", refuse)
+    rc = _inv_1_set(out)
+    assert rc == 1
+    said = _said(capsys)
+    assert len(said) == 1 and said[0].startswith("pohit: 1 checks failed: output moved into place")
+    assert _tree(out) == before and (outdir.partial_of(out) / CORNER / "report.md").is_file()
+
+
 def test_an_internal_error_is_exit_3_and_keeps_the_earlier_output(tmp_path, monkeypatch, capsys):
     out = tmp_path / "out"
     _earlier(out)
     before = _tree(out)
     _fail_set(monkeypatch, ZeroDivisionError("planted by the test"))
-    rc = main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
+    rc = _inv_1_set(out)
     assert rc == 3
     err = capsys.readouterr().err
     line = [l for l in err.splitlines() if not l.startswith("pohit: [")]
@@ -252,7 +298,7 @@ def test_an_internal_error_outside_the_stages_is_exit_3(tmp_path, monkeypatch, c
         raise KeyError("planted by the test")
     monkeypatch.setattr(flow, "write_report", boom)
     _fail_set(monkeypatch, CheckError("quick"))
-    rc = main(["run", "--out", str(out), "--set-cells", "inv_1", "--timing-cells", "none", "--workers", "1"])
+    rc = _inv_1_set(out)
     assert rc == 3
     line = _one_line("\n".join(l for l in capsys.readouterr().err.splitlines() if not l.startswith("pohit: [")))
     assert "internal error: KeyError" in line
@@ -304,3 +350,14 @@ def test_a_cell_that_misses_the_kit_median_is_left_out_and_fails(tmp_path, monke
     assert len(rows) == 1 and "NOT on the known-miss list" in rows[0].reason
     median = float(rows[0].measured.split("median ")[-1].split("%")[0])
     assert 10.0 < median < 60.0
+
+
+def test_the_commit_named_is_the_checkout_the_package_runs_from(tmp_path):
+    """A package installed into a venv inside a clone (site-packages below the clone's top folder)
+    does not run the clone's commit: only a checkout's own top folder names one."""
+    repo = flow.CHECKOUT
+    head = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                          text=True, check=True).stdout.strip()
+    assert flow.git_commit(repo).split("+")[0] == head
+    assert flow.git_commit(repo / "pohit") == "unknown (not a git checkout)"
+    assert flow.git_commit(tmp_path) == "unknown (not a git checkout)"

@@ -6,10 +6,11 @@ two-input gate and a buffer: the least library the specification, section 5, all
 pass every check (exit 0) with one progress line per finished stage and cell.
 
 The same job is then run into a folder that holds that complete output and a user's file, and
-interrupted (SIGINT to its process group, as Ctrl-C on a terminal) once its first ngspice points
-are kept: exit 130 with one line, the earlier output byte for byte as it was. Run again, it reuses
-every kept point, reruns none (its processes run plus points reused equal the uninterrupted job's
-points), and writes a Liberty and a .set.json byte-identical to the uninterrupted job's.
+interrupted (SIGINT to its process group, as Ctrl-C on a terminal, twice) once its SET and its
+first timing sweeps have kept their points: exit 130 with one line, the earlier output byte for
+byte as it was. Run again, it reuses every kept point, SET's and the sweeps' alike, reruns none
+(its processes run plus points reused equal the uninterrupted job's points), and writes a
+Liberty and a .set.json byte-identical to the uninterrupted job's.
 
 The venv takes numpy, scipy and matplotlib from this test's own environment (a .pth line), so no
 package registry is asked; the product's files come from the wheel alone.
@@ -31,7 +32,8 @@ CORNER = Path("sky130_fd_sc_hd") / "tt_025C_1v80"
 LIB = "pohit_sky130_fd_sc_hd__tt_025C_1v80.lib"
 SET_JSON = "sky130_fd_sc_hd__inv_1.set.json"
 JOB = ["--set-cells", "inv_1", "--timing-cells", "inv_1,nand2_1,clkbuf_8", "--workers", "2"]
-KEPT_BEFORE_INTERRUPT = 10        # the interrupt comes once this many points are in the store
+KEPT_BEFORE_INTERRUPT = 56        # the interrupt comes once this many points are in the store: SET of
+                                  # inv_1 takes 50, then the sweeps of inv_1 begin
 POLLS = 6000                      # polls of the store (0.1 s apart) before the test gives up
 PROGRESS = re.compile(r"^pohit: \[\s*\d+ s\] (?P<what>.+?): (?P<n>\d+) ngspice points \((?P<r>\d+) reused\); "
                       r"\d+ in the job so far(; .*)?$")
@@ -149,6 +151,7 @@ def test_interrupt_then_resume_reruns_no_finished_point(installed, job_a, tmp_pa
             time.sleep(0.1)
         assert p.poll() is None, "the job ended before it could be interrupted"
         os.killpg(p.pid, signal.SIGINT)                  # Ctrl-C: the whole process group
+        os.killpg(p.pid, signal.SIGINT)                  # and again, at once, as an impatient user does
         _, err = p.communicate()
     finally:
         if p.poll() is None:
@@ -167,7 +170,10 @@ def test_interrupt_then_resume_reruns_no_finished_point(installed, job_a, tmp_pa
     facts, facts_a = _facts(out), _facts(out_a)
     assert facts["resumed_an_unfinished_run"] is True and facts_a["resumed_an_unfinished_run"] is False
     assert facts["ngspice_points_reused"] == len(kept)
-    assert {q.read_text().strip() for q in (out / "runs").rglob("*.reused")} == kept
+    reused = {q: q.read_text().strip() for q in (out / "runs").rglob("*.reused")}
+    assert set(reused.values()) == kept and len(reused) == len(kept)
+    for stage in ("set", "timing"):                      # SET's points and the sweeps' were both reused
+        assert any(q.is_relative_to(out / "runs" / stage) for q in reused), stage
     assert facts["ngspice_points_run"] + facts["ngspice_points_reused"] == facts_a["ngspice_points_run"]
     assert len(list((out / "runs").rglob("*.ngspice_s"))) == facts["ngspice_points_run"]
     assert len(list((out / "runs" / "points").rglob("*.json"))) == facts_a["ngspice_points_run"]

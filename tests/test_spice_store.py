@@ -11,6 +11,9 @@ from pohit import spice
 from pohit.extract import canonical_caps
 
 
+POLLS = 600        # polls (a count, not a time limit) while waiting for a thread or a process
+
+
 @pytest.fixture
 def store(tmp_path):
     spice.use_store(tmp_path / "points")
@@ -45,7 +48,6 @@ def test_another_text_or_included_content_runs_again(tmp_path, store):
     spice.run_deck(_deck(inc, "2.5"), tmp_path / "w0", "b", expect=["vout"])
     assert spice.counts() == {"run": 2, "reused": 0}
     inc.write_text("* included, changed\n")
-    time.sleep(0.01)
     spice.run_deck(_deck(inc), tmp_path / "w0", "c", expect=["vout"])
     assert spice.counts() == {"run": 3, "reused": 0}
 
@@ -95,11 +97,18 @@ def test_abort_stops_a_running_point_and_keeps_none(tmp_path, store):
 
     th = threading.Thread(target=work)
     th.start()
-    time.sleep(1.0)
-    t = time.monotonic()
+    for _ in range(POLLS):                            # until its ngspice process runs
+        if spice._RUNNING or not th.is_alive():
+            break
+        time.sleep(0.05)
+    (proc,) = list(spice._RUNNING)
     spice.abort()
-    th.join(30)
-    assert not th.is_alive() and time.monotonic() - t < 10
+    for _ in range(POLLS):
+        th.join(0.05)
+        if not th.is_alive():
+            break
+    assert not th.is_alive(), "run_deck did not return after abort()"
+    assert proc.returncode is not None and proc.returncode != 0          # stopped, not finished
     assert isinstance(got["result"], spice.Interrupted) and isinstance(got["result"], KeyboardInterrupt)
     assert not list(store.rglob("*.json"))
     with pytest.raises(spice.Interrupted):            # no new run after an abort

@@ -131,20 +131,32 @@ UNMET.md and fails on any failure.
   kit, corner and cells exist; the corner is one Pohit has built (tt_025C_1v80); every tool the
   asked stages need is on PATH (magic and netgen always, ngspice for SET and timing, sta and yosys
   for timing); every SET cell has its separately written reference deck, for this corner and every
-  output; the timing cells hold an inverter, a two-input gate and a buffer (the specification,
-  section 5) and make at least one timed path; the output folder can be written. A job that fails
-  any of these is refused in about a second with one line naming what is missing.
+  output; the timing cells hold an inverter, a two-input gate (unate in both inputs, as NAND or
+  NOR: an exclusive-or will not do) and a buffer (the specification, section 5) and make at least
+  one timed path with a separately written reference deck; the output folder and every folder in
+  it that the run writes can be written, lie on one file system with `out.partial/`, and have a
+  path the tools' scripts can take (no white space, quotes, `\`, `;`, braces, brackets or `$`);
+  no other run is writing there. A job that fails any of these is refused with one line naming
+  what is missing (0.37 s for the default job refused at its last check, the output folder: median
+  of 5 runs of `farm-bench -- pohit run --out FILE` at commit 757bf11 on 2026-12-18).
 - **Written beside, moved in at the end.** The run is made in `out.partial/`, beside `out/`, and
-  moved into `out/` only when it has ended and its checks and report are written (also when a
-  check failed: the report says which). An interrupted run, or one that ended in an internal
-  error, leaves `out/` as it was and stays in `out.partial/`.
+  moved into `out/` only when it has ended, every cell and stage asked has run, and its checks and
+  report are written (also when a check failed: the report says which). An interrupted run, one
+  that ended in an internal error, and one in which a cell or stage did not run leave `out/` as it
+  was and stay in `out.partial/`. The move sets the earlier files aside first and puts everything
+  back if any step fails; a Ctrl-C during it waits until it has ended. A run holds
+  `out.partial/.pohit-partial` locked from start to end, so a second run into the same folder is
+  refused while the first runs.
 - **Resume.** Every finished ngspice point is kept in `out.partial/runs/points/`, keyed by its
-  deck's text (with the contents of the files the deck includes). Running the same command again
+  deck's text (with the contents of the files the deck includes, and ngspice's path and version).
+  Magic writes an extracted netlist's parasitic capacitors in an order that changes from run to
+  run; Pohit writes them in one fixed order, so that the same cell gives the same deck text. Running the same command again
   after an interrupt reuses every finished point, reruns none of them, and writes the same
   Liberty and .set.json, byte for byte (tests/test_installed.py interrupts a small job, reruns
   it and counts the ngspice runs). report.md and summary.json say how many points were reused.
 - **A second run into the same folder** replaces the files the earlier run wrote for that
-  library and corner, its `runs/` and `UNMET.md`; `out/.pohit-files` lists every file Pohit
+  library and corner, its `runs/` and `UNMET.md` (a run of fewer cells leaves only its own cells'
+  files there, so that nothing of an earlier run stands beside this one's report); `out/.pohit-files` lists every file Pohit
   wrote there. It never deletes or replaces a file that is not on that list: any other file stays,
   and a file in the places a run writes that is not on the list (a `.lib`, `.csv`, `.png`,
   `.set.json`, `report.md` or `summary.json` in the corner folder, anything in `runs/`, or
@@ -160,10 +172,10 @@ UNMET.md and fails on any failure.
 | code | meaning |
 |---|---|
 | 0 | every check passed |
-| 1 | a check failed: each is printed, and the run is in place with its report and UNMET.md |
+| 1 | a check failed: each is printed. The run is in place with its report and UNMET.md; if a cell or stage did not run (its "... ran" check failed) or the run could not be moved in, it stays in `out.partial/` and `out/` is as it was |
 | 2 | bad input, or the preflight refused the job: nothing was deleted or run |
 | 3 | an internal error (a fault of Pohit's own code): one line on screen, the traceback in `out.partial/runs/pohit-error.log`; `out/` is as it was |
-| 130 | interrupted (Ctrl-C): one line; `out/` is as it was; the same command resumes from `out.partial/` |
+| 130 | interrupted (Ctrl-C, SIGTERM or SIGHUP): one line; the running ngspice processes are stopped; `out/` is as it was; the same command resumes from `out.partial/` |
 
 A small sample of the main job's output is committed in
 [samples/sky130_fd_sc_hd/tt_025C_1v80/](samples/sky130_fd_sc_hd/tt_025C_1v80/); its report.md
