@@ -137,8 +137,9 @@ UNMET.md and fails on any failure.
   it that the run writes can be written, lie on one file system with `out.partial/`, and have a
   path the tools' scripts can take (no white space, quotes, `\`, `;`, braces, brackets or `$`);
   no other run is writing there. A job that fails any of these is refused with one line naming
-  what is missing (0.37 s for the default job refused at its last check, the output folder: median
-  of 5 runs of `farm-bench -- pohit run --out FILE` at commit 757bf11 on 2026-12-18).
+  what is missing (the default job refused at its last check, the output folder, in 0.49 s: median
+  of 7 runs, 0.43 to 0.64 s, of `farm-bench --pin 4 -n 7 -- pohit run --out FILE` at commit 3055e18
+  on 2026-12-18).
 - **Written beside, moved in at the end.** The run is made in `out.partial/`, beside `out/`, and
   moved into `out/` only when it has ended, every cell and stage asked has run, and its checks and
   report are written (also when a check failed: the report says which). An interrupted run, one
