@@ -18,11 +18,12 @@ a cell so left out is not timed and stands in UNMET.md. An arc that misses the u
 is left out of the written library, stands in UNMET.md, and fails the gate (section 6.5: an
 accuracy gate fails CI and never stands on that list only). The checks on the written library
 (OpenSTA read, Yosys map, kit median, unseen points, timed path, kit median on plain netlists)
-must all pass, else run() reports them as failed and the command exits 1. A stage that fails is reported as failed; what the stages before it
-made is still written. An exception that is not a PohitError is an internal error as well
-(Outcome.fail): the run stays in <out>.partial with its tracebacks, and the command exits 3. A
-run that did not make all it was asked (a cell's extraction or SET, or a stage, did not run:
-Outcome.did_not_run) stays in <out>.partial too, and the command exits 1.
+must all pass, else run() reports them as failed and the command exits 1. A stage that fails is
+reported as failed; what the stages before it made is still written. An exception that is not a
+PohitError is an internal error as well (Outcome.fail): the run stays in <out>.partial with its
+tracebacks, and the command exits 3. A run that did not make all it was asked (a cell's
+extraction or SET, or a stage, did not run: Outcome.did_not_run) stays in <out>.partial too, and
+the command exits 1.
 """
 from __future__ import annotations
 
