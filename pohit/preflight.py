@@ -31,9 +31,6 @@ TOOLS = {
     "timing and its checks": ("ngspice", "sta", "yosys"),
 }
 KINDS_NEEDED = ("inverter", "two-input gate", "buffer")
-# characters the tools' scripts cannot take in a path of the run folder (Magic and Yosys scripts
-# name paths bare; OpenSTA's in Tcl braces), besides white space
-UNSAFE_IN_PATHS = '"\\;{}[]$'
 
 
 @dataclass(frozen=True)
@@ -89,7 +86,7 @@ def missing_tools(set_cells, timing_cells) -> dict:
 
 def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int) -> Plan:
     """The Plan of a job that can run; Refused naming the first thing that stops it."""
-    from .checks import playback
+    from .checks import playback, unsafe_in_path
     from .checks.path import paths_for
     from .checks.unseen import REF_DECK
     from .outdir import preflight as out_preflight
@@ -120,6 +117,13 @@ def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int
     if gone:
         raise Refused("not on PATH: " + "; ".join(f"{t} (needed by {', '.join(s)})" for t, s in gone.items()))
 
+    logic = {}
+
+    def logic_of(c):
+        if c not in logic:
+            logic[c] = cell_logic(kit.reference_liberty, kit.cell_name(c))
+        return logic[c]
+
     from . import flow
     for c in set_cells:
         deck = flow.reference_set_deck(c)
@@ -128,7 +132,7 @@ def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int
                           f"{deck.parent}); the cells that have one: "
                           + ", ".join(sorted(p.name[:-len('_set_direct.sp')] for p in deck.parent.glob('*_set_direct.sp'))))
         try:
-            for pin in cell_logic(kit.reference_liberty, kit.cell_name(c)).outputs:
+            for pin in logic_of(c).outputs:
                 playback.read_reference(deck, kit.cell_name(c), pin, corner)
         except PohitError as e:
             raise Refused(f"SET of {c}: {e}") from None
@@ -137,7 +141,7 @@ def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int
     if timing_cells:
         for c in timing_cells:
             try:
-                kinds[c] = cell_kind(cell_logic(kit.reference_liberty, kit.cell_name(c)))
+                kinds[c] = cell_kind(logic_of(c))
             except PohitError as e:
                 raise Refused(f"timing of {c}: {e}") from None
         lack = [k for k in KINDS_NEEDED if k not in kinds.values()]
@@ -159,10 +163,10 @@ def check(kit_name: str, corner: str, out, set_cells, timing_cells, workers: int
                 raise Refused(f"the timing checks' reference deck {d} is missing")
 
     out = Path(out).resolve()
-    bad = sorted({ch for ch in str(out) + PARTIAL_SUFFIX if ch in UNSAFE_IN_PATHS or ch.isspace()})
+    bad = unsafe_in_path(str(out) + PARTIAL_SUFFIX)
     if bad:
         raise Refused(f"--out {out}: its path holds {' '.join(repr(c) for c in bad)}, which the Magic, Yosys and "
                       "OpenSTA scripts of the run cannot take: choose a path without them")
     out_preflight(out, f"{kit.library}/{corner}")
-    return Plan(kit=kit, out=Path(out).resolve(), set_cells=set_cells, timing_cells=timing_cells, workers=workers,
+    return Plan(kit=kit, out=out, set_cells=set_cells, timing_cells=timing_cells, workers=workers,
                 paths=paths, kinds=kinds)

@@ -38,10 +38,3 @@ class Progress:
         print(line, file=self.stream, flush=True)
         return line
 
-
-class Silent(Progress):
-    """No lines (for callers that print nothing)."""
-
-    def done(self, *a, **k) -> str:
-        self._mark = spice.counts()
-        return ""

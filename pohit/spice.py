@@ -189,9 +189,10 @@ def ngspice_version() -> str:
     """What `ngspice -v` prints (once per process): part of every key, so that points of another
     ngspice are never reused."""
     if not _VERSION:
+        exe = ngspice_path()
         try:
-            r = subprocess.run([ngspice_path(), "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            _VERSION.append(f"{ngspice_path()}\n{r.stdout.strip()}")
+            r = subprocess.run([exe, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+            _VERSION.append(f"{exe}\n{r.stdout.strip()}")
         except OSError as e:
             raise SpiceError(f"ngspice -v: {e}") from None
     return _VERSION[0]
@@ -225,14 +226,12 @@ def _keep(key: str, name: str, deck: str, elapsed: float, out: str) -> None:
 
 
 def _run_ngspice(sp: Path, run_dir: Path) -> tuple[int, str, float]:
-    if _ABORT.is_set():
-        raise Interrupted("interrupted: no new ngspice run is started")
     t = time.perf_counter()
     proc = subprocess.Popen([ngspice_path(), "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, start_new_session=True)
     with _LOCK:
         _RUNNING.add(proc)
-    if _ABORT.is_set():                  # abort() came between the check above and the add
+    if _ABORT.is_set():                  # abort() came after run_deck's check and before the add
         _stop(proc)
     try:
         out, _ = proc.communicate()

@@ -194,6 +194,14 @@ def _said(capsys) -> list:
     return [l for l in capsys.readouterr().err.splitlines() if not l.startswith("pohit: [")]
 
 
+def _over_earlier(tmp_path, run):
+    """`run(out)` into an out that holds an earlier output: (out, its tree before, exit code)."""
+    out = tmp_path / "out"
+    _earlier(out)
+    before = _tree(out)
+    return out, before, run(out)
+
+
 def _set_stage(monkeypatch, passed: bool):
     """The SET stage replaced by one that records a check (passed or failed, planted by the test)
     and makes nothing else: the run is complete once inv_1's LVS has run."""
@@ -239,11 +247,8 @@ def test_every_check_passing_is_exit_0(tmp_path, monkeypatch, capsys):
 def test_a_run_that_did_not_make_all_it_was_asked_stays_partial(tmp_path, monkeypatch, capsys):
     """SET of inv_1 does not run (an error raised in the test, after the preflight): exit 1, the
     earlier output byte for byte as it was, the run with its report in out.partial."""
-    out = tmp_path / "out"
-    _earlier(out)
-    before = _tree(out)
     _fail_set(monkeypatch, CheckError("planted by the test"))
-    rc = _inv_1_set(out)
+    out, before, rc = _over_earlier(tmp_path, _inv_1_set)
     assert rc == 1
     said = _said(capsys)
     part = outdir.partial_of(out)
@@ -256,15 +261,12 @@ def test_a_run_that_did_not_make_all_it_was_asked_stays_partial(tmp_path, monkey
 
 
 def test_a_run_that_cannot_be_moved_in_stays_partial(tmp_path, monkeypatch, capsys):
-    out = tmp_path / "out"
-    _earlier(out)
-    before = _tree(out)
     _set_stage(monkeypatch, passed=True)
 
     def refuse(part, out_, corner_dir):
         raise outdir.CommitError("planted by the test")
     monkeypatch.setattr(outdir, "commit", refuse)
-    rc = _inv_1_set(out)
+    out, before, rc = _over_earlier(tmp_path, _inv_1_set)
     assert rc == 1
     said = _said(capsys)
     assert len(said) == 1 and said[0].startswith("pohit: 1 checks failed: output moved into place")
@@ -272,15 +274,11 @@ def test_a_run_that_cannot_be_moved_in_stays_partial(tmp_path, monkeypatch, caps
 
 
 def test_an_internal_error_is_exit_3_and_keeps_the_earlier_output(tmp_path, monkeypatch, capsys):
-    out = tmp_path / "out"
-    _earlier(out)
-    before = _tree(out)
     _fail_set(monkeypatch, ZeroDivisionError("planted by the test"))
-    rc = _inv_1_set(out)
+    out, before, rc = _over_earlier(tmp_path, _inv_1_set)
     assert rc == 3
-    err = capsys.readouterr().err
-    line = [l for l in err.splitlines() if not l.startswith("pohit: [")]
-    assert len(line) == 1 and "internal error in SET of inv_1 ran" in line[0] and "Traceback" not in err
+    line = _said(capsys)
+    assert len(line) == 1 and "internal error in SET of inv_1 ran" in line[0] and "Traceback" not in line[0]
     assert _tree(out) == before
     part = outdir.partial_of(out)
     log = part / "runs" / "pohit-error.log"
@@ -290,17 +288,13 @@ def test_an_internal_error_is_exit_3_and_keeps_the_earlier_output(tmp_path, monk
 
 
 def test_an_internal_error_outside_the_stages_is_exit_3(tmp_path, monkeypatch, capsys):
-    out = tmp_path / "out"
-    _earlier(out)
-    before = _tree(out)
-
     def boom(*a, **k):
         raise KeyError("planted by the test")
     monkeypatch.setattr(flow, "write_report", boom)
     _fail_set(monkeypatch, CheckError("quick"))
-    rc = _inv_1_set(out)
+    out, before, rc = _over_earlier(tmp_path, _inv_1_set)
     assert rc == 3
-    line = _one_line("\n".join(l for l in capsys.readouterr().err.splitlines() if not l.startswith("pohit: [")))
+    line = _one_line("\n".join(_said(capsys)))
     assert "internal error: KeyError" in line
     log = outdir.partial_of(out) / "runs" / "pohit-error.log"
     assert str(log) in line and "KeyError: 'planted by the test'" in log.read_text()
@@ -361,3 +355,45 @@ def test_the_commit_named_is_the_checkout_the_package_runs_from(tmp_path):
     assert flow.git_commit(repo).split("+")[0] == head
     assert flow.git_commit(repo / "pohit") == "unknown (not a git checkout)"
     assert flow.git_commit(tmp_path) == "unknown (not a git checkout)"
+
+
+def _logic(inputs, function):
+    from pohit.timing.arcs import CellLogic, parse_function
+    return CellLogic(cell="c", inputs=list(inputs), outputs={"Y": parse_function(function)}, arcs=[])
+
+
+@pytest.mark.parametrize("inputs, function, kind", [
+    (["A"], "!A", "inverter"),
+    (["A"], "A", "buffer"),
+    (["A", "B"], "!(A&B)", "two-input gate"),
+    (["A", "B"], "(A|B)", "two-input gate"),
+    (["A", "B"], "(A&!B)", "two-input gate"),          # unate in each input, the one negative
+    (["A", "B"], "(A^B)", None),                       # binate in both: just past, on the other side
+    (["A", "B"], "!(A^B)", None),
+    (["A", "B"], "!A", None),                          # two pins, but a function of one
+    (["A", "B", "C"], "!(A&B&C)", None),
+])
+def test_cell_kind_on_both_sides(inputs, function, kind):
+    from pohit.preflight import cell_kind
+    assert cell_kind(_logic(inputs, function)) == kind
+
+
+def test_a_cell_of_two_outputs_is_no_kind():
+    from pohit.preflight import cell_kind
+    from pohit.timing.arcs import CellLogic, parse_function
+    two = CellLogic(cell="c", inputs=["A"], outputs={"Y": parse_function("!A"), "Z": parse_function("A")}, arcs=[])
+    assert cell_kind(two) is None
+
+
+@pytest.mark.parametrize("path, bad", [("/tmp/out", []), ("/tmp/my out", [" "]), ("/tmp/o;x", [";"]),
+                                       ("/tmp/o{1}", ["{", "}"]), ("/tmp/o$x", ["$"]), ('/tmp/o"', ['"']),
+                                       ("/tmp/o[1]", ["[", "]"]), ("/tmp/o\\x", ["\\"]), ("/tmp/o\tx", ["\t"])])
+def test_one_rule_for_paths_the_tools_cannot_take(path, bad):
+    from pohit.checks import unsafe_in_path
+    from pohit.checks.yosys import _path
+    assert unsafe_in_path(path) == sorted(bad)
+    if bad:
+        with pytest.raises(CheckError, match="not usable in a yosys script"):
+            _path(path)
+    else:
+        assert _path(path) == path

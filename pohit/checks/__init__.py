@@ -34,6 +34,16 @@ def tool(name: str) -> str:
     return p
 
 
+# Characters that the tools' scripts cannot take in a path, besides white space: Magic and Yosys
+# scripts name paths bare, OpenSTA's in Tcl braces.
+UNSAFE_IN_PATHS = '"\\;{}[]$'
+
+
+def unsafe_in_path(path) -> list:
+    """The characters of `path` that a Magic, Yosys or OpenSTA script cannot take, each once."""
+    return sorted({ch for ch in str(path) if ch in UNSAFE_IN_PATHS or ch.isspace()})
+
+
 def existing_file(path, what: str) -> Path:
     p = Path(path)
     if not p.is_file():

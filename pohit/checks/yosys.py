@@ -33,7 +33,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import libread
-from . import CheckError, existing_file, tool
+from . import CheckError, existing_file, tool, unsafe_in_path
 
 ADDER2 = Path(__file__).with_name("adder2.v")
 DESIGN_SIX = Path(__file__).with_name("mux_nor_aoi.v")
@@ -91,10 +91,9 @@ def _top_module(design: Path) -> str:
 
 
 def _path(p: Path) -> str:
-    s = str(p)
-    if any(ch in s for ch in ' \t\n"\\;'):
-        raise CheckError(f"path not usable in a yosys script: {s!r}")
-    return s
+    if unsafe_in_path(p):
+        raise CheckError(f"path not usable in a yosys script: {str(p)!r}")
+    return str(p)
 
 
 _STAT_CELL = re.compile(r"^\s*(\d+)\s+(\d[\d.eE+-]*)\s+(\S+)\s*$")
