@@ -58,6 +58,7 @@ class Outcome:
     incomplete: list = field(default_factory=list)  # what did not run: a cell's LVS or SET, a stage
     partial: Path | None = None                     # the run folder while it is made (pohit.outdir)
     error_log: Path | None = None                   # where the internal errors' tracebacks are kept
+    time_table: list = field(default_factory=list)  # report.md's section on where the time went
 
     def gate(self, name: str, passed: bool, detail: str = "") -> None:
         self.gates[name] = {"passed": bool(passed), "detail": detail}
@@ -141,15 +142,19 @@ def vector_report(states) -> list:
     on the struck node (those off in the state carry the area A, 3.6)."""
     from .set.characterise import vector_text
     lim = limits.QCRIT_AGREEMENT_FC
-    lines = ["", f"Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is "
-             f"the least, its vector named above. The spread is the greatest less the least, reported where it "
-             f"exceeds qcrit_agreement ({lim:g} fC). Load (the specification, section 3.2): four copies take the "
-             "struck node on the load pin, their other inputs at the side levels.", "",
+    lines = ["", f"Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is "
+             f"the least, its vector named above. The first vector is bisected; each later one is struck once at "
+             f"the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above "
+             f"that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the "
+             f"greatest less the least (at least that, where a vector is known only to lie above a charge: "
+             f"'>='), reported where it exceeds qcrit_agreement ({lim:g} fC). Load (the specification, section "
+             "3.2): four copies take the struck node on the load pin, their other inputs at the side levels.", "",
              "| pin=state | Qcrit fC by vector | spread fC | load pin | side levels |", "|---|---|---|---|---|"]
     for s in states:
-        by = "; ".join(f"{v}: {q:.3f}" for v, q in s.qcrit_by_vector)
+        by = "; ".join(f"{v}: {q:.3f}" if q is not None else f"{v}: above {a:.3f}" for v, q, a in s.qcrit_by_vector)
         spread = s.qcrit_spread_fC
-        lines.append(f"| {s.pin}={s.state} | {by} | {f'{spread:.3f}' if spread > lim else f'within {lim:g}'} | "
+        ge = ">= " if s.qcrit_spread_is_lower_bound else ""
+        lines.append(f"| {s.pin}={s.state} | {by} | {f'{ge}{spread:.3f}' if spread > lim else f'within {lim:g}'} | "
                      f"{s.load_pin} | {vector_text(s.load_side) or '(none)'} |")
     lines += ["", "Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). "
               "A counts every off transistor on the node, as the specification, section 3.6, says; of it, only "
@@ -198,13 +203,13 @@ def set_report(cell: str, states) -> list:
                      + " | ".join(_j(bm[k], pb.unseen_fC) if k in bm else "-" for k in ("baseline3", "baseline4"))
                      + f" | {_j(pb.sample_check, pb.sample_check_fC)} |")
     lines += ["", "Transients per state by kind (the target: at most 20 outside the two checks, the finer "
-              "bisection and the playback; the coarse bisections of the state's other vectors apart):", "",
-              "| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | "
+              "bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):", "",
+              "| pin=state | coarse bisection | samples | outside the checks | other vectors' search | "
               "finer-bisection check | playback |", "|---|---|---|---|---|---|---|"]
     for s in states:
         t = s.transients
         lines.append(f"| {s.pin}={s.state} | {t['coarse_bisection']} | {t['samples']} | "
-                     f"{t['outside_the_two_checks']} | {t['coarse_bisection_other_vectors']} | "
+                     f"{t['outside_the_two_checks']} | {t['other_vectors_search']} | "
                      f"{t['fine_bisection_check']} | {t['playback']} |")
     lines += ["", "Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by "
               "construction; the check (the specification, section 3.10) is the quadrature in W of the model's "
@@ -265,7 +270,9 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
     from .set.write import write_cell
     from .spice import ngspice_seconds, reused_points
 
-    ranked, timing = [], []
+    from .runtime import speedup_markdown, speedup_rows
+
+    ranked, timing, speed = [], [], []
     for k, cell in enumerate(cells, 1):
         deck = reference_set_deck(cell)
         t = time.monotonic()
@@ -303,8 +310,12 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
                  "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
                  + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
         ranked.append(rank.cell_rank(cell, cr.states))
+        speed += speedup_rows(cell, cr.states)
         if progress:
             progress.done("SET", cell, k, len(cells))
+    if speed:
+        res.report += speedup_markdown(speed)
+        res.facts["set_speedup_per_state"] = speed
     if timing:
         res.report += set_timing_report(timing, workers)
         res.facts["set_wall_s"] = round(sum(t[1] for t in timing), 1)
@@ -416,244 +427,345 @@ def kit_median_verdicts(report, limit: float, gate: str, kit: Kit, res: Outcome,
     return out
 
 
-def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int,
-               paths=None, progress: Progress | None = None) -> Path | None:
-    """Timing of `cells`: NLDM sweeps, the candidate library and the gates per cell and arc that
-    decide what is written, the written library and every check on it. The timed paths are
-    `paths` (the preflight's choice: those made of the asked cells only; default all of
-    pohit.checks.path.PATHS)."""
-    from .checks import kit_tables, opensta, path, unseen, yosys
-    from .liberty import library_name, write_library
-    from .timing.nldm import characterise_cell, exclusions
+@dataclass
+class TimingRun:
+    """What the timing stage's steps and gates share (run_timing): the job's inputs, what the
+    candidate library's gates left out, and the written library."""
+    kit: Kit
+    cells: list                 # the timing cells asked (short names)
+    runs: Path                  # the run folder
+    res: Outcome
+    workers: int
+    paths: tuple                # the timed paths (pohit.checks.path.PathSpec)
+    done: object                # progress: done(what, item="", k=0, n=0)
+    known: dict | None = None   # the timing known-miss list (None: pohit.known_misses.TIMING_KNOWN_MISSES)
+    timed: list = field(default_factory=list)       # CellTiming of each cell's extracted netlist
+    nets: dict = field(default_factory=dict)        # full cell name -> extracted netlist
+    exclude: list = field(default_factory=list)     # left out of the written library: cells, (cell, related, out)
+    dropped: dict = field(default_factory=lambda: {"kit median": [], "unseen points": []})   # a gate's misses left out
+    listed_out: dict = field(default_factory=dict)  # cell left out as a listed known miss -> why
+    unseen_pts: list = field(default_factory=list)  # the candidate library's unseen comparisons
+    lib: Path | None = None                         # the written library
+    written: list = field(default_factory=list)     # the cells it holds (full names)
+    six_use: list = field(default_factory=list)     # its cells the second Yosys design must use
 
-    paths = path.PATHS if paths is None else tuple(paths)
-    done = progress.done if progress else (lambda *a, **k: "")
-    t = time.monotonic()
-    timed = []
-    for k, cell in enumerate(cells, 1):
-        ct = characterise_cell(kit, cell, extracted[cell].rc_netlist, runs / "timing" / cell, workers=workers,
-                               refine=True)
+    @property
+    def asked(self) -> list:
+        return [self.kit.cell_name(c) for c in self.cells]
+
+
+def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int,
+               paths=None, progress: Progress | None = None, known=None) -> Path | None:
+    """Timing of `cells`: NLDM sweeps, the candidate library and the gates per cell and arc that
+    decide what is written, the written library and every check on it (timing_gates). The timed
+    paths are `paths` (the preflight's choice: those made of the asked cells only; default all of
+    pohit.checks.path.PATHS); `known` is the timing known-miss list (default the committed one,
+    pohit.known_misses.TIMING_KNOWN_MISSES)."""
+    from .checks import path
+    st = TimingRun(kit, list(cells), runs, res, workers, path.PATHS if paths is None else tuple(paths),
+                   progress.done if progress else (lambda *a, **k: ""), known)
+    st.nets = {kit.cell_name(c): extracted[c].rc_netlist for c in cells}
+    timing_sweeps(st, extracted)
+    cand = candidate_library(st)
+    candidate_kit_median(st, cand)
+    candidate_unseen(st, cand)
+    if write_timed_library(st, out_dir) is None:
+        return None
+    for name, fn in timing_gates(st):
+        run_gate(st, name, fn)
+    return st.lib
+
+
+def timing_sweeps(st: TimingRun, extracted: dict) -> None:
+    """The NLDM sweeps of every cell on its extracted netlist (the kit's grid, refined), and what
+    did not complete: an arc whose sweep failed, a cell whose input pin capacitance was not
+    measured; both left out and in UNMET.md. Then report.md's timing groups section."""
+    from .timing.nldm import characterise_cell, exclusions
+    res, t = st.res, time.monotonic()
+    for k, cell in enumerate(st.cells, 1):
+        ct = characterise_cell(st.kit, cell, extracted[cell].rc_netlist, st.runs / "timing" / cell,
+                               workers=st.workers, refine=True)
         ct.info["netlist_kind"] = "extracted"
-        timed.append(ct)
+        st.timed.append(ct)
         res.facts[f"timing_{cell}_s"] = round(ct.info["wall_s"], 1)
-        done("timing sweeps", cell, k, len(cells))
+        st.done("timing sweeps", cell, k, len(st.cells))
     res.facts["timing_sweeps_s"] = round(time.monotonic() - t, 1)
-    exclude = list(exclusions(timed))
-    dropped = {"kit median": [], "unseen points": []}   # what a gate's miss left out, by gate
-    for c in timed:
+    st.exclude = list(exclusions(st.timed))
+    for c in st.timed:
         for a in c.arcs:
             if a.failed:
                 res.unmet.append(Row(f"timing arc {c.cell.split('__')[-1]} {a.related_pin}->{a.out_pin} "
                                      f"{a.timing_sense}", "5",
                                      f"its sweep did not complete; left out of the written library: {a.failed}"))
-        if c.cell in exclude:
+        if c.cell in st.exclude:
             res.unmet.append(Row(f"timing of {c.cell.split('__')[-1]}", "5",
                                  "an input pin capacitance was not measured; left out of the written library",
                                  "; ".join(c.failed)))
-    res.report += timing_report(timed)
-    limit_txt = f"the specification's limit {limits.SPEC['kit_median_extracted'][0]:g}%"
+    res.report += timing_report(st.timed)
 
-    # Candidate library: every cell measured; the gates per cell and arc decide what is written.
-    cand = runs / "candidate" / f"{library_name(kit)}.lib"
+
+def candidate_library(st: TimingRun) -> Path:
+    """The candidate library: every cell measured; the gates per cell and arc decide what is written."""
+    from .liberty import library_name, write_library
+    cand = st.runs / "candidate" / f"{library_name(st.kit)}.lib"
     cand.parent.mkdir(parents=True, exist_ok=True)
-    write_library(cand, timed, kit, exclude=exclude)
+    write_library(cand, st.timed, st.kit, exclude=st.exclude)
+    return cand
+
+
+def candidate_kit_median(st: TimingRun, cand: Path) -> None:
+    """The kit median per cell on the candidate library (the specification, section 9,
+    kit_median_extracted): a cell that misses is left out and stands in UNMET.md with its measured
+    median; a listed known miss in listed_out, any other in dropped (its gate then fails)."""
+    from .checks import kit_tables
+    kit, res = st.kit, st.res
+    limit_txt = f"the specification's limit {limits.SPEC['kit_median_extracted'][0]:g}%"
     rep = kit_tables.compare(cand, kit.reference_liberty)
-    listed_out = {}                                     # cell left out as a listed known miss -> why
     for cname, verdict, missed in kit_median_verdicts(rep, limits.KIT_MEDIAN_EXTRACTED, "kit_median_extracted",
-                                                      kit, res):
+                                                      kit, res, st.known):
         if not missed:
             continue
         what, stat = missed[0]
-        exclude.append(cname)
+        st.exclude.append(cname)
         text = (f"median {100 * stat.median:.2f}% over {stat.n} entries, worst {100 * stat.worst:.1f}% at "
                 f"{stat.worst_where}")
         if verdict == "listed miss":
-            listed_out[cname] = f"its {what} miss the kit median ({100 * stat.median:.2f}%)"
+            st.listed_out[cname] = f"its {what} miss the kit median ({100 * stat.median:.2f}%)"
         else:
-            dropped["kit median"].append(f"{cname.split('__')[-1]} {what} {100 * stat.median:.2f}%")
+            st.dropped["kit median"].append(f"{cname.split('__')[-1]} {what} {100 * stat.median:.2f}%")
         res.unmet.append(Row(f"timing of {cname.split('__')[-1]}", "5, 9 (kit_median_extracted)",
                              f"the median error of its {what} against the kit's misses {limit_txt}; left out of "
                              "the written library"
                              + (" (on the known-miss list)" if verdict == "listed miss" else
                                 " (NOT on the known-miss list: fails CI)"), text))
-    nets = {kit.cell_name(c): extracted[c].rc_netlist for c in cells}
-    unseen_pts = []
-    for k, c in enumerate(timed, 1):
-        if c.cell in exclude:
+
+
+def candidate_unseen(st: TimingRun, cand: Path) -> None:
+    """The unseen points of every cell still in (the specification, section 9, unseen_rel /
+    unseen_abs) on the candidate library: an arc that misses is left out (every group of its pin
+    pair), stands in UNMET.md and in dropped (its gate then fails)."""
+    from .checks import unseen
+    for k, c in enumerate(st.timed, 1):
+        if c.cell in st.exclude:
             continue
-        pts = unseen.compare_cell(cand, c.cell, nets[c.cell], runs / "unseen_candidate" / c.cell, kit=kit,
-                                  refined=True, workers=workers)
-        done("unseen points", c.cell.split("__")[-1], k, len(timed))
-        unseen_pts += pts
+        pts = unseen.compare_cell(cand, c.cell, st.nets[c.cell], st.runs / "unseen_candidate" / c.cell, kit=st.kit,
+                                  refined=True, workers=st.workers)
+        st.done("unseen points", c.cell.split("__")[-1], k, len(st.timed))
+        st.unseen_pts += pts
         for arc in sorted({(p.arc, p.sense) for p in pts}):
             ap = [p for p in pts if (p.arc, p.sense) == arc]
             if unseen.judge(ap):
                 rel, out = arc[0].split("->")
-                exclude.append((c.cell, rel, out))          # every group of the pin pair: none half-written
+                st.exclude.append((c.cell, rel, out))          # every group of the pin pair: none half-written
                 w = worst_by_ratio(ap)
-                dropped["unseen points"].append(f"{c.cell.split('__')[-1]} {arc[0]} {arc[1]}")
-                res.unmet.append(Row(f"timing arc {c.cell.split('__')[-1]} {arc[0]} {arc[1]}",
-                                     "5, 9 (unseen_rel, unseen_abs)",
-                                     "the written table misses direct runs at unseen points; arc left out of the "
-                                     "written library",
-                                     f"worst {w.table} at slew {w.slew_s * 1e12:.0f} ps, load {w.load_F * 1e15:.2f} fF: "
-                                     f"error {w.error_s * 1e12:.2f} ps, bound {w.bound_s * 1e12:.2f} ps "
-                                     f"({100 * w.error_s / w.reference_s:.1f}%)"))
+                st.dropped["unseen points"].append(f"{c.cell.split('__')[-1]} {arc[0]} {arc[1]}")
+                st.res.unmet.append(Row(f"timing arc {c.cell.split('__')[-1]} {arc[0]} {arc[1]}",
+                                        "5, 9 (unseen_rel, unseen_abs)",
+                                        "the written table misses direct runs at unseen points; arc left out of the "
+                                        "written library",
+                                        f"worst {w.table} at slew {w.slew_s * 1e12:.0f} ps, load {w.load_F * 1e15:.2f} fF: "
+                                        f"error {w.error_s * 1e12:.2f} ps, bound {w.bound_s * 1e12:.2f} ps "
+                                        f"({100 * w.error_s / w.reference_s:.1f}%)"))
 
-    lib = out_dir / f"{library_name(kit)}.lib"
-    asked = [kit.cell_name(c) for c in cells]
-    if all(c.cell in exclude for c in timed):
+
+def write_timed_library(st: TimingRun, out_dir: Path) -> Path | None:
+    """The written library: the candidate's cells and arcs less what the gates left out, and the
+    gate that it holds every cell asked (a listed known miss apart). None when every cell asked
+    was left out: no library is written, and the gates whose misses left them out fail."""
+    from .liberty import library_name, write_library
+    from .checks import yosys
+    res, cells = st.res, st.cells
+    lib = out_dir / f"{library_name(st.kit)}.lib"
+    if all(c.cell in st.exclude for c in st.timed):
         res.gate("the library holds every cell asked (5)", False,
                  f"every cell asked ({', '.join(cells)}) was left out: no library written")
-        for g, items in dropped.items():
+        for g, items in st.dropped.items():
             if items:
                 res.gate(f"{g} (9)", False, "left out of the written library for missing it: " + "; ".join(items))
         return None
-    wr = write_library(lib, timed, kit, exclude=exclude)
+    wr = write_library(lib, st.timed, st.kit, exclude=st.exclude)
     res.files.append(lib)
     res.facts["library_cells"] = wr.cells
     res.facts["library_left_out"] = wr.left_out
+    listed_out = st.listed_out
     res.gate("the library holds every cell asked (5)",
-             sorted(set(wr.cells) | set(listed_out)) == sorted(asked) and not set(wr.cells) & set(listed_out),
+             sorted(set(wr.cells) | set(listed_out)) == sorted(st.asked) and not set(wr.cells) & set(listed_out),
              f"written {', '.join(c.split('__')[-1] for c in wr.cells) or 'none'}; asked "
              f"{', '.join(cells)}; left out: {wr.left_out or 'nothing'}"
              + (f"; of them on the known-miss list: {', '.join(c.split('__')[-1] for c in listed_out)}"
                 if listed_out else ""))
-
-    # Checks on the written library: each failing CI when missed.
-    def gate(name, fn):
-        try:
-            detail = fn()
-            res.gate(name, True, detail or "")
-        except Exception as e:  # a check that misses, or cannot run, fails
-            res.fail(name, e)
-        done(name)
-
-    gate("OpenSTA reads the library (6.2)",
-         lambda: "; ".join(f"{l.library}: {len(l.cells)} cells" for l in
-                           opensta.read_check([lib], runs / "opensta",
-                                               required_cells=[c for c in asked if c not in listed_out])))
-    gate("Yosys maps adder2 (6.3)",
-         lambda: (lambda m: f"cells {m.cells}, area {m.area}")(yosys.map_check(lib, run_dir=runs / "yosys")))
-
+    st.lib, st.written = lib, list(wr.cells)
     # The second design is mapped when the written library holds a cell it must use: the choice
     # follows the cells written, never a fixed list of them (a library of inv_1, nand2_1 and
     # clkbuf_8 maps adder2 alone).
-    six_use = [c for c in yosys.DESIGN_SIX_MUST_USE if c in wr.cells]
-    if six_use:
-        def yosys_six():
-            m = yosys.map_check(lib, design_verilog=yosys.DESIGN_SIX, run_dir=runs / "yosys_six", must_use=six_use)
-            fa = "uses" if any(c.endswith("__fa_1") for c in m.cells) else "does not use"
-            return f"cells {m.cells}, area {m.area}; abc {fa} fa_1"
-        gate(f"Yosys maps {yosys.DESIGN_SIX.stem} with {' or '.join(c.split('__')[-1] for c in six_use)} (6.3)",
-             yosys_six)
-    else:
+    st.six_use = [c for c in yosys.DESIGN_SIX_MUST_USE if c in wr.cells]
+    if not st.six_use:
         res.report += [f"Yosys does not map {yosys.DESIGN_SIX.stem}.v: the written library holds none of the cells "
                        f"it must use ({', '.join(c.split('__')[-1] for c in yosys.DESIGN_SIX_MUST_USE)}).", ""]
-
-    def kit_gate():
-        r = kit_tables.check(lib, kit.reference_liberty)
-        res.report.extend(["## Kit median (the specification, section 9, kit_median_extracted)", "",
-                           kit_tables.markdown(r), ""])
-        if dropped["kit median"]:
-            raise GateFailed("left out of the written library for missing it: " + "; ".join(dropped["kit median"]))
-        return f"library median {100 * r.library.median:.2f}%"
-    gate("kit median (9)", kit_gate)
-
-    def drive():
-        lines = drive_report(lib, kit)
-        res.report.extend(lines)
-        return f"{len(lines) - 7} arcs"
-    gate("output drive report", drive)
-
-    def unseen_gate():
-        if dropped["unseen points"]:
-            raise GateFailed("arcs left out of the written library for missing it: " + "; ".join(dropped["unseen points"]))
-        # the written library holds exactly the candidate's tables of the cells and arcs it kept;
-        # the candidate's comparisons are judged here rather than run a second time
-        pts = [p for p in unseen_pts if p.cell in wr.cells]
-        fails = unseen.judge(pts)
-        res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
-                           f"{len(pts)} comparisons: at the five fixed points off each group's written grid (both "
-                           "axes, the last interval of each and of both) and at the middle of every refined "
-                           "interval; each against the worst, per table type, of reference runs under every side "
-                           "vector of the group's sense.", "", unseen.markdown(pts), ""])
-        if fails:
-            raise GateFailed("unseen-points gate failed:\n  " + "\n  ".join(fails))
-        w = worst_by_ratio(pts)
-        base_miss = [p for p in pts if not p.base_ok]
-        if base_miss:
-            b = worst_base_miss(base_miss)
-            classes = sorted({(p.table, p.sense) for p in base_miss})
-            res.unmet.append(Row(
-                "unseen_rel/unseen_abs at the specification's own bound for "
-                + ", ".join(f"{t} of {s} arcs" for t, s in classes), "9",
-                f"{len(base_miss)} of {len(pts)} unseen comparisons miss the base bound; they pass only the "
-                "specification's wider bound for their class (limits.WIDER_UNSEEN, with its measured reason)",
-                f"worst {b.where()}: error {b.error_s * 1e12:.2f} ps, base bound {b.base_bound_s * 1e12:.2f} ps "
-                f"({100 * b.error_s / b.reference_s:.1f}%), wider bound {b.bound_s * 1e12:.2f} ps"))
-        return (f"{len(pts)} comparisons, worst {w.error_s * 1e12:.2f} ps ({w.ratio:.2f} of its bound); "
-                f"{len(base_miss)} pass only a class's wider bound")
-    gate("unseen points (9)", unseen_gate)
-
-    def path_gate():
-        # a path through a cell left out as a listed known miss is not timed: it stands in UNMET.md;
-        # a path through a cell missing for any other reason cannot run, and fails
-        chosen = []
-        for spec in paths:
-            out = [c.cell for c in spec.cells if c.cell not in wr.cells]
-            if out and all(c in listed_out for c in out):
-                res.unmet.append(Row(f"timed path {spec.name}", "9 (path_rel)",
-                                     "not timed: " + "; ".join(f"{c.split('__')[-1]} is left out of the written "
-                                                               f"library ({listed_out[c]})" for c in out)))
-            else:
-                chosen.append(spec)
-        got = path.check_paths(lib, runs / "path", netlists={c: nets[c] for c in nets}, kit=kit, paths=chosen)
-        txt = "; ".join(f"{name} {e}: STA {r.sta_s[e] * 1e12:.1f} ps, ngspice {r.reference_s[e] * 1e12:.1f} ps "
-                        f"({100 * r.rel(e):.2f}%)" for name, r in got.items() for e in sorted(r.sta_s))
-        res.report.extend(["## Timed paths (the specification, section 9, path_rel)", "",
-                           "| path | side inputs | input edge | STA ps | ngspice ps | error % |", "|---|---|---|---|---|---|"]
-                          + [f"| {name} | {spec.ties} | {e} | {r.sta_s[e] * 1e12:.1f} | {r.reference_s[e] * 1e12:.1f} | "
-                             f"{100 * r.rel(e):.2f} |" for spec in paths if (name := spec.name) in got
-                             for r in [got[name]] for e in sorted(r.sta_s)] + [""])
-        return txt
-    gate("timed paths (9)", path_gate)
-
-    def plain_gate():
-        # The kit's own netlists (no diffusion geometry, no parasitics), on the kit's grid, written
-        # to a library of their own in the run folder: the specification, section 9, kit_median_plain.
-        from .timing.nldm import plain_netlist
-        plain = []
-        for k, c in enumerate(cells, 1):
-            net = plain_netlist(kit, c, runs / "plain" / c)
-            ct = characterise_cell(kit, c, net, runs / "plain" / c / "spice", workers=workers)
-            ct.info["netlist_kind"] = "plain"
-            plain.append(ct)
-            done("timing sweeps on the kit's plain netlist", c, k, len(cells))
-        plib = runs / "plain" / f"{library_name(kit)}.plain.lib"
-        write_library(plib, plain, kit, exclude=exclusions(plain))
-        r = kit_tables.compare(plib)
-        res.report.extend(["## Kit median on the kit's plain netlists (the specification, section 9, "
-                           "kit_median_plain)", "", kit_tables.markdown(r, limit=limits.KIT_MEDIAN_PLAIN), ""])
-        fails = list(r.problems)
-        for cname, verdict, missed in kit_median_verdicts(r, limits.KIT_MEDIAN_PLAIN, "kit_median_plain", kit, res):
-            for what, x in missed:
-                txt = f"median {100 * x.median:.2f}% over {x.n} entries, worst {100 * x.worst:.1f}% at {x.worst_where}"
-                res.unmet.append(Row(f"timing of {cname.split('__')[-1]} on the kit's plain netlist",
-                                     "9 (kit_median_plain)", f"the median error of its {what} against the kit's "
-                                     f"misses the specification's limit {limits.SPEC['kit_median_plain'][0]:g}%"
-                                     + (" (on the known-miss list)" if verdict == "listed miss" else
-                                        " (NOT on the known-miss list: fails CI)"), txt))
-                if verdict != "listed miss":
-                    fails.append(f"{cname}: {what} {txt}")
-        if not r.library.median <= limits.KIT_MEDIAN_PLAIN:
-            fails.append(f"library: median {100 * r.library.median:.2f}%")
-        if fails:
-            raise GateFailed("kit median on plain netlists failed:\n  " + "\n  ".join(fails))
-        return (f"library median {100 * r.library.median:.2f}%; "
-                + ", ".join(f"{k.split('__')[-1]} {100 * s.median:.2f}%" for k, s in r.per_cell.items()))
-    gate("kit median, plain netlists (9)", plain_gate)
     return lib
+
+
+# Checks on the written library: each failing CI when missed. A gate function takes the TimingRun
+# and returns its detail; it raises when its check misses or cannot run.
+def timing_gates(st: TimingRun) -> tuple:
+    """(gate name, function) of every check on the written library, in the order they run."""
+    from .checks import yosys
+    six = (() if not st.six_use else
+           ((f"Yosys maps {yosys.DESIGN_SIX.stem} with {' or '.join(c.split('__')[-1] for c in st.six_use)} (6.3)",
+             yosys_six_gate),))
+    return ((("OpenSTA reads the library (6.2)", opensta_gate),
+             ("Yosys maps adder2 (6.3)", yosys_adder2_gate))
+            + six
+            + (("kit median (9)", kit_median_gate),
+               ("output drive report", drive_gate),
+               ("unseen points (9)", unseen_gate),
+               ("timed paths (9)", path_gate),
+               ("kit median, plain netlists (9)", plain_gate)))
+
+
+def run_gate(st: TimingRun, name: str, fn) -> None:
+    """Run one gate and record it on the Outcome: passed with its detail, else failed (a check that
+    misses, or cannot run, fails; an exception that is not a PohitError is an internal error too)."""
+    try:
+        detail = fn(st)
+        st.res.gate(name, True, detail or "")
+    except Exception as e:  # a check that misses, or cannot run, fails
+        st.res.fail(name, e)
+    st.done(name)
+
+
+def opensta_gate(st: TimingRun) -> str:
+    from .checks import opensta
+    return "; ".join(f"{l.library}: {len(l.cells)} cells" for l in
+                     opensta.read_check([st.lib], st.runs / "opensta",
+                                        required_cells=[c for c in st.asked if c not in st.listed_out]))
+
+
+def yosys_adder2_gate(st: TimingRun) -> str:
+    from .checks import yosys
+    m = yosys.map_check(st.lib, run_dir=st.runs / "yosys")
+    return f"cells {m.cells}, area {m.area}"
+
+
+def yosys_six_gate(st: TimingRun) -> str:
+    from .checks import yosys
+    m = yosys.map_check(st.lib, design_verilog=yosys.DESIGN_SIX, run_dir=st.runs / "yosys_six", must_use=st.six_use)
+    fa = "uses" if any(c.endswith("__fa_1") for c in m.cells) else "does not use"
+    return f"cells {m.cells}, area {m.area}; abc {fa} fa_1"
+
+
+def kit_median_gate(st: TimingRun) -> str:
+    from .checks import kit_tables
+    r = kit_tables.check(st.lib, st.kit.reference_liberty)
+    st.res.report.extend(["## Kit median (the specification, section 9, kit_median_extracted)", "",
+                          kit_tables.markdown(r), ""])
+    if st.dropped["kit median"]:
+        raise GateFailed("left out of the written library for missing it: " + "; ".join(st.dropped["kit median"]))
+    return f"library median {100 * r.library.median:.2f}%"
+
+
+def drive_gate(st: TimingRun) -> str:
+    lines = drive_report(st.lib, st.kit)
+    st.res.report.extend(lines)
+    return f"{len(lines) - 7} arcs"
+
+
+def unseen_gate(st: TimingRun) -> str:
+    from .checks import unseen
+    from .liberty import library_name
+    res, unseen_pts, dropped = st.res, st.unseen_pts, st.dropped
+    if dropped["unseen points"]:
+        raise GateFailed("arcs left out of the written library for missing it: " + "; ".join(dropped["unseen points"]))
+    # the candidate's reference runs are not run a second time; the model side of every point is
+    # looked up again in the library as written (unseen.rejudge), so the file users read is judged
+    pts = unseen.rejudge(st.lib, [p for p in unseen_pts if p.cell in st.written],
+                         candidate=st.runs / "candidate" / f"{library_name(st.kit)}.lib")
+    fails = unseen.judge(pts)
+    res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
+                       f"{len(pts)} comparisons: at the five fixed points off each group's written grid (both "
+                       "axes, the last interval of each and of both) and at the middle of every refined "
+                       "interval; each against the worst, per table type, of reference runs under every side "
+                       "vector of the group's sense.", "", unseen.markdown(pts), ""])
+    if fails:
+        raise GateFailed("unseen-points gate failed:\n  " + "\n  ".join(fails))
+    w = worst_by_ratio(pts)
+    base_miss = [p for p in pts if not p.base_ok]
+    if base_miss:
+        b = worst_base_miss(base_miss)
+        classes = sorted({(p.table, p.sense) for p in base_miss})
+        res.unmet.append(Row(
+            "unseen_rel/unseen_abs at the specification's own bound for "
+            + ", ".join(f"{t} of {s} arcs" for t, s in classes), "9",
+            f"{len(base_miss)} of {len(pts)} unseen comparisons miss the base bound; they pass only the "
+            "specification's wider bound for their class (limits.WIDER_UNSEEN, with its measured reason)",
+            f"worst {b.where()}: error {b.error_s * 1e12:.2f} ps, base bound {b.base_bound_s * 1e12:.2f} ps "
+            f"({100 * b.error_s / b.reference_s:.1f}%), wider bound {b.bound_s * 1e12:.2f} ps"))
+    return (f"{len(pts)} comparisons, worst {w.error_s * 1e12:.2f} ps ({w.ratio:.2f} of its bound); "
+            f"{len(base_miss)} pass only a class's wider bound")
+
+
+def path_gate(st: TimingRun) -> str:
+    # a path through a cell left out as a listed known miss is not timed: it stands in UNMET.md;
+    # a path through a cell missing for any other reason cannot run, and fails
+    from .checks import path
+    res, listed_out = st.res, st.listed_out
+    chosen = []
+    for spec in st.paths:
+        out = [c.cell for c in spec.cells if c.cell not in st.written]
+        if out and all(c in listed_out for c in out):
+            res.unmet.append(Row(f"timed path {spec.name}", "9 (path_rel)",
+                                 "not timed: " + "; ".join(f"{c.split('__')[-1]} is left out of the written "
+                                                           f"library ({listed_out[c]})" for c in out)))
+        else:
+            chosen.append(spec)
+    got = path.check_paths(st.lib, st.runs / "path", netlists=dict(st.nets), kit=st.kit, paths=chosen)
+    txt = "; ".join(f"{name} {e}: STA {r.sta_s[e] * 1e12:.1f} ps, ngspice {r.reference_s[e] * 1e12:.1f} ps "
+                    f"({100 * r.rel(e):.2f}%)" for name, r in got.items() for e in sorted(r.sta_s))
+    res.report.extend(["## Timed paths (the specification, section 9, path_rel)", "",
+                       "| path | side inputs | input edge | STA ps | ngspice ps | error % |", "|---|---|---|---|---|---|"]
+                      + [f"| {name} | {spec.ties} | {e} | {r.sta_s[e] * 1e12:.1f} | {r.reference_s[e] * 1e12:.1f} | "
+                         f"{100 * r.rel(e):.2f} |" for spec in st.paths if (name := spec.name) in got
+                         for r in [got[name]] for e in sorted(r.sta_s)] + [""])
+    return txt
+
+
+def plain_gate(st: TimingRun) -> str:
+    # The kit's own netlists (no diffusion geometry, no parasitics), on the kit's grid, written
+    # to a library of their own in the run folder: the specification, section 9, kit_median_plain.
+    from .checks import kit_tables
+    from .liberty import library_name, write_library
+    from .timing.nldm import characterise_cell, exclusions, plain_netlist
+    kit, res, runs = st.kit, st.res, st.runs
+    plain = []
+    for k, c in enumerate(st.cells, 1):
+        net = plain_netlist(kit, c, runs / "plain" / c)
+        ct = characterise_cell(kit, c, net, runs / "plain" / c / "spice", workers=st.workers)
+        ct.info["netlist_kind"] = "plain"
+        plain.append(ct)
+        st.done("timing sweeps on the kit's plain netlist", c, k, len(st.cells))
+    plib = runs / "plain" / f"{library_name(kit)}.plain.lib"
+    write_library(plib, plain, kit, exclude=exclusions(plain))
+    r = kit_tables.compare(plib)
+    res.report.extend(["## Kit median on the kit's plain netlists (the specification, section 9, "
+                       "kit_median_plain)", "", kit_tables.markdown(r, limit=limits.KIT_MEDIAN_PLAIN), ""])
+    fails = list(r.problems)
+    for cname, verdict, missed in kit_median_verdicts(r, limits.KIT_MEDIAN_PLAIN, "kit_median_plain", kit, res,
+                                                      st.known):
+        for what, x in missed:
+            txt = f"median {100 * x.median:.2f}% over {x.n} entries, worst {100 * x.worst:.1f}% at {x.worst_where}"
+            res.unmet.append(Row(f"timing of {cname.split('__')[-1]} on the kit's plain netlist",
+                                 "9 (kit_median_plain)", f"the median error of its {what} against the kit's "
+                                 f"misses the specification's limit {limits.SPEC['kit_median_plain'][0]:g}%"
+                                 + (" (on the known-miss list)" if verdict == "listed miss" else
+                                    " (NOT on the known-miss list: fails CI)"), txt))
+            if verdict != "listed miss":
+                fails.append(f"{cname}: {what} {txt}")
+    if not r.library.median <= limits.KIT_MEDIAN_PLAIN:
+        fails.append(f"library: median {100 * r.library.median:.2f}%")
+    if fails:
+        raise GateFailed("kit median on plain netlists failed:\n  " + "\n  ".join(fails))
+    return (f"library median {100 * r.library.median:.2f}%; "
+            + ", ".join(f"{k.split('__')[-1]} {100 * s.median:.2f}%" for k, s in r.per_cell.items()))
 
 
 def drive_slopes(cell_group, out_pin: str, related: str, sense: str | None = None) -> dict:
@@ -704,7 +816,7 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
     (pohit.outdir.commit) once it has ended and its checks are written. A run with an internal
     error stays in <out>.partial with its tracebacks in runs/pohit-error.log (res.error_log); so
     does an interrupted one (KeyboardInterrupt passes through). `out` is then as it was."""
-    from . import outdir, preflight, spice
+    from . import outdir, preflight, runtime, spice
     from .extract import extract_and_lvs
 
     plan = preflight.check(kit_name, corner, out, set_cells, timing_cells, workers)
@@ -751,6 +863,12 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
         n = spice.counts()
         res.facts.update(total_s=round(time.monotonic() - t0, 1), ngspice_points_run=n["run"],
                          ngspice_points_reused=n["reused"], resumed_an_unfinished_run=resumed)
+        try:
+            rows = runtime.table(runs)
+            res.time_table = runtime.markdown(rows, workers, res.facts["total_s"])
+            res.facts["time_by_stage_and_kind"] = [r.as_dict(workers) for r in rows]
+        except Exception as e:                  # a record it cannot read: the table is a check too
+            res.fail("time table of the run (pohit/runtime.py)", e)
         write_report(out_dir / "report.md", res)
         (out_dir / "summary.json").write_text(json.dumps({"gates": res.gates, "facts": res.facts,
                                                           "unmet": [r.__dict__ for r in res.unmet]},
@@ -797,6 +915,7 @@ def write_report(path: Path, res: Outcome) -> None:
     lines.append("")
     if res.notes:
         lines += ["## Notes", ""] + [f"- {n}" for n in res.notes] + [""]
+    lines += res.time_table
     lines += res.report
     lines += ["## Unmet", "", f"{len(res.unmet)} measured misses stand in UNMET.md beside the items not yet built.", ""]
     lines += ["## Run facts", "", "```", json.dumps({k: v for k, v in f.items()}, indent=1, default=str), "```", ""]

@@ -40,18 +40,29 @@ class Group:
 _TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
 
 
+def _line(text: str, pos: int) -> int:
+    return text.count("\n", 0, pos) + 1
+
+
 def _tokens(text: str):
+    """(token, offset) of each token of the text, white space and comments left out."""
     pos = 0
     for m in _TOKEN.finditer(text):
         if m.start() != pos:
-            raise LibertyParseError(f"cannot read Liberty text at offset {pos}: {text[pos:pos + 40]!r}")
+            break
         pos = m.end()
         t = m.group(0)
+        if t.startswith("/*") and not (len(t) >= 4 and t.endswith("*/")):
+            raise LibertyParseError(f"the Liberty text ends inside a comment opened at line {_line(text, m.start())}")
         if t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
             continue
-        yield t
+        yield t, m.start()
     if pos != len(text):
-        raise LibertyParseError(f"cannot read Liberty text at offset {pos}")
+        if text[pos] == '"':
+            raise LibertyParseError(f"the Liberty text ends inside a string opened at line {_line(text, pos)}: "
+                                    f"{text[pos:pos + 40]!r}")
+        raise LibertyParseError(f"cannot read Liberty text at line {_line(text, pos)} (offset {pos}): "
+                                f"{text[pos:pos + 40]!r}")
 
 
 def _unq(t: str) -> str:
@@ -59,84 +70,97 @@ def _unq(t: str) -> str:
 
 
 def parse(text: str) -> Group:
-    """Parse Liberty text holding one top group (library or cell)."""
-    toks = list(_tokens(text))
+    """Parse Liberty text holding one top group (library or cell).
+
+    Text that is not Liberty raises LibertyParseError naming the line; text that ends early (cut
+    inside a group, an attribute, a string or a comment) raises one saying where it ends."""
+    got = list(_tokens(text))
+    toks = [t for t, _ in got]
+    offsets = [o for _, o in got]
+    n = len(toks)
     i = 0
+
+    def at() -> str:
+        """The line of token i, for messages."""
+        return f"line {_line(text, offsets[i])}"
+
+    def need(where: str) -> str:
+        """Token i; LibertyParseError saying where the text ends when there is none."""
+        if i >= n:
+            raise LibertyParseError(f"the Liberty text ends {where}")
+        return toks[i]
+
+    def peek() -> str | None:
+        return toks[i] if i < n else None
 
     def group_body(g: Group):
         nonlocal i
-        while i < len(toks):
-            t = toks[i]
-            if t == "}":
-                i += 1
-                return
-            name = t
+        inside = f"inside group {g.kind}({g.name}), before its closing '}}'"
+        while True:
+            name = need(inside)
             i += 1
-            if i >= len(toks):
-                break
-            if toks[i] == ":":
+            if name == "}":
+                return
+            t = need(f"after {name!r} {inside}")
+            if t == ":":
                 i += 1
                 val = []
-                while i < len(toks) and toks[i] != ";":
-                    if toks[i] in "{}":
-                        raise LibertyParseError(f"attribute {name}: unexpected {toks[i]}")
+                while need(f"in attribute {name} of group {g.kind}({g.name}), before its ';'") != ";":
+                    if toks[i] in ("{", "}"):
+                        raise LibertyParseError(f"attribute {name}: unexpected {toks[i]} at {at()}")
                     val.append(_unq(toks[i]))
                     i += 1
-                if i >= len(toks):
-                    raise LibertyParseError(f"attribute {name}: no ';'")
                 i += 1
                 g.attrs[name] = " ".join(val)
-            elif toks[i] == "(":
+            elif t == "(":
                 i += 1
                 args, cur = [], []
-                while i < len(toks) and toks[i] != ")":
+                while need(f"in {name} (...) of group {g.kind}({g.name}), before its ')'") != ")":
                     if toks[i] == ",":
                         args.append(" ".join(cur))
                         cur = []
                     else:
                         cur.append(_unq(toks[i]))
                     i += 1
-                if i >= len(toks):
-                    raise LibertyParseError(f"{name}: no ')'")
                 if cur or args:
                     args.append(" ".join(cur))
                 i += 1
-                if i < len(toks) and toks[i] == "{":
+                if peek() == "{":
                     i += 1
                     sub = Group(kind=name, name=",".join(args))
                     group_body(sub)
                     g.groups.append(sub)
                 else:
-                    if i < len(toks) and toks[i] == ";":
+                    if peek() == ";":
                         i += 1
                     g.complex.setdefault(name, []).append(args)
             else:
-                raise LibertyParseError(f"after {name!r}: unexpected {toks[i]!r}")
-        raise LibertyParseError(f"group {g.kind}({g.name}) not closed")
+                raise LibertyParseError(f"after {name!r}: unexpected {t!r} at {at()}")
 
-    root = Group(kind="", name="")
-    group_body_top = root
-    while i < len(toks):
+    if n == 0:
+        raise LibertyParseError("the Liberty text holds no group")
+    top = []
+    while i < n:
         name = toks[i]
         i += 1
-        if i + 1 >= len(toks) or toks[i] != "(":
-            raise LibertyParseError(f"expected a group at top, got {name!r}")
+        if need(f"after {name!r}, before the '(' of a top group") != "(":
+            raise LibertyParseError(f"expected a group at top, got {name!r} then {toks[i]!r} at {at()}")
         i += 1
         args = []
-        while i < len(toks) and toks[i] != ")":
+        while need(f"in the arguments of group {name}, before their ')'") != ")":
             if toks[i] != ",":
                 args.append(_unq(toks[i]))
             i += 1
         i += 1
-        if i >= len(toks) or toks[i] != "{":
-            raise LibertyParseError(f"group {name} has no body")
+        if need(f"after group {name}({','.join(args)}), before its body '{{'") != "{":
+            raise LibertyParseError(f"group {name} has no body: {toks[i]!r} at {at()}")
         i += 1
         g = Group(kind=name, name=",".join(args))
         group_body(g)
-        group_body_top.groups.append(g)
-    if len(root.groups) != 1:
-        raise LibertyParseError(f"expected one top group, found {len(root.groups)}")
-    return root.groups[0]
+        top.append(g)
+    if len(top) != 1:
+        raise LibertyParseError(f"expected one top group, found {len(top)}")
+    return top[0]
 
 
 def cell_text(lib_text: str, cell: str) -> str:

@@ -225,8 +225,8 @@ def _keep(key: str, name: str, deck: str, elapsed: float, out: str) -> None:
     os.replace(tmp, p)          # whole or not at all: an interrupt never leaves half an entry
 
 
-def _run_ngspice(sp: Path, run_dir: Path) -> tuple[int, str, float]:
-    t = time.perf_counter()
+def _run_ngspice(sp: Path, run_dir: Path) -> tuple[int, str, float, float]:
+    t, start = time.perf_counter(), time.time()
     proc = subprocess.Popen([ngspice_path(), "-b", sp.name], cwd=run_dir, stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True, start_new_session=True)
     with _LOCK:
@@ -240,7 +240,7 @@ def _run_ngspice(sp: Path, run_dir: Path) -> tuple[int, str, float]:
             _RUNNING.discard(proc)
     if _ABORT.is_set():
         raise Interrupted(f"interrupted: ngspice on {sp} was stopped")
-    return proc.returncode, out, time.perf_counter() - t
+    return proc.returncode, out, time.perf_counter() - t, start
 
 
 def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_failed=()) -> SpiceResult:
@@ -265,16 +265,18 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
         if entry.get("deck") != deck:
             raise SpiceError(f"point store entry {kept} holds another deck than {sp} under the same key")
         (run_dir / f"{name}.log").write_text(out)
-        (run_dir / f"{name}{REUSED_SUFFIX}").write_text(f"{key}\n")
+        (run_dir / f"{name}{REUSED_SUFFIX}").write_text(f"{key} {_transients(out)}\n")
         (run_dir / f"{name}{TIME_SUFFIX}").unlink(missing_ok=True)
         with _LOCK:
             _STATE["reused"] += 1
     else:
         # stderr is merged into stdout so that each message stays at its point in the run
-        rc, out, elapsed = _run_ngspice(sp, run_dir)
+        rc, out, elapsed, start = _run_ngspice(sp, run_dir)
         (run_dir / f"{name}.log").write_text(out)
-        # the process's wall time, summed per cell by ngspice_seconds()
-        (run_dir / f"{name}{TIME_SUFFIX}").write_text(f"{elapsed:.6f}\n")
+        # the process's wall time (summed per cell by ngspice_seconds), its start and end (seconds
+        # since the epoch) and its transients: read by pohit.runtime's time table
+        (run_dir / f"{name}{TIME_SUFFIX}").write_text(
+            f"{elapsed:.6f} {start:.6f} {start + elapsed:.6f} {_transients(out)}\n")
         (run_dir / f"{name}{REUSED_SUFFIX}").unlink(missing_ok=True)
         with _LOCK:
             _STATE["run"] += 1
@@ -294,18 +296,50 @@ REUSED_SUFFIX = ".reused"
 TIME_SUFFIX = ".ngspice_s"
 
 
+def _transients(out: str) -> int:
+    """Transients a process ran: its `@@POINT` lines (a deck without them runs one)."""
+    return max(1, sum(1 for line in out.splitlines() if _POINT.match(line.strip())))
+
+
+@dataclass(frozen=True)
+class Process:
+    """One deck run_deck ran (or answered from the point store: reused, no times)."""
+    path: Path                  # the deck's .sp
+    seconds: float
+    start: float | None
+    end: float | None
+    transients: int
+    reused: bool
+
+
+def processes(folder: Path) -> list[Process]:
+    """Every deck run_deck ran or reused under `folder`, from the records it writes beside each."""
+    out = []
+    for f in sorted(Path(folder).rglob(f"*{TIME_SUFFIX}")):
+        parts = f.read_text().split()
+        try:
+            if len(parts) != 4:
+                raise ValueError(parts)
+            s, a, b, n = float(parts[0]), float(parts[1]), float(parts[2]), int(parts[3])
+        except ValueError:
+            raise SpiceError(f"unreadable run record {f}: {f.read_text()!r}") from None
+        out.append(Process(f.with_name(f.name[:-len(TIME_SUFFIX)] + ".sp"), s, a, b, n, False))
+    for f in sorted(Path(folder).rglob(f"*{REUSED_SUFFIX}")):
+        parts = f.read_text().split()
+        try:
+            n = int(parts[1])
+        except (IndexError, ValueError):
+            raise SpiceError(f"unreadable reuse record {f}: {f.read_text()!r}") from None
+        out.append(Process(f.with_name(f.name[:-len(REUSED_SUFFIX)] + ".sp"), 0.0, None, None, n, True))
+    return out
+
+
 def ngspice_seconds(folder: Path) -> tuple[int, float]:
     """(processes, summed wall seconds) of every ngspice run that run_deck made under `folder`
     (a deck answered from the point store is not a process of this run: reused_points counts
     those)."""
-    n, total = 0, 0.0
-    for f in sorted(Path(folder).rglob(f"*{TIME_SUFFIX}")):
-        try:
-            total += float(f.read_text())
-        except ValueError:
-            raise SpiceError(f"unreadable run time in {f}") from None
-        n += 1
-    return n, total
+    ran = [p for p in processes(folder) if not p.reused]
+    return len(ran), sum(p.seconds for p in ran)
 
 
 def reused_points(folder: Path) -> int:

@@ -18,13 +18,15 @@ due to the fault. Tolerances come from this project's own pohit (not the copy's)
 | 7.3 one transistor's length doubled | 7_3_length_doubled.patch: pohit/extract.py doubles the first device's l in the simulation netlist after LVS | workload_timing.py | the kit median of inv_1's tables over limits.KIT_MEDIAN_EXTRACTED (pohit.checks.kit_tables); its pin capacitance median misses too |
 | 7.4 rise and fall swapped on an arc | 7_4_rise_fall_swapped.patch: the Liberty writer writes each table under the other edge's name | workload_timing.py | the kit median of inv_1's tables over the limit (the kit's own rise and fall differ by more than it), and the unseen-points comparison outside limits.unseen_bound on every table type |
 | 7.5 a unit off by 1000 | 7_5_pin_cap_in_fF.patch: the Liberty writer writes input pin capacitances in fF in a pF library | workload_timing.py | the kit median of inv_1's pin capacitance entries over the limit (pohit.checks.kit_tables) |
-| 3.4 greatest Qcrit over the vectors instead of the least (guards the choice of vector; not a fault of section 7) | vectors_greatest_qcrit.patch: least_qcrit in pohit/set/characterise.py keeps the greater | workload_vectors.py | the reference deck under every vector of nor3_2 Y=0 gives a pulse at qcrit_agreement (0.2 fC) below the reported Qcrit under some vector (the reported figure is not the least), where the control gives none under any |
+| 3.4 greatest Qcrit over the vectors instead of the least (guards the choice of vector; not a fault of section 7) | vectors_greatest_qcrit.patch: least_qcrit in pohit/set/characterise.py keeps the greater, so the search keeps the greatest bisected | workload_vectors.py | the reference deck under every vector of a2bb2oi_1 Y=0 gives a pulse at qcrit_agreement (0.2 fC) below the reported Qcrit under some vector (the reported figure is not the least), where the control gives none under any. (nor3_2 Y=0 cannot show it: its least is its first vector, which the search bisects first.) |
 | 7.6 a wrong timing sense | 7_6_wrong_timing_sense.patch: the Liberty writer writes the other unate sense | workload_timing.py, workload_path.py | the timed path inv_buf (a -> inv_1 -> clkbuf_8 -> y, no side inputs): OpenSTA still finds it but takes each arc's table of the other output edge, and its delay leaves path_rel on both input edges (measured: rising input STA 238.8 ps against ngspice 191.7 ps, 24.6 %; falling 167.5 ps against 221.1 ps, 24.2 %; the control 189.6 / 191.7 ps, 1.1 %, and 214.4 / 221.1 ps, 3.0 %); and the labels: the written timing_sense against the one a run of pohit/reference_decks/nldm_unseen_ref.sp shows (pohit.checks.unseen.compare_arc raises GateFailed naming both), and the kit gate's timing_sense problem |
 
 workload_set.py: inv_1, output Y at 0 and at 1, the product's strike deck and the reference
 deck at the fixed charges 0.1, 0.15, 120 and 200 fC (two below both states' Qcrit, two above).
-workload_vectors.py: nor3_2, output Y at 0: the product's coarse bisection of all seven vectors
-and its choice, then the reference deck under each vector 0.2 fC below and above the reported Qcrit.
+workload_vectors.py: nor3_2 and a2bb2oi_1, output Y at 0: the product's search over their seven
+vectors each (pohit.set.characterise.search_least) and its choice, then the reference deck under
+each vector 0.2 fC below and above the reported Qcrit; the control's least and vector against the
+recorded full search (tests/cases/set_qcrit_by_vector_full.json).
 workload_timing.py: inv_1's arc A->Y and pin capacitance on the kit's whole 7x7 grid, refined as
 the main job refines it (2 workers), written with pohit.liberty.write_library and judged by pohit.checks.kit_tables, with
 the senses and pohit.checks.unseen.compare_arc on the written arc.
@@ -243,41 +245,64 @@ def test_7_2_wrong_direction_is_caught(outcome, state):
 
 
 # --- the choice of vector (section 3.4) ----------------------------------------------------------
-def _vectors(res):
-    assert res["cell"] == "sky130_fd_sc_hd__nor3_2" and (res["pin"], res["state"]) == ("Y", 0)
-    assert res["offset_fC"] == limits.QCRIT_AGREEMENT_FC
-    ref = res["reference"]
-    assert len(ref) == 7 and len(res["product_qcrit_by_vector"]) == 7
-    return ref
+RECORDED_FULL = {(r["cell"], r["pin"], r["state"]): r for r in json.loads(
+    (Path(__file__).parent / "cases" / "set_qcrit_by_vector_full.json").read_text())["states"]}
+
+
+def _vectors(res, cell):
+    got = {s["cell"]: s for s in res["states"]}
+    assert set(got) == {"sky130_fd_sc_hd__nor3_2", "sky130_fd_sc_hd__a2bb2oi_1"}
+    s = got[f"sky130_fd_sc_hd__{cell}"]
+    assert (s["pin"], s["state"]) == ("Y", 0)
+    assert s["offset_fC"] == limits.QCRIT_AGREEMENT_FC
+    assert len(s["reference"]) == 7 and len(s["product_qcrit_by_vector"]) == 7
+    return s
 
 
 @pytest.mark.slow
-def test_vectors_control_is_within_tolerance(outcome):
-    res = outcome(None, "vectors")
-    ref = _vectors(res)
+@pytest.mark.parametrize("cell", ["nor3_2", "a2bb2oi_1"])
+def test_vectors_control_is_within_tolerance(outcome, cell):
+    s = _vectors(outcome(None, "vectors"), cell)
+    ref = s["reference"]
     # no vector gives a pulse qcrit_agreement below the reported figure: it is the least
     assert all(r["w_below_ps"] == 0.0 for r in ref), ref
     # and the reported vector does cross that much above it
-    mine, = [r for r in ref if r["vector"] == res["reported_vector"]]
+    mine, = [r for r in ref if r["vector"] == s["reported_vector"]]
     assert mine["w_above_ps"] > 0.0, mine
+    by = s["product_qcrit_by_vector"]
+    qs = [v["qcrit_fC"] for v in by if v["qcrit_fC"] is not None]
+    assert s["reported_qcrit_fC"] == min(qs)
+    # a vector not bisected was left above a charge no less than the reported least
+    assert all(v["above_fC"] >= s["reported_qcrit_fC"] for v in by if v["qcrit_fC"] is None)
+    # the least and its vector are those of bisecting every vector (the recorded full search)
+    full = RECORDED_FULL[(s["cell"], "Y", 0)]
+    assert s["reported_qcrit_fC"] == full["qcrit_fC"] and s["reported_vector"] == full["vector"]
+    for v, f in zip(by, full["qcrit_by_vector_fC"]):
+        assert v["vector"] == f["vector"]
+        if v["qcrit_fC"] is not None:
+            assert v["qcrit_fC"] == f["qcrit_fC"]
+        else:
+            assert f["qcrit_fC"] > v["above_fC"]
     # the vectors differ by more than qcrit_agreement, so the choice matters
-    qs = [v["qcrit_fC"] for v in res["product_qcrit_by_vector"]]
-    assert max(qs) - min(qs) > 10 * limits.QCRIT_AGREEMENT_FC
-    assert res["reported_qcrit_fC"] == min(qs)
+    fq = [f["qcrit_fC"] for f in full["qcrit_by_vector_fC"]]
+    assert max(fq) - min(fq) > 10 * limits.QCRIT_AGREEMENT_FC
+    # fewer strike runs than bisecting every vector took (87 and 113 recorded)
+    assert s["search_runs"] < full["full_search_runs"]
 
 
 @pytest.mark.slow
 def test_3_4_greatest_qcrit_over_vectors_is_caught(outcome):
-    ctl = _vectors(outcome(None, "vectors"))
-    assert all(r["w_below_ps"] == 0.0 for r in ctl)
-    res = outcome("3.4", "vectors")
-    ref = _vectors(res)
+    ctl = _vectors(outcome(None, "vectors"), "a2bb2oi_1")
+    assert all(r["w_below_ps"] == 0.0 for r in ctl["reference"])
+    s = _vectors(outcome("3.4", "vectors"), "a2bb2oi_1")
+    ref = s["reference"]
     # under some vector the separately written deck crosses well below the reported Qcrit: the
     # reported figure is not the state's least (a pulse of many bounds' width, not a marginal one)
     crossing = [r for r in ref if r["w_below_ps"] > 0.0]
     assert crossing, ref
     assert max(r["w_below_ps"] for r in crossing) * 1e-12 > 10 * limits.unseen_bound(0.0), crossing
-    assert res["reported_qcrit_fC"] > min(v["qcrit_fC"] for v in res["product_qcrit_by_vector"])
+    qs = [v["qcrit_fC"] for v in s["product_qcrit_by_vector"] if v["qcrit_fC"] is not None]
+    assert s["reported_qcrit_fC"] > min(qs)
 
 
 # --- timing faults -------------------------------------------------------------------------------

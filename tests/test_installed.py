@@ -170,7 +170,7 @@ def test_interrupt_then_resume_reruns_no_finished_point(installed, job_a, tmp_pa
     facts, facts_a = _facts(out), _facts(out_a)
     assert facts["resumed_an_unfinished_run"] is True and facts_a["resumed_an_unfinished_run"] is False
     assert facts["ngspice_points_reused"] == len(kept)
-    reused = {q: q.read_text().strip() for q in (out / "runs").rglob("*.reused")}
+    reused = {q: q.read_text().split()[0] for q in (out / "runs").rglob("*.reused")}
     assert set(reused.values()) == kept and len(reused) == len(kept)
     for stage in ("set", "timing"):                      # SET's points and the sweeps' were both reused
         assert any(q.is_relative_to(out / "runs" / stage) for q in reused), stage

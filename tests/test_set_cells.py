@@ -503,7 +503,7 @@ def _vector_rows(lines):
 ])
 def test_vector_report_spread_each_side_of_the_limit(tmp_path, qs, shown):
     s = _fake_state(0, True, tmp_path)
-    s.qcrit_by_vector = [(f"A={k}", q) for k, q in enumerate(qs)]
+    s.qcrit_by_vector = [(f"A={k}", q, None) for k, q in enumerate(qs)]
     assert (s.qcrit_spread_fC > LIM) == (shown != f"within {LIM:g}")
     rows = _vector_rows(flow.vector_report([s]))
     assert len(rows) == 1 and rows[0][0] == "Y=0"
@@ -511,16 +511,33 @@ def test_vector_report_spread_each_side_of_the_limit(tmp_path, qs, shown):
     assert rows[0][1] == "; ".join(f"A={k}: {q:.3f}" for k, q in enumerate(qs))
 
 
+@pytest.mark.parametrize("rows, shown, text", [
+    # a vector left above the least found before it: the spread is at least that charge less the least
+    ([("A=0", 40.0, None), ("A=1", None, 40.0), ("A=2", 39.0, None)], ">= 1.000",
+     "A=0: 40.000; A=1: above 40.000; A=2: 39.000"),
+    ([("A=0", 39.0, None), ("A=1", None, 39.0)], f"within {LIM:g}", "A=0: 39.000; A=1: above 39.000"),
+    # the greatest bisected value above every 'above' charge: still a lower bound, marked so
+    ([("A=0", 40.0, None), ("A=1", 38.0, None), ("A=2", None, 38.0)], ">= 2.000",
+     "A=0: 40.000; A=1: 38.000; A=2: above 38.000"),
+])
+def test_vector_report_vectors_left_above(tmp_path, rows, shown, text):
+    s = _fake_state(0, True, tmp_path)
+    s.qcrit_by_vector = rows
+    got = _vector_rows(flow.vector_report([s]))[0]
+    assert got[1] == text and got[2] == shown
+    assert s.qcrit_spread_is_lower_bound
+
+
 def test_vector_report_one_grid_step_is_within_the_limit(tmp_path):
     s = _fake_state(0, True, tmp_path)
-    s.qcrit_by_vector = [("A=0", 40.0), ("A=1", 40.2)]
+    s.qcrit_by_vector = [("A=0", 40.0, None), ("A=1", 40.2, None)]
     assert _vector_rows(flow.vector_report([s]))[0][2] == f"within {LIM:g}"
 
 
 def test_set_report_names_load_pin_side_levels_devices_and_other_vectors(tmp_path):
     states = _fa_states(tmp_path)
-    states[0].qcrit_by_vector = [("A=0 B=0 CIN=0", 30.0), ("A=0 B=0 CIN=1", 31.5), ("A=0 B=1 CIN=0", 30.2),
-                                 ("A=1 B=0 CIN=0", 33.0)]
+    states[0].qcrit_by_vector = [("A=0 B=0 CIN=0", 30.0, None), ("A=0 B=0 CIN=1", 31.5, None),
+                                 ("A=0 B=1 CIN=0", 30.2, None), ("A=1 B=0 CIN=0", 33.0, None)]
     states[0].coarse_other_vectors = 37
     lines = flow.set_report("fa_1", states)
     rows = _vector_rows(lines)
@@ -531,7 +548,7 @@ def test_set_report_names_load_pin_side_levels_devices_and_other_vectors(tmp_pat
     assert "| COUT=0 | X0 (n, 0.1690), X1 (p, 0.1690, off) |" in text
     assert "| COUT=1 | X0 (n, 0.1690, off), X1 (p, 0.1690) |" in text
     t = states[0].transients
-    assert t["coarse_bisection_other_vectors"] == 37
+    assert t["other_vectors_search"] == 37
     assert (f"| COUT=0 | {t['coarse_bisection']} | {t['samples']} | {t['outside_the_two_checks']} | 37 | "
             f"{t['fine_bisection_check']} | {t['playback']} |") in text
 
@@ -546,19 +563,25 @@ def test_vector_report_no_side_input(tmp_path):
 def test_ngspice_seconds_sums_and_refuses_garbled(tmp_path):
     assert spice.ngspice_seconds(tmp_path) == (0, 0.0)
     (tmp_path / "a").mkdir()
-    (tmp_path / "a" / "x.ngspice_s").write_text("1.500000\n")
+    (tmp_path / "a" / "x.ngspice_s").write_text("1.500000 100.0 101.5 7\n")
     (tmp_path / "a" / "b" / "c").mkdir(parents=True)
-    (tmp_path / "a" / "b" / "c" / "y.ngspice_s").write_text("2.250000\n")
+    (tmp_path / "a" / "b" / "c" / "y.ngspice_s").write_text("2.250000 101.0 103.25 1\n")
     (tmp_path / "a" / "x.log").write_text("9.0\n")                  # not a time file
+    (tmp_path / "a" / "w.reused").write_text("abc 28\n")             # answered from the store: no time
     n, s = spice.ngspice_seconds(tmp_path)
     assert n == 2 and s == pytest.approx(3.75, abs=1e-12)
     assert spice.ngspice_seconds(tmp_path / "a" / "b") == (1, 2.25)
-    (tmp_path / "a" / "b" / "z.ngspice_s").write_text("3.0 s\n")
-    with pytest.raises(spice.SpiceError, match="unreadable run time in .*z.ngspice_s"):
-        spice.ngspice_seconds(tmp_path)
-    (tmp_path / "a" / "b" / "z.ngspice_s").write_text("")
-    with pytest.raises(spice.SpiceError, match="unreadable run time"):
-        spice.ngspice_seconds(tmp_path)
+    procs = {p.path.name: p for p in spice.processes(tmp_path)}
+    assert procs["x.sp"].transients == 7 and procs["y.sp"].end == 103.25 and procs["w.sp"].reused
+    assert procs["w.sp"].transients == 28 and procs["w.sp"].seconds == 0.0
+    for garbled in ("3.0 s\n", "", "1.5\n", "1.5 100 101.5 seven\n"):
+        (tmp_path / "a" / "b" / "z.ngspice_s").write_text(garbled)
+        with pytest.raises(spice.SpiceError, match="unreadable run record .*z.ngspice_s"):
+            spice.ngspice_seconds(tmp_path)
+    (tmp_path / "a" / "b" / "z.ngspice_s").unlink()
+    (tmp_path / "a" / "w.reused").write_text("abc\n")
+    with pytest.raises(spice.SpiceError, match="unreadable reuse record"):
+        spice.processes(tmp_path)
 
 
 @pytest.mark.parametrize("rc", [0, 3])
@@ -575,6 +598,8 @@ def test_run_deck_writes_its_run_time(tmp_path, monkeypatch, rc):
             spice.run_deck("* x\n.end\n", run, name="d")
     else:
         res = spice.run_deck("* x\n.end\n", run, name="d")
-        assert float((run / "d.ngspice_s").read_text()) == pytest.approx(res.extra["elapsed_s"], abs=1e-6)
+        assert float((run / "d.ngspice_s").read_text().split()[0]) == pytest.approx(res.extra["elapsed_s"], abs=1e-6)
     n, s = spice.ngspice_seconds(run)
     assert n == 1 and 0.1 <= s < 10
+    p, = spice.processes(run)
+    assert p.end - p.start == pytest.approx(s, abs=1e-5) and p.transients == 1 and not p.reused

@@ -102,7 +102,7 @@ def test_reference_deck_missing_or_broken(inv, tmp_path):
         pbk.run_reference(kit, tmp_path / "none.sp", ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r0",
                           vector={"A": 1})
     bad = tmp_path / "bad.sp"
-    bad.write_text(REF.read_text().replace("tran 0.5p 2n 0 0.5p", "tran 0.5p 2n 0 0.5p\n  foo bar baz"))
+    bad.write_text(REF.read_text().replace("tran 0.5p 1.4n 0 0.5p", "tran 0.5p 1.4n 0 0.5p\n  foo bar baz"))
     with pytest.raises(CheckError):
         pbk.run_reference(kit, bad, ex.cell, "Y", 0, ex.rc_netlist, [50.0], tmp_path / "r1",
                           vector={"A": 1})

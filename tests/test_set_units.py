@@ -481,7 +481,7 @@ def _fake_state(state, passed, tmp_path, miss_factor=1.2, pin="Y", cell="sky130_
     setup = SimpleNamespace(load_pin="A", load_side={} if load_side is None else dict(load_side))
     return StateResult(cell=cell, pin=pin, state=state, vector=vector,
                        qcrit_fC=40.0, qcrit_fine_fC=40.01,
-                       qcrit_by_vector=[(" ".join(f"{k}={v}" for k, v in vector.items()), 40.0)], qmax_fC=71.2,
+                       qcrit_by_vector=[(" ".join(f"{k}={v}" for k, v in vector.items()), 40.0, None)], qmax_fC=71.2,
                        area_um2=0.169, area_cm2=1.69e-9, off_devices=("X1",) if state == 0 else ("X0",),
                        samples=list(zip(q, ws)),
                        fits=fits, model=model,

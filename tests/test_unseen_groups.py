@@ -179,8 +179,9 @@ def test_mux2i_select_groups_against_reference_runs(kit, mux_library):
 
 
 # --- compare_arc with the reference runs stood in (fast) --------------------------------------------
-# The written library comes from pohit.liberty.write_library (made-up tables); unseen.reference_run is
-# replaced by a stand-in that returns, per side vector, the written tables' own bilinear value times a
+# The written library comes from pohit.liberty.write_library (made-up tables); unseen.reference_runs (every
+# reference run of a compare_arc or compare_cell, in one call) is replaced by a stand-in that returns, per
+# request (one point under one side vector), the written tables' own bilinear value times a
 # known factor, so the worst over a sense's vectors is known.
 
 I1 = np.array([0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5])
@@ -215,7 +216,7 @@ def _mux_timing():
 
 @pytest.fixture
 def stand_in(kit, tmp_path, monkeypatch):
-    """(library path, netlist path, calls): the written library and a stand-in reference_run."""
+    """(library path, netlist path, calls, wrong): the written library and a stand-in reference_runs."""
     from pohit.checks.interp import bilinear
     from pohit.liberty import write_library
     path = tmp_path / "mux.lib"
@@ -226,16 +227,19 @@ def stand_in(kit, tmp_path, monkeypatch):
     calls = []
     wrong = {}
 
-    def fake(netlist, subckt, related, out_pin, side, slew_s, load_F, fig, run_dir, kit=None, deck_path=None,
-             open_pins=()):
-        function = g.one("pin", out_pin).attrs["function"]
-        sense = dict((_vt(x), s) for x, s in unseen.sensitize_all(function, ["A0", "A1", "S"], related))[_vt(side)]
-        tabs = libread.arc_tables(g, out_pin, related, sense)
-        f = FACTOR.get(_vt(side), {t: 1.0 for t in TYPES}) if related == "A0" else {t: 1.0 for t in TYPES}
-        vals = {t: bilinear(tabs[t], slew_s / fig.time_s, load_F / fig.cap_F) * fig.time_s * f[t] for t in TYPES}
-        calls.append((related, _vt(side), slew_s, load_F))
-        return unseen.ArcRun(slew_s, load_F, vals, wrong.get(_vt(side), sense))
-    monkeypatch.setattr(unseen, "reference_run", fake)
+    def fake(netlist, subckt, requests, fig, run_dir, kit=None, deck_path=None, workers=1, tag="ref"):
+        out = []
+        for r in requests:
+            related, out_pin, side, slew_s, load_F = r.related, r.out_pin, dict(r.side), r.slew_s, r.load_F
+            function = g.one("pin", out_pin).attrs["function"]
+            sense = dict((_vt(x), s) for x, s in unseen.sensitize_all(function, ["A0", "A1", "S"], related))[_vt(side)]
+            tabs = libread.arc_tables(g, out_pin, related, sense)
+            f = FACTOR.get(_vt(side), {t: 1.0 for t in TYPES}) if related == "A0" else {t: 1.0 for t in TYPES}
+            vals = {t: bilinear(tabs[t], slew_s / fig.time_s, load_F / fig.cap_F) * fig.time_s * f[t] for t in TYPES}
+            calls.append((related, _vt(side), slew_s, load_F, r.second_edge))
+            out.append(unseen.ArcRun(slew_s, load_F, vals, wrong.get(_vt(side), sense)))
+        return out
+    monkeypatch.setattr(unseen, "reference_runs", fake)
     return path, net, calls, wrong
 
 
@@ -246,6 +250,10 @@ def test_reference_is_the_worst_over_the_sense_vectors(stand_in, tmp_path, worke
     assert len(pts) == 4 * len(unseen.POINTS)
     assert len(calls) == 2 * len(unseen.POINTS)
     assert {c[1] for c in calls} == set(FACTOR)
+    # the second input edge (the settling check) on the first fixed point's runs only
+    first = unseen.unseen_points(I1, I2)[0]
+    assert [c[4] for c in calls] == [(c[2], c[3]) == (first[0] * 1e-9, first[1] * 1e-12) for c in calls]
+    assert sum(c[4] for c in calls) == len(FACTOR) * len(unseen.SETTLE_CHECK_POINTS)
     for p in pts:
         want_vec = max(FACTOR, key=lambda vt: FACTOR[vt][p.table])
         assert p.vector == want_vec
@@ -304,3 +312,23 @@ def test_kit_axes_add_the_refined_middles(stand_in, tmp_path):
     with pytest.raises(CheckError):
         unseen.compare_arc(path, MUX, "Y", "S", net, tmp_path / "run2", sense=POS,
                            kit_axes=(np.append(I1, 3.0), I2))
+
+
+def test_compare_cell_runs_every_group_in_one_batch(stand_in, tmp_path, monkeypatch):
+    """compare_cell hands the runs of all four groups to one reference_runs call, and its points are
+    those of compare_arc group by group, in the library's order."""
+    path, net, calls, _ = stand_in
+    batches = []
+    inner = unseen.reference_runs
+
+    def counting(netlist, subckt, requests, *a, **k):
+        batches.append(len(requests))
+        return inner(netlist, subckt, requests, *a, **k)
+    monkeypatch.setattr(unseen, "reference_runs", counting)
+    pts = unseen.compare_cell(path, MUX, net, tmp_path / "cell", workers=2)
+    # side vectors: A0 and A1 two each (the other data input either way), each S group one
+    assert len(batches) == 1 and batches[0] == len(calls) == len(unseen.POINTS) * (2 + 2 + 1 + 1)
+    each = []
+    for rel, sense in (("A0", NEG), ("A1", NEG), ("S", POS), ("S", NEG)):
+        each += unseen.compare_arc(path, MUX, "Y", rel, net, tmp_path / rel, sense=sense)
+    assert pts == each

@@ -17,15 +17,53 @@ Input slew: a table's slew (index_1 and the transition values) times slew_derate
 the time between the library's slew thresholds; the ramp's 0-100 % time is that divided by the
 thresholds' span (20-80 % with derate 1: slew / 0.6). Delays run from the input threshold to the output
 threshold, transitions between the slew thresholds, all as the written library states them.
+
+Reference runs, many to an ngspice process: every run of one wiring (related input, output pin and
+side vector), whatever its slew, load and first input edge, is a point of one deck (an alterparam /
+reset loop, each point after an `echo "@@POINT <label>"` line, read by pohit.spice), at most
+POINTS_PER_DECK points a deck; a cell's decks are split further until each worker has one, and they
+run on pohit.pool.run_jobs, the costliest deck first. compare_cell runs all its groups' points
+together. `reset` re-reads the circuit before each point, so a point's figures do not depend on the
+deck it shares: tests/test_unseen_batch.py runs the same fa_1 points in one deck and in decks of one
+point each, in reverse order, and finds them equal to the last digit. The side inputs stay tied to
+the rails, one side vector a deck: held by sources of their own (so that one deck could take every
+vector) they moved fa_1's delays by up to 0.17 ps (ngspice's step control sees the sources'
+branches), tied they give the figures recorded before this change.
+
+The second input edge: before, every run had two input edges (the input went back), the second only
+a settling check that the output comes back to the rail it started at; its figures were never read.
+It is now kept on a fixed few runs only, those at the first fixed point (SETTLE_CHECK_POINTS) under
+each side vector, both first edges: whether the output comes back is a property of the cell under
+that vector, not of the slew and load. Every other run has one input edge and stops 0.1 ns after
+the time the two-edge run gave its second edge; it must start at one rail and end at the other
+(within RAIL_FRACTION of VDD) and cross no output threshold a second time; else it is refused as
+undecided, never read. Up to the end of its first edge a one-edge run is the two-edge run (the same
+source, step and circuit), so its figures are those the two-edge run gave.
+
+Time step: max(1 ps, the two-edge run's stop time / REF_STEPS), for one-edge runs too. REF_STEPS is
+kept: it acts, for the step is above its 1 ps floor at clkbuf_8's heavy loads (on the kit's grid 2 of
+its 5 fixed points, 2.4 and 3.0 ps at 0.58 and 0.65 pF; every other cell's fixed points sit at the
+floor), and defined so, no point's step moves.
+
+Measured (compare_cell with refined=True on the committed sample library, 2 workers, this machine):
+fa_1 141.2 s in 228 ngspice processes before, 64.0 s in 18 after; nand2_1 6.7 s in 60, 2.4 s in 3.
+The time left is the transient runs themselves (1 ps step, the settle times above). At the
+recorded points (tests/cases/unseen_reference_points.json) and at those two cells' 348 gate points
+no reference value moved by more than 0.25 % of its bound.
+
+rejudge looks the gate's points up again in another (the written) Liberty file, keeping their
+reference values: the written library is judged as written, not its candidate.
 """
 from __future__ import annotations
 
+import dataclasses
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import libread, limits, spice
+from .. import libread, limits, pool, spice
 from ..libread import TABLE_TYPES
 from . import REFERENCE_DECKS, CheckError, GateFailed, existing_file
 from .interp import bilinear
@@ -46,16 +84,23 @@ POINTS = (
 POWER_PORTS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 MEASURES = ("v_out_start", "v_out_between", "v_out_stop", "t_in_1", "t_in_2", "t_out_1", "t_out_2",
             "t_lo_1", "t_hi_1", "t_lo_2", "t_hi_2")
+# the measures of the second input edge: failed (no crossing, past the stop) in a one-edge run
+SECOND_EDGE = ("v_out_stop", "t_in_2", "t_out_2", "t_lo_2", "t_hi_2")
 RAIL_FRACTION = 0.02      # an output counts as settled within 2 % of VDD of its rail
 # Time the output is given to settle after each input ramp ends: floor + a share of the ramp + a
 # time per pF of load (an RC of 10 kohm four times over is 40 ns/pF). A run that has not settled
-# within 2 % of a rail by the next edge or the end is refused as undecided (edges_from_measures),
-# never read. Each was 2 ns, 3 ramps and 60 ns/pF before fa_1 and mux2i_4 came in, whose runs
-# took 2 s each at that length.
+# within 2 % of a rail by the next edge or the end is refused as undecided (edges_from_measures,
+# first_edge_from_measures), never read. Each was 2 ns, 3 ramps and 60 ns/pF before fa_1 and
+# mux2i_4 came in, whose runs took 2 s each at that length.
 SETTLE_FLOOR_NS = 0.5
 SETTLE_PER_RAMP = 1.0
 SETTLE_NS_PER_PF = 40.0
-REF_STEPS = 20000         # the reference run's time step is its stop time / REF_STEPS (at least 1 ps)
+REF_STEPS = 20000         # time step: the two-edge run's stop time / REF_STEPS, at least MIN_STEP_NS
+MIN_STEP_NS = 0.001
+T_RISE_NS = 0.2           # the first input edge starts here
+STOP_AFTER_NS = 0.1       # a run stops this long after its last settle time
+POINTS_PER_DECK = 28      # transient runs (points) of one ngspice process, at most
+SETTLE_CHECK_POINTS = (0,)  # indices into POINTS whose runs keep the second input edge
 
 
 # --- library figures ------------------------------------------------------------------------
@@ -232,7 +277,7 @@ def sensitize(function: str, inputs: list, related: str) -> tuple[dict, str]:
     raise CheckError(f"no input values make {function!r} follow {related}")
 
 
-# --- the reference run ------------------------------------------------------------------------
+# --- the reference runs -----------------------------------------------------------------------
 
 def subckt_ports(netlist: Path, subckt: str) -> list:
     m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", Path(netlist).read_text(), re.M | re.I)
@@ -243,72 +288,238 @@ def subckt_ports(netlist: Path, subckt: str) -> list:
 
 @dataclass(frozen=True)
 class ArcRun:
-    """One reference run: the measured delays and transitions (s) by table type."""
+    """One reference (slew, load, side vector): the measured delays and transitions (s) by table type."""
     slew_s: float
     load_F: float
     values: dict            # table type -> seconds
     sense: str              # the unateness the run shows
 
 
-def reference_run(netlist, subckt: str, related: str, out_pin: str, side: dict, slew_s: float, load_F: float,
-                  fig: LibFigures, run_dir, kit=None, deck_path=REF_DECK, open_pins=()) -> ArcRun:
-    """Run the reference deck for one arc at one point, once with the input rising first and once
-    falling first (first_edges); open_pins: the cell's other outputs, left open."""
+@dataclass(frozen=True)
+class RunRequest:
+    """One reference (slew, load, side vector) of an arc, run twice: the input rising first and
+    falling first. second_edge: the runs carry the input's way back (the settling check)."""
+    related: str
+    out_pin: str
+    side: tuple                 # ((pin, 0 or 1), ...)
+    slew_s: float
+    load_F: float
+    open_pins: tuple = ()       # the cell's other outputs, left open
+    second_edge: bool = True
+
+    @property
+    def wiring(self) -> tuple:
+        """What a deck's circuit holds fixed: the arc's pins, the open outputs, the side vector."""
+        return (self.related, self.out_pin, self.open_pins, self.side)
+
+    def where(self, subckt: str) -> str:
+        return (f"reference run of {subckt} {self.related}->{self.out_pin} under {_vtext(dict(self.side))} at slew "
+                f"{self.slew_s * 1e12:.2f} ps, load {self.load_F * 1e15:.3f} fF")
+
+
+def run_times(ramp_ns: float, load_pF: float, second_edge: bool) -> dict:
+    """Times (ns) of one run: the first edge at T_RISE_NS, read settled at t_settled; the second
+    (the way back) at t_back, read settled at t_end; the run stops STOP_AFTER_NS after the last
+    settle time it reads. The step is the two-edge run's stop time / REF_STEPS, at least
+    MIN_STEP_NS, in both kinds of run."""
+    settle = SETTLE_FLOOR_NS + SETTLE_PER_RAMP * ramp_ns + SETTLE_NS_PER_PF * load_pF
+    t_back = T_RISE_NS + ramp_ns + settle
+    t_end = t_back + ramp_ns + settle
+    step = max(MIN_STEP_NS, (t_end + STOP_AFTER_NS) / REF_STEPS)
+    if second_edge:
+        return {"t_settled": t_back, "t_back": t_back, "t_end": t_end, "t_stop": t_end + STOP_AFTER_NS, "step": step}
+    # one edge: the way back lies past the stop (at t_end), so v_out_stop and the second
+    # crossings fail; up to t_settled the run is the two-edge one
+    return {"t_settled": t_back, "t_back": t_end, "t_end": t_end, "t_stop": t_back + STOP_AFTER_NS, "step": step}
+
+
+def _g(x: float) -> str:
+    return f"{x:.9g}"
+
+
+def point_lines(label: str, ramp_ns: float, load_pF: float, v_first: float, v_second: float, times: dict,
+                levels: tuple) -> str:
+    """The .control lines of one run of the reference deck: marker, parameters, run, measures."""
+    v_in, v_out, v_lo, v_hi = levels
+    lines = [f'echo "@@POINT {label}"',
+             f"alterparam ramp_ns={_g(ramp_ns)}",
+             f"alterparam load_pF={_g(load_pF)}",
+             f"alterparam v_first={v_first:g}",
+             f"alterparam v_second={v_second:g}",
+             f"alterparam t_back_ns={_g(times['t_back'])}",
+             "reset",
+              f"tran {times['step']:.6g}n {_g(times['t_stop'])}n 0 {times['step']:.6g}n",
+              f"meas tran v_out_start find v(out) at={_g(T_RISE_NS)}n",
+              f"meas tran v_out_between find v(out) at={_g(times['t_settled'])}n",
+              f"meas tran v_out_stop find v(out) at={_g(times['t_end'])}n",
+              f"meas tran t_in_1 when v(in)={_g(v_in)} cross=1",
+              f"meas tran t_in_2 when v(in)={_g(v_in)} cross=2",
+              f"meas tran t_out_1 when v(out)={_g(v_out)} cross=1",
+              f"meas tran t_out_2 when v(out)={_g(v_out)} cross=2",
+              f"meas tran t_lo_1 when v(out)={_g(v_lo)} cross=1",
+              f"meas tran t_hi_1 when v(out)={_g(v_hi)} cross=1",
+              f"meas tran t_lo_2 when v(out)={_g(v_lo)} cross=2",
+              f"meas tran t_hi_2 when v(out)={_g(v_hi)} cross=2",
+              "destroy all"]
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class _Deck:
+    name: str
+    requests: tuple             # indices into the requests
+    cost: float                 # time steps of its runs
+
+
+def split_decks(requests: list, workers: int, tag: str = "ref", steps=None) -> list:
+    """The decks of `requests`: one wiring (arc pins, open outputs, side vector) a deck, at most
+    POINTS_PER_DECK runs (two a request) a deck in the requests' order, and a wiring's decks split
+    further (the one with most requests a deck first) until there are `workers` decks or one
+    request a deck. steps(request): its runs' time steps, the deck's cost."""
+    if workers < 1:
+        raise CheckError(f"workers={workers}")
+    groups: dict = {}
+    for i, r in enumerate(requests):
+        groups.setdefault(r.wiring, []).append(i)
+    per = max(1, POINTS_PER_DECK // 2)
+    count = {w: math.ceil(len(ix) / per) for w, ix in groups.items()}
+    while sum(count.values()) < workers:
+        w = max(groups, key=lambda w: len(groups[w]) / count[w])     # the first such wiring on a tie
+        if len(groups[w]) <= count[w]:
+            break
+        count[w] += 1
+    decks = []
+    for w, ix in groups.items():
+        k = count[w]
+        size, extra = divmod(len(ix), k)
+        at = 0
+        for n in range(k):
+            part = ix[at:at + size + (1 if n < extra else 0)]
+            at += len(part)
+            vec = "".join(str(v) for _, v in w[3]) or "x"
+            decks.append(_Deck(f"{tag}_{w[0]}_{w[1]}_{vec}_{n}", tuple(part),
+                               float(sum(steps(requests[i]) for i in part)) if steps else 0.0))
+    return decks
+
+
+def reference_runs(netlist, subckt: str, requests, fig: LibFigures, run_dir, kit=None, deck_path=REF_DECK,
+                   workers: int = 1, tag: str = "ref") -> list[ArcRun]:
+    """ArcRuns of `requests` (RunRequest), in their order: each request's two runs (input rising
+    first, falling first) from the reference deck, many runs to an ngspice process (split_decks),
+    each deck in its own folder run_dir/<deck name>, on `workers` threads (pohit.pool.run_jobs).
+    CheckError when a deck cannot run or a run cannot be read (not settled, a measure failed or
+    missing, a second crossing on one edge, both runs giving the same first output edge)."""
     from ..kit import load_kit
     kit = kit or load_kit()
+    requests = list(requests)
     netlist = existing_file(netlist, "extracted netlist")
     template = existing_file(deck_path, "reference deck").read_text()
     vdd = kit.conditions.vdd
     if fig.vdd is not None and abs(fig.vdd - vdd) > 1e-9:
         raise CheckError(f"library nom_voltage {fig.vdd} V is not the kit corner's {vdd} V")
-    nodes = []
-    for p in subckt_ports(netlist, subckt):
-        if p == related:
-            nodes.append("in")
-        elif p == out_pin:
-            nodes.append("out")
-        elif p in side:
-            nodes.append("vdd" if side[p] else "0")
-        elif p in POWER_PORTS:
-            nodes.append(POWER_PORTS[p])
-        elif p in open_pins:
-            nodes.append(f"open_{p.lower()}")        # another output of the cell, left open
-        else:
-            raise CheckError(f"{subckt}: port {p} is neither an arc pin, a side input, another output nor a supply")
-    ramp_ns = ramp_s(slew_s, fig) * 1e9
-    load_pF = load_F * 1e12
-    settle_ns = SETTLE_FLOOR_NS + SETTLE_PER_RAMP * ramp_ns + SETTLE_NS_PER_PF * load_pF
-    t_rise = 0.2
-    t_fall = t_rise + ramp_ns + settle_ns
-    t_end = t_fall + ramp_ns + settle_ns
-    t_stop = t_end + 0.1
-    step_ns = max(0.001, t_stop / REF_STEPS)
-    runs = []
-    for first, second in ((0.0, vdd), (vdd, 0.0)):
-        deck = spice.render(template, models="\n".join(kit.model_lines("short")), netlist=str(netlist.resolve()),
-                            dut_nodes=" ".join(nodes), subckt=subckt, vdd=f"{vdd:g}",
-                            temp_C=f"{kit.conditions.temperature:g}", ramp_ns=f"{ramp_ns:.9g}",
-                            load_pF=f"{load_pF:.9g}", t_rise_ns=f"{t_rise:.9g}", t_fall_ns=f"{t_fall:.9g}",
-                            t_end_ns=f"{t_end:.9g}", t_stop_ns=f"{t_stop:.9g}", step_ns=f"{step_ns:.6g}",
-                            v_first=f"{first:g}", v_second=f"{second:g}",
-                            v_in_mid=f"{vdd * fig.input_pct / 100:.9g}", v_out_mid=f"{vdd * fig.output_pct / 100:.9g}",
-                            v_lo=f"{vdd * fig.slew_lo_pct / 100:.9g}", v_hi=f"{vdd * fig.slew_hi_pct / 100:.9g}")
-        name = "unseen_ref" if first == 0.0 else "unseen_ref_falling_first"
+    if not requests:
+        return []
+    ports = subckt_ports(netlist, subckt)
+    levels = (vdd * fig.input_pct / 100, vdd * fig.output_pct / 100, vdd * fig.slew_lo_pct / 100,
+              vdd * fig.slew_hi_pct / 100)
+    models = "\n".join(kit.model_lines("short"))
+
+    def ramp_load(r):
+        return ramp_s(r.slew_s, fig) * 1e9, r.load_F * 1e12
+
+    def steps(r):
+        t = run_times(*ramp_load(r), r.second_edge)
+        return 2 * t["t_stop"] / t["step"]
+
+    def render(deck: _Deck) -> str:
+        first = requests[deck.requests[0]]
+        side = dict(first.side)
+        nodes = []
+        for p in ports:
+            if p == first.related:
+                nodes.append("in")
+            elif p == first.out_pin:
+                nodes.append("out")
+            elif p in side:
+                nodes.append("vdd" if side[p] else "0")
+            elif p in POWER_PORTS:
+                nodes.append(POWER_PORTS[p])
+            elif p in first.open_pins:
+                nodes.append(f"open_{p.lower()}")        # another output of the cell, left open
+            else:
+                raise CheckError(f"{subckt}: port {p} is neither an arc pin, a side input, another output nor a supply")
+        missing = [p for p in list(side) + [first.related, first.out_pin] if p not in ports]
+        if missing:
+            raise CheckError(f"{subckt}: no port {', '.join(missing)} in {netlist}")
+        blocks = []
+        for i in deck.requests:
+            r = requests[i]
+            ramp_ns, load_pF = ramp_load(r)
+            times = run_times(ramp_ns, load_pF, r.second_edge)
+            for label, first_v, second_v in ((f"r{i}_up", 0.0, vdd), (f"r{i}_down", vdd, 0.0)):
+                blocks.append(point_lines(label, ramp_ns, load_pF, first_v, second_v, times, levels))
         try:
-            runs.append(spice.run_deck(deck, run_dir, name, expect=MEASURES).only())
+            return spice.render(
+                template, models=models, netlist=str(netlist.resolve()), dut_nodes=" ".join(nodes), subckt=subckt,
+                vdd=f"{vdd:g}", temp_C=f"{kit.conditions.temperature:g}", t_rise_ns=_g(T_RISE_NS),
+                points="\n".join(blocks))
         except spice.SpiceError as e:
-            raise CheckError(f"reference run of {subckt} {related}->{out_pin}: {e}") from None
-    return ArcRun(slew_s=slew_s, load_F=load_F, values=first_edges(runs[0], runs[1], vdd, fig),
-                  sense=_sense(runs[0], vdd))
+            raise CheckError(f"reference deck {deck_path}: {e}") from None
+
+    def run(deck: _Deck) -> dict:
+        text = render(deck)
+        first = requests[deck.requests[0]]
+        try:
+            got = dict(spice.run_deck(text, Path(run_dir) / deck.name, "unseen_ref", expect=MEASURES,
+                                      allow_failed=SECOND_EDGE).points)
+        except spice.SpiceError as e:
+            raise CheckError(f"reference run of {subckt} {first.related}->{first.out_pin}: {e}") from None
+        for i in deck.requests:
+            for label in (f"r{i}_up", f"r{i}_down"):
+                if label not in got:
+                    raise CheckError(f"{requests[i].where(subckt)}: point {label} printed nothing "
+                                     f"(deck {Path(run_dir) / deck.name})")
+        return got
+
+    decks = split_decks(requests, workers, tag, steps)
+    got: dict = {}
+    for part in pool.run_jobs(decks, workers, run, cost=lambda d: d.cost, error=CheckError):
+        got.update(part)
+    out = []
+    for i, r in enumerate(requests):
+        up, down = got[f"r{i}_up"], got[f"r{i}_down"]
+        try:
+            values = first_edges(up, down, vdd, fig, second_edge=r.second_edge)
+            sense = _sense(up, vdd)
+        except CheckError as e:
+            raise CheckError(f"{r.where(subckt)}: {e}") from None
+        out.append(ArcRun(slew_s=r.slew_s, load_F=r.load_F, values=values, sense=sense))
+    return out
 
 
-def first_edges(m_rising: dict, m_falling: dict, vdd: float, fig: LibFigures) -> dict:
+def reference_run(netlist, subckt: str, related: str, out_pin: str, side: dict, slew_s: float, load_F: float,
+                  fig: LibFigures, run_dir, kit=None, deck_path=REF_DECK, open_pins=()) -> ArcRun:
+    """One reference (slew, load, side vector) of an arc, its two runs (input rising first and
+    falling first) with the second input edge (the settling check), in one ngspice process;
+    open_pins: the cell's other outputs, left open."""
+    req = RunRequest(related, out_pin, tuple(side.items()), slew_s, load_F, tuple(open_pins), True)
+    return reference_runs(netlist, subckt, [req], fig, run_dir, kit=kit, deck_path=deck_path)[0]
+
+
+def first_edges(m_rising: dict, m_falling: dict, vdd: float, fig: LibFigures, second_edge: bool = True) -> dict:
     """Delays and transitions (s) by table type, each output edge from the run whose FIRST input
     edge gave it: the rising input from the run that starts low, the falling input from the run
     that starts high (each edge from the operating point). Each run must settle at its rails
-    (edges_from_measures) and the two must agree on the sense; CheckError otherwise."""
-    a = edges_from_measures(m_rising, vdd, fig)
-    b = edges_from_measures(m_falling, vdd, fig)
+    (edges_from_measures, or first_edge_from_measures for runs of one input edge) and the two must
+    agree on the sense; CheckError otherwise."""
+    read = edges_from_measures if second_edge else first_edge_from_measures
+    if second_edge:
+        for m in (m_rising, m_falling):
+            failed = [k for k in SECOND_EDGE if m.get(k) is None]
+            if failed:
+                raise CheckError(f"measure {', '.join(failed)} of the second input edge failed: undecided")
+    a = read(m_rising, vdd, fig)
+    b = read(m_falling, vdd, fig)
     first_a = "fall" if _rail(m_rising["v_out_start"], vdd) == 1 else "rise"
     first_b = "fall" if _rail(m_falling["v_out_start"], vdd) == 1 else "rise"
     if first_a == first_b:
@@ -338,8 +549,8 @@ def _sense(m: dict, vdd: float) -> str:
 
 
 def edges_from_measures(m: dict, vdd: float, fig: LibFigures) -> dict:
-    """Delays and transitions (s) by table type from the deck's crossing times; CheckError when
-    the output did not settle at a rail before, between and after the input edges."""
+    """Delays and transitions (s) by table type from a two-edge run's crossing times; CheckError
+    when the output did not settle at a rail before, between and after the input edges."""
     start, mid, stop = (_rail(m[k], vdd) for k in ("v_out_start", "v_out_between", "v_out_stop"))
     if start is None or mid is None or stop is None or start == mid or stop != start:
         raise CheckError(f"output not settled at the rails (start {m['v_out_start']:.4g} V, between "
@@ -350,6 +561,26 @@ def edges_from_measures(m: dict, vdd: float, fig: LibFigures) -> dict:
     tr1, tr2 = abs(m["t_hi_1"] - m["t_lo_1"]), abs(m["t_hi_2"] - m["t_lo_2"])
     return {f"cell_{first}": d1, f"{first}_transition": tr1 / fig.slew_derate,
             f"cell_{second}": d2, f"{second}_transition": tr2 / fig.slew_derate}
+
+
+def first_edge_from_measures(m: dict, vdd: float, fig: LibFigures) -> dict:
+    """Delay and transition (s) of a one-edge run's output edge, by table type; CheckError
+    (undecided) when the output did not start at a rail and end at the other (v_out_start,
+    v_out_between), when it crossed an output threshold a second time, or when the run shows a
+    second edge at all (v_out_stop or t_in_2 measured)."""
+    start, end = _rail(m["v_out_start"], vdd), _rail(m["v_out_between"], vdd)
+    if start is None or end is None or start == end:
+        raise CheckError(f"output not settled at the rails (start {m['v_out_start']:.4g} V, end "
+                         f"{m['v_out_between']:.4g} V): undecided")
+    again = [k for k in ("t_out_2", "t_lo_2", "t_hi_2") if m.get(k) is not None]
+    if again:
+        raise CheckError(f"output crossed a threshold a second time on one input edge ({', '.join(again)}): "
+                         f"undecided")
+    if m.get("v_out_stop") is not None or m.get("t_in_2") is not None:
+        raise CheckError("a one-edge run shows a second input edge: undecided")
+    first = "fall" if start == 1 else "rise"
+    return {f"cell_{first}": m["t_out_1"] - m["t_in_1"],
+            f"{first}_transition": abs(m["t_hi_1"] - m["t_lo_1"]) / fig.slew_derate}
 
 
 # --- points and judging -----------------------------------------------------------------------
@@ -474,27 +705,45 @@ def _vtext(v: dict) -> str:
     return " ".join(f"{k}={x}" for k, x in v.items()) or "(none)"
 
 
-def _pool(tasks: list, workers: int) -> list:
-    """Run the callables on `workers` threads (each drives one ngspice process at a time); results
-    in order; the first task's error (in task order) is raised after all have run."""
-    from concurrent.futures import ThreadPoolExecutor
-    if workers <= 1:
-        return [t() for t in tasks]
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        futs = [ex.submit(t) for t in tasks]
-    out = []
-    for f in futs:
-        out.append(f.result())
-    return out
+@dataclass
+class _Group:
+    """One timing group as compare_arc plans it: its written tables, points and side vectors."""
+    cell: str
+    out_pin: str
+    related: str
+    sense: str
+    fig: LibFigures
+    tables: dict
+    pts: list               # [(index_1 value, index_2 value)]
+    mine: list              # the side vectors of the sense
+    others: list            # the cell's other outputs
+
+    def requests(self) -> list:
+        n_fixed = len(POINTS)
+        return [RunRequest(self.related, self.out_pin, tuple(v.items()), x1 * self.fig.time_s, x2 * self.fig.cap_F,
+                           tuple(self.others), second_edge=(k < n_fixed and k in SETTLE_CHECK_POINTS))
+                for k, (x1, x2) in enumerate(self.pts) for v in self.mine]
+
+    def points(self, runs: list) -> list:
+        """UnseenPoints from the runs of requests(), in its order."""
+        fig, n = self.fig, len(self.mine)
+        arc = f"{self.related}->{self.out_pin}"
+        out = []
+        for k, (x1, x2) in enumerate(self.pts):
+            mine_runs = runs[k * n:(k + 1) * n]
+            for v, run in zip(self.mine, mine_runs):
+                if run.sense != self.sense:
+                    raise GateFailed(f"{self.cell} {arc}: the reference run under {_vtext(v)} is {run.sense}, "
+                                     f"the function gives {self.sense}")
+            for t in TABLE_TYPES:
+                m = max(range(n), key=lambda i: mine_runs[i].values[t])
+                model = bilinear(self.tables[t], x1, x2) * fig.time_s
+                out.append(UnseenPoint(self.cell, arc, t, x1 * fig.time_s, x2 * fig.cap_F, model,
+                                       mine_runs[m].values[t], self.sense, _vtext(self.mine[m])))
+        return out
 
 
-def compare_arc(liberty_path, cell: str, out_pin: str, related: str, netlist, run_dir, kit=None,
-                deck_path=REF_DECK, sense: str | None = None, kit_axes=None, workers: int = 1) -> list[UnseenPoint]:
-    """UnseenPoints of one timing group (related -> out_pin, of `sense` when the pin has two): its
-    written tables at the fixed points (and, with kit_axes = (kit index_1, kit index_2), at the
-    middle of every refined interval) against the worst, per table type, of reference runs under
-    every side vector of the group's sense that the function gives. The written senses of the pin
-    must be the function's; each run must show its vector's sense."""
+def _plan(liberty_path, cell: str, out_pin: str, related: str, sense: str | None, kit_axes) -> _Group:
     liberty_path = existing_file(liberty_path, "written Liberty")
     fig = library_figures(liberty_path)
     try:
@@ -526,27 +775,30 @@ def compare_arc(liberty_path, cell: str, out_pin: str, related: str, netlist, ru
         pts += refined_points(grid.index_1, grid.index_2, *kit_axes)
     mine = [v for v, s in vectors if s == sense]
     others = [p.name for p in group.sub("pin") if p.attrs.get("direction") == "output" and p.name != out_pin]
-    tag = f"{related}_{out_pin}_{sense[:3]}"
-    tasks = []
-    for k, (x1, x2) in enumerate(pts):
-        for m, v in enumerate(mine):
-            tasks.append(lambda x1=x1, x2=x2, v=v, k=k, m=m: reference_run(
-                netlist, cell, related, out_pin, v, x1 * fig.time_s, x2 * fig.cap_F, fig,
-                Path(run_dir) / f"{tag}_p{k}_v{m}", kit=kit, deck_path=deck_path, open_pins=others))
-    runs = _pool(tasks, workers)
-    out = []
-    for k, (x1, x2) in enumerate(pts):
-        mine_runs = runs[k * len(mine):(k + 1) * len(mine)]
-        for v, run in zip(mine, mine_runs):
-            if run.sense != sense:
-                raise GateFailed(f"{cell} {related}->{out_pin}: the reference run under {_vtext(v)} is {run.sense}, "
-                                 f"the function gives {sense}")
-        for t in TABLE_TYPES:
-            m = max(range(len(mine)), key=lambda i: mine_runs[i].values[t])
-            model = bilinear(tables[t], x1, x2) * fig.time_s
-            out.append(UnseenPoint(cell, f"{related}->{out_pin}", t, x1 * fig.time_s, x2 * fig.cap_F, model,
-                                   mine_runs[m].values[t], sense, _vtext(mine[m])))
+    return _Group(cell, out_pin, related, sense, fig, tables, pts, mine, others)
+
+
+def _compare(liberty_path, groups: list, netlist, run_dir, kit, deck_path, workers: int, tag: str) -> list:
+    """Every group's points, their runs together (reference_runs), in the groups' order."""
+    reqs = [g.requests() for g in groups]
+    runs = reference_runs(netlist, groups[0].cell, [r for rs in reqs for r in rs], groups[0].fig, run_dir, kit=kit,
+                          deck_path=deck_path, workers=workers, tag=tag)
+    out, at = [], 0
+    for g, rs in zip(groups, reqs):
+        out += g.points(runs[at:at + len(rs)])
+        at += len(rs)
     return out
+
+
+def compare_arc(liberty_path, cell: str, out_pin: str, related: str, netlist, run_dir, kit=None,
+                deck_path=REF_DECK, sense: str | None = None, kit_axes=None, workers: int = 1) -> list[UnseenPoint]:
+    """UnseenPoints of one timing group (related -> out_pin, of `sense` when the pin has two): its
+    written tables at the fixed points (and, with kit_axes = (kit index_1, kit index_2), at the
+    middle of every refined interval) against the worst, per table type, of reference runs under
+    every side vector of the group's sense that the function gives. The written senses of the pin
+    must be the function's; each run must show its vector's sense."""
+    g = _plan(liberty_path, cell, out_pin, related, sense, kit_axes)
+    return _compare(liberty_path, [g], netlist, run_dir, kit, deck_path, workers, f"ref_{g.sense[:3]}")
 
 
 def kit_axes_of(kit, cell: str, out_pin: str, related: str):
@@ -561,18 +813,52 @@ def kit_axes_of(kit, cell: str, out_pin: str, related: str):
 def compare_cell(liberty_path, cell: str, netlist, run_dir, kit=None, deck_path=REF_DECK,
                  refined: bool = False, workers: int = 1) -> list[UnseenPoint]:
     """UnseenPoints of every timing group of `cell` in the written library (refined=True: also at
-    the middle of every refined interval against the kit's grid, which needs `kit`)."""
+    the middle of every refined interval against the kit's grid, which needs `kit`); the runs of
+    all its groups share their ngspice processes (reference_runs)."""
     group = libread.read_cell(existing_file(liberty_path, "written Liberty"), cell)
-    pts = []
+    plans = []
     for pin in group.sub("pin"):
         for t in pin.sub("timing"):
             rel = t.attrs.get("related_pin", "")
             axes = kit_axes_of(kit, cell, pin.name, rel) if refined else None
-            pts += compare_arc(liberty_path, cell, pin.name, rel, netlist, run_dir, kit=kit, deck_path=deck_path,
-                               sense=t.attrs.get("timing_sense", ""), kit_axes=axes, workers=workers)
-    if not pts:
+            plans.append(_plan(liberty_path, cell, pin.name, rel, t.attrs.get("timing_sense", ""), axes))
+    if not plans:
         raise CheckError(f"{cell}: no timing arc in the written library")
-    return pts
+    return _compare(liberty_path, plans, netlist, run_dir, kit, deck_path, workers, "ref")
+
+
+def rejudge(liberty_path, points, candidate=None) -> list[UnseenPoint]:
+    """The gate's points with their model looked up again (bilinear, pohit.checks.interp) in the
+    Liberty file at liberty_path (the library as written): the same cell, arc, timing_sense, table
+    type, slew and load; each point's reference value is kept (no ngspice run). candidate: the
+    library the points were judged on; its units and thresholds must then be the written file's.
+    CheckError when the file lacks a point's cell, timing group or table, or cannot be read."""
+    liberty_path = existing_file(liberty_path, "written Liberty")
+    fig = library_figures(liberty_path)
+    if candidate is not None:
+        cf = library_figures(candidate)
+        if dataclasses.replace(cf, name=fig.name) != fig:
+            raise CheckError(f"{liberty_path}: units or thresholds differ from the candidate {candidate}'s: "
+                             f"the reference runs do not apply to it")
+    cells: dict = {}
+    out = []
+    for p in points:
+        where = f"{liberty_path}: {p.cell} {p.arc}{' ' + p.sense if p.sense else ''} {p.table}"
+        pins = p.arc.split("->")
+        if len(pins) != 2 or not all(pins):
+            raise CheckError(f"{where}: the arc is not related->out")
+        related, out_pin = pins
+        try:
+            if p.cell not in cells:
+                cells[p.cell] = libread.read_cell(liberty_path, p.cell)
+            tables = libread.arc_tables(cells[p.cell], out_pin, related, p.sense or None)
+        except libread.LibertyParseError as e:
+            raise CheckError(f"{where}: {e}") from None
+        if p.table not in tables:
+            raise CheckError(f"{where}: no such table in the written library")
+        model = bilinear(tables[p.table], p.slew_s / fig.time_s, p.load_F / fig.cap_F) * fig.time_s
+        out.append(dataclasses.replace(p, model_s=model))
+    return out
 
 
 def check(liberty_path, cells, run_dir, kit=None, netlists: dict | None = None, deck_path=REF_DECK,

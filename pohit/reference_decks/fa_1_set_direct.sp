@@ -58,19 +58,23 @@ xf4 {{out_pin}} 0 ldcin 0 0 pwr pwr f4c f4s sky130_fd_sc_hd__fa_1
 bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
 vmeter hitnode {{out_pin}} 0
 
+* Simulated time 1.4 ns (2 ns before 2026-12-18): the widest pulse of the six cells' playback ends
+* by 0.8 ns, and W is the same to every printed digit as with 2 ns (measured on a2bb2oi_1 Y=1 and
+* nor3_2 Y=1 at their Qmax, and inv_1 at 120 and 200 fC); the slowest recovery, nor3_2 Y=1 at its
+* Qmax, is at 1.767 V by 1.39 ns, within the reader's 10 % of VDD.
 .control
 foreach qv {{charges_fC}}
   alterparam qf = $qv
   reset
   echo "@@POINT $qv"
-  tran 0.5p 2n 0 0.5p
+  tran 0.5p 1.4n 0 0.5p
   meas tran tc1 when v({{out_pin}})=0.9 cross=1
   meas tran tc2 when v({{out_pin}})=0.9 cross=2
   meas tran tc3 when v({{out_pin}})=0.9 cross=3
   meas tran vhi max v({{out_pin}})
   meas tran vlo min v({{out_pin}})
-  meas tran vlast find v({{out_pin}}) at=1.99n
-  meas tran qin integ i(vmeter) from=0 to=2n
+  meas tran vlast find v({{out_pin}}) at=1.39n
+  meas tran qin integ i(vmeter) from=0 to=1.4n
 end
 quit
 .endc

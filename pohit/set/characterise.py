@@ -35,6 +35,7 @@ from .model import SqrtModel, fit_model, model_points, onset_charge
 from .ppulse import PpulseError, PpulseTable, ppulse_table, quadratic_report
 from .sample import qmax_for, sample_charges
 from .strike import StrikeSetup, round_charge, run_charges
+from ..runtime import CHOSEN_VECTOR
 
 LOAD_PIN = "A"
 FIT_DEGREES = tuple(range(limits.FIT_DEGREE_MIN, limits.FIT_DEGREE_MAX + 1))
@@ -161,7 +162,8 @@ class StateResult:
     vector: dict
     qcrit_fC: float
     qcrit_fine_fC: float
-    qcrit_by_vector: list                 # [(vector text, qcrit_fC)] over every vector of the state
+    qcrit_by_vector: list                 # [(vector text, qcrit_fC or None, above_fC or None)] over
+                                          # every vector of the state (VectorChoice.table)
     qmax_fC: float
     area_um2: float
     area_cm2: float
@@ -181,7 +183,7 @@ class StateResult:
     times_s: dict = field(default_factory=dict)
     model_error: str | None = None        # why no written model could be made, if so
     node_devices: tuple = ()              # every transistor on the struck node: (name, n/p, um2, off?)
-    coarse_other_vectors: int = 0         # coarse-bisection runs of the state's other vectors
+    coarse_other_vectors: int = 0         # strike runs of the search at the other vectors (VectorChoice.other_runs)
 
     @property
     def load_pin(self) -> str:
@@ -204,15 +206,22 @@ class StateResult:
 
     @property
     def qcrit_spread_fC(self) -> float:
-        """Greatest less least Qcrit over the state's vectors (coarse bisections), fC."""
-        qs = [q for _, q in self.qcrit_by_vector]
-        return round_charge(max(qs) - min(qs))      # read on the charge grid, as qcrit_agrees reads a gap
+        """Greatest less least Qcrit over the state's vectors, fC: over the bisected vectors and the
+        charges the others are known to lie above, so a lower bound of the spread when any vector
+        was not bisected (qcrit_spread_is_lower_bound)."""
+        qs = [q for _, q, _ in self.qcrit_by_vector if q is not None]
+        ups = [a for _, _, a in self.qcrit_by_vector if a is not None]
+        return round_charge(max(qs + ups) - min(qs))   # read on the charge grid, as qcrit_agrees reads a gap
+
+    @property
+    def qcrit_spread_is_lower_bound(self) -> bool:
+        return any(a is not None for _, _, a in self.qcrit_by_vector)
 
     @property
     def transients(self) -> dict:
         """Transient runs of each kind for this state: the coarse bisection of the chosen vector and,
         apart, those of its other vectors; outside_the_two_checks counts the chosen vector's."""
-        out = {"coarse_bisection": self.bisect_coarse.count, "coarse_bisection_other_vectors": self.coarse_other_vectors,
+        out = {"coarse_bisection": self.bisect_coarse.count, "other_vectors_search": self.coarse_other_vectors,
                "samples": len(self.samples) - 1,
                "fine_bisection_check": self.bisect_fine.count,
                "playback": None if self.playback is None else
@@ -318,7 +327,7 @@ def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: di
     res = StateResult(
         cell=setup.cell, pin=out_pin, state=state, vector=dict(vector), qcrit_fC=qcrit,
         qcrit_fine_fC=fine.qcrit_fC,
-        qcrit_by_vector=list(qcrit_by_vector or [(vector_text(vector), qcrit)]),
+        qcrit_by_vector=list(qcrit_by_vector or [(vector_text(vector), qcrit, None)]),
         qmax_fC=qmax, area_um2=area.area_um2, area_cm2=area.area_cm2, off_devices=area.off_devices,
         samples=samples, fits=fits, model=model, quadratic=quad, ppulse=table,
         ppulse_error=err, identity_residual=None if table is None else table.residual,
@@ -359,77 +368,118 @@ class CellResult:
 
 
 def deal(jobs: list, workers: int, fn) -> list:
-    """fn(job) for every job on `workers` threads, each thread driving one ngspice process at a
-    time; the jobs are dealt to the threads round-robin in a fixed order and the results come
-    back in the jobs' order. Every job has its own run folder, so no two threads share one. A job
-    that raises does not stop the others; when all have ended, the error of the first job in the
-    jobs' order that raised is raised here."""
-    if workers < 1:
-        raise SetError(f"workers={workers}")
-    shares = [list(range(k, len(jobs), workers)) for k in range(workers)]
-    out: list = [None] * len(jobs)
-    errors: dict = {}
+    """fn(job) for every job on `workers` threads (pohit.pool.run_jobs), each thread driving one
+    ngspice process at a time; each thread takes the next job in the jobs' order when its last one
+    has ended, and the results come back in the jobs' order. Every job has its own run folder, so
+    no two threads share one. A job that raises does not stop the others; when all have ended, the
+    error of the first job in the jobs' order that raised is raised here. workers < 1: SetError."""
+    from ..pool import run_jobs
+    return run_jobs(jobs, workers, fn, error=SetError)
 
-    def work(k):
-        for i in shares[k]:
-            try:
-                out[i] = fn(jobs[i])
-            except BaseException as e:      # kept, raised below in the jobs' order
-                errors[i] = e
 
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        futures = [ex.submit(work, k) for k in range(workers)]
-    for f in futures:
-        f.result()
-    if errors:
-        raise errors[min(errors)]
-    return out
+@dataclass(frozen=True)
+class VectorEntry:
+    """One input vector of a state in the search for its least Qcrit (the specification, 3.4):
+    either bisected (`bisect`, its coarse Qcrit) or, when a single strike at the least Qcrit
+    found so far gave no pulse under it, known to lie above that charge (`above_fC`)."""
+    vector: dict
+    bisect: BisectResult | None
+    above_fC: float | None = None
+    probe_runs: int = 0               # strike runs at the current least (0 or 1)
+
+    @property
+    def qcrit_fC(self) -> float | None:
+        return None if self.bisect is None else self.bisect.qcrit_fC
+
+    @property
+    def runs(self) -> int:
+        return self.probe_runs + (0 if self.bisect is None else self.bisect.count)
+
+    def row(self) -> tuple:
+        """(vector text, Qcrit fC or None, 'above' charge fC or None)."""
+        return (vector_text(self.vector), self.qcrit_fC, self.above_fC)
+
+
+def search_least(vectors: list, bisect_vector, probe_vector) -> list[VectorEntry]:
+    """The least Qcrit over `vectors` (in enumeration order) without bisecting every vector.
+
+    The first vector is bisected (bisect_vector(i) -> BisectResult). Each later vector is struck
+    once at the least Qcrit found so far, Q* (probe_vector(i, Q*) -> crossed?). No pulse there
+    means its Qcrit lies above Q*, so it cannot be the least: it is reported as "above Q*" and not
+    bisected. A pulse means its Qcrit is at most Q*: it is bisected as every vector was before,
+    and least_qcrit picks among the bisected ones (ties keep the first in enumeration order).
+    Under a crossing that rises with the charge, the least and its vector are those of bisecting
+    every vector: a vector left above Q* would have bisected to a charge above Q* and never been
+    chosen (tests/test_set_least_search.py checks this on every state of the six cells from the
+    recorded per-vector results)."""
+    if not vectors:
+        raise SetError("no vector to search")
+    entries = [VectorEntry(vectors[0], bisect_vector(0))]
+    for i in range(1, len(vectors)):
+        q_star = least_qcrit([(e.vector, e.bisect) for e in entries if e.bisect is not None])[1].qcrit_fC
+        if probe_vector(i, q_star):
+            entries.append(VectorEntry(vectors[i], bisect_vector(i), probe_runs=1))
+        else:
+            entries.append(VectorEntry(vectors[i], None, above_fC=q_star, probe_runs=1))
+    return entries
 
 
 @dataclass
 class VectorChoice:
-    """One output state's coarse bisections over its vectors and the least (section 3.4)."""
+    """One output state's search over its vectors (search_least) and the least (section 3.4)."""
     pin: str
     state: int
-    entries: list                     # [(vector, BisectResult)] in enumeration order
+    entries: list                     # [VectorEntry] in enumeration order
     vector: dict                      # the vector of least Qcrit
     coarse: BisectResult              # its bisection
-    seconds: float                    # summed wall time of the state's coarse bisections
+    seconds: float                    # summed wall time of the state's search
 
     @property
     def table(self) -> list:
-        return [(vector_text(v), r.qcrit_fC) for v, r in self.entries]
+        """[(vector text, Qcrit fC or None, above fC or None)] in enumeration order."""
+        return [e.row() for e in self.entries]
 
     @property
     def other_runs(self) -> int:
-        return sum(r.count for _, r in self.entries) - self.coarse.count
+        """Strike runs of the search outside the chosen vector's bisection."""
+        return sum(e.runs for e in self.entries) - self.coarse.count
 
 
 def coarse_over_vectors(kit: Kit, pins: CellPins, extracted: Extracted, run_root: Path, workers: int = 1,
                         which=None) -> list[VectorChoice]:
-    """The coarse bisection of every input vector of every (output, state) in `which` (default:
-    every output in both states), on `workers` threads, and per state the least (least_qcrit)."""
+    """The least Qcrit of every (output, state) in `which` (default: every output in both states)
+    by search_least over its input vectors; the states on `workers` threads, each state's search
+    in order on one of them."""
     run_root = Path(run_root)
     which = [(o, s) for o in pins.outputs for s in (0, 1)] if which is None else list(which)
-    jobs = []                         # (out_pin, state, index, vector)
-    for out_pin, state in which:
-        jobs += [(out_pin, state, i, vec) for i, vec in enumerate(vectors_by_state(pins, out_pin)[state])]
 
-    def coarse(job):
-        out_pin, state, i, vec = job
+    def search(job):
+        out_pin, state = job
+        vecs = vectors_by_state(pins, out_pin)[state]
+        root = run_root / f"{out_pin}_{state}"
         t = time.perf_counter()
-        setup = make_setup(kit, pins, out_pin, state, vec, extracted)
-        r = qcrit_coarse(setup, run_root / f"{out_pin}_{state}" / f"vector{i}" / "bisect")
-        return r, time.perf_counter() - t
+        setups = {}
 
-    done = deal(jobs, workers, coarse)
-    out = []
-    for out_pin, state in which:
-        mine = [(job, rd) for job, rd in zip(jobs, done) if job[:2] == (out_pin, state)]
-        entries = [(job[3], r) for job, (r, _) in mine]
-        vec, r = least_qcrit(entries)
-        out.append(VectorChoice(out_pin, state, entries, vec, r, sum(dt for _, (_, dt) in mine)))
-    return out
+        def setup(i):
+            if i not in setups:
+                setups[i] = make_setup(kit, pins, out_pin, state, vecs[i], extracted)
+            return setups[i]
+
+        def bisect_vector(i):
+            return qcrit_coarse(setup(i), root / f"vector{i}" / "bisect")
+
+        def probe_vector(i, q):
+            pt, = run_charges(setup(i), [q], root / f"vector{i}" / "probe", name="probe")
+            return pt.crossed
+
+        entries = search_least(vecs, bisect_vector, probe_vector)
+        vec, r = least_qcrit([(e.vector, e.bisect) for e in entries if e.bisect is not None])
+        # which vector's bisection built the model: pohit.runtime counts its runs apart
+        root.mkdir(parents=True, exist_ok=True)
+        (root / CHOSEN_VECTOR).write_text(f"vector{vecs.index(vec)}\n")
+        return VectorChoice(out_pin, state, entries, vec, r, time.perf_counter() - t)
+
+    return deal(which, workers, search)
 
 
 def characterise_cell(kit: Kit, cell: str, run_root: Path, reference_deck: Path | None = None,

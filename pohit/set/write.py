@@ -101,8 +101,12 @@ def state_record(r) -> dict:
         "qcrit_resolution_fC": r.bisect_coarse.resolution_fC,
         "qcrit_fine_resolution_fC": r.bisect_fine.resolution_fC,
         "tmax_step_s": r.bisect_coarse.tmax_step, "fine_tmax_step_s": r.bisect_fine.tmax_step,
-        "qcrit_by_vector_fC": [{"vector": v, "qcrit_fC": q} for v, q in r.qcrit_by_vector],
+        # a vector not bisected is known only to lie above the least Qcrit found before it
+        # (pohit.set.characterise.search_least): it carries qcrit_above_fC instead of qcrit_fC
+        "qcrit_by_vector_fC": [{"vector": v, "qcrit_fC": q} if q is not None else
+                               {"vector": v, "qcrit_above_fC": a} for v, q, a in r.qcrit_by_vector],
         "qcrit_spread_over_vectors_fC": r.qcrit_spread_fC,
+        "qcrit_spread_is_lower_bound": r.qcrit_spread_is_lower_bound,
         "load": {"copies": limits.FANOUT, "pin": r.load_pin, "side_levels": r.load_side,
                  "convention": "the specification, section 3.2"},
         "struck_node_devices": [{"name": n, "polarity": pol, "area_on_node_um2": a, "off": off}

@@ -38,10 +38,8 @@ failed with NaN in its tables, never a default value.
 from __future__ import annotations
 
 import math
-import os
 import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -50,6 +48,7 @@ import numpy as np
 from .. import libread
 from ..errors import PohitError
 from ..kit import Kit, KitError
+from ..pool import default_workers, run_jobs
 from ..spice import SpiceError, deck_template, render, run_deck
 from .arcs import Arc, CellLogic, cell_logic
 
@@ -460,51 +459,9 @@ def run_job(kit: Kit, cell: str, netlist: Path, job: Job, th: dict, pg: dict, in
 # ---------------------------------------------------------------------------------------------
 # the cell
 # ---------------------------------------------------------------------------------------------
-def default_workers() -> int:
-    return max(1, min(os.cpu_count() or 1, 2))
-
-
 def job_cost(job) -> float:
     """A job's expected cost: the time steps its points take (stop time / step, summed)."""
     return sum(p.tstop_ns / p.step_ns for p in getattr(job, "points", ()))
-
-
-def _pool(jobs: list, workers: int, run_dir: Path, fn) -> list:
-    """Run jobs on `workers` threads (each drives one ngspice process at a time), each worker in
-    its own run folder run_dir/w<k>. A worker takes the next job from one queue, the costliest
-    first (job_cost), so that no worker is left with the long ones at the end; which worker runs
-    a job changes only the folder its deck lies in, never its result. Results come back in the
-    order of `jobs`; the first error (in that order) is raised after every job has run."""
-    import queue
-    import threading
-    order = sorted(range(len(jobs)), key=lambda i: (-job_cost(jobs[i]), i))
-    q: queue.Queue = queue.Queue()
-    for i in order:
-        q.put(i)
-    results: list = [None] * len(jobs)
-    errors: dict = {}
-    lock = threading.Lock()
-
-    def work(k):
-        d = run_dir / f"w{k}"
-        while True:
-            try:
-                i = q.get_nowait()
-            except queue.Empty:
-                return
-            try:
-                r = fn(jobs[i], d)
-                with lock:
-                    results[i] = (jobs[i], r)
-            except BaseException as e:          # kept, raised below in job order
-                with lock:
-                    errors[i] = e
-
-    with ThreadPoolExecutor(max_workers=workers) as ex:
-        list(ex.map(work, range(workers)))
-    if errors:
-        raise errors[min(errors)]
-    return results
 
 
 def _grid_selection(i1, i2, rows, cols) -> tuple[list, list]:
@@ -549,12 +506,12 @@ class _Sweeper:
             n += len(todo)
         if not jobs:
             return 0
-        results = _pool([j for j, _, _ in jobs], self.workers, self.run_dir,
-                        lambda job, d: run_job(self.kit, self.cell, self.netlist, job, self.th, self.pg,
-                                               self.inputs, self.outputs, d, self.log))
-        keyed = {id(j): (key, todo) for j, key, todo in jobs}
-        for job, res in results:
-            key, todo = keyed[id(job)]
+        # each worker in its own run folder run_dir/w<k>, the costliest job first (job_cost)
+        results = run_jobs([j for j, _, _ in jobs], self.workers,
+                           lambda job, d: run_job(self.kit, self.cell, self.netlist, job, self.th, self.pg,
+                                                  self.inputs, self.outputs, d, self.log),
+                           folder=self.run_dir, cost=job_cost, error=TimingError)
+        for (job, key, todo), res in zip(jobs, results):
             for p in job.points:
                 self.store[key][todo[p.i]] = res[p.label]
                 self.reruns += res[p.label][2] - 1
@@ -758,8 +715,10 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
                 cap_jobs.append(Job(gs[0], edge, [p], f"cap_{pin}_{edge}"))
     caps: dict = {}
     if cap_jobs:
-        for job, res in _pool(cap_jobs, workers, run_dir,
-                              lambda job, d: run_job(kit, cell, netlist, job, th, pg, logic.inputs, outputs, d, sw.log)):
+        cap_results = run_jobs(cap_jobs, workers,
+                               lambda job, d: run_job(kit, cell, netlist, job, th, pg, logic.inputs, outputs, d, sw.log),
+                               folder=run_dir, cost=job_cost, error=TimingError)
+        for job, res in zip(cap_jobs, cap_results):
             meas, reason, att = res["cap"]
             sw.reruns += att - 1
             caps[(job.arc.related_pin, job.edge)] = (meas, reason)
