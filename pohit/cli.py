@@ -14,6 +14,17 @@ runs the main job (pohit.flow.run). Exit codes:
     130  interrupted (one line; the earlier output is as it was, the unfinished run is kept in
          <out>.partial, and the same command resumes it)
 
+    pohit run --sample ci [--out out] [--workers 2]
+
+runs the fixed sample that CI runs (pohit/ci_sample.py names it: its kit, corner and cells) and
+compares its figures with the committed full run's (the specification, section 6.1): a check
+like the others, so a difference exits 1. --sample takes no --kit, --corner, --set-cells or
+--timing-cells.
+
+    pohit sample [ci]
+
+prints what a fixed sample holds.
+
     pohit study-set-form [--cell inv_1] [--out docs/set_model_study.md] [--runs runs/study]
 
 runs the study that fixed the written W(Q) model's form and m (pohit.set.study).
@@ -71,17 +82,42 @@ def main(argv=None) -> int:
                        description="Exit codes: 0 every check passed; 1 a check failed; 2 bad input or refused "
                                    "by the preflight; 3 an internal error (traceback in the run folder); "
                                    "130 interrupted (the same command resumes).")
-    r.add_argument("--kit", default="sky130A")
-    r.add_argument("--corner", default="tt_025C_1v80")
+    sp = sub.add_parser("sample", help="print what a fixed sample holds (pohit/ci_sample.py)")
+    sp.add_argument("name", nargs="?", default="ci")
+    r.add_argument("--kit", default=None, help="default sky130A")
+    r.add_argument("--corner", default=None, help="default tt_025C_1v80")
+    r.add_argument("--sample", default=None, help="run a fixed sample (pohit/ci_sample.py) and compare its figures "
+                                                  "with the committed full run's")
     r.add_argument("--out", default="out", type=Path)
     from .flow import DEFAULT_SET_CELLS, DEFAULT_TIMING_CELLS
-    r.add_argument("--set-cells", default=",".join(DEFAULT_SET_CELLS), type=_cells, help="comma-separated, or none")
-    r.add_argument("--timing-cells", default=",".join(DEFAULT_TIMING_CELLS), type=_cells,
-                   help="comma-separated, or none")
+    r.add_argument("--set-cells", default=None, type=_cells,
+                   help=f"comma-separated, or none (default {','.join(DEFAULT_SET_CELLS)})")
+    r.add_argument("--timing-cells", default=None, type=_cells,
+                   help=f"comma-separated, or none (default {','.join(DEFAULT_TIMING_CELLS)})")
     r.add_argument("--workers", default=2, type=int, help="ngspice processes at once (one thread each)")
     a = p.parse_args(args)
+    from .ci_sample import SAMPLES
+    if a.cmd == "sample":
+        if a.name not in SAMPLES:
+            p.error(f"no fixed sample {a.name!r} (there is {', '.join(SAMPLES)})")
+        print(SAMPLES[a.name].text())
+        return EXIT_PASS
     if a.cmd != "run":
         return EXIT_BAD_INPUT
+    a.fixed = None
+    if a.sample is not None:
+        if a.sample not in SAMPLES:
+            p.error(f"no fixed sample {a.sample!r} (there is {', '.join(SAMPLES)})")
+        given = [f"--{k.replace('_', '-')}" for k in ("kit", "corner", "set_cells", "timing_cells")
+                 if getattr(a, k) is not None]
+        if given:
+            p.error(f"--sample names its own kit, corner and cells: give no {', '.join(given)}")
+        a.fixed = s = SAMPLES[a.sample]
+        a.kit, a.corner, a.set_cells, a.timing_cells = s.kit, s.corner, list(s.set_cells), list(s.timing_cells)
+    a.kit = a.kit or "sky130A"
+    a.corner = a.corner or "tt_025C_1v80"
+    a.set_cells = list(DEFAULT_SET_CELLS) if a.set_cells is None else a.set_cells
+    a.timing_cells = list(DEFAULT_TIMING_CELLS) if a.timing_cells is None else a.timing_cells
     cmd = "pohit " + " ".join(shlex.quote(x) for x in args)
     old = {}
     _STOPPING.clear()
@@ -109,7 +145,7 @@ def _run(a, cmd: str) -> int:
         except (ValueError, OSError):
             return None
     try:
-        res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd)
+        res = run(a.kit, a.corner, a.out, a.set_cells, a.timing_cells, a.workers, command=cmd, sample=a.fixed)
     except KeyboardInterrupt:
         part = partial()
         kept = f"the unfinished run is kept in {part} and the same command resumes it" if part else \

@@ -339,7 +339,9 @@ def set_timing_report(timing, workers: int) -> list:
              f"{workers} worker threads, against the summed wall time of its ngspice processes (each process "
              "loads the models and runs its transients). Their ratio, summed process time / (wall time x "
              "workers), is the share of the workers' time spent inside ngspice. Decks answered from the point "
-             "store (a rerun after an interrupt) are counted apart: they ran in the earlier run.", "",
+             "store are counted apart: they ran before, in an interrupted run that this one resumes, or in "
+             "this run (a strike of the search over vectors at a charge that the vector's bisection then "
+             "runs again is the same deck).", "",
              "| cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside "
              "the two checks | decks reused from the point store |", "|---|---|---|---|---|---|---|"]
     for cell, wall, n, spice_s, outside, reused in timing:
@@ -685,7 +687,7 @@ def unseen_gate(st: TimingRun) -> str:
                        f"{len(pts)} comparisons: at the five fixed points off each group's written grid (both "
                        "axes, the last interval of each and of both) and at the middle of every refined "
                        "interval; each against the worst, per table type, of reference runs under every side "
-                       "vector of the group's sense.", "", unseen.markdown(pts), ""])
+                       "vector of the group's sense.", "", unseen.markdown(pts), ""] + unseen_per_cell(pts))
     if fails:
         raise GateFailed("unseen-points gate failed:\n  " + "\n  ".join(fails))
     w = worst_by_ratio(pts)
@@ -702,6 +704,19 @@ def unseen_gate(st: TimingRun) -> str:
             f"({100 * b.error_s / b.reference_s:.1f}%), wider bound {b.bound_s * 1e12:.2f} ps"))
     return (f"{len(pts)} comparisons, worst {w.error_s * 1e12:.2f} ps ({w.ratio:.2f} of its bound); "
             f"{len(base_miss)} pass only a class's wider bound")
+
+
+def unseen_per_cell(pts) -> list:
+    """report.md's table of the unseen points per cell: comparisons and the worst (largest error
+    over its bound), with where it lies."""
+    lines = ["Per cell:", "", "| cell | comparisons | worst ratio to its bound | worst at | error ps | bound ps |",
+             "|---|---|---|---|---|---|"]
+    for cell in dict.fromkeys(p.cell for p in pts):
+        mine = [p for p in pts if p.cell == cell]
+        w = worst_by_ratio(mine)
+        lines.append(f"| {cell.split('__')[-1]} | {len(mine)} | {w.ratio:.3f} | {w.where()} | "
+                     f"{w.error_s * 1e12:.3f} | {w.bound_s * 1e12:.3f} |")
+    return lines + [""]
 
 
 def path_gate(st: TimingRun) -> str:
@@ -809,13 +824,17 @@ def drive_report(lib: Path, kit: Kit) -> list:
 # ------------------------------------------------------------------------------------------------
 def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Path("out"),
         set_cells=DEFAULT_SET_CELLS, timing_cells=DEFAULT_TIMING_CELLS, workers: int = 2,
-        command: str = "", progress: Progress | None = None) -> Outcome:
+        command: str = "", progress: Progress | None = None, sample=None) -> Outcome:
     """The main job into `out`. The preflight (pohit.preflight) refuses a job that cannot run
     (Refused) before anything is deleted or run. The run is made in <out>.partial, beside `out`,
     with its ngspice points kept in the point store there (pohit.spice), and moved into `out`
     (pohit.outdir.commit) once it has ended and its checks are written. A run with an internal
     error stays in <out>.partial with its tracebacks in runs/pohit-error.log (res.error_log); so
-    does an interrupted one (KeyboardInterrupt passes through). `out` is then as it was."""
+    does an interrupted one (KeyboardInterrupt passes through). `out` is then as it was.
+
+    sample: a fixed sample (pohit.ci_sample.FixedSample) this run is of; its figures are then
+    compared with the committed full run's (pohit.checks.sample_figures, the specification,
+    section 6.1), a check like the others."""
     from . import outdir, preflight, runtime, spice
     from .extract import extract_and_lvs
 
@@ -869,17 +888,14 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
             res.facts["time_by_stage_and_kind"] = [r.as_dict(workers) for r in rows]
         except Exception as e:                  # a record it cannot read: the table is a check too
             res.fail("time table of the run (pohit/runtime.py)", e)
-        write_report(out_dir / "report.md", res)
-        (out_dir / "summary.json").write_text(json.dumps({"gates": res.gates, "facts": res.facts,
-                                                          "unmet": [r.__dict__ for r in res.unmet]},
-                                                         indent=1, default=str) + "\n")
-        header = (f"Made by `{res.facts['command']}` at commit {res.facts['commit']} on {res.facts['date']} "
-                  f"({kit.name} {kit.library} {corner}).")
-        for note in res.notes:
-            header += f" {note}."
-        if res.failed:
-            header += " Checks that FAILED on this run (they fail CI; they are not unmet items): " + "; ".join(res.failed)
-        write_unmet(part / "UNMET.md", res.unmet, header)
+        row = runtime.main_job_target_row(set_cells, timing_cells, workers, res.facts["total_s"], resumed,
+                                          DEFAULT_SET_CELLS, DEFAULT_TIMING_CELLS)
+        if row is not None:
+            res.unmet.append(row)
+        write_outputs(res, out_dir, part, kit, corner)
+        if sample is not None:
+            sample_gate(res, sample, out_dir, part, plan)
+            write_outputs(res, out_dir, part, kit, corner)
         if res.internal:
             res.error_log = runs / "pohit-error.log"
             res.error_log.write_text("".join(f"== {where}\n{tb}\n" for where, tb in res.internal))
@@ -902,6 +918,43 @@ def run(kit_name: str = "sky130A", corner: str = "tt_025C_1v80", out: Path = Pat
                          "move ended, and the output is complete")
     progress.done("written", note=f"{len(moved)} files into {out}")
     return res
+
+
+def write_outputs(res: Outcome, out_dir: Path, part: Path, kit: Kit, corner: str) -> None:
+    """report.md and summary.json in out_dir, UNMET.md in the run folder `part`."""
+    write_report(out_dir / "report.md", res)
+    (out_dir / "summary.json").write_text(json.dumps({"gates": res.gates, "facts": res.facts,
+                                                      "unmet": [r.__dict__ for r in res.unmet]},
+                                                     indent=1, default=str) + "\n")
+    header = (f"Made by `{res.facts['command']}` at commit {res.facts['commit']} on {res.facts['date']} "
+              f"({kit.name} {kit.library} {corner}).")
+    for note in res.notes:
+        header += f" {note}."
+    if res.failed:
+        header += " Checks that FAILED on this run (they fail CI; they are not unmet items): " + "; ".join(res.failed)
+    write_unmet(part / "UNMET.md", res.unmet, header)
+
+
+SAMPLE_GATE = "the sample's figures equal the committed full run's (6.1)"
+
+
+def sample_gate(res: Outcome, sample, out_dir: Path, part: Path, plan) -> None:
+    """The fixed sample's figures against the committed full run's (pohit.checks.sample_figures)."""
+    from .checks import sample_figures
+    from .ci_sample import checkout
+    from .liberty import library_name
+    try:
+        top = checkout()
+        diffs = sample_figures.compare(out_dir, part / "UNMET.md", top / sample.committed, top / sample.committed_unmet,
+                                       plan.set_cells, plan.timing_cells, [p.name for p in plan.paths],
+                                       library_name(plan.kit))
+        if diffs:
+            raise GateFailed(f"{len(diffs)} figures differ from the committed full run's (the committed sample "
+                             "is stale, or a figure moved): " + "; ".join(diffs[:12])
+                             + (f"; and {len(diffs) - 12} more" if len(diffs) > 12 else ""))
+        res.gate(SAMPLE_GATE, True, f"{sample.text()}: every figure of its cells and paths equal")
+    except Exception as e:
+        res.fail(SAMPLE_GATE, e)
 
 
 def write_report(path: Path, res: Outcome) -> None:

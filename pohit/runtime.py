@@ -184,3 +184,23 @@ def speedup_markdown(rows: list[dict]) -> list[str]:
         lines.append(f"| {r['cell']} | {r['pin']}={r['state']} | {r['model_transients']} | "
                      f"{r['other_vectors_search']} | {r['dense_sweep']} | {r['speedup']:.1f} |")
     return lines + [""]
+
+
+MAIN_JOB_TARGET_S = 25 * 60     # issue 13's target for the whole main job on 2 workers (a benchmark
+                                # figure, not a limit of the specification)
+
+
+def main_job_target_row(set_cells, timing_cells, workers: int, total_s: float, resumed: bool,
+                        all_set, all_timing):
+    """An UNMET.md row when this run is the whole main job on 2 workers and took longer than
+    MAIN_JOB_TARGET_S; None otherwise (a part of the job, other workers, or a resumed run, whose
+    time is not the job's)."""
+    from .unmet import Row
+    if (tuple(set_cells), tuple(timing_cells), workers) != (tuple(all_set), tuple(all_timing), 2) or resumed:
+        return None
+    if total_s <= MAIN_JOB_TARGET_S:
+        return None
+    return Row("the main job's time on 2 workers", "6.7 (issue 13's target)",
+               f"the whole main job took longer than the target of {MAIN_JOB_TARGET_S / 60:g} minutes on 2 "
+               "workers; report.md's time table says where the time went",
+               f"{total_s:.0f} s ({total_s / 60:.1f} min) in this run")

@@ -120,3 +120,22 @@ def test_set_time_table_all_row_sums_each_column(order):
     assert float(all_row[3]) == pytest.approx(sum(float(r[3]) for r in per), abs=0.05)
     assert float(all_row[4]) == pytest.approx((35.6 + 989.9) / (527.3 * 2), abs=0.005)
     assert int(all_row[5]) == 114 and int(all_row[6]) == 3
+
+
+ALL_SET, ALL_TIMING = ("inv_1", "fa_1"), ("inv_1", "nand2_1", "clkbuf_8")
+
+
+@pytest.mark.parametrize("total, want", [(runtime.MAIN_JOB_TARGET_S, False), (runtime.MAIN_JOB_TARGET_S + 1, True)])
+def test_main_job_target_row_each_side(total, want):
+    row = runtime.main_job_target_row(ALL_SET, ALL_TIMING, 2, total, False, ALL_SET, ALL_TIMING)
+    assert (row is not None) == want
+    if want:
+        assert row.measured.startswith(f"{total:.0f} s (") and "25 minutes" in row.reason
+
+
+@pytest.mark.parametrize("kw", [dict(set_cells=("inv_1",)), dict(timing_cells=ALL_TIMING[:2]), dict(workers=4),
+                                dict(resumed=True)])
+def test_main_job_target_row_only_for_the_whole_job(kw):
+    a = dict(set_cells=ALL_SET, timing_cells=ALL_TIMING, workers=2, resumed=False) | kw
+    assert runtime.main_job_target_row(a["set_cells"], a["timing_cells"], a["workers"], 99999.0, a["resumed"],
+                                       ALL_SET, ALL_TIMING) is None

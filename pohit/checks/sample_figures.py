@@ -1,0 +1,223 @@
+"""The fixed sample's figures against the committed full run's (the specification, section 6.1).
+
+A run of a fixed sample (pohit.ci_sample) writes the models of its cells afresh; each figure it
+writes for a sampled cell must equal the committed full run's for that cell, as written text
+(the same code and the same ngspice give the same digits; a committed sample made by older code,
+or a change that moves a figure without the sample being made again, shows here):
+  - each SET cell's <cell>.set.json (every field), its W(Q), Ppulse(W) and quadratic CSV tables
+    (byte for byte), and its set_ranking.csv row (every column but the rank, which counts the
+    other cells);
+  - each timing cell's group in the written Liberty (text), or its absence from both;
+  - report.md's rows of the sampled cells and paths: each SET cell's whole section and its
+    speed-up rows; the timing groups, side vectors and grid refinement; the kit median's and the
+    plain netlists' per-cell rows (tables and pin capacitance); the output drive; the unseen
+    points per cell; the timed paths;
+  - UNMET.md's rows whose item names a sampled cell or path, both ways.
+Not compared: the error histogram PNGs (pictures of the set.json's figures), run times, and the
+library-wide figures (a library median, the worst unseen point of a table type, the
+wider-bound row), which count cells the sample does not run.
+
+compare() returns the differences, each naming the file, cell and first differing line; a
+missing file, section or row is a difference, never a pass.
+"""
+from __future__ import annotations
+
+import csv
+import io
+import json
+import re
+from pathlib import Path
+
+from .. import libread
+from . import CheckError
+
+CELL_PREFIX = "sky130_fd_sc_hd__"
+
+
+def _read(p: Path, what: str) -> str:
+    if not Path(p).is_file():
+        raise CheckError(f"{what}: {p} is missing")
+    return Path(p).read_text()
+
+
+def _first_diff(a: str, b: str) -> str:
+    la, lb = a.splitlines(), b.splitlines()
+    for k, (x, y) in enumerate(zip(la, lb)):
+        if x != y:
+            return f"line {k + 1}: {x.strip()[:160]!r} (committed {y.strip()[:160]!r})"
+    return f"{len(la)} lines against the committed {len(lb)}"
+
+
+def _json_diff(a, b, where="") -> str | None:
+    if type(a) is not type(b):
+        return f"{where or '/'}: {a!r:.80} (committed {b!r:.80})"
+    if isinstance(a, dict):
+        for k in sorted(set(a) | set(b)):
+            if k not in a or k not in b:
+                return f"{where}/{k}: only in {'the committed run' if k in b else 'this run'}"
+            d = _json_diff(a[k], b[k], f"{where}/{k}")
+            if d:
+                return d
+        return None
+    if isinstance(a, list):
+        if len(a) != len(b):
+            return f"{where}: {len(a)} items (committed {len(b)})"
+        for k, (x, y) in enumerate(zip(a, b)):
+            d = _json_diff(x, y, f"{where}[{k}]")
+            if d:
+                return d
+        return None
+    return None if a == b else f"{where}: {a!r:.80} (committed {b!r:.80})"
+
+
+def _tables(report: str) -> dict:
+    """{(section heading, table header line): [row cells]} of a report.md."""
+    out, section, header = {}, "", None
+    lines = report.splitlines()
+    for k, line in enumerate(lines):
+        if line.startswith("## "):
+            section, header = line[3:].strip(), None
+            continue
+        if line.startswith("|"):
+            if header is None:
+                header = line.strip()
+                continue
+            if set(line.replace("|", "").strip()) <= set("-"):
+                continue
+            out.setdefault((section, header), []).append([c.strip() for c in line.strip().strip("|").split("|")])
+        else:
+            header = None
+    return out
+
+
+def _section(report: str, heading: str) -> str | None:
+    m = re.search(rf"^## {re.escape(heading)}\n(.*?)(?=^## |\Z)", report, re.M | re.S)
+    return None if m is None else m.group(1)
+
+
+# report.md tables compared row by row: (section heading starts with, header starts with, key of a
+# row -> the sampled cell or path it belongs to, or None)
+def _row_keys(set_cells, timing_cells, paths):
+    short = set(timing_cells) | set(set_cells)
+    full = {CELL_PREFIX + c for c in timing_cells}
+
+    def by_short(cells):
+        return lambda r: r[0] if r[0] in cells else None
+
+    def per_cell(r):
+        for pre in ("cell ", "pin capacitance of "):
+            if r[0].startswith(pre) and r[0][len(pre):] in full:
+                return r[0]
+        return None
+
+    def drive(r):
+        c = r[0].split(" ", 1)[0]
+        return r[0] if c in timing_cells else None
+
+    return [
+        ("Pohit's speed-up on each SET state", "| cell | pin=state", lambda r: " ".join(r[:2]) if r[0] in set(set_cells) else None),
+        ("Timing groups and side vectors", "| cell | group | vectors run", lambda r: " ".join(r[:2]) if r[0] in short else None),
+        ("Timing groups and side vectors", "| cell | group | kit grid", lambda r: " ".join(r[:2]) if r[0] in short else None),
+        ("Kit median (the specification, section 9, kit_median_extracted)", "| scope |", per_cell),
+        ("Kit median on the kit's plain netlists", "| scope |", per_cell),
+        ("Output drive against the kit's tables", "| arc |", drive),
+        ("Unseen points", "| cell | comparisons", by_short(set(timing_cells))),
+        ("Timed paths", "| path |", lambda r: " ".join((r[0], r[2])) if r[0] in set(paths) else None),
+    ]
+
+
+def _unmet_rows(text: str) -> list:
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| item |"):
+            rows.append(tuple(c.strip() for c in line.strip().strip("|").split("|")))
+    return rows
+
+
+def _names(item: str, words) -> bool:
+    return any(re.search(rf"(?<![A-Za-z0-9]){re.escape(w)}(?![A-Za-z0-9])", item) for w in words)
+
+
+def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet: Path, set_cells, timing_cells,
+            paths, lib_name: str) -> list[str]:
+    """The differences of a sample run (run_dir: its <library>/<corner> folder) from the committed
+    full run (committed_dir), for the sampled cells and paths; [] when every figure is equal."""
+    run_dir, committed_dir = Path(run_dir), Path(committed_dir)
+    diffs = []
+    # SET: set.json, CSV tables, ranking rows
+    for c in set_cells:
+        full = CELL_PREFIX + c
+        a = json.loads(_read(run_dir / f"{full}.set.json", "this run's SET figures"))
+        b = json.loads(_read(committed_dir / f"{full}.set.json", "the committed SET figures"))
+        d = _json_diff(a, b)
+        if d:
+            diffs.append(f"{full}.set.json {d}")
+        mine = sorted(p.name for p in run_dir.glob(f"{full}.*.csv"))
+        theirs = sorted(p.name for p in committed_dir.glob(f"{full}.*.csv"))
+        if mine != theirs:
+            diffs.append(f"{c}: CSV tables {mine} (committed {theirs})")
+        for n in sorted(set(mine) & set(theirs)):
+            x, y = (run_dir / n).read_text(), (committed_dir / n).read_text()
+            if x != y:
+                diffs.append(f"{n} {_first_diff(x, y)}")
+    rank = {}
+    for side, d in (("run", run_dir), ("committed", committed_dir)):
+        rows = list(csv.DictReader(io.StringIO(_read(d / "set_ranking.csv", f"{side} ranking"))))
+        rank[side] = {r["cell"]: {k: v for k, v in r.items() if k != "rank"} for r in rows}
+    for c in set_cells:
+        if rank["run"].get(c) != rank["committed"].get(c):
+            diffs.append(f"set_ranking.csv {c}: {rank['run'].get(c)} (committed {rank['committed'].get(c)})")
+    # Liberty: each timing cell's group, or its absence from both
+    la = _read(run_dir / f"{lib_name}.lib", "this run's Liberty")
+    lb = _read(committed_dir / f"{lib_name}.lib", "the committed Liberty")
+    for c in timing_cells:
+        full = CELL_PREFIX + c
+        ga, gb = (_cell_or_none(t, full) for t in (la, lb))
+        if (ga is None) != (gb is None):
+            diffs.append(f"{lib_name}.lib {c}: {'absent' if ga is None else 'written'} (committed "
+                         f"{'absent' if gb is None else 'written'})")
+        elif ga is not None and ga != gb:
+            diffs.append(f"{lib_name}.lib cell {c} {_first_diff(ga, gb)}")
+    # report.md
+    ra, rb = _read(run_dir / "report.md", "this run's report"), _read(committed_dir / "report.md", "the committed report")
+    for c in set_cells:
+        sa, sb = _section(ra, f"SET of {c} (the specification, section 3)"), _section(rb, f"SET of {c} (the specification, section 3)")
+        if sa is None or sb is None:
+            diffs.append(f"report.md: no section 'SET of {c}' in {'this run' if sa is None else 'the committed run'}")
+        elif sa != sb:
+            diffs.append(f"report.md SET of {c} {_first_diff(sa, sb)}")
+    ta, tb = _tables(ra), _tables(rb)
+    for sec, head, key in _row_keys(set_cells, timing_cells, paths):
+        def rows(t):
+            got = {}
+            for (s, h), rs in t.items():
+                if s.startswith(sec) and h.startswith(head):
+                    for r in rs:
+                        k = key(r)
+                        if k is not None:
+                            got[k] = r
+            return got
+        xa, xb = rows(ta), rows(tb)
+        if not xb:
+            diffs.append(f"report.md: the committed run has no rows of {sec!r} {head!r} for the sample")
+        for k in sorted(set(xa) | set(xb)):
+            if xa.get(k) != xb.get(k):
+                diffs.append(f"report.md {sec}: {k}: {xa.get(k)} (committed {xb.get(k)})")
+    # UNMET.md rows naming a sampled cell or path in their item
+    words = set(set_cells) | set(timing_cells) | set(paths)
+    ua = {r for r in _unmet_rows(_read(run_unmet, "this run's UNMET.md")) if _names(r[0], words)}
+    ub = {r for r in _unmet_rows(_read(committed_unmet, "the committed UNMET.md")) if _names(r[0], words)}
+    for r in sorted(ua - ub):
+        diffs.append(f"UNMET.md row only in this run: {' | '.join(r)}")
+    for r in sorted(ub - ua):
+        diffs.append(f"UNMET.md row only in the committed run: {' | '.join(r)}")
+    return diffs
+
+
+def _cell_or_none(lib_text: str, cell: str) -> str | None:
+    try:
+        return libread.cell_text(lib_text, cell)
+    except libread.LibertyParseError:
+        if re.search(rf"\bcell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", lib_text):
+            raise
+        return None

@@ -1,0 +1,68 @@
+"""The fixed sample that CI runs (the specification, section 6.1): named here and nowhere else.
+
+CI runs ngspice on these cells only and writes their models afresh (`pohit run --sample ci`, the
+command .ci/run gives, which prints this sample first). Its figures must equal those of the
+committed full run for the same cells (pohit.checks.sample_figures): the full run is the README's
+main job, whose output is committed in COMMITTED and whose list of unmet figures is the committed
+UNMET.md. A committed sample made by older code then fails CI.
+
+What the sample holds, and why (each a kind of state or arc the full main job has):
+  SET nor3_2     Y=0 is a state given by seven input vectors whose Qcrit spread far beyond
+                 qcrit_agreement (169 to 443 fC): the search for the least over vectors; Y=1 is a
+                 state of one vector.
+  SET fa_1       a cell of two outputs (COUT and SUM), each struck in both states.
+  timing fa_1    the non-unate arcs A, B, CIN -> SUM (a positive_unate and a negative_unate group
+                 each), refined grids (its groups' last slew interval is split), and the timed
+                 paths fa_cout, fa_sum_pos and fa_sum_neg.
+  timing inv_1, nand2_1, clkbuf_8
+                 the three cells Yosys's abc needs (the specification, section 5) and OpenSTA
+                 reads; their refined grids; the timed paths chain (through a two-input gate with
+                 a side input) and inv_buf (no side input: the path that catches planted fault 7.6
+                 by value).
+  timing nor3_2  a cell the second Yosys design (mux_nor_aoi) must use, so that gate runs too.
+  timing mux2i_4 the cell on the committed known-miss list of the kit median: left out of the
+                 written library, with its paths mux2i_s_neg and mux2i_s_pos listed as not timed,
+                 and its listed miss on the plain netlists.
+Every gate of the main job runs on it: LVS, SET playback and Qcrit agreement, the strike deck
+against the reference deck, OpenSTA, both Yosys designs, the kit median, the unseen points, the
+timed paths and the kit median on plain netlists. Left out, to keep CI within the specification's
+time (section 6.7): SET of inv_1, a2bb2oi_1, mux2i_4 and clkbuf_8, and timing of a2bb2oi_1; their
+figures come only from the full main job. (inv_1's SET runs on every landing in the planted-fault
+tests, tests/test_faults.py.)
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+
+@dataclass(frozen=True)
+class FixedSample:
+    name: str
+    kit: str
+    corner: str
+    set_cells: tuple
+    timing_cells: tuple
+    committed: str            # the committed full run's output folder, from the checkout's top
+    committed_unmet: str      # the committed full run's list of unmet figures
+
+    def text(self) -> str:
+        return (f"fixed sample '{self.name}' (pohit/ci_sample.py): {self.kit} {self.corner}; SET of "
+                f"{', '.join(self.set_cells)}; timing of {', '.join(self.timing_cells)}; figures compared "
+                f"with the committed full run in {self.committed} and {self.committed_unmet}")
+
+
+CI = FixedSample(
+    name="ci", kit="sky130A", corner="tt_025C_1v80",
+    set_cells=("nor3_2", "fa_1"),
+    timing_cells=("inv_1", "nand2_1", "nor3_2", "mux2i_4", "fa_1", "clkbuf_8"),
+    committed="samples/sky130_fd_sc_hd/tt_025C_1v80",
+    committed_unmet="UNMET.md",
+)
+
+SAMPLES = {CI.name: CI}
+
+
+def checkout() -> Path:
+    """The checkout this package runs from (the committed sample lies in it)."""
+    return Path(__file__).resolve().parents[1]

@@ -1,0 +1,184 @@
+"""The fixed sample's comparison with the committed full run (pohit.checks.sample_figures, the
+specification, section 6.1), and what the one place that names the sample holds
+(pohit/ci_sample.py).
+
+The comparison is run on a copy of the committed sample against the committed sample itself (no
+difference), then with one figure planted in the copy, one kind at a time: each must show, and a
+change outside the sampled cells must not.
+"""
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pohit import ci_sample
+from pohit.checks import CheckError, path as pathmod
+from pohit.checks.sample_figures import compare
+from pohit.kit import load_kit
+from pohit.set.characterise import cell_pins, vectors_by_state
+
+ROOT = Path(__file__).resolve().parents[1]
+S = ci_sample.CI
+COMMITTED = ROOT / S.committed
+UNMET = ROOT / S.committed_unmet
+LIB = "pohit_sky130_fd_sc_hd__tt_025C_1v80"
+PATHS = [p.name for p in pathmod.paths_for([f"sky130_fd_sc_hd__{c}" for c in S.timing_cells])]
+
+
+@pytest.fixture
+def copy(tmp_path):
+    d = tmp_path / "run"
+    shutil.copytree(COMMITTED, d)
+    shutil.copy(UNMET, tmp_path / "UNMET.md")
+    return d
+
+
+def _cmp(d):
+    return compare(d, d.parent / "UNMET.md", COMMITTED, UNMET, S.set_cells, S.timing_cells, PATHS, LIB)
+
+
+def _edit(p: Path, old: str, new: str, count: int = 1):
+    t = p.read_text()
+    assert old in t, old
+    p.write_text(t.replace(old, new, count))
+
+
+def test_the_committed_sample_equals_itself(copy):
+    assert _cmp(copy) == []
+
+
+def test_a_set_json_figure(copy):
+    p = copy / "sky130_fd_sc_hd__fa_1.set.json"
+    d = json.loads(p.read_text())
+    d["states"][3]["playback"]["w_direct_ps"][0] += 0.001
+    p.write_text(json.dumps(d, indent=1))
+    diffs = _cmp(copy)
+    assert len(diffs) == 1 and "fa_1.set.json /states[3]/playback/w_direct_ps[0]" in diffs[0], diffs
+
+
+def test_a_csv_table(copy):
+    p = copy / "sky130_fd_sc_hd__nor3_2.Y_0.wq.csv"
+    lines = p.read_text().splitlines()
+    lines[2] = re.sub(r"\d(?=[,\n]|$)", lambda m: str((int(m.group(0)) + 1) % 10), lines[2], count=1)
+    p.write_text("\n".join(lines) + "\n")
+    diffs = _cmp(copy)
+    assert len(diffs) == 1 and "nor3_2.Y_0.wq.csv line 3" in diffs[0], diffs
+
+
+def test_a_missing_csv_table(copy):
+    (copy / "sky130_fd_sc_hd__fa_1.SUM_1.ppulse.csv").unlink()
+    assert any("CSV tables" in d for d in _cmp(copy))
+
+
+def test_a_liberty_value_of_a_sampled_cell_and_not_of_another(copy):
+    p = copy / f"{LIB}.lib"
+    t = p.read_text()
+    cell = re.search(r"cell \(\"?sky130_fd_sc_hd__a2bb2oi_1\"?\)", t)
+    assert cell, "the committed library holds a2bb2oi_1, which the sample does not run"
+    i = t.index("values", cell.start())
+    j = t.index(".", i) + 1
+    p.write_text(t[:j] + str((int(t[j]) + 1) % 10) + t[j + 1:])
+    assert _cmp(copy) == []                     # a2bb2oi_1 is not sampled
+    t = p.read_text()
+    i = t.index("values", re.search(r"cell \(\"?sky130_fd_sc_hd__fa_1\"?\)", t).start())
+    j = t.index(".", i) + 1
+    p.write_text(t[:j] + str((int(t[j]) + 1) % 10) + t[j + 1:])
+    diffs = _cmp(copy)
+    assert len(diffs) == 1 and diffs[0].startswith(f"{LIB}.lib cell fa_1 line"), diffs
+
+
+def test_a_cell_written_in_one_and_left_out_of_the_other(copy):
+    p = copy / f"{LIB}.lib"
+    t = p.read_text()
+    t2 = re.sub(r'cell \("?sky130_fd_sc_hd__clkbuf_8"?\)', 'cell ("sky130_fd_sc_hd__clkbuf_9")', t)
+    assert t2 != t
+    p.write_text(t2)
+    assert any("clkbuf_8: absent (committed written)" in d for d in _cmp(copy))
+
+
+@pytest.mark.parametrize("section, row_start", [
+    ("Kit median (the specification, section 9, kit_median_extracted)", "| cell sky130_fd_sc_hd__nand2_1 |"),
+    ("Kit median on the kit's plain netlists", "| pin capacitance of sky130_fd_sc_hd__fa_1 |"),
+    ("Timed paths", "| inv_buf |"),
+    ("Unseen points", "| clkbuf_8 |"),
+    ("Timing groups and side vectors", "| fa_1 | A->SUM negative_unate |"),
+    ("Output drive against the kit's tables", "| inv_1 A->Y"),
+    ("Pohit's speed-up on each SET state", "| nor3_2 | Y=0 |"),
+    ("SET of fa_1", "| COUT=1 |"),
+])
+def test_a_report_row_of_a_sampled_cell(copy, section, row_start):
+    p = copy / "report.md"
+    t = p.read_text()
+    s = t.index(f"## {section}")
+    i = t.index(row_start, s)
+    end = t.index("\n", i)
+    row = t[i:end]
+    k = max(row.rfind(ch) for ch in "0123456789")
+    assert k > 0, row
+    p.write_text(t[:i] + row[:k] + str((int(row[k]) + 1) % 10) + row[k + 1:] + t[end:])
+    diffs = _cmp(copy)
+    assert len(diffs) == 1 and "report.md" in diffs[0], diffs
+
+
+def test_library_wide_rows_are_not_compared(copy):
+    p = copy / "report.md"
+    t = p.read_text()
+    i = t.index("| library |", t.index("## Kit median (the specification, section 9, kit_median_extracted)"))
+    p.write_text(t[:i] + "| library | 1 | 99.99 | 99.99 | x | pass |" + t[t.index("\n", i):])
+    assert _cmp(copy) == []
+
+
+def test_unmet_rows_both_ways(copy):
+    u = copy.parent / "UNMET.md"
+    rows = [l for l in u.read_text().splitlines() if l.startswith("| timing of mux2i_4 |")]
+    assert rows, "the committed UNMET.md lists mux2i_4's kit median miss"
+    _edit(u, rows[0] + "\n", "")
+    diffs = _cmp(copy)
+    assert len(diffs) == 1 and diffs[0].startswith("UNMET.md row only in the committed run: timing of mux2i_4"), diffs
+    _edit(u, "| timed path mux2i_s_neg |", "| timed path mux2i_s_neg | extra |")
+    assert any(d.startswith("UNMET.md row only in this run: timed path mux2i_s_neg") for d in _cmp(copy))
+
+
+@pytest.mark.parametrize("name", ["report.md", "set_ranking.csv", f"{LIB}.lib", "sky130_fd_sc_hd__nor3_2.set.json"])
+def test_a_missing_file_cannot_pass(copy, name):
+    (copy / name).unlink()
+    with pytest.raises(CheckError, match="is missing"):
+        _cmp(copy)
+
+
+def test_a_missing_report_section_is_a_difference(copy):
+    p = copy / "report.md"
+    _edit(p, "## SET of nor3_2 (the specification, section 3)", "## SET of nor3_9 (the specification, section 3)")
+    assert any("no section 'SET of nor3_2'" in d for d in _cmp(copy))
+
+
+# --- what the sample holds (the specification, section 6.1) ----------------------------------------
+def test_the_sample_holds_every_kind_the_issue_names():
+    kit = load_kit(S.kit, S.corner)
+    assert (S.kit, S.corner) == ("sky130A", "tt_025C_1v80")
+    # nor3_2 Y=0: many vectors, their Qcrit spread beyond qcrit_agreement (the search over vectors
+    # no longer bisects them all, so the spread is that of the recorded full search)
+    assert "nor3_2" in S.set_cells
+    assert len(vectors_by_state(cell_pins(kit, "nor3_2"), "Y")[0]) == 7
+    full = json.loads((Path(__file__).parent / "cases" / "set_qcrit_by_vector_full.json").read_text())["states"]
+    y0, = [s for s in full if (s["cell"], s["pin"], s["state"]) == ("sky130_fd_sc_hd__nor3_2", "Y", 0)]
+    qs = [e["qcrit_fC"] for e in y0["qcrit_by_vector_fC"]]
+    assert max(qs) - min(qs) > 0.2
+    # a cell of two outputs
+    assert "fa_1" in S.set_cells and cell_pins(kit, "fa_1").outputs == ("COUT", "SUM")
+    # a non-unate group and a refined grid among the sampled timing cells (the committed report)
+    rep = (COMMITTED / "report.md").read_text()
+    assert "| fa_1 | A->SUM positive_unate |" in rep and "| fa_1 | A->SUM negative_unate |" in rep
+    refined = re.findall(r"^\| (\w+) \| \S+ \S+ \| 7x7 \| (\d+)x(\d+) \|", rep, re.M)
+    assert any(c in S.timing_cells and (int(a), int(b)) != (7, 7) for c, a, b in refined)
+    # every kind of timed path, the one that catches fault 7.6 (inv_buf) among them
+    assert set(PATHS) == {p.name for p in pathmod.PATHS} and "inv_buf" in PATHS
+    # the three cells Yosys and OpenSTA need
+    assert {"inv_1", "nand2_1", "clkbuf_8"} <= set(S.timing_cells)
+
+
+def test_ci_runs_the_sample_and_prints_it():
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert "pohit sample ci" in ci and "--sample ci" in ci

@@ -108,6 +108,29 @@ runs the two lines marked `# main job` and `# tests`, after its own install):
     .venv/bin/pohit run --out out --workers 2   # main job
     .venv/bin/pytest -q -p no:cacheprovider -n 2 --dist loadfile   # tests
 
+The main job runs every cell (the six SET cells and the seven timing cells) and makes the
+committed sample (samples/sky130_fd_sc_hd/tt_025C_1v80/ and UNMET.md).
+
+### What CI runs, and why
+
+CI (`.ci/run`) does not run the whole main job: it runs the fixed sample of the specification,
+section 6.1, `.venv/bin/pohit run --sample ci --out out --workers 2`, then the tests. The sample is
+named in one place, pohit/ci_sample.py (`pohit sample ci` prints it, and CI prints it first): SET
+of nor3_2 (its Y=0 is a state of seven vectors whose Qcrit spread far beyond qcrit_agreement) and
+fa_1 (two outputs), and timing of inv_1, nand2_1, clkbuf_8 (the three cells Yosys and OpenSTA
+need), nor3_2 (the second Yosys design), fa_1 (non-unate groups, refined grids, three of the
+timed paths) and mux2i_4 (the listed kit-median miss, left out, its two paths listed as not
+timed); with inv_1, nand2_1 and clkbuf_8 every kind of timed path runs, inv_buf (the one that
+catches planted fault 7.6 by value) among them. Every gate of the main job runs on it. Its
+figures must equal the committed full run's for the same cells: the run compares them itself
+(pohit/checks/sample_figures.py: each sampled cell's set.json, CSV tables and ranking row, its
+Liberty group, its rows of report.md and UNMET.md), and a difference fails CI, so a committed
+sample made by older code fails. Why a sample: the whole job does not leave room within the
+specification's 60 minutes on 2 cores (section 6.7) for the tests and for what is still to come
+(gate SER, the sg13g2 pass, other corners). What the sample leaves out (SET of inv_1, a2bb2oi_1,
+mux2i_4 and clkbuf_8, timing of a2bb2oi_1) is made only by the main job; inv_1's SET also runs in
+the planted-fault tests on every landing.
+
 `pip install .` (not editable) works as well: the separately written reference decks that the
 checks run are package data (pohit/reference_decks/), and nothing is read from the checkout at
 run time (tests/test_installed.py builds a wheel, installs it into a fresh venv and runs a small
@@ -310,6 +333,27 @@ groups' tables ran from -0.2 to -26.8 %, and on the kit's plain netlist, at 9 gr
 closes part of the gap; the rest is not traced to a cause yet. As with inv_1's pull-up
 above, the kit's tables are not what its own models give for this layout; nothing was tuned to
 them.
+
+### Timing a design with Pohit's cells and the kit's flip-flops (OpenSTA)
+
+Pohit's library names its cells as the kit does, and a design also needs cells Pohit does not
+write (the kit's flip-flops), so both libraries are read. OpenSTA 3.1 links an instance to the
+cell of the first library read that defines it, but times it (tables and pin capacitance) from the
+last one read, without a warning. So read the kit's Liberty first and Pohit's library last:
+
+```tcl
+read_liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty samples/sky130_fd_sc_hd/tt_025C_1v80/pohit_sky130_fd_sc_hd__tt_025C_1v80.lib   ;# last
+read_verilog design.v
+link_design top
+read_sdc design.sdc
+report_checks -fields {slew cap input_pins}
+```
+
+tests/test_opensta_read_order.py times a small design (an inv_1 between two kit dfxtp_1
+flip-flops, tests/cases/opensta_read_order.v) in both orders and checks the inverter's delay
+against the table of the library read last; docs/opensta_read_order.md has what was run and the
+figures.
 
 ### Not met or not built
 
