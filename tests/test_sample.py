@@ -152,9 +152,13 @@ def test_every_output_and_state_with_its_least_vector(cell):
         want = [" ".join(f"{k}={v}" for k, v in vec.items()) for vec in vectors_by_state(pins, pin)[st]]
         by = s["qcrit_by_vector_fC"]
         assert [e["vector"] for e in by] == want
-        least = min(e["qcrit_fC"] for e in by)
+        bisected = [e for e in by if "qcrit_fC" in e]
+        least = min(e["qcrit_fC"] for e in bisected)
         assert s["qcrit_fC"] == least
-        first_least = next(e["vector"] for e in by if e["qcrit_fC"] == least)
+        first_least = next(e["vector"] for e in bisected if e["qcrit_fC"] == least)
+        # a vector not bisected was left above a charge no less than the least (search_least)
+        assert all(e["qcrit_above_fC"] >= least for e in by if "qcrit_fC" not in e)
+        assert by[0] in bisected                      # the first vector is always bisected
         assert " ".join(f"{k}={v}" for k, v in s["vector"].items()) == first_least
         assert s["load"]["pin"] == ("A" if "A" in pins.inputs else pins.inputs[0])
         assert set(s["load"]["side_levels"]) == set(pins.inputs) - {s["load"]["pin"]}
@@ -186,3 +190,26 @@ def test_ranking_holds_all_six_highest_rate_first():
         assert float(r["least_qcrit_fC"]) == pytest.approx(min(s["qcrit_fC"] for s in doc["states"]), abs=5e-4)
     text = (SAMPLE / "report.md").read_text()
     assert "latch-window masking" in text and "every pulse that reaches VDD/2" in text
+
+
+def test_report_and_summary_hold_the_time_table():
+    """Where the time went, per stage and kind of run (pohit.runtime), in report.md and
+    summary.json, and the speed-up per SET state."""
+    text = (SAMPLE / "report.md").read_text()
+    assert "## Where the time goes (2 workers)" in text and "## Pohit's speed-up on each SET state" in text
+    facts = json.loads((SAMPLE / "summary.json").read_text())["facts"]
+    rows = facts["time_by_stage_and_kind"]
+    kinds = {(r["stage"], r["kind"]) for r in rows}
+    for k in [("SET", "model-building transients"), ("SET", "other vectors' search"), ("SET", "finer bisection"),
+              ("SET", "playback"), ("timing sweeps", "sweep points"), ("timing sweeps", "grid probes"),
+              ("unseen points", "unseen reference runs"), ("timed paths", "path reference runs"),
+              ("plain netlists", "sweep points"), ("all", "all")]:
+        assert k in kinds, k
+    every = [r for r in rows if r["kind"] != "all"]
+    total = [r for r in rows if r["stage"] == "all"][0]
+    assert total["ngspice_processes"] == sum(r["ngspice_processes"] for r in every) == facts["ngspice_points_run"]
+    assert total["transients"] == sum(r["transients"] for r in every)
+    assert abs(total["summed_ngspice_s"] - sum(r["summed_ngspice_s"] for r in every)) < 0.1 * len(every)
+    assert total["wall_s"] <= facts["total_s"]
+    sp = facts["set_speedup_per_state"]
+    assert len(sp) == 14 and all(r["speedup"] == round(150 / r["model_transients"], 2) for r in sp)

@@ -143,10 +143,13 @@ W(Q), Ppulse(W) and quadratic-report CSVs of every state whose written model pas
 and the error histogram `<cell>.set_errors.png` (errors as fractions of their own bound, baseline
 and written model side by side, and W(Q) over the direct runs); `set_ranking.csv`; `report.md`
 and `summary.json`. `out/UNMET.md` is the list of unmet figures; `out/runs/` holds the run folder
-(decks, logs, extractions, the point store). The main job took 46 minutes on 2 workers in the run
-named "main" below: 24 for the SET of the six cells, 12 for the timing sweeps of the seven cells
-and 10 for the checks on what they wrote. `.ci/run` does the install, runs both commands, prints
-UNMET.md and fails on any failure.
+(decks, logs, extractions, the point store). The main job took 1871 s (31.2 minutes) on 2
+workers in the run named "main" below, pinned to 2 cores; before issue 13's changes it took 2285 s
+(the main job of `.ci/run` at 4c130fb on 2026-12-18). Its report.md's table "Where the time goes"
+gives each stage and kind of run; the SET took 946 s, the timing sweeps 535 s, the unseen
+points 98 s and the plain netlists 265 s. Issue 13's target of 25 minutes is missed, and
+stands in UNMET.md with this time. `.ci/run` does the install, runs the fixed sample (below) and
+the tests, prints UNMET.md and fails on any failure.
 
 ### What a run does to its output folder
 
@@ -228,22 +231,29 @@ names the command, commit and date that made it.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 2` at commit 911fe87f3554 on 2026-12-18 03:47 UTC
-  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 2740 s on 2 workers, pinned to 2 cores while another
-  2-core job ran on the same machine). Its output is the committed
+- **main**: the main job `pohit run --out out --workers 2` at commit d3894140ee31 on 2026-12-18 18:25 UTC
+  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 1871 s on 2 workers, pinned to 2 cores while the tests
+  ran on 6 others of the same machine). Its output is the committed
   sample; its report.md has every table in full (Qcrit under every vector, load side levels,
   struck-node transistors, playback, transients, run time, ranking).
 - **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
   docs/set_model_study.md has every table.
 - **CI**: `.ci/run` on a fresh clone, named in its row.
 
-CI runs the main job afresh on every landing (all six SET cells) and prints its UNMET.md.
+CI runs the fixed sample on every landing (see "What CI runs, and why"), whose figures must
+equal main's, and prints the committed UNMET.md and the sample's list.
 
 SET of the six cells (main). Qcrit is the coarse bisection's (0.2 fC at a 1 ps step), least over
 the state's vectors; "finer" is the check's (0.005 fC at 0.25 ps), within qcrit_agreement
 (0.2 fC) everywhere. "Written" is the written model's worst error at the unseen charges as a
 fraction of its bound max(5 % of W, 2 ps) (unseen_rel, unseen_abs), with that point's error;
 "baseline" the same for the method's polynomial in Q of degree 3 / 4, reported only.
+
+The spread column is that of the search that bisected every vector (the main job at 911fe87 on
+2026-12-18 03:47 UTC, recorded in tests/cases/set_qcrit_by_vector_full.json): the search now
+strikes a later vector once at the least so far and bisects it only when that gives a pulse, so
+main's report.md gives the spread as a lower bound; Qcrit and its vector are unchanged
+(tests/test_set_least_search.py, tests/test_figures_unmoved.py).
 
 | cell pin=state | least vector | Qcrit (finer) fC | spread over vectors fC | Qmax fC | A cm2 | unseen | written | baseline 3 / 4 | transients outside the checks |
 |---|---|---|---|---|---|---|---|---|---|
@@ -275,16 +285,16 @@ Pcollect(Qcrit) - Pcollect(Qmax) with the borrowed F, K, Qs and each state's own
 set_ranking.csv): 1. a2bb2oi_1 3.616e-18/s; 2. nor3_2 7.427e-19/s; 3. inv_1 5.280e-19/s; 4. fa_1 3.508e-20/s; 5. mux2i_4 1.156e-22/s; 6. clkbuf_8 2.091e-32/s. The rate counts every pulse that reaches VDD/2; the latch-window
 masking and the per-cell SER of the specification, section 4, come later.
 
-SET run time (the main job at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC, alone on 2 pinned cores; 2 workers): the six cells' SET took 1168 s of wall time (1416 s in main, beside another job), against 2257 s summed over their 842 ngspice processes, so the workers spent 0.97 of their time inside ngspice (inv_1 0.77, the others 0.92 to 0.98; per cell in report.md, "SET run time"). The playback is the largest part: for fa_1, 484 of its 956 ngspice seconds (coarse bisections of all 16 vectors 266 s, finer bisections 172 s, samples 33 s; summed from that run's folder), since the reference deck runs at a 0.5 ps step over 2 ns at 41 to 54 charges per state.
+Run time (main; report.md's "Where the time goes" has every stage and kind): the job took 1871 s on 2 workers. The SET of the six cells took 946 s of wall time, 1789 s summed over 595 ngspice processes: model-building transients 262 s, the other vectors' search 252 s, the finer bisection 405 s and the playback 868 s (704 transients of the reference decks at a 0.5 ps step). The timing sweeps took 535 s, the unseen points 98 s, the timed paths 7 s and the plain netlists 265 s. Before issue 13's changes the same job took 2285 s (the main job of `.ci/run` at 4c130fb on 2026-12-18 13:31 UTC: SET 1236 s, of it 2394 s summed ngspice time, 1221 s of it playback and 672 s coarse bisections of every vector).
 
 | figure | run | measured | the specification's limit | verdict |
 |---|---|---|---|---|
 | LVS of the six SET cells and nand2_1 (extracted from the kit's layouts) | main | Circuits match uniquely, no property error | unique match | pass |
-| kit median, extracted netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 / library of the six | main | 8.64 / 8.89 / 4.05 / 5.54 / 8.88 / 5.45 / 6.92 % | kit_median_extracted 10 % | pass |
+| kit median, extracted netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 / library of the six | main | 8.64 / 8.89 / 4.05 / 5.54 / 8.89 / 5.45 / 6.93 % | kit_median_extracted 10 % | pass |
 | the same, mux2i_4 (left out of the written library; a listed known miss) | main | 15.00 % (every table faster than the kit's) | kit_median_extracted 10 % | miss, in UNMET.md |
 | the same per table type (the six): cell_rise / cell_fall / rise_transition / fall_transition | main | 9.62 / 4.82 / 9.01 / 5.81 % | reported | - |
 | input pin capacitance against the kit's: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 | main | 5.33 / 5.86 / 1.66 / 4.88 / 4.11 / 3.00 % | kit_median_extracted 10 % | pass |
-| kit median, the kit's plain netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / mux2i_4 / fa_1 / clkbuf_8 / library | main | 12.87 / 7.95 / 10.71 / 8.69 / 25.94 / 17.93 / 19.26 / 16.20 % | kit_median_plain 25 % | pass but mux2i_4's tables and fa_1's pin capacitance (42.63 %), listed known misses in UNMET.md |
+| kit median, the kit's plain netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / mux2i_4 / fa_1 / clkbuf_8 / library | main | 12.87 / 7.95 / 10.70 / 8.69 / 25.94 / 17.94 / 19.26 / 16.21 % | kit_median_plain 25 % | pass but mux2i_4's tables and fa_1's pin capacitance (42.63 %), listed known misses in UNMET.md |
 | index grid refinement: 24 timing groups of the seven cells, kit grids 7x7 | main | written grids 7x7 to 11x10; 2648 probe runs and 1476 runs at added points (report.md, "Grid refinement") | unseen_rel, unseen_abs at half the base bound | - |
 | unseen points: 5 off-grid points per group and the middle of every refined interval, against the worst over the group's vectors (776 comparisons of the seven cells) | main | worst 0.83 of its bound (nor3_2 C->Y cell_fall at 1288 ps slew, 4.6 fF: 2.45 ps against 2.95 ps); none needs a wider bound | unseen_rel 5 %, unseen_abs 2 ps | pass |
 | timed paths, OpenSTA against ngspice, rising / falling input: inv_1 -> nand2_1 -> clkbuf_8 | main | 233.1 vs 242.7 ps (3.97 %) / 266.4 vs 278.1 ps (4.22 %) | path_rel 10 % | pass |
@@ -297,7 +307,7 @@ SET run time (the main job at commit f3697b1ba3d1 on 2026-12-18 00:03 UTC, alone
 | Yosys maps a 2-bit adder with abc -liberty | main | 12 inv_1, 13 nand2_1, 2 nor3_2, proved equal to the design | maps | pass |
 | Yosys maps mux_nor_aoi.v with abc -liberty | main | 9 inv_1, 16 nand2_1, 4 nor3_2, 1 a2bb2oi_1, proved equal; abc does not use fa_1 (two outputs) | maps, using nor3_2, a2bb2oi_1 or mux2i_4 | pass |
 | planted faults 7.1 to 7.6, and the greatest Qcrit over vectors taken for the least (section 3.4) | CI | each caught by a value outside its tolerance (tests/test_faults.py); 7.6 (wrong timing sense) by the inv_1 -> clkbuf_8 path's STA delay, 24.6 / 24.2 % off ngspice against 1.1 / 3.0 % on the control, beside the sense checks | caught | pass |
-| CI (`.ci/run` on a fresh clone at commit f3697b1, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-18 00:03 UTC) | CI | 1663 s: the main job on 2 workers, every check passed; 688 of 689 tests passed, and the one that failed was the sample's provenance test, because the sample committed at f3697b1 came from a run on uncommitted code (the next commit holds the run at f3697b1) | ci_minutes 60 min on 2 cores | within the limit |
+| CI (`.ci/run` on a fresh clone at commit 4c130fb, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-18 13:31 UTC), the last CI that ran the whole main job | CI | 2779 s: the main job 2285 s, every check passed; 1416 tests passed in 473 s. CI now runs the fixed sample instead; issue 13's target for it is 35 minutes | ci_minutes 60 min on 2 cores | within the limit |
 
 ### Why the rise tables are slower than the kit's
 

@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 2` at commit 911fe87f3554 on 2026-12-18 03:47 UTC; 2 workers, 2739.5 s in all.
+Made by `pohit run --out /tmp/mjF/out --workers 2` at commit d3894140ee31 on 2026-12-18 18:25 UTC; 2 workers, 1871.4 s in all.
 
 ## Checks
 
@@ -28,12 +28,39 @@ Made by `pohit run --out out --workers 2` at commit 911fe87f3554 on 2026-12-18 0
 | the library holds every cell asked (5) | pass | written inv_1, nand2_1, nor3_2, a2bb2oi_1, fa_1, clkbuf_8; asked inv_1, nand2_1, nor3_2, a2bb2oi_1, mux2i_4, fa_1, clkbuf_8; left out: ['cell sky130_fd_sc_hd__mux2i_4: excluded by the caller']; of them on the known-miss list: mux2i_4 |
 | OpenSTA reads the library (6.2) | pass | pohit_sky130_fd_sc_hd__tt_025C_1v80: 6 cells |
 | Yosys maps adder2 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 12, 'sky130_fd_sc_hd__nand2_1': 13, 'sky130_fd_sc_hd__nor3_2': 2}, area 113.8592 |
-| Yosys maps mux_nor_aoi with nor3_2, a2bb2oi_1 or mux2i_4 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 9, 'sky130_fd_sc_hd__nand2_1': 16, 'sky130_fd_sc_hd__nor3_2': 4, 'sky130_fd_sc_hd__a2bb2oi_1': 1}, area 142.6368; abc does not use fa_1 |
-| kit median (9) | pass | library median 6.92% |
+| Yosys maps mux_nor_aoi with nor3_2 or a2bb2oi_1 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 9, 'sky130_fd_sc_hd__nand2_1': 16, 'sky130_fd_sc_hd__nor3_2': 4, 'sky130_fd_sc_hd__a2bb2oi_1': 1}, area 142.6368; abc does not use fa_1 |
+| kit median (9) | pass | library median 6.93% |
 | output drive report | pass | 20 arcs |
-| unseen points (9) | pass | 776 comparisons, worst 2.45 ps (0.83 of its bound); 0 pass only a class's wider bound |
+| unseen points (9) | pass | 776 comparisons, worst 2.46 ps (0.83 of its bound); 0 pass only a class's wider bound |
 | timed paths (9) | pass | chain fall: STA 266.4 ps, ngspice 278.1 ps (4.22%); chain rise: STA 233.1 ps, ngspice 242.7 ps (3.97%); fa_cout fall: STA 439.0 ps, ngspice 447.3 ps (1.85%); fa_cout rise: STA 679.0 ps, ngspice 678.0 ps (0.15%); inv_buf fall: STA 213.9 ps, ngspice 221.0 ps (3.23%); inv_buf rise: STA 190.7 ps, ngspice 191.7 ps (0.50%); fa_sum_pos fall: STA 438.6 ps, ngspice 410.7 ps (6.80%); fa_sum_pos rise: STA 731.4 ps, ngspice 729.7 ps (0.23%); fa_sum_neg fall: STA 697.4 ps, ngspice 687.5 ps (1.44%); fa_sum_neg rise: STA 804.9 ps, ngspice 810.9 ps (0.73%) |
-| kit median, plain netlists (9) | pass | library median 16.20%; inv_1 12.87%, nand2_1 7.95%, nor3_2 10.71%, a2bb2oi_1 8.69%, mux2i_4 25.94%, fa_1 17.93%, clkbuf_8 19.26% |
+| kit median, plain netlists (9) | pass | library median 16.21%; inv_1 12.87%, nand2_1 7.95%, nor3_2 10.70%, a2bb2oi_1 8.69%, mux2i_4 25.94%, fa_1 17.94%, clkbuf_8 19.26% |
+
+## Where the time goes (2 workers)
+
+Every ngspice process of this run, by stage and kind of run (pohit/runtime.py): processes run and decks answered from the point store, transients, their summed ngspice time, and the wall time during which at least one process of that kind ran. Ratio: wall time / (summed ngspice time / 2 workers); 1.00 means the workers ran that kind and nothing else all along.
+
+| stage | kind | ngspice processes | reused | transients | summed ngspice s | wall s | ratio |
+|---|---|---|---|---|---|---|---|
+| SET | model-building transients | 194 | 0 | 278 | 261.9 | 198.6 | 1.52 |
+| SET | other vectors' search | 233 | 11 | 244 | 252.1 | 195.1 | 1.55 |
+| SET | finer bisection | 140 | 0 | 140 | 405.0 | 205.6 | 1.02 |
+| SET | playback | 14 | 0 | 704 | 868.4 | 450.4 | 1.04 |
+| SET | operating points | 14 | 0 | 14 | 1.5 | 1.3 | 1.64 |
+| SET | all | 595 | 11 | 1380 | 1789.0 | 946.5 | 1.06 |
+| timing sweeps | sweep points | 463 | 0 | 6848 | 725.9 | 370.4 | 1.02 |
+| timing sweeps | grid probes | 251 | 0 | 3382 | 311.9 | 160.3 | 1.03 |
+| timing sweeps | pin capacitance | 42 | 0 | 42 | 7.2 | 4.0 | 1.11 |
+| timing sweeps | all | 756 | 0 | 10272 | 1045.0 | 534.6 | 1.02 |
+| unseen points | unseen reference runs | 40 | 0 | 654 | 185.9 | 97.5 | 1.05 |
+| unseen points | all | 40 | 0 | 654 | 185.9 | 97.5 | 1.05 |
+| timed paths | path reference runs | 5 | 0 | 5 | 6.8 | 6.8 | 2.00 |
+| timed paths | all | 5 | 0 | 5 | 6.8 | 6.8 | 2.00 |
+| plain netlists | sweep points | 331 | 0 | 5602 | 514.8 | 262.6 | 1.02 |
+| plain netlists | pin capacitance | 37 | 0 | 37 | 5.6 | 2.9 | 1.03 |
+| plain netlists | all | 368 | 0 | 5639 | 520.3 | 265.4 | 1.02 |
+| all | all | 1764 | 11 | 17950 | 3547.1 | 1850.9 | 1.04 |
+
+The job took 1871.4 s; 1850.9 s of it had an ngspice process running, and 20.5 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -42,7 +69,7 @@ Made by `pohit run --out out --workers 2` at commit 911fe87f3554 on 2026-12-18 0
 | Y=0 | A=1 | 86.000 (85.941) | 85.9394 | 117.200 | 2.600e-09 | 9.09-254.23 | 10 | written |
 | Y=1 | A=0 | 40.500 (40.430) | 40.4293 | 71.700 | 1.690e-09 | 18.60-402.41 | 13 | written |
 
-Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is the least, its vector named above. The spread is the greatest less the least, reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
+Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is the least, its vector named above. The first vector is bisected; each later one is struck once at the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the greatest less the least (at least that, where a vector is known only to lie above a charge: '>='), reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
 
 | pin=state | Qcrit fC by vector | spread fC | load pin | side levels |
 |---|---|---|---|---|
@@ -63,9 +90,9 @@ Playback against the separately written reference deck at charges no model saw (
 | Y=0 | 43 | 0.24 (1.31 ps at 92.686 fC) | 1.31 ps at 92.686 fC | 5.21 (10.41 ps at 87.000 fC) | 5.04 (10.08 ps at 87.000 fC) | 0.00 (0.02 ps at 117.200 fC) |
 | Y=1 | 52 | 0.09 (0.52 ps at 43.000 fC) | 0.83 ps at 50.529 fC | 5.88 (19.41 ps at 41.320 fC) | 6.00 (16.14 ps at 41.020 fC) | 0.00 (0.01 ps at 71.700 fC) |
 
-Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the coarse bisections of the state's other vectors apart):
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
-| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | finer-bisection check | playback |
+| pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
 | Y=0 | 13 | 7 | 20 | 0 | 10 | 45 |
 | Y=1 | 11 | 7 | 18 | 0 | 10 | 54 |
@@ -88,11 +115,11 @@ F, K and Qs are borrowed from Pulse-width generation probability for gate SER, s
 | Y=0 | A=0 B=0 C=1 | 169.375 (169.375) | 169.3704 | 200.575 | 6.210e-09 | 1.96-169.23 | 13 | written |
 | Y=1 | A=0 B=0 C=0 | 45.875 (45.824) | 45.8259 | 77.075 | 5.265e-09 | 21.62-607.91 | 11 | written |
 
-Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is the least, its vector named above. The spread is the greatest less the least, reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
+Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is the least, its vector named above. The first vector is bisected; each later one is struck once at the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the greatest less the least (at least that, where a vector is known only to lie above a charge: '>='), reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
 
 | pin=state | Qcrit fC by vector | spread fC | load pin | side levels |
 |---|---|---|---|---|
-| Y=0 | A=0 B=0 C=1: 169.375; A=0 B=1 C=0: 169.750; A=0 B=1 C=1: 306.125; A=1 B=0 C=0: 169.750; A=1 B=0 C=1: 306.125; A=1 B=1 C=0: 306.500; A=1 B=1 C=1: 442.500 | 273.125 | A | B=0 C=0 |
+| Y=0 | A=0 B=0 C=1: 169.375; A=0 B=1 C=0: above 169.375; A=0 B=1 C=1: above 169.375; A=1 B=0 C=0: above 169.375; A=1 B=0 C=1: above 169.375; A=1 B=1 C=0: above 169.375; A=1 B=1 C=1: above 169.375 | within 0.2 | A | B=0 C=0 |
 | Y=1 | A=0 B=0 C=0: 45.875 | within 0.2 | A | B=0 C=0 |
 
 Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). A counts every off transistor on the node, as the specification, section 3.6, says; of it, only the p-channel part (output at 0) or the n-channel part (output at 1) collects charge in the direction of section 3.1, and that share is given beside it.
@@ -109,11 +136,11 @@ Playback against the separately written reference deck at charges no model saw (
 | Y=0 | 53 | 0.06 (0.39 ps at 189.432 fC) | 0.39 ps at 189.432 fC | 5.74 (11.48 ps at 171.035 fC) | 4.98 (9.97 ps at 170.195 fC) | 0.00 (0.02 ps at 187.204 fC) |
 | Y=1 | 47 | 0.24 (0.49 ps at 45.885 fC) | 2.33 ps at 51.446 fC | 5.60 (23.03 ps at 46.535 fC) | 6.32 (18.29 ps at 46.175 fC) | 0.00 (0.09 ps at 77.075 fC) |
 
-Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the coarse bisections of the state's other vectors apart):
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
-| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | finer-bisection check | playback |
+| pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 15 | 7 | 22 | 98 | 10 | 55 |
+| Y=0 | 15 | 7 | 22 | 6 | 10 | 55 |
 | Y=1 | 11 | 7 | 18 | 0 | 10 | 49 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
@@ -134,12 +161,12 @@ F, K and Qs are borrowed from Pulse-width generation probability for gate SER, s
 | Y=0 | A1_N=0 A2_N=1 B1=1 B2=1 | 57.375 (57.352) | 57.3513 | 88.575 | 8.775e-10 | 9.10-351.33 | 12 | written |
 | Y=1 | A1_N=0 A2_N=1 B1=1 B2=0 | 27.750 (27.734) | 27.7338 | 58.950 | 1.755e-09 | 13.77-669.38 | 10 | written |
 
-Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is the least, its vector named above. The spread is the greatest less the least, reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
+Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is the least, its vector named above. The first vector is bisected; each later one is struck once at the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the greatest less the least (at least that, where a vector is known only to lie above a charge: '>='), reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
 
 | pin=state | Qcrit fC by vector | spread fC | load pin | side levels |
 |---|---|---|---|---|
-| Y=0 | A1_N=0 A2_N=0 B1=0 B2=0: 87.000; A1_N=0 A2_N=0 B1=0 B2=1: 89.000; A1_N=0 A2_N=0 B1=1 B2=0: 87.000; A1_N=0 A2_N=0 B1=1 B2=1: 128.500; A1_N=0 A2_N=1 B1=1 B2=1: 57.375; A1_N=1 A2_N=0 B1=1 B2=1: 57.375; A1_N=1 A2_N=1 B1=1 B2=1: 57.375 | 71.125 | A1_N | A2_N=0 B1=0 B2=0 |
-| Y=1 | A1_N=0 A2_N=1 B1=0 B2=0: 32.500; A1_N=0 A2_N=1 B1=0 B2=1: 28.250; A1_N=0 A2_N=1 B1=1 B2=0: 27.750; A1_N=1 A2_N=0 B1=0 B2=0: 32.500; A1_N=1 A2_N=0 B1=0 B2=1: 28.250; A1_N=1 A2_N=0 B1=1 B2=0: 27.750; A1_N=1 A2_N=1 B1=0 B2=0: 32.500; A1_N=1 A2_N=1 B1=0 B2=1: 28.250; A1_N=1 A2_N=1 B1=1 B2=0: 27.750 | 4.750 | A1_N | A2_N=0 B1=0 B2=0 |
+| Y=0 | A1_N=0 A2_N=0 B1=0 B2=0: 87.000; A1_N=0 A2_N=0 B1=0 B2=1: above 87.000; A1_N=0 A2_N=0 B1=1 B2=0: 87.000; A1_N=0 A2_N=0 B1=1 B2=1: above 87.000; A1_N=0 A2_N=1 B1=1 B2=1: 57.375; A1_N=1 A2_N=0 B1=1 B2=1: 57.375; A1_N=1 A2_N=1 B1=1 B2=1: 57.375 | >= 29.625 | A1_N | A2_N=0 B1=0 B2=0 |
+| Y=1 | A1_N=0 A2_N=1 B1=0 B2=0: 32.500; A1_N=0 A2_N=1 B1=0 B2=1: 28.250; A1_N=0 A2_N=1 B1=1 B2=0: 27.750; A1_N=1 A2_N=0 B1=0 B2=0: above 27.750; A1_N=1 A2_N=0 B1=0 B2=1: above 27.750; A1_N=1 A2_N=0 B1=1 B2=0: 27.750; A1_N=1 A2_N=1 B1=0 B2=0: above 27.750; A1_N=1 A2_N=1 B1=0 B2=1: above 27.750; A1_N=1 A2_N=1 B1=1 B2=0: 27.750 | >= 4.750 | A1_N | A2_N=0 B1=0 B2=0 |
 
 Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). A counts every off transistor on the node, as the specification, section 3.6, says; of it, only the p-channel part (output at 0) or the n-channel part (output at 1) collects charge in the direction of section 3.1, and that share is given beside it.
 
@@ -155,12 +182,12 @@ Playback against the separately written reference deck at charges no model saw (
 | Y=0 | 50 | 0.10 (0.96 ps at 68.518 fC) | 0.96 ps at 68.518 fC | 7.51 (18.14 ps at 58.035 fC) | 8.07 (17.13 ps at 57.875 fC) | 0.00 (0.00 ps at 75.204 fC) |
 | Y=1 | 44 | 0.12 (2.25 ps at 38.893 fC) | 2.25 ps at 38.893 fC | 7.20 (32.16 ps at 28.410 fC) | 8.70 (22.89 ps at 27.970 fC) | 0.00 (0.01 ps at 58.950 fC) |
 
-Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the coarse bisections of the state's other vectors apart):
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
-| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | finer-bisection check | playback |
+| pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 11 | 7 | 18 | 76 | 10 | 52 |
-| Y=1 | 9 | 7 | 16 | 78 | 10 | 46 |
+| Y=0 | 11 | 7 | 18 | 54 | 10 | 52 |
+| Y=1 | 9 | 7 | 16 | 46 | 10 | 46 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -180,12 +207,12 @@ F, K and Qs are borrowed from Pulse-width generation probability for gate SER, s
 | Y=0 | A0=0 A1=1 S=1 | 227.750 (227.664) | 227.6640 | 258.950 | 1.097e-08 | 8.62-143.81 | 12 | written |
 | Y=1 | A0=0 A1=1 S=0 | 110.250 (110.223) | 110.2288 | 141.450 | 1.097e-08 | 7.19-300.57 | 12 | written |
 
-Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is the least, its vector named above. The spread is the greatest less the least, reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
+Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is the least, its vector named above. The first vector is bisected; each later one is struck once at the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the greatest less the least (at least that, where a vector is known only to lie above a charge: '>='), reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
 
 | pin=state | Qcrit fC by vector | spread fC | load pin | side levels |
 |---|---|---|---|---|
-| Y=0 | A0=0 A1=1 S=1: 227.750; A0=1 A1=0 S=0: 228.375; A0=1 A1=1 S=0: 235.875; A0=1 A1=1 S=1: 235.875 | 8.125 | A0 | A1=0 S=0 |
-| Y=1 | A0=0 A1=0 S=0: 118.000; A0=0 A1=0 S=1: 117.875; A0=0 A1=1 S=0: 110.250; A0=1 A1=0 S=1: 110.375 | 7.750 | A0 | A1=0 S=0 |
+| Y=0 | A0=0 A1=1 S=1: 227.750; A0=1 A1=0 S=0: above 227.750; A0=1 A1=1 S=0: above 227.750; A0=1 A1=1 S=1: above 227.750 | within 0.2 | A0 | A1=0 S=0 |
+| Y=1 | A0=0 A1=0 S=0: 118.000; A0=0 A1=0 S=1: 117.875; A0=0 A1=1 S=0: 110.250; A0=1 A1=0 S=1: above 110.250 | >= 7.750 | A0 | A1=0 S=0 |
 
 Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). A counts every off transistor on the node, as the specification, section 3.6, says; of it, only the p-channel part (output at 0) or the n-channel part (output at 1) collects charge in the direction of section 3.1, and that share is given beside it.
 
@@ -201,12 +228,12 @@ Playback against the separately written reference deck at charges no model saw (
 | Y=0 | 50 | 0.08 (0.16 ps at 228.950 fC) | 0.16 ps at 228.950 fC | 4.43 (8.85 ps at 229.410 fC) | 3.77 (7.54 ps at 228.950 fC) | 0.00 (0.00 ps at 245.579 fC) |
 | Y=1 | 49 | 0.31 (0.62 ps at 110.260 fC) | 0.73 ps at 115.821 fC | 7.29 (14.59 ps at 110.875 fC) | 7.50 (14.99 ps at 110.875 fC) | 0.00 (0.02 ps at 128.079 fC) |
 
-Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the coarse bisections of the state's other vectors apart):
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
-| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | finer-bisection check | playback |
+| pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 15 | 7 | 22 | 45 | 10 | 52 |
-| Y=1 | 13 | 7 | 20 | 39 | 10 | 51 |
+| Y=0 | 15 | 7 | 22 | 3 | 10 | 52 |
+| Y=1 | 13 | 7 | 20 | 29 | 10 | 51 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -228,14 +255,14 @@ F, K and Qs are borrowed from Pulse-width generation probability for gate SER, s
 | SUM=0 | A=1 B=1 CIN=0 | 112.500 (112.480) | 112.4794 | 143.700 | 2.600e-09 | 7.31-279.96 | 13 | written |
 | SUM=1 | A=0 B=0 CIN=1 | 63.625 (63.586) | 63.5851 | 94.825 | 1.690e-09 | 16.12-470.64 | 10 | written |
 
-Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is the least, its vector named above. The spread is the greatest less the least, reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
+Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is the least, its vector named above. The first vector is bisected; each later one is struck once at the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the greatest less the least (at least that, where a vector is known only to lie above a charge: '>='), reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
 
 | pin=state | Qcrit fC by vector | spread fC | load pin | side levels |
 |---|---|---|---|---|
-| COUT=0 | A=0 B=0 CIN=0: 110.750; A=0 B=0 CIN=1: 112.000; A=0 B=1 CIN=0: 111.875; A=1 B=0 CIN=0: 111.750 | 1.250 | A | B=0 CIN=1 |
+| COUT=0 | A=0 B=0 CIN=0: 110.750; A=0 B=0 CIN=1: above 110.750; A=0 B=1 CIN=0: above 110.750; A=1 B=0 CIN=0: above 110.750 | within 0.2 | A | B=0 CIN=1 |
 | COUT=1 | A=0 B=1 CIN=1: 63.625; A=1 B=0 CIN=1: 63.625; A=1 B=1 CIN=0: 63.625; A=1 B=1 CIN=1: 63.500 | within 0.2 | A | B=0 CIN=1 |
 | SUM=0 | A=0 B=0 CIN=0: 113.625; A=0 B=1 CIN=1: 112.750; A=1 B=0 CIN=1: 112.750; A=1 B=1 CIN=0: 112.500 | 1.125 | A | B=0 CIN=0 |
-| SUM=1 | A=0 B=0 CIN=1: 63.625; A=0 B=1 CIN=0: 63.625; A=1 B=0 CIN=0: 63.625; A=1 B=1 CIN=1: 63.875 | 0.250 | A | B=0 CIN=0 |
+| SUM=1 | A=0 B=0 CIN=1: 63.625; A=0 B=1 CIN=0: 63.625; A=1 B=0 CIN=0: 63.625; A=1 B=1 CIN=1: above 63.625 | within 0.2 | A | B=0 CIN=0 |
 
 Transistors on the struck node (diffusion area on it, um2; off: off in that state, so part of A). A counts every off transistor on the node, as the specification, section 3.6, says; of it, only the p-channel part (output at 0) or the n-channel part (output at 1) collects charge in the direction of section 3.1, and that share is given beside it.
 
@@ -255,14 +282,14 @@ Playback against the separately written reference deck at charges no model saw (
 | SUM=0 | 52 | 0.10 (0.19 ps at 112.510 fC) | 0.19 ps at 112.510 fC | 7.44 (15.62 ps at 113.160 fC) | 7.61 (15.98 ps at 113.160 fC) | 0.00 (0.02 ps at 143.700 fC) |
 | SUM=1 | 44 | 0.04 (0.22 ps at 65.545 fC) | 0.23 ps at 66.041 fC | 6.32 (21.37 ps at 64.285 fC) | 6.97 (16.70 ps at 63.938 fC) | 0.00 (0.01 ps at 81.454 fC) |
 
-Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the coarse bisections of the state's other vectors apart):
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
-| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | finer-bisection check | playback |
+| pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| COUT=0 | 13 | 7 | 20 | 39 | 10 | 48 |
-| COUT=1 | 11 | 7 | 18 | 33 | 10 | 43 |
-| SUM=0 | 13 | 7 | 20 | 39 | 10 | 54 |
-| SUM=1 | 11 | 7 | 18 | 33 | 10 | 46 |
+| COUT=0 | 13 | 7 | 20 | 3 | 10 | 48 |
+| COUT=1 | 11 | 7 | 18 | 36 | 10 | 43 |
+| SUM=0 | 13 | 7 | 20 | 42 | 10 | 54 |
+| SUM=1 | 11 | 7 | 18 | 25 | 10 | 46 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -284,7 +311,7 @@ F, K and Qs are borrowed from Pulse-width generation probability for gate SER, s
 | X=0 | A=0 | 389.625 (389.562) | 389.5605 | 420.825 | 1.120e-08 | 4.61-100.16 | 13 | written |
 | X=1 | A=1 | 256.500 (256.473) | 256.4726 | 287.700 | 4.704e-09 | 3.47-116.59 | 13 | written |
 
-Qcrit (coarse bisection) under every input vector that gives the state; the state's figure is the least, its vector named above. The spread is the greatest less the least, reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
+Qcrit (coarse bisection) under the input vectors that give the state; the state's figure is the least, its vector named above. The first vector is bisected; each later one is struck once at the least Qcrit found before it, and bisected only if that gives a pulse, else reported as above that charge (it cannot be the least; pohit.set.characterise.search_least). The spread is the greatest less the least (at least that, where a vector is known only to lie above a charge: '>='), reported where it exceeds qcrit_agreement (0.2 fC). Load (the specification, section 3.2): four copies take the struck node on the load pin, their other inputs at the side levels.
 
 | pin=state | Qcrit fC by vector | spread fC | load pin | side levels |
 |---|---|---|---|---|
@@ -305,9 +332,9 @@ Playback against the separately written reference deck at charges no model saw (
 | X=0 | 53 | 0.10 (0.19 ps at 389.719 fC) | 0.19 ps at 389.719 fC | 2.69 (5.37 ps at 391.285 fC) | 2.27 (4.54 ps at 390.825 fC) | 0.01 (0.03 ps at 420.825 fC) |
 | X=1 | 52 | 0.02 (0.05 ps at 256.510 fC) | 0.05 ps at 256.510 fC | 3.74 (7.47 ps at 258.160 fC) | 3.25 (6.50 ps at 257.500 fC) | 0.00 (0.00 ps at 287.700 fC) |
 
-Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the coarse bisections of the state's other vectors apart):
+Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
-| pin=state | coarse bisection | samples | outside the checks | other vectors' coarse bisections | finer-bisection check | playback |
+| pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
 | X=0 | 17 | 7 | 24 | 0 | 10 | 55 |
 | X=1 | 17 | 7 | 24 | 0 | 10 | 54 |
@@ -323,19 +350,40 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
 
+## Pohit's speed-up on each SET state
+
+The transients that built each state's written model (the coarse bisection of its vector and the samples) beside the 150 direct charges of a dense sweep of Q that a user would otherwise run; their ratio is Pohit's speed-up. The search over the other vectors is given beside it; the two checks (finer bisection, playback) are not counted on either side.
+
+| cell | pin=state | model transients | other vectors' search | dense sweep | speed-up |
+|---|---|---|---|---|---|
+| inv_1 | Y=0 | 20 | 0 | 150 | 7.5 |
+| inv_1 | Y=1 | 18 | 0 | 150 | 8.3 |
+| nor3_2 | Y=0 | 22 | 6 | 150 | 6.8 |
+| nor3_2 | Y=1 | 18 | 0 | 150 | 8.3 |
+| a2bb2oi_1 | Y=0 | 18 | 54 | 150 | 8.3 |
+| a2bb2oi_1 | Y=1 | 16 | 46 | 150 | 9.4 |
+| mux2i_4 | Y=0 | 22 | 3 | 150 | 6.8 |
+| mux2i_4 | Y=1 | 20 | 29 | 150 | 7.5 |
+| fa_1 | COUT=0 | 20 | 3 | 150 | 7.5 |
+| fa_1 | COUT=1 | 18 | 36 | 150 | 8.3 |
+| fa_1 | SUM=0 | 20 | 42 | 150 | 7.5 |
+| fa_1 | SUM=1 | 18 | 25 | 150 | 8.3 |
+| clkbuf_8 | X=0 | 24 | 0 | 150 | 6.2 |
+| clkbuf_8 | X=1 | 24 | 0 | 150 | 6.2 |
+
 ## SET run time (2 workers)
 
-Wall time of each cell's SET (bisections, samples, finer-bisection check, playback) on 2 worker threads, against the summed wall time of its ngspice processes (each process loads the models and runs its transients). Their ratio, summed process time / (wall time x workers), is the share of the workers' time spent inside ngspice.
+Wall time of each cell's SET (bisections, samples, finer-bisection check, playback) on 2 worker threads, against the summed wall time of its ngspice processes (each process loads the models and runs its transients). Their ratio, summed process time / (wall time x workers), is the share of the workers' time spent inside ngspice. Decks answered from the point store are counted apart: they ran before, in an interrupted run that this one resumes, or in this run (a strike of the search over vectors at a charge that the vector's bisection then runs again is the same deck).
 
-| cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks |
-|---|---|---|---|---|---|
-| inv_1 | 23.9 | 50 | 36.6 | 0.77 | 38 |
-| nor3_2 | 137.7 | 150 | 255.7 | 0.93 | 40 |
-| a2bb2oi_1 | 142.8 | 200 | 271.2 | 0.95 | 34 |
-| mux2i_4 | 370.6 | 138 | 726.5 | 0.98 | 42 |
-| fa_1 | 586.6 | 244 | 1147.2 | 0.98 | 76 |
-| clkbuf_8 | 154.0 | 60 | 301.6 | 0.98 | 48 |
-| all | 1415.6 | 842 | 2738.7 | 0.97 | 278 |
+| cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks | decks reused from the point store |
+|---|---|---|---|---|---|---|
+| inv_1 | 19.2 | 50 | 27.4 | 0.71 | 38 | 0 |
+| nor3_2 | 78.5 | 58 | 137.4 | 0.88 | 40 | 0 |
+| a2bb2oi_1 | 89.8 | 141 | 166.8 | 0.93 | 34 | 5 |
+| mux2i_4 | 240.9 | 85 | 433.6 | 0.90 | 42 | 1 |
+| fa_1 | 414.5 | 201 | 794.7 | 0.96 | 76 | 5 |
+| clkbuf_8 | 117.2 | 60 | 229.1 | 0.98 | 48 | 0 |
+| all | 960.1 | 595 | 1789.0 | 0.93 | 278 | 11 |
 
 ## First ranking: unmasked pulse rate (the specification, sections 3.6, 3.7; section 4 later)
 
@@ -364,20 +412,20 @@ Each group's table is the entry-wise worst over its sense's side vectors (criter
 | nor3_2 | C->Y negative_unate | A=0 B=0 | cell_rise: A=0 B=0 (77); cell_fall: A=0 B=0 (77); rise_transition: A=0 B=0 (77); fall_transition: A=0 B=0 (77) | - |
 | a2bb2oi_1 | A1_N->Y positive_unate | A2_N=0 B1=0 B2=0; A2_N=0 B1=0 B2=1; A2_N=0 B1=1 B2=0 | cell_rise: A2_N=0 B1=0 B2=1 (56); cell_fall: A2_N=0 B1=0 B2=1 (56); rise_transition: A2_N=0 B1=0 B2=1 (56); fall_transition: A2_N=0 B1=0 B2=1 (56) | cell_rise 315.85 ps at slew 23.1 ps, load 69.59 fF; rise_transition 401.78 ps at slew 10.0 ps, load 69.59 fF |
 | a2bb2oi_1 | A2_N->Y positive_unate | A1_N=0 B1=0 B2=0; A1_N=0 B1=0 B2=1; A1_N=0 B1=1 B2=0 | cell_rise: A1_N=0 B1=0 B2=1 (63); cell_fall: A1_N=0 B1=0 B2=1 (63); rise_transition: A1_N=0 B1=0 B2=1 (63); fall_transition: A1_N=0 B1=0 B2=1 (63) | cell_rise 316.09 ps at slew 23.1 ps, load 69.59 fF; rise_transition 401.80 ps at slew 53.1 ps, load 69.59 fF |
-| a2bb2oi_1 | B1->Y negative_unate | A1_N=0 A2_N=1 B2=1; A1_N=1 A2_N=0 B2=1; A1_N=1 A2_N=1 B2=1 | cell_rise: A1_N=1 A2_N=0 B2=1 (34), A1_N=0 A2_N=1 B2=1 (29); cell_fall: A1_N=0 A2_N=1 B2=1 (27), A1_N=1 A2_N=0 B2=1 (26), A1_N=1 A2_N=1 B2=1 (10); rise_transition: A1_N=0 A2_N=1 B2=1 (55), A1_N=1 A2_N=1 B2=1 (6), A1_N=1 A2_N=0 B2=1 (2); fall_transition: A1_N=0 A2_N=1 B2=1 (41), A1_N=1 A2_N=0 B2=1 (22) | - |
-| a2bb2oi_1 | B2->Y negative_unate | A1_N=0 A2_N=1 B1=1; A1_N=1 A2_N=0 B1=1; A1_N=1 A2_N=1 B1=1 | cell_rise: A1_N=1 A2_N=0 B1=1 (44), A1_N=0 A2_N=1 B1=1 (33); cell_fall: A1_N=1 A2_N=0 B1=1 (35), A1_N=0 A2_N=1 B1=1 (23), A1_N=1 A2_N=1 B1=1 (19); rise_transition: A1_N=0 A2_N=1 B1=1 (62), A1_N=1 A2_N=1 B1=1 (9), A1_N=1 A2_N=0 B1=1 (6); fall_transition: A1_N=0 A2_N=1 B1=1 (44), A1_N=1 A2_N=0 B1=1 (33) | - |
-| mux2i_4 | A0->Y negative_unate | A1=0 S=0; A1=1 S=0 | cell_rise: A1=1 S=0 (99); cell_fall: A1=0 S=0 (99); rise_transition: A1=0 S=0 (99); fall_transition: A1=1 S=0 (99) | cell_rise 77.65 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.77 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 70.82 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 53.77 ps at slew 1500.0 ps, load 0.50 fF |
-| mux2i_4 | A1->Y negative_unate | A0=0 S=1; A0=1 S=1 | cell_rise: A0=1 S=1 (99); cell_fall: A0=0 S=1 (99); rise_transition: A0=0 S=1 (99); fall_transition: A0=1 S=1 (99) | cell_rise 83.30 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.08 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 69.37 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 59.39 ps at slew 1500.0 ps, load 0.50 fF |
+| a2bb2oi_1 | B1->Y negative_unate | A1_N=0 A2_N=1 B2=1; A1_N=1 A2_N=0 B2=1; A1_N=1 A2_N=1 B2=1 | cell_rise: A1_N=0 A2_N=1 B2=1 (45), A1_N=1 A2_N=0 B2=1 (18); cell_fall: A1_N=0 A2_N=1 B2=1 (39), A1_N=1 A2_N=0 B2=1 (14), A1_N=1 A2_N=1 B2=1 (10); rise_transition: A1_N=0 A2_N=1 B2=1 (52), A1_N=1 A2_N=1 B2=1 (6), A1_N=1 A2_N=0 B2=1 (5); fall_transition: A1_N=0 A2_N=1 B2=1 (55), A1_N=1 A2_N=0 B2=1 (8) | - |
+| a2bb2oi_1 | B2->Y negative_unate | A1_N=0 A2_N=1 B1=1; A1_N=1 A2_N=0 B1=1; A1_N=1 A2_N=1 B1=1 | cell_rise: A1_N=0 A2_N=1 B1=1 (46), A1_N=1 A2_N=0 B1=1 (31); cell_fall: A1_N=0 A2_N=1 B1=1 (36), A1_N=1 A2_N=0 B1=1 (22), A1_N=1 A2_N=1 B1=1 (19); rise_transition: A1_N=0 A2_N=1 B1=1 (56), A1_N=1 A2_N=0 B1=1 (12), A1_N=1 A2_N=1 B1=1 (9); fall_transition: A1_N=0 A2_N=1 B1=1 (57), A1_N=1 A2_N=0 B1=1 (20) | - |
+| mux2i_4 | A0->Y negative_unate | A1=0 S=0; A1=1 S=0 | cell_rise: A1=1 S=0 (88); cell_fall: A1=0 S=0 (88); rise_transition: A1=0 S=0 (88); fall_transition: A1=1 S=0 (88) | cell_rise 77.54 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.62 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 70.91 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 53.87 ps at slew 1500.0 ps, load 0.50 fF |
+| mux2i_4 | A1->Y negative_unate | A0=0 S=1; A0=1 S=1 | cell_rise: A0=1 S=1 (88); cell_fall: A0=0 S=1 (88); rise_transition: A0=0 S=1 (88); fall_transition: A0=1 S=1 (88) | cell_rise 83.21 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 63.92 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 69.47 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 59.52 ps at slew 1500.0 ps, load 0.50 fF |
 | mux2i_4 | S->Y positive_unate | A0=1 A1=0 | cell_rise: A0=1 A1=0 (49); cell_fall: A0=1 A1=0 (49); rise_transition: A0=1 A1=0 (49); fall_transition: A0=1 A1=0 (49) | - |
 | mux2i_4 | S->Y negative_unate | A0=0 A1=1 | cell_rise: A0=0 A1=1 (63); cell_fall: A0=0 A1=1 (63); rise_transition: A0=0 A1=1 (63); fall_transition: A0=0 A1=1 (63) | - |
 | fa_1 | A->COUT positive_unate | B=0 CIN=1; B=1 CIN=0 | cell_rise: B=0 CIN=1 (44), B=1 CIN=0 (12); cell_fall: B=0 CIN=1 (56); rise_transition: B=1 CIN=0 (42), B=0 CIN=1 (14); fall_transition: B=0 CIN=1 (32), B=1 CIN=0 (24) | - |
-| fa_1 | B->COUT positive_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=1 CIN=0 (56); cell_fall: A=0 CIN=1 (56); rise_transition: A=0 CIN=1 (35), A=1 CIN=0 (21); fall_transition: A=1 CIN=0 (31), A=0 CIN=1 (25) | cell_fall 143.67 ps at slew 1500.0 ps, load 8.85 fF |
+| fa_1 | B->COUT positive_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=1 CIN=0 (56); cell_fall: A=0 CIN=1 (56); rise_transition: A=0 CIN=1 (35), A=1 CIN=0 (21); fall_transition: A=1 CIN=0 (31), A=0 CIN=1 (25) | cell_fall 143.56 ps at slew 1500.0 ps, load 8.85 fF |
 | fa_1 | CIN->COUT positive_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (35), A=1 B=0 (21); cell_fall: A=0 B=1 (56); rise_transition: A=0 B=1 (50), A=1 B=0 (6); fall_transition: A=1 B=0 (44), A=0 B=1 (12) | - |
 | fa_1 | A->SUM positive_unate | B=0 CIN=0; B=1 CIN=1 | cell_rise: B=1 CIN=1 (56); cell_fall: B=0 CIN=0 (56); rise_transition: B=1 CIN=1 (56); fall_transition: B=0 CIN=0 (56) | cell_fall 200.91 ps at slew 10.0 ps, load 155.65 fF |
 | fa_1 | A->SUM negative_unate | B=0 CIN=1; B=1 CIN=0 | cell_rise: B=0 CIN=1 (48), B=1 CIN=0 (1); cell_fall: B=0 CIN=1 (49); rise_transition: B=0 CIN=1 (35), B=1 CIN=0 (14); fall_transition: B=1 CIN=0 (35), B=0 CIN=1 (14) | - |
 | fa_1 | B->SUM positive_unate | A=0 CIN=0; A=1 CIN=1 | cell_rise: A=1 CIN=1 (56); cell_fall: A=0 CIN=0 (56); rise_transition: A=1 CIN=1 (56); fall_transition: A=0 CIN=0 (56) | cell_fall 227.41 ps at slew 1500.0 ps, load 155.65 fF |
-| fa_1 | B->SUM negative_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=0 CIN=1 (49); cell_fall: A=0 CIN=1 (46), A=1 CIN=0 (3); rise_transition: A=0 CIN=1 (29), A=1 CIN=0 (20); fall_transition: A=1 CIN=0 (35), A=0 CIN=1 (14) | cell_rise 134.62 ps at slew 1500.0 ps, load 22.97 fF; cell_fall 62.61 ps at slew 23.1 ps, load 1.30 fF |
-| fa_1 | CIN->SUM positive_unate | A=0 B=0; A=1 B=1 | cell_rise: A=1 B=1 (56); cell_fall: A=0 B=0 (56); rise_transition: A=1 B=1 (56); fall_transition: A=0 B=0 (56) | cell_rise 87.52 ps at slew 1500.0 ps, load 3.39 fF; cell_fall 302.04 ps at slew 1500.0 ps, load 155.65 fF |
+| fa_1 | B->SUM negative_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=0 CIN=1 (49); cell_fall: A=0 CIN=1 (46), A=1 CIN=0 (3); rise_transition: A=0 CIN=1 (29), A=1 CIN=0 (20); fall_transition: A=1 CIN=0 (35), A=0 CIN=1 (14) | cell_rise 134.53 ps at slew 1500.0 ps, load 22.97 fF; cell_fall 62.61 ps at slew 23.1 ps, load 1.30 fF |
+| fa_1 | CIN->SUM positive_unate | A=0 B=0; A=1 B=1 | cell_rise: A=1 B=1 (56); cell_fall: A=0 B=0 (56); rise_transition: A=1 B=1 (56); fall_transition: A=0 B=0 (56) | cell_rise 87.50 ps at slew 1500.0 ps, load 3.39 fF; cell_fall 302.04 ps at slew 1500.0 ps, load 155.65 fF |
 | fa_1 | CIN->SUM negative_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (49); cell_fall: A=0 B=1 (49); rise_transition: A=1 B=0 (49); fall_transition: A=0 B=1 (49) | - |
 | clkbuf_8 | A->X positive_unate | (none) | cell_rise: (none) (70); cell_fall: (none) (70); rise_transition: (none) (70); fall_transition: (none) (70) | - |
 
@@ -395,33 +443,33 @@ Grid refinement (pohit/timing/grid.py): centre probes of every kit interval at t
 | a2bb2oi_1 | A2_N->Y positive_unate | 7x7 | 9x7 | 3, 5 | - | 84 | 84 |
 | a2bb2oi_1 | B1->Y negative_unate | 7x7 | 9x7 | 4, 5 | - | 112 | 84 |
 | a2bb2oi_1 | B2->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 144 | 168 |
-| mux2i_4 | A0->Y negative_unate | 7x7 | 11x9 | 2, 3, 4, 5 | 4, 5 | 156 | 200 |
-| mux2i_4 | A1->Y negative_unate | 7x7 | 11x9 | 2, 3, 4, 5 | 4, 5 | 156 | 200 |
+| mux2i_4 | A0->Y negative_unate | 7x7 | 11x8 | 2, 3, 4, 5 | 5 | 148 | 156 |
+| mux2i_4 | A1->Y negative_unate | 7x7 | 11x8 | 2, 3, 4, 5 | 5 | 144 | 156 |
 | mux2i_4 | S->Y positive_unate | 7x7 | 7x7 | - | - | 72 | 0 |
 | mux2i_4 | S->Y negative_unate | 7x7 | 9x7 | 4, 5 | - | 116 | 28 |
 | fa_1 | A->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
 | fa_1 | B->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
 | fa_1 | CIN->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 5 | - | 80 | 28 |
+| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
 | fa_1 | A->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
 | fa_1 | B->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
 | fa_1 | B->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
 | fa_1 | CIN->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
 | fa_1 | CIN->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
 | clkbuf_8 | A->X positive_unate | 7x7 | 10x7 | 3, 4, 5 | - | 100 | 42 |
-| all | | | | | | 2648 | 1462 |
+| all | | | | | | 2632 | 1374 |
 
 Points run per cell (each point one transient of one input edge):
 
 | cell | kit grid | refinement (probes and added points) | pin capacitance and reruns | wall s |
 |---|---|---|---|---|
-| inv_1 | 98 | 190 | 2 + 59 reruns | 5.5 |
-| nand2_1 | 196 | 338 | 4 + 121 reruns | 13.7 |
-| nor3_2 | 294 | 520 | 6 + 329 reruns | 50.0 |
-| a2bb2oi_1 | 1176 | 730 | 8 + 597 reruns | 106.1 |
-| mux2i_4 | 588 | 770 | 6 + 0 reruns | 137.2 |
-| fa_1 | 1764 | 850 | 6 + 1216 reruns | 388.4 |
-| clkbuf_8 | 98 | 128 | 2 + 0 reruns | 15.8 |
+| inv_1 | 98 | 190 | 2 + 59 reruns | 4.6 |
+| nand2_1 | 196 | 338 | 4 + 121 reruns | 11.5 |
+| nor3_2 | 294 | 520 | 6 + 329 reruns | 44.0 |
+| a2bb2oi_1 | 1176 | 730 | 8 + 648 reruns | 85.6 |
+| mux2i_4 | 588 | 700 | 6 + 8 reruns | 96.9 |
+| fa_1 | 1764 | 852 | 6 + 1384 reruns | 280.6 |
+| clkbuf_8 | 98 | 128 | 2 + 17 reruns | 12.6 |
 
 ## Kit median (the specification, section 9, kit_median_extracted)
 
@@ -429,11 +477,11 @@ Kit median gate (the specification, section 9): limit 10% on the median per cell
 
 | scope | entries | median % | worst % | worst at | verdict |
 |---|---|---|---|---|---|
-| cell sky130_fd_sc_hd__inv_1 | 196 | 8.64 | 170.46 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__nand2_1 | 392 | 8.89 | 43.36 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__nor3_2 | 588 | 4.05 | 4687.45 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__a2bb2oi_1 | 784 | 5.54 | 36.76 | sky130_fd_sc_hd__a2bb2oi_1 B2->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__fa_1 | 1764 | 8.88 | 18.37 | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate cell_rise[6][0] | pass |
+| cell sky130_fd_sc_hd__inv_1 | 196 | 8.64 | 170.53 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nand2_1 | 392 | 8.89 | 43.46 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nor3_2 | 588 | 4.05 | 4688.04 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__a2bb2oi_1 | 784 | 5.54 | 36.63 | sky130_fd_sc_hd__a2bb2oi_1 B2->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__fa_1 | 1764 | 8.89 | 18.36 | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate cell_rise[6][0] | pass |
 | cell sky130_fd_sc_hd__clkbuf_8 | 196 | 5.45 | 20.40 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[1][6] | pass |
 | pin capacitance of sky130_fd_sc_hd__inv_1 | 3 | 5.33 | 5.61 | sky130_fd_sc_hd__inv_1 pin A fall_capacitance | pass |
 | pin capacitance of sky130_fd_sc_hd__nand2_1 | 6 | 5.86 | 9.89 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | pass |
@@ -442,11 +490,11 @@ Kit median gate (the specification, section 9): limit 10% on the median per cell
 | pin capacitance of sky130_fd_sc_hd__fa_1 | 9 | 4.11 | 6.11 | sky130_fd_sc_hd__fa_1 pin CIN rise_capacitance | pass |
 | pin capacitance of sky130_fd_sc_hd__clkbuf_8 | 3 | 3.00 | 4.70 | sky130_fd_sc_hd__clkbuf_8 pin A rise_capacitance | pass |
 | cell_rise | 980 | 9.62 | 60.13 | sky130_fd_sc_hd__inv_1 A->Y cell_rise[6][0] | reported |
-| cell_fall | 980 | 4.82 | 4687.45 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | reported |
+| cell_fall | 980 | 4.82 | 4688.04 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | reported |
 | rise_transition | 980 | 9.01 | 38.91 | sky130_fd_sc_hd__inv_1 A->Y rise_transition[0][0] | reported |
 | fall_transition | 980 | 5.81 | 19.90 | sky130_fd_sc_hd__nand2_1 A->Y fall_transition[0][0] | reported |
 | pin capacitance (library) | 42 | 4.61 | 11.12 | sky130_fd_sc_hd__a2bb2oi_1 pin A2_N fall_capacitance | reported |
-| library | 3920 | 6.92 | 4687.45 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
+| library | 3920 | 6.93 | 4688.04 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
 
 
 ## Output drive against the kit's tables
@@ -482,11 +530,22 @@ Drive resistance (kohm) from the 20-80% transition's slope over the last load in
 
 | table | worst at | model ps | reference ps | error ps | bound ps | verdict |
 |---|---|---|---|---|---|---|
-| cell_rise | sky130_fd_sc_hd__nand2_1 A->Y negative_unate cell_rise at slew 1287.69 ps, load 6.014 fF | 442.131 | 450.030 | 7.899 | 22.502 | pass |
-| cell_fall | sky130_fd_sc_hd__nor3_2 C->Y negative_unate cell_fall at slew 1287.69 ps, load 4.627 fF | 56.476 | 58.930 | 2.454 | 2.946 | pass |
-| rise_transition | sky130_fd_sc_hd__nand2_1 A->Y negative_unate rise_transition at slew 1287.69 ps, load 6.014 fF | 272.178 | 277.750 | 5.572 | 13.888 | pass |
-| fall_transition | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 73.462 | 71.410 | 2.052 | 3.571 | pass |
+| cell_rise | sky130_fd_sc_hd__nand2_1 A->Y negative_unate cell_rise at slew 1287.69 ps, load 6.014 fF | 442.122 | 450.032 | 7.910 | 22.502 | pass |
+| cell_fall | sky130_fd_sc_hd__nor3_2 C->Y negative_unate cell_fall at slew 1287.69 ps, load 4.627 fF | 56.471 | 58.930 | 2.459 | 2.947 | pass |
+| rise_transition | sky130_fd_sc_hd__nand2_1 A->Y negative_unate rise_transition at slew 1287.69 ps, load 6.014 fF | 272.208 | 277.747 | 5.539 | 13.887 | pass |
+| fall_transition | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 73.474 | 71.411 | 2.063 | 3.571 | pass |
 
+
+Per cell:
+
+| cell | comparisons | worst ratio to its bound | worst at | error ps | bound ps |
+|---|---|---|---|---|---|
+| inv_1 | 76 | 0.808 | sky130_fd_sc_hd__inv_1 A->Y negative_unate cell_fall at slew 863.06 ps, load 0.918 fF | 1.615 | 2.000 |
+| nand2_1 | 120 | 0.740 | sky130_fd_sc_hd__nand2_1 A->Y negative_unate cell_fall at slew 1287.69 ps, load 6.014 fF | 6.725 | 9.086 |
+| nor3_2 | 156 | 0.834 | sky130_fd_sc_hd__nor3_2 C->Y negative_unate cell_fall at slew 1287.69 ps, load 4.627 fF | 2.459 | 2.947 |
+| a2bb2oi_1 | 152 | 0.438 | sky130_fd_sc_hd__a2bb2oi_1 B2->Y negative_unate cell_fall at slew 1245.22 ps, load 53.982 fF | 15.895 | 36.298 |
+| fa_1 | 228 | 0.578 | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 2.063 | 3.571 |
+| clkbuf_8 | 44 | 0.279 | sky130_fd_sc_hd__clkbuf_8 A->X positive_unate fall_transition at slew 1287.69 ps, load 12.951 fF | 0.934 | 3.349 |
 
 ## Timed paths (the specification, section 9, path_rel)
 
@@ -509,12 +568,12 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 
 | scope | entries | median % | worst % | worst at | verdict |
 |---|---|---|---|---|---|
-| cell sky130_fd_sc_hd__inv_1 | 196 | 12.87 | 297.91 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__nand2_1 | 392 | 7.95 | 182.40 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__nor3_2 | 588 | 10.71 | 15389.76 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__a2bb2oi_1 | 784 | 8.69 | 47.56 | sky130_fd_sc_hd__a2bb2oi_1 B1->Y cell_fall[6][0] | pass |
-| cell sky130_fd_sc_hd__mux2i_4 | 784 | 25.94 | 61.69 | sky130_fd_sc_hd__mux2i_4 A1->Y cell_fall[6][0] | FAIL |
-| cell sky130_fd_sc_hd__fa_1 | 1764 | 17.93 | 40.11 | sky130_fd_sc_hd__fa_1 A->COUT cell_fall[0][0] | pass |
+| cell sky130_fd_sc_hd__inv_1 | 196 | 12.87 | 298.00 | sky130_fd_sc_hd__inv_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nand2_1 | 392 | 7.95 | 182.53 | sky130_fd_sc_hd__nand2_1 A->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__nor3_2 | 588 | 10.70 | 15391.84 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__a2bb2oi_1 | 784 | 8.69 | 47.61 | sky130_fd_sc_hd__a2bb2oi_1 B1->Y cell_fall[6][0] | pass |
+| cell sky130_fd_sc_hd__mux2i_4 | 784 | 25.94 | 61.80 | sky130_fd_sc_hd__mux2i_4 A1->Y cell_fall[6][0] | FAIL |
+| cell sky130_fd_sc_hd__fa_1 | 1764 | 17.94 | 40.11 | sky130_fd_sc_hd__fa_1 A->COUT cell_fall[0][0] | pass |
 | cell sky130_fd_sc_hd__clkbuf_8 | 196 | 19.26 | 37.73 | sky130_fd_sc_hd__clkbuf_8 A->X rise_transition[2][0] | pass |
 | pin capacitance of sky130_fd_sc_hd__inv_1 | 3 | 19.64 | 20.30 | sky130_fd_sc_hd__inv_1 pin A fall_capacitance | pass |
 | pin capacitance of sky130_fd_sc_hd__nand2_1 | 6 | 21.42 | 25.37 | sky130_fd_sc_hd__nand2_1 pin A rise_capacitance | pass |
@@ -524,44 +583,172 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 | pin capacitance of sky130_fd_sc_hd__fa_1 | 9 | 42.63 | 43.98 | sky130_fd_sc_hd__fa_1 pin CIN fall_capacitance | FAIL |
 | pin capacitance of sky130_fd_sc_hd__clkbuf_8 | 3 | 20.68 | 21.69 | sky130_fd_sc_hd__clkbuf_8 pin A rise_capacitance | pass |
 | cell_rise | 1176 | 17.29 | 45.83 | sky130_fd_sc_hd__mux2i_4 A0->Y cell_rise[0][0] | reported |
-| cell_fall | 1176 | 17.61 | 15389.76 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | reported |
-| rise_transition | 1176 | 13.35 | 52.26 | sky130_fd_sc_hd__mux2i_4 S->Y negative_unate rise_transition[0][0] | reported |
+| cell_fall | 1176 | 17.61 | 15391.84 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | reported |
+| rise_transition | 1176 | 13.33 | 52.26 | sky130_fd_sc_hd__mux2i_4 S->Y negative_unate rise_transition[0][0] | reported |
 | fall_transition | 1176 | 15.08 | 53.28 | sky130_fd_sc_hd__mux2i_4 S->Y negative_unate fall_transition[1][0] | reported |
 | pin capacitance (library) | 51 | 20.73 | 43.98 | sky130_fd_sc_hd__fa_1 pin CIN fall_capacitance | reported |
-| library | 4704 | 16.20 | 15389.76 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
+| library | 4704 | 16.21 | 15391.84 | sky130_fd_sc_hd__nor3_2 C->Y cell_fall[6][0] | pass |
 
 
 ## Unmet
 
-5 measured misses stand in UNMET.md beside the items not yet built.
+6 measured misses stand in UNMET.md beside the items not yet built.
 
 ## Run facts
 
 ```
 {
- "command": "pohit run --out out --workers 2",
- "commit": "911fe87f3554",
- "date": "2026-12-18 03:47 UTC",
+ "command": "pohit run --out /tmp/mjF/out --workers 2",
+ "commit": "d3894140ee31",
+ "date": "2026-12-18 18:25 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 2,
- "set_inv_1_s": 23.9,
- "set_nor3_2_s": 137.7,
- "set_a2bb2oi_1_s": 142.8,
- "set_mux2i_4_s": 370.6,
- "set_fa_1_s": 586.6,
- "set_clkbuf_8_s": 154.0,
- "set_wall_s": 1415.6,
- "set_ngspice_s": 2738.7,
- "timing_inv_1_s": 5.5,
- "timing_nand2_1_s": 13.7,
- "timing_nor3_2_s": 50.0,
- "timing_a2bb2oi_1_s": 106.1,
- "timing_mux2i_4_s": 137.2,
- "timing_fa_1_s": 388.4,
- "timing_clkbuf_8_s": 15.8,
- "timing_sweeps_s": 716.7,
+ "set_inv_1_s": 19.2,
+ "set_nor3_2_s": 78.5,
+ "set_a2bb2oi_1_s": 89.8,
+ "set_mux2i_4_s": 240.9,
+ "set_fa_1_s": 414.5,
+ "set_clkbuf_8_s": 117.2,
+ "set_speedup_per_state": [
+  {
+   "cell": "inv_1",
+   "pin": "Y",
+   "state": 0,
+   "model_transients": 20,
+   "other_vectors_search": 0,
+   "dense_sweep": 150,
+   "speedup": 7.5
+  },
+  {
+   "cell": "inv_1",
+   "pin": "Y",
+   "state": 1,
+   "model_transients": 18,
+   "other_vectors_search": 0,
+   "dense_sweep": 150,
+   "speedup": 8.33
+  },
+  {
+   "cell": "nor3_2",
+   "pin": "Y",
+   "state": 0,
+   "model_transients": 22,
+   "other_vectors_search": 6,
+   "dense_sweep": 150,
+   "speedup": 6.82
+  },
+  {
+   "cell": "nor3_2",
+   "pin": "Y",
+   "state": 1,
+   "model_transients": 18,
+   "other_vectors_search": 0,
+   "dense_sweep": 150,
+   "speedup": 8.33
+  },
+  {
+   "cell": "a2bb2oi_1",
+   "pin": "Y",
+   "state": 0,
+   "model_transients": 18,
+   "other_vectors_search": 54,
+   "dense_sweep": 150,
+   "speedup": 8.33
+  },
+  {
+   "cell": "a2bb2oi_1",
+   "pin": "Y",
+   "state": 1,
+   "model_transients": 16,
+   "other_vectors_search": 46,
+   "dense_sweep": 150,
+   "speedup": 9.38
+  },
+  {
+   "cell": "mux2i_4",
+   "pin": "Y",
+   "state": 0,
+   "model_transients": 22,
+   "other_vectors_search": 3,
+   "dense_sweep": 150,
+   "speedup": 6.82
+  },
+  {
+   "cell": "mux2i_4",
+   "pin": "Y",
+   "state": 1,
+   "model_transients": 20,
+   "other_vectors_search": 29,
+   "dense_sweep": 150,
+   "speedup": 7.5
+  },
+  {
+   "cell": "fa_1",
+   "pin": "COUT",
+   "state": 0,
+   "model_transients": 20,
+   "other_vectors_search": 3,
+   "dense_sweep": 150,
+   "speedup": 7.5
+  },
+  {
+   "cell": "fa_1",
+   "pin": "COUT",
+   "state": 1,
+   "model_transients": 18,
+   "other_vectors_search": 36,
+   "dense_sweep": 150,
+   "speedup": 8.33
+  },
+  {
+   "cell": "fa_1",
+   "pin": "SUM",
+   "state": 0,
+   "model_transients": 20,
+   "other_vectors_search": 42,
+   "dense_sweep": 150,
+   "speedup": 7.5
+  },
+  {
+   "cell": "fa_1",
+   "pin": "SUM",
+   "state": 1,
+   "model_transients": 18,
+   "other_vectors_search": 25,
+   "dense_sweep": 150,
+   "speedup": 8.33
+  },
+  {
+   "cell": "clkbuf_8",
+   "pin": "X",
+   "state": 0,
+   "model_transients": 24,
+   "other_vectors_search": 0,
+   "dense_sweep": 150,
+   "speedup": 6.25
+  },
+  {
+   "cell": "clkbuf_8",
+   "pin": "X",
+   "state": 1,
+   "model_transients": 24,
+   "other_vectors_search": 0,
+   "dense_sweep": 150,
+   "speedup": 6.25
+  }
+ ],
+ "set_wall_s": 960.1,
+ "set_ngspice_s": 1789.0,
+ "timing_inv_1_s": 4.6,
+ "timing_nand2_1_s": 11.5,
+ "timing_nor3_2_s": 44.0,
+ "timing_a2bb2oi_1_s": 85.6,
+ "timing_mux2i_4_s": 96.9,
+ "timing_fa_1_s": 280.6,
+ "timing_clkbuf_8_s": 12.6,
+ "timing_sweeps_s": 535.9,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
@@ -573,6 +760,191 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
  "library_left_out": [
   "cell sky130_fd_sc_hd__mux2i_4: excluded by the caller"
  ],
- "total_s": 2739.5
+ "total_s": 1871.4,
+ "ngspice_points_run": 1764,
+ "ngspice_points_reused": 11,
+ "resumed_an_unfinished_run": false,
+ "time_by_stage_and_kind": [
+  {
+   "stage": "SET",
+   "kind": "model-building transients",
+   "ngspice_processes": 194,
+   "reused_from_store": 0,
+   "transients": 278,
+   "summed_ngspice_s": 261.9,
+   "wall_s": 198.6,
+   "wall_over_summed_per_worker": 1.516
+  },
+  {
+   "stage": "SET",
+   "kind": "other vectors' search",
+   "ngspice_processes": 233,
+   "reused_from_store": 11,
+   "transients": 244,
+   "summed_ngspice_s": 252.1,
+   "wall_s": 195.1,
+   "wall_over_summed_per_worker": 1.548
+  },
+  {
+   "stage": "SET",
+   "kind": "finer bisection",
+   "ngspice_processes": 140,
+   "reused_from_store": 0,
+   "transients": 140,
+   "summed_ngspice_s": 405.0,
+   "wall_s": 205.6,
+   "wall_over_summed_per_worker": 1.015
+  },
+  {
+   "stage": "SET",
+   "kind": "playback",
+   "ngspice_processes": 14,
+   "reused_from_store": 0,
+   "transients": 704,
+   "summed_ngspice_s": 868.4,
+   "wall_s": 450.4,
+   "wall_over_summed_per_worker": 1.037
+  },
+  {
+   "stage": "SET",
+   "kind": "operating points",
+   "ngspice_processes": 14,
+   "reused_from_store": 0,
+   "transients": 14,
+   "summed_ngspice_s": 1.5,
+   "wall_s": 1.3,
+   "wall_over_summed_per_worker": 1.643
+  },
+  {
+   "stage": "SET",
+   "kind": "all",
+   "ngspice_processes": 595,
+   "reused_from_store": 11,
+   "transients": 1380,
+   "summed_ngspice_s": 1789.0,
+   "wall_s": 946.5,
+   "wall_over_summed_per_worker": 1.058
+  },
+  {
+   "stage": "timing sweeps",
+   "kind": "sweep points",
+   "ngspice_processes": 463,
+   "reused_from_store": 0,
+   "transients": 6848,
+   "summed_ngspice_s": 725.9,
+   "wall_s": 370.4,
+   "wall_over_summed_per_worker": 1.02
+  },
+  {
+   "stage": "timing sweeps",
+   "kind": "grid probes",
+   "ngspice_processes": 251,
+   "reused_from_store": 0,
+   "transients": 3382,
+   "summed_ngspice_s": 311.9,
+   "wall_s": 160.3,
+   "wall_over_summed_per_worker": 1.027
+  },
+  {
+   "stage": "timing sweeps",
+   "kind": "pin capacitance",
+   "ngspice_processes": 42,
+   "reused_from_store": 0,
+   "transients": 42,
+   "summed_ngspice_s": 7.2,
+   "wall_s": 4.0,
+   "wall_over_summed_per_worker": 1.105
+  },
+  {
+   "stage": "timing sweeps",
+   "kind": "all",
+   "ngspice_processes": 756,
+   "reused_from_store": 0,
+   "transients": 10272,
+   "summed_ngspice_s": 1045.0,
+   "wall_s": 534.6,
+   "wall_over_summed_per_worker": 1.023
+  },
+  {
+   "stage": "unseen points",
+   "kind": "unseen reference runs",
+   "ngspice_processes": 40,
+   "reused_from_store": 0,
+   "transients": 654,
+   "summed_ngspice_s": 185.9,
+   "wall_s": 97.5,
+   "wall_over_summed_per_worker": 1.049
+  },
+  {
+   "stage": "unseen points",
+   "kind": "all",
+   "ngspice_processes": 40,
+   "reused_from_store": 0,
+   "transients": 654,
+   "summed_ngspice_s": 185.9,
+   "wall_s": 97.5,
+   "wall_over_summed_per_worker": 1.049
+  },
+  {
+   "stage": "timed paths",
+   "kind": "path reference runs",
+   "ngspice_processes": 5,
+   "reused_from_store": 0,
+   "transients": 5,
+   "summed_ngspice_s": 6.8,
+   "wall_s": 6.8,
+   "wall_over_summed_per_worker": 2.0
+  },
+  {
+   "stage": "timed paths",
+   "kind": "all",
+   "ngspice_processes": 5,
+   "reused_from_store": 0,
+   "transients": 5,
+   "summed_ngspice_s": 6.8,
+   "wall_s": 6.8,
+   "wall_over_summed_per_worker": 2.0
+  },
+  {
+   "stage": "plain netlists",
+   "kind": "sweep points",
+   "ngspice_processes": 331,
+   "reused_from_store": 0,
+   "transients": 5602,
+   "summed_ngspice_s": 514.8,
+   "wall_s": 262.6,
+   "wall_over_summed_per_worker": 1.02
+  },
+  {
+   "stage": "plain netlists",
+   "kind": "pin capacitance",
+   "ngspice_processes": 37,
+   "reused_from_store": 0,
+   "transients": 37,
+   "summed_ngspice_s": 5.6,
+   "wall_s": 2.9,
+   "wall_over_summed_per_worker": 1.031
+  },
+  {
+   "stage": "plain netlists",
+   "kind": "all",
+   "ngspice_processes": 368,
+   "reused_from_store": 0,
+   "transients": 5639,
+   "summed_ngspice_s": 520.3,
+   "wall_s": 265.4,
+   "wall_over_summed_per_worker": 1.02
+  },
+  {
+   "stage": "all",
+   "kind": "all",
+   "ngspice_processes": 1764,
+   "reused_from_store": 11,
+   "transients": 17950,
+   "summed_ngspice_s": 3547.1,
+   "wall_s": 1850.9,
+   "wall_over_summed_per_worker": 1.044
+  }
+ ]
 }
 ```
