@@ -370,5 +370,6 @@ figures.
 UNMET.md lists them with reasons and measured errors: mux2i_4's timing, left out of the written
 library for missing the kit median (a listed known miss), and the two timed paths through it; the
 kit median on the kit's plain netlists of mux2i_4's tables and of fa_1's input pin capacitance
-(listed known misses); the gate SER of section 4 and the ranking by it; the sg13g2_stdcell pass;
+(listed known misses); the main job's time against issue 13's target of 25 minutes (main: 1871 s);
+the gate SER of section 4 and the ranking by it; the sg13g2_stdcell pass;
 the other cells and corners.
