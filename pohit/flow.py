@@ -10,7 +10,10 @@ are written (pohit.outdir), its ngspice points kept in a point store there (pohi
 What misses is handled as the specification asks. A SET state whose written model misses the
 playback gate is left out of the tables and stands in UNMET.md with its measured error; unless it
 is on the committed known-miss list (pohit.known_misses) the playback gate fails too, and a
-listed state that now passes is reported for removal from the list. A timing cell whose kit
+listed state that now passes is reported for removal from the list. Each state's and cell's gate
+SER is played back by pohit.checks.ser_playback from the written <cell>.set.json: an unlisted
+miss fails CI, a listed one (pohit.known_misses.SER_KNOWN_MISSES) stands in UNMET.md and the
+cell leaves the ranking's SER column and its Liberty SER attribute. A timing cell whose kit
 median misses is left out of the written library and stands in UNMET.md with its measured error;
 the kit median gate fails unless the cell is on the committed list (pohit.known_misses,
 TIMING_KNOWN_MISSES), and a listed cell that passes is reported for removal. A timed path through
@@ -59,6 +62,7 @@ class Outcome:
     partial: Path | None = None                     # the run folder while it is made (pohit.outdir)
     error_log: Path | None = None                   # where the internal errors' tracebacks are kept
     time_table: list = field(default_factory=list)  # report.md's section on where the time went
+    set_figures: dict = field(default_factory=dict)  # full cell name -> its SET figures for the Liberty
 
     def gate(self, name: str, passed: bool, detail: str = "") -> None:
         self.gates[name] = {"passed": bool(passed), "detail": detail}
@@ -260,14 +264,17 @@ def set_misses(kit: Kit, cell: str, states, res: Outcome, known=None) -> None:
 # SET
 # ------------------------------------------------------------------------------------------------
 def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, known=None,
-            workers: int = 1, progress: Progress | None = None) -> None:
-    """SET of every cell (pohit.set.characterise on `workers` threads), its gates and files; then
-    the first ranking of the cells that ran (pohit.set.rank). A cell that raises is a failed
-    check named by its error; the other cells go on."""
+            workers: int = 1, progress: Progress | None = None, known_ser=None) -> None:
+    """SET of every cell (pohit.set.characterise on `workers` threads), its gates and files, its
+    gate SER and the SER playback (ser_gate; known_ser: the SER known-miss list, default the
+    committed one); then the ranking by SER of the cells that ran (pohit.set.rank) and its plot.
+    Each cell's SET figures for the written Liberty go into res.set_figures. A cell that raises is
+    a failed check named by its error; the other cells go on."""
     from .set import rank
     from .set.bisect import qcrit_agrees
     from .set.characterise import characterise_cell
-    from .set.write import write_cell
+    from .set import SetError
+    from .set.write import cell_ser_of, write_cell
     from .spice import ngspice_seconds, reused_points
 
     from .runtime import speedup_markdown, speedup_rows
@@ -305,11 +312,15 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
                 res.gate(f"SET strike deck against the reference deck {cell} {s.pin}={s.state} (6.4)", False,
                          f"worst {sc.worst_error_s * 1e12:.3f} ps at {pb.sample_check_fC[sc.worst_index]:.3f} fC, "
                          f"{sc.worst_ratio:.2f} times its bound")
-        res.report += set_report(cell, cr.states)
+        chk, left_out = ser_gate(kit, cell, written["json"], cr.states, res, known_ser)
+        res.report += set_report(cell, cr.states) + ser_report(cr.states, chk)
         res.gate(f"SET Qcrit agreement {cell} (3.5)", all(qcrit_agrees(s.qcrit_fC, s.qcrit_fine_fC) for s in cr.states),
                  "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
                  + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
-        ranked.append(rank.cell_rank(cell, cr.states))
+        cser, why = cell_ser_of(cr.states)
+        reason = left_out or why or ""
+        ranked.append(rank.cell_rank(cell, cr.states, None if reason else cser.ser_per_s, reason))
+        res.set_figures[kit.cell_name(cell)] = liberty_set_figures(cr.states, None if reason else cser.ser_per_s)
         speed += speedup_rows(cell, cr.states)
         if progress:
             progress.done("SET", cell, k, len(cells))
@@ -325,11 +336,106 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
         missing = [c for c in cells if c not in {r.cell for r in rows}]
         res.files.append(rank.write_csv(rows, out_dir / RANKING_CSV))
         res.report += rank.markdown(rows)
+        try:
+            res.files.append(rank.plot(rows, out_dir / RANKING_PNG))
+        except SetError as e:
+            res.report += [f"No ranking plot: {e}.", ""]
         if missing:
             res.report += [f"Not ranked (their SET did not run; see the checks): {', '.join(missing)}.", ""]
 
 
+def liberty_set_figures(states, ser_per_s) -> dict:
+    """A cell's SET figures for the written Liberty (pohit.liberty.write_library's set_figures):
+    the least Qcrit of each state of each output (fC) and the cell's SER (1/s, None when it is not
+    in the ranking's SER column)."""
+    q = {}
+    for s in states:
+        q.setdefault(s.pin, {})[int(s.state)] = float(s.qcrit_fC)
+    return {"qcrit_fC": q, "ser_per_s": ser_per_s}
+
+
+def ser_gate(kit: Kit, cell: str, set_json: Path, states, res: Outcome, known=None):
+    """The SER playback (pohit.checks.ser_playback, written apart from the product's SER code) on
+    the cell's written set.json, and the known-miss list (pohit.known_misses.SER_KNOWN_MISSES).
+    Returns (the check, or None when it could not run; why the cell leaves the ranking's SER
+    column, or ''). An unlisted miss, a state with a written model but no SER verdict, or a check
+    that cannot run fails the gate; a listed miss stands in UNMET.md with its measured error."""
+    from .checks import ser_playback
+    from .known_misses import ser_verdicts
+    gate = f"SET SER playback {cell} (4.3, 6.4, 9)"
+    try:
+        chk = ser_playback.check_cell(set_json)
+    except Exception as e:
+        res.fail(gate, e)
+        return None, f"its SER playback could not run: {e}"
+    v = ser_verdicts(kit.name, kit.conditions.corner, kit.cell_name(cell), chk, states, known)
+    for item, text in v.listed_misses + v.unlisted_misses:
+        res.unmet.append(Row(f"gate SER of {cell} {item}", "4.3, 6.4, 9 (unseen_rel)",
+                             "the model's SER misses its playback against direct runs at unseen charges; the cell "
+                             "leaves the ranking's SER column and its Liberty SER" +
+                             ("" if (item, text) in v.listed_misses else " (NOT on the known-miss list: fails CI)"),
+                             text))
+    for item, text in v.not_checked:
+        res.unmet.append(Row(f"gate SER of {cell} {item}", "4.2, 4.3", "no SER to play back: " + text))
+    for item, listed in v.now_pass:
+        res.notes.append(f"SER of {cell} {item} now passes its playback: take it off the list "
+                         f"(pohit/known_misses.py; listed as: {listed})")
+    res.gate(gate, v.gate_passed,
+             "; ".join(f"{i}: {t}" for i, t in v.unlisted_misses + v.failed_unchecked) or
+             "; ".join(f"{sc.pin}={sc.state} {_ser_err(sc)}" for sc in chk.states)
+             + f"; cell {_ser_err(chk)}")
+    left = [i for i, _ in v.listed_misses + v.unlisted_misses] + [i for i, _ in v.not_checked + v.failed_unchecked]
+    return chk, (f"its SER playback missed or did not judge {', '.join(left)}" if left else "")
+
+
+def _ser_err(c) -> str:
+    if c.passed is None or c.error_rel is None:
+        return "not judged"
+    return (f"{100 * c.error_rel:+.2f} % (check's quadrature error {100 * c.quad_error_per_s / c.direct_ser_per_s:.2f} %"
+            f"{'' if c.passed else ', MISSES'})")
+
+
+def ser_report(states, chk) -> list:
+    """report.md's gate SER rows of one cell (within its SET section): the product's SER of each
+    state and the cell's, the unmasked rate weighted the same way, the masking ratio, the
+    quadrature's stated error, and the SER playback."""
+    from .set.ser import MASKING_NOTE, WEIGHTING_NOTE, clock_period_ps, latch_window_ps
+    lines = ["", f"Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written "
+             f"model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with "
+             f"L = {latch_window_ps():g} ps and C = {clock_period_ps():g} ps (borrowed); {MASKING_NOTE}. Quadrature: "
+             "adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against "
+             "the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, "
+             "written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen "
+             "charges, its own error from every second charge and the end pieces; it must agree within unseen_rel "
+             f"({limits.SPEC['unseen_rel'][0]:g} %) with its error on the strict side. The cell: {WEIGHTING_NOTE}.", "",
+             "| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | "
+             "model - playback | playback's quadrature error | verdict |", "|---|---|---|---|---|---|---|---|---|"]
+    by = {(c.pin, c.state): c for c in (chk.states if chk else [])}
+    for s in states:
+        c = by.get((s.pin, s.state))
+        if s.ser is None:
+            lines.append(f"| {s.pin}={s.state} | no SER: {s.ser_error} | | | | | | | |")
+            continue
+        q = s.ser
+        qe = max(q.quad_abs_error_per_s / q.ser_per_s, q.intervals_rel_difference) if q.ser_per_s > 0 else 0.0
+        lines.append(f"| {s.pin}={s.state} | {q.ser_per_s:.4e} | {q.unmasked_rate_per_s:.4e} | {q.masking_ratio:.4f} | "
+                     f"{qe:.1e} | " + _ser_cells(c))
+    if chk is not None and chk.model_ser_per_s is not None:
+        lines.append(f"| cell | {chk.model_ser_per_s:.4e} | - | - | - | " + _ser_cells(chk))
+    return lines + [""]
+
+
+def _ser_cells(c) -> str:
+    if c is None:
+        return "not played back | | | |"
+    if c.passed is None or c.direct_ser_per_s is None:
+        return f"not judged: {c.reason} | | | |"
+    return (f"{c.direct_ser_per_s:.4e} | {100 * c.error_rel:+.2f} % | {100 * c.quad_error_per_s / c.direct_ser_per_s:.2f} % | "
+            f"{'pass' if c.passed else 'MISS'} |")
+
+
 RANKING_CSV = "set_ranking.csv"
+RANKING_PNG = "set_ranking.png"
 
 
 def set_timing_report(timing, workers: int) -> list:
@@ -571,7 +677,8 @@ def candidate_unseen(st: TimingRun, cand: Path) -> None:
 
 
 def write_timed_library(st: TimingRun, out_dir: Path) -> Path | None:
-    """The written library: the candidate's cells and arcs less what the gates left out, and the
+    """The written library: the candidate's cells and arcs less what the gates left out, each cell
+    that ran SET too with its SET figures (res.set_figures: define()d user attributes), and the
     gate that it holds every cell asked (a listed known miss apart). None when every cell asked
     was left out: no library is written, and the gates whose misses left them out fail."""
     from .liberty import library_name, write_library
@@ -585,7 +692,9 @@ def write_timed_library(st: TimingRun, out_dir: Path) -> Path | None:
             if items:
                 res.gate(f"{g} (9)", False, "left out of the written library for missing it: " + "; ".join(items))
         return None
-    wr = write_library(lib, st.timed, st.kit, exclude=st.exclude)
+    timed = {c.cell for c in st.timed}
+    wr = write_library(lib, st.timed, st.kit, exclude=st.exclude,
+                       set_figures={c: f for c, f in res.set_figures.items() if c in timed} or None)
     res.files.append(lib)
     res.facts["library_cells"] = wr.cells
     res.facts["library_left_out"] = wr.left_out

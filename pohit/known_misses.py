@@ -2,6 +2,10 @@
 measured it:
 - SET_KNOWN_MISSES: cell-states whose written SET model misses its playback gate (the
   specification, sections 6.4 and 9, unseen_rel/unseen_abs);
+- SER_KNOWN_MISSES: states and cells whose gate SER misses its playback (the specification,
+  sections 4.3, 6.4 and 9, unseen_rel), keyed (kit, corner, cell, item), item "Y=0" for a state
+  or "cell" for the cell's figure; a listed miss stands in UNMET.md and the cell leaves the
+  ranking's SER column and its Liberty SER; an unlisted one fails CI (ser_verdicts);
 - TIMING_KNOWN_MISSES: timing cells whose tables miss the kit median (the specification,
   section 9, kit_median_extracted or kit_median_plain), keyed (kit, corner, cell, gate).
 
@@ -90,4 +94,46 @@ def set_verdicts(kit: str, corner: str, cell: str, states, known: dict | None = 
             v.listed_misses.append((s.pin, s.state, s.miss_text()))
         else:
             v.unlisted_misses.append((s.pin, s.state, s.miss_text()))
+    return v
+
+
+# (kit, corner, cell, item) -> measured error and the run that measured it; item "Y=0" or "cell"
+SER_KNOWN_MISSES: dict = {}
+
+
+@dataclass
+class SerVerdicts:
+    """What the SER known-miss list makes of a cell's SER playback (pohit.checks.ser_playback)."""
+    unlisted_misses: list = field(default_factory=list)   # (item, measured): fail the gate
+    listed_misses: list = field(default_factory=list)     # (item, measured): UNMET.md, no failure
+    not_checked: list = field(default_factory=list)       # (item, why): no SER since its model missed
+    failed_unchecked: list = field(default_factory=list)  # (item, why): a written model without a verdict
+    now_pass: list = field(default_factory=list)          # (item, listed text): take off the list
+
+    @property
+    def gate_passed(self) -> bool:
+        return not (self.unlisted_misses or self.failed_unchecked)
+
+
+def ser_verdicts(kit: str, corner: str, cell: str, check, states, known: dict | None = None) -> SerVerdicts:
+    """check: a pohit.checks.ser_playback.CellCheck; states: the cell's StateResults (.pin,
+    .state, .passed: whether the written W(Q) model passed its own playback). A state or cell
+    without a verdict (passed None) is never a pass: where a state's model missed its W(Q)
+    playback (already on the SET list) it stands in UNMET.md as not checked, else it fails."""
+    known = SER_KNOWN_MISSES if known is None else known
+    model_ok = {(s.pin, int(s.state)): bool(s.passed) for s in states}
+    v = SerVerdicts()
+    items = [(f"{c.pin}={c.state}", c, model_ok.get((c.pin, int(c.state)), False)) for c in check.states]
+    items.append(("cell", check, all(model_ok.values()) and len(model_ok) == len(check.states)))
+    for item, c, ok in items:
+        k = (kit, corner, cell, item)
+        if c.passed is None:
+            (v.failed_unchecked if ok else v.not_checked).append((item, c.reason or "no verdict"))
+        elif c.passed:
+            if k in known:
+                v.now_pass.append((item, known[k]))
+        elif k in known:
+            v.listed_misses.append((item, c.text()))
+        else:
+            v.unlisted_misses.append((item, c.text()))
     return v

@@ -11,6 +11,18 @@ copied from the kit's shipped Liberty tables.
 Arcs or cells the caller marks as failed (the exclusion list) are left out. A table that is not
 complete and finite, an arc marked failed but not excluded, or an exclusion that names nothing
 raises LibertyWriteError: the writer never fills a value in.
+
+SET figures (set_figures) are written as user attributes, declared in the library group with
+Liberty's define() and written only for cells characterised for both SET and timing: on each
+output pin set_least_qcrit_at_0_fc and set_least_qcrit_at_1_fc, the least Qcrit of that output
+state in fC, at the state's least-Qcrit input vector (the specification, section 3.4); on the cell
+set_ser_per_s, the gate SER in 1/s with latch-window masking only (the specification, section
+4.2), when the cell has a SER figure. F, K and Qs in them are the borrowed values of "Pulse-width
+generation probability for gate SER", section 4.1, not sky130 data. The define lines are written
+only when a written cell carries figures, and only for the attributes written. A name that is not
+a cell given, a pin that is not an output of its cell, an output without both states, or a value
+that is not finite and positive raises LibertyWriteError. A cell given figures but left out (the
+exclusion list) is not written, nor are its figures; a cell without figures carries none.
 """
 from __future__ import annotations
 
@@ -29,6 +41,11 @@ TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 TABLE_ORDER = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 PG_POWER = ("primary_power", "nwell")
 PG_GROUND = ("primary_ground", "pwell")
+# SET figures as user attributes (define()d in the library group): the least Qcrit of each output
+# state on the output pin, in fC, and the cell's gate SER, in 1/s
+SET_QCRIT_ATTRIBUTES = {0: "set_least_qcrit_at_0_fc", 1: "set_least_qcrit_at_1_fc"}
+SET_SER_ATTRIBUTE = "set_ser_per_s"
+SET_ATTRIBUTES = (*SET_QCRIT_ATTRIBUTES.values(), SET_SER_ATTRIBUTE)
 
 
 class LibertyWriteError(PohitError):
@@ -41,6 +58,7 @@ class WriteReport:
     cells: list = field(default_factory=list)          # cells written
     arcs: int = 0                                      # timing groups written
     left_out: list = field(default_factory=list)       # what was left out and why
+    set_cells: list = field(default_factory=list)      # cells written with SET figures
 
 
 def _num(x: float) -> str:
@@ -105,6 +123,62 @@ def _check_arc(cell: str, a) -> None:
             raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: {k} holds a value <= 0")
 
 
+def _positive(x, what: str) -> float:
+    """x as a float when it is a finite number > 0; LibertyWriteError otherwise."""
+    if isinstance(x, bool) or not isinstance(x, (int, float, np.integer, np.floating)):
+        raise LibertyWriteError(f"{what}: {x!r} is not a number")
+    x = float(x)
+    if not (math.isfinite(x) and x > 0):
+        raise LibertyWriteError(f"{what}: {x!r} is not a finite number > 0")
+    return x
+
+
+def _set_names(set_figures, cells) -> dict:
+    """set_figures checked for names: {cell: figures}; a name that is no cell given raises."""
+    if set_figures is None:
+        return {}
+    if not isinstance(set_figures, dict):
+        raise LibertyWriteError(f"set_figures is a {type(set_figures).__name__}, not a dict of cells")
+    known = {c.cell for c in cells}
+    for n in set_figures:
+        if n not in known:
+            raise LibertyWriteError(f"SET figures of {n!r}, which is no cell given to the writer")
+    return dict(set_figures)
+
+
+def _set_lines(c, figs) -> tuple[dict, str | None]:
+    """({output pin: [Liberty lines of its attributes, no indent]}, the cell's set_ser_per_s line or
+    None) of the SET figures of one written cell; anything missing or not a positive number raises."""
+    if not isinstance(figs, dict) or "qcrit_fC" not in figs or "ser_per_s" not in figs:
+        raise LibertyWriteError(f"{c.cell}: SET figures {figs!r} are not {{'qcrit_fC': ..., 'ser_per_s': ...}}")
+    extra = sorted(set(figs) - {"qcrit_fC", "ser_per_s"})
+    if extra:
+        raise LibertyWriteError(f"{c.cell}: SET figures hold {extra}, which the writer does not know")
+    q = figs["qcrit_fC"]
+    if not isinstance(q, dict):
+        raise LibertyWriteError(f"{c.cell}: qcrit_fC {q!r} is not a dict of output pins")
+    for p in q:
+        if p not in c.outputs:
+            raise LibertyWriteError(f"{c.cell}: Qcrit of pin {p!r}, which is not an output of the cell "
+                                    f"(outputs {list(c.outputs)})")
+    pins = {}
+    for o in c.outputs:
+        states = q.get(o)
+        if not isinstance(states, dict) or set(states) != set(SET_QCRIT_ATTRIBUTES):
+            raise LibertyWriteError(f"{c.cell}: output {o} has Qcrit of states "
+                                    f"{sorted(states) if isinstance(states, dict) else states!r}, not of both 0 and 1")
+        pins[o] = []
+        for s, attr in SET_QCRIT_ATTRIBUTES.items():
+            v = _positive(states[s], f"{c.cell} {o}={s} least Qcrit (fC)")
+            text = f"{v:.4f}"
+            if float(text) <= 0:
+                raise LibertyWriteError(f"{c.cell} {o}={s}: least Qcrit {v!r} fC is 0 to four decimals")
+            pins[o].append(f"{attr} : {text};")
+    ser = figs["ser_per_s"]
+    ser_line = None if ser is None else f"{SET_SER_ATTRIBUTE} : {_positive(ser, f'{c.cell} SER (1/s)'):.6e};"
+    return pins, ser_line
+
+
 def _table(lines: list, ind: str, kind: str, a) -> None:
     v = np.asarray(a.tables[kind], dtype=float)
     lines.append(f"{ind}{kind} ({_q(template_name(*v.shape))}) {{")
@@ -121,13 +195,17 @@ def library_name(kit: Kit) -> str:
 
 
 def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), name: str | None = None,
-                  pg_pins: bool = True) -> WriteReport:
+                  pg_pins: bool = True, set_figures: dict | None = None) -> WriteReport:
     """Write `cells` (CellTiming) as one Liberty library at `path`.
 
     exclude: cell names (the whole cell is left out), (cell, related_pin, out_pin) tuples (every
     timing group of that arc is left out) and (cell, related_pin, out_pin, timing_sense) tuples
     (that group is left out). A cell left with an output without any arc is left out whole, as
-    is a cell with no arc at all. Returns what was written and left out."""
+    is a cell with no arc at all. Returns what was written and left out.
+
+    set_figures: None, or {full cell name: {"qcrit_fC": {output pin: {0: fC, 1: fC}},
+    "ser_per_s": 1/s or None}}, the SET figures of the cells characterised for SET, written as the
+    user attributes SET_ATTRIBUTES on the cells written (see the module's docstring)."""
     path = Path(path)
     if not cells:
         raise LibertyWriteError("no cells to write")
@@ -135,6 +213,8 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
     if len(set(names)) != len(names):
         raise LibertyWriteError(f"a cell given twice: {names}")
     whole, arc_ex = _exclusion_sets(exclude, cells)
+    set_figs = _set_names(set_figures, cells)
+    used = set()                                       # SET attributes written
     th = kit_thresholds(kit)
     cond = kit.conditions
     report = WriteReport(path=path)
@@ -168,9 +248,13 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
                 raise LibertyWriteError(f"{c.cell}: input {p} capacitance {caps} is not positive and finite")
         if not (math.isfinite(c.area_um2) and c.area_um2 > 0):
             raise LibertyWriteError(f"{c.cell}: area {c.area_um2}")
+        set_pins, ser_line = _set_lines(c, set_figs[c.cell]) if c.cell in set_figs else ({}, None)
 
         i = "    "
         L = [f"{i}cell ({_q(c.cell)}) {{", f"{i}    area : {_num(c.area_um2)};"]
+        if ser_line:
+            L.append(f"{i}    {ser_line}")
+            used.add(SET_SER_ATTRIBUTE)
         power = [p for p, t in c.pg_pins.items() if t == "primary_power"]
         ground = [p for p, t in c.pg_pins.items() if t == "primary_ground"]
         if pg_pins:
@@ -194,7 +278,11 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
                   f"{i}    }}"]
         for o, fn in c.outputs.items():
             L += [f"{i}    pin ({_q(o)}) {{", f"{i}        direction : \"output\";",
-                  f"{i}        function : {_q(fn)};"] + related
+                  f"{i}        function : {_q(fn)};"]
+            L += [f"{i}        {s}" for s in set_pins.get(o, ())]
+            if set_pins:
+                used.update(SET_QCRIT_ATTRIBUTES.values())
+            L += related
             for a in [a for a in arcs if a.out_pin == o]:
                 L += [f"{i}        timing () {{",
                       f"{i}            related_pin : {_q(a.related_pin)};",
@@ -209,6 +297,8 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
         L.append(f"{i}}}")
         body += L
         report.cells.append(c.cell)
+        if c.cell in set_figs:
+            report.set_cells.append(c.cell)
     if not report.cells:
         raise LibertyWriteError(f"nothing left to write: {report.left_out}")
 
@@ -241,6 +331,17 @@ def write_library(path: Path, cells: list[CellTiming], kit: Kit, exclude=(), nam
           f"{i}default_operating_conditions : {_q(cond.corner)};"]
     for p, v in sorted(voltages.items()):
         H.append(f"{i}voltage_map ({_q(p)}, {_num(v)});")
+    if used:
+        H += [f"{i}/* SET figures of Pohit, as user attributes: on an output pin, set_least_qcrit_at_0_fc and",
+              f"{i}   set_least_qcrit_at_1_fc, the least Qcrit of that output state in fC, at the state's",
+              f"{i}   least-Qcrit input vector (the specification, section 3.4); on a cell, set_ser_per_s, the gate",
+              f"{i}   SER in 1/s with latch-window masking only (the specification, section 4.2). F, K and Qs are",
+              f"{i}   borrowed from \"Pulse-width generation probability for gate SER\", section 4.1. */"]
+        for a in SET_QCRIT_ATTRIBUTES.values():
+            if a in used:
+                H.append(f"{i}define ({a}, pin, float);")
+        if SET_SER_ATTRIBUTE in used:
+            H.append(f"{i}define ({SET_SER_ATTRIBUTE}, cell, float);")
     for n1, n2 in sorted(templates):
         H += [f"{i}lu_table_template ({_q(template_name(n1, n2))}) {{",
               f"{i}    variable_1 : {_q(TEMPLATE_VARIABLES[0])};",

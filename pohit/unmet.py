@@ -18,10 +18,7 @@ class Row:
 
 # Items of the specification not built yet (the specification's sections in brackets).
 NOT_BUILT = (
-    [Row("gate SER and the cell ranking by it", "4", "not built yet: latch-window masking Platch(W) and SER = "
-           "integral of Ppulse*Platch are not computed; the first ranking (report.md, set_ranking.csv) is by the "
-           "unmasked pulse rate, which counts every pulse that reaches VDD/2"),
-       Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),
+    [Row("ihp-sg13g2 sg13g2_stdcell pass", "2.3", "not built yet: no kit record for ihp-sg13g2"),
        Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
        Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet")])
 

@@ -20,6 +20,7 @@ due to the fault. Tolerances come from this project's own pohit (not the copy's)
 | 7.5 a unit off by 1000 | 7_5_pin_cap_in_fF.patch: the Liberty writer writes input pin capacitances in fF in a pF library | workload_timing.py | the kit median of inv_1's pin capacitance entries over the limit (pohit.checks.kit_tables) |
 | 3.4 greatest Qcrit over the vectors instead of the least (guards the choice of vector; not a fault of section 7) | vectors_greatest_qcrit.patch: least_qcrit in pohit/set/characterise.py keeps the greater, so the search keeps the greatest bisected | workload_vectors.py | the reference deck under every vector of a2bb2oi_1 Y=0 gives a pulse at qcrit_agreement (0.2 fC) below the reported Qcrit under some vector (the reported figure is not the least), where the control gives none under any. (nor3_2 Y=0 cannot show it: its least is its first vector, which the search bisects first.) |
 | 7.6 a wrong timing sense | 7_6_wrong_timing_sense.patch: the Liberty writer writes the other unate sense | workload_timing.py, workload_path.py | the timed path inv_buf (a -> inv_1 -> clkbuf_8 -> y, no side inputs): OpenSTA still finds it but takes each arc's table of the other output edge, and its delay leaves path_rel on both input edges (measured: rising input STA 238.8 ps against ngspice 191.7 ps, 24.6 %; falling 167.5 ps against 221.1 ps, 24.2 %; the control 189.6 / 191.7 ps, 1.1 %, and 214.4 / 221.1 ps, 3.0 %); and the labels: the written timing_sense against the one a run of pohit/reference_decks/nldm_unseen_ref.sp shows (pohit.checks.unseen.compare_arc raises GateFailed naming both), and the kit gate's timing_sense problem |
+| 4.1 the clock period in ns where ps is meant (guards the gate SER of section 4; not a fault of section 7) | ser_clock_period_in_ns.patch: pohit/limits.py derives CLOCK_PERIOD with 1e-9 (ns) for the table's ps, so the product's latch-window masking Platch(W) = (W - L) / C takes C = 1 us | workload_ser.py | the separately written SER playback (pohit.checks.ser_playback, which reads only the raw table limits.SPEC): inv_1's written SER of Y=0, Y=1 and the cell outside unseen_rel (5 %) of its SER over the direct runs of pohit/reference_decks/inv_1_set_direct.sp (measured: model/direct 0.000997 for Y=0 and 0.001000 for Y=1, error -99.9 %; the control -0.33 % and -0.01 %, quadrature errors 0.22 % and 0.03 %) |
 
 workload_set.py: inv_1, output Y at 0 and at 1, the product's strike deck and the reference
 deck at the fixed charges 0.1, 0.15, 120 and 200 fC (two below both states' Qcrit, two above).
@@ -45,6 +46,10 @@ inv_1 written positive_unate and clkbuf_8 negative_unate a rising input still gi
 as in ngspice, and OpenSTA reads inv_1's cell_rise and rise_transition for what is in the circuit
 its falling output (and cell_fall, fall_transition for its rising one), which takes its delay
 out of path_rel (test_7_6_wrong_timing_sense_is_caught_by_the_path).
+workload_ser.py: inv_1, output Y at 0 and at 1: the product's characterisation (pohit.set.characterise.characterise_cell,
+1 worker, playback against pohit/reference_decks/inv_1_set_direct.sp) written with pohit.set.write.write_cell, then
+pohit.checks.ser_playback.check_cell on the written set.json: per state and for the cell the model SER, the
+check's SER over the direct runs, their relative error, the check's quadrature error and its verdict (about 31 s).
 """
 from __future__ import annotations
 
@@ -78,6 +83,7 @@ PATCHES = {
 # planted faults that guard parts of the specification beyond section 7's list: each new part comes with its own
 GUARD_PATCHES = {
     "3.4": "vectors_greatest_qcrit.patch",
+    "4.1": "ser_clock_period_in_ns.patch",
 }
 ALL_PATCHES = {**PATCHES, **GUARD_PATCHES}
 INV = "sky130_fd_sc_hd__inv_1"
@@ -450,3 +456,49 @@ def test_7_6_wrong_timing_sense_is_caught_by_the_path(outcome):
     missed = [e for e in ("rise", "fall") if rel[e] > limits.PATH_REL]
     assert missed, rel
     assert b["judge_fails"] and [f.split(" input")[0] for f in b["judge_fails"]] == missed
+
+
+# --- the gate SER (section 4; its playback, sections 4.3 and 6.4) ---------------------------------
+def _ser(res) -> dict:
+    """The SER workload's states by (pin, state), checked to be inv_1's two and a cell figure."""
+    assert res["raised"] is None, res["raised"]      # a check that could not decide is no catch
+    assert res["cell"] == INV
+    got = {(s["pin"], s["state"]): s for s in res["states"]}
+    assert sorted(got) == [("Y", 0), ("Y", 1)]
+    for s in got.values():
+        assert s["model_ser_per_s"] is not None and s["direct_ser_per_s"] > 0, s
+        assert s["bound_rel"] == limits.UNSEEN_REL
+        assert s["charges"] >= 20
+    assert res["cell_check"] is not None
+    return got
+
+
+@pytest.mark.slow
+def test_ser_control_is_within_tolerance(outcome):
+    res = outcome(None, "ser")
+    for key, s in _ser(res).items():
+        assert s["passed"] is True, (key, s["text"])
+        # by value: within unseen_rel with the check's own quadrature error added
+        assert abs(s["error_rel"]) + s["quad_error_rel"] <= limits.UNSEEN_REL, (key, s["text"])
+    c = res["cell_check"]
+    assert c["passed"] is True, c["text"]
+    assert abs(c["error_rel"]) + c["quad_error_rel"] <= limits.UNSEEN_REL, c["text"]
+
+
+@pytest.mark.slow
+def test_4_1_clock_period_in_ns_is_caught(outcome):
+    ctl = _ser(outcome(None, "ser"))
+    assert all(s["passed"] is True for s in ctl.values())
+    res = outcome("4.1", "ser")
+    got = _ser(res)
+    for key, s in got.items():
+        # the direct runs and the check are untouched by the fault: the same direct SER
+        assert s["direct_ser_per_s"] == pytest.approx(ctl[key]["direct_ser_per_s"], rel=1e-6), key
+        # the value: the written SER about 1000 times too small (C 1000 times too long, every
+        # pulse shorter than C + L), far outside unseen_rel of the direct SER
+        ratio = s["model_ser_per_s"] / s["direct_ser_per_s"]
+        assert ratio == pytest.approx(1e-3, rel=0.05), (key, s["text"])
+        assert abs(s["error_rel"]) - s["quad_error_rel"] > limits.UNSEEN_REL, (key, s["text"])
+        assert s["passed"] is False and s["reason"].startswith("missed"), (key, s["text"])
+    c = res["cell_check"]
+    assert c["passed"] is False and c["model_ser_per_s"] / c["direct_ser_per_s"] == pytest.approx(1e-3, rel=0.05)

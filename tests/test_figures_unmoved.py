@@ -5,9 +5,10 @@ tests/cases/figures_before_issue13.json holds the figures of the main job at 4c1
 1.4 ns, the unseen reference runs batched with one settling edge); the committed sample, made
 again by the main job after them, is compared with it here:
   - each SET state's Qcrit and finer-bisection Qcrit within a tenth of qcrit_agreement;
-  - the playback's direct W at each unseen charge within a tenth of limits.unseen_bound(W), and the
-    written model's worst error there likewise;
-  - each written Liberty cell unchanged (its text), and the kit median and timed paths' rows of
+  - the playback's direct W at each unseen charge of the record within a tenth of
+    limits.unseen_bound(W) (issue 14 added one charge below Qmax, which the record has not), and
+    the written model's worst error likewise;
+  - each written Liberty cell unchanged (its text, less issue 14's SET attributes), and the kit median and timed paths' rows of
     report.md unchanged;
   - the unseen points' worst reference value per table type within a tenth of its bound.
 """
@@ -17,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from pohit import libread, limits
+from pohit.checks import playback as pbk
 
 ROOT = Path(__file__).resolve().parents[1]
 SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd" / "tt_025C_1v80"
@@ -37,8 +39,13 @@ def test_set_figures(rec):
     assert abs(s["qcrit_fC"] - rec["qcrit_fC"]) <= lim
     assert abs(s["qcrit_fine_fC"] - rec["qcrit_fine_fC"]) <= lim
     pb = s["playback"]
-    assert pb["unseen_fC"] == rec["unseen_fC"]
-    for q, a, b in zip(rec["unseen_fC"], pb["w_direct_ps"], rec["w_direct_ps"]):
+    # issue 14 added one charge below Qmax (pohit.checks.playback.END_OFFSETS_FC); every charge of
+    # the record is still played back
+    now = dict(zip(pb["unseen_fC"], pb["w_direct_ps"]))
+    assert set(rec["unseen_fC"]) <= set(now)
+    assert len(now) - len(rec["unseen_fC"]) == len(pbk.END_OFFSETS_FC)
+    for q, b in zip(rec["unseen_fC"], rec["w_direct_ps"]):
+        a = now[q]
         assert abs(a - b) * 1e-12 <= TENTH * limits.unseen_bound(b * 1e-12), (q, a, b)
     bound = limits.unseen_bound(0.0) * 1e12
     assert abs(pb["by_model"]["written"]["worst_error_ps"] - rec["written_worst_error_ps"]) <= TENTH * bound
@@ -47,8 +54,11 @@ def test_set_figures(rec):
 def test_liberty_cells_unchanged():
     import hashlib
     text = (SAMPLE / "pohit_sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    from pohit.checks.sample_figures import without_set_attributes
     for cell, digest in BEFORE["liberty_cell_sha256"].items():
-        assert hashlib.sha256(libread.cell_text(text, cell).encode()).hexdigest() == digest, cell
+        # issue 14 added the SET attributes (set_*); the rest of each cell is unchanged
+        got = without_set_attributes(libread.cell_text(text, cell))
+        assert hashlib.sha256(got.encode()).hexdigest() == digest, cell
 
 
 def _rows(heading):

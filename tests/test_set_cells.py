@@ -233,7 +233,7 @@ def test_fa_1_listed_miss_passes_the_gate(tmp_path):
     assert "NOT on the known-miss list" not in res.unmet[0].reason
 
 
-# --- 4. the first ranking ------------------------------------------------------------------------
+# --- 4. the ranking by gate SER (the specification, section 4.4) ----------------------------------
 F, K, QS = limits.SPEC["flux_F"][0], limits.SPEC["constant_K"][0], limits.SPEC["charge_Qs"][0]
 
 
@@ -241,14 +241,15 @@ def _rate(qc, qm, a):
     return F * K * a * (math.exp(-qc / QS) - math.exp(-qm / QS))
 
 
-def _st(pin, state, qc, qm, a, vec=None, cell="c"):
+def _st(pin, state, qc, qm, a, vec=None, cell="c", ser=None):
     return SimpleNamespace(cell=cell, pin=pin, state=state, qcrit_fC=qc, qmax_fC=qm, area_cm2=a,
-                           vector=vec or {"A": 1 - state})
+                           vector=vec or {"A": 1 - state},
+                           ser=None if ser is None else SimpleNamespace(ser_per_s=ser))
 
 
-def _row(cell, rate):
-    return rk.CellRank(cell=cell, rate_per_s=rate, least_qcrit_fC=1.0, least_pin="Y", least_state=0,
-                       least_vector="A=1", states=2)
+def _row(cell, ser, why=""):
+    return rk.CellRank(cell=cell, ser_per_s=ser, unmasked_rate_per_s=1e-6, least_qcrit_fC=1.0, least_pin="Y",
+                       least_state=0, least_vector="A=1", states=2, not_ranked_because=why)
 
 
 def test_state_rate_is_pcollect_difference():
@@ -270,35 +271,56 @@ def test_state_rate_bad_area_raises():
         rk.state_rate(_st("Y", 1, 40.0, 70.0, 0.0))
 
 
-THREE = [("Y", 0, 86.0, 117.2, 2.6e-9), ("Y", 1, 40.5, 71.7, 1.69e-9), ("Z", 0, 55.0, 90.0, 2.0e-9)]
+def test_weighted_is_the_sum_over_outputs_of_the_mean_of_two_states():
+    v = {("COUT", 0): 1.0, ("COUT", 1): 3.0, ("SUM", 0): 10.0, ("SUM", 1): 30.0}
+    assert rk.weighted(v) == pytest.approx(2.0 + 20.0, rel=1e-15)
+    assert rk.weighted(dict(reversed(list(v.items())))) == pytest.approx(22.0, rel=1e-15)
+    with pytest.raises(SetError, match="SUM=1"):
+        rk.weighted({k: x for k, x in v.items() if k != ("SUM", 1)})
 
 
-@pytest.mark.parametrize("order", list(permutations(range(3))))
-def test_cell_rank_least_and_sum_in_every_order(order):
-    states = [_st(*THREE[i], vec={"A": i, "B": 1}) for i in order]
-    r = rk.cell_rank("nor3_2", states)
+FOUR = [("Y", 0, 86.0, 117.2, 2.6e-9), ("Y", 1, 40.5, 71.7, 1.69e-9), ("Z", 0, 55.0, 90.0, 2.0e-9),
+        ("Z", 1, 60.0, 91.0, 2.2e-9)]
+
+
+@pytest.mark.parametrize("order", list(permutations(range(4))))
+def test_cell_rank_least_and_weighted_rate_in_every_order(order):
+    states = [_st(*FOUR[i], vec={"A": i, "B": 1}, ser=10.0 ** -i) for i in order]
+    r = rk.cell_rank("nor3_2", states, 4e-9)
     assert (r.least_qcrit_fC, r.least_pin, r.least_state) == (40.5, "Y", 1)
     assert r.least_vector == "A=1 B=1"
-    assert r.states == 3 and r.cell == "nor3_2" and r.rank == 0
-    want = sum(_rate(qc, qm, a) for _, _, qc, qm, a in THREE)
-    assert r.rate_per_s == pytest.approx(want, rel=1e-12, abs=0)
+    assert r.states == 4 and r.cell == "nor3_2" and r.rank is None and r.ser_per_s == 4e-9
+    want = sum((_rate(*FOUR[2 * k][2:]) + _rate(*FOUR[2 * k + 1][2:])) / 2 for k in range(2))
+    assert r.unmasked_rate_per_s == pytest.approx(want, rel=1e-12, abs=0)
+    assert r.masking_ratio == pytest.approx(4e-9 / want, rel=1e-12)
+    assert dict(((p, s), v) for p, s, v in r.state_ser) == {(p, s): 10.0 ** -k for k, (p, s, *_) in enumerate(FOUR)}
 
 
 def test_cell_rank_tie_keeps_the_first_and_empty_raises():
-    a, b = _st("COUT", 1, 30.0, 60.0, 1e-9), _st("SUM", 0, 30.0, 60.0, 1e-9)
-    assert rk.cell_rank("fa_1", [a, b]).least_pin == "COUT"
-    assert rk.cell_rank("fa_1", [b, a]).least_pin == "SUM"
+    a, b = _st("COUT", 1, 30.0, 60.0, 1e-9), _st("COUT", 0, 30.0, 60.0, 1e-9)
+    assert rk.cell_rank("fa_1", [a, b], 1.0).least_state == 1
+    assert rk.cell_rank("fa_1", [b, a], 1.0).least_state == 0
     with pytest.raises(SetError, match="no characterised state"):
-        rk.cell_rank("fa_1", [])
+        rk.cell_rank("fa_1", [], 1.0)
+
+
+def test_cell_rank_without_ser_needs_a_reason_and_a_reason_leaves_it_out():
+    st = [_st(*FOUR[0]), _st(*FOUR[1])]
+    with pytest.raises(SetError, match="no reason"):
+        rk.cell_rank("inv_1", st, None)
+    r = rk.cell_rank("inv_1", st, 3e-9, "its SER playback missed Y=0")
+    assert r.ser_per_s is None and r.masking_ratio is None and "Y=0" in r.not_ranked_because
+    with pytest.raises(SetError, match="not a number"):
+        rk.cell_rank("inv_1", st, math.nan)
 
 
 @pytest.mark.parametrize("order", list(permutations(range(3))))
-def test_rank_highest_rate_first_in_every_order(order):
-    rows = [_row("inv_1", 3e-6), _row("fa_1", 9e-6), _row("nor3_2", 5e-6)]
+def test_rank_highest_ser_first_in_every_order(order):
+    rows = [_row("inv_1", 3e-20), _row("fa_1", 9e-20), _row("nor3_2", 5e-20)]
     got = rk.rank([rows[i] for i in order])
     assert [r.cell for r in got] == ["fa_1", "nor3_2", "inv_1"]
     assert [r.rank for r in got] == [1, 2, 3]
-    assert [r.rate_per_s for r in got] == [9e-6, 5e-6, 3e-6]
+    assert [r.ser_per_s for r in got] == [9e-20, 5e-20, 3e-20]
 
 
 def test_rank_ties_keep_the_given_order():
@@ -308,33 +330,44 @@ def test_rank_ties_keep_the_given_order():
     assert [r.cell for r in got] == ["d", "b", "c", "a"]
 
 
+def test_rank_cells_without_ser_follow_unranked_in_given_order():
+    got = rk.rank([_row("x", None, "why x"), _row("a", 1e-9), _row("y", None, "why y"), _row("b", 2e-9)])
+    assert [(r.cell, r.rank) for r in got] == [("b", 1), ("a", 2), ("x", None), ("y", None)]
+
+
 def test_rank_duplicate_cell_raises():
     with pytest.raises(SetError, match="ranked twice"):
         rk.rank([_row("inv_1", 1e-6), _row("fa_1", 2e-6), _row("inv_1", 3e-6)])
     assert rk.rank([]) == []
 
 
-def test_write_csv_round_trip(tmp_path):
-    rows = rk.rank([rk.cell_rank("inv_1", [_st(*THREE[0]), _st(*THREE[1])]),
-                    rk.cell_rank("fa_1", [_st("COUT", 0, 20.0, 50.0, 3e-9, {"A": 0, "B": 1, "CIN": 0}),
-                                          _st("SUM", 1, 25.0, 55.0, 3e-9)])])
+def test_write_csv_markdown_and_plot(tmp_path):
+    rows = rk.rank([rk.cell_rank("inv_1", [_st(*FOUR[0], ser=1e-21), _st(*FOUR[1], ser=3e-21)], 2e-21),
+                    rk.cell_rank("fa_1", [_st("COUT", 0, 20.0, 50.0, 3e-9, {"A": 0, "B": 1, "CIN": 0}, ser=5e-20),
+                                          _st("COUT", 1, 25.0, 55.0, 3e-9, ser=7e-20)], 6e-20),
+                    rk.cell_rank("mux2i_4", [_st(*FOUR[0]), _st(*FOUR[1])], None, "no cell SER: Y=0 missed")])
     p = rk.write_csv(rows, tmp_path / "rank.csv")
     with open(p, newline="") as fh:
         back = list(csv.DictReader(fh))
         fh.seek(0)
         header = next(csv.reader(fh))
     assert tuple(header) == rk.CSV_COLUMNS
-    assert [x["cell"] for x in back] == [r.cell for r in rows] == ["fa_1", "inv_1"]
-    assert [int(x["rank"]) for x in back] == [1, 2]
+    assert [x["cell"] for x in back] == [r.cell for r in rows] == ["fa_1", "inv_1", "mux2i_4"]
+    assert [x["rank"] for x in back] == ["1", "2", ""]
     for x, r in zip(back, rows):
-        assert float(x["unmasked_rate_per_s"]) == pytest.approx(r.rate_per_s, rel=1e-6, abs=0)
+        assert float(x["unmasked_rate_per_s"]) == pytest.approx(r.unmasked_rate_per_s, rel=1e-6, abs=0)
         assert float(x["least_qcrit_fC"]) == pytest.approx(r.least_qcrit_fC, abs=5e-4)
         assert (x["least_pin"], int(x["least_state"]), x["least_vector"], int(x["states"])) == \
             (r.least_pin, r.least_state, r.least_vector, r.states)
+    assert float(back[0]["ser_per_s"]) == pytest.approx(6e-20, rel=1e-6)
+    assert back[0]["state_ser_per_s"] == "COUT=0: 5.000000e-20; COUT=1: 7.000000e-20"
+    assert back[2]["ser_per_s"] == "" and back[2]["not_ranked_because"] == "no cell SER: Y=0 missed"
     assert back[0]["least_vector"] == "A=0 B=1 CIN=0" and back[1]["least_pin"] == "Y"
     md = rk.markdown(rows)
-    assert [ln.split("|")[2].strip() for ln in md if ln.startswith("| 1 ") or ln.startswith("| 2 ")] == \
-        ["fa_1", "inv_1"]
+    assert [ln.split("|")[2].strip() for ln in md if ln.startswith(("| 1 ", "| 2 ", "| - "))] == \
+        ["fa_1", "inv_1", "mux2i_4"]
+    png = rk.plot(rows, tmp_path / "rank.png")
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 # --- 5. deal() -------------------------------------------------------------------------------------

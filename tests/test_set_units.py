@@ -418,7 +418,7 @@ def test_judge_garbled_raises():
 
 def test_unseen_charges():
     """Dense above Qcrit (the offsets), then a quarter, half and three quarters of every interval
-    between model points; none on a point; in increasing order."""
+    between model points, and END_OFFSETS_FC below Qmax; none on a point; in increasing order."""
     q = [40.0, 40.05, 40.2, 41.0, 45.0, 60.0, 71.2, 80.0]      # 80: a crossing run above Qmax
     u = pbk.unseen_charges(q, 40.0, 71.2)
     assert u == sorted(u) and len(set(u)) == len(u)
@@ -431,6 +431,7 @@ def test_unseen_charges():
         for f in (0.25, 0.5, 0.75):
             assert round(a + f * (b - a), 6) in u
     assert sum(1 for x in u if x <= 42.0) >= 17          # dense in the first 2 fC
+    assert u[-1] == round(71.2 - pbk.END_OFFSETS_FC[0], 6)   # the SER playback's integral reaches Qmax
     with pytest.raises(CheckError):
         pbk.unseen_charges([40.0, 71.2], 40.1, 71.2)      # points do not start at Qcrit
     with pytest.raises(CheckError):
@@ -461,6 +462,7 @@ def _fake_state(state, passed, tmp_path, miss_factor=1.2, pin="Y", cell="sky130_
     stand-in holding only what the writers and the report read (the load pin and side levels)."""
     from pohit.set.characterise import StateResult
     from pohit.set.model import fit_model, model_points, onset_charge
+    from pohit.set.ser import state_ser
     q = [round(x, 6) for x in sample_charges(40.0, 71.2)]
     wf = lambda x: 6 + 60 * math.sqrt(x - 40.0 + 0.01)
     ws = [wf(x) for x in q]
@@ -488,7 +490,8 @@ def _fake_state(state, passed, tmp_path, miss_factor=1.2, pin="Y", cell="sky130_
                        quadratic=quadratic_report(fits[2], 40.0, 71.2, 1.69e-9, model=model),
                        ppulse=table, ppulse_error=None, identity_residual=table.residual, bisect_coarse=bis,
                        bisect_fine=bis, setup=setup, extracted=None, playback=pb,
-                       node_devices=(("X0", "n", 0.169, state == 1), ("X1", "p", 0.169, state == 0)))
+                       node_devices=(("X0", "n", 0.169, state == 1), ("X1", "p", 0.169, state == 0)),
+                       ser=state_ser(model, table, 40.0, 71.2, 1.69e-9))
 
 
 @pytest.mark.parametrize("miss_factor", [1.2, 0.8])      # the model below the direct runs, then above

@@ -19,7 +19,8 @@ def test_not_built_items_of_the_specification_are_listed():
     # the timing of the six cells and nand2_1 is built now (issue 7): a miss stands as a measured row
     for cell in ("inv_1", "nand2_1", "nor3_2", "a2bb2oi_1", "mux2i_4", "fa_1", "clkbuf_8"):
         assert f"timing of {cell}" not in items
-    assert "gate SER" in items and "sg13g2" in items
+    # the gate SER and its ranking are built now (issue 14): a miss stands as a measured row
+    assert "gate SER" not in items and "sg13g2" in items
     assert all(r.reason for r in NOT_BUILT)
 
 

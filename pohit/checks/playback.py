@@ -7,7 +7,9 @@ in pohit/reference_decks/, read by path; it has its own current source and its o
 charges the model never saw (unseen_charges):
   - ONSET_OFFSETS_FC above Qcrit: dense in the first 2 fC, where W rises as sqrt(Q - Q0);
   - INTERVAL_FRACTIONS of every interval between adjacent model points (the samples and the
-    bisection's crossing runs) in [Qcrit, Qmax]: across the knee and the whole range.
+    bisection's crossing runs) in [Qcrit, Qmax]: across the knee and the whole range;
+  - END_OFFSETS_FC below Qmax, so that the SER playback (pohit.checks.ser_playback), an integral
+    in Q over these direct runs, reaches the end of the state's range as it reaches its start.
 Each error |W_model - W_direct| is judged against limits.unseen_bound(W_direct) =
 max(unseen_rel * W_direct, unseen_abs) (the specification, section 9). The product's own
 measured sample widths at the middle sample (index m // 2) and at Qmax are judged the same way
@@ -36,6 +38,7 @@ from . import CheckError, GateFailed, existing_file
 ONSET_OFFSETS_FC = (0.01, 0.02, 0.04, 0.07, 0.11, 0.16, 0.22, 0.3, 0.4, 0.52, 0.66, 0.82, 1.0, 1.2, 1.42,
                     1.66, 1.92)
 INTERVAL_FRACTIONS = (0.25, 0.5, 0.75)
+END_OFFSETS_FC = (0.01,)               # below Qmax: the SER playback's integral in Q reaches Qmax
 WRITTEN = "written"                    # the key of the written model's judgement
 REF_MEASURES = ("tc1", "tc2", "tc3", "vhi", "vlo", "vlast", "qin")
 REF_ALLOW_FAILED = ("tc1", "tc2", "tc3")
@@ -81,13 +84,14 @@ def judge(model_s, direct_s) -> Judgement:
 
 
 def unseen_charges(points_fC, qcrit_fC: float, qmax_fC: float) -> list[float]:
-    """The playback's charges: ONSET_OFFSETS_FC above Qcrit, then INTERVAL_FRACTIONS of every
-    interval between adjacent model points in [Qcrit, Qmax]; none on a point, each once,
-    rounded to 1e-6 fC, in increasing order."""
+    """The playback's charges: ONSET_OFFSETS_FC above Qcrit, INTERVAL_FRACTIONS of every interval
+    between adjacent model points in [Qcrit, Qmax] and END_OFFSETS_FC below Qmax; none on a
+    point, each once, rounded to 1e-6 fC, in increasing order."""
     q = sorted({round(float(x), 6) for x in points_fC if qcrit_fC - 1e-9 <= float(x) <= qmax_fC + 1e-9})
     if len(q) < 2 or q[0] != round(qcrit_fC, 6) or q[-1] != round(qmax_fC, 6):
         raise CheckError(f"playback: model points {q} do not run from Qcrit {qcrit_fC} to Qmax {qmax_fC} fC")
     out = {round(qcrit_fC + d, 6) for d in ONSET_OFFSETS_FC if qcrit_fC + d < qmax_fC}
+    out |= {round(qmax_fC - d, 6) for d in END_OFFSETS_FC if qmax_fC - d > qcrit_fC}
     for a, b in zip(q, q[1:]):
         out |= {round(a + f * (b - a), 6) for f in INTERVAL_FRACTIONS}
     out -= set(q)

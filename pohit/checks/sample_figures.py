@@ -7,7 +7,12 @@ or a change that moves a figure without the sample being made again, shows here)
   - each SET cell's <cell>.set.json (every field), its W(Q), Ppulse(W) and quadratic CSV tables
     (byte for byte), and its set_ranking.csv row (every column but the rank, which counts the
     other cells);
-  - each timing cell's group in the written Liberty (text), or its absence from both;
+  - each timing cell's group in the written Liberty (text), or its absence from both. The full
+    run characterises every SET cell, the sample only its own SET cells, so the SET attributes
+    (pohit.liberty.SET_ATTRIBUTES: set_least_qcrit_at_0_fc, set_least_qcrit_at_1_fc and
+    set_ser_per_s) of a cell the sample times but does not run for SET are taken out of both
+    groups before they are compared; a cell the sample runs for both is compared whole. The
+    library header's define() lines are no cell's group and are not compared;
   - report.md's rows of the sampled cells and paths: each SET cell's whole section and its
     speed-up rows; the timing groups, side vectors and grid refinement; the kit median's and the
     plain netlists' per-cell rows (tables and pin capacitance); the output drive; the unseen
@@ -29,6 +34,7 @@ import re
 from pathlib import Path
 
 from .. import libread
+from ..liberty import SET_ATTRIBUTES
 from . import CheckError
 
 CELL_PREFIX = "sky130_fd_sc_hd__"
@@ -173,6 +179,8 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
     for c in timing_cells:
         full = CELL_PREFIX + c
         ga, gb = (_cell_or_none(t, full) for t in (la, lb))
+        if c not in set_cells:
+            ga, gb = (None if g is None else without_set_attributes(g) for g in (ga, gb))
         if (ga is None) != (gb is None):
             diffs.append(f"{lib_name}.lib {c}: {'absent' if ga is None else 'written'} (committed "
                          f"{'absent' if gb is None else 'written'})")
@@ -212,6 +220,14 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
     for r in sorted(ub - ua):
         diffs.append(f"UNMET.md row only in the committed run: {' | '.join(r)}")
     return diffs
+
+
+_SET_LINE = re.compile(r"^[ \t]*(?:" + "|".join(map(re.escape, SET_ATTRIBUTES)) + r")[ \t]*:[^;\n]*;[ \t]*\n?", re.M)
+
+
+def without_set_attributes(group_text: str) -> str:
+    """A Liberty group's text without its lines of SET attributes (SET_ATTRIBUTES)."""
+    return _SET_LINE.sub("", group_text)
 
 
 def _cell_or_none(lib_text: str, cell: str) -> str | None:

@@ -8,7 +8,8 @@ vector named (section 3.4). For that vector: the finer bisection and its agreeme
 the area A (3.6), Qmax (3.7), m samples (3.8; the sample at Qcrit is the coarse bisection's own
 run at that charge, not run again), the baseline fits in Q of degree 3 and 4 (3.9, reported) and
 2 (3.11), the written model in sqrt(Q - Q0) through the samples and the bisection's crossing
-runs (3.9, pohit.set.model), Ppulse(W) from the written model (3.10) and, when a reference deck
+runs (3.9, pohit.set.model), Ppulse(W) from the written model (3.10), its gate SER (4.2,
+pohit.set.ser) and, when a reference deck
 is given, playback against it (6.4, pohit.checks.playback). The transients of each kind are
 counted: coarse bisection, samples, finer-bisection check, playback.
 
@@ -20,7 +21,6 @@ from __future__ import annotations
 
 import itertools
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,6 +34,7 @@ from .fit import fit_poly
 from .model import SqrtModel, fit_model, model_points, onset_charge
 from .ppulse import PpulseError, PpulseTable, ppulse_table, quadratic_report
 from .sample import qmax_for, sample_charges
+from .ser import SerError, StateSer, state_ser
 from .strike import StrikeSetup, round_charge, run_charges
 from ..runtime import CHOSEN_VECTOR
 
@@ -184,6 +185,8 @@ class StateResult:
     model_error: str | None = None        # why no written model could be made, if so
     node_devices: tuple = ()              # every transistor on the struck node: (name, n/p, um2, off?)
     coarse_other_vectors: int = 0         # strike runs of the search at the other vectors (VectorChoice.other_runs)
+    ser: StateSer | None = None           # gate SER of the state (section 4.2, pohit.set.ser)
+    ser_error: str | None = None          # why it could not be computed, if so
 
     @property
     def load_pin(self) -> str:
@@ -308,7 +311,7 @@ def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: di
     samples = [(charges[0], coarse.widths[charges[0]])] + [(p.q_fC, p.w_s * 1e12) for p in pts]
     qs, ws = [q for q, _ in samples], [w for _, w in samples]
     fits = {d: fit_poly(qs, ws, d, q0_fC=qcrit, span_fC=qmax - qcrit) for d in (REPORT_DEGREE,) + FIT_DEGREES}
-    model, model_err, table, err, quad = None, None, None, None, None
+    model, model_err, table, err, quad, ser, ser_err = None, None, None, None, None, None, None
     try:
         q0 = onset_charge(coarse.crossing_runs, coarse.q_below_fC, qcrit)
         model = fit_model(model_points(samples, coarse.crossing_runs), q0)
@@ -319,6 +322,13 @@ def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: di
             table = ppulse_table(model, qcrit, qmax, area.area_cm2)
         except PpulseError as e:
             err = str(e)
+    if table is not None:
+        try:
+            ser = state_ser(model, table, qcrit, qmax, area.area_cm2)
+        except SerError as e:
+            ser_err = str(e)
+    else:
+        ser_err = f"no Ppulse(W) table: {err}"
     try:
         quad = quadratic_report(fits[REPORT_DEGREE], qcrit, qmax, area.area_cm2,
                                 model=model if table is not None else None)
@@ -332,7 +342,7 @@ def characterise_state(kit: Kit, cell: str, out_pin: str, state: int, vector: di
         samples=samples, fits=fits, model=model, quadratic=quad, ppulse=table,
         ppulse_error=err, identity_residual=None if table is None else table.residual,
         bisect_coarse=coarse, bisect_fine=fine, setup=setup, extracted=extracted, times_s=times,
-        model_error=model_err, node_devices=area.node_devices)
+        model_error=model_err, node_devices=area.node_devices, ser=ser, ser_error=ser_err)
     if reference_deck is not None and model is not None:
         from ..checks.playback import playback_state
         t = time.perf_counter()

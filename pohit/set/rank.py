@@ -1,13 +1,15 @@
-"""A first cell ranking by the unmasked pulse rate (before the gate SER of the specification,
-section 4).
+"""The cell ranking by gate SER (the specification, section 4.4).
 
-A cell's unmasked pulse rate is the sum over its outputs and both states of
-Pcollect(Qcrit) - Pcollect(Qmax) (the specification, sections 3.6 and 3.7): the rate of strikes
-whose pulse reaches VDD/2 at the state's least-Qcrit vector, each with that state's own area A
-and the borrowed F, K and Qs. It counts every such pulse: the latch-window masking Platch(W) and
-the per-cell SER of section 4 come later and will change the order where pulse widths differ.
-Cells are ranked by that rate, higher rate first (most easily upset first); equal rates keep the
-order the cells were given in.
+Cells are ordered by their SER (pohit.set.ser: the sum over outputs of the mean of the output's
+two states' integral of Ppulse(W) Platch(W) dW, latch-window masking only), highest first: the
+cell most easily upset first. Beside it stand the unmasked rate (each state's
+Pcollect(Qcrit) - Pcollect(Qmax), weighted the same way), the masking ratio (SER / unmasked
+rate), the least Qcrit over the cell's outputs and states with its output, state and vector,
+and each state's SER. Equal SERs keep the order the cells were given in.
+
+A cell whose SER is not written (a state without a written model or SER, or a listed miss of
+the SER playback, pohit.checks.ser_playback) leaves the SER column: it has no rank and follows
+the ranked cells, in the order given, with the reason beside it.
 """
 from __future__ import annotations
 
@@ -19,53 +21,88 @@ from pathlib import Path
 from . import SetError
 from .characterise import vector_text
 from .ppulse import BORROWED_NOTE, pcollect
+from .ser import MASKING_NOTE, WEIGHTING_NOTE
 
-RANKING_NOTE = ("The unmasked pulse rate counts every pulse that reaches VDD/2: the latch-window masking "
-                "Platch(W) and the per-cell SER of the specification, section 4, come later. " + BORROWED_NOTE
-                + "; A is each state's own.")
-CSV_COLUMNS = ("rank", "cell", "unmasked_rate_per_s", "least_qcrit_fC", "least_pin", "least_state",
-               "least_vector", "states")
+RANKING_NOTE = ("SER = integral of Ppulse(W) Platch(W) dW, " + MASKING_NOTE + "; " + WEIGHTING_NOTE + ". "
+                + BORROWED_NOTE + "; so are the latch window and clock period of Platch; A is each state's own.")
+CSV_COLUMNS = ("rank", "cell", "ser_per_s", "unmasked_rate_per_s", "masking_ratio", "least_qcrit_fC", "least_pin",
+               "least_state", "least_vector", "state_ser_per_s", "states", "not_ranked_because")
 
 
 def state_rate(s) -> float:
-    """Pcollect(Qcrit) - Pcollect(Qmax) (1/s) of one characterised state."""
+    """Pcollect(Qcrit) - Pcollect(Qmax) (1/s) of one characterised state: its unmasked rate."""
     r = float(pcollect(s.qcrit_fC, s.area_cm2) - pcollect(s.qmax_fC, s.area_cm2))
     if not (math.isfinite(r) and r > 0):
         raise SetError(f"{s.cell} {s.pin}={s.state}: unmasked rate {r} is not a positive number")
     return r
 
 
+def weighted(values: dict) -> float:
+    """{(pin, state): value} -> the sum over pins of the mean of the pin's two states (section 4.2)."""
+    pins = list(dict.fromkeys(p for p, _ in values))
+    missing = [f"{p}={s}" for p in pins for s in (0, 1) if (p, s) not in values]
+    if missing:
+        raise SetError(f"no figure for {', '.join(missing)}: both states of every output are needed")
+    return sum((values[(p, 0)] + values[(p, 1)]) / 2 for p in pins)
+
+
 @dataclass(frozen=True)
 class CellRank:
     cell: str                 # short name (inv_1)
-    rate_per_s: float         # sum over outputs and states
+    ser_per_s: float | None   # None: not in the SER column (not_ranked_because says why)
+    unmasked_rate_per_s: float
     least_qcrit_fC: float
     least_pin: str
     least_state: int
     least_vector: str
     states: int
-    rank: int = 0
+    state_ser: tuple = ()     # ((pin, state, SER 1/s or None), ...)
+    not_ranked_because: str = ""
+    rank: int | None = None
+
+    @property
+    def masking_ratio(self) -> float | None:
+        return None if self.ser_per_s is None else self.ser_per_s / self.unmasked_rate_per_s
 
 
-def cell_rank(cell: str, states) -> CellRank:
-    """One cell's row: its rate (sum over states) and its least Qcrit over outputs and states."""
+def cell_rank(cell: str, states, ser_per_s: float | None, left_out: str = "") -> CellRank:
+    """One cell's row. ser_per_s: the cell's SER (pohit.set.ser.CellSer.ser_per_s), or None with
+    left_out saying why it is not in the SER column; a SER given with a reason to leave it out is
+    left out."""
     states = list(states)
     if not states:
         raise SetError(f"{cell}: no characterised state to rank")
+    if ser_per_s is None and not left_out:
+        raise SetError(f"{cell}: no SER and no reason given for leaving it out of the ranking")
+    if ser_per_s is not None and not (math.isfinite(ser_per_s) and ser_per_s >= 0):
+        raise SetError(f"{cell}: SER {ser_per_s} is not a number >= 0")
     least = min(states, key=lambda s: s.qcrit_fC)      # the first of equal ones
-    return CellRank(cell=cell, rate_per_s=sum(state_rate(s) for s in states), least_qcrit_fC=least.qcrit_fC,
-                    least_pin=least.pin, least_state=least.state, least_vector=vector_text(least.vector),
-                    states=len(states))
+    return CellRank(cell=cell, ser_per_s=None if left_out else ser_per_s,
+                    unmasked_rate_per_s=weighted({(s.pin, s.state): state_rate(s) for s in states}),
+                    least_qcrit_fC=least.qcrit_fC, least_pin=least.pin, least_state=least.state,
+                    least_vector=vector_text(least.vector), states=len(states),
+                    state_ser=tuple((s.pin, s.state, None if s.ser is None else s.ser.ser_per_s) for s in states),
+                    not_ranked_because=left_out)
 
 
 def rank(rows) -> list[CellRank]:
-    """Rows by rate, higher first (a stable sort: equal rates keep their given order), numbered from 1."""
+    """Rows with a SER by it, higher first (a stable sort: equal SERs keep their given order),
+    numbered from 1; then the rows without one, in their given order, unnumbered."""
     rows = list(rows)
     names = [r.cell for r in rows]
     if len(set(names)) != len(names):
         raise SetError(f"a cell is ranked twice: {names}")
-    order = sorted(range(len(rows)), key=lambda i: -rows[i].rate_per_s)
-    return [CellRank(**{**rows[i].__dict__, "rank": k + 1}) for k, i in enumerate(order)]
+    ranked = sorted((r for r in rows if r.ser_per_s is not None), key=lambda r: -r.ser_per_s)
+    out = [CellRank(**{**r.__dict__, "rank": k + 1}) for k, r in enumerate(ranked)]
+    return out + [r for r in rows if r.ser_per_s is None]
+
+
+def _e(x) -> str:
+    return "" if x is None else f"{x:.6e}"
+
+
+def _state_text(r: CellRank, fmt) -> str:
+    return "; ".join(f"{p}={s}: {'-' if v is None else fmt(v)}" for p, s, v in r.state_ser)
 
 
 def write_csv(rows, path: Path) -> Path:
@@ -73,18 +110,65 @@ def write_csv(rows, path: Path) -> Path:
         w = csv.writer(fh)
         w.writerow(CSV_COLUMNS)
         for r in rows:
-            w.writerow([r.rank, r.cell, f"{r.rate_per_s:.6e}", f"{r.least_qcrit_fC:.3f}", r.least_pin,
-                        r.least_state, r.least_vector, r.states])
+            w.writerow(["" if r.rank is None else r.rank, r.cell, _e(r.ser_per_s), _e(r.unmasked_rate_per_s),
+                        "" if r.masking_ratio is None else f"{r.masking_ratio:.6f}", f"{r.least_qcrit_fC:.3f}",
+                        r.least_pin, r.least_state, r.least_vector, _state_text(r, lambda v: f"{v:.6e}"), r.states,
+                        r.not_ranked_because])
     return Path(path)
 
 
 def markdown(rows) -> list[str]:
-    lines = ["## First ranking: unmasked pulse rate (the specification, sections 3.6, 3.7; section 4 later)", "",
-             "Each cell's rate is the sum over its outputs and both states of Pcollect(Qcrit) - Pcollect(Qmax), "
-             "at each state's least-Qcrit vector, higher rate first. " + RANKING_NOTE, "",
-             "| rank | cell | unmasked rate 1/s | least Qcrit fC | at pin=state | vector | states |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["## Ranking by gate SER (the specification, section 4.4)", "",
+             "Highest SER first: the cell most easily upset first. " + RANKING_NOTE, "",
+             "| rank | cell | SER 1/s | unmasked rate 1/s | masking ratio | least Qcrit fC | at pin=state | vector | "
+             "SER by state 1/s |", "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        lines.append(f"| {r.rank} | {r.cell} | {r.rate_per_s:.3e} | {r.least_qcrit_fC:.3f} | "
-                     f"{r.least_pin}={r.least_state} | {r.least_vector} | {r.states} |")
+        ser = f"{r.ser_per_s:.3e}" if r.ser_per_s is not None else f"not ranked: {r.not_ranked_because}"
+        ratio = "-" if r.masking_ratio is None else f"{r.masking_ratio:.4f}"
+        lines.append(f"| {'-' if r.rank is None else r.rank} | {r.cell} | {ser} | {r.unmasked_rate_per_s:.3e} | "
+                     f"{ratio} | {r.least_qcrit_fC:.3f} | {r.least_pin}={r.least_state} | {r.least_vector} | "
+                     f"{_state_text(r, lambda v: f'{v:.3e}')} |")
     return lines + [""]
+
+
+def plot(rows, png: Path) -> Path:
+    """SER per cell on a log axis (a bar per ranked cell, in rank order) with each state's SER
+    marked on it; cells not ranked are named below the axis."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ranked = [r for r in rows if r.ser_per_s is not None and r.ser_per_s > 0]
+    if not ranked:
+        raise SetError("ranking plot: no cell with a SER above 0")
+    fig, ax = plt.subplots(figsize=(1.4 * len(ranked) + 3, 4.8))
+    x = list(range(len(ranked)))
+    ax.bar(x, [r.ser_per_s for r in ranked], color="0.8", edgecolor="k", label="cell SER")
+    marks = {0: ("v", "tab:blue"), 1: ("^", "tab:red")}
+    seen = set()
+    for k, r in enumerate(ranked):
+        pins = list(dict.fromkeys(p for p, _, _ in r.state_ser))
+        for p, s, v in r.state_ser:
+            if v is None or v <= 0:
+                continue
+            dx = (pins.index(p) - (len(pins) - 1) / 2) * 0.25
+            m, c = marks[s]
+            lab = f"state: output at {s}" if s not in seen else None
+            seen.add(s)
+            ax.plot(k + dx, v, m, color=c, ms=7, label=lab)
+            if len(pins) > 1:
+                ax.annotate(p, (k + dx, v), textcoords="offset points", xytext=(4, 0), fontsize=7)
+    ax.set_yscale("log")
+    ax.set_xticks(x)
+    ax.set_xticklabels([f"{r.rank}. {r.cell}" for r in ranked], rotation=20, ha="right")
+    ax.set_ylabel("gate SER (1/s)")
+    left = [r.cell for r in rows if r not in ranked]
+    ax.set_title("Gate SER per cell, highest first (latch-window masking only; F, K, Qs borrowed)"
+                 + (f"\nnot ranked: {', '.join(left)}" if left else ""), fontsize=9)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+    return png

@@ -1,13 +1,19 @@
 """Writers of SET results (the specification, section 3.12).
 
-Per cell: <cell>.set.json with every state (passed or flagged), and per state whose written
+Per cell: <cell>.set.json with every state (passed or flagged), each state's gate SER and the
+cell's (the specification, section 4.2: "ser", with the unmasked rate weighted the same way and
+the masking ratio, units in the names; null with "ser_error" saying why where a state has no
+written model), and per state whose written
 model PASSED its playback three CSV tables:
   <cell>.<pin>_<state>.wq.csv         q_fC, w_model_ps (the written model, section 3.9), w_run_ps
                                       (the measured width where the charge is one of the model's
                                       points, else empty); rows: the model's points in
                                       [Qcrit, Qmax] and WQ_GRID charges evenly spaced in
                                       u = sqrt(Q - Q0) over it (dense where W rises fastest)
-  <cell>.<pin>_<state>.ppulse.csv     w_lo_ps, w_hi_ps, q_lo_fC, q_hi_fC, pcharge_per_s, ppulse_per_s_per_ps
+  <cell>.<pin>_<state>.ppulse.csv     w_lo_ps, w_hi_ps, q_lo_fC, q_hi_fC, pcharge_per_s, ppulse_per_s_per_ps,
+                                      pgate_per_s_per_ps (each interval's integral of Ppulse(W) Platch(W),
+                                      the specification, section 4.1, divided by its width: Pgate of
+                                      pohit.set.ser)
   <cell>.<pin>_<state>.quadratic.csv  q_lo_fC, q_hi_fC, ppulse_quadratic_per_s_per_ps,
                                       ppulse_model_per_s_per_ps: section 3.11's degree-2 fit in Q
                                       and the written model on the same charge intervals
@@ -27,6 +33,7 @@ import numpy as np
 from .. import limits
 from . import SetError
 from .ppulse import BORROWED_NOTE, IDENTITY_REL_TOL, QUADRATURE_REL_TOL
+from .ser import MASKING_NOTE, SerError, cell_ser, clock_period_ps, latch_window_ps
 
 PPULSE_NOTE = ("the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction "
                "(integral_identity_residual); the check of the specification, section 3.10, is the quadrature in W of "
@@ -36,7 +43,8 @@ PPULSE_NOTE = ("the sum of the interval probabilities equals Pcollect(Qcrit) - P
 WQ_COLUMNS = ("q_fC", "w_model_ps", "w_run_ps")
 WQ_GRID = 41
 QUADRATIC_COLUMNS = ("q_lo_fC", "q_hi_fC", "ppulse_quadratic_per_s_per_ps", "ppulse_model_per_s_per_ps")
-PPULSE_COLUMNS = ("w_lo_ps", "w_hi_ps", "q_lo_fC", "q_hi_fC", "pcharge_per_s", "ppulse_per_s_per_ps")
+PPULSE_COLUMNS = ("w_lo_ps", "w_hi_ps", "q_lo_fC", "q_hi_fC", "pcharge_per_s", "ppulse_per_s_per_ps",
+                  "pgate_per_s_per_ps")
 
 
 def _tag(r) -> str:
@@ -75,12 +83,17 @@ def write_quadratic(r, path: Path) -> Path:
 def write_ppulse(r, path: Path) -> Path:
     if r.ppulse is None:
         raise SetError(f"{_tag(r)}: no Ppulse table ({r.ppulse_error})")
+    if r.ser is None:
+        raise SetError(f"{_tag(r)}: no gate SER ({r.ser_error})")
+    pgate = r.ser.pgate_per_s_per_ps
+    if len(pgate) != len(r.ppulse.pcharge_per_s):
+        raise SetError(f"{_tag(r)}: {len(pgate)} Pgate intervals against {len(r.ppulse.pcharge_per_s)} Ppulse ones")
     with open(path, "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(PPULSE_COLUMNS)
-        for row in r.ppulse.rows():
+        for row, pg in zip(r.ppulse.rows(), pgate):
             w.writerow([f"{row[0]:.6f}", f"{row[1]:.6f}", f"{row[2]:.6f}", f"{row[3]:.6f}",
-                        f"{row[4]:.9e}", f"{row[5]:.9e}"])
+                        f"{row[4]:.9e}", f"{row[5]:.9e}", f"{pg:.9e}"])
     return Path(path)
 
 
@@ -127,6 +140,9 @@ def state_record(r) -> dict:
         "ppulse_error": r.ppulse_error,
         "integral_identity_residual": r.identity_residual, "integral_identity_tolerance": IDENTITY_REL_TOL,
         "quadrature_rel_tol": QUADRATURE_REL_TOL, "ppulse_note": PPULSE_NOTE,
+        # gate SER (the specification, section 4.2; pohit.set.ser): latch-window masking only
+        "ser": None if r.ser is None else r.ser.to_dict(),
+        "ser_error": r.ser_error,
         "passed": r.passed,
     }
     pb = r.playback
@@ -139,6 +155,19 @@ def state_record(r) -> dict:
             "sample_check": _judgement(pb.sample_check, pb.sample_check_fC),
         }
     return rec
+
+
+def cell_ser_of(states):
+    """(pohit.set.ser.CellSer, None) of a cell's states, or (None, why) when a state has no written
+    model or no SER (a cell's figure needs both states of every output, section 4.2)."""
+    bad = [f"{s.pin}={s.state}" for s in states if not s.passed or s.ser is None]
+    if bad:
+        return None, f"no cell SER: {', '.join(bad)} without a written model or a SER"
+    outputs = list(dict.fromkeys(s.pin for s in states))
+    try:
+        return cell_ser({(s.pin, s.state): s.ser for s in states}, outputs), None
+    except SerError as e:
+        return None, str(e)
 
 
 def write_cell(cell_result, out_dir: Path, histogram: bool = True) -> dict:
@@ -166,9 +195,15 @@ def write_cell(cell_result, out_dir: Path, histogram: bool = True) -> dict:
                      "charge_Qs_fC": limits.CHARGE_QS_FC, "note": BORROWED_NOTE},
         "unseen_bound": {"unseen_rel_percent": limits.SPEC["unseen_rel"][0],
                          "unseen_abs_ps": limits.SPEC["unseen_abs"][0]},
+        "masking": {"latch_window_ps": latch_window_ps(), "clock_period_ps": clock_period_ps(),
+                    "note": MASKING_NOTE + "; L and C are borrowed from Pulse-width generation probability for gate "
+                            "SER, section 4.2.2"},
         "states": [state_record(r) for r in cell_result.states],
         "tables_left_out": skipped,
     }
+    cser, why = cell_ser_of(cell_result.states)
+    doc["ser"] = None if cser is None else cser.to_dict()
+    doc["ser_error"] = why
     jpath = out_dir / f"{cell_result.cell}.set.json"
     jpath.write_text(json.dumps(doc, indent=1) + "\n")
     png = None

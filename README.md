@@ -11,8 +11,8 @@ repository cites it as "the specification, section N" and its limits as the spec
 Now built: sky130A / sky130_fd_sc_hd at tt_025C_1v80 (model section tt, 25 C, 1.80 V), with
 SET of the specification's six cells (section 2.2: inv_1, nor3_2, a2bb2oi_1, mux2i_4, fa_1 with
 its two outputs COUT and SUM, clkbuf_8; every output in both states under every input vector,
-with W(Q) and Ppulse(W) tables of every state whose model passes its playback and a first
-ranking), and NLDM timing of the six cells and nand2_1 (every arc, non-unate pins as a
+with W(Q) and Ppulse(W) tables of every state whose model passes its playback, the gate SER of
+every state and cell played back against direct runs, and the ranking by it), and NLDM timing of the six cells and nand2_1 (every arc, non-unate pins as a
 positive_unate and a negative_unate group, on the kit's index grids refined where bilinear
 interpolation misses), from netlists that Magic extracts from the kit's layouts and Netgen
 matches against the kit's netlists. mux2i_4's timing misses the kit median and is left out of the
@@ -38,10 +38,23 @@ written library as a listed known miss. Everything else the specification asks f
 - **Reference decks**: playback runs a separately written deck per cell
   (pohit/reference_decks/<cell>_set_direct.sp), each with its own circuit text, current source and width
   reading, filled with the product's chosen vector.
-- **Ranking**: report.md and set_ranking.csv rank the cells by their unmasked pulse rate, the
-  sum over outputs and states of Pcollect(Qcrit) - Pcollect(Qmax), higher first. It counts every
-  pulse that reaches VDD/2: the latch-window masking and the per-cell SER of the specification,
-  section 4, come later. F, K and Qs are borrowed from the document; A is each state's own.
+- **Gate SER** (the specification, section 4): each state's SER is the integral of
+  Ppulse(W) Platch(W) dW of its written model, Platch(W) the latch-window masking of the
+  document's section 4.2.2, equation (10) (L = latch_window 30 ps, C = clock_period 1000 ps,
+  borrowed values of the document); a cell's SER is the sum over its outputs of the mean of the
+  output's two states. **Only latch-window masking is modelled, as in the document**: logic and
+  electrical masking are not. The .set.json, report.md and the Ppulse CSVs (a Pgate column)
+  carry it, beside the unmasked rate weighted the same way and the masking ratio.
+- **SER playback** (the specification, sections 4.3 and 6.4): pohit/checks/ser_playback.py,
+  written apart from the product's SER code, computes each state's SER as the integral in Q of
+  Platch(W(Q)) times -dPcollect/dQ over the playback's direct runs at charges the model never saw,
+  with its own Platch and Pcollect, and states its own quadrature error (every second charge, and
+  the two end pieces). The model's SER must agree within unseen_rel (5 %), the check's error
+  counted on the strict side; a miss not on the committed list fails CI.
+- **Ranking** (the specification, section 4.4): report.md, set_ranking.csv and set_ranking.png
+  order the cells by SER, highest first, with the unmasked rate, the masking ratio, the least
+  Qcrit with its output, state and vector, and each state's SER beside it. F, K and Qs are
+  borrowed from the document; A is each state's own.
 
 ### Timing set-up
 
@@ -343,6 +356,90 @@ groups' tables ran from -0.2 to -26.8 %, and on the kit's plain netlist, at 9 gr
 closes part of the gap; the rest is not traced to a cause yet. As with inv_1's pull-up
 above, the kit's tables are not what its own models give for this layout; nothing was tuned to
 them.
+
+### SET figures in the Liberty
+
+The written library carries the SET figures of its cells as user attributes, declared in its
+library group with Liberty's `define()`:
+
+- on each output pin, `set_least_qcrit_at_0_fc` and `set_least_qcrit_at_1_fc`: the least Qcrit of
+  that output state (0: the output at logic 0, 1: at logic 1) in fC, at the state's least-Qcrit
+  input vector (the specification, section 3.4), to four decimals;
+- on the cell, `set_ser_per_s`: its gate SER in 1/s (the specification, section 4.2: latch-window
+  masking only, the two states of each output taken as equally likely), to seven significant
+  digits; left out where the cell has no SER figure.
+
+F, K and Qs in them are the borrowed values of *Pulse-width generation probability for gate SER*,
+section 4.1, not sky130 data. Only cells characterised for both SET and timing carry them: in the
+main job inv_1, nor3_2, a2bb2oi_1, fa_1 and clkbuf_8 (nand2_1 is timed only; mux2i_4 is left out
+of the library); in CI's fixed sample, nor3_2 and fa_1. So the sample's comparison with the
+committed run takes these attributes out of the groups of the cells it times but does not run for
+SET (inv_1, nand2_1, clkbuf_8) and compares the rest whole. A library in which no cell carries
+figures has no `define` line. The committed sample's library was made before these attributes and
+has none yet.
+
+OpenSTA (3.1 as run here) reads the attributes with no warning, and Yosys maps with the library as
+before, but OpenSTA has no property for a `define()`d attribute:
+`get_property [get_lib_cells */sky130_fd_sc_hd__inv_1] set_ser_per_s` gives "Error: liberty_cell
+objects do not have a set_ser_per_s property." This short Tcl, run in OpenSTA after
+`read_liberty`, reads them from the text of the file OpenSTA read for the library (its `filename`
+property) instead; tests/test_liberty_set_attributes.py runs the block as it stands on a library
+it writes and compares what it prints with the figures written:
+
+```tcl
+# pohit-set-figures: begin
+read_liberty samples/sky130_fd_sc_hd/tt_025C_1v80/pohit_sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# The value of a SET attribute in Pohit's library `lib`, as the file writes it: set_ser_per_s of a
+# cell, or set_least_qcrit_at_0_fc / set_least_qcrit_at_1_fc of one of its output pins.
+proc pohit_set_figure {lib cell attr {pin ""}} {
+    set f [open [get_property [get_libs $lib] filename]]
+    set text [read $f]
+    close $f
+    set body [pohit_liberty_group $text cell $cell]
+    if {$pin ne ""} {
+        set body [pohit_liberty_group $body pin $pin]
+    }
+    # the group's own attributes only: its inner groups (pins, timing, tables) taken out
+    while {[regsub -all {\{[^{}]*\}} $body {} body]} {}
+    set re {\m}
+    append re $attr {\s*:\s*([^;\s]+)\s*;}
+    if {![regexp $re $body -> value]} {
+        error "no $attr on [string trim "$cell $pin"] in library $lib"
+    }
+    return $value
+}
+
+# The text inside the braces of the group `kind (name) { ... }` of Liberty text.
+proc pohit_liberty_group {text kind name} {
+    regsub -all {\W} $name {\\&} q
+    set re {\m}
+    append re $kind {\s*\(\s*"?} $q {"?\s*\)\s*\{}
+    if {![regexp -indices $re $text m]} {
+        error "no $kind $name"
+    }
+    set start [lindex $m 1]
+    set depth 0
+    for {set i $start} {$i < [string length $text]} {incr i} {
+        set c [string index $text $i]
+        if {$c eq "\{"} {
+            incr depth
+        } elseif {$c eq "\}" && [incr depth -1] == 0} {
+            return [string range $text [expr {$start + 1}] [expr {$i - 1}]]
+        }
+    }
+    error "$kind $name is not closed"
+}
+
+set lib pohit_sky130_fd_sc_hd__tt_025C_1v80
+set inv sky130_fd_sc_hd__inv_1
+puts "SER of inv_1: [pohit_set_figure $lib $inv set_ser_per_s] /s"
+puts "least Qcrit of inv_1 Y=0: [pohit_set_figure $lib $inv set_least_qcrit_at_0_fc Y] fC"
+puts "least Qcrit of inv_1 Y=1: [pohit_set_figure $lib $inv set_least_qcrit_at_1_fc Y] fC"
+# pohit-set-figures: end
+```
+
+The figures come back as the file writes them; `expr` reads them as numbers.
 
 ### Timing a design with Pohit's cells and the kit's flip-flops (OpenSTA)
 
