@@ -31,7 +31,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import PohitError
 from .spice import Process, processes
+
+
+class TimeTableError(PohitError):
+    """A run folder the time table cannot sort: it never guesses a deck's kind."""
 
 CHOSEN_VECTOR = "chosen_vector"        # file in runs/set/<cell>/<pin>_<state>/: "vector<i>"
 
@@ -44,7 +49,8 @@ _SWEEP_ROUND = re.compile(r"^r(\d+)_")
 
 
 def classify(rel: Path, runs: Path) -> tuple[str, str]:
-    """(stage, kind) of a deck at runs/`rel`."""
+    """(stage, kind) of a deck at runs/`rel`. A vector's bisection in a state folder without the
+    chosen-vector marker raises TimeTableError: it is never sorted by a guess."""
     parts = rel.parts
     top = parts[0] if parts else ""
     name = rel.name
@@ -55,7 +61,10 @@ def classify(rel: Path, runs: Path) -> tuple[str, str]:
                 return "SET", "other vectors' search"
             if parts[4] == "bisect":
                 chosen = runs / parts[0] / parts[1] / parts[2] / CHOSEN_VECTOR
-                mine = chosen.is_file() and chosen.read_text().strip() == sub
+                if not chosen.is_file():
+                    raise TimeTableError(f"{rel}: no {CHOSEN_VECTOR} marker in {chosen.parent}, so whether this "
+                                         "vector's bisection built the model or searched the others is unknown")
+                mine = chosen.read_text().strip() == sub
                 return "SET", "model-building transients" if mine else "other vectors' search"
         kind = {"bisect": "model-building transients", "samples": "model-building transients",
                 "fine": "finer bisection", "playback": "playback", "op": "operating points"}.get(sub)

@@ -41,6 +41,14 @@ def test_each_deck_is_sorted_by_its_folder(tmp_path, rel, want):
     assert runtime.classify(Path(rel), tmp_path) == want
 
 
+def test_a_vector_bisection_without_the_chosen_marker_raises(tmp_path):
+    (tmp_path / "set" / "fa_1" / "SUM_1").mkdir(parents=True)
+    with pytest.raises(runtime.TimeTableError, match="marker"):
+        runtime.classify(Path("set/fa_1/SUM_1/vector2/bisect/bisect03"), tmp_path)
+    # the other kinds do not need it
+    assert runtime.classify(Path("set/fa_1/SUM_1/vector3/probe/probe"), tmp_path) == ("SET", "other vectors' search")
+
+
 @pytest.mark.parametrize("spans, want", [
     ([], 0.0),
     ([(0, 1), (2, 3)], 2.0),

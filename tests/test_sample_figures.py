@@ -148,6 +148,24 @@ def test_a_missing_file_cannot_pass(copy, name):
         _cmp(copy)
 
 
+@pytest.mark.parametrize("side", ["run", "committed"])
+def test_a_garbled_set_json_cannot_pass(copy, tmp_path, side):
+    """A set.json that is not JSON, in this run or in the committed sample, is a CheckError."""
+    name = "sky130_fd_sc_hd__fa_1.set.json"
+    if side == "run":
+        p = copy / name
+        p.write_text(p.read_text()[:-300])
+        with pytest.raises(CheckError, match="is not JSON"):
+            _cmp(copy)
+    else:
+        committed = tmp_path / "committed"
+        shutil.copytree(COMMITTED, committed)
+        p = committed / name
+        p.write_text(p.read_text()[:-300])
+        with pytest.raises(CheckError, match="is not JSON"):
+            compare(copy, copy.parent / "UNMET.md", committed, UNMET, S.set_cells, S.timing_cells, PATHS, LIB)
+
+
 def test_a_missing_report_section_is_a_difference(copy):
     p = copy / "report.md"
     _edit(p, "## SET of nor3_2 (the specification, section 3)", "## SET of nor3_9 (the specification, section 3)")
@@ -182,3 +200,36 @@ def test_the_sample_holds_every_kind_the_issue_names():
 def test_ci_runs_the_sample_and_prints_it():
     ci = (ROOT / ".ci" / "run").read_text()
     assert "pohit sample ci" in ci and "--sample ci" in ci
+
+
+# --- the gate in the main job (pohit.flow.sample_gate) -----------------------------------------------
+def _plan():
+    from types import SimpleNamespace
+    return SimpleNamespace(set_cells=list(S.set_cells), timing_cells=list(S.timing_cells),
+                           paths=[SimpleNamespace(name=n) for n in PATHS], kit=load_kit("sky130A", "tt_025C_1v80"))
+
+
+def test_sample_gate_passes_on_equal_figures_and_fails_on_one_moved(copy):
+    from pohit import flow
+    res = flow.Outcome()
+    flow.sample_gate(res, S, copy, copy.parent, _plan())
+    assert res.gates[flow.SAMPLE_GATE]["passed"] is True, res.gates
+    p = copy / "sky130_fd_sc_hd__nor3_2.set.json"
+    d = json.loads(p.read_text())
+    d["states"][0]["qcrit_fC"] += 0.125
+    p.write_text(json.dumps(d, indent=1))
+    res = flow.Outcome()
+    flow.sample_gate(res, S, copy, copy.parent, _plan())
+    g = res.gates[flow.SAMPLE_GATE]
+    assert g["passed"] is False and "nor3_2.set.json /states[0]/qcrit_fC" in g["detail"]
+    assert not res.internal
+
+
+def test_sample_gate_fails_on_a_garbled_file_without_an_internal_error(copy):
+    from pohit import flow
+    p = copy / "sky130_fd_sc_hd__fa_1.set.json"
+    p.write_text(p.read_text()[:-300])
+    res = flow.Outcome()
+    flow.sample_gate(res, S, copy, copy.parent, _plan())
+    assert res.gates[flow.SAMPLE_GATE]["passed"] is False and "is not JSON" in res.gates[flow.SAMPLE_GATE]["detail"]
+    assert not res.internal

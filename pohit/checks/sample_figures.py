@@ -46,6 +46,13 @@ def _read(p: Path, what: str) -> str:
     return Path(p).read_text()
 
 
+def _json(p: Path, what: str):
+    try:
+        return json.loads(_read(p, what))
+    except json.JSONDecodeError as e:
+        raise CheckError(f"{what}: {p} is not JSON: {e}") from None
+
+
 def _first_diff(a: str, b: str) -> str:
     la, lb = a.splitlines(), b.splitlines()
     for k, (x, y) in enumerate(zip(la, lb)):
@@ -153,8 +160,8 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
     # SET: set.json, CSV tables, ranking rows
     for c in set_cells:
         full = CELL_PREFIX + c
-        a = json.loads(_read(run_dir / f"{full}.set.json", "this run's SET figures"))
-        b = json.loads(_read(committed_dir / f"{full}.set.json", "the committed SET figures"))
+        a = _json(run_dir / f"{full}.set.json", "this run's SET figures")
+        b = _json(committed_dir / f"{full}.set.json", "the committed SET figures")
         d = _json_diff(a, b)
         if d:
             diffs.append(f"{full}.set.json {d}")

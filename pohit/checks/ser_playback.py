@@ -114,6 +114,13 @@ def _rate(x) -> str:
     return "n/a" if x is None else f"{x:.4e} /s"
 
 
+def _error_and_verdict(c) -> tuple:
+    """(the check's quadrature error relative to its direct SER, as text; the verdict's word)."""
+    qe = None if (c.quad_error_per_s is None or not c.direct_ser_per_s) else c.quad_error_per_s / c.direct_ser_per_s
+    return ("n/a" if qe is None else f"{100.0 * qe:.3f} %",
+            {True: "passed", False: "MISSED", None: "no verdict"}[c.passed])
+
+
 @dataclass(frozen=True)
 class StateCheck:
     pin: str
@@ -129,10 +136,7 @@ class StateCheck:
     charges: int                       # direct runs used
 
     def text(self) -> str:
-        qe = None if (self.quad_error_per_s is None or not self.direct_ser_per_s) \
-            else self.quad_error_per_s / self.direct_ser_per_s
-        verdict = {True: "passed", False: "MISSED", None: "no verdict"}[self.passed]
-        qe_txt = "n/a" if qe is None else f"{100.0 * qe:.3f} %"
+        qe_txt, verdict = _error_and_verdict(self)
         return (f"{self.pin}={self.state}: SER model {_rate(self.model_ser_per_s)}, direct "
                 f"{_rate(self.direct_ser_per_s)} ({self.charges} runs), error {_pct(self.error_rel)}, "
                 f"quadrature error {qe_txt}, bound {100.0 * self.bound_rel:.3g} %: {verdict}"
@@ -151,10 +155,7 @@ class CellCheck:
     reason: str
 
     def text(self) -> str:
-        qe = None if (self.quad_error_per_s is None or not self.direct_ser_per_s) \
-            else self.quad_error_per_s / self.direct_ser_per_s
-        verdict = {True: "passed", False: "MISSED", None: "no verdict"}[self.passed]
-        qe_txt = "n/a" if qe is None else f"{100.0 * qe:.3f} %"
+        qe_txt, verdict = _error_and_verdict(self)
         return (f"{self.cell}: cell SER model {_rate(self.model_ser_per_s)}, direct "
                 f"{_rate(self.direct_ser_per_s)}, error {_pct(self.error_rel)}, quadrature error {qe_txt}, "
                 f"bound {100.0 * _unseen_rel():.3g} %: {verdict}" + ("" if self.passed else f" ({self.reason})"))
