@@ -293,9 +293,9 @@ def with_defines(lib_text: str, which) -> str:
 
 @pytest.fixture
 def sample(tmp_path):
-    """(this run's folder, the committed folder), both copies of the committed sample, with SET
-    attributes as each run would write them: the committed (full) run on every cell it ran for
-    SET, the sample on its own SET cells only (nor3_2, fa_1)."""
+    """(this run's folder, the committed folder), both copies of the committed sample, whose library
+    the main job wrote with the SET attributes of every cell it ran for SET; this run's library
+    as the fixed sample writes it, with SET attributes on its own SET cells only (nor3_2, fa_1)."""
     assert set(S.set_cells) == {"nor3_2", "fa_1"} and {"inv_1", "nand2_1", "clkbuf_8"} <= set(S.timing_cells)
     run, committed = tmp_path / "run", tmp_path / "committed"
     for d in (run, committed):
@@ -303,20 +303,26 @@ def sample(tmp_path):
     shutil.copy(UNMET, tmp_path / "UNMET.md")
     shutil.copy(UNMET, tmp_path / "UNMET_committed.md")
     full = (committed / f"{LIB}.lib").read_text()
-    assert "set_" not in full
+    for c in ("inv_1", "nor3_2", "fa_1", "clkbuf_8", "a2bb2oi_1"):    # the main job's SET cells in its library
+        assert "set_ser_per_s :" in libread.cell_text(full, f"sky130_fd_sc_hd__{c}"), c
+    assert "set_" not in libread.cell_text(full, NAND)                   # timed only
     ours = full
-    for c, ser, q in (("inv_1", "5.279912e-19", {"Y": {0: "86.0000", 1: "40.5000"}}),
-                      ("nor3_2", "7.427001e-19", {"Y": {0: "169.3750", 1: "45.8750"}}),
-                      ("fa_1", "3.508002e-20", {"COUT": {0: "110.7500", 1: "63.5000"},
-                                               "SUM": {0: "112.5000", 1: "63.6250"}}),
-                      ("clkbuf_8", "2.091003e-32", {"X": {0: "389.6250", 1: "256.5000"}}),
-                      ("a2bb2oi_1", "3.616004e-18", {"Y": {0: "57.3750", 1: "27.7500"}})):
-        full = with_set_attributes(full, f"sky130_fd_sc_hd__{c}", ser, q)
-        if c in S.set_cells:
-            ours = with_set_attributes(ours, f"sky130_fd_sc_hd__{c}", ser, q)
-    (committed / f"{LIB}.lib").write_text(with_defines(full, (0, 1, 2)))
-    (run / f"{LIB}.lib").write_text(with_defines(ours, (0, 1, 2)))
+    for c in S.timing_cells:
+        if c not in S.set_cells and f"sky130_fd_sc_hd__{c}" in full:
+            g = libread.cell_text(ours, f"sky130_fd_sc_hd__{c}")
+            ours = ours.replace(g, without_set_attributes(g), 1)
+    (run / f"{LIB}.lib").write_text(ours)
     return run, committed
+
+
+def _fa_ser_line() -> str:
+    return re.search(r"set_ser_per_s : [^;]*;", libread.cell_text((COMMITTED / f"{LIB}.lib").read_text(), FA)).group(0)
+
+
+def _last_digit_moved(line: str) -> str:
+    """The SER line with the mantissa's last digit moved by one (3.508002e-20 -> 3.508003e-20)."""
+    k = line.rindex("e")
+    return line[:k - 1] + str((int(line[k - 1]) + 1) % 10) + line[k:]
 
 
 def _cmp(run, committed):
@@ -358,7 +364,7 @@ def test_other_lines_of_a_timing_only_cell_still_count(sample):
 @pytest.mark.parametrize("old, new", [
     ("set_least_qcrit_at_0_fc : 169.3750;", "set_least_qcrit_at_0_fc : 169.5000;"),     # nor3_2 Y=0
     ("set_least_qcrit_at_1_fc : 63.6250;", "set_least_qcrit_at_1_fc : 63.5000;"),       # fa_1 SUM=1
-    ("set_ser_per_s : 3.508002e-20;", "set_ser_per_s : 3.508003e-20;"),                 # fa_1
+    (_fa_ser_line(), _last_digit_moved(_fa_ser_line())),                               # fa_1
 ])
 def test_set_attributes_of_a_cell_in_both_lists_are_compared(sample, old, new):
     run, committed = sample

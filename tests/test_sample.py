@@ -179,17 +179,70 @@ def test_tables_of_every_passing_state_else_a_listed_miss(cell):
     assert (SAMPLE / f"sky130_fd_sc_hd__{cell}.set_errors.png").stat().st_size > 10000
 
 
-def test_ranking_holds_all_six_highest_rate_first():
+def test_ranking_holds_all_six_by_ser_highest_first():
+    """The ranking by gate SER (the specification, section 4.4): all six, highest SER first, each
+    row's figures those of the cell's set.json; the report's section and the plot."""
     rows = list(csv.DictReader(open(SAMPLE / flow.RANKING_CSV)))
     assert sorted(r["cell"] for r in rows) == sorted(SET_CELLS)
     assert [int(r["rank"]) for r in rows] == list(range(1, 7))
-    rates = [float(r["unmasked_rate_per_s"]) for r in rows]
-    assert rates == sorted(rates, reverse=True) and rates[0] > rates[-1]
+    sers = [float(r["ser_per_s"]) for r in rows]
+    assert sers == sorted(sers, reverse=True) and sers[0] > sers[-1]
     for r in rows:
         doc = _doc(r["cell"])
+        assert float(r["ser_per_s"]) == pytest.approx(doc["ser"]["ser_per_s"], rel=1e-6)
+        assert float(r["unmasked_rate_per_s"]) == pytest.approx(doc["ser"]["unmasked_rate_per_s"], rel=1e-6)
+        assert float(r["masking_ratio"]) == pytest.approx(doc["ser"]["masking_ratio"], abs=5e-7)   # 6 decimals
         assert float(r["least_qcrit_fC"]) == pytest.approx(min(s["qcrit_fC"] for s in doc["states"]), abs=5e-4)
+        for s in doc["states"]:
+            assert f"{s['pin']}={s['state']}: {s['ser']['ser_per_s']:.6e}" in r["state_ser_per_s"]
+        assert r["not_ranked_because"] == ""
     text = (SAMPLE / "report.md").read_text()
-    assert "latch-window masking" in text and "every pulse that reaches VDD/2" in text
+    assert "## Ranking by gate SER (the specification, section 4.4)" in text
+    assert "only latch-window masking is modelled" in text
+    assert (SAMPLE / flow.RANKING_PNG).stat().st_size > 10000
+
+
+@pytest.mark.parametrize("cell", SET_CELLS)
+def test_ser_of_every_state_and_cell_inside_its_playback(cell):
+    """Each state's and the cell's SER is written and passed its playback in the run that made
+    the sample (report.md's gate row), and the cell's is the sum over outputs of the mean of two
+    states; the separately written check, run again here on the committed set.json, agrees."""
+    from pohit.checks import ser_playback
+    doc = _doc(cell)
+    by = {}
+    for s in doc["states"]:
+        assert s["ser"]["ser_per_s"] > 0 and s["ser"]["latch_window_ps"] == 30.0 and s["ser"]["clock_period_ps"] == 1000.0
+        assert s["ser"]["masking_ratio"] == pytest.approx(s["ser"]["ser_per_s"] / s["ser"]["unmasked_rate_per_s"])
+        by.setdefault(s["pin"], []).append(s["ser"]["ser_per_s"])
+    assert doc["ser"]["ser_per_s"] == pytest.approx(sum(sum(v) / 2 for v in by.values()), rel=1e-12)
+    text = (SAMPLE / "report.md").read_text()
+    row = [ln for ln in text.splitlines() if ln.startswith(f"| SET SER playback {cell} (4.3, 6.4, 9) |")]
+    assert len(row) == 1 and row[0].split("|")[2].strip() == "pass", row
+    chk = ser_playback.check_cell(SAMPLE / f"sky130_fd_sc_hd__{cell}.set.json")
+    assert [c.passed for c in chk.states] == [True] * len(doc["states"]) and chk.passed is True
+    for c in chk.states + [chk]:
+        assert abs(c.error_rel) + c.quad_error_per_s / c.direct_ser_per_s <= limits.UNSEEN_REL
+
+
+def test_liberty_set_attributes_equal_the_set_json():
+    """The written library's SET attributes, read back, against each cell's set.json: the least
+    Qcrit of each output state on its pin, the SER on the cell; none on a cell timed only."""
+    from pohit import libread
+    lib = libread.parse((SAMPLE / "pohit_sky130_fd_sc_hd__tt_025C_1v80.lib").read_text())
+    cells = {g.name: g for g in lib.sub("cell")}
+    assert "set_" not in json.dumps(cells["sky130_fd_sc_hd__nand2_1"].attrs)
+    for cell in SET_CELLS:
+        name = f"sky130_fd_sc_hd__{cell}"
+        if name not in cells:                       # left out of the library (mux2i_4, a listed miss)
+            assert cell == "mux2i_4"
+            continue
+        doc = _doc(cell)
+        g = cells[name]
+        assert float(g.attrs["set_ser_per_s"]) == pytest.approx(doc["ser"]["ser_per_s"], rel=1e-6)
+        pins = {p.name: p for p in g.sub("pin")}
+        for s in doc["states"]:
+            got = float(pins[s["pin"]].attrs[f"set_least_qcrit_at_{s['state']}_fc"])
+            assert got == pytest.approx(s["qcrit_fC"], abs=5e-5), (cell, s["pin"], s["state"])
 
 
 def test_report_and_summary_hold_the_time_table():

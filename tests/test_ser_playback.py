@@ -371,13 +371,16 @@ def test_truncated_json_is_an_error(tmp_path):
         sp.check_cell(p)
 
 
-def test_the_sample_as_written_before_ser_is_an_error():
-    # the committed sample predates the "ser" fields: a missing field, never a pass
+@pytest.mark.parametrize("where", ["state", "cell"])
+def test_a_set_json_without_its_ser_fields_is_an_error(tmp_path, where):
+    # a set.json as written before the gate SER (no "ser" field): a missing field, never a pass
     doc = json.loads(FA1.read_text())
-    if "ser" in doc and all("ser" in s for s in doc["states"]):
-        pytest.skip("the sample already has the ser fields")
+    if where == "state":
+        del doc["states"][1]["ser"]
+    else:
+        del doc["ser"]
     with pytest.raises(CheckError, match="missing field 'ser'"):
-        sp.check_cell(FA1)
+        sp.check_cell(_write(tmp_path, doc))
 
 
 # --- a state without a SER ----------------------------------------------------------------------------------

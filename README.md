@@ -244,11 +244,11 @@ names the command, commit and date that made it.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 2` at commit d3894140ee31 on 2026-12-18 18:25 UTC
-  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 1871 s on 2 workers, pinned to 2 cores while the tests
-  ran on 6 others of the same machine). Its output is the committed
+- **main**: the main job `pohit run --out out --workers 2` at commit 43f7a79b969b on 2026-12-18 20:34 UTC
+  (sky130A, sky130_fd_sc_hd, tt_025C_1v80; 1898 s on 2 workers, pinned to 2 cores while tests
+  ran on others of the same machine). Its output is the committed
   sample; its report.md has every table in full (Qcrit under every vector, load side levels,
-  struck-node transistors, playback, transients, run time, ranking).
+  struck-node transistors, playback, gate SER and its playback, transients, run time, ranking).
 - **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
   docs/set_model_study.md has every table.
 - **CI**: `.ci/run` on a fresh clone, named in its row.
@@ -270,20 +270,20 @@ main's report.md gives the spread as a lower bound; Qcrit and its vector are unc
 
 | cell pin=state | least vector | Qcrit (finer) fC | spread over vectors fC | Qmax fC | A cm2 | unseen | written | baseline 3 / 4 | transients outside the checks |
 |---|---|---|---|---|---|---|---|---|---|
-| inv_1 Y=0 | A=1 | 86.000 (85.941) | one vector | 117.200 | 2.600e-09 | 43 | 0.24 (1.31 ps) | 5.21 / 5.04 | 20 |
-| inv_1 Y=1 | A=0 | 40.500 (40.430) | one vector | 71.700 | 1.690e-09 | 52 | 0.09 (0.52 ps) | 5.88 / 6.00 | 18 |
-| nor3_2 Y=0 | A=0 B=0 C=1 | 169.375 (169.375) | 273.125 | 200.575 | 6.210e-09 | 53 | 0.06 (0.39 ps) | 5.74 / 4.98 | 22 |
-| nor3_2 Y=1 | A=0 B=0 C=0 | 45.875 (45.824) | one vector | 77.075 | 5.265e-09 | 47 | 0.24 (0.49 ps) | 5.60 / 6.32 | 18 |
-| a2bb2oi_1 Y=0 | A1_N=0 A2_N=1 B1=1 B2=1 | 57.375 (57.352) | 71.125 | 88.575 | 8.775e-10 | 50 | 0.10 (0.96 ps) | 7.51 / 8.07 | 18 |
-| a2bb2oi_1 Y=1 | A1_N=0 A2_N=1 B1=1 B2=0 | 27.750 (27.734) | 4.750 | 58.950 | 1.755e-09 | 44 | 0.12 (2.25 ps) | 7.20 / 8.70 | 16 |
-| mux2i_4 Y=0 | A0=0 A1=1 S=1 | 227.750 (227.664) | 8.125 | 258.950 | 1.097e-08 | 50 | 0.08 (0.16 ps) | 4.43 / 3.77 | 22 |
-| mux2i_4 Y=1 | A0=0 A1=1 S=0 | 110.250 (110.223) | 7.750 | 141.450 | 1.097e-08 | 49 | 0.31 (0.62 ps) | 7.29 / 7.50 | 20 |
-| fa_1 COUT=0 | A=0 B=0 CIN=0 | 110.750 (110.629) | 1.250 | 141.950 | 2.600e-09 | 46 | 0.02 (0.04 ps) | 4.54 / 4.55 | 20 |
-| fa_1 COUT=1 | A=1 B=1 CIN=1 | 63.500 (63.418) | 0.125 (within 0.2) | 94.700 | 1.690e-09 | 41 | 0.02 (0.13 ps) | 5.15 / 5.35 | 18 |
-| fa_1 SUM=0 | A=1 B=1 CIN=0 | 112.500 (112.480) | 1.125 | 143.700 | 2.600e-09 | 52 | 0.10 (0.19 ps) | 7.44 / 7.61 | 20 |
-| fa_1 SUM=1 | A=0 B=0 CIN=1 | 63.625 (63.586) | 0.250 | 94.825 | 1.690e-09 | 44 | 0.04 (0.22 ps) | 6.32 / 6.97 | 18 |
-| clkbuf_8 X=0 | A=0 | 389.625 (389.562) | one vector | 420.825 | 1.120e-08 | 53 | 0.10 (0.19 ps) | 2.69 / 2.27 | 24 |
-| clkbuf_8 X=1 | A=1 | 256.500 (256.473) | one vector | 287.700 | 4.704e-09 | 52 | 0.02 (0.05 ps) | 3.74 / 3.25 | 24 |
+| inv_1 Y=0 | A=1 | 86.000 (85.941) | one vector | 117.200 | 2.600e-09 | 44 | 0.24 (1.31 ps) | 5.21 / 5.04 | 20 |
+| inv_1 Y=1 | A=0 | 40.500 (40.430) | one vector | 71.700 | 1.690e-09 | 53 | 0.09 (0.52 ps) | 5.88 / 6.00 | 18 |
+| nor3_2 Y=0 | A=0 B=0 C=1 | 169.375 (169.375) | 273.125 | 200.575 | 6.210e-09 | 54 | 0.06 (0.39 ps) | 5.74 / 4.98 | 22 |
+| nor3_2 Y=1 | A=0 B=0 C=0 | 45.875 (45.824) | one vector | 77.075 | 5.265e-09 | 48 | 0.24 (0.49 ps) | 5.60 / 6.32 | 18 |
+| a2bb2oi_1 Y=0 | A1_N=0 A2_N=1 B1=1 B2=1 | 57.375 (57.352) | 71.125 | 88.575 | 8.775e-10 | 51 | 0.10 (0.96 ps) | 7.51 / 8.07 | 18 |
+| a2bb2oi_1 Y=1 | A1_N=0 A2_N=1 B1=1 B2=0 | 27.750 (27.734) | 4.750 | 58.950 | 1.755e-09 | 45 | 0.12 (2.25 ps) | 7.20 / 8.70 | 16 |
+| mux2i_4 Y=0 | A0=0 A1=1 S=1 | 227.750 (227.664) | 8.125 | 258.950 | 1.097e-08 | 51 | 0.08 (0.16 ps) | 4.43 / 3.77 | 22 |
+| mux2i_4 Y=1 | A0=0 A1=1 S=0 | 110.250 (110.223) | 7.750 | 141.450 | 1.097e-08 | 50 | 0.31 (0.62 ps) | 7.29 / 7.50 | 20 |
+| fa_1 COUT=0 | A=0 B=0 CIN=0 | 110.750 (110.629) | 1.250 | 141.950 | 2.600e-09 | 47 | 0.02 (0.04 ps) | 4.54 / 4.55 | 20 |
+| fa_1 COUT=1 | A=1 B=1 CIN=1 | 63.500 (63.418) | 0.125 (within 0.2) | 94.700 | 1.690e-09 | 42 | 0.02 (0.13 ps) | 5.15 / 5.35 | 18 |
+| fa_1 SUM=0 | A=1 B=1 CIN=0 | 112.500 (112.480) | 1.125 | 143.700 | 2.600e-09 | 53 | 0.10 (0.19 ps) | 7.44 / 7.61 | 20 |
+| fa_1 SUM=1 | A=0 B=0 CIN=1 | 63.625 (63.586) | 0.250 | 94.825 | 1.690e-09 | 45 | 0.04 (0.22 ps) | 6.32 / 6.97 | 18 |
+| clkbuf_8 X=0 | A=0 | 389.625 (389.562) | one vector | 420.825 | 1.120e-08 | 54 | 0.10 (0.19 ps) | 2.69 / 2.27 | 24 |
+| clkbuf_8 X=1 | A=1 | 256.500 (256.473) | one vector | 287.700 | 4.704e-09 | 53 | 0.02 (0.05 ps) | 3.74 / 3.25 | 24 |
 
 Every state's written model passes its playback (the largest, mux2i_4 Y=1, at 0.31 of its
 bound), so every state's W(Q), Ppulse(W) and quadratic-report tables are written and the
@@ -293,12 +293,47 @@ transients outside the two checks holds for 10 of the 14 states; nor3_2 Y=0, mux
 each) and clkbuf_8 (24 each) spend more in the coarse bisection's bracket search, which doubles
 from 16 fC up to their large Qcrit.
 
-First ranking by the unmasked pulse rate, the sum over outputs and states of
-Pcollect(Qcrit) - Pcollect(Qmax) with the borrowed F, K, Qs and each state's own A (main;
-set_ranking.csv): 1. a2bb2oi_1 3.616e-18/s; 2. nor3_2 7.427e-19/s; 3. inv_1 5.280e-19/s; 4. fa_1 3.508e-20/s; 5. mux2i_4 1.156e-22/s; 6. clkbuf_8 2.091e-32/s. The rate counts every pulse that reaches VDD/2; the latch-window
-masking and the per-cell SER of the specification, section 4, come later.
+Gate SER (main; the specification, section 4): each state's integral of Ppulse(W) Platch(W) dW of
+its written model, Platch of *Pulse-width generation probability for gate SER*, section 4.2.2,
+equation (10), with L = 30 ps and C = 1000 ps (borrowed, as are F, K and Qs; A is each state's
+own); the cell's, the sum over its outputs of the mean of the two states. Only latch-window
+masking is modelled, as in the document. The product's own quadrature error (scipy's quad in W)
+is below 1e-11 of each SER. "model - playback" is the written SER against the separately written
+check's integral in Q over the playback's direct runs (pohit/checks/ser_playback.py), and its
+quadrature error that check's own (every second charge, and the end pieces); the limit is
+unseen_rel, 5 %, with that error on the strict side. Every state and cell is inside it, the
+largest difference 0.41 % (clkbuf_8 X=0, whose check's error is 0.99 %), so the SER known-miss
+list is empty.
 
-Run time (main; report.md's "Where the time goes" has every stage and kind): the job took 1871 s on 2 workers. The SET of the six cells took 946 s of wall time, 1789 s summed over 595 ngspice processes: model-building transients 262 s, the other vectors' search 252 s, the finer bisection 405 s and the playback 868 s (704 transients of the reference decks at a 0.5 ps step). The timing sweeps took 535 s, the unseen points 98 s, the timed paths 7 s and the plain netlists 265 s. Before issue 13's changes the same job took 2285 s (the main job of `.ci/run` at 4c130fb on 2026-12-18 13:31 UTC: SET 1236 s, of it 2394 s summed ngspice time, 1221 s of it playback and 672 s coarse bisections of every vector).
+| cell | item | SER 1/s | unmasked rate 1/s | masking ratio | model - playback | playback's quadrature error |
+|---|---|---|---|---|---|---|
+| inv_1 | Y=0 | 6.4320e-23 | 9.8235e-22 | 0.0655 | -0.33 % | 0.22 % |
+| inv_1 | Y=1 | 6.6587e-20 | 5.2704e-19 | 0.1263 | -0.01 % | 0.03 % |
+| inv_1 | cell | 3.3326e-20 | 2.6401e-19 | 0.1262 | -0.01 % | 0.03 % |
+| nor3_2 | Y=0 | 4.0678e-28 | 1.0613e-26 | 0.0383 | +0.12 % | 0.11 % |
+| nor3_2 | Y=1 | 1.4709e-19 | 7.4268e-19 | 0.1981 | -0.10 % | 0.10 % |
+| nor3_2 | cell | 7.3546e-20 | 3.7134e-19 | 0.1981 | -0.10 % | 0.10 % |
+| a2bb2oi_1 | Y=0 | 2.2571e-21 | 2.2671e-20 | 0.0996 | +0.06 % | 0.04 % |
+| a2bb2oi_1 | Y=1 | 8.0884e-19 | 3.5937e-18 | 0.2251 | +0.16 % | 0.08 % |
+| a2bb2oi_1 | cell | 4.0555e-19 | 1.8082e-18 | 0.2243 | +0.16 % | 0.08 % |
+| mux2i_4 | Y=0 | 1.2191e-31 | 3.3968e-30 | 0.0359 | +0.05 % | 0.08 % |
+| mux2i_4 | Y=1 | 1.0303e-23 | 1.1564e-22 | 0.0891 | +0.09 % | 0.29 % |
+| mux2i_4 | cell | 5.1515e-24 | 5.7820e-23 | 0.0891 | +0.09 % | 0.29 % |
+| fa_1 | COUT=0 | 2.0392e-24 | 2.5452e-23 | 0.0801 | +0.16 % | 0.42 % |
+| fa_1 | COUT=1 | 2.7879e-21 | 1.7680e-20 | 0.1577 | +0.15 % | 0.29 % |
+| fa_1 | SUM=0 | 1.6537e-24 | 1.9658e-23 | 0.0841 | +0.00 % | 0.01 % |
+| fa_1 | SUM=1 | 2.7297e-21 | 1.7357e-20 | 0.1573 | +0.20 % | 0.48 % |
+| fa_1 | cell | 2.7606e-21 | 1.7541e-20 | 0.1574 | +0.18 % | 0.39 % |
+| clkbuf_8 | X=0 | 2.1129e-42 | 1.4568e-40 | 0.0145 | +0.41 % | 0.99 % |
+| clkbuf_8 | X=1 | 4.2453e-34 | 2.0906e-32 | 0.0203 | +0.11 % | 0.17 % |
+| clkbuf_8 | cell | 2.1227e-34 | 1.0453e-32 | 0.0203 | +0.11 % | 0.17 % |
+
+Ranking by gate SER (main; set_ranking.csv, set_ranking.png): 1. a2bb2oi_1 4.055e-19/s; 2. nor3_2 7.355e-20/s; 3. inv_1 3.333e-20/s; 4. fa_1 2.761e-21/s; 5. mux2i_4 5.152e-24/s; 6. clkbuf_8 2.123e-34/s. The order is that of
+the unmasked rate: the masking ratios (0.02 to 0.22) do not reorder cells whose rates lie orders of
+magnitude apart. Each cell's figure is dominated by its output-at-1 state, whose Qcrit is the
+lower in every one of the six cells.
+
+Run time (main; report.md's "Where the time goes" has every stage and kind): the job took 1898 s on 2 workers. The SET of the six cells took 970 s of wall time, 1814 s summed over 595 ngspice processes: model-building transients 260 s, the other vectors' search 254 s, the finer bisection 400 s and the playback 898 s (718 transients of the reference decks at a 0.5 ps step; one charge more per state than before issue 14, below Qmax, for the SER playback). The gate SER and its playback add no ngspice run but that charge. The timing sweeps took 542 s, the unseen points 101 s, the timed paths 8 s and the plain netlists 270 s. Before issue 13's changes the same job took 2285 s (the main job of `.ci/run` at 4c130fb on 2026-12-18 13:31 UTC).
 
 | figure | run | measured | the specification's limit | verdict |
 |---|---|---|---|---|
@@ -375,8 +410,8 @@ main job inv_1, nor3_2, a2bb2oi_1, fa_1 and clkbuf_8 (nand2_1 is timed only; mux
 of the library); in CI's fixed sample, nor3_2 and fa_1. So the sample's comparison with the
 committed run takes these attributes out of the groups of the cells it times but does not run for
 SET (inv_1, nand2_1, clkbuf_8) and compares the rest whole. A library in which no cell carries
-figures has no `define` line. The committed sample's library was made before these attributes and
-has none yet.
+figures has no `define` line. tests/test_sample.py reads the committed sample's attributes back
+and compares them with each cell's set.json.
 
 OpenSTA (3.1 as run here) reads the attributes with no warning, and Yosys maps with the library as
 before, but OpenSTA has no property for a `define()`d attribute:
@@ -467,6 +502,6 @@ figures.
 UNMET.md lists them with reasons and measured errors: mux2i_4's timing, left out of the written
 library for missing the kit median (a listed known miss), and the two timed paths through it; the
 kit median on the kit's plain netlists of mux2i_4's tables and of fa_1's input pin capacitance
-(listed known misses); the main job's time against issue 13's target of 25 minutes (main: 1871 s);
-the gate SER of section 4 and the ranking by it; the sg13g2_stdcell pass;
+(listed known misses); the main job's time against issue 13's target of 25 minutes (main: 1898 s);
+the sg13g2_stdcell pass;
 the other cells and corners.

@@ -1,6 +1,6 @@
 # Unmet figures and items not yet built
 
-Made by `pohit run --out /tmp/mjF/out --workers 2` at commit d3894140ee31 on 2026-12-18 18:25 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
+Made by `pohit run --out out --workers 2` at commit 43f7a79b969b on 2026-12-18 20:34 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80).
 
 | item | specification | reason | measured |
 |---|---|---|---|
@@ -9,10 +9,9 @@ Made by `pohit run --out /tmp/mjF/out --workers 2` at commit d3894140ee31 on 202
 | timed path mux2i_s_pos | 9 (path_rel) | not timed: mux2i_4 is left out of the written library (its tables miss the kit median (15.00%)) | - |
 | timing of mux2i_4 on the kit's plain netlist | 9 (kit_median_plain) | the median error of its tables against the kit's misses the specification's limit 25% (on the known-miss list) | median 25.94% over 784 entries, worst 61.8% at sky130_fd_sc_hd__mux2i_4 A1->Y cell_fall[6][0] |
 | timing of fa_1 on the kit's plain netlist | 9 (kit_median_plain) | the median error of its input pin capacitance against the kit's misses the specification's limit 25% (on the known-miss list) | median 42.63% over 9 entries, worst 44.0% at sky130_fd_sc_hd__fa_1 pin CIN fall_capacitance |
-| the main job's time on 2 workers | 6.7 (issue 13's target) | the whole main job took longer than the target of 25 minutes on 2 workers; report.md's time table says where the time went | 1871 s (31.2 min) in this run |
-| gate SER and the cell ranking by it | 4 | not built yet: latch-window masking Platch(W) and SER = integral of Ppulse*Platch are not computed; the first ranking (report.md, set_ranking.csv) is by the unmasked pulse rate, which counts every pulse that reaches VDD/2 | - |
+| the main job's time on 2 workers | 6.7 (issue 13's target) | the whole main job took longer than the target of 25 minutes on 2 workers; report.md's time table says where the time went | 1898 s (31.6 min) in this run |
 | ihp-sg13g2 sg13g2_stdcell pass | 2.3 | not built yet: no kit record for ihp-sg13g2 | - |
 | rest of sky130_fd_sc_hd's combinational cells | 2.3 | not built yet | - |
 | sky130_fd_sc_hd corners other than tt_025C_1v80 | 2.3 | not built yet | - |
 
-10 rows. No release while this list holds a row.
+9 rows. No release while this list holds a row.

@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out /tmp/mjF/out --workers 2` at commit d3894140ee31 on 2026-12-18 18:25 UTC; 2 workers, 1871.4 s in all.
+Made by `pohit run --out out --workers 2` at commit 43f7a79b969b on 2026-12-18 20:34 UTC; 2 workers, 1898.3 s in all.
 
 ## Checks
 
@@ -14,16 +14,22 @@ Made by `pohit run --out /tmp/mjF/out --workers 2` at commit d3894140ee31 on 202
 | LVS clkbuf_8 | pass | Circuits match uniquely |
 | LVS nand2_1 | pass | Circuits match uniquely |
 | SET playback inv_1 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: Y=0 written; Y=1 written |
+| SET SER playback inv_1 (4.3, 6.4, 9) | pass | Y=0 -0.33 % (check's quadrature error 0.22 %); Y=1 -0.01 % (check's quadrature error 0.03 %); cell -0.01 % (check's quadrature error 0.03 %) |
 | SET Qcrit agreement inv_1 (3.5) | pass | Y=0: 0.059 fC; Y=1: 0.070 fC (the specification's limit 0.2 fC) |
 | SET playback nor3_2 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: Y=0 written; Y=1 written |
+| SET SER playback nor3_2 (4.3, 6.4, 9) | pass | Y=0 +0.12 % (check's quadrature error 0.11 %); Y=1 -0.10 % (check's quadrature error 0.10 %); cell -0.10 % (check's quadrature error 0.10 %) |
 | SET Qcrit agreement nor3_2 (3.5) | pass | Y=0: 0.000 fC; Y=1: 0.051 fC (the specification's limit 0.2 fC) |
 | SET playback a2bb2oi_1 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: Y=0 written; Y=1 written |
+| SET SER playback a2bb2oi_1 (4.3, 6.4, 9) | pass | Y=0 +0.06 % (check's quadrature error 0.04 %); Y=1 +0.16 % (check's quadrature error 0.08 %); cell +0.16 % (check's quadrature error 0.08 %) |
 | SET Qcrit agreement a2bb2oi_1 (3.5) | pass | Y=0: 0.023 fC; Y=1: 0.016 fC (the specification's limit 0.2 fC) |
 | SET playback mux2i_4 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: Y=0 written; Y=1 written |
+| SET SER playback mux2i_4 (4.3, 6.4, 9) | pass | Y=0 +0.05 % (check's quadrature error 0.08 %); Y=1 +0.09 % (check's quadrature error 0.29 %); cell +0.09 % (check's quadrature error 0.29 %) |
 | SET Qcrit agreement mux2i_4 (3.5) | pass | Y=0: 0.086 fC; Y=1: 0.027 fC (the specification's limit 0.2 fC) |
 | SET playback fa_1 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: COUT=0 written; COUT=1 written; SUM=0 written; SUM=1 written |
+| SET SER playback fa_1 (4.3, 6.4, 9) | pass | COUT=0 +0.16 % (check's quadrature error 0.42 %); COUT=1 +0.15 % (check's quadrature error 0.29 %); SUM=0 +0.00 % (check's quadrature error 0.01 %); SUM=1 +0.20 % (check's quadrature error 0.48 %); cell +0.18 % (check's quadrature error 0.39 %) |
 | SET Qcrit agreement fa_1 (3.5) | pass | COUT=0: 0.121 fC; COUT=1: 0.082 fC; SUM=0: 0.020 fC; SUM=1: 0.039 fC (the specification's limit 0.2 fC) |
 | SET playback clkbuf_8 (6.4, 9) | pass | every state's written model within its bound, or on the known-miss list: X=0 written; X=1 written |
+| SET SER playback clkbuf_8 (4.3, 6.4, 9) | pass | X=0 +0.41 % (check's quadrature error 0.99 %); X=1 +0.11 % (check's quadrature error 0.17 %); cell +0.11 % (check's quadrature error 0.17 %) |
 | SET Qcrit agreement clkbuf_8 (3.5) | pass | X=0: 0.062 fC; X=1: 0.027 fC (the specification's limit 0.2 fC) |
 | the library holds every cell asked (5) | pass | written inv_1, nand2_1, nor3_2, a2bb2oi_1, fa_1, clkbuf_8; asked inv_1, nand2_1, nor3_2, a2bb2oi_1, mux2i_4, fa_1, clkbuf_8; left out: ['cell sky130_fd_sc_hd__mux2i_4: excluded by the caller']; of them on the known-miss list: mux2i_4 |
 | OpenSTA reads the library (6.2) | pass | pohit_sky130_fd_sc_hd__tt_025C_1v80: 6 cells |
@@ -41,26 +47,26 @@ Every ngspice process of this run, by stage and kind of run (pohit/runtime.py): 
 
 | stage | kind | ngspice processes | reused | transients | summed ngspice s | wall s | ratio |
 |---|---|---|---|---|---|---|---|
-| SET | model-building transients | 194 | 0 | 278 | 261.9 | 198.6 | 1.52 |
-| SET | other vectors' search | 233 | 11 | 244 | 252.1 | 195.1 | 1.55 |
-| SET | finer bisection | 140 | 0 | 140 | 405.0 | 205.6 | 1.02 |
-| SET | playback | 14 | 0 | 704 | 868.4 | 450.4 | 1.04 |
-| SET | operating points | 14 | 0 | 14 | 1.5 | 1.3 | 1.64 |
-| SET | all | 595 | 11 | 1380 | 1789.0 | 946.5 | 1.06 |
-| timing sweeps | sweep points | 463 | 0 | 6848 | 725.9 | 370.4 | 1.02 |
-| timing sweeps | grid probes | 251 | 0 | 3382 | 311.9 | 160.3 | 1.03 |
-| timing sweeps | pin capacitance | 42 | 0 | 42 | 7.2 | 4.0 | 1.11 |
-| timing sweeps | all | 756 | 0 | 10272 | 1045.0 | 534.6 | 1.02 |
-| unseen points | unseen reference runs | 40 | 0 | 654 | 185.9 | 97.5 | 1.05 |
-| unseen points | all | 40 | 0 | 654 | 185.9 | 97.5 | 1.05 |
-| timed paths | path reference runs | 5 | 0 | 5 | 6.8 | 6.8 | 2.00 |
-| timed paths | all | 5 | 0 | 5 | 6.8 | 6.8 | 2.00 |
-| plain netlists | sweep points | 331 | 0 | 5602 | 514.8 | 262.6 | 1.02 |
-| plain netlists | pin capacitance | 37 | 0 | 37 | 5.6 | 2.9 | 1.03 |
-| plain netlists | all | 368 | 0 | 5639 | 520.3 | 265.4 | 1.02 |
-| all | all | 1764 | 11 | 17950 | 3547.1 | 1850.9 | 1.04 |
+| SET | model-building transients | 194 | 0 | 278 | 260.2 | 202.4 | 1.56 |
+| SET | other vectors' search | 233 | 11 | 244 | 254.1 | 197.7 | 1.56 |
+| SET | finer bisection | 140 | 0 | 140 | 400.1 | 204.9 | 1.02 |
+| SET | playback | 14 | 0 | 718 | 897.9 | 466.0 | 1.04 |
+| SET | operating points | 14 | 0 | 14 | 1.5 | 1.5 | 2.00 |
+| SET | all | 595 | 11 | 1394 | 1813.7 | 962.9 | 1.06 |
+| timing sweeps | sweep points | 463 | 0 | 6848 | 733.2 | 374.5 | 1.02 |
+| timing sweeps | grid probes | 251 | 0 | 3382 | 317.0 | 163.3 | 1.03 |
+| timing sweeps | pin capacitance | 42 | 0 | 42 | 7.2 | 4.0 | 1.13 |
+| timing sweeps | all | 756 | 0 | 10272 | 1057.4 | 541.8 | 1.02 |
+| unseen points | unseen reference runs | 40 | 0 | 654 | 191.5 | 100.5 | 1.05 |
+| unseen points | all | 40 | 0 | 654 | 191.5 | 100.5 | 1.05 |
+| timed paths | path reference runs | 5 | 0 | 5 | 8.2 | 8.2 | 2.00 |
+| timed paths | all | 5 | 0 | 5 | 8.2 | 8.2 | 2.00 |
+| plain netlists | sweep points | 331 | 0 | 5602 | 524.5 | 267.3 | 1.02 |
+| plain netlists | pin capacitance | 37 | 0 | 37 | 5.7 | 2.9 | 1.03 |
+| plain netlists | all | 368 | 0 | 5639 | 530.2 | 270.3 | 1.02 |
+| all | all | 1764 | 11 | 17964 | 3601.0 | 1883.6 | 1.05 |
 
-The job took 1871.4 s; 1850.9 s of it had an ngspice process running, and 20.5 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
+The job took 1898.3 s; 1883.6 s of it had an ngspice process running, and 14.7 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -87,15 +93,15 @@ Playback against the separately written reference deck at charges no model saw (
 
 | pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
 |---|---|---|---|---|---|---|
-| Y=0 | 43 | 0.24 (1.31 ps at 92.686 fC) | 1.31 ps at 92.686 fC | 5.21 (10.41 ps at 87.000 fC) | 5.04 (10.08 ps at 87.000 fC) | 0.00 (0.02 ps at 117.200 fC) |
-| Y=1 | 52 | 0.09 (0.52 ps at 43.000 fC) | 0.83 ps at 50.529 fC | 5.88 (19.41 ps at 41.320 fC) | 6.00 (16.14 ps at 41.020 fC) | 0.00 (0.01 ps at 71.700 fC) |
+| Y=0 | 44 | 0.24 (1.31 ps at 92.686 fC) | 1.31 ps at 92.686 fC | 5.21 (10.41 ps at 87.000 fC) | 5.04 (10.08 ps at 87.000 fC) | 0.00 (0.02 ps at 117.200 fC) |
+| Y=1 | 53 | 0.09 (0.52 ps at 43.000 fC) | 0.83 ps at 50.529 fC | 5.88 (19.41 ps at 41.320 fC) | 6.00 (16.14 ps at 41.020 fC) | 0.00 (0.01 ps at 71.700 fC) |
 
 Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
 | pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 13 | 7 | 20 | 0 | 10 | 45 |
-| Y=1 | 11 | 7 | 18 | 0 | 10 | 54 |
+| Y=0 | 13 | 7 | 20 | 0 | 10 | 46 |
+| Y=1 | 11 | 7 | 18 | 0 | 10 | 55 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -107,6 +113,15 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 | Y=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
+
+
+Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with L = 30 ps and C = 1000 ps (borrowed); only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not. Quadrature: adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen charges, its own error from every second charge and the end pieces; it must agree within unseen_rel (5 %) with its error on the strict side. The cell: a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2).
+
+| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | model - playback | playback's quadrature error | verdict |
+|---|---|---|---|---|---|---|---|---|
+| Y=0 | 6.4320e-23 | 9.8235e-22 | 0.0655 | 1.7e-12 | 6.4534e-23 | -0.33 % | 0.22 % | pass |
+| Y=1 | 6.6587e-20 | 5.2704e-19 | 0.1263 | 1.1e-14 | 6.6594e-20 | -0.01 % | 0.03 % | pass |
+| cell | 3.3326e-20 | - | - | - | 3.3329e-20 | -0.01 % | 0.03 % | pass |
 
 ## SET of nor3_2 (the specification, section 3)
 
@@ -133,15 +148,15 @@ Playback against the separately written reference deck at charges no model saw (
 
 | pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
 |---|---|---|---|---|---|---|
-| Y=0 | 53 | 0.06 (0.39 ps at 189.432 fC) | 0.39 ps at 189.432 fC | 5.74 (11.48 ps at 171.035 fC) | 4.98 (9.97 ps at 170.195 fC) | 0.00 (0.02 ps at 187.204 fC) |
-| Y=1 | 47 | 0.24 (0.49 ps at 45.885 fC) | 2.33 ps at 51.446 fC | 5.60 (23.03 ps at 46.535 fC) | 6.32 (18.29 ps at 46.175 fC) | 0.00 (0.09 ps at 77.075 fC) |
+| Y=0 | 54 | 0.06 (0.39 ps at 189.432 fC) | 0.39 ps at 189.432 fC | 5.74 (11.48 ps at 171.035 fC) | 4.98 (9.97 ps at 170.195 fC) | 0.00 (0.02 ps at 187.204 fC) |
+| Y=1 | 48 | 0.24 (0.49 ps at 45.885 fC) | 2.33 ps at 51.446 fC | 5.60 (23.03 ps at 46.535 fC) | 6.32 (18.29 ps at 46.175 fC) | 0.00 (0.09 ps at 77.075 fC) |
 
 Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
 | pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 15 | 7 | 22 | 6 | 10 | 55 |
-| Y=1 | 11 | 7 | 18 | 0 | 10 | 49 |
+| Y=0 | 15 | 7 | 22 | 6 | 10 | 56 |
+| Y=1 | 11 | 7 | 18 | 0 | 10 | 50 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -153,6 +168,15 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 | Y=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
+
+
+Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with L = 30 ps and C = 1000 ps (borrowed); only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not. Quadrature: adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen charges, its own error from every second charge and the end pieces; it must agree within unseen_rel (5 %) with its error on the strict side. The cell: a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2).
+
+| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | model - playback | playback's quadrature error | verdict |
+|---|---|---|---|---|---|---|---|---|
+| Y=0 | 4.0678e-28 | 1.0613e-26 | 0.0383 | 1.1e-14 | 4.0627e-28 | +0.12 % | 0.11 % | pass |
+| Y=1 | 1.4709e-19 | 7.4268e-19 | 0.1981 | 1.1e-14 | 1.4723e-19 | -0.10 % | 0.10 % | pass |
+| cell | 7.3546e-20 | - | - | - | 7.3617e-20 | -0.10 % | 0.10 % | pass |
 
 ## SET of a2bb2oi_1 (the specification, section 3)
 
@@ -179,15 +203,15 @@ Playback against the separately written reference deck at charges no model saw (
 
 | pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
 |---|---|---|---|---|---|---|
-| Y=0 | 50 | 0.10 (0.96 ps at 68.518 fC) | 0.96 ps at 68.518 fC | 7.51 (18.14 ps at 58.035 fC) | 8.07 (17.13 ps at 57.875 fC) | 0.00 (0.00 ps at 75.204 fC) |
-| Y=1 | 44 | 0.12 (2.25 ps at 38.893 fC) | 2.25 ps at 38.893 fC | 7.20 (32.16 ps at 28.410 fC) | 8.70 (22.89 ps at 27.970 fC) | 0.00 (0.01 ps at 58.950 fC) |
+| Y=0 | 51 | 0.10 (0.96 ps at 68.518 fC) | 0.96 ps at 68.518 fC | 7.51 (18.14 ps at 58.035 fC) | 8.07 (17.13 ps at 57.875 fC) | 0.00 (0.00 ps at 75.204 fC) |
+| Y=1 | 45 | 0.12 (2.25 ps at 38.893 fC) | 2.25 ps at 38.893 fC | 7.20 (32.16 ps at 28.410 fC) | 8.70 (22.89 ps at 27.970 fC) | 0.00 (0.01 ps at 58.950 fC) |
 
 Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
 | pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 11 | 7 | 18 | 54 | 10 | 52 |
-| Y=1 | 9 | 7 | 16 | 46 | 10 | 46 |
+| Y=0 | 11 | 7 | 18 | 54 | 10 | 53 |
+| Y=1 | 9 | 7 | 16 | 46 | 10 | 47 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -199,6 +223,15 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 | Y=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
+
+
+Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with L = 30 ps and C = 1000 ps (borrowed); only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not. Quadrature: adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen charges, its own error from every second charge and the end pieces; it must agree within unseen_rel (5 %) with its error on the strict side. The cell: a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2).
+
+| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | model - playback | playback's quadrature error | verdict |
+|---|---|---|---|---|---|---|---|---|
+| Y=0 | 2.2571e-21 | 2.2671e-20 | 0.0996 | 1.1e-14 | 2.2558e-21 | +0.06 % | 0.04 % | pass |
+| Y=1 | 8.0884e-19 | 3.5937e-18 | 0.2251 | 2.3e-13 | 8.0751e-19 | +0.16 % | 0.08 % | pass |
+| cell | 4.0555e-19 | - | - | - | 4.0488e-19 | +0.16 % | 0.08 % | pass |
 
 ## SET of mux2i_4 (the specification, section 3)
 
@@ -225,15 +258,15 @@ Playback against the separately written reference deck at charges no model saw (
 
 | pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
 |---|---|---|---|---|---|---|
-| Y=0 | 50 | 0.08 (0.16 ps at 228.950 fC) | 0.16 ps at 228.950 fC | 4.43 (8.85 ps at 229.410 fC) | 3.77 (7.54 ps at 228.950 fC) | 0.00 (0.00 ps at 245.579 fC) |
-| Y=1 | 49 | 0.31 (0.62 ps at 110.260 fC) | 0.73 ps at 115.821 fC | 7.29 (14.59 ps at 110.875 fC) | 7.50 (14.99 ps at 110.875 fC) | 0.00 (0.02 ps at 128.079 fC) |
+| Y=0 | 51 | 0.08 (0.16 ps at 228.950 fC) | 0.16 ps at 228.950 fC | 4.43 (8.85 ps at 229.410 fC) | 3.77 (7.54 ps at 228.950 fC) | 0.00 (0.00 ps at 245.579 fC) |
+| Y=1 | 50 | 0.31 (0.62 ps at 110.260 fC) | 0.73 ps at 115.821 fC | 7.29 (14.59 ps at 110.875 fC) | 7.50 (14.99 ps at 110.875 fC) | 0.00 (0.02 ps at 128.079 fC) |
 
 Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
 | pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| Y=0 | 15 | 7 | 22 | 3 | 10 | 52 |
-| Y=1 | 13 | 7 | 20 | 29 | 10 | 51 |
+| Y=0 | 15 | 7 | 22 | 3 | 10 | 53 |
+| Y=1 | 13 | 7 | 20 | 29 | 10 | 52 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -245,6 +278,15 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 | Y=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
+
+
+Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with L = 30 ps and C = 1000 ps (borrowed); only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not. Quadrature: adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen charges, its own error from every second charge and the end pieces; it must agree within unseen_rel (5 %) with its error on the strict side. The cell: a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2).
+
+| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | model - playback | playback's quadrature error | verdict |
+|---|---|---|---|---|---|---|---|---|
+| Y=0 | 1.2191e-31 | 3.3968e-30 | 0.0359 | 1.1e-14 | 1.2184e-31 | +0.05 % | 0.08 % | pass |
+| Y=1 | 1.0303e-23 | 1.1564e-22 | 0.0891 | 1.1e-14 | 1.0294e-23 | +0.09 % | 0.29 % | pass |
+| cell | 5.1515e-24 | - | - | - | 5.1470e-24 | +0.09 % | 0.29 % | pass |
 
 ## SET of fa_1 (the specification, section 3)
 
@@ -277,19 +319,19 @@ Playback against the separately written reference deck at charges no model saw (
 
 | pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
 |---|---|---|---|---|---|---|
-| COUT=0 | 46 | 0.02 (0.04 ps at 110.760 fC) | 0.08 ps at 136.379 fC | 4.54 (11.51 ps at 111.750 fC) | 4.55 (9.62 ps at 111.410 fC) | 0.00 (0.01 ps at 128.579 fC) |
-| COUT=1 | 41 | 0.02 (0.13 ps at 65.979 fC) | 0.13 ps at 65.979 fC | 5.15 (19.87 ps at 64.320 fC) | 5.35 (16.86 ps at 64.020 fC) | 0.00 (0.01 ps at 81.329 fC) |
-| SUM=0 | 52 | 0.10 (0.19 ps at 112.510 fC) | 0.19 ps at 112.510 fC | 7.44 (15.62 ps at 113.160 fC) | 7.61 (15.98 ps at 113.160 fC) | 0.00 (0.02 ps at 143.700 fC) |
-| SUM=1 | 44 | 0.04 (0.22 ps at 65.545 fC) | 0.23 ps at 66.041 fC | 6.32 (21.37 ps at 64.285 fC) | 6.97 (16.70 ps at 63.938 fC) | 0.00 (0.01 ps at 81.454 fC) |
+| COUT=0 | 47 | 0.02 (0.04 ps at 110.760 fC) | 0.08 ps at 136.379 fC | 4.54 (11.51 ps at 111.750 fC) | 4.55 (9.62 ps at 111.410 fC) | 0.00 (0.01 ps at 128.579 fC) |
+| COUT=1 | 42 | 0.02 (0.13 ps at 65.979 fC) | 0.13 ps at 65.979 fC | 5.15 (19.87 ps at 64.320 fC) | 5.35 (16.86 ps at 64.020 fC) | 0.00 (0.01 ps at 81.329 fC) |
+| SUM=0 | 53 | 0.10 (0.19 ps at 112.510 fC) | 0.19 ps at 112.510 fC | 7.44 (15.62 ps at 113.160 fC) | 7.61 (15.98 ps at 113.160 fC) | 0.00 (0.02 ps at 143.700 fC) |
+| SUM=1 | 45 | 0.04 (0.22 ps at 65.545 fC) | 0.23 ps at 66.041 fC | 6.32 (21.37 ps at 64.285 fC) | 6.97 (16.70 ps at 63.938 fC) | 0.00 (0.01 ps at 81.454 fC) |
 
 Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
 | pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| COUT=0 | 13 | 7 | 20 | 3 | 10 | 48 |
-| COUT=1 | 11 | 7 | 18 | 36 | 10 | 43 |
-| SUM=0 | 13 | 7 | 20 | 42 | 10 | 54 |
-| SUM=1 | 11 | 7 | 18 | 25 | 10 | 46 |
+| COUT=0 | 13 | 7 | 20 | 3 | 10 | 49 |
+| COUT=1 | 11 | 7 | 18 | 36 | 10 | 44 |
+| SUM=0 | 13 | 7 | 20 | 42 | 10 | 55 |
+| SUM=1 | 11 | 7 | 18 | 25 | 10 | 47 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -303,6 +345,17 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 | SUM=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
+
+
+Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with L = 30 ps and C = 1000 ps (borrowed); only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not. Quadrature: adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen charges, its own error from every second charge and the end pieces; it must agree within unseen_rel (5 %) with its error on the strict side. The cell: a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2).
+
+| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | model - playback | playback's quadrature error | verdict |
+|---|---|---|---|---|---|---|---|---|
+| COUT=0 | 2.0392e-24 | 2.5452e-23 | 0.0801 | 1.1e-14 | 2.0360e-24 | +0.16 % | 0.42 % | pass |
+| COUT=1 | 2.7879e-21 | 1.7680e-20 | 0.1577 | 1.1e-14 | 2.7837e-21 | +0.15 % | 0.29 % | pass |
+| SUM=0 | 1.6537e-24 | 1.9658e-23 | 0.0841 | 1.1e-14 | 1.6537e-24 | +0.00 % | 0.01 % | pass |
+| SUM=1 | 2.7297e-21 | 1.7357e-20 | 0.1573 | 1.1e-14 | 2.7241e-21 | +0.20 % | 0.48 % | pass |
+| cell | 2.7606e-21 | - | - | - | 2.7558e-21 | +0.18 % | 0.39 % | pass |
 
 ## SET of clkbuf_8 (the specification, section 3)
 
@@ -329,15 +382,15 @@ Playback against the separately written reference deck at charges no model saw (
 
 | pin=state | unseen | written model: worst ratio | written: largest error | baseline deg 3 | baseline deg 4 | strike deck vs reference deck |
 |---|---|---|---|---|---|---|
-| X=0 | 53 | 0.10 (0.19 ps at 389.719 fC) | 0.19 ps at 389.719 fC | 2.69 (5.37 ps at 391.285 fC) | 2.27 (4.54 ps at 390.825 fC) | 0.01 (0.03 ps at 420.825 fC) |
-| X=1 | 52 | 0.02 (0.05 ps at 256.510 fC) | 0.05 ps at 256.510 fC | 3.74 (7.47 ps at 258.160 fC) | 3.25 (6.50 ps at 257.500 fC) | 0.00 (0.00 ps at 287.700 fC) |
+| X=0 | 54 | 0.10 (0.19 ps at 389.719 fC) | 0.19 ps at 389.719 fC | 2.69 (5.37 ps at 391.285 fC) | 2.27 (4.54 ps at 390.825 fC) | 0.01 (0.03 ps at 420.825 fC) |
+| X=1 | 53 | 0.02 (0.05 ps at 256.510 fC) | 0.05 ps at 256.510 fC | 3.74 (7.47 ps at 258.160 fC) | 3.25 (6.50 ps at 257.500 fC) | 0.00 (0.00 ps at 287.700 fC) |
 
 Transients per state by kind (the target: at most 20 outside the two checks, the finer bisection and the playback; the search over the state's other vectors apart: one strike each at the least so far, and a bisection where that gives a pulse):
 
 | pin=state | coarse bisection | samples | outside the checks | other vectors' search | finer-bisection check | playback |
 |---|---|---|---|---|---|---|
-| X=0 | 17 | 7 | 24 | 0 | 10 | 55 |
-| X=1 | 17 | 7 | 24 | 0 | 10 | 54 |
+| X=0 | 17 | 7 | 24 | 0 | 10 | 56 |
+| X=1 | 17 | 7 | 24 | 0 | 10 | 55 |
 
 Ppulse(W): the sum of the interval probabilities equals Pcollect(Qcrit) - Pcollect(Qmax) by construction; the check (the specification, section 3.10) is the quadrature in W of the model's density, met by every written table.
 
@@ -349,6 +402,15 @@ Quadratic report (the specification, section 3.11): a degree-2 fit in Q on the s
 | X=1 | 0 of 40 | - | - |
 
 F, K and Qs are borrowed from Pulse-width generation probability for gate SER, section 4.1; they are not sky130 data.
+
+
+Gate SER (the specification, section 4.2): the integral of Ppulse(W) Platch(W) dW of the written model, Platch of Pulse-width generation probability for gate SER, section 4.2.2, equation (10), with L = 30 ps and C = 1000 ps (borrowed); only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not. Quadrature: adaptive Gauss-Kronrod in W; its error, stated as quad's own estimate and as the difference against the sum over the Ppulse table's intervals. The playback (sections 4.3, 6.4; pohit.checks.ser_playback, written apart): the same integral in Q, trapezoid over the direct runs at the playback's unseen charges, its own error from every second charge and the end pieces; it must agree within unseen_rel (5 %) with its error on the strict side. The cell: a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2).
+
+| item | SER 1/s | unmasked rate 1/s | masking ratio | quadrature error (rel.) | playback SER 1/s | model - playback | playback's quadrature error | verdict |
+|---|---|---|---|---|---|---|---|---|
+| X=0 | 2.1129e-42 | 1.4568e-40 | 0.0145 | 1.1e-14 | 2.1043e-42 | +0.41 % | 0.99 % | pass |
+| X=1 | 4.2453e-34 | 2.0906e-32 | 0.0203 | 1.1e-14 | 4.2409e-34 | +0.11 % | 0.17 % | pass |
+| cell | 2.1227e-34 | - | - | - | 2.1204e-34 | +0.11 % | 0.17 % | pass |
 
 ## Pohit's speed-up on each SET state
 
@@ -377,26 +439,26 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks | decks reused from the point store |
 |---|---|---|---|---|---|---|
-| inv_1 | 19.2 | 50 | 27.4 | 0.71 | 38 | 0 |
-| nor3_2 | 78.5 | 58 | 137.4 | 0.88 | 40 | 0 |
-| a2bb2oi_1 | 89.8 | 141 | 166.8 | 0.93 | 34 | 5 |
-| mux2i_4 | 240.9 | 85 | 433.6 | 0.90 | 42 | 1 |
-| fa_1 | 414.5 | 201 | 794.7 | 0.96 | 76 | 5 |
-| clkbuf_8 | 117.2 | 60 | 229.1 | 0.98 | 48 | 0 |
-| all | 960.1 | 595 | 1789.0 | 0.93 | 278 | 11 |
+| inv_1 | 19.3 | 50 | 30.5 | 0.79 | 38 | 0 |
+| nor3_2 | 78.0 | 58 | 138.6 | 0.89 | 40 | 0 |
+| a2bb2oi_1 | 92.6 | 141 | 173.9 | 0.94 | 34 | 5 |
+| mux2i_4 | 239.4 | 85 | 431.3 | 0.90 | 42 | 1 |
+| fa_1 | 422.8 | 201 | 809.6 | 0.96 | 76 | 5 |
+| clkbuf_8 | 117.7 | 60 | 229.9 | 0.98 | 48 | 0 |
+| all | 969.8 | 595 | 1813.7 | 0.94 | 278 | 11 |
 
-## First ranking: unmasked pulse rate (the specification, sections 3.6, 3.7; section 4 later)
+## Ranking by gate SER (the specification, section 4.4)
 
-Each cell's rate is the sum over its outputs and both states of Pcollect(Qcrit) - Pcollect(Qmax), at each state's least-Qcrit vector, higher rate first. The unmasked pulse rate counts every pulse that reaches VDD/2: the latch-window masking Platch(W) and the per-cell SER of the specification, section 4, come later. F, K and Qs are borrowed values of Pulse-width generation probability for gate SER, section 4.1, not sky130 data; A is each state's own.
+Highest SER first: the cell most easily upset first. SER = integral of Ppulse(W) Platch(W) dW, only latch-window masking is modelled (Pulse-width generation probability for gate SER, section 4.2.2, equation (10)); logic and electrical masking are not; a cell's figure is the sum over its outputs of the mean of the output's two states (each state taken as equally likely; the specification, section 4.2). F, K and Qs are borrowed values of Pulse-width generation probability for gate SER, section 4.1, not sky130 data; so are the latch window and clock period of Platch; A is each state's own.
 
-| rank | cell | unmasked rate 1/s | least Qcrit fC | at pin=state | vector | states |
-|---|---|---|---|---|---|---|
-| 1 | a2bb2oi_1 | 3.616e-18 | 27.750 | Y=1 | A1_N=0 A2_N=1 B1=1 B2=0 | 2 |
-| 2 | nor3_2 | 7.427e-19 | 45.875 | Y=1 | A=0 B=0 C=0 | 2 |
-| 3 | inv_1 | 5.280e-19 | 40.500 | Y=1 | A=0 | 2 |
-| 4 | fa_1 | 3.508e-20 | 63.500 | COUT=1 | A=1 B=1 CIN=1 | 4 |
-| 5 | mux2i_4 | 1.156e-22 | 110.250 | Y=1 | A0=0 A1=1 S=0 | 2 |
-| 6 | clkbuf_8 | 2.091e-32 | 256.500 | X=1 | A=1 | 2 |
+| rank | cell | SER 1/s | unmasked rate 1/s | masking ratio | least Qcrit fC | at pin=state | vector | SER by state 1/s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | a2bb2oi_1 | 4.055e-19 | 1.808e-18 | 0.2243 | 27.750 | Y=1 | A1_N=0 A2_N=1 B1=1 B2=0 | Y=0: 2.257e-21; Y=1: 8.088e-19 |
+| 2 | nor3_2 | 7.355e-20 | 3.713e-19 | 0.1981 | 45.875 | Y=1 | A=0 B=0 C=0 | Y=0: 4.068e-28; Y=1: 1.471e-19 |
+| 3 | inv_1 | 3.333e-20 | 2.640e-19 | 0.1262 | 40.500 | Y=1 | A=0 | Y=0: 6.432e-23; Y=1: 6.659e-20 |
+| 4 | fa_1 | 2.761e-21 | 1.754e-20 | 0.1574 | 63.500 | COUT=1 | A=1 B=1 CIN=1 | COUT=0: 2.039e-24; COUT=1: 2.788e-21; SUM=0: 1.654e-24; SUM=1: 2.730e-21 |
+| 5 | mux2i_4 | 5.152e-24 | 5.782e-23 | 0.0891 | 110.250 | Y=1 | A0=0 A1=1 S=0 | Y=0: 1.219e-31; Y=1: 1.030e-23 |
+| 6 | clkbuf_8 | 2.123e-34 | 1.045e-32 | 0.0203 | 256.500 | X=1 | A=1 | X=0: 2.113e-42; X=1: 4.245e-34 |
 
 ## Timing groups and side vectors (the specification, section 5)
 
@@ -463,13 +525,13 @@ Points run per cell (each point one transient of one input edge):
 
 | cell | kit grid | refinement (probes and added points) | pin capacitance and reruns | wall s |
 |---|---|---|---|---|
-| inv_1 | 98 | 190 | 2 + 59 reruns | 4.6 |
-| nand2_1 | 196 | 338 | 4 + 121 reruns | 11.5 |
-| nor3_2 | 294 | 520 | 6 + 329 reruns | 44.0 |
-| a2bb2oi_1 | 1176 | 730 | 8 + 648 reruns | 85.6 |
-| mux2i_4 | 588 | 700 | 6 + 8 reruns | 96.9 |
-| fa_1 | 1764 | 852 | 6 + 1384 reruns | 280.6 |
-| clkbuf_8 | 98 | 128 | 2 + 17 reruns | 12.6 |
+| inv_1 | 98 | 190 | 2 + 59 reruns | 5.5 |
+| nand2_1 | 196 | 338 | 4 + 121 reruns | 12.7 |
+| nor3_2 | 294 | 520 | 6 + 329 reruns | 43.8 |
+| a2bb2oi_1 | 1176 | 730 | 8 + 648 reruns | 78.5 |
+| mux2i_4 | 588 | 700 | 6 + 8 reruns | 95.2 |
+| fa_1 | 1764 | 852 | 6 + 1384 reruns | 294.4 |
+| clkbuf_8 | 98 | 128 | 2 + 17 reruns | 12.9 |
 
 ## Kit median (the specification, section 9, kit_median_extracted)
 
@@ -598,19 +660,19 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 
 ```
 {
- "command": "pohit run --out /tmp/mjF/out --workers 2",
- "commit": "d3894140ee31",
- "date": "2026-12-18 18:25 UTC",
+ "command": "pohit run --out out --workers 2",
+ "commit": "43f7a79b969b",
+ "date": "2026-12-18 20:34 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 2,
- "set_inv_1_s": 19.2,
- "set_nor3_2_s": 78.5,
- "set_a2bb2oi_1_s": 89.8,
- "set_mux2i_4_s": 240.9,
- "set_fa_1_s": 414.5,
- "set_clkbuf_8_s": 117.2,
+ "set_inv_1_s": 19.3,
+ "set_nor3_2_s": 78.0,
+ "set_a2bb2oi_1_s": 92.6,
+ "set_mux2i_4_s": 239.4,
+ "set_fa_1_s": 422.8,
+ "set_clkbuf_8_s": 117.7,
  "set_speedup_per_state": [
   {
    "cell": "inv_1",
@@ -739,16 +801,16 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "speedup": 6.25
   }
  ],
- "set_wall_s": 960.1,
- "set_ngspice_s": 1789.0,
- "timing_inv_1_s": 4.6,
- "timing_nand2_1_s": 11.5,
- "timing_nor3_2_s": 44.0,
- "timing_a2bb2oi_1_s": 85.6,
- "timing_mux2i_4_s": 96.9,
- "timing_fa_1_s": 280.6,
- "timing_clkbuf_8_s": 12.6,
- "timing_sweeps_s": 535.9,
+ "set_wall_s": 969.8,
+ "set_ngspice_s": 1813.7,
+ "timing_inv_1_s": 5.5,
+ "timing_nand2_1_s": 12.7,
+ "timing_nor3_2_s": 43.8,
+ "timing_a2bb2oi_1_s": 78.5,
+ "timing_mux2i_4_s": 95.2,
+ "timing_fa_1_s": 294.4,
+ "timing_clkbuf_8_s": 12.9,
+ "timing_sweeps_s": 543.1,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
@@ -760,7 +822,7 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
  "library_left_out": [
   "cell sky130_fd_sc_hd__mux2i_4: excluded by the caller"
  ],
- "total_s": 1871.4,
+ "total_s": 1898.3,
  "ngspice_points_run": 1764,
  "ngspice_points_reused": 11,
  "resumed_an_unfinished_run": false,
@@ -771,9 +833,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 194,
    "reused_from_store": 0,
    "transients": 278,
-   "summed_ngspice_s": 261.9,
-   "wall_s": 198.6,
-   "wall_over_summed_per_worker": 1.516
+   "summed_ngspice_s": 260.2,
+   "wall_s": 202.4,
+   "wall_over_summed_per_worker": 1.556
   },
   {
    "stage": "SET",
@@ -781,9 +843,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 233,
    "reused_from_store": 11,
    "transients": 244,
-   "summed_ngspice_s": 252.1,
-   "wall_s": 195.1,
-   "wall_over_summed_per_worker": 1.548
+   "summed_ngspice_s": 254.1,
+   "wall_s": 197.7,
+   "wall_over_summed_per_worker": 1.556
   },
   {
    "stage": "SET",
@@ -791,19 +853,19 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 140,
    "reused_from_store": 0,
    "transients": 140,
-   "summed_ngspice_s": 405.0,
-   "wall_s": 205.6,
-   "wall_over_summed_per_worker": 1.015
+   "summed_ngspice_s": 400.1,
+   "wall_s": 204.9,
+   "wall_over_summed_per_worker": 1.024
   },
   {
    "stage": "SET",
    "kind": "playback",
    "ngspice_processes": 14,
    "reused_from_store": 0,
-   "transients": 704,
-   "summed_ngspice_s": 868.4,
-   "wall_s": 450.4,
-   "wall_over_summed_per_worker": 1.037
+   "transients": 718,
+   "summed_ngspice_s": 897.9,
+   "wall_s": 466.0,
+   "wall_over_summed_per_worker": 1.038
   },
   {
    "stage": "SET",
@@ -812,18 +874,18 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "reused_from_store": 0,
    "transients": 14,
    "summed_ngspice_s": 1.5,
-   "wall_s": 1.3,
-   "wall_over_summed_per_worker": 1.643
+   "wall_s": 1.5,
+   "wall_over_summed_per_worker": 2.0
   },
   {
    "stage": "SET",
    "kind": "all",
    "ngspice_processes": 595,
    "reused_from_store": 11,
-   "transients": 1380,
-   "summed_ngspice_s": 1789.0,
-   "wall_s": 946.5,
-   "wall_over_summed_per_worker": 1.058
+   "transients": 1394,
+   "summed_ngspice_s": 1813.7,
+   "wall_s": 962.9,
+   "wall_over_summed_per_worker": 1.062
   },
   {
    "stage": "timing sweeps",
@@ -831,9 +893,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 463,
    "reused_from_store": 0,
    "transients": 6848,
-   "summed_ngspice_s": 725.9,
-   "wall_s": 370.4,
-   "wall_over_summed_per_worker": 1.02
+   "summed_ngspice_s": 733.2,
+   "wall_s": 374.5,
+   "wall_over_summed_per_worker": 1.022
   },
   {
    "stage": "timing sweeps",
@@ -841,9 +903,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 251,
    "reused_from_store": 0,
    "transients": 3382,
-   "summed_ngspice_s": 311.9,
-   "wall_s": 160.3,
-   "wall_over_summed_per_worker": 1.027
+   "summed_ngspice_s": 317.0,
+   "wall_s": 163.3,
+   "wall_over_summed_per_worker": 1.03
   },
   {
    "stage": "timing sweeps",
@@ -853,7 +915,7 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "transients": 42,
    "summed_ngspice_s": 7.2,
    "wall_s": 4.0,
-   "wall_over_summed_per_worker": 1.105
+   "wall_over_summed_per_worker": 1.128
   },
   {
    "stage": "timing sweeps",
@@ -861,9 +923,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 756,
    "reused_from_store": 0,
    "transients": 10272,
-   "summed_ngspice_s": 1045.0,
-   "wall_s": 534.6,
-   "wall_over_summed_per_worker": 1.023
+   "summed_ngspice_s": 1057.4,
+   "wall_s": 541.8,
+   "wall_over_summed_per_worker": 1.025
   },
   {
    "stage": "unseen points",
@@ -871,9 +933,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 40,
    "reused_from_store": 0,
    "transients": 654,
-   "summed_ngspice_s": 185.9,
-   "wall_s": 97.5,
-   "wall_over_summed_per_worker": 1.049
+   "summed_ngspice_s": 191.5,
+   "wall_s": 100.5,
+   "wall_over_summed_per_worker": 1.05
   },
   {
    "stage": "unseen points",
@@ -881,9 +943,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 40,
    "reused_from_store": 0,
    "transients": 654,
-   "summed_ngspice_s": 185.9,
-   "wall_s": 97.5,
-   "wall_over_summed_per_worker": 1.049
+   "summed_ngspice_s": 191.5,
+   "wall_s": 100.5,
+   "wall_over_summed_per_worker": 1.05
   },
   {
    "stage": "timed paths",
@@ -891,8 +953,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 5,
    "reused_from_store": 0,
    "transients": 5,
-   "summed_ngspice_s": 6.8,
-   "wall_s": 6.8,
+   "summed_ngspice_s": 8.2,
+   "wall_s": 8.2,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -901,8 +963,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 5,
    "reused_from_store": 0,
    "transients": 5,
-   "summed_ngspice_s": 6.8,
-   "wall_s": 6.8,
+   "summed_ngspice_s": 8.2,
+   "wall_s": 8.2,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -911,9 +973,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 331,
    "reused_from_store": 0,
    "transients": 5602,
-   "summed_ngspice_s": 514.8,
-   "wall_s": 262.6,
-   "wall_over_summed_per_worker": 1.02
+   "summed_ngspice_s": 524.5,
+   "wall_s": 267.3,
+   "wall_over_summed_per_worker": 1.019
   },
   {
    "stage": "plain netlists",
@@ -921,9 +983,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 37,
    "reused_from_store": 0,
    "transients": 37,
-   "summed_ngspice_s": 5.6,
+   "summed_ngspice_s": 5.7,
    "wall_s": 2.9,
-   "wall_over_summed_per_worker": 1.031
+   "wall_over_summed_per_worker": 1.028
   },
   {
    "stage": "plain netlists",
@@ -931,19 +993,19 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 368,
    "reused_from_store": 0,
    "transients": 5639,
-   "summed_ngspice_s": 520.3,
-   "wall_s": 265.4,
-   "wall_over_summed_per_worker": 1.02
+   "summed_ngspice_s": 530.2,
+   "wall_s": 270.3,
+   "wall_over_summed_per_worker": 1.019
   },
   {
    "stage": "all",
    "kind": "all",
    "ngspice_processes": 1764,
    "reused_from_store": 11,
-   "transients": 17950,
-   "summed_ngspice_s": 3547.1,
-   "wall_s": 1850.9,
-   "wall_over_summed_per_worker": 1.044
+   "transients": 17964,
+   "summed_ngspice_s": 3601.0,
+   "wall_s": 1883.6,
+   "wall_over_summed_per_worker": 1.046
   }
  ]
 }
