@@ -274,7 +274,7 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
     from .set.bisect import qcrit_agrees
     from .set.characterise import characterise_cell
     from .set import SetError
-    from .set.write import cell_ser_of, write_cell
+    from .set.write import write_cell
     from .spice import ngspice_seconds, reused_points
 
     from .runtime import speedup_markdown, speedup_rows
@@ -317,8 +317,8 @@ def run_set(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Ou
         res.gate(f"SET Qcrit agreement {cell} (3.5)", all(qcrit_agrees(s.qcrit_fC, s.qcrit_fine_fC) for s in cr.states),
                  "; ".join(f"{s.pin}={s.state}: {abs(s.qcrit_fC - s.qcrit_fine_fC):.3f} fC" for s in cr.states)
                  + f" (the specification's limit {limits.SPEC['qcrit_agreement'][0]:g} fC)")
-        cser, why = cell_ser_of(cr.states)
-        reason = left_out or why or ""
+        cser = written["cell_ser"]
+        reason = left_out or written["cell_ser_error"] or ""
         ranked.append(rank.cell_rank(cell, cr.states, None if reason else cser.ser_per_s, reason))
         res.set_figures[kit.cell_name(cell)] = liberty_set_figures(cr.states, None if reason else cser.ser_per_s)
         speed += speedup_rows(cell, cr.states)

@@ -20,8 +20,9 @@ set_ser_per_s, the gate SER in 1/s with latch-window masking only (the specifica
 4.2), when the cell has a SER figure. F, K and Qs in them are the borrowed values of "Pulse-width
 generation probability for gate SER", section 4.1, not sky130 data. The define lines are written
 only when a written cell carries figures, and only for the attributes written. A name that is not
-a cell given, a pin that is not an output of its cell, an output without both states, or a value
-that is not finite and positive raises LibertyWriteError. A cell given figures but left out (the
+a cell given, a pin that is not an output of its cell, an output without both states, a Qcrit
+that is not finite and positive, or a SER that is not finite and >= 0 (0 is a figure: every
+pulse narrower than the latch window) raises LibertyWriteError. A cell given figures but left out (the
 exclusion list) is not written, nor are its figures; a cell without figures carries none.
 """
 from __future__ import annotations
@@ -123,13 +124,13 @@ def _check_arc(cell: str, a) -> None:
             raise LibertyWriteError(f"{cell} {a.related_pin}->{a.out_pin}: {k} holds a value <= 0")
 
 
-def _positive(x, what: str) -> float:
-    """x as a float when it is a finite number > 0; LibertyWriteError otherwise."""
+def _positive(x, what: str, zero: bool = False) -> float:
+    """x as a float when it is a finite number > 0 (>= 0 with zero); LibertyWriteError otherwise."""
     if isinstance(x, bool) or not isinstance(x, (int, float, np.integer, np.floating)):
         raise LibertyWriteError(f"{what}: {x!r} is not a number")
     x = float(x)
-    if not (math.isfinite(x) and x > 0):
-        raise LibertyWriteError(f"{what}: {x!r} is not a finite number > 0")
+    if not (math.isfinite(x) and (x >= 0 if zero else x > 0)):
+        raise LibertyWriteError(f"{what}: {x!r} is not a finite number {'>=' if zero else '>'} 0")
     return x
 
 
@@ -175,7 +176,8 @@ def _set_lines(c, figs) -> tuple[dict, str | None]:
                 raise LibertyWriteError(f"{c.cell} {o}={s}: least Qcrit {v!r} fC is 0 to four decimals")
             pins[o].append(f"{attr} : {text};")
     ser = figs["ser_per_s"]
-    ser_line = None if ser is None else f"{SET_SER_ATTRIBUTE} : {_positive(ser, f'{c.cell} SER (1/s)'):.6e};"
+    # a SER of 0 is a figure (every pulse of the cell narrower than the latch window, pohit.set.ser)
+    ser_line = None if ser is None else f"{SET_SER_ATTRIBUTE} : {_positive(ser, f'{c.cell} SER (1/s)', zero=True):.6e};"
     return pins, ser_line
 
 

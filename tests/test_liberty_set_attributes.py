@@ -216,7 +216,6 @@ BAD = {
     "Qcrit a bool": _set(INV, "qcrit_fC", "Y", 0, value=True),
     "SER nan": _set(BUF, "ser_per_s", value=math.nan),
     "SER inf": _set(BUF, "ser_per_s", value=math.inf),
-    "SER 0": _set(BUF, "ser_per_s", value=0.0),
     "SER negative": _set(BUF, "ser_per_s", value=-3e-17),
     "SER a string": _set(BUF, "ser_per_s", value="3e-17"),
     "figures not a dict": lambda f: f.update({INV: [86.125, 40.5]}),
@@ -229,6 +228,14 @@ def test_refuses_what_it_would_have_to_invent(kit, tmp_path, case):
     with pytest.raises(LibertyWriteError):
         write_library(path, four(), kit, set_figures=_bad(BAD[case]))
     assert not path.exists()
+
+
+def test_a_ser_of_zero_is_written(kit, tmp_path):
+    """Every pulse narrower than the latch window gives a SER of 0 (pohit.set.ser): a figure, written."""
+    path = tmp_path / "lib.lib"
+    write_library(path, four(), kit, set_figures=_bad(_set(BUF, "ser_per_s", value=0.0)))
+    cell = libread.parse(path.read_text()).one("cell", BUF)
+    assert cell.attrs["set_ser_per_s"] == "0.000000e+00"
 
 
 def test_set_figures_must_be_a_dict_of_cells(kit, tmp_path):

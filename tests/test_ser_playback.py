@@ -20,7 +20,7 @@ from pathlib import Path
 import pytest
 
 from pohit import limits
-from pohit.checks import CheckError, GateFailed
+from pohit.checks import CheckError
 from pohit.checks import ser_playback as sp
 
 REPO = Path(__file__).resolve().parents[1]
@@ -111,7 +111,7 @@ def test_imports_nothing_of_the_products_ser():
                 assert node.module is None and [a.name for a in node.names] == ["limits"]
             else:
                 assert node.level == 1 and node.module is None
-                assert {a.name for a in node.names} <= {"CheckError", "GateFailed"}
+                assert {a.name for a in node.names} <= {"CheckError"}
         elif isinstance(node, ast.Attribute) and isinstance(node.value, ast.Name) and node.value.id == "limits":
             assert node.attr == "SPEC", node.attr
     code = ("import sys, pohit.checks.ser_playback; "
@@ -264,7 +264,6 @@ def test_fa1_with_its_own_figures_passes(tmp_path):
     assert [s.passed for s in got.states] == [True] * 4
     assert got.passed is True and got.error_rel == pytest.approx(0.0, abs=1e-12)
     assert all(s.charges >= 40 for s in got.states)
-    sp.gate(got)
 
 
 @pytest.mark.parametrize("factor", [1.06, 0.94], ids=["6pct_above", "6pct_below"])
@@ -277,8 +276,9 @@ def test_fa1_one_state_misses(tmp_path, index, factor):
     assert verdicts == [i != index for i in range(4)], [s.text() for s in got.states]
     assert got.states[index].error_rel == pytest.approx(factor - 1, rel=1e-9)
     assert got.passed is not None and got.direct_ser_per_s > 0     # the cell verdict is computed
-    with pytest.raises(GateFailed, match=f"{got.states[index].pin}={got.states[index].state}"):
-        sp.gate(got)
+    # the state's own text names it and its measured error (the flow's gate, tests/test_ser_gate_flow.py, reports it)
+    assert got.states[index].text().startswith(f"{got.states[index].pin}={got.states[index].state}: ")
+    assert "MISSED" in got.states[index].text()
 
 
 def test_fa1_cell_figure_combined_wrongly_misses(tmp_path):
@@ -398,7 +398,6 @@ def test_state_with_ser_null_is_never_a_pass(tmp_path):
     doc["ser"], doc["ser_error"] = None, "no cell SER: SUM=0 without a written model or a SER"
     got = sp.check_cell(_write(tmp_path, doc))
     assert got.passed is None and "SUM=0" in got.reason
-    sp.gate(got)     # nothing missed; the caller sees passed None
 
 
 def test_single_record_with_ser_null():

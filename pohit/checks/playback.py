@@ -277,9 +277,8 @@ def error_histogram(results, png: Path) -> Path:
     their own bound, error / max(unseen_rel * W, unseen_abs), baselines and written model side by
     side, with +-1 drawn; (2) W(Q) of the written model over the direct points, with an inset on
     the first 2 fC above Qcrit."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import pyplot, save
+    plt = pyplot()
 
     played = [r for r in results if r.playback is not None]
     if not played:
@@ -325,9 +324,4 @@ def error_histogram(results, png: Path) -> Path:
         ins.plot(pq[selp], pw[selp], "o", ms=3, mfc="none")
         ins.set_title("first 2 fC above Qcrit", fontsize=7)
         ins.tick_params(labelsize=6)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save(fig, png)

@@ -51,7 +51,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import limits
-from . import CheckError, GateFailed
+from . import CheckError
 
 # This module's own units: a unit of the specification's section 9 table -> its factor to SI
 # (s, C, fraction, 1/(cm2 s), 1). Areas stay in cm2 as F is per cm2.
@@ -159,9 +159,6 @@ class CellCheck:
         return (f"{self.cell}: cell SER model {_rate(self.model_ser_per_s)}, direct "
                 f"{_rate(self.direct_ser_per_s)}, error {_pct(self.error_rel)}, quadrature error {qe_txt}, "
                 f"bound {100.0 * _unseen_rel():.3g} %: {verdict}" + ("" if self.passed else f" ({self.reason})"))
-
-    def lines(self) -> list:
-        return [s.text() for s in self.states] + [self.text()]
 
 
 # --- reading -------------------------------------------------------------------------------------
@@ -361,12 +358,3 @@ def check_cell(set_json_path) -> CellCheck:
         raise CheckError(f"SER playback: cannot read {p}: {e}") from None
     return check_doc(doc)
 
-
-def gate(check: CellCheck) -> None:
-    """GateFailed naming every state (and the cell) whose SER missed the specification's
-    unseen_rel; states without a verdict are not passes, and are left to the caller."""
-    missed = [s.text() for s in check.states if s.passed is False]
-    if check.passed is False:
-        missed.append(check.text())
-    if missed:
-        raise GateFailed("SER playback missed: " + "; ".join(missed))

@@ -21,7 +21,7 @@ from pathlib import Path
 from . import SetError
 from .characterise import vector_text
 from .ppulse import BORROWED_NOTE, pcollect
-from .ser import MASKING_NOTE, WEIGHTING_NOTE
+from .ser import MASKING_NOTE, WEIGHTING_NOTE, weighted
 
 RANKING_NOTE = ("SER = integral of Ppulse(W) Platch(W) dW, " + MASKING_NOTE + "; " + WEIGHTING_NOTE + ". "
                 + BORROWED_NOTE + "; so are the latch window and clock period of Platch; A is each state's own.")
@@ -35,15 +35,6 @@ def state_rate(s) -> float:
     if not (math.isfinite(r) and r > 0):
         raise SetError(f"{s.cell} {s.pin}={s.state}: unmasked rate {r} is not a positive number")
     return r
-
-
-def weighted(values: dict) -> float:
-    """{(pin, state): value} -> the sum over pins of the mean of the pin's two states (section 4.2)."""
-    pins = list(dict.fromkeys(p for p, _ in values))
-    missing = [f"{p}={s}" for p in pins for s in (0, 1) if (p, s) not in values]
-    if missing:
-        raise SetError(f"no figure for {', '.join(missing)}: both states of every output are needed")
-    return sum((values[(p, 0)] + values[(p, 1)]) / 2 for p in pins)
 
 
 @dataclass(frozen=True)
@@ -134,9 +125,8 @@ def markdown(rows) -> list[str]:
 def plot(rows, png: Path) -> Path:
     """SER per cell on a log axis (a bar per ranked cell, in rank order) with each state's SER
     marked on it; cells not ranked are named below the axis."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import pyplot, save
+    plt = pyplot()
 
     ranked = [r for r in rows if r.ser_per_s is not None and r.ser_per_s > 0]
     if not ranked:
@@ -166,9 +156,4 @@ def plot(rows, png: Path) -> Path:
     ax.set_title("Gate SER per cell, highest first (latch-window masking only; F, K, Qs borrowed)"
                  + (f"\nnot ranked: {', '.join(left)}" if left else ""), fontsize=9)
     ax.legend(fontsize=8)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save(fig, png)

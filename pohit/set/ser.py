@@ -159,6 +159,16 @@ class CellSer:
                 "weighting": WEIGHTING_NOTE, "masking": MASKING_NOTE}
 
 
+def weighted(values: dict) -> float:
+    """{(pin, state): value} -> the sum over pins of the mean of the pin's two states, each state
+    taken as equally likely (the specification, section 4.2): a cell's figure from its states'."""
+    pins = list(dict.fromkeys(p for p, _ in values))
+    missing = [f"{p}={s}" for p in pins for s in (0, 1) if (p, s) not in values]
+    if missing:
+        raise SerError(f"no figure for {', '.join(missing)}: both states of every output are needed")
+    return sum((values[(p, 0)] + values[(p, 1)]) / 2 for p in pins)
+
+
 def cell_ser(state_sers: dict, outputs) -> CellSer:
     """state_sers: {(pin, state): StateSer} over every output pin in `outputs` and both states."""
     outputs = list(outputs)
@@ -170,8 +180,9 @@ def cell_ser(state_sers: dict, outputs) -> CellSer:
     extra = sorted(f"{p}={s}" for p, s in state_sers if p not in outputs or s not in (0, 1))
     if extra:
         raise SerError(f"SER of {extra}, which are not output states of the cell")
-    by = {p: {"ser_per_s": (state_sers[(p, 0)].ser_per_s + state_sers[(p, 1)].ser_per_s) / 2,
-              "unmasked_rate_per_s": (state_sers[(p, 0)].unmasked_rate_per_s
-                                      + state_sers[(p, 1)].unmasked_rate_per_s) / 2} for p in outputs}
-    return CellSer(ser_per_s=sum(v["ser_per_s"] for v in by.values()),
-                   unmasked_rate_per_s=sum(v["unmasked_rate_per_s"] for v in by.values()), by_output=by)
+    by = {p: {"ser_per_s": weighted({k: v.ser_per_s for k, v in state_sers.items() if k[0] == p}),
+              "unmasked_rate_per_s": weighted({k: v.unmasked_rate_per_s for k, v in state_sers.items() if k[0] == p})}
+          for p in outputs}
+    return CellSer(ser_per_s=weighted({k: v.ser_per_s for k, v in state_sers.items()}),
+                   unmasked_rate_per_s=weighted({k: v.unmasked_rate_per_s for k, v in state_sers.items()}),
+                   by_output=by)

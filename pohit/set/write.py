@@ -172,7 +172,8 @@ def cell_ser_of(states):
 
 def write_cell(cell_result, out_dir: Path, histogram: bool = True) -> dict:
     """Write the JSON, the tables of every passed state and (optionally) the error histogram.
-    Returns {'json': path, 'tables': [paths], 'skipped': [pin_state], 'histogram': path or None}."""
+    Returns {'json': path, 'tables': [paths], 'skipped': [pin_state], 'histogram': path or None,
+    'cell_ser': pohit.set.ser.CellSer or None, 'cell_ser_error': why it is None, or None}."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     undecided = [f"{r.pin}={r.state}" for r in cell_result.states if r.passed is None]
@@ -210,4 +211,4 @@ def write_cell(cell_result, out_dir: Path, histogram: bool = True) -> dict:
     if histogram:
         from ..checks.playback import error_histogram
         png = error_histogram(cell_result.states, out_dir / f"{cell_result.cell}.set_errors.png")
-    return {"json": jpath, "tables": tables, "skipped": skipped, "histogram": png}
+    return {"json": jpath, "tables": tables, "skipped": skipped, "histogram": png, "cell_ser": cser, "cell_ser_error": why}
