@@ -129,8 +129,12 @@ def main(argv=None) -> int:
     try:
         return _run(a, cmd)
     finally:
+        # An interrupted run of the `pohit` command (argv None) ends with exit 130 whatever comes
+        # after: a second Ctrl-C that the interpreter acts on only after this point (seen once in
+        # CI, tests/test_installed.py: the process then died by SIGINT, -2, after printing its line)
+        # is ignored until the process ends. A caller in the same process gets its handlers back.
         for s, h in old.items():
-            signal.signal(s, h)
+            signal.signal(s, signal.SIG_IGN if (_STOPPING and argv is None) else h)
 
 
 def _run(a, cmd: str) -> int:
