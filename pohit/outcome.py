@@ -61,7 +61,7 @@ def _no_progress(*a, **k) -> str:
 @dataclass
 class PartRun:
     """One part of a job as it runs: its plan (pohit.preflight.Plan), its Outcome, its folders and
-    wall time, and what the stages hand on (pohit.stages: each takes the PartRun and fills it)."""
+    wall time, and what the stages pass on (pohit.stages: each takes the PartRun and fills it)."""
     plan: object
     res: Outcome
     out_dir: Path                                  # <run>/<library>/<corner>: the files users read

@@ -40,7 +40,7 @@ _FAILED = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)\s.*failed!\s*$", re.I)
 _POINT = re.compile(r"^@@POINT\s+(\S+)\s*$")
 _ERROR = re.compile(r"^\s*(Error|ERROR|[Ff]atal)\b|.*(no such command available|unknown command|Expression err|Undefined parameter)")
 _MEAS_ERROR = re.compile(r"^\s*Error: measure\s")
-# Errors ngspice prints about a measure whose result we then read as failed, and the note
+# Errors ngspice prints about a measure whose result Pohit then reads as failed, and the note
 # it prints when `$&name` of a failed measure is echoed.
 _BENIGN_ERROR = re.compile(r"^\s*Error: (measure\s|&\w+: no such variable)")
 

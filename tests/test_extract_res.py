@@ -75,15 +75,15 @@ def test_inv_1_poly_gate_strip_against_sheet_resistance(kit, resistive):
     #   pfet half  y 297..397  0.50 um / 0.15
     squares = (65 * UM / (30 * UM) + 22 * UM / (30 * UM) + 66 * UM / (86 * UM) + 32 * UM / (30 * UM)
                + 100 * UM / (30 * UM))
-    hand = squares * rs
-    assert hand == pytest.approx(388.85, abs=0.01)          # 8.067 squares of 48.2 ohm
+    expected = squares * rs
+    assert expected == pytest.approx(388.85, abs=0.01)          # 8.067 squares of 48.2 ohm
     path = resistive("inv_1")
     for p in (path.parent / f"{INV}.unreduced.spice", path):
         net = Net.parse(p.read_text(), INV)
         nfet = next(d for d in net.devices if "nfet" in d[5])
         pfet = next(d for d in net.devices if "pfet" in d[5])
         # tolerance 1 %: the pad is taken as a plain rectangle of the strip's direction
-        assert resistance(net, nfet[2], {pfet[2]}) == pytest.approx(hand, rel=0.01), p.name
+        assert resistance(net, nfet[2], {pfet[2]}) == pytest.approx(expected, rel=0.01), p.name
 
 
 # --- diffusion left out --------------------------------------------------------------------------
@@ -413,12 +413,12 @@ def test_every_capacitance_kept_and_order_free():
 
 def test_resistance_of_a_bridge():
     n = net([("P", "a", 100.0), ("P", "b", 200.0), ("a", "Q", 200.0), ("b", "Q", 100.0), ("a", "b", 50.0)])
-    # by hand: the triangle P-a-b (100, 200, 50; sum 350) as a star: P 100*200/350, a 100*50/350,
+    # worked out as a star-delta reduction: the triangle P-a-b (100, 200, 50; sum 350) as a star: P 100*200/350, a 100*50/350,
     # b 200*50/350; then P's arm + (a's arm + 200) || (b's arm + 100) = 57.142857 + 80.357143
     star_p, star_a, star_b = 100 * 200 / 350, 100 * 50 / 350, 200 * 50 / 350
-    hand = star_p + 1 / (1 / (star_a + 200) + 1 / (star_b + 100))
-    assert hand == pytest.approx(137.5)
-    assert resistance(n, "P", {"Q"}) == pytest.approx(hand, rel=1e-9)
+    expected = star_p + 1 / (1 / (star_a + 200) + 1 / (star_b + 100))
+    assert expected == pytest.approx(137.5)
+    assert resistance(n, "P", {"Q"}) == pytest.approx(expected, rel=1e-9)
     assert resistance(n, "P", {"P"}) == 0 and resistance(n, "P", {"zz"}) == float("inf")
 
 

@@ -61,9 +61,9 @@ def test_edge_probes_are_linear_on_one_axis():
 
 # --- interpolated ------------------------------------------------------------------------------------
 
-# (i, j, slew, load, hand-computed bilinear value): u, v the fractions in the interval
+# (i, j, slew, load, bilinear value written out from the formula below): u, v the fractions in the interval
 # value = (1-u)(1-v) T[i,j] + u(1-v) T[i+1,j] + (1-u)v T[i,j+1] + uv T[i+1,j+1]
-HAND = [
+WRITTEN_OUT = [
     # first interval of both, u = 0.25, v = 0.75: 0.1875*1.0 + 0.0625*1.9 + 0.5625*1.5 + 0.1875*2.6
     (0, 0, 0.15, 0.0025, 1.6375),
     # last slew interval only, u = 0.75, v = 1/3: 2.6/6 + 0.5*4.0 + 3.9/12 + 0.25*5.6
@@ -75,8 +75,8 @@ HAND = [
 ]
 
 
-@pytest.mark.parametrize("i, j, slew, load, want", HAND, ids=["first", "last_slew", "last_load", "last_both"])
-def test_interpolated_against_hand_values(i, j, slew, load, want):
+@pytest.mark.parametrize("i, j, slew, load, want", WRITTEN_OUT, ids=["first", "last_slew", "last_load", "last_both"])
+def test_interpolated_against_written_out_values(i, j, slew, load, want):
     p = Probe("centre", i, j, slew, load)
     assert I1[i] < slew < I1[i + 1] and I2[j] < load < I2[j + 1]          # off the grid on both axes
     got = grid.interpolated(T, I1, I2, p)
@@ -106,7 +106,7 @@ def test_interpolated_at_grid_points_is_the_entry():
 
 
 def test_interpolated_transposed_table_differs():
-    """A lookup with the axes swapped would not give the hand value (guards the test's power)."""
+    """A lookup with the axes swapped would not give the written-out value (guards the test's power)."""
     slew, load = 0.4, 0.0145
     want = 5.325
     u, v = (slew - I1[1]) / (I1[2] - I1[1]), (load - I2[2]) / (I2[3] - I2[2])

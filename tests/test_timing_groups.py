@@ -109,7 +109,7 @@ def keyed(arcs):
     return {g.key: g.vectors() for a in arcs for g in a.groups()}
 
 
-# Hand-derived expectations: {(related, out, sense): vectors in binary order over the other inputs}.
+# Expectations worked out from each function's truth table: {(related, out, sense): vectors in binary order over the other inputs}.
 MUX2I_WANT = {
     ("A0", "Y", NEGATIVE): [v(("A1", "S"), b) for b in ((0, 0), (1, 0))],
     ("A1", "Y", NEGATIVE): [v(("A0", "S"), b) for b in ((0, 1), (1, 1))],

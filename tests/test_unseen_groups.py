@@ -2,8 +2,8 @@
 pin gets a positive_unate and a negative_unate group, each the worst over the side-input vectors of
 its sense; the grid refined with added points; section 9: unseen_rel, unseen_abs).
 
-Fast: unseen.sensitize_all on four of the specification's cells' functions, checked against hand
-derivations and against pohit.timing.arcs (a separate reading of the same function), and
+Fast: unseen.sensitize_all on four of the specification's cells' functions, checked against the
+vectors worked out from each function's truth table and against pohit.timing.arcs (a separate reading of the same function), and
 unseen.refined_points. Slow (ngspice): mux2i_4 characterised on a 3x3 part of the kit's grid,
 written, and each timing group of its pin S read back against reference runs of the deck the
 gate writes apart from the product's (pohit/reference_decks/nldm_unseen_ref.sp)."""

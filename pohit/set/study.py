@@ -18,12 +18,12 @@ m) and judged at the study's charges in [Qcrit, Qmax] that are not its own point
 of the error to its bound max(unseen_rel * W, unseen_abs). Transients counted per state: the
 coarse bisection's runs plus m - 1 samples (the sample at Qcrit is the bisection's own run).
 
-The choice (CHOICE_RULE) is made by the code from the figures, before anyone reads them:
-among the set-ups whose coarse and finer bisections agree within qcrit_agreement and that need
+The choice (CHOICE_RULE) is a rule in this module's code, fixed before the study ran, applied
+to the figures by the code: among the set-ups whose coarse and finer bisections agree within qcrit_agreement and that need
 at most TRANSIENT_TARGET transients in every state, the form and set-up of least worst ratio
 over the states, ties to fewer transients. The product's constants (model.WRITTEN_FORM,
-sample.M_SAMPLES, bisect.COARSE_RES_FC) are then set to it by hand, and a test compares them
-with the report's choice line.
+sample.M_SAMPLES, bisect.COARSE_RES_FC) are set to the study's choice in the code, and a test
+compares them with the report's choice line.
 """
 from __future__ import annotations
 
