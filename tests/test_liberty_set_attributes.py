@@ -328,9 +328,11 @@ def _fa_ser_line() -> str:
 
 
 def _last_digit_moved(line: str) -> str:
-    """The SER line with the mantissa's last digit moved by one (3.508002e-20 -> 3.508003e-20)."""
+    """The SER line with the mantissa's last digit moved by five units (3.508002e-20 -> 3.508007e-20):
+    more than the one unit a host's rounding may move a printed number by
+    (pohit.checks.sample_figures.same_number)."""
     k = line.rindex("e")
-    return line[:k - 1] + str((int(line[k - 1]) + 1) % 10) + line[k:]
+    return line[:k - 1] + str((int(line[k - 1]) + 5) % 10) + line[k:]
 
 
 def _cmp(run, committed):
@@ -364,7 +366,9 @@ def test_other_lines_of_a_timing_only_cell_still_count(sample):
     # an edit of inv_1's area beside its SER line is still a difference
     g = libread.cell_text((run / f"{LIB}.lib").read_text(), INV)
     area = re.search(r"area : ([^;]*);", g).group(0)
-    _edit_lib(run, lambda t: t.replace(g, g.replace(area, area[:-2] + str((int(area[-2]) + 1) % 10) + ";"), 1))
+    moved = re.sub(r"(\d)(\d{7};)$", lambda m: str((int(m.group(1)) + 5) % 10) + m.group(2), area)   # 3rd decimal
+    assert moved != area
+    _edit_lib(run, lambda t: t.replace(g, g.replace(area, moved), 1))
     diffs = _cmp(run, committed)
     assert len(diffs) == 1 and diffs[0].startswith(f"{LIB}.lib cell inv_1 line"), diffs
 

@@ -63,7 +63,8 @@ def test_a_set_json_figure(copy):
 def test_a_csv_table(copy):
     p = copy / "sky130_fd_sc_hd__nor3_2.Y_0.wq.csv"
     lines = p.read_text().splitlines()
-    lines[2] = re.sub(r"\d(?=[,\n]|$)", lambda m: str((int(m.group(0)) + 1) % 10), lines[2], count=1)
+    # five units of the first number's last printed digit: more than a host's rounding can move it
+    lines[2] = re.sub(r"\d(?=[,\n]|$)", lambda m: str((int(m.group(0)) + 5) % 10), lines[2], count=1)
     p.write_text("\n".join(lines) + "\n")
     diffs = _cmp(copy)
     assert len(diffs) == 1 and "nor3_2.Y_0.wq.csv line 3" in diffs[0], diffs
@@ -119,7 +120,8 @@ def test_a_report_row_of_a_sampled_cell(copy, section, row_start):
     row = t[i:end]
     k = max(row.rfind(ch) for ch in "0123456789")
     assert k > 0, row
-    p.write_text(t[:i] + row[:k] + str((int(row[k]) + 1) % 10) + row[k + 1:] + t[end:])
+    # five units of the row's last printed digit: more than a host's rounding can move a number
+    p.write_text(t[:i] + row[:k] + str((int(row[k]) + 5) % 10) + row[k + 1:] + t[end:])
     diffs = _cmp(copy)
     assert len(diffs) == 1 and "report.md" in diffs[0], diffs
 

@@ -1,11 +1,11 @@
 """The fixed sample's figures against the committed full run's (the specification, section 6.1).
 
 A run of a fixed sample (pohit.ci_sample) writes the models of its cells afresh; each figure it
-writes for a sampled cell must equal the committed full run's for that cell, as written text
-(the same code and the same ngspice give the same digits; a committed sample made by older code,
+writes for a sampled cell must equal the committed full run's for that cell, as written text, its
+numbers compared as the figures they are (same_text, below; a committed sample made by older code,
 or a change that moves a figure without the sample being made again, shows here):
   - each SET cell's <cell>.set.json, its W(Q), Ppulse(W) and quadratic CSV tables and its error
-    histogram <cell>.set_errors.png, byte for byte; its set_ranking.csv row (every column but the
+    histogram <cell>.set_errors.png (its pixels); its set_ranking.csv row (every column but the
     rank, which counts the other cells); in the second kit's set_side_by_side.csv, the columns of
     that kit's sampled cells (the other kit's half of a row depends on which of its cells ran);
   - each timing cell's group in the written Liberty (text), or its absence from both. The full
@@ -13,8 +13,8 @@ or a change that moves a figure without the sample being made again, shows here)
     (pohit.liberty.SET_ATTRIBUTES: set_least_qcrit_at_0_fc, set_least_qcrit_at_1_fc and
     set_ser_per_s) of a cell the sample times but does not run for SET are taken out of both
     groups before they are compared; a cell the sample runs for both is compared whole. The
-    library's header, byte for byte, but for its define() lines and table templates, which
-    follow the cells written: the sample's must be among the committed's;
+    library's header, but for its define() lines and table templates, which follow the cells
+    written: the sample's must be among the committed's;
   - each sampled cell's own checks (LVS, the DC transfer, and of a SET cell its SET playback, SER
     playback, Qcrit agreement and strike deck checks), name, verdict and detail, in report.md's
     checks table and in summary.json;
@@ -33,14 +33,38 @@ processes and of decks the point store answered); summary.json's figures and unm
 per-cell content is the report's and UNMET.md's rows above, and sections a full run's report.md
 holds beside the job's own (the netlist forms' table).
 
+Numbers, and why not byte for byte. The same code, ngspice and inputs give the same figures, but
+not the same last bits on every host: numpy's least squares (the baseline fits in Q, the quadratic
+report) go through OpenBLAS, which picks its kernels by the processor (Haswell, SkylakeX, ...), and
+numpy's own loops through the processor's vector units, so a figure written at full precision can
+differ in its last digits between two hosts from the same clone. So:
+  - every character that is not part of a number must be equal (text, layout, key order, integers,
+    line ends);
+  - a number written at full precision (JSON, the shortest digits that give its double back) must
+    agree within SAMPLE_RTOL of its size: a figure moved by a changed deck, model, fit or rule
+    moves by far more (a Qcrit by a bisection step, 0.2 fC in 46: 4e-3); the largest move measured
+    between OpenBLAS's kernels on the committed sample is given at SAMPLE_RTOL;
+  - the figures that are themselves rounding residuals (RESIDUAL_ATOL: a relative difference of
+    two sums equal by construction) agree within an absolute RESIDUAL_ATOL, for their size is the
+    rounding itself (2e-16 against 0.0 between two hosts);
+  - a number printed to a fixed number of digits (the CSV tables, Liberty, report.md and UNMET.md)
+    may also differ by one unit of its last printed digit, no more: a value within a rounding of a
+    printed boundary prints one unit apart on two hosts whose last bits differ. Such a number is
+    the rounding of a full-precision figure that the set.json holds (or of an ngspice measure),
+    which is compared at SAMPLE_RTOL;
+  - the error histogram is compared by its pixels, each channel within one level of 255 (an edge
+    drawn from a coordinate moved in its last bits may round to the next level), its size equal.
+
 compare() returns the differences, each naming the file, cell and first differing line; a
 missing file, section or row is a difference, never a pass.
 """
 from __future__ import annotations
 
 import csv
+import decimal
 import io
 import json
+import math
 import re
 from pathlib import Path
 
@@ -49,6 +73,88 @@ from ..liberty import SET_ATTRIBUTES
 from . import CheckError
 
 CELL_PREFIX = "sky130_fd_sc_hd__"
+
+# A full-precision figure must agree within this share of its size (see the module's text). The
+# largest relative move measured between OpenBLAS's kernels on the committed sample's SET figures
+# is 1.4e-12 (tests/cases/blas_kernel_moves.json); a bisection step moves a Qcrit by 4e-3 of it.
+SAMPLE_RTOL = 1e-9
+# Figures that are rounding residuals by nature, compared within an absolute bound instead: both
+# are dimensionless relative differences whose own checks allow 1e-9 (integral_identity_tolerance)
+# and 1e-6 (quadrature_rel_tol); the largest seen in the committed sample is 2.5e-15.
+RESIDUAL_ATOL = {"integral_identity_residual": 1e-12, "intervals_rel_difference": 1e-12}
+
+_NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?(?![\w.])")
+_JSON_KEY = re.compile(r'^\s*"([^"]+)"\s*:')
+
+
+def _is_float_text(tok: str) -> bool:
+    return any(c in tok for c in ".eE")
+
+
+def same_number(a: str, b: str, rounded: bool, atol: float = 0.0) -> bool:
+    """Do two printed numbers agree as the same figure? Integers must be equal. A float within
+    SAMPLE_RTOL of the larger, or within atol; a number printed rounded (rounded=True) also within
+    one unit of its last printed digit (exact decimal arithmetic)."""
+    if a == b:
+        return True
+    if not (_is_float_text(a) and _is_float_text(b)):
+        return False
+    x, y = float(a), float(b)
+    if not (math.isfinite(x) and math.isfinite(y)):
+        return False
+    if abs(x - y) <= SAMPLE_RTOL * max(abs(x), abs(y)) or abs(x - y) <= atol:
+        return True
+    if rounded:
+        da, db = decimal.Decimal(a), decimal.Decimal(b)
+        unit = max(decimal.Decimal(1).scaleb(da.as_tuple().exponent), decimal.Decimal(1).scaleb(db.as_tuple().exponent))
+        return abs(da - db) <= unit
+    return False
+
+
+def same_line(a: str, b: str, rounded: bool) -> bool:
+    """Equal but for numbers that agree as figures (same_number); on a JSON line "key": value,
+    the key's RESIDUAL_ATOL applies."""
+    if a == b:
+        return True
+    na, nb = _NUMBER.findall(a), _NUMBER.findall(b)
+    if len(na) != len(nb) or _NUMBER.sub("#", a) != _NUMBER.sub("#", b):
+        return False
+    m = _JSON_KEY.match(a)
+    atol = RESIDUAL_ATOL.get(m.group(1), 0.0) if m else 0.0
+    return all(same_number(x, y, rounded, atol) for x, y in zip(na, nb))
+
+
+def same_text(a: str, b: str, rounded: bool = True) -> str | None:
+    """None when two texts are equal line by line (same_line) with the same line ends, else where
+    they first differ. rounded=False for text whose numbers are written at full precision (JSON)."""
+    if a == b:
+        return None
+    la, lb = a.splitlines(), b.splitlines()
+    for k, (x, y) in enumerate(zip(la, lb)):
+        if not same_line(x, y, rounded):
+            return f"line {k + 1}: {x.strip()[:160]!r} (committed {y.strip()[:160]!r})"
+    if len(la) != len(lb):
+        return f"{len(la)} lines against the committed {len(lb)}"
+    ends = [re.findall(r"\r\n|\r|\n", s) for s in (a, b)]
+    if ends[0] != ends[1]:
+        return f"the same lines, other line ends ({len(a)} characters against the committed {len(b)})"
+    return None
+
+
+def _equal(x, y) -> bool:
+    """Values read from a report, a CSV or a summary.json (text, numbers, rows, maps, None): equal
+    as same_text / same_number compare them."""
+    if isinstance(x, str) and isinstance(y, str):
+        return same_text(x, y) is None
+    if isinstance(x, bool) or isinstance(y, bool) or x is None or y is None:
+        return x == y
+    if isinstance(x, (int, float)) and isinstance(y, (int, float)):
+        return same_number(repr(x), repr(y), rounded=False)
+    if isinstance(x, (list, tuple)) and isinstance(y, (list, tuple)):
+        return len(x) == len(y) and all(_equal(a, b) for a, b in zip(x, y))
+    if isinstance(x, dict) and isinstance(y, dict):
+        return list(x) == list(y) and all(_equal(x[k], y[k]) for k in x)
+    return x == y
 
 
 def _read(p: Path, what: str) -> str:
@@ -64,22 +170,33 @@ def _json(p: Path, what: str):
         raise CheckError(f"{what}: {p} is not JSON: {e}") from None
 
 
-def _first_diff(a: str, b: str) -> str:
-    la, lb = a.splitlines(), b.splitlines()
-    for k, (x, y) in enumerate(zip(la, lb)):
-        if x != y:
-            return f"line {k + 1}: {x.strip()[:160]!r} (committed {y.strip()[:160]!r})"
-    return f"{len(la)} lines against the committed {len(lb)}"
+def set_json_diff(run_text: str, committed_text: str) -> str | None:
+    """None when a SET cell's set.json of this run holds the committed one's figures (its
+    structure, and numbers as same_number compares them at full precision) in the same text but
+    for those numbers; else the first difference (a figure by its path, else a line)."""
+    try:
+        a, b = json.loads(run_text), json.loads(committed_text)
+    except json.JSONDecodeError as e:
+        raise CheckError(f"a set.json is not JSON: {e}") from None
+    d = _json_figures_diff(a, b)
+    if d:
+        return d
+    # the figures are equal; the text must then be too, but for the digits of those figures
+    return same_text(_NUMBER.sub("#", run_text), _NUMBER.sub("#", committed_text))
 
 
-def _json_diff(a, b, where="") -> str | None:
-    if type(a) is not type(b):
-        return f"{where or '/'}: {a!r:.80} (committed {b!r:.80})"
+def _json_figures_diff(a, b, where="", key=None) -> str | None:
+    """None when two JSON documents hold the same structure and figures (numbers as same_number
+    compares them at full precision, a RESIDUAL_ATOL figure within its bound), else the path of the
+    first difference."""
+    if isinstance(a, bool) or isinstance(b, bool) or not (isinstance(a, (int, float)) and isinstance(b, (int, float))):
+        if type(a) is not type(b):
+            return f"{where or '/'}: {a!r:.80} (committed {b!r:.80})"
     if isinstance(a, dict):
         for k in sorted(set(a) | set(b)):
             if k not in a or k not in b:
                 return f"{where}/{k}: only in {'the committed run' if k in b else 'this run'}"
-            d = _json_diff(a[k], b[k], f"{where}/{k}")
+            d = _json_figures_diff(a[k], b[k], f"{where}/{k}", k)
             if d:
                 return d
         return None
@@ -87,10 +204,13 @@ def _json_diff(a, b, where="") -> str | None:
         if len(a) != len(b):
             return f"{where}: {len(a)} items (committed {len(b)})"
         for k, (x, y) in enumerate(zip(a, b)):
-            d = _json_diff(x, y, f"{where}[{k}]")
+            d = _json_figures_diff(x, y, f"{where}[{k}]", key)
             if d:
                 return d
         return None
+    if isinstance(a, (int, float)) and not isinstance(a, bool):
+        ok = same_number(json.dumps(a), json.dumps(b), rounded=False, atol=RESIDUAL_ATOL.get(key, 0.0))
+        return None if ok else f"{where}: {a!r:.80} (committed {b!r:.80})"
     return None if a == b else f"{where}: {a!r:.80} (committed {b!r:.80})"
 
 
@@ -181,9 +301,10 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
     # SET: set.json, CSV tables, ranking rows
     for c in set_cells:
         full = cell_prefix + c
-        a = _json(run_dir / f"{full}.set.json", "this run's SET figures")
-        b = _json(committed_dir / f"{full}.set.json", "the committed SET figures")
-        d = _json_diff(a, b) or _bytes_diff(run_dir / f"{full}.set.json", committed_dir / f"{full}.set.json")
+        _json(run_dir / f"{full}.set.json", "this run's SET figures")              # each must read as JSON
+        _json(committed_dir / f"{full}.set.json", "the committed SET figures")
+        d = set_json_diff(_read(run_dir / f"{full}.set.json", "this run's SET figures"),
+                          _read(committed_dir / f"{full}.set.json", "the committed SET figures"))
         if d:
             diffs.append(f"{full}.set.json {d}")
         mine = sorted(p.name for p in run_dir.glob(f"{full}.*.csv"))
@@ -191,22 +312,23 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
         if mine != theirs:
             diffs.append(f"{c}: CSV tables {mine} (committed {theirs})")
         for n in sorted(set(mine) & set(theirs)):
-            d = _bytes_diff(run_dir / n, committed_dir / n)
+            d = _file_diff(run_dir / n, committed_dir / n)
             if d:
                 diffs.append(f"{n} {d}")
         png = f"{full}.set_errors.png"
         there = [(x / png).is_file() for x in (run_dir, committed_dir)]
         if there[0] != there[1]:
             diffs.append(f"{png}: {'written' if there[0] else 'absent'} (committed {'written' if there[1] else 'absent'})")
-        elif there[0] and (run_dir / png).read_bytes() != (committed_dir / png).read_bytes():
-            diffs.append(f"{png}: {(run_dir / png).stat().st_size} bytes, not the committed picture's "
-                         f"{(committed_dir / png).stat().st_size} bytes")
+        elif there[0]:
+            d = picture_diff(run_dir / png, committed_dir / png)
+            if d:
+                diffs.append(f"{png}: {d}")
     rank = {}
     for side, d in (("run", run_dir), ("committed", committed_dir)) if set_cells else ():
         rows = list(csv.DictReader(io.StringIO(_read(d / "set_ranking.csv", f"{side} ranking"))))
         rank[side] = {r["cell"]: {k: v for k, v in r.items() if k != "rank"} for r in rows}
     for c in set_cells:
-        if rank["run"].get(c) != rank["committed"].get(c):
+        if not _equal(rank["run"].get(c), rank["committed"].get(c)):
             diffs.append(f"set_ranking.csv {c}: {rank['run'].get(c)} (committed {rank['committed'].get(c)})")
     if set_cells and (committed_dir / SIDE_BY_SIDE).is_file():
         diffs += _side_by_side_diffs(run_dir, committed_dir, set_cells)
@@ -223,8 +345,8 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
         if (ga is None) != (gb is None):
             diffs.append(f"{lib_name}.lib {c}: {'absent' if ga is None else 'written'} (committed "
                          f"{'absent' if gb is None else 'written'})")
-        elif ga is not None and ga != gb:
-            diffs.append(f"{lib_name}.lib cell {c} {_first_diff(ga, gb)}")
+        elif ga is not None and same_text(ga, gb):
+            diffs.append(f"{lib_name}.lib cell {c} {same_text(ga, gb)}")
     # report.md
     ra, rb = _read(run_dir / "report.md", "this run's report"), _read(committed_dir / "report.md", "the committed report")
     # each sampled cell's own checks, in report.md's checks table and in summary.json
@@ -238,14 +360,14 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
         if not any(n.startswith("LVS ") for n in names):
             diffs.append(f"{where}: no LVS check of a sampled cell in either run")
         for n in names:
-            if xa.get(n) != xb.get(n):
+            if not _equal(xa.get(n), xb.get(n)):
                 diffs.append(f"{where} {n!r}: {xa.get(n)} (committed {xb.get(n)})")
     for c in set_cells:
         sa, sb = _section(ra, f"SET of {c} (the specification, section 3)"), _section(rb, f"SET of {c} (the specification, section 3)")
         if sa is None or sb is None:
             diffs.append(f"report.md: no section 'SET of {c}' in {'this run' if sa is None else 'the committed run'}")
-        elif sa != sb:
-            diffs.append(f"report.md SET of {c} {_first_diff(sa, sb)}")
+        elif same_text(sa, sb):
+            diffs.append(f"report.md SET of {c} {same_text(sa, sb)}")
     ta, tb = _tables(ra), _tables(rb)
     for sec, head, key, *cols in _row_keys(set_cells, timing_cells, paths, cell_prefix):
         def rows(t):
@@ -261,16 +383,18 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
         if not xb:
             diffs.append(f"report.md: the committed run has no rows of {sec!r} {head!r} for the sample")
         for k in sorted(set(xa) | set(xb)):
-            if xa.get(k) != xb.get(k):
+            if not _equal(xa.get(k), xb.get(k)):
                 diffs.append(f"report.md {sec}: {k}: {xa.get(k)} (committed {xb.get(k)})")
     # UNMET.md rows naming a sampled cell or path in their item
     words = {label(c) for c in set(set_cells) | set(timing_cells)} | set(paths)
     ua = {r for r in _unmet_rows(_read(run_unmet, "this run's UNMET.md")) if _names(r[0], words)}
     ub = {r for r in _unmet_rows(_read(committed_unmet, "the committed UNMET.md")) if _names(r[0], words)}
-    for r in sorted(ua - ub):
-        diffs.append(f"UNMET.md row only in this run: {' | '.join(r)}")
-    for r in sorted(ub - ua):
-        diffs.append(f"UNMET.md row only in the committed run: {' | '.join(r)}")
+    for r in sorted(ua):
+        if not any(_equal(r, s) for s in ub):
+            diffs.append(f"UNMET.md row only in this run: {' | '.join(r)}")
+    for r in sorted(ub):
+        if not any(_equal(r, s) for s in ua):
+            diffs.append(f"UNMET.md row only in the committed run: {' | '.join(r)}")
     return diffs
 
 
@@ -291,15 +415,28 @@ def _cell_or_none(lib_text: str, cell: str) -> str | None:
         return None
 
 
-def _bytes_diff(a: Path, b: Path) -> str | None:
-    """None when the two files hold the same bytes, else where they first differ."""
-    x, y = Path(a).read_bytes(), Path(b).read_bytes()
-    if x == y:
-        return None
-    tx, ty = x.decode(errors="replace"), y.decode(errors="replace")
-    if tx.splitlines() != ty.splitlines():
-        return _first_diff(tx, ty)
-    return f"{len(x)} bytes against the committed {len(y)}: the same lines, other line ends"
+def _file_diff(a: Path, b: Path) -> str | None:
+    """None when two text files are equal as same_text compares them, else where they first differ."""
+    return same_text(Path(a).read_bytes().decode(errors="replace"), Path(b).read_bytes().decode(errors="replace"))
+
+
+def picture_diff(a: Path, b: Path) -> str | None:
+    """None when two PNG pictures have the same size and every channel of every pixel within one
+    level of 255 of the other's; else what differs."""
+    import numpy as np
+    from matplotlib import image
+    try:
+        x, y = image.imread(str(a)), image.imread(str(b))
+    except (OSError, ValueError, SyntaxError) as e:
+        return f"cannot be read as a PNG picture: {e}"
+    if x.shape != y.shape:
+        return f"a picture of {x.shape} against the committed {y.shape}"
+    d = np.abs(np.asarray(x, dtype=float) - np.asarray(y, dtype=float))
+    worst = float(d.max()) if d.size else 0.0
+    if worst > 1.0 / 255 + 1e-9:
+        n = int(np.count_nonzero((d > 1.0 / 255 + 1e-9).any(axis=-1) if d.ndim == 3 else d > 1.0 / 255 + 1e-9))
+        return f"{n} pixels differ from the committed picture's by more than one level (up to {worst * 255:.0f})"
+    return None
 
 
 def _cell_gates(set_cells, timing_cells):
@@ -328,7 +465,7 @@ def _side_by_side_diffs(run_dir: Path, committed_dir: Path, set_cells) -> list:
                                          k == "equivalent_because"} for r in got}
     for c in set_cells:
         a, b = rows["run"].get(c), rows["committed"].get(c)
-        if a is None or b is None or a != b:
+        if a is None or b is None or not _equal(a, b):
             out.append(f"{SIDE_BY_SIDE} {c}: {a} (committed {b})")
     return out
 
@@ -350,8 +487,8 @@ def _header_diffs(run_lib: str, committed_lib: str) -> list:
         return rest, set(templates), set(defines)
     (ra, ta, da), (rb, tb, db) = parts(run_lib), parts(committed_lib)
     out = []
-    if ra != rb:
-        out.append(_first_diff(ra, rb))
+    if same_text(ra, rb):
+        out.append(same_text(ra, rb))
     for what, a, b in (("table template", ta, tb), ("define() line", da, db)):
         for x in sorted(a - b):
             out.append(f"{what} not in the committed library: {x.strip().splitlines()[0]}")
