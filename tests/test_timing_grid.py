@@ -41,6 +41,36 @@ def test_centre_probes():
         assert p.load == pytest.approx(0.5 * (I2[p.j] + I2[p.j + 1]), rel=1e-15)
 
 
+def test_cell_key_names_a_cell_by_its_corners():
+    assert grid.cell_key(I1, I2, 1, 2) == (0.3, 0.7, 0.009, 0.02)
+    # the same cell in a grid with other values added elsewhere keeps its key
+    w1 = np.array([0.1, 0.2, 0.3, 0.7])
+    assert grid.cell_key(w1, I2, 2, 2) == grid.cell_key(I1, I2, 1, 2)
+
+
+def test_new_centre_probes_skip_probed_cells_and_find_the_cells_a_split_made():
+    probed = {grid.cell_key(I1, I2, p.i, p.j) for p in grid.centre_probes(I1, I2)}
+    assert grid.new_centre_probes(I1, I2, probed) == []
+    assert len(grid.new_centre_probes(I1, I2, set())) == (len(I1) - 1) * (len(I2) - 1)
+    # split slew interval 1 (0.3..0.7) and load interval 0 (0.001..0.003)
+    n1, n2 = grid.refined_axis(I1, [1]), grid.refined_axis(I2, [0])
+    new = grid.new_centre_probes(n1, n2, probed)
+    # every cell of the new row pair (slew 0.3..0.5, 0.5..0.7) in each of 4 load intervals, and
+    # the two new cells of row 0 (0.1..0.3) in the split load interval: 8 + 2
+    cells = sorted((round(p.slew, 12), round(p.load, 12)) for p in new)
+    assert len(cells) == 10
+    assert {x for x, _ in cells} == {0.2, 0.4, 0.6}
+    assert sorted(y for x, y in cells if x == 0.2) == [0.0015, 0.0025]
+    for x in (0.4, 0.6):
+        assert sorted(y for gx, y in cells if gx == x) == [0.0015, 0.0025, 0.006, 0.0145]
+    # a cell the split left whole (row 0, load 0.003..0.009) is not probed again
+    assert (0.2, 0.006) not in cells
+
+
+def test_max_rounds_is_a_small_count():
+    assert isinstance(grid.MAX_ROUNDS, int) and 2 <= grid.MAX_ROUNDS <= 8
+
+
 def test_edge_probes():
     ps = grid.edge_probes(I1, I2, [(1, 2), (0, 0)])
     assert [(p.kind, p.i, p.j) for p in ps] == [("slew_edge", 1, 2), ("load_edge", 1, 2),

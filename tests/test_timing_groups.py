@@ -376,20 +376,55 @@ def test_exclusion_naming_no_group_raises(kit, tmp_path, bad):
         write_library(tmp_path / "x.lib", [mux_timing()], kit, exclude=[bad])
 
 
-# --- the refinement's probe vector and the spread between vectors ---------------------------------
-def test_dominant_vector_is_the_one_with_the_most_worst_entries_in_either_order():
-    from pohit.timing.nldm import dominant_vector
+# --- the refinement's probe value and the spread between vectors ---------------------------------
+class _FakeSweeper:
+    """sw.values / sw.tables of pohit.timing.nldm._Sweeper from fixed per-vector figures."""
+
+    def __init__(self, per):
+        self.per = per                   # {vector text: {table type: ns}}
+
+    def values(self, group, vector, slew, load):
+        return dict(self.per[nldm.vector_text(vector)]), []
+
+    def tables(self, group, vector, i1, i2):
+        v = self.per[nldm.vector_text(vector)]
+        return {k: np.full((len(i1), len(i2)), v[k]) for k in nldm.TABLE_TYPES}, []
+
+
+class _FakeGroup:
+    def __init__(self, vectors):
+        self._v = vectors
+
+    def vectors(self):
+        return [dict(v) for v in self._v]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_refinement_probe_is_the_worst_over_vectors_in_either_order(order):
+    """The refinement compares a probe as the written table is made: per table type the greatest
+    over the vectors (WORST_OVER_VECTORS), not one vector's value; a least taken for the greatest,
+    or one vector alone, gives another value for some table type."""
     a, b = {"B": 0}, {"B": 1}
-    wf = {"cell_rise": {"B=0": 10, "B=1": 39}, "cell_fall": {"B=0": 30, "B=1": 19},
-          "rise_transition": {"B=0": 25, "B=1": 24}, "fall_transition": {"B=1": 49}}
-    # B=1: 39 + 19 + 24 + 49 = 131 against B=0: 65, whichever order the vectors come in
-    assert dominant_vector([a, b], wf) == b and dominant_vector([b, a], wf) == b
-    tie = {"cell_rise": {"B=0": 20, "B=1": 20}}
-    assert dominant_vector([a, b], tie) == a and dominant_vector([b, a], tie) == b
-    with pytest.raises(nldm.TimingError):
-        dominant_vector([a], {"cell_rise": {"B=7": 1}})
-    with pytest.raises(nldm.TimingError):
-        dominant_vector([], wf)
+    per = {"B=0": {"cell_rise": 0.10, "cell_fall": 0.30, "rise_transition": 0.05, "fall_transition": 0.21},
+           "B=1": {"cell_rise": 0.12, "cell_fall": 0.25, "rise_transition": 0.07, "fall_transition": 0.20}}
+    vectors = [a, b] if order == 0 else [b, a]
+    got, why = nldm._worst_point(_FakeSweeper(per), _FakeGroup(vectors), 0.1, 0.001)
+    assert why == []
+    assert got == {"cell_rise": 0.12, "cell_fall": 0.30, "rise_transition": 0.07, "fall_transition": 0.21}
+    tabs, why = nldm._group_tables(_FakeSweeper(per), _FakeGroup(vectors), np.array([0.1, 0.2]),
+                                   np.array([0.001, 0.002]))
+    assert why == [] and {k: float(v[0, 0]) for k, v in tabs.items()} == got
+
+
+def test_refinement_probe_with_a_failed_vector_gives_no_value():
+    class Failing(_FakeSweeper):
+        def values(self, group, vector, slew, load):
+            if vector == {"B": 1}:
+                return {}, ["B=1 input rise: not settled"]
+            return super().values(group, vector, slew, load)
+    per = {"B=0": {k: 0.1 for k in nldm.TABLE_TYPES}, "B=1": {k: 0.2 for k in nldm.TABLE_TYPES}}
+    got, why = nldm._worst_point(Failing(per), _FakeGroup([{"B": 0}, {"B": 1}]), 0.1, 0.001)
+    assert got == {} and why == ["B=1 input rise: not settled"]
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -4,7 +4,7 @@ its sense; the grid refined with added points; section 9: unseen_rel, unseen_abs
 
 Fast: unseen.sensitize_all on four of the specification's cells' functions, checked against the
 vectors worked out from each function's truth table and against pohit.timing.arcs (a separate reading of the same function), and
-unseen.refined_points. Slow (ngspice): mux2i_4 characterised on a 3x3 part of the kit's grid,
+unseen.refined_cell_centres. Slow (ngspice): mux2i_4 characterised on a 3x3 part of the kit's grid,
 written, and each timing group of its pin S read back against reference runs of the deck the
 gate writes apart from the product's (pohit/reference_decks/nldm_unseen_ref.sp)."""
 import numpy as np
@@ -79,50 +79,65 @@ def test_sensitize_all_no_dependence_raises():
         unseen.sensitize_all("A & !A", ["A", "B"], "B")
 
 
-# --- refined_points -----------------------------------------------------------------------------
+# --- refined_cell_centres ------------------------------------------------------------------------
 
 K1 = [0.01, 0.03, 0.07, 0.15]
 K2 = [0.001, 0.003, 0.009, 0.02]
 # added: slew 0.05 (middle of 0.03..0.07) and 0.11 (0.07..0.15); load 0.006 (0.003..0.009). The
-# first interval of each axis is the kit's own, so "the first interval's middle" is 0.02 / 0.002.
+# first interval of each axis is the kit's own.
 W1 = [0.01, 0.03, 0.05, 0.07, 0.11, 0.15]
 W2 = [0.001, 0.003, 0.006, 0.009, 0.02]
 
 
-def test_refined_points_on_a_refined_grid():
-    got = unseen.refined_points(np.array(W1), np.array(W2), np.array(K1), np.array(K2))
-    want = [(0.04, 0.002), (0.06, 0.002), (0.09, 0.002), (0.13, 0.002), (0.02, 0.0045), (0.02, 0.0075)]
-    assert len(got) == len(want)
+def _centre(axis_1, i, axis_2, j):
+    return (0.5 * (axis_1[i] + axis_1[i + 1]), 0.5 * (axis_2[j] + axis_2[j + 1]))
+
+
+def test_refined_cell_centres_on_a_refined_grid():
+    """Every cell with an added value at one of its ends, in row-major order: the cells of the
+    rows 1-4 (slew intervals 0.03..0.05 up to 0.11..0.15) in every column, and in row 0 the two
+    columns the load split made (0.003..0.006, 0.006..0.009); only row 0's columns 0 and 3 (both
+    intervals the kit's) are left out."""
+    got = unseen.refined_cell_centres(np.array(W1), np.array(W2), np.array(K1), np.array(K2))
+    want = [_centre(W1, i, W2, j) for i in range(5) for j in range(4) if not (i == 0 and j in (0, 3))]
+    assert len(got) == len(want) == 18
     for (x, y), (wx, wy) in zip(got, want):
         assert x == pytest.approx(wx, rel=1e-12) and y == pytest.approx(wy, rel=1e-12)
-    # each point is off the written grid on its refined axis
+    # every centre is off the written grid on both axes
     for x, y in got:
-        assert min(abs(a - x) for a in W1) > 1e-6 or min(abs(a - y) for a in W2) > 1e-7
+        assert min(abs(a - x) for a in W1) > 1e-6 and min(abs(a - y) for a in W2) > 1e-7
 
 
-def test_refined_points_one_axis():
-    got = unseen.refined_points(W1, K2, K1, K2)
-    assert [x for x, _ in got] == pytest.approx([0.04, 0.06, 0.09, 0.13], rel=1e-12)
-    assert all(y == pytest.approx(0.002, rel=1e-12) for _, y in got)
-    got = unseen.refined_points(K1, W2, K1, K2)
-    assert got == [(pytest.approx(0.02, rel=1e-12), pytest.approx(0.0045, rel=1e-12)),
-                   (pytest.approx(0.02, rel=1e-12), pytest.approx(0.0075, rel=1e-12))]
+def test_refined_cell_centres_hold_every_cell_of_a_split_row_and_column():
+    """The cells a split makes across its whole row: the centre of each refined slew interval at
+    every load interval, not only at the first (the blind spot of the earlier rule, which took a
+    refined slew interval at the first load interval's middle only)."""
+    got = unseen.refined_cell_centres(W1, K2, K1, K2)
+    assert len(got) == 4 * 3
+    xs = sorted({round(x, 12) for x, _ in got})
+    assert xs == pytest.approx([0.04, 0.06, 0.09, 0.13], rel=1e-12)
+    for x in xs:
+        ys = sorted(y for gx, y in got if round(gx, 12) == x)
+        assert ys == pytest.approx([0.002, 0.006, 0.0145], rel=1e-12)
+    got = unseen.refined_cell_centres(K1, W2, K1, K2)
+    assert len(got) == 3 * 2
+    assert sorted({round(y, 12) for _, y in got}) == pytest.approx([0.0045, 0.0075], rel=1e-12)
 
 
-def test_refined_points_on_the_kit_grid_is_empty():
-    assert unseen.refined_points(K1, K2, K1, K2) == []
+def test_refined_cell_centres_on_the_kit_grid_is_empty():
+    assert unseen.refined_cell_centres(K1, K2, K1, K2) == []
     # the kit's values printed with fewer digits still count as the kit's
-    assert unseen.refined_points([float(f"{x:.7g}") for x in K1], K2, K1, K2) == []
+    assert unseen.refined_cell_centres([float(f"{x:.7g}") for x in K1], K2, K1, K2) == []
 
 
 @pytest.mark.parametrize("axis", [1, 2])
-def test_refined_points_grid_lacking_a_kit_value_raises(axis):
+def test_refined_cell_centres_grid_lacking_a_kit_value_raises(axis):
     if axis == 1:
         w1, w2 = [x for x in W1 if x != 0.07], W2
     else:
         w1, w2 = W1, [x for x in W2 if x != 0.02]
     with pytest.raises(CheckError, match="does not hold the kit's value"):
-        unseen.refined_points(w1, w2, K1, K2)
+        unseen.refined_cell_centres(w1, w2, K1, K2)
 
 
 # --- slow: mux2i_4's S groups against reference runs ----------------------------------------------
@@ -299,13 +314,15 @@ def test_a_run_showing_another_sense_fails(stand_in, tmp_path):
         unseen.compare_arc(path, MUX, "Y", "A0", net, tmp_path / "run")
 
 
-def test_kit_axes_add_the_refined_middles(stand_in, tmp_path):
+def test_kit_axes_add_the_refined_cell_centres(stand_in, tmp_path):
     path, net, calls, _ = stand_in
     k1, k2 = np.delete(I1, 3), np.delete(I2, 2)      # the written grid then holds one added value per axis
     pts = unseen.compare_arc(path, MUX, "Y", "S", net, tmp_path / "run", sense=POS, kit_axes=(k1, k2))
-    extra = unseen.refined_points(I1, I2, k1, k2)
-    assert len(extra) == 4
-    assert len(pts) == 4 * (len(unseen.POINTS) + 4)
+    extra = unseen.refined_cell_centres(I1, I2, k1, k2)
+    # every cell in the two rows and the two columns that hold an added value
+    n1, n2 = len(I1) - 1, len(I2) - 1
+    assert len(extra) == n1 * n2 - (n1 - 2) * (n2 - 2)
+    assert len(pts) == 4 * (len(unseen.POINTS) + len(extra))
     got = {(round(p.slew_s * 1e15, 6), round(p.load_F * 1e18, 6)) for p in pts}
     for x1, x2 in extra:
         assert (round(x1 * 1e-9 * 1e15, 6), round(x2 * 1e-12 * 1e18, 6)) in got

@@ -4,8 +4,9 @@ bound applies; limits.within_unseen).
 For each timing group of a written cell (a non-unate pin has a positive_unate and a negative_unate
 group), the written tables are looked up (bilinear, pohit.checks.interp) at a fixed list of
 (input slew, output load) points that lie off the table's grid in both axes, including the last
-interval of each axis, and, on a refined grid (the specification, section 5), at the middle of every
-interval that the refinement made. Each is compared with the worst, per table type, of ngspice runs
+interval of each axis, and, on a refined grid (the specification, section 5), at the centre of every
+cell of the written grid that the refinement made (a cell with an added value at one of its ends,
+refined_cell_centres). Each is compared with the worst, per table type, of ngspice runs
 under every side vector of the group's sense that the cell's function gives (this module's own
 reading of the function, apart from pohit.timing.arcs). The runs use a reference deck written apart
 from Pohit's characterisation decks (pohit/reference_decks/nldm_unseen_ref.sp: its own ramp source and
@@ -597,27 +598,30 @@ def unseen_points(index_1, index_2) -> list[tuple[float, float]]:
     return [(at(index_1, a, fa), at(index_2, b, fb)) for a, fa, b, fb in POINTS]
 
 
-def refined_points(index_1, index_2, kit_1, kit_2) -> list[tuple[float, float]]:
-    """The middle of every refined interval: an interval of the written axis whose two ends are not
-    both index values of the kit's grid. A refined slew interval is taken at the middle of the first
-    load interval, a refined load interval at the middle of the first slew interval (the light load
-    and the fast input, where the written tables' interpolation misses by most against its bound,
-    as the refinement probes of sky130_fd_sc_hd measured). [] when the written grid is the kit's.
-    CheckError when the written axis does not hold every kit value (it is then no refinement)."""
-    def refined(axis, kit_axis):
+def refined_cell_centres(index_1, index_2, kit_1, kit_2) -> list[tuple[float, float]]:
+    """The centre of every cell of the written grid that the refinement made: a cell whose slew
+    interval or load interval is not an interval of the kit's grid (one of its two ends is an added
+    value), in the grid's row-major order. This is where the refinement's splits left bilinear
+    interpolation between points the kit's grid does not have, and where, before the refinement
+    probed the cells its splits made, a written table missed the bound unseen (inv_1 A->Y cell_fall
+    at the centre of the cell 1.0753715..1.5 ns x 0.00133517..0.00356533 pF). The centre is where
+    bilinear interpolation of a table curved on both axes errs most. [] when the written grid is
+    the kit's. CheckError when the written axis does not hold every kit value (it is then no
+    refinement)."""
+    def kit_flags(axis, kit_axis):
         axis = [float(x) for x in axis]
-        for k in kit_axis:
-            if not any(abs(a - float(k)) <= 1e-6 * abs(float(k)) for a in axis):
-                raise CheckError(f"written index {axis} does not hold the kit's value {k}: not a refined kit grid")
         kit = [float(k) for k in kit_axis]
-
-        def is_kit(a):
-            return any(abs(a - k) <= 1e-6 * abs(k) for k in kit)
-        return [0.5 * (axis[k] + axis[k + 1]) for k in range(len(axis) - 1)
-                if not (is_kit(axis[k]) and is_kit(axis[k + 1]))]
-    mid1 = 0.5 * (float(index_1[0]) + float(index_1[1]))
-    mid2 = 0.5 * (float(index_2[0]) + float(index_2[1]))
-    return [(x, mid2) for x in refined(index_1, kit_1)] + [(mid1, y) for y in refined(index_2, kit_2)]
+        for k in kit:
+            if not any(abs(a - k) <= 1e-6 * abs(k) for a in axis):
+                raise CheckError(f"written index {axis} does not hold the kit's value {k}: not a refined kit grid")
+        is_kit = [any(abs(a - k) <= 1e-6 * abs(k) for k in kit) for a in axis]
+        # an interval of the kit's grid: both ends are kit values (every kit value is in the axis,
+        # so no kit value lies between them)
+        return axis, [is_kit[k] and is_kit[k + 1] for k in range(len(axis) - 1)]
+    a1, kit_i = kit_flags(index_1, kit_1)
+    a2, kit_j = kit_flags(index_2, kit_2)
+    return [(0.5 * (a1[i] + a1[i + 1]), 0.5 * (a2[j] + a2[j + 1]))
+            for i in range(len(a1) - 1) for j in range(len(a2) - 1) if not (kit_i[i] and kit_j[j])]
 
 
 @dataclass(frozen=True)
@@ -772,7 +776,7 @@ def _plan(liberty_path, cell: str, out_pin: str, related: str, sense: str | None
             raise CheckError(f"{cell} {related}->{out_pin}: {t} has another grid than cell_rise")
     pts = unseen_points(grid.index_1, grid.index_2)
     if kit_axes is not None:
-        pts += refined_points(grid.index_1, grid.index_2, *kit_axes)
+        pts += refined_cell_centres(grid.index_1, grid.index_2, *kit_axes)
     mine = [v for v, s in vectors if s == sense]
     others = [p.name for p in group.sub("pin") if p.attrs.get("direction") == "output" and p.name != out_pin]
     return _Group(cell, out_pin, related, sense, fig, tables, pts, mine, others)
@@ -794,7 +798,7 @@ def compare_arc(liberty_path, cell: str, out_pin: str, related: str, netlist, ru
                 deck_path=REF_DECK, sense: str | None = None, kit_axes=None, workers: int = 1) -> list[UnseenPoint]:
     """UnseenPoints of one timing group (related -> out_pin, of `sense` when the pin has two): its
     written tables at the fixed points (and, with kit_axes = (kit index_1, kit index_2), at the
-    middle of every refined interval) against the worst, per table type, of reference runs under
+    centre of every cell the refinement made) against the worst, per table type, of reference runs under
     every side vector of the group's sense that the function gives. The written senses of the pin
     must be the function's; each run must show its vector's sense."""
     g = _plan(liberty_path, cell, out_pin, related, sense, kit_axes)
@@ -813,7 +817,7 @@ def kit_axes_of(kit, cell: str, out_pin: str, related: str):
 def compare_cell(liberty_path, cell: str, netlist, run_dir, kit=None, deck_path=REF_DECK,
                  refined: bool = False, workers: int = 1) -> list[UnseenPoint]:
     """UnseenPoints of every timing group of `cell` in the written library (refined=True: also at
-    the middle of every refined interval against the kit's grid, which needs `kit`); the runs of
+    the centre of every cell the refinement made, against the kit's grid, which needs `kit`); the runs of
     all its groups share their ngspice processes (reference_runs)."""
     group = libread.read_cell(existing_file(liberty_path, "written Liberty"), cell)
     plans = []

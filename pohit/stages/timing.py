@@ -24,6 +24,7 @@ from .. import limits
 from ..checks import GateFailed
 from ..kit import Kit
 from ..outcome import Outcome, PartRun
+from ..timing import grid as gridmod
 from ..progress import Progress
 from ..unmet import Row
 from .timing_run import TimingRun, run_gate
@@ -102,26 +103,30 @@ def timing_report(timed) -> list:
             lines.append(f"| {c.cell.split('__')[-1]} | {a.related_pin}->{a.out_pin} {a.timing_sense} | "
                          f"{'; '.join(' '.join(f'{p}={b}' for p, b in v.items()) or '(none)' for v in a.vectors)} | "
                          f"{worst} | {'; '.join(spread) or '-'} |")
-    lines += ["", "Grid refinement (pohit/timing/grid.py): centre probes of every kit interval at the group's "
-              "dominant worst vector; an interval whose bilinear value misses half the base unseen bound is "
-              "split on the axis its edge probes name; every vector then runs at the added points. The kit "
-              "median compares only at the kit's own points.", "",
-              "| cell | group | kit grid | written grid | slew intervals split | load intervals split | probe runs | "
-              "added runs |", "|---|---|---|---|---|---|---|---|"]
+    lines += ["", f"Grid refinement (pohit/timing/grid.py), in rounds (at most {gridmod.MAX_ROUNDS}): every vector runs at "
+              "the centre of every cell of the grid not probed before (the first round: every cell of the kit's "
+              "grid; each later round: the cells the last round's splits made); a cell whose centre misses half "
+              "the base unseen bound against the bilinear value of the group's table (the worst over its vectors) "
+              "is split on the axis its edge probes name, and every vector then runs at the added points. Split: "
+              "the first round's kit intervals by their index, each later round's added index value (ns or pF) "
+              "after its round (r2:, r3:, ...). Cells not probed: cells a split of the last round allowed made, "
+              "which no round probed. The kit median compares only at the kit's own points.", "",
+              "| cell | group | kit grid | written grid | rounds | slew split | load split | cells not probed | "
+              "probe runs | added runs |", "|---|---|---|---|---|---|---|---|---|---|"]
     tot_probe = tot_added = 0
     for c in timed:
         for a in c.arcs:
             r = a.refinement
             if not r:
                 continue
-            probes = 2 * (r["centre_probes"] + r["edge_probes"])
+            probes = 2 * r["probe_vectors"] * (r["centre_probes"] + r["edge_probes"])
             tot_probe += probes
             tot_added += r.get("added_points", 0)
             lines.append(f"| {c.cell.split('__')[-1]} | {a.related_pin}->{a.out_pin} {a.timing_sense} | "
-                         f"{r['kit_size'][0]}x{r['kit_size'][1]} | {r['size'][0]}x{r['size'][1]} | "
+                         f"{r['kit_size'][0]}x{r['kit_size'][1]} | {r['size'][0]}x{r['size'][1]} | {r['rounds']} | "
                          f"{', '.join(map(str, r['split_slew'])) or '-'} | {', '.join(map(str, r['split_load'])) or '-'} | "
-                         f"{probes} | {r.get('added_points', 0)} |")
-    lines += [f"| all | | | | | | {tot_probe} | {tot_added} |", "",
+                         f"{r['unprobed_cells']} | {probes} | {r.get('added_points', 0)} |")
+    lines += [f"| all | | | | | | | | {tot_probe} | {tot_added} |", "",
               "Points run per cell (each point one transient of one input edge):", "",
               "| cell | kit grid | refinement (probes and added points) | pin capacitance and reruns | wall s |",
               "|---|---|---|---|---|"]

@@ -79,8 +79,9 @@ def unseen_gate(st: TimingRun) -> str:
     fails = unseen.judge(pts)
     res.report.extend(["## Unseen points (the specification, section 9, unseen_rel/unseen_abs)", "",
                        f"{len(pts)} comparisons: at the five fixed points off each group's written grid (both "
-                       "axes, the last interval of each and of both) and at the middle of every refined "
-                       "interval; each against the worst, per table type, of reference runs under every side "
+                       "axes, the last interval of each and of both) and at the centre of every cell of the "
+                       "written grid that the refinement made (a cell with an added index value at one of its "
+                       "ends); each against the worst, per table type, of reference runs under every side "
                        "vector of the group's sense.", "", unseen.markdown(pts), ""] + unseen_per_cell(pts))
     res.figures["unseen_worst_ratio"] = {
         cell.split("__")[-1]: round(worst_by_ratio([p for p in pts if p.cell == cell]).ratio, 4)

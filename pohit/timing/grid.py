@@ -1,23 +1,33 @@
 """Index grid refinement (the specification, section 5): the kit's index grid of a table, with
 points added where bilinear interpolation between its points misses the unseen bound.
 
-The rule, for one timing group:
+The rule, for one timing group, in rounds:
 - every kit index value is kept;
-- probe: a direct run at the middle of every interval of the grid (the centre of each cell of
-  the table, both axes at their interval's middle), for both input edges;
-- an interval whose centre misses HALF the base unseen bound (limits.unseen_bound, without any
+- probe: a direct run at the centre of every cell of the grid not probed before (both axes at
+  their interval's middle), for both input edges; the first round probes every cell of the kit's
+  grid, each later round the cells that the last round's splits made;
+- a cell whose centre misses HALF the base unseen bound (limits.unseen_bound, without any
   class's wider bound) in any of the four tables is split: the axis to split is found by two more
-  direct runs on the interval's edges, the slew axis's middle at the interval's lower load and the
+  direct runs on the cell's edges, the slew axis's middle at the cell's lower load and the
   load axis's middle at its lower slew, where bilinear interpolation reduces to linear on one axis
   only. The slew interval is split when its edge run misses half the bound, the load interval
   when its edge run does; when the centre misses but neither edge run does, the axis whose edge
   run comes nearer its bound is split (each edge's error is then under half the bound, so the
   split one's falls to about a quarter of it and the sum stays under the whole bound);
-- each split adds the interval's middle to that axis (once, however many loads or slews flagged it).
+- each split adds the interval's middle to that axis (once, however many loads or slews flagged
+  it), which makes new cells across the whole row or column; the next round probes them;
+- the rounds end when a round splits nothing, or after MAX_ROUNDS rounds (a count). When the last
+  round still split, the cells it made are not probed and the refinement record says so.
+
+So at the end every cell of the written grid has had its centre probed and met half the bound,
+unless MAX_ROUNDS was reached. Before, the refinement probed the kit's cells once and never the
+cells its splits made: the written inv_1 A->Y cell_fall missed the whole bound at the centre of
+such a cell (1.29 ns, 2.45 fF: 3.03 ps against 2.58 ps), which nothing probed.
 
 Half the bound, not the whole: interpolation in the new, halved interval still errs, by about a
-quarter of the old error for a smooth curve, and the unseen check judges the refined table
-afterwards at points off its grid, including the middle of every refined interval.
+quarter of the old error for a smooth curve, and the unseen check judges the written table
+afterwards, with its own reference deck, at points off its grid, among them the centre of every
+cell that the refinement made (pohit.checks.unseen).
 
 All functions here are pure (no runs); pohit.timing.nldm runs the points and calls them.
 """
@@ -30,6 +40,7 @@ import numpy as np
 from .. import limits
 
 REFINE_FRACTION = 0.5         # of the base unseen bound: a probe missing this splits its interval
+MAX_ROUNDS = 4                # refinement rounds of a group, at most (a count, not seconds)
 
 
 @dataclass(frozen=True)
@@ -45,14 +56,25 @@ class Probe:
         return f"{self.kind}_{self.i}_{self.j}"
 
 
-def _mid(axis, k: int) -> float:
+def mid(axis, k: int) -> float:
     return 0.5 * (float(axis[k]) + float(axis[k + 1]))
 
 
 def centre_probes(index_1, index_2) -> list:
     """The middle of every interval of the grid, both axes."""
-    return [Probe("centre", i, j, _mid(index_1, i), _mid(index_2, j))
+    return [Probe("centre", i, j, mid(index_1, i), mid(index_2, j))
             for i in range(len(index_1) - 1) for j in range(len(index_2) - 1)]
+
+
+def cell_key(index_1, index_2, i: int, j: int) -> tuple:
+    """A cell of a grid by its corners' index values (slew from, to, load from, to): the same cell
+    whatever the axes' other values."""
+    return (float(index_1[i]), float(index_1[i + 1]), float(index_2[j]), float(index_2[j + 1]))
+
+
+def new_centre_probes(index_1, index_2, probed) -> list:
+    """The centre probes of the grid's cells that are not in `probed` (cell_key values)."""
+    return [p for p in centre_probes(index_1, index_2) if cell_key(index_1, index_2, p.i, p.j) not in probed]
 
 
 def edge_probes(index_1, index_2, intervals) -> list:
@@ -60,8 +82,8 @@ def edge_probes(index_1, index_2, intervals) -> list:
     slew index_1[i]."""
     out = []
     for i, j in intervals:
-        out.append(Probe("slew_edge", i, j, _mid(index_1, i), float(index_2[j])))
-        out.append(Probe("load_edge", i, j, float(index_1[i]), _mid(index_2, j)))
+        out.append(Probe("slew_edge", i, j, mid(index_1, i), float(index_2[j])))
+        out.append(Probe("load_edge", i, j, float(index_1[i]), mid(index_2, j)))
     return out
 
 
@@ -112,7 +134,7 @@ def split_axes(centre_miss: bool, slew_edge_ratio: float, load_edge_ratio: float
 def refined_axis(axis, split_intervals) -> np.ndarray:
     """The axis with the middle of each split interval added; every value of the axis is kept."""
     axis = np.asarray(axis, dtype=float)
-    add = [_mid(axis, k) for k in sorted(set(split_intervals))]
+    add = [mid(axis, k) for k in sorted(set(split_intervals))]
     out = np.unique(np.concatenate([axis, np.asarray(add, dtype=float)]))
     if not all(np.any(np.isclose(out, a, rtol=0, atol=0)) for a in axis):
         raise ValueError("a kit index value was lost in refinement")

@@ -544,21 +544,6 @@ class _Sweeper:
         return tabs, reasons
 
 
-def dominant_vector(vectors: list, worst_from: dict) -> dict:
-    """The vector that gave the most worst entries over all table types (worst_from, as _combine
-    makes it); of equal ones the first in `vectors`."""
-    if not vectors:
-        raise TimingError("no vector to choose from")
-    score = {vector_text(v): 0 for v in vectors}
-    for counts in worst_from.values():
-        for vt, n in counts.items():
-            if vt not in score:
-                raise TimingError(f"worst entries from {vt!r}, which is not one of the vectors")
-            score[vt] += n
-    best = max(score.values())
-    return next(dict(v) for v in vectors if score[vector_text(v)] == best)
-
-
 def _combine(group, vectors, per_vector: dict, i1, i2) -> tuple[dict, dict, dict]:
     """(tables, worst_from, spread_ns) of a group from its vectors' tables."""
     tables, worst_from, spread = {}, {}, {}
@@ -575,6 +560,30 @@ def _combine(group, vectors, per_vector: dict, i1, i2) -> tuple[dict, dict, dict
         r, c = np.unravel_index(int(np.nanargmax(sp)) if np.isfinite(sp).any() else 0, sp.shape)
         spread[k] = (float(sp[r, c]), float(i1[r]), float(i2[c]))
     return tables, worst_from, spread
+
+
+def _group_tables(sw, group, i1, i2) -> tuple[dict, list]:
+    """(the group's tables on i1 x i2: the worst over its vectors, reasons a point did not complete)."""
+    per, reasons = {}, []
+    for v in group.vectors():
+        per[vector_text(v)], why = sw.tables(group, v, i1, i2)
+        reasons += why
+    if reasons:
+        return {}, reasons
+    return _combine(group, group.vectors(), per, i1, i2)[0], []
+
+
+def _worst_point(sw, group, slew: float, load: float) -> tuple[dict, list]:
+    """({table type: ns} of one point, the worst over the group's vectors as its tables take it;
+    reasons a vector's run did not complete)."""
+    per, reasons = {}, []
+    for v in group.vectors():
+        per[vector_text(v)], why = sw.values(group, v, slew, load)
+        reasons += why
+    if reasons:
+        return {}, reasons
+    return {k: float(worst_over_vectors({vt: np.array([[d[k]]]) for vt, d in per.items()})[0][0, 0])
+            for k in TABLE_TYPES}, []
 
 
 def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers: int | None = None,
@@ -619,84 +628,104 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
     sw.run([(g, v, e, pts) for g, pts in reqs for v in g.vectors() for e in ("rise", "fall")])
     kit_points = sw.points
 
-    # 2. grid refinement: centre probes at each group's dominant worst vector, edge probes where a
-    # centre misses, then every vector at the added points
+    # 2. grid refinement (pohit.timing.grid), in rounds: every vector at the centre of every cell not
+    # probed before, compared as the written table is made (the worst over the vectors), edge probes
+    # where a centre misses, then every vector at the added points; the next round probes the cells
+    # the splits made
     axes = {g.key: (kit_axes[g.key][2], kit_axes[g.key][3]) for g in groups}
     refinement = {}
     if refine:
-        plan = {}
+        probed, live = {}, []
         for g in groups:
             i1, i2 = axes[g.key]
-            per = {}
-            for v in g.vectors():
-                per[vector_text(v)], why = sw.tables(g, v, i1, i2)
-                if why:
-                    break
-            if any(np.isnan(t).any() for tabs in per.values() for t in tabs.values()) or len(per) < len(g.vectors()):
-                plan[g.key] = None                           # the sweep failed: no refinement to plan
-                continue
-            _, wf, _ = _combine(g, g.vectors(), per, i1, i2)
-            pv = dominant_vector(g.vectors(), wf)
-            plan[g.key] = (pv, per[vector_text(pv)], gridmod.centre_probes(i1, i2))
-        sw.run([(g, plan[g.key][0], e, [(p.slew, p.load) for p in plan[g.key][2]])
-                for g in groups if plan[g.key] for e in ("rise", "fall")])
-        flagged = {}
-        for g in groups:
-            if not plan[g.key]:
-                continue
-            pv, tabs, probes = plan[g.key]
-            i1, i2 = axes[g.key]
-            flagged[g.key] = []
-            for p in probes:
-                direct, why = sw.values(g, pv, p.slew, p.load)
-                if why:
-                    raise TimingError(f"{name} {g.related_pin}->{g.out_pin} {g.timing_sense}: refinement probe "
-                                      f"did not complete: {'; '.join(why)}")
-                m = gridmod.misses(tabs, i1, i2, p, direct)
-                if m:
-                    flagged[g.key].append((p, m))
-        sw.run([(g, plan[g.key][0], e, [(q.slew, q.load) for q in
-                                         gridmod.edge_probes(*axes[g.key], [(p.i, p.j) for p, _ in flagged[g.key]])])
-                for g in groups if flagged.get(g.key) for e in ("rise", "fall")])
-        for g in groups:
-            if not plan[g.key]:
-                continue
-            pv, tabs, probes = plan[g.key]
-            i1, i2 = axes[g.key]
-            split_i, split_j, notes = set(), set(), []
-            for p, m in flagged[g.key]:
-                edge_miss: dict = {}
-                for q in gridmod.edge_probes(i1, i2, [(p.i, p.j)]):
-                    direct, why = sw.values(g, pv, q.slew, q.load)
-                    if why:
-                        raise TimingError(f"{name} {g.related_pin}->{g.out_pin} {g.timing_sense}: refinement "
-                                          f"probe did not complete: {'; '.join(why)}")
-                    edge_miss[q.kind] = gridmod.worst_ratio(gridmod.errors(tabs, i1, i2, q, direct))
-                si, sj = gridmod.split_axes(True, edge_miss["slew_edge"], edge_miss["load_edge"])
-                if si:
-                    split_i.add(p.i)
-                if sj:
-                    split_j.add(p.j)
-                worst = max(m, key=lambda x: x[3] / x[4])
-                notes.append(f"interval ({p.i},{p.j}) {worst[0]} error {worst[3] * 1e3:.2f} ps > "
-                             f"{worst[4] * 1e3:.2f} ps: split {'slew' if si else ''}{' and ' if si and sj else ''}"
-                             f"{'load' if sj else ''}")
-            n1, n2 = gridmod.refined_axis(i1, split_i), gridmod.refined_axis(i2, split_j)
-            axes[g.key] = (n1, n2)
-            refinement[g.key] = {"probe_vector": vector_text(pv), "centre_probes": len(probes),
-                                 "edge_probes": 2 * len(flagged[g.key]), "flagged": notes,
-                                 "split_slew": sorted(split_i), "split_load": sorted(split_j),
-                                 "kit_size": [len(i1), len(i2)], "size": [len(n1), len(n2)]}
-        before = sw.points
-        sw.run([(g, v, e, [(x, y) for x in axes[g.key][0] for y in axes[g.key][1]])
-                for g in groups for v in g.vectors() for e in ("rise", "fall")])
+            if _group_tables(sw, g, i1, i2)[1]:
+                continue                                     # the sweep failed: no refinement to plan
+            live.append(g)
+            probed[g.key] = set()
+            refinement[g.key] = {"probe_vectors": len(g.vectors()), "centre_probes": 0, "edge_probes": 0,
+                                 "flagged": [], "split_slew": [], "split_load": [], "rounds": 0,
+                                 "unprobed_cells": 0, "kit_size": [len(i1), len(i2)], "size": [len(i1), len(i2)]}
+
+        def every_vector(gs, pts_of):
+            sw.run([(g, v, e, pts_of(g)) for g in gs for v in g.vectors() for e in ("rise", "fall")])
+
+        def direct(g, slew, load, rnd):
+            got, why = _worst_point(sw, g, slew, load)
+            if why:
+                raise TimingError(f"{name} {g.related_pin}->{g.out_pin} {g.timing_sense}: refinement probe in "
+                                  f"round {rnd} did not complete: {'; '.join(why)}")
+            return got
+
+        for rnd in range(1, gridmod.MAX_ROUNDS + 1):
+            probes = {g.key: gridmod.new_centre_probes(*axes[g.key], probed[g.key]) for g in live}
+            live = [g for g in live if probes[g.key]]
+            if not live:
+                break
+            every_vector(live, lambda g: [(p.slew, p.load) for p in probes[g.key]])
+            flagged, tabs = {}, {}
+            for g in list(live):
+                i1, i2 = axes[g.key]
+                tabs[g.key], why = _group_tables(sw, g, i1, i2)
+                if why:                  # an added point failed: step 4 marks the group failed with it
+                    refinement[g.key]["flagged"].append(f"round {rnd}: stopped, a grid point did not complete")
+                    live.remove(g)
+                    continue
+                flagged[g.key] = []
+                for p in probes[g.key]:
+                    m = gridmod.misses(tabs[g.key], i1, i2, p, direct(g, p.slew, p.load, rnd))
+                    if m:
+                        flagged[g.key].append((p, m))
+                    probed[g.key].add(gridmod.cell_key(i1, i2, p.i, p.j))
+                refinement[g.key]["centre_probes"] += len(probes[g.key])
+                refinement[g.key]["rounds"] = rnd
+            every_vector([g for g in live if flagged[g.key]],
+                         lambda g: [(q.slew, q.load) for q in
+                                    gridmod.edge_probes(*axes[g.key], [(p.i, p.j) for p, _ in flagged[g.key]])])
+            split_any = []
+            for g in live:
+                i1, i2 = axes[g.key]
+                split_i, split_j, notes = set(), set(), []
+                for p, m in flagged[g.key]:
+                    edge_miss = {q.kind: gridmod.worst_ratio(gridmod.errors(tabs[g.key], i1, i2, q,
+                                                                             direct(g, q.slew, q.load, rnd)))
+                                 for q in gridmod.edge_probes(i1, i2, [(p.i, p.j)])}
+                    si, sj = gridmod.split_axes(True, edge_miss["slew_edge"], edge_miss["load_edge"])
+                    if si:
+                        split_i.add(p.i)
+                    if sj:
+                        split_j.add(p.j)
+                    worst = max(m, key=lambda x: x[3] / x[4])
+                    notes.append(f"round {rnd} cell centre slew {p.slew:.6g} ns, load {p.load:.6g} pF: {worst[0]} "
+                                 f"error {worst[3] * 1e3:.2f} ps > {worst[4] * 1e3:.2f} ps: split "
+                                 f"{'slew' if si else ''}{' and ' if si and sj else ''}{'load' if sj else ''}")
+                n1, n2 = gridmod.refined_axis(i1, split_i), gridmod.refined_axis(i2, split_j)
+                r = refinement[g.key]
+                r["edge_probes"] += 2 * len(flagged[g.key])
+                r["flagged"] += notes
+                # the kit-grid intervals the first round split (their index on the kit's axis), then
+                # the index_1 / index_2 value each later round added
+                if rnd == 1:
+                    r["split_slew"] += sorted(split_i)
+                    r["split_load"] += sorted(split_j)
+                else:
+                    r["split_slew"] += [f"r{rnd}:{gridmod.mid(i1, k):.6g}" for k in sorted(split_i)]
+                    r["split_load"] += [f"r{rnd}:{gridmod.mid(i2, k):.6g}" for k in sorted(split_j)]
+                r["size"] = [len(n1), len(n2)]
+                axes[g.key] = (n1, n2)
+                if split_i or split_j:
+                    split_any.append(g)
+            # every vector at the added points (the next round's tables and the written ones)
+            every_vector(split_any, lambda g: [(x, y) for x in axes[g.key][0] for y in axes[g.key][1]])
+            live = split_any
+        for g in live:                                       # still split in the last round allowed
+            refinement[g.key]["unprobed_cells"] = len(gridmod.new_centre_probes(*axes[g.key], probed[g.key]))
         for g in groups:
             if g.key in refinement:
                 n1, n2 = axes[g.key]
                 k1, k2 = kit_axes[g.key][2], kit_axes[g.key][3]
                 refinement[g.key]["added_points"] = 2 * len(g.vectors()) * (len(n1) * len(n2) - len(k1) * len(k2))
         refinement_points = sw.points - kit_points
-        added_points = sw.points - before
+        added_points = sum(r["added_points"] for r in refinement.values())
     else:
         refinement_points = added_points = 0
 
