@@ -250,6 +250,7 @@ def test_slowest_point_settled_in_the_sweep(kit, inv_sweep):
 def test_short_stop_time_reruns_to_the_same_value(kit, inv_netlist, inv_sweep, tmp_path, monkeypatch):
     monkeypatch.setattr(nldm, "STOP_TAUS", 0.0)
     monkeypatch.setattr(nldm, "STOP_MARGIN_NS", 0.0)
+    monkeypatch.setattr(nldm, "STOP_HEADROOM", 1.0)
     ct = nldm.characterise_cell(kit, "inv_1", inv_netlist, tmp_path, workers=1, rows=[6], cols=[6],
                                 pins_capacitance=False)
     assert ct.failed == [] and ct.info["reruns"] >= 2
@@ -261,6 +262,7 @@ def test_short_stop_time_reruns_to_the_same_value(kit, inv_netlist, inv_sweep, t
 def test_attempts_used_up_marks_the_arc_failed(kit, inv_netlist, tmp_path, monkeypatch):
     monkeypatch.setattr(nldm, "STOP_TAUS", 0.0)
     monkeypatch.setattr(nldm, "STOP_MARGIN_NS", 0.0)
+    monkeypatch.setattr(nldm, "STOP_HEADROOM", 1.0)
     monkeypatch.setattr(nldm, "MAX_ATTEMPTS", 1)
     ct = nldm.characterise_cell(kit, "inv_1", inv_netlist, tmp_path, workers=1, rows=[6], cols=[5, 6],
                                 pins_capacitance=False)
@@ -318,3 +320,98 @@ def test_non_unate_cell_gets_a_group_of_each_sense(kit, tmp_path):
         ct.arc("A", "X")                      # two groups: the sense must be named
 
 
+
+
+# --- the run stops once settled (nldm.settle_stop) ---------------------------------------------------
+def _inv_job(kit, points, edge="rise"):
+    logic = cell_logic(kit.reference_liberty, kit.cell_name("inv_1"))
+    arc = Arc(related_pin="A", out_pin="Y", timing_sense=NEGATIVE, side_inputs={})
+    return nldm.Job(arc, edge, points, "stop"), logic
+
+
+def _run(kit, inv_netlist, job, logic, run_dir):
+    th = nldm.kit_thresholds(kit)
+    return nldm.run_job(kit, "inv_1", inv_netlist, job, th, nldm.pg_pins(kit, "inv_1"), logic.inputs,
+                        list(logic.outputs), run_dir, [])
+
+
+@pytest.mark.parametrize("in_edge, out_edge, want", [
+    ("rise", "fall", "stop when time < 1.999999998000e-09 when v(in) > 1.7999982 when v(out) < 0.035640000000000005"),
+    ("fall", "rise", "stop when time < 1.999999998000e-09 when v(in) < 1.8e-06 when v(out) > 1.76436"),
+    ("rise", "rise", "stop when time < 1.999999998000e-09 when v(in) > 1.7999982 when v(out) > 1.76436"),
+    ("fall", "fall", "stop when time < 1.999999998000e-09 when v(in) < 1.8e-06 when v(out) < 0.035640000000000005")])
+def test_settle_stop_condition_each_edge(in_edge, out_edge, want):
+    assert nldm.settle_stop(in_edge, out_edge, 1.8, 2e-9) == want
+
+
+@pytest.mark.parametrize("in_edge, out_edge, tstop", [("rise", "up", 2e-9), ("down", "fall", 2e-9),
+                                                      ("rise", "fall", 0.0), ("rise", "fall", float("nan"))])
+def test_settle_stop_refuses_bad_edges_and_stop_times(in_edge, out_edge, tstop):
+    with pytest.raises(nldm.TimingError):
+        nldm.settle_stop(in_edge, out_edge, 1.8, tstop)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_run_stopped_when_settled_gives_the_same_digits_as_one_run_to_its_stop_time(
+        kit, inv_netlist, tmp_path, monkeypatch, edge):
+    """The stop adds no time point: each delay and transition the run prints is the same, digit for
+    digit, as a run of the same point to its stop time without the condition; the stopped run ends
+    well before its stop time, settled."""
+    th = nldm.kit_thresholds(kit)
+    i1, i2 = nldm.kit_grid(kit, "inv_1", "A", "Y")
+    pts = [nldm.first_point(f"{i}_{j}", i, j, i1[i], i2[j], th) for i, j in ((0, 0), (3, 3), (6, 6), (6, 0))]
+    job, logic = _inv_job(kit, pts, edge)
+    stopped = _run(kit, inv_netlist, job, logic, tmp_path / "stopped")
+    monkeypatch.setattr(nldm, "settle_stop", lambda *a: "")
+    full = _run(kit, inv_netlist, job, logic, tmp_path / "full")
+    d, t = nldm.table_names(job.arc.output_edge(edge))
+    for p in pts:
+        (ms, rs, ns), (mf, rf, nf) = stopped[p.label], full[p.label]
+        assert rs == rf == "" and ns == nf, (p.label, rs, rf, ns, nf)
+        assert ms[d] == mf[d] and ms[t] == mf[t], (p.label, ms, mf)
+    logs = sorted((tmp_path / "stopped").rglob("*.log"))
+    assert logs and all("condition met" in q.read_text() for q in logs)
+    rail = 0.0 if job.arc.output_edge(edge) == "fall" else 1.8
+    for p in pts:
+        assert abs(stopped[p.label][0]["v_end"] - rail) <= nldm.SETTLE_FRACTION * 1.8
+
+
+def _pause_pair(kit, th):
+    """Two points: the first stops exactly at its stop time (the ramp ends there, and the output of
+    inv_1 at the kit's slowest slew and smallest load has settled before it), so its stop condition
+    is met on its last time point; the second runs after it in the same deck."""
+    i1, i2 = nldm.kit_grid(kit, "inv_1", "A", "Y")
+    a = nldm.first_point("a", 6, 0, i1[6], i2[0], th)
+    a = nldm.Point(a.label, a.i, a.j, a.slew_ns, a.load_pF, nldm.T0_NS + nldm._ramp_ns(a.slew_ns, th), a.step_ns)
+    b = nldm.first_point("b", 3, 3, i1[3], i2[3], th)
+    return [a, b]
+
+
+def test_a_point_settled_only_at_its_stop_time_does_not_stop_the_next_point(kit, inv_netlist, tmp_path):
+    """The first point's ramp ends at its stop time, so its condition (ramp ended, output settled)
+    could first hold on its last time point; the time condition keeps it from holding there, the
+    run ends at its stop time settled, and the next point runs whole."""
+    th = nldm.kit_thresholds(kit)
+    job, logic = _inv_job(kit, _pause_pair(kit, th))
+    res = _run(kit, inv_netlist, job, logic, tmp_path)
+    assert res["a"][1] == "" and res["b"][1] == "" and res["b"][2] == 1, res
+
+
+def test_without_the_time_condition_the_next_point_is_paused_at_its_start(kit, inv_netlist, tmp_path, monkeypatch):
+    """Why the stop condition holds only before the stop time: without that `when`, the first
+    point's condition holds on its last time point, which leaves the pause pending, and it stops
+    the second point's run at time 0: ngspice prints that the run was interrupted, and the second
+    point's last output value cannot be taken (an ngspice error)."""
+    from pohit import spice
+    th = nldm.kit_thresholds(kit)
+    job, logic = _inv_job(kit, _pause_pair(kit, th))
+    real = nldm.settle_stop
+    monkeypatch.setattr(nldm, "settle_stop", lambda *a: re.sub(r"^stop when time < \S+ when", "stop when", real(*a)))
+    deck = nldm.render_deck(kit, "inv_1", inv_netlist, job.arc, "rise", job.points, th, nldm.pg_pins(kit, "inv_1"),
+                            logic.inputs, list(logic.outputs))
+    assert deck.count("\nstop when v(in) > ") == 2 and "time <" not in deck
+    with pytest.raises(SpiceError, match="indexing a scalar"):
+        spice.run_deck(deck, tmp_path, name="no_time_condition", expect=["cell_fall", "fall_transition", "v_start"])
+    log = (tmp_path / "no_time_condition.log").read_text()
+    first, second = log.split("@@POINT b", 1)
+    assert "tran simulation interrupted" in second and "cell_fall" in first

@@ -28,6 +28,12 @@ the driver's current integrated over the whole ramp (0 %..100 %), divided by the
 gives rise_capacitance (rising input) and fall_capacitance (falling input); capacitance is their
 mean.
 
+Each run stops as soon as the input ramp has ended and the output is within STOP_SETTLE_SHARE of
+SETTLE_FRACTION of its end rail (settle_stop: ngspice's `stop when`); its stop time, at first
+STOP_HEADROOM times the guessed settling, only bounds a run that does not settle, and the end
+check reads the output's last value. Stopped so, the sweeps of inv_1 and fa_1 wrote the same
+tables, float for float, as runs to the stop time (the measurement at STOP_HEADROOM).
+
 Every point is checked: the output must start and end within SETTLE_FRACTION of its rails (the
 run settled and the arc switched the way its timing sense says), and the largest time step must
 be at most 1/STEP_DIVISOR_CHECK of both the input ramp and the measured output transition. A
@@ -62,8 +68,26 @@ R_STRONG_KOHM = 0.3          # drive guessed strong, for the first step (checked
 TAU_FLOOR_NS = 0.02          # added to the guessed RC so tiny loads still get a settling tail
 EDGE_FLOOR_NS = 0.02         # least output edge guessed for the first step (checked against the
                              # measured edge: a faster edge runs again with a finer step)
-STOP_TAUS = 4.0              # first stop time: ramp end + STOP_TAUS weak RC + STOP_MARGIN_NS
+STOP_TAUS = 4.0              # guessed settling: ramp end + STOP_TAUS weak RC + STOP_MARGIN_NS
 STOP_MARGIN_NS = 0.2
+STOP_HEADROOM = 4.0          # first stop time = STOP_HEADROOM x the guessed settling. A run stops
+                             # once the ramp has ended and the output has settled (settle_stop), so a
+                             # point pays for the time it takes to settle, not for its stop time; one
+                             # not settled by its stop time still runs again with twice it. Measured
+                             # 2026-12-20, characterise_cell(..., workers=4, refine=True) on the
+                             # extracted netlists, under `taskset -c 2-5`, against 6b0cf5b (runs to
+                             # the guessed settling, no stop condition): fa_1 (2622 points) reruns
+                             # 1384 -> 129, none of them now for settling, ngspice 614 s -> 340 s
+                             # summed, wall 157 s -> 88 s; inv_1 (290 points) reruns 59 -> 13,
+                             # ngspice 6.2 s -> 4.3 s; every table entry of every group and side
+                             # vector, every index and pin capacitance the same float, and the
+                             # written Liberty the same bytes.
+IN_END_FRACTION = 1e-6       # the ramp has ended when the input is within this fraction of VDD of
+                             # its end rail (the PWL's corner is a time point of every run)
+STOP_BEFORE_END = 1e-9       # the stop condition holds only before (1 - this) x the stop time
+STOP_SETTLE_SHARE = 0.99     # the run stops within this share of SETTLE_FRACTION of the end rail: a
+                             # little inside the check's bound, so that the last value, printed to
+                             # six digits, passes the check it stopped for
 STEP_DIVISOR = 20            # first step = shortest guessed edge / STEP_DIVISOR. Earlier settings (a
                              # 5 ps edge floor, STEP_DIVISOR 40) took 69 s for nor3_2's 7x7 grid on
                              # 2 workers; a 20 ps floor and 30 took 31 s, its tables within 0.16 %
@@ -298,7 +322,7 @@ def first_point(label, i, j, slew_ns, load_pF, th, cap_window=False) -> Point:
     ramp = _ramp_ns(slew_ns, th)
     tau_weak = R_WEAK_KOHM * load_pF + TAU_FLOOR_NS
     tr_strong = max(R_STRONG_KOHM * load_pF * math.log(4.0) + EDGE_FLOOR_NS, ramp / RAMP_EDGE_DIVISOR)
-    tstop = T0_NS + ramp + STOP_TAUS * tau_weak + STOP_MARGIN_NS
+    tstop = STOP_HEADROOM * (T0_NS + ramp + STOP_TAUS * tau_weak + STOP_MARGIN_NS)
     step = max(min(ramp, tr_strong) / STEP_DIVISOR, MIN_STEP_NS)
     return Point(label, i, j, slew_ns, load_pF, tstop, step, cap_window)
 
@@ -359,18 +383,39 @@ def point_block(p: Point, in_edge: str, out_edge: str, th: dict, vdd: float) -> 
              f"alterparam slew_ns={_fmt(p.slew_ns)}",
              f"alterparam load_pF={_fmt(p.load_pF)}",
              "reset",
+             settle_stop(in_edge, out_edge, vdd, tstop),
              f"tran {step:.6e} {tstop:.6e} 0 {step:.6e}",
              f"meas tran {d} trig v(in) val={_fmt(vin)} {in_edge}=1 targ v(out) val={_fmt(vout)} {out_edge}=1",
              tr,
              "meas tran v_start find v(out) at=0",
-             # just before the stop time: ngspice fails a find at the stop time itself
-             f"meas tran v_end find v(out) at={tstop * (1 - 1e-4):.6e}"]
+             # the output's last value: at the settled stop, or at the stop time when it never settled
+             "let v_last = v(out)[length(v(out))-1]",
+             'echo "v_end = $&v_last"']
     if p.cap_window:
         t0 = T0_NS * 1e-9
         t1 = (T0_NS + _ramp_ns(p.slew_ns, th)) * 1e-9
         lines.append(f"meas tran q_drv integ i(Vdrv) from={t0:.9e} to={t1:.9e}")
-    lines.append("destroy all")
+    # the stop condition, then the point's vectors. (ngspice-45 drops the condition by itself: with
+    # `delete all` left out, `status` before the next point's tran listed only that point's, run of
+    # 2026-12-20 on inv_1. It stays so that no condition can outlive its point.)
+    lines += ["delete all", "destroy all"]
     return "\n".join(lines)
+
+
+def settle_stop(in_edge: str, out_edge: str, vdd: float, tstop_s: float) -> str:
+    """ngspice's stop condition of a point (its `when`s must all hold): the input ramp has ended,
+    the output is within STOP_SETTLE_SHARE of SETTLE_FRACTION of VDD of its end rail, and the
+    time is before the stop time. The last: a condition first met on the run's last time point
+    (the stop time) leaves its pause pending, and ngspice would stop the next point's run at 0
+    with it; a run that settles only there ends at its stop time, read as before."""
+    if in_edge not in ("rise", "fall") or out_edge not in ("rise", "fall"):
+        raise TimingError(f"edges {in_edge!r} -> {out_edge!r}")
+    if not (tstop_s > 0 and math.isfinite(tstop_s)):
+        raise TimingError(f"stop time {tstop_s!r} s")
+    tin, tout = IN_END_FRACTION * vdd, STOP_SETTLE_SHARE * SETTLE_FRACTION * vdd
+    vin = f"v(in) > {_fmt(vdd - tin)}" if in_edge == "rise" else f"v(in) < {_fmt(tin)}"
+    vout = f"v(out) > {_fmt(vdd - tout)}" if out_edge == "rise" else f"v(out) < {_fmt(tout)}"
+    return f"stop when time < {tstop_s * (1 - STOP_BEFORE_END):.12e} when {vin} when {vout}"
 
 
 def render_deck(kit: Kit, cell: str, netlist: Path, arc: Arc, in_edge: str, points: list, th: dict,
@@ -460,7 +505,8 @@ def run_job(kit: Kit, cell: str, netlist: Path, job: Job, th: dict, pg: dict, in
 # the cell
 # ---------------------------------------------------------------------------------------------
 def job_cost(job) -> float:
-    """A job's expected cost: the time steps its points take (stop time / step, summed)."""
+    """A job's expected cost: its points' stop time / step, summed (a bound on the time steps they
+    take, as a run stops once settled; it orders the jobs, costliest first)."""
     return sum(p.tstop_ns / p.step_ns for p in getattr(job, "points", ()))
 
 
