@@ -249,3 +249,62 @@ def test_rejudge_other_thresholds_than_the_candidate_raises(tmp_path):
                 .replace("output_threshold_pct_fall : 50.0;", "output_threshold_pct_fall : 40.0;"))
     with pytest.raises(CheckError, match="thresholds"):
         unseen.rejudge(lib, candidate_points(), candidate=GOOD)
+
+
+# --- a one-edge run stops once settled (no ngspice, then ngspice) ----------------------------------------
+
+@pytest.mark.parametrize("sense, rises_first, rail", [("positive_unate", True, 1), ("positive_unate", False, 0),
+                                                      ("negative_unate", True, 0), ("negative_unate", False, 1)])
+def test_end_rail_by_sense_and_first_edge(sense, rises_first, rail):
+    assert unseen.end_rail(sense, rises_first) == rail
+
+
+def test_end_rail_of_no_sense_is_refused():
+    with pytest.raises(CheckError, match="timing sense"):
+        unseen.end_rail("non_unate", True)
+
+
+def test_stop_condition_text():
+    s = unseen.stop_when_settled(2.0, 1.8, 1.8, 0)
+    assert s.startswith("stop when time < 1.999999998")
+    assert "when v(in) > 1.7999982" in s and "when v(out) < 0.03564" in s
+    s = unseen.stop_when_settled(2.0, 0.0, 1.8, 1)
+    assert "when v(in) < 1.8e-06" in s and "when v(out) > 1.76436" in s
+
+
+@pytest.mark.parametrize("t_stop, rail", [(0.0, 0), (float("inf"), 1), (1.0, 2)])
+def test_stop_condition_refuses_a_bad_stop_time_or_rail(t_stop, rail):
+    with pytest.raises(CheckError):
+        unseen.stop_when_settled(t_stop, 1.8, 1.8, rail)
+
+
+@pytest.mark.slow
+def test_a_run_stopped_once_settled_gives_the_figures_of_a_run_to_its_stop_time(kit, extracted, tmp_path):
+    """Every recorded point, one input edge, with the stop condition (the sense given) and without:
+    the same figures to the last digit (ngspice's `stop when` adds no time point)."""
+    fig = unseen.library_figures(kit.reference_liberty)
+    for cell, rows in _by_cell().items():
+        plain = _requests(rows, False)
+        stopped = [unseen.RunRequest(r.related, r.out_pin, r.side, r.slew_s, r.load_F, r.open_pins, False, row["sense"])
+                   for r, row in zip(plain, rows)]
+        a = unseen.reference_runs(extracted(cell).rc_netlist, rows[0]["subckt"], plain, fig, tmp_path / f"{cell}_a",
+                                  kit=kit, workers=2)
+        b = unseen.reference_runs(extracted(cell).rc_netlist, rows[0]["subckt"], stopped, fig, tmp_path / f"{cell}_b",
+                                  kit=kit, workers=2)
+        assert a == b, cell
+        decks = sorted((tmp_path / f"{cell}_b").rglob("unseen_ref.sp"))
+        assert decks and all("stop when time <" in d.read_text() for d in decks)
+
+
+@pytest.mark.slow
+def test_a_run_given_the_wrong_sense_is_not_stopped_and_still_shows_its_own(kit, extracted, tmp_path):
+    """A stop condition at the wrong rail never holds: the run goes to its stop time and shows the
+    sense the cell has, which the gate then compares with the function's."""
+    fig = unseen.library_figures(kit.reference_liberty)
+    rows = [r for r in _by_cell()["inv_1"]][:1]
+    r = _requests(rows, False)[0]
+    wrong = unseen.RunRequest(r.related, r.out_pin, r.side, r.slew_s, r.load_F, r.open_pins, False, "positive_unate")
+    run, = unseen.reference_runs(extracted("inv_1").rc_netlist, rows[0]["subckt"], [wrong], fig, tmp_path, kit=kit)
+    assert run.sense == "negative_unate"
+    plain, = unseen.reference_runs(extracted("inv_1").rc_netlist, rows[0]["subckt"], [r], fig, tmp_path / "p", kit=kit)
+    assert run.values == pytest.approx(plain.values, rel=1e-6)

@@ -102,6 +102,10 @@ T_RISE_NS = 0.2           # the first input edge starts here
 STOP_AFTER_NS = 0.1       # a run stops this long after its last settle time
 POINTS_PER_DECK = 28      # transient runs (points) of one ngspice process, at most
 SETTLE_CHECK_POINTS = (0,)  # indices into POINTS whose runs keep the second input edge
+IN_END_FRACTION = 1e-6    # a one-edge run's stop: the input within this fraction of VDD of its end
+STOP_SETTLE_SHARE = 0.99  # ... and the output within this share of RAIL_FRACTION of its end rail (a
+                          # little inside the reader's bound, so that the last value passes it)
+STOP_BEFORE_END = 1e-9    # ... and the time before (1 - this) x the stop time
 
 
 # --- library figures ------------------------------------------------------------------------
@@ -307,6 +311,8 @@ class RunRequest:
     load_F: float
     open_pins: tuple = ()       # the cell's other outputs, left open
     second_edge: bool = True
+    sense: str = ""             # the sense the function gives: where a one-edge run's output must end
+                                # (its stop once settled there); "" runs to the stop time
 
     @property
     def wiring(self) -> tuple:
@@ -338,20 +344,43 @@ def _g(x: float) -> str:
     return f"{x:.9g}"
 
 
+def end_rail(sense: str, input_rises_first: bool) -> int:
+    """The rail (0 or 1) a one-edge run's output ends at, by the sense the function gives."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise CheckError(f"timing sense {sense!r}")
+    return int(input_rises_first) if sense == "positive_unate" else int(not input_rises_first)
+
+
+def stop_when_settled(t_stop_ns: float, v_second: float, vdd: float, rail: int) -> str:
+    """ngspice's stop condition of a one-edge run (its `when`s must all hold): the input has reached
+    v_second (within IN_END_FRACTION of VDD), the output is within STOP_SETTLE_SHARE of
+    RAIL_FRACTION of VDD of `rail`, and the time is before the stop time (a condition first met on
+    a run's last time point leaves a pause pending in ngspice, which stops the next run at 0)."""
+    if rail not in (0, 1) or not (t_stop_ns > 0 and math.isfinite(t_stop_ns)):
+        raise CheckError(f"stop condition of rail {rail!r}, stop time {t_stop_ns!r} ns")
+    tin, tout = IN_END_FRACTION * vdd, STOP_SETTLE_SHARE * RAIL_FRACTION * vdd
+    vin = f"v(in) > {_g(vdd - tin)}" if v_second > 0.5 * vdd else f"v(in) < {_g(tin)}"
+    vout = f"v(out) > {_g(vdd - tout)}" if rail == 1 else f"v(out) < {_g(tout)}"
+    return f"stop when time < {t_stop_ns * (1 - STOP_BEFORE_END):.12e}n when {vin} when {vout}"
+
+
 def point_lines(label: str, ramp_ns: float, load_pF: float, v_first: float, v_second: float, times: dict,
-                levels: tuple) -> str:
-    """The .control lines of one run of the reference deck: marker, parameters, run, measures."""
+                levels: tuple, stop: str = "") -> str:
+    """The .control lines of one run of the reference deck: marker, parameters, run, measures.
+    stop: a one-edge run's stop condition (stop_when_settled); its output's settled value is then
+    its last one (the run stops there), else the value at t_settled."""
     v_in, v_out, v_lo, v_hi = levels
+    settled = (["let v_last = v(out)[length(v(out))-1]", 'echo "v_out_between = $&v_last"'] if stop else
+               [f"meas tran v_out_between find v(out) at={_g(times['t_settled'])}n"])
     lines = [f'echo "@@POINT {label}"',
              f"alterparam ramp_ns={_g(ramp_ns)}",
              f"alterparam load_pF={_g(load_pF)}",
              f"alterparam v_first={v_first:g}",
              f"alterparam v_second={v_second:g}",
              f"alterparam t_back_ns={_g(times['t_back'])}",
-             "reset",
+             "reset"] + ([stop] if stop else []) + [
               f"tran {times['step']:.6g}n {_g(times['t_stop'])}n 0 {times['step']:.6g}n",
-              f"meas tran v_out_start find v(out) at={_g(T_RISE_NS)}n",
-              f"meas tran v_out_between find v(out) at={_g(times['t_settled'])}n",
+              f"meas tran v_out_start find v(out) at={_g(T_RISE_NS)}n"] + settled + [
               f"meas tran v_out_stop find v(out) at={_g(times['t_end'])}n",
               f"meas tran t_in_1 when v(in)={_g(v_in)} cross=1",
               f"meas tran t_in_2 when v(in)={_g(v_in)} cross=2",
@@ -361,7 +390,7 @@ def point_lines(label: str, ramp_ns: float, load_pF: float, v_first: float, v_se
               f"meas tran t_hi_1 when v(out)={_g(v_hi)} cross=1",
               f"meas tran t_lo_2 when v(out)={_g(v_lo)} cross=2",
               f"meas tran t_hi_2 when v(out)={_g(v_hi)} cross=2",
-              "destroy all"]
+              "delete all", "destroy all"]
     return "\n".join(lines)
 
 
@@ -458,7 +487,10 @@ def reference_runs(netlist, subckt: str, requests, fig: LibFigures, run_dir, kit
             ramp_ns, load_pF = ramp_load(r)
             times = run_times(ramp_ns, load_pF, r.second_edge)
             for label, first_v, second_v in ((f"r{i}_up", 0.0, vdd), (f"r{i}_down", vdd, 0.0)):
-                blocks.append(point_lines(label, ramp_ns, load_pF, first_v, second_v, times, levels))
+                stop = ""
+                if not r.second_edge and r.sense:
+                    stop = stop_when_settled(times["t_stop"], second_v, vdd, end_rail(r.sense, first_v == 0.0))
+                blocks.append(point_lines(label, ramp_ns, load_pF, first_v, second_v, times, levels, stop))
         try:
             return spice.render(
                 template, models=models, netlist=str(netlist.resolve()), dut_nodes=" ".join(nodes), subckt=subckt,
@@ -725,7 +757,8 @@ class _Group:
     def requests(self) -> list:
         n_fixed = len(POINTS)
         return [RunRequest(self.related, self.out_pin, tuple(v.items()), x1 * self.fig.time_s, x2 * self.fig.cap_F,
-                           tuple(self.others), second_edge=(k < n_fixed and k in SETTLE_CHECK_POINTS))
+                           tuple(self.others), second_edge=(k < n_fixed and k in SETTLE_CHECK_POINTS),
+                           sense=self.sense)
                 for k, (x1, x2) in enumerate(self.pts) for v in self.mine]
 
     def points(self, runs: list) -> list:
