@@ -149,14 +149,16 @@ def _reorder_ports(text: str, cell: str, ports: list) -> str:
 
 def canonical_caps(text: str) -> str:
     """The netlist with its parasitic capacitor lines in one fixed order (by their two nodes, then
-    value) and named C0, C1, ... in it. Magic writes the same capacitors in an order that changes
-    from run to run; a fixed order makes every run's netlist, and so every deck that includes it,
-    the same text (the point store, pohit.spice, keys points by it)."""
+    value), each with its two nodes in sorted order, and named C0, C1, ... in it. Magic writes the
+    same capacitors in an order that changes from run to run, and the two nodes of a capacitor in
+    an order that changes with its memory layout (sg13g2_inv_1's A-Y capacitor came out as "A Y" or
+    "Y A" with the process's environment variables, 2026-12-20); a fixed order makes every run's
+    netlist, and so every deck that includes it, the same text (the point store, pohit.spice, keys
+    points by it). A capacitor's two nodes are interchangeable, so the circuit is the same."""
     lines = text.split("\n")
     at = [i for i, l in enumerate(lines) if l[:1] in ("C", "c") and len(l.split()) >= 4]
-    caps = sorted((tuple(sorted(lines[i].split()[1:3])), lines[i].split()[3], lines[i].split()[1:3], lines[i].split()[4:])
-                  for i in at)
-    for k, (i, (_, value, nodes, rest)) in enumerate(zip(at, caps)):
+    caps = sorted((tuple(sorted(lines[i].split()[1:3])), lines[i].split()[3], lines[i].split()[4:]) for i in at)
+    for k, (i, (nodes, value, rest)) in enumerate(zip(at, caps)):
         lines[i] = " ".join([f"C{k}", *nodes, value, *rest])
     return "\n".join(lines)
 

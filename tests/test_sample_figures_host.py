@@ -211,3 +211,21 @@ def test_a_garbled_picture_is_a_difference(tmp_path):
     bad.write_bytes(a.read_bytes()[:40])
     d = sf.picture_diff(bad, a)
     assert d is not None and "cannot be read" in d, d
+
+
+# --- the bounds against the measured moves --------------------------------------------------------------
+def test_the_bounds_stand_far_from_the_measured_moves_and_far_below_a_real_one():
+    """tests/cases/blas_kernel_moves.json: the fixed sample replayed from its own point store under
+    five OpenBLAS kernels and compared float by float with the committed sample. SAMPLE_RTOL is at
+    least a thousand times the largest move measured, and a thousand times below a quarter of a
+    coarse bisection step on the least Qcrit of the sample; RESIDUAL_ATOL likewise."""
+    m = json.loads((ROOT / "tests" / "cases" / "blas_kernel_moves.json").read_text())
+    assert {"SkylakeX", "Haswell", "Sandybridge"} <= set(m["kernels"]["run"])
+    assert m["overall_largest_relative_move"] > 0
+    assert sf.SAMPLE_RTOL >= 1000 * m["overall_largest_relative_move"]
+    for key, atol in sf.RESIDUAL_ATOL.items():
+        assert atol >= 1000 * m["residuals_largest_absolute"][key]["value"]
+    from pohit.set import bisect
+    least_qcrit = min(s["qcrit_fC"] for c in S.set_cells
+                      for s in json.loads((COMMITTED / f"sky130_fd_sc_hd__{c}.set.json").read_text())["states"])
+    assert 1000 * sf.SAMPLE_RTOL <= 0.25 * bisect.COARSE_RES_FC / least_qcrit

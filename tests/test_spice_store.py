@@ -130,3 +130,18 @@ def test_canonical_caps_gives_one_text_for_any_order():
     want = sorted((tuple(sorted(c.split()[1:3])), c.split()[3]) for c in caps)
     assert got == want
     assert [l.split()[0] for l in a.splitlines() if l.startswith("C")] == ["C0", "C1", "C2", "C3"]
+
+
+def test_canonical_caps_gives_one_text_for_either_node_order():
+    """Magic may write a capacitor's two nodes either way round (sg13g2_inv_1's A-Y capacitor did,
+    with the process's environment): the netlist text is the same."""
+    head = ".subckt c A Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    caps = ["C0 Y A 0.05f", "C1 VGND VPWR 0.03401f", "C2 A VPWR 0.04571f"]
+    swapped = [" ".join([c.split()[0], c.split()[2], c.split()[1], c.split()[3]]) for c in caps]
+    a = canonical_caps(head + "\n".join(caps) + "\n.ends\n")
+    b = canonical_caps(head + "\n".join(swapped) + "\n.ends\n")
+    assert a == b
+    for line in a.splitlines():
+        if line.startswith("C"):
+            n1, n2 = line.split()[1:3]
+            assert n1 <= n2, line

@@ -75,12 +75,14 @@ from . import CheckError
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
 # A full-precision figure must agree within this share of its size (see the module's text). The
-# largest relative move measured between OpenBLAS's kernels on the committed sample's SET figures
-# is 1.4e-12 (tests/cases/blas_kernel_moves.json); a bisection step moves a Qcrit by 4e-3 of it.
+# largest relative move measured on the fixed sample's SET figures, between OpenBLAS's kernels
+# SkylakeX, Haswell, Sandybridge, Nehalem and Katmai and against the committed sample, is 1.75e-13
+# (a baseline fit's coefficient; tests/cases/blas_kernel_moves.json, which names its run); a
+# bisection step moves a Qcrit by 4e-3 of it.
 SAMPLE_RTOL = 1e-9
 # Figures that are rounding residuals by nature, compared within an absolute bound instead: both
 # are dimensionless relative differences whose own checks allow 1e-9 (integral_identity_tolerance)
-# and 1e-6 (quadrature_rel_tol); the largest seen in the committed sample is 2.5e-15.
+# and 1e-6 (quadrature_rel_tol); they moved by 2.2e-16 at most in that measurement.
 RESIDUAL_ATOL = {"integral_identity_residual": 1e-12, "intervals_rel_difference": 1e-12}
 
 _NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?(?![\w.])")
