@@ -9,9 +9,9 @@ line, a measure line whose value does not parse, an expected measure that is mis
 measure that failed where the caller did not allow it.
 
 The point store (use_store): while a job runs, every ngspice process that ends with exit 0 is
-kept in the store, keyed by its deck's text (with the .spiceinit and the contents of the files
-the deck includes), and a deck whose key is there is not run again: its kept output is parsed
-as if ngspice had just printed it. A rerun of an interrupted job thus recomputes no finished
+kept in the store, keyed by its deck's text with each included file named by its contents, not
+its path (keyed_text), the .spiceinit and ngspice's path and version, and a deck whose key is
+there is not run again: its kept output is parsed as if ngspice had just printed it. A rerun of an interrupted job thus recomputes no finished
 point. counts() says how many processes a job ran and how many it reused.
 
 Interrupts: abort() stops every running ngspice process (each runs in a session of its own, so a
@@ -127,23 +127,29 @@ class Interrupted(KeyboardInterrupt):
 _ABORT = threading.Event()
 _RUNNING: set = set()
 _LOCK = threading.RLock()
-_STATE = {"store": None, "run": 0, "reused": 0}
+_STATE = {"store": None, "seeds": (), "run": 0, "reused": 0}
 _DIGESTS: dict = {}
 _INCLUDE = re.compile(r"""^[ \t]*(?:\.(?:include|inc|lib)|pre_osdi|osdi)[ \t]+(?:"([^"]+)"|'([^']+)'|(\S+))""",
                       re.I | re.M)
-STORE_FORMAT = "pohit point store 1"
+STORE_FORMAT = "pohit point store 2"   # 2: included files named by their contents, not their paths
 
 
-def use_store(folder: Path | None) -> None:
+def use_store(folder: Path | None, seeds=()) -> None:
     """A job starts: keep and reuse finished ngspice points in `folder`, counts from 0, an earlier
-    abort() forgotten. None: the job has ended, no store (counts and an abort stand)."""
+    abort() forgotten. seeds: other stores, read only, that a deck missing from `folder` is looked
+    up in next (an entry found there is copied into `folder` and counted as reused). None: the job
+    has ended, no store (counts and an abort stand)."""
     if folder is None:
         with _LOCK:
-            _STATE["store"] = None
+            _STATE.update(store=None, seeds=())
         return
     Path(folder).mkdir(parents=True, exist_ok=True)
+    seeds = tuple(Path(s) for s in seeds)
+    for s in seeds:
+        if not s.is_dir():
+            raise SpiceError(f"point store to read from {s} is not a folder")
     with _LOCK:
-        _STATE.update(store=Path(folder), run=0, reused=0)
+        _STATE.update(store=Path(folder), seeds=seeds, run=0, reused=0)
         _ABORT.clear()
 
 
@@ -199,18 +205,27 @@ def ngspice_version() -> str:
     return _VERSION[0]
 
 
-def deck_key(deck: str, run_dir: Path) -> str:
-    """The store's key of a deck: its text, the .spiceinit, the ngspice that runs it (its path and
-    version), and the contents of every file it includes (.include, .inc, .lib) or loads as a
-    compiled model (pre_osdi, osdi; a relative path is read from run_dir, as ngspice would)."""
-    h = hashlib.sha256()
-    for part in (STORE_FORMAT, SPICEINIT, ngspice_version(), deck):
-        h.update(part.encode())
-        h.update(b"\0")
-    for m in _INCLUDE.finditer(deck):
+def keyed_text(deck: str, run_dir: Path) -> str:
+    """The deck's text as the store keys it: each file it includes (.include, .inc, .lib) or loads
+    as a compiled model (pre_osdi, osdi; a relative path is read from run_dir, as ngspice would)
+    named by the SHA-256 of its contents instead of its path. Two decks that differ only in where
+    the same files lie are the same circuit and give the same output, so they share a key: a run
+    folder or an extraction elsewhere (a test's temporary folder, a copy of the project) still
+    finds a point that ran before."""
+    def named(m):
         name = next(g for g in m.groups() if g)
         p = Path(name) if os.path.isabs(name) else Path(run_dir) / name
-        h.update(f"{name}\0{_file_digest(p)}\0".encode())
+        return m.group(0).replace(name, f"<sha256 {_file_digest(p)}>")
+    return _INCLUDE.sub(named, deck)
+
+
+def deck_key(deck: str, run_dir: Path) -> str:
+    """The store's key of a deck: its text with every included file named by its contents
+    (keyed_text), the .spiceinit, and the ngspice that runs it (its path and version)."""
+    h = hashlib.sha256()
+    for part in (STORE_FORMAT, SPICEINIT, ngspice_version(), keyed_text(deck, run_dir)):
+        h.update(part.encode())
+        h.update(b"\0")
     return h.hexdigest()
 
 
@@ -218,11 +233,26 @@ def _stored(key: str) -> Path:
     return _STATE["store"] / key[:2] / f"{key}.json"
 
 
-def _keep(key: str, name: str, deck: str, elapsed: float, out: str) -> None:
+def _seeded(key: str) -> Path | None:
+    """The entry of `key` in the first seed store that holds it, copied into the store (whole or
+    not at all); None when no seed holds it."""
+    for s in _STATE["seeds"]:
+        src = s / key[:2] / f"{key}.json"
+        if src.is_file():
+            dst = _stored(key)
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            tmp = dst.with_name(f"{dst.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+            shutil.copyfile(src, tmp)
+            os.replace(tmp, dst)
+            return dst
+    return None
+
+
+def _keep(key: str, name: str, deck: str, keyed: str, elapsed: float, out: str) -> None:
     p = _stored(key)
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_name(f"{p.name}.{os.getpid()}.{threading.get_ident()}.tmp")
-    tmp.write_text(json.dumps({"name": name, "deck": deck, "elapsed_s": elapsed, "stdout": out}))
+    tmp.write_text(json.dumps({"name": name, "deck": deck, "keyed": keyed, "elapsed_s": elapsed, "stdout": out}))
     os.replace(tmp, p)          # whole or not at all: an interrupt never leaves half an entry
 
 
@@ -256,6 +286,8 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
     sp.write_text(deck)
     key = deck_key(deck, run_dir) if _STATE["store"] is not None else None
     kept = _stored(key) if key else None
+    if kept is not None and not kept.is_file():
+        kept = _seeded(key) or kept
     reused = kept is not None and kept.is_file()
     if reused:
         try:
@@ -263,7 +295,7 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
             out, elapsed, rc = entry["stdout"], float(entry["elapsed_s"]), 0
         except (ValueError, KeyError, TypeError) as e:
             raise SpiceError(f"point store entry {kept} of deck {sp} is unreadable: {e}") from None
-        if entry.get("deck") != deck:
+        if entry.get("keyed") != keyed_text(deck, run_dir):
             raise SpiceError(f"point store entry {kept} holds another deck than {sp} under the same key")
         (run_dir / f"{name}.log").write_text(out)
         (run_dir / f"{name}{REUSED_SUFFIX}").write_text(f"{key} {_transients(out)}\n")
@@ -282,7 +314,7 @@ def run_deck(deck: str, run_dir: Path, name: str = "deck", expect=(), allow_fail
         with _LOCK:
             _STATE["run"] += 1
         if key and rc == 0:
-            _keep(key, name, deck, elapsed, out)
+            _keep(key, name, deck, keyed_text(deck, run_dir), elapsed, out)
     if rc != 0:
         tail = "\n".join(out.strip().splitlines()[-8:])
         raise SpiceError(f"ngspice exited {rc} on {sp}:\n{tail}")

@@ -7,6 +7,21 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
 FIXTURES = REPO / "tests" / "fixtures"
+SEED_POINTS_VARIABLE = "POHIT_TEST_SEED_POINTS"
+
+
+def seed_points() -> list:
+    """The point stores the tests that run whole stages read from (pohit.spice.use_store's seeds):
+    the folders POHIT_TEST_SEED_POINTS names (os.pathsep between them). .ci/run names the fixed
+    sample's store there, which it made just before the tests: a deck the sample ran with the same
+    text and included contents is answered with what ngspice printed for it there (the store's key,
+    pohit.spice.deck_key); any other deck runs. Unset: none, and every deck runs. A named folder
+    that is missing fails the test, never a silent run without it."""
+    got = [Path(s) for s in os.environ.get(SEED_POINTS_VARIABLE, "").split(os.pathsep) if s]
+    missing = [str(s) for s in got if not s.is_dir()]
+    if missing:
+        pytest.fail(f"{SEED_POINTS_VARIABLE} names point stores that are not folders: {missing}")
+    return got
 
 
 @pytest.fixture(scope="session")

@@ -127,10 +127,11 @@ def apply_patch(copy: Path, patch: Path) -> str:
     return r.stdout
 
 
-def run_workload(copy: Path, workload: str, run_dir: Path) -> dict:
+def run_workload(copy: Path, workload: str, run_dir: Path, store: Path | None = None) -> dict:
     env = dict(os.environ, PYTHONPATH=str(copy))
-    r = subprocess.run([sys.executable, str(copy / "tests" / "fault_workloads" / f"workload_{workload}.py"), str(run_dir)],
-                       cwd=copy, env=env, capture_output=True, text=True)
+    argv = [sys.executable, str(copy / "tests" / "fault_workloads" / f"workload_{workload}.py"), str(run_dir)]
+    r = subprocess.run(argv + ([str(store)] if store is not None else []), cwd=copy, env=env, capture_output=True,
+                       text=True)
     # a workload that does not finish is never a catch: the fault must show as a value
     assert r.returncode == 0, f"workload {workload} crashed in {copy}:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"
     lines = [ln for ln in r.stdout.splitlines() if ln.startswith("@@RESULT ")]
@@ -140,21 +141,34 @@ def run_workload(copy: Path, workload: str, run_dir: Path) -> dict:
     return res
 
 
+def touches_the_store(patch: Path) -> bool:
+    """Does a patch change the point store's own code (pohit/spice.py)? Its workload then runs
+    without the shared store."""
+    return touches_the_store_text(patch.read_text())
+
+
 @pytest.fixture(scope="module")
 def outcome(tmp_path_factory):
     """outcome(fault or None, workload) -> the workload's values on a copy with that fault
-    planted (None: the control); each runs once per module."""
-    cache = {}
+    planted (None: the control); each runs once per module. The runs of one workload share a point
+    store (tests/fault_workloads/common.py): a deck the fault leaves as it was is answered with what
+    ngspice printed for it in an earlier run of that workload, a deck it changes (or one that
+    includes a file it changes) runs; a fault in the store's own code runs without it."""
+    cache, stores = {}, {}
 
     def get(fault, workload):
         key = (fault, workload)
         if key not in cache:
             root = tmp_path_factory.mktemp(f"fault_{(fault or 'control').replace('.', '_')}_{workload}")
             copy = make_copy(root / "copy")
-            if fault is not None:
-                apply_patch(copy, FAULTS / ALL_PATCHES[fault])
+            patch = FAULTS / ALL_PATCHES[fault] if fault is not None else None
+            if patch is not None:
+                apply_patch(copy, patch)
+            if workload not in stores:
+                stores[workload] = tmp_path_factory.mktemp(f"fault_points_{workload}")
+            store = None if patch is not None and touches_the_store(patch) else stores[workload]
             t = time.monotonic()
-            res = run_workload(copy, workload, root / "run")
+            res = run_workload(copy, workload, root / "run", store)
             res["elapsed_s"] = time.monotonic() - t
             print(f"\n[{fault or 'control'} {workload}] {res['elapsed_s']:.1f} s")
             cache[key] = res
@@ -543,3 +557,35 @@ def test_4_1_clock_period_in_ns_is_caught(outcome):
         assert s["passed"] is False and s["reason"].startswith("missed"), (key, s["text"])
     c = res["cell_check"]
     assert c["passed"] is False and c["model_ser_per_s"] / c["direct_ser_per_s"] == pytest.approx(1e-3, rel=0.05)
+
+
+# --- the workloads' shared point store ---------------------------------------------------------------
+def test_touches_the_store():
+    assert touches_the_store_text("--- a/pohit/spice.py\n+++ b/pohit/spice.py\n@@\n")
+    assert not touches_the_store_text("--- a/pohit/liberty/text.py\n+++ b/pohit/liberty/text.py\n@@\n")
+    assert not any(touches_the_store(FAULTS / p) for p in ALL_PATCHES.values())
+
+
+def touches_the_store_text(text: str) -> bool:
+    return "pohit/spice.py" in re.findall(r"^\+\+\+ b/(\S+)", text, re.M)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("fault, workload, reruns", [
+    ("7.4", "timing", False),        # the Liberty writer only: every deck answered from the store
+    ("7.6", "path", False),
+    ("4.1", "ser", False),           # the clock period enters the written SER only
+    ("7.1", "set", True),            # the strike deck template: its decks run again
+    ("7.3", "timing", True),         # the extracted netlist every deck includes
+])
+def test_a_fault_reruns_only_the_decks_it_changes(outcome, fault, workload, reruns):
+    """The control ran first in the shared store; a fault that leaves every deck as it was runs no
+    ngspice process, one that changes a deck or an included file runs it again (its value comes
+    from ngspice, not from the control's store)."""
+    ctl, res = outcome(None, workload), outcome(fault, workload)
+    assert ctl["ngspice"]["run"] + ctl["ngspice"]["reused"] > 0
+    if reruns:
+        assert res["ngspice"]["run"] > 0, res["ngspice"]
+    else:
+        assert res["ngspice"] == {"run": 0, "reused": ctl["ngspice"]["run"] + ctl["ngspice"]["reused"]}, \
+            (res["ngspice"], ctl["ngspice"])

@@ -20,7 +20,9 @@ kit's grid is no cheaper way: the kit median gate refuses a written index withou
 and the unseen points need six load values. The second run is made in the first's run folder
 with its point store (pohit.spice.use_store), as a resumed job is: a deck it runs again is answered
 from there. What each run wrote there (its candidate library, its plain-netlist library) is read
-as soon as it ends.
+as soon as it ends. The store also reads from the stores tests/conftest.py's seed_points names (in
+CI the fixed sample's, which runs these cells' decks too): a deck found there is answered with what
+ngspice printed for it there, any other runs.
 """
 import io
 import re
@@ -29,6 +31,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from conftest import seed_points
 from pohit import flow, limits, libread, spice
 from pohit.checks import kit_tables
 from pohit.known_misses import TIMING_KNOWN_MISSES
@@ -65,7 +68,7 @@ def runs(tmp_path_factory, kit, extracted):
     out = {}
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(nldm, "characterise_cell", sweep)
-        spice.use_store(root / "points")
+        spice.use_store(root / "points", seeds=seed_points())
         try:
             for name, known in lists.items():
                 res, stream = flow.Outcome(), io.StringIO()

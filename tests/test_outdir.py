@@ -148,7 +148,7 @@ def test_preflight_refuses_a_file_for_out(tmp_path):
 
 def test_preflight_refuses_a_partial_folder_that_is_not_pohits(tmp_path):
     out = tmp_path / "out"
-    _write(tmp_path, "out.partial/thing", "someone's")
+    _write(tmp_path, "out.partial/thing", "not Pohit's")
     with pytest.raises(Refused, match="not Pohit's"):
         outdir.preflight(out, CORNER)
 

@@ -68,7 +68,7 @@ def test_a_garbled_entry_fails(tmp_path, store, garble):
     spice.run_deck(deck, tmp_path / "w0", "a", expect=["vout"])
     (entry,) = store.rglob("*.json")
     e = json.loads(entry.read_text())
-    entry.write_text(json.dumps({**e, "deck": "* another deck\n"}) if garble == "other deck" else garble)
+    entry.write_text(json.dumps({**e, "keyed": "* another deck\n"}) if garble == "other deck" else garble)
     with pytest.raises(spice.SpiceError, match="point store entry"):
         spice.run_deck(deck, tmp_path / "w1", "a", expect=["vout"])
 
@@ -145,3 +145,64 @@ def test_canonical_caps_gives_one_text_for_either_node_order():
         if line.startswith("C"):
             n1, n2 = line.split()[1:3]
             assert n1 <= n2, line
+
+
+def test_the_same_circuit_with_its_files_elsewhere_is_the_same_point(tmp_path, store):
+    """Decks that differ only in where their included files lie (a test's temporary folder, a copy
+    of the project) share a key: the same contents give the same output. Another content does not."""
+    a, b = tmp_path / "x" / "inc.sp", tmp_path / "y" / "other_name.sp"
+    for f in (a, b):
+        f.parent.mkdir()
+        f.write_text("* included\n")
+    assert spice.deck_key(_deck(a), tmp_path) == spice.deck_key(_deck(b), tmp_path)
+    spice.run_deck(_deck(a), tmp_path / "w0", "a", expect=["vout"])
+    got = spice.run_deck(_deck(b), tmp_path / "w1", "a", expect=["vout"])
+    assert got.extra["reused"] and spice.counts() == {"run": 1, "reused": 1}
+    b.write_text("* included, another content\n")
+    assert spice.deck_key(_deck(a), tmp_path) != spice.deck_key(_deck(b), tmp_path)
+    assert not spice.run_deck(_deck(b), tmp_path / "w2", "a", expect=["vout"]).extra["reused"]
+
+
+def test_a_missing_included_file_is_keyed_as_missing_not_by_its_path(tmp_path):
+    k1 = spice.deck_key(_deck(tmp_path / "gone_1.sp"), tmp_path)
+    k2 = spice.deck_key(_deck(tmp_path / "gone_2.sp"), tmp_path)
+    assert k1 == k2 and "<sha256 missing>" in spice.keyed_text(_deck(tmp_path / "gone_1.sp"), tmp_path)
+
+
+def test_a_seed_store_answers_a_deck_the_store_lacks_and_is_never_written(tmp_path):
+    inc = tmp_path / "inc.sp"
+    inc.write_text("* included\n")
+    spice.use_store(tmp_path / "seed")
+    try:
+        spice.run_deck(_deck(inc), tmp_path / "w0", "a", expect=["vout"])
+        seed_files = sorted(p.name for p in (tmp_path / "seed").rglob("*.json"))
+        spice.use_store(tmp_path / "points", seeds=[tmp_path / "seed"])
+        got = spice.run_deck(_deck(inc), tmp_path / "w1", "a", expect=["vout"])
+        assert got.extra["reused"] and spice.counts() == {"run": 0, "reused": 1}
+        assert sorted(p.name for p in (tmp_path / "points").rglob("*.json")) == seed_files      # copied in
+        other = spice.run_deck(_deck(inc, "2.5"), tmp_path / "w1", "b", expect=["vout"])       # not in the seed
+        assert not other.extra["reused"] and spice.counts() == {"run": 1, "reused": 1}
+        assert sorted(p.name for p in (tmp_path / "seed").rglob("*.json")) == seed_files        # never written
+    finally:
+        spice.use_store(None)
+
+
+def test_a_seed_that_is_no_folder_is_refused(tmp_path):
+    with pytest.raises(spice.SpiceError, match="not a folder"):
+        spice.use_store(tmp_path / "points", seeds=[tmp_path / "nowhere"])
+    spice.use_store(None)
+
+
+def test_a_garbled_seed_entry_fails_not_passes(tmp_path):
+    inc = tmp_path / "inc.sp"
+    inc.write_text("* included\n")
+    spice.use_store(tmp_path / "seed")
+    try:
+        spice.run_deck(_deck(inc), tmp_path / "w0", "a", expect=["vout"])
+        (entry,) = (tmp_path / "seed").rglob("*.json")
+        entry.write_text("not json")
+        spice.use_store(tmp_path / "points", seeds=[tmp_path / "seed"])
+        with pytest.raises(spice.SpiceError, match="point store entry"):
+            spice.run_deck(_deck(inc), tmp_path / "w1", "a", expect=["vout"])
+    finally:
+        spice.use_store(None)

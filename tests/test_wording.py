@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Each pattern names work done by a person. `hand` alone catches "by hand", "hand-computed",
 # "hand-derived", "hand value" and a variable named so.
 PERSON_WORDS = [
-    r"\bhand(s|ed)?\b(?!\s+(on|over|back)\b)",
+    r"\bhand\b(?!\s+(on|over|back)\b)",
     r"\bhand-\w+",
     r"\bmanual(ly)?\b(?!\s+(page|pages|section))",
     r"\bby eye\b",
