@@ -109,6 +109,10 @@ def main(argv=None) -> int:
                    help="comma-separated, or none (default: the kit's part of the main job; "
                         + "; ".join(f"{p.kit}: {','.join(p.timing_cells) or 'none'}" for p in MAIN_JOB) + ")")
     r.add_argument("--workers", default=2, type=int, help="ngspice processes at once (one thread each)")
+    r.add_argument("--seed-points", default=[], action="append", type=Path, metavar="FOLDER",
+                   help="another run's point store (its runs/points folder), read only: a deck that ran there "
+                        "with the same text and included contents is answered with what ngspice printed for it "
+                        "(pohit.spice; may be given more than once)")
     from .extract import NETLIST_FORMS, PRODUCT_FORM
     r.add_argument("--netlist-form", default=None, choices=NETLIST_FORMS,
                    help=f"the extracted simulation netlist: capacitance only (c), with the stress distances sa and "
@@ -177,7 +181,7 @@ def _run(a, cmd: str) -> int:
         except (ValueError, OSError):
             return None
     try:
-        res = run(a.parts, a.out, a.workers, command=cmd, sample=a.fixed)
+        res = run(a.parts, a.out, a.workers, command=cmd, sample=a.fixed, seeds=a.seed_points)
     except KeyboardInterrupt:
         part = partial()
         kept = f"the unfinished run is kept in {part} and the same command resumes it" if part else \

@@ -56,7 +56,7 @@ __all__ = ["run", "run_part", "run_timing", "JobPart", "MAIN_JOB", "DEFAULT_SET_
 
 
 def run(parts=MAIN_JOB, out: Path = Path("out"), workers: int = 2, command: str = "",
-        progress: Progress | None = None, sample=None) -> JobOutcome:
+        progress: Progress | None = None, sample=None, seeds=()) -> JobOutcome:
     """The main job, or any job of parts (JobPart: kit, corner, cells), into `out`. The preflight
     (pohit.preflight.check_job) refuses a job that cannot run (Refused) before anything is deleted
     or run. The run is made in <out>.partial, beside `out`, with its ngspice points kept in the
@@ -72,15 +72,23 @@ def run(parts=MAIN_JOB, out: Path = Path("out"), workers: int = 2, command: str 
 
     sample: a fixed sample (pohit.ci_sample.FixedSample) this run is of; each part's figures are
     then compared with the committed full run's (pohit.checks.sample_figures, the specification,
-    section 6.1), a check like the others."""
+    section 6.1), a check like the others.
+
+    seeds: other runs' point stores, read only (pohit.spice.use_store): a deck that ran there with
+    the same text and included contents is answered from there and counted as reused; the
+    preflight refuses one that is not a folder."""
     from . import outdir, preflight, spice
 
     plans = preflight.check_job(parts, out, workers)
+    seeds = [Path(s) for s in seeds]
+    for s in seeds:
+        if not s.is_dir():
+            raise preflight.Refused(f"--seed-points {s}: no such folder (another run's runs/points)")
     out = plans[0].out
     progress = progress if progress is not None else Progress()
     held = outdir.begin(out, command)
     part, resumed = held.path, held.resumed
-    spice.use_store(part / outdir.POINTS)
+    spice.use_store(part / outdir.POINTS, seeds=seeds)
     job = JobOutcome(partial=part)
     facts = dict(command=command, commit=checkout_commit(),
                  date=datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"), workers=workers)

@@ -77,6 +77,8 @@ REFUSALS = {
                                                      "SET of nand2_1: no separately written reference deck"),
     "ihp-sg13g2 timing, not built yet": (["--kit", "ihp-sg13g2", "--timing-cells", "inv_1"],
                                          "timing of sg13g2_stdcell (ihp-sg13g2) is not built yet"),
+    "a seed store that is no folder": (["--set-cells", "inv_1", "--timing-cells", "none", "--seed-points",
+                                        "/tmp/pohit-no-such-seed/points"], "--seed-points /tmp/pohit-no-such-seed/points: no such folder"),
 }
 
 

@@ -12,6 +12,9 @@ byte as it was. Run again, it reuses every kept point, SET's and the sweeps' ali
 (its processes run plus points reused equal the uninterrupted job's points), and writes a
 Liberty and a .set.json byte-identical to the uninterrupted job's.
 
+The uninterrupted job reads the point stores tests/conftest.py's seed_points names (in CI the
+fixed sample's); the interrupted one reads none.
+
 The venv takes numpy, scipy and matplotlib from this test's own environment (a .pth line), so no
 package registry is asked; the product's files come from the wheel alone.
 """
@@ -26,6 +29,8 @@ import time
 from pathlib import Path
 
 import pytest
+
+from conftest import seed_points
 
 REPO = Path(__file__).resolve().parents[1]
 CORNER = Path("sky130_fd_sc_hd") / "tt_025C_1v80"
@@ -79,10 +84,14 @@ def installed(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def job_a(installed, tmp_path_factory):
-    """The small job, uninterrupted, by the installed command, from outside the checkout."""
+    """The small job, uninterrupted, by the installed command, from outside the checkout. It reads
+    the point stores tests/conftest.py's seed_points names (`--seed-points`; in CI the fixed
+    sample's, which times the same three cells): a deck found there is answered from it and counted
+    as reused, every other runs. The interrupted job below reads none: it must run ngspice."""
     root = tmp_path_factory.mktemp("job_a")
-    r = subprocess.run([str(installed), "run", "--out", str(root / "out"), *JOB], cwd=root, capture_output=True,
-                       text=True, env=_env())
+    seeds = [x for s in seed_points() for x in ("--seed-points", str(s))]
+    r = subprocess.run([str(installed), "run", "--out", str(root / "out"), *JOB, *seeds], cwd=root,
+                       capture_output=True, text=True, env=_env())
     return root / "out", r
 
 
@@ -130,7 +139,8 @@ def test_progress_is_one_line_per_finished_stage_and_cell(job_a):
         assert g in whats
     assert whats[-1] == "written"
     points = sum(int(PROGRESS.match(l).group("n")) for l in lines)
-    assert points == _facts(out)["ngspice_points_run"] > 100
+    facts = _facts(out)
+    assert points == facts["ngspice_points_run"] + facts["ngspice_points_reused"] > 100
 
 
 def test_interrupt_then_resume_reruns_no_finished_point(installed, job_a, tmp_path):
@@ -175,9 +185,11 @@ def test_interrupt_then_resume_reruns_no_finished_point(installed, job_a, tmp_pa
     assert set(reused.values()) == kept and len(reused) == len(kept)
     for stage in ("set", "timing"):                      # SET's points and the sweeps' were both reused
         assert any(q.is_relative_to(out / "runs" / stage) for q in reused), stage
-    assert facts["ngspice_points_run"] + facts["ngspice_points_reused"] == facts_a["ngspice_points_run"]
+    # the job's decks: the uninterrupted job ran them or read them from a seed store (job_a)
+    decks_a = facts_a["ngspice_points_run"] + facts_a["ngspice_points_reused"]
+    assert facts["ngspice_points_run"] + facts["ngspice_points_reused"] == decks_a
     assert len(list((out / "runs").rglob("*.ngspice_s"))) == facts["ngspice_points_run"]
-    assert len(list((out / "runs" / "points").rglob("*.json"))) == facts_a["ngspice_points_run"]
+    assert len(list((out / "runs" / "points").rglob("*.json"))) == len(list((out_a / "runs" / "points").rglob("*.json")))
     for f in (LIB, SET_JSON):
         assert (out / CORNER / f).read_bytes() == (out_a / CORNER / f).read_bytes(), f
     assert (out / "notes.txt").read_text() == "a user's notes"

@@ -107,18 +107,31 @@ equivalent. Its timing side is not built. Everything else the specification asks
   (`WORST_OVER_VECTORS = "max"` in pohit/timing/nldm.py). report.md names every vector run, the
   vector that gave each table's worst entries, and the spread between vectors where it exceeds
   the unseen bound.
-- **Index grids**: each group starts on the kit's own grid for that arc. A direct run at the
-  middle of every interval (both axes) is compared with bilinear interpolation; where it misses
-  half the base unseen bound, two more runs on the interval's edges say which axis to split, and
-  the interval's middle is added on that axis (pohit/timing/grid.py). Every kit index value is
-  kept; the kit median compares only at the kit's own points. report.md gives each group's table
-  size before and after and the runs the refinement cost.
+- **Index grids**: each group starts on the kit's own grid for that arc and is refined in rounds
+  (pohit/timing/grid.py). Each round runs every vector at the centre of every cell of the grid
+  not probed before (the first round: every cell of the kit's grid; each later round: the cells
+  the last round's splits made) and compares the worst over the vectors with bilinear
+  interpolation of the group's table; where a centre misses half the base unseen bound, two more
+  runs on the cell's edges say which axis to split, and the interval's middle is added on that
+  axis. The rounds end when one splits nothing, or after grid.MAX_ROUNDS (4) rounds; report.md
+  counts the cells a last round's splits left unprobed (none in the committed run). Every kit
+  index value is kept; the kit median compares only at the kit's own points. report.md gives
+  each group's table size before and after, its rounds and the runs the refinement cost. Before,
+  the refinement probed the kit's cells once and never the cells its splits made: the written
+  inv_1 A->Y cell_fall then missed the unseen bound at the centre of such a cell (1.29 ns,
+  2.45 fF: 48.55 ps written against 51.58 ps run, 1.17 of the bound; the case
+  tests/fixtures/c-unseen-cell-centres, run by tests/test_unseen_cell_centres.py).
 - **Unseen points**: five fixed points off each written grid (both axes, the last interval of
-  each and of both) and the middle of every refined interval, each against the worst over the
-  group's vectors of a separately written reference deck (pohit/reference_decks/nldm_unseen_ref.sp), run
+  each and of both) and the centre of every cell of the written grid that the refinement made (a
+  cell with an added index value at one of its ends), each against the worst over the group's
+  vectors of a separately written reference deck (pohit/reference_decks/nldm_unseen_ref.sp), run
   once with the input rising first and once falling first, so that each edge starts from the
-  operating point as the characterisation's runs do. No class of arcs needs a wider bound
-  (limits.WIDER_UNSEEN is empty).
+  operating point as the characterisation's runs do. The cells of the kit's own grid that no
+  split touched are judged at the fixed points only; the refinement probed their centres with the
+  product's decks at half the bound. A run of one input edge stops once its output has settled at
+  the rail the function's sense gives (ngspice's `stop when`; the same figures as a run to its stop
+  time, tests/test_unseen_batch.py). No class of arcs needs a wider bound (limits.WIDER_UNSEEN is
+  empty).
 - **Timed paths** (pohit/checks/path.py): seven short chains, each with its own separately
   written deck: inv_1 -> nand2_1 -> clkbuf_8; inv_1 -> mux2i_4 S -> clkbuf_8 under each sense of
   S; inv_1 -> fa_1 A -> COUT -> clkbuf_8; inv_1 -> fa_1 A -> SUM -> clkbuf_8 under each sense;
@@ -167,11 +180,22 @@ catches planted fault 7.6 by value) among them; and on ihp-sg13g2 the SET of inv
 playback). Every gate of the main job runs on it. Its figures must equal the committed full run's
 for the same cells: the run compares them itself
 (pohit/checks/sample_figures.py: each sampled SET cell's set.json, CSV tables and error
-histogram byte for byte, and the Liberty header byte for byte but for its define() lines and table
-templates; each cell's ranking row, the second kit's side-by-side columns, its Liberty group, its
-own checks in report.md and summary.json, its rows of report.md and UNMET.md; the module names what
-it leaves out and why), and a difference fails CI, so a committed
-sample made by older code fails. Why a sample: the whole job does not leave room within the
+histogram, and the Liberty header but for its define() lines and table templates; each cell's
+ranking row, the second kit's side-by-side columns, its Liberty group, its own checks in report.md
+and summary.json, its rows of report.md and UNMET.md; the module names what it leaves out and why),
+and a difference fails CI, so a committed sample made by older code fails. Every character but
+the digits of a figure must be equal; the figures are compared as figures, not bits, because two
+hosts running the same clone do not write the same last bits: numpy's least squares go through
+OpenBLAS, which picks its kernel by the processor, and its own loops through the processor's vector
+units. A number written at full precision (set.json) must agree within 1e-9 of its size
+(SAMPLE_RTOL; the largest move measured between OpenBLAS's kernels on the sample is 1.75e-13,
+tests/cases/blas_kernel_moves.json, which names its run; a bisection step moves a Qcrit by 4e-3),
+the two rounding residuals of set.json within 1e-12; a number printed to a fixed number of digits
+(the CSV tables, Liberty, report.md, UNMET.md) may also differ by one unit of its last printed
+digit, as a value within a rounding of a printed boundary prints on two such hosts; the error
+histogram is compared by its pixels, each within one level of 255. Before, the comparison was byte
+for byte and failed CI on a host whose OpenBLAS picked another kernel than the committed run's
+(the case tests/fixtures/c-sample-figures-host, run by tests/test_sample_figures_host.py). Why a sample: the whole job does not leave room within the
 specification's 60 minutes on 2 cores (section 6.7) for the tests and for what is still to come
 (the rest of the library, the sg13g2 timing side, other corners). What the sample leaves out (on
 sky130A the SET of inv_1, a2bb2oi_1, mux2i_4 and clkbuf_8 and the timing of a2bb2oi_1; on
@@ -249,9 +273,12 @@ UNMET.md.
   `out.partial/.pohit-partial` locked from start to end, so a second run into the same folder is
   refused while the first runs.
 - **Resume.** Every finished ngspice point is kept in `out.partial/runs/points/`, keyed by its
-  deck's text (with the contents of the files the deck includes, and ngspice's path and version).
-  Magic writes an extracted netlist's parasitic capacitors in an order that changes from run to
-  run; Pohit writes them in one fixed order, so that the same cell gives the same deck text. Running the same command again
+  deck's text with each file it includes named by its contents, not its path (and ngspice's path
+  and version), so the same circuit with its files elsewhere is the same point. Magic writes an
+  extracted netlist's parasitic capacitors in an order, and each capacitor's two nodes in an
+  order, that change from run to run; Pohit writes them in one fixed order, so that the same cell
+  gives the same deck text. `--seed-points FOLDER` (another run's `runs/points`) is read as well,
+  read only: a deck found there is answered from it and counted as reused. Running the same command again
   after an interrupt reuses every finished point, reruns none of them, and writes the same
   Liberty and .set.json, byte for byte (tests/test_installed.py interrupts a small job, reruns
   it and counts the ngspice runs). report.md and summary.json say how many points were reused.
