@@ -38,8 +38,8 @@ def asked(monkeypatch):
     """The parts the command line hands to pohit.flow.run (run replaced by a recorder)."""
     got = {}
 
-    def fake_run(parts, out, workers, command="", sample=None):
-        got.update(parts=list(parts), workers=workers, sample=sample)
+    def fake_run(parts, out, workers, command="", sample=None, seeds=()):
+        got.update(parts=list(parts), workers=workers, sample=sample, seeds=list(seeds))
         raise Refused("recorded")
     monkeypatch.setattr(flow, "run", fake_run)
     return got
@@ -55,7 +55,13 @@ def asked(monkeypatch):
 ])
 def test_the_command_line_picks_the_parts(tmp_path, asked, args, want):
     assert main(["run", "--out", str(tmp_path / "out")] + args) == 2
-    assert asked["parts"] == want and asked["sample"] is None
+    assert asked["parts"] == want and asked["sample"] is None and asked["seeds"] == []
+
+
+def test_seed_points_are_handed_on_in_their_order(tmp_path, asked):
+    a, b = tmp_path / "a", tmp_path / "b"
+    assert main(["run", "--out", str(tmp_path / "out"), "--seed-points", str(b), "--seed-points", str(a)]) == 2
+    assert asked["seeds"] == [b, a]
 
 
 def test_the_sample_names_its_parts(tmp_path, asked):
