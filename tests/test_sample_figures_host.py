@@ -10,7 +10,6 @@ known answers): the committed nor3_2.set.json of an earlier sample, the same cel
 unchanged clone on a host whose OpenBLAS picks another kernel, and the committed file with one
 Qcrit raised by 0.125 fC."""
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -19,13 +18,12 @@ import pytest
 from pohit import ci_sample
 from pohit.checks import CheckError
 from pohit.checks import sample_figures as sf
+from test_sample_figures import _cmp, copy  # noqa: F401  (the committed sample's copy, and its comparison)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "fixtures" / "c-sample-figures-host"
 S = ci_sample.CI.part("sky130A")
 COMMITTED = ROOT / S.committed
-UNMET = ROOT / ci_sample.CI.committed_unmet
-LIB = "pohit_sky130_fd_sc_hd__tt_025C_1v80"
 
 
 def _case(name: str) -> str:
@@ -63,20 +61,6 @@ def _perturbed(obj, rel, rng):
     if isinstance(obj, float):
         return obj * (1 + rel * rng.uniform(-1, 1))
     return obj
-
-
-@pytest.fixture
-def copy(tmp_path):
-    d = tmp_path / "run"
-    shutil.copytree(COMMITTED, d)
-    shutil.copy(UNMET, tmp_path / "UNMET.md")
-    return d
-
-
-def _cmp(d):
-    from pohit.checks import path as pathmod
-    paths = [p.name for p in pathmod.paths_for([f"sky130_fd_sc_hd__{c}" for c in S.timing_cells])]
-    return sf.compare(d, d.parent / "UNMET.md", COMMITTED, UNMET, S.set_cells, S.timing_cells, paths, LIB)
 
 
 def _rewrite(p: Path, fn):

@@ -169,12 +169,19 @@ def test_a_missing_included_file_is_keyed_as_missing_not_by_its_path(tmp_path):
     assert k1 == k2 and "<sha256 missing>" in spice.keyed_text(_deck(tmp_path / "gone_1.sp"), tmp_path)
 
 
-def test_a_seed_store_answers_a_deck_the_store_lacks_and_is_never_written(tmp_path):
+def _seed(tmp_path):
+    """A store at tmp_path/seed holding one run of _deck(inc); the store is then off."""
     inc = tmp_path / "inc.sp"
     inc.write_text("* included\n")
     spice.use_store(tmp_path / "seed")
+    spice.run_deck(_deck(inc), tmp_path / "w0", "a", expect=["vout"])
+    spice.use_store(None)
+    return inc
+
+
+def test_a_seed_store_answers_a_deck_the_store_lacks_and_is_never_written(tmp_path):
+    inc = _seed(tmp_path)
     try:
-        spice.run_deck(_deck(inc), tmp_path / "w0", "a", expect=["vout"])
         seed_files = sorted(p.name for p in (tmp_path / "seed").rglob("*.json"))
         spice.use_store(tmp_path / "points", seeds=[tmp_path / "seed"])
         got = spice.run_deck(_deck(inc), tmp_path / "w1", "a", expect=["vout"])
@@ -194,11 +201,8 @@ def test_a_seed_that_is_no_folder_is_refused(tmp_path):
 
 
 def test_a_garbled_seed_entry_fails_not_passes(tmp_path):
-    inc = tmp_path / "inc.sp"
-    inc.write_text("* included\n")
-    spice.use_store(tmp_path / "seed")
+    inc = _seed(tmp_path)
     try:
-        spice.run_deck(_deck(inc), tmp_path / "w0", "a", expect=["vout"])
         (entry,) = (tmp_path / "seed").rglob("*.json")
         entry.write_text("not json")
         spice.use_store(tmp_path / "points", seeds=[tmp_path / "seed"])
