@@ -98,11 +98,9 @@ def test_library_without_a_chain_cell_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def chain_netlists(tmp_path_factory):
-    from pohit.extract import extract_and_lvs
-    from pohit.kit import load_kit
-    k, d = load_kit(), tmp_path_factory.mktemp("ex")
-    return {c: extract_and_lvs(k, c.split("__")[1], d / c).rc_netlist for c in (INV, NAND, BUF)}
+def chain_netlists(extracted):
+    """The session's extractions (tests/conftest.py) of the chain's cells."""
+    return {c: extracted(c.split("__")[1]).rc_netlist for c in (INV, NAND, BUF)}
 
 
 def test_chain_in_ngspice(tmp_path, chain_netlists):

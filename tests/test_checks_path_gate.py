@@ -243,11 +243,9 @@ def test_rail_wrong_sense_or_nan_fails(rising):
 # --- reference runs that cannot run or do not settle (ngspice) --------------------------------------
 
 @pytest.fixture(scope="module")
-def nets(tmp_path_factory):
-    from pohit.extract import extract_and_lvs
-    from pohit.kit import load_kit
-    k, d = load_kit(), tmp_path_factory.mktemp("ex")
-    return {c: extract_and_lvs(k, c, d / c).rc_netlist for c in path.path_cells()}
+def nets(extracted):
+    """The session's extractions (tests/conftest.py) of every cell the paths use."""
+    return {c: extracted(c).rc_netlist for c in path.path_cells()}
 
 
 FIG = path.library_figures(GOOD)

@@ -140,10 +140,9 @@ def test_unsettled_output_is_undecided(key, v):
 # --- real runs ---------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def inv_netlist(tmp_path_factory):
-    from pohit.extract import extract_and_lvs
-    from pohit.kit import load_kit
-    return extract_and_lvs(load_kit(), "inv_1", tmp_path_factory.mktemp("ex")).rc_netlist
+def inv_netlist(extracted):
+    """The session's extraction of inv_1 (tests/conftest.py)."""
+    return extracted("inv_1").rc_netlist
 
 
 def test_gate_on_inv_1_with_made_up_tables_fails(tmp_path, inv_netlist):

@@ -10,8 +10,6 @@ import numpy as np
 import pytest
 
 from pohit import libread
-from pohit.extract import extract_and_lvs
-from pohit.kit import load_kit
 from pohit.liberty import write_library
 from pohit.spice import SpiceError
 from pohit.timing import nldm
@@ -23,13 +21,9 @@ REL = 0.005                  # product against reference deck (same netlist, sam
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def inv_netlist(kit, tmp_path_factory):
-    return extract_and_lvs(kit, "inv_1", tmp_path_factory.mktemp("inv_extract")).rc_netlist
+def inv_netlist(extracted):
+    """The session's extraction of inv_1 (tests/conftest.py)."""
+    return extracted("inv_1").rc_netlist
 
 
 @pytest.fixture(scope="module")
