@@ -30,6 +30,17 @@ RECORDED = json.loads((CASES / "unseen_reference_points.json").read_text())
 TENTH = 0.1
 
 
+@pytest.fixture(scope="module", autouse=True)
+def points(tmp_path_factory):
+    """One point store for this module's runs (pohit.spice.use_store): a deck that two tests run
+    with the same text and included contents runs once. The tests that compare two ways of running
+    the same points compare decks of other texts (another grouping, a stop condition), which run."""
+    from pohit import spice
+    spice.use_store(tmp_path_factory.mktemp("unseen_batch_points"))
+    yield
+    spice.use_store(None)
+
+
 # --- the recorded figures (ngspice) -------------------------------------------------------------------
 
 def _requests(rows, second_edge):
