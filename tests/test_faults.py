@@ -13,10 +13,10 @@ due to the fault. Tolerances come from this project's own pohit (not the copy's)
 
 | fault | patch | workload | caught by |
 |---|---|---|---|
-| 7.1 charge in pC instead of fC | 7_1_charge_in_pC.patch: the strike deck template converts q_fC with 1e-12 | workload_set.py | the strike deck's measured injected charge (qinj) against +-Q, tolerance QINJ_REL_TOL (0.5 %), and W against the separately written reference deck pohit/reference_decks/inv_1_set_direct.sp outside limits.unseen_bound, for inv_1 Y=0 and Y=1 |
-| 7.2 current in the wrong direction | 7_2_strike_direction.patch: the strike current source's terminals swapped in pohit/set/strike.py | workload_set.py | qinj of the wrong sign against +-Q, and W = 0 where the reference deck gives a pulse (outside limits.unseen_bound), for Y=0 and Y=1 |
+| 7.1 charge in pC instead of fC | 7_1_charge_in_pC.patch: the strike deck template converts q_fC with 1e-12 | workload_set.py | the strike deck's measured injected charge (qinj, integrated to the run's end tend: each run stops once its pulse is over) against +-injected_fC(Q, tend), the specification's current integrated from the strike to tend, tolerance QINJ_REL_TOL (0.5 % of Q), and W against the separately written reference deck pohit/reference_decks/inv_1_set_direct.sp outside limits.unseen_bound, for inv_1 Y=0 and Y=1 |
+| 7.2 current in the wrong direction | 7_2_strike_direction.patch: the strike current source's terminals swapped in pohit/set/strike.py | workload_set.py | qinj of the wrong sign against +-injected_fC(Q, tend), and W = 0 where the reference deck gives a pulse (outside limits.unseen_bound), for Y=0 and Y=1 |
 | 7.3 one transistor's length doubled | 7_3_length_doubled.patch: pohit/extract.py doubles the first device's l in the simulation netlist after LVS | workload_timing.py | the kit median of inv_1's tables over limits.KIT_MEDIAN_EXTRACTED (pohit.checks.kit_tables); its pin capacitance median misses too |
-| 7.1, 7.2 on ihp-sg13g2 (the CI sample's cell of that kit, the specification, section 2.4) | the same two patches | workload_set_sg13g2.py | as on sky130A: qinj against +-Q, and W against the separately written reference deck tests/cases/reference_decks/ihp-sg13g2/inv_1_set_direct.sp outside limits.unseen_bound, for sg13g2_inv_1 Y=0 and Y=1 |
+| 7.1, 7.2 on ihp-sg13g2 (the CI sample's cell of that kit, the specification, section 2.4) | the same two patches | workload_set_sg13g2.py | as on sky130A: qinj against +-injected_fC(Q, tend), and W against the separately written reference deck tests/cases/reference_decks/ihp-sg13g2/inv_1_set_direct.sp outside limits.unseen_bound, for sg13g2_inv_1 Y=0 and Y=1 |
 | 7.3 on ihp-sg13g2 | 7_3_length_doubled.patch (its NMOS X0: l=0.13u becomes 0.26u) | workload_set_sg13g2.py | the DC transfer of the simulation netlist against the kit's netlist (pohit.checks.netlist_dc, the check the main job runs after LVS): VM moves by -40.50 mV (0.5654 V against 0.6059 V), more than 10 times its bound of netlist_dc.DC_VM_TOL (1e-5) of VDD; the control differs by 0 in the digits ngspice prints |
 | 7.4 rise and fall swapped on an arc | 7_4_rise_fall_swapped.patch: the Liberty writer writes each table under the other edge's name | workload_timing.py | the kit median of inv_1's tables over the limit (the kit's own rise and fall differ by more than it), and the unseen-points comparison outside limits.unseen_bound on every table type |
 | 7.5 a unit off by 1000 | 7_5_pin_cap_in_fF.patch: the Liberty writer writes input pin capacitances in fF in a pF library | workload_timing.py | the kit median of inv_1's pin capacitance entries over the limit (pohit.checks.kit_tables) |
@@ -71,7 +71,7 @@ import pytest
 from pohit import limits
 from pohit.checks import netlist_dc
 from pohit.checks.playback import REF_QIN_REL_TOL
-from pohit.set.strike import QINJ_REL_TOL
+from pohit.set.strike import QINJ_REL_TOL, injected_fC
 
 REPO = Path(__file__).resolve().parents[1]
 FAULTS = REPO / "tests" / "faults"
@@ -186,9 +186,14 @@ def test_patch_says_it_is_a_test_bug_and_applies(fault, tmp_path):
 
 
 # --- SET faults ----------------------------------------------------------------------------------
+def _due(p: dict, state: int) -> float:
+    """The charge due into the node by the run's end (fC, with the state's sign), by this project's
+    own formula (pohit.set.strike.injected_fC), not the copy's."""
+    return (1 if state == 0 else -1) * injected_fC(p["q_fC"], p["tend_s"])
+
+
 def _qinj_rel(p: dict, state: int) -> float:
-    want = p["q_fC"] if state == 0 else -p["q_fC"]
-    return abs(p["qinj_fC"] - want) / p["q_fC"]
+    return abs(p["qinj_fC"] - _due(p, state)) / p["q_fC"]
 
 
 def _w_ok(p: dict):
@@ -230,11 +235,11 @@ def test_7_1_charge_in_pC_is_caught(outcome, workload, state):
     ctl = _points(outcome(None, workload), state)
     assert all(_qinj_rel(p, state) <= QINJ_REL_TOL and _w_ok(p) is True for p in ctl)
     pts = _points(outcome("7.1", workload), state)
-    sign = 1 if state == 0 else -1
     for p in pts:
-        # the deck's own measured injected charge: 1000 times Q, far outside 0.5 %
+        # the deck's own measured injected charge: 1000 times the charge due by the run's end, far
+        # outside 0.5 % of Q
         assert _qinj_rel(p, state) > QINJ_REL_TOL and _qinj_rel(p, state) > REF_QIN_REL_TOL
-        assert sign * p["qinj_fC"] / p["q_fC"] == pytest.approx(1000, rel=QINJ_REL_TOL), p
+        assert p["qinj_fC"] / _due(p, state) == pytest.approx(1000, rel=QINJ_REL_TOL), p
     for p in pts:
         if p["q_fC"] in LOW_FC:
             # below Qcrit the reference deck gives no pulse; the product's 1000-fold strike does
@@ -250,11 +255,10 @@ def test_7_2_wrong_direction_is_caught(outcome, workload, state):
     ctl = _points(outcome(None, workload), state)
     assert all(_qinj_rel(p, state) <= QINJ_REL_TOL and _w_ok(p) is True for p in ctl)
     pts = _points(outcome("7.2", workload), state)
-    sign = 1 if state == 0 else -1
     for p in pts:
-        # charge of the wrong sign: -Q where +Q is due (and the other way round)
+        # charge of the wrong sign: minus the charge due by the run's end
         assert _qinj_rel(p, state) > QINJ_REL_TOL
-        assert -sign * p["qinj_fC"] / p["q_fC"] == pytest.approx(1.0, rel=QINJ_REL_TOL), p
+        assert -p["qinj_fC"] / _due(p, state) == pytest.approx(1.0, rel=QINJ_REL_TOL), p
     for p in pts:
         if p["q_fC"] in HIGH_FC:
             # the node is pushed away from VDD/2, so no pulse where the reference deck has one

@@ -5,7 +5,11 @@ result when only its sample check misses, the Qcrit agreement at exactly its lim
 Ppulse integral identity on its under side and at magnitudes where a relative and an absolute
 tolerance differ; a strike peak exactly at the crossing level, the reference deck's end-of-run
 level just past and just inside 10 % of VDD, and the Ppulse quadrature tolerance of 1e-6 on
-literal numbers. No ngspice."""
+literal numbers. No ngspice.
+
+A run stops once its pulse is over, so the injected charge is judged against the current's
+integral to the run's own end time (strike.injected_fC, playback.reference_charge_fC), at the stop
+time and at earlier ends."""
 import math
 import re
 
@@ -28,11 +32,20 @@ Q_FC = 50.0
 # the strike module's 0.5 %) are well past and well inside it; 1.001 and 0.999 just past and just
 # inside.
 OFFSETS = [(1.2, False), (0.8, True), (1.001, False), (0.999, True)]
+# End times of strike runs: the stop time 1.6 ns (a node that did not recover before it), and two
+# earlier stops measured on inv_1 (tests/set_stop_identity.py, 2026-12-20): 0.55028 ns, the first
+# time point past the earliest stop (every run below Qcrit), and 0.89228 ns (Y=1 at 200 fC). At
+# these the current's integral has reached 92.5 % and 98.8 % of Q, so a check against Q itself
+# would refuse the early ones; each case is centred on the integral to its own end.
+STRIKE_ENDS = [1.6e-9, 5.5028e-10, 8.9228e-10]
+# The same for the reference decks: their stop time 1.4 ns and ends 0.50014 ns and 0.84214 ns
+# (inv_1 Y=1 below Qcrit and at 200 fC, the same run).
+REF_ENDS = [1.4e-9, 5.0014e-10, 8.4214e-10]
 
 
-def _strike_meas(state, qinj_fC):
+def _strike_meas(state, qinj_fC, tend=1.6e-9):
     return {"vstart": 0.0 if state == 0 else VDD, "vpeak": 1.3 if state == 0 else 0.5, "w": 2e-10,
-            "vend": 0.0 if state == 0 else VDD, "qinj": qinj_fC * 1e-15}
+            "vend": 0.0 if state == 0 else VDD, "tend": tend, "qinj": qinj_fC * 1e-15}
 
 
 def _signed(state, magnitude_fC):
@@ -41,18 +54,22 @@ def _signed(state, magnitude_fC):
 
 
 # --- strike deck: injected charge on each side, both states --------------------------------------
+@pytest.mark.parametrize("tend", STRIKE_ENDS, ids=["stop_time", "earliest_stop", "stopped_0.89ns"])
 @pytest.mark.parametrize("state", [0, 1])
 @pytest.mark.parametrize("side", ["under", "over"])
 @pytest.mark.parametrize("frac, passes", OFFSETS)
-def test_strike_injected_charge_each_side(state, side, frac, passes):
-    """|qinj| short of Q (under) or past it (over) by frac * QINJ_REL_TOL of Q, with the state's
-    sign (state 1's charge is negative, so 'under' is -Q*(1-x), nearer zero).
+def test_strike_injected_charge_each_side(tend, state, side, frac, passes):
+    """|qinj| short of the current's integral to the run's end (under) or past it (over) by
+    frac * QINJ_REL_TOL of Q, with the state's sign (state 1's charge is negative, so 'under' is
+    nearer zero), at the stop time and at two earlier ends.
     Catches: a one-sided check (qinj - expected > tol, no abs), which passes every 'under' case
     of state 0 and every 'over' case of state 1; a bound taken on the signed expected value
     (tol * expected, negative for state 1), which fails every state-1 case; a widened tolerance
-    (fails the 1.001 cases); a narrowed one (fails the 0.999 cases)."""
-    mag = Q_FC * (1 + (frac if side == "over" else -frac) * QINJ_REL_TOL)
-    meas = _strike_meas(state, _signed(state, mag))
+    (fails the 1.001 cases); a narrowed one (fails the 0.999 cases); an expected value of Q
+    whatever the end (fails the early ends' passing cases) or one read at another time."""
+    due = strike.injected_fC(Q_FC, tend)
+    mag = due + (frac if side == "over" else -frac) * QINJ_REL_TOL * Q_FC
+    meas = _strike_meas(state, _signed(state, mag), tend)
     if passes:
         p = judge_point(state, VDD, Q_FC, meas)
         assert p.qinj_fC == pytest.approx(_signed(state, mag), rel=1e-12)
@@ -85,20 +102,25 @@ def test_strike_tolerance_is_the_documented_one():
 
 
 # --- reference deck: injected charge on each side, both states -----------------------------------
-def _ref_meas(state, qin_fC):
+def _ref_meas(state, qin_fC, tlast=1.4e-9):
     return {"tc1": 1e-10, "tc2": 3e-10, "tc3": None, "vhi": 1.3 if state == 0 else VDD,
-            "vlo": 0.0 if state == 0 else 0.5, "vlast": 0.0 if state == 0 else VDD, "qin": qin_fC * 1e-15}
+            "vlo": 0.0 if state == 0 else 0.5, "vlast": 0.0 if state == 0 else VDD, "tlast": tlast,
+            "qin": qin_fC * 1e-15}
 
 
+@pytest.mark.parametrize("tlast", REF_ENDS, ids=["stop_time", "earliest_stop", "stopped_0.84ns"])
 @pytest.mark.parametrize("state", [0, 1])
 @pytest.mark.parametrize("side", ["under", "over"])
 @pytest.mark.parametrize("frac, passes", OFFSETS)
-def test_reference_injected_charge_each_side(state, side, frac, passes):
-    """The reference deck's own injected charge (qin) against +-Q within REF_QIN_REL_TOL, each
-    side, both states. Catches the same mutations as the strike deck's test, on
-    playback.reference_width (a one-sided or sign-blind bound, a widened or narrowed one)."""
-    mag = Q_FC * (1 + (frac if side == "over" else -frac) * pbk.REF_QIN_REL_TOL)
-    meas = _ref_meas(state, _signed(state, mag))
+def test_reference_injected_charge_each_side(tlast, state, side, frac, passes):
+    """The reference deck's own injected charge (qin) against the current's integral to its run's
+    end (playback.reference_charge_fC) within REF_QIN_REL_TOL of Q, each side, both states, at
+    the stop time and two earlier ends. Catches the same mutations as the strike deck's test, on
+    playback.reference_width (a one-sided or sign-blind bound, a widened or narrowed one, Q
+    taken whatever the end)."""
+    due = pbk.reference_charge_fC(Q_FC, tlast)
+    mag = due + (frac if side == "over" else -frac) * pbk.REF_QIN_REL_TOL * Q_FC
+    meas = _ref_meas(state, _signed(state, mag), tlast)
     if passes:
         assert pbk.reference_width(state, VDD, Q_FC, meas) == pytest.approx(2e-10, rel=1e-9, abs=0)
     else:

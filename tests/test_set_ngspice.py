@@ -11,7 +11,7 @@ from pohit.checks import playback as pbk
 from pohit.set import SetError
 from pohit.set.area import area_for_state
 from pohit.set.characterise import cell_pins, make_setup
-from pohit.set.strike import MEASURES, build_deck, run_charges
+from pohit.set.strike import MEASURES, build_deck, injected_fC, run_charges
 from pohit.spice import run_deck
 
 REF = REFERENCE_DECKS / "inv_1_set_direct.sp"
@@ -27,8 +27,10 @@ def inv(kit, extracted):
 
 @pytest.mark.parametrize("state", [0, 1])
 def test_source_integral_and_direction(inv, tmp_path, state):
-    """integ of i(Vsense) (the 0 V source in series) is +Q into the node for state 0 and -Q for
-    state 1, within 0.5 %, at two charges; the node moves away from its rail accordingly."""
+    """integ of i(Vsense) (the 0 V source in series), from 0 to the run's end (it stops once the
+    pulse is over, here before 1 ns), is +1 (state 0) or -1 (state 1) times
+    the specification's current integrated from the strike to that end (injected_fC), within 0.5 %
+    of Q, at two charges; the node moves away from its rail accordingly."""
     kit, ex, setups = inv
     s = setups[state]
     charges = [12.5, 60.0]
@@ -37,15 +39,18 @@ def test_source_integral_and_direction(inv, tmp_path, state):
     for q, (label, m) in zip(charges, res.points):
         assert float(label) == q
         got = m["qinj"] * 1e15
-        want = q if state == 0 else -q
+        assert 5.5e-10 < m["tend"] < 1e-9, m["tend"]            # stopped well before 1.6 ns
+        want = (1 if state == 0 else -1) * injected_fC(q, m["tend"])
         assert abs(got - want) <= 0.005 * q, (state, q, got)
+        assert abs(abs(got) - q) > 0.01 * q                      # a share of Q was still to come
         if state == 0:
             assert m["vstart"] < 0.05 and m["vpeak"] > m["vstart"] + 0.05
         else:
             assert m["vstart"] > 1.75 and m["vpeak"] < m["vstart"] - 0.05
     pts = run_charges(s, charges, tmp_path / "judged")
     assert [p.q_fC for p in pts] == charges
-    assert all(abs(p.qinj_fC - (p.q_fC if state == 0 else -p.q_fC)) <= 0.005 * p.q_fC for p in pts)
+    assert all(abs(p.qinj_fC - (1 if state == 0 else -1) * injected_fC(p.q_fC, p.tend_s)) <= 0.005 * p.q_fC
+               for p in pts)
 
 
 def test_template_direction_lines(inv):
@@ -57,6 +62,9 @@ def test_template_direction_lines(inv):
     assert "val=0.9 rise=1 targ" in d0 and "val=0.9 fall=1 targ" in d1
     assert len(re.findall(r"^Xload\d", d0, re.M)) == 4
     assert re.search(r"tran \S+ \S+ 0 1e-12$", d0, re.M)
+    # each run stops once its node is back within 0.99 x 10 % of VDD of the state's rail
+    assert "\n  stop when v(out_y) > -0.1782 when v(out_y) < 0.1782 when time > 5.5e-10 " in d0
+    assert "\n  stop when v(out_y) > 1.6218 when v(out_y) < 1.9782 when time > 5.5e-10 " in d1
     assert re.search(r"tran \S+ \S+ 0 2.5e-13$", build_deck(setups[0], [1.0], tmax_step=0.25e-12), re.M)
 
 

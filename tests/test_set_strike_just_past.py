@@ -1,6 +1,7 @@
 """The strike deck's level check (pohit/set/strike.py, judge_point): the struck node must sit
 within 10 % of VDD of its state's rail before the strike (vstart) and be back there at the end of
-the run (vend); further off, the point is refused (SetError), never given a W. Cases at 10.1 %
+the run (vend: its last value, where the run stopped or at its stop time); further off, the
+point is refused (SetError), never given a W. Cases at 10.1 %
 and 9.9 % of VDD off the rail, toward the other rail and beyond it, in both states. The
 fractions are literal numbers, so a changed LEVEL_FRACTION fails here. (The injected-charge
 check, 0.5 % of Q, is edged in tests/test_set_gate_edges.py.) No ngspice."""
@@ -19,7 +20,7 @@ def meas(state):
     """A point with a pulse: the node at its rail before and after, a peak past VDD/2, the
     charge injected exactly (+Q into the node at logic 0, -Q at logic 1)."""
     return {"vstart": 0.0 if state == 0 else VDD, "vpeak": 1.3 if state == 0 else 0.5, "w": 2e-10,
-            "vend": 0.0 if state == 0 else VDD, "qinj": (Q_FC if state == 0 else -Q_FC) * 1e-15}
+            "vend": 0.0 if state == 0 else VDD, "tend": 1.6e-9, "qinj": (Q_FC if state == 0 else -Q_FC) * 1e-15}
 
 
 def off_rail(state, frac, outward):

@@ -275,7 +275,7 @@ def test_vectors_and_load_side():
 # --- the strike deck's point judge ---------------------------------------------------------------
 def _meas(state, q=50.0, w=2e-10, **kw):
     base = {"vstart": 0.0 if state == 0 else VDD, "vpeak": 1.3 if state == 0 else 0.5,
-            "w": w, "vend": 0.0 if state == 0 else VDD, "qinj": (q if state == 0 else -q) * 1e-15}
+            "w": w, "vend": 0.0 if state == 0 else VDD, "tend": 1.6e-9, "qinj": (q if state == 0 else -q) * 1e-15}
     base.update(kw)
     return base
 
@@ -302,6 +302,8 @@ def test_judge_point_inconsistent_raises(state):
         dict(vstart=VDD if state == 0 else 0.0),        # node not in the state
         dict(vend=0.9),                                 # not recovered
         dict(vpeak=None),                               # missing measure
+        dict(tend=None),                                # no end time
+        dict(tend=0.0),                                 # stopped at 0 (a pause left pending)
         dict(w=-1e-12),
     ]
     for kw in cases:
@@ -322,7 +324,7 @@ def test_unparsed_measure_line_raises():
 # --- the reference deck's reader ---------------------------------------------------------------
 def _ref(state, q=50.0, **kw):
     m = {"tc1": 1e-10, "tc2": 3e-10, "tc3": None, "vhi": 1.3 if state == 0 else VDD,
-         "vlo": 0.0 if state == 0 else 0.5, "vlast": 0.0 if state == 0 else VDD,
+         "vlo": 0.0 if state == 0 else 0.5, "vlast": 0.0 if state == 0 else VDD, "tlast": 1.4e-9,
          "qin": (q if state == 0 else -q) * 1e-15}
     m.update(kw)
     return m
@@ -334,7 +336,8 @@ def test_reference_width(state):
     short = {"vhi": 0.5} if state == 0 else {"vlo": 1.4}
     assert pbk.reference_width(state, VDD, 50.0, _ref(state, tc1=None, tc2=None, **short)) == 0.0
     for kw in (dict(tc3=5e-10), dict(tc2=None), dict(tc1=None, tc2=None),
-               dict(qin=-(50 if state == 0 else -50) * 1e-15), dict(vlast=0.9), dict(vhi=None)):
+               dict(qin=-(50 if state == 0 else -50) * 1e-15), dict(vlast=0.9), dict(vhi=None),
+               dict(tlast=None), dict(tlast=0.0)):
         with pytest.raises(CheckError):
             pbk.reference_width(state, VDD, 50.0, _ref(state, **kw))
     with pytest.raises(CheckError):

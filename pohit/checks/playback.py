@@ -15,6 +15,11 @@ max(unseen_rel * W_direct, unseen_abs) (the specification, section 9). The produ
 measured sample widths at the middle sample (index m // 2) and at Qmax are judged the same way
 against the reference deck (a check of the strike deck itself, which the model could hide).
 
+Each direct run stops once its pulse is over (the deck's own `stop when`: from 0.5 ns on, once the
+struck node is back near its rail; at 1.4 ns at the latest), and reference_width reads the node's
+last value (vlast), the run's end time (tlast) and the current's integral to it (qin), judged
+against its own formula of that integral (reference_charge_fC).
+
 A state passes when every unseen point of the written model (and every sample check) is within
 its bound; otherwise it is flagged (passed False, with its worst error) and the writers leave it
 out. The baselines' verdicts are reported only. A reference deck that is missing, for another
@@ -49,10 +54,18 @@ ONSET_OFFSETS_FC = (0.01, 0.02, 0.04, 0.07, 0.11, 0.16, 0.22, 0.3, 0.4, 0.52, 0.
 INTERVAL_FRACTIONS = (0.25, 0.5, 0.75)
 END_OFFSETS_FC = (0.01,)               # below Qmax: the SER playback's integral in Q reaches Qmax
 WRITTEN = "written"                    # the key of the written model's judgement
-REF_MEASURES = ("tc1", "tc2", "tc3", "vhi", "vlo", "vlast", "qin")
+REF_MEASURES = ("tc1", "tc2", "tc3", "vhi", "vlo", "vlast", "tlast", "qin")
 REF_ALLOW_FAILED = ("tc1", "tc2", "tc3")
-REF_QIN_REL_TOL = 0.005                # the reference's injected charge within 0.5 % of Q
+REF_QIN_REL_TOL = 0.005                # the reference's injected charge within 0.5 % of Q of its due share
 REF_LEVEL_FRACTION = 0.1               # its node back within 10 % of VDD of the rail at the end
+# The reference decks' own times (their text, not the strike deck's): the strike starts at 50 ps, a
+# run may stop once the pulse is over from 0.5 ns on (50 ps + 3 x 150 ps; the decks' nodes stopfrom
+# and stopto hold these times) and goes at most to 1.4 ns. The reader refuses a run that ended
+# outside [REF_T_SETTLE, REF_T_STOP] (as one stopped at 0 by a pause ngspice left pending would).
+REF_T_STRIKE = 50e-12
+REF_T_SETTLE = 500e-12
+REF_T_STOP = 1.4e-9
+REF_PRINT_REL = 1e-5                   # tlast is echoed to 6 significant digits
 
 _HEADER = re.compile(r"^\*\s*pohit-reference:\s*(.*)$", re.M)
 
@@ -172,19 +185,41 @@ def fill_reference(text: str, deck: Path, *, model_lines: str, netlist: Path, pi
         raise CheckError(f"reference deck {deck}: {e}") from e
 
 
+def reference_charge_fC(q_fC: float, t_end_s: float) -> float:
+    """The charge (fC) a reference deck's current of charge q_fC has put in by t_end_s: the
+    specification's i(t) = Q/(ta - tb) (exp(-t/ta) - exp(-t/tb)) (section 3.1, ta and tb from its
+    table) integrated from the decks' strike at REF_T_STRIKE, term by term:
+    Q/(ta - tb) (ta (1 - exp(-t/ta)) - tb (1 - exp(-t/tb))), t = t_end_s - REF_T_STRIKE; 0 before."""
+    ta, tb = limits.SPEC["tau_alpha"][0] * 1e-12, limits.SPEC["tau_beta"][0] * 1e-12
+    dt = t_end_s - REF_T_STRIKE
+    if not (math.isfinite(q_fC) and math.isfinite(dt)):
+        raise CheckError(f"reference charge of {q_fC} fC to {t_end_s} s: not a number")
+    if dt <= 0:
+        return 0.0
+    return q_fC / (ta - tb) * (ta * -math.expm1(-dt / ta) - tb * -math.expm1(-dt / tb))
+
+
 def reference_width(state: int, vdd: float, q_fC: float, meas: dict) -> float:
-    """W (s) of one direct run, read from the reference deck's own measures."""
+    """W (s) of one direct run, read from the reference deck's own measures: its node's last value
+    (vlast) back within REF_LEVEL_FRACTION of VDD of the rail, its end time (tlast) within
+    [REF_T_SETTLE, REF_T_STOP], and the current's integral to then (qin) within REF_QIN_REL_TOL of
+    Q of reference_charge_fC, with the state's sign."""
     level = limits.WIDTH_THRESHOLD * vdd
     rail = 0.0 if state == 0 else vdd
-    for k in ("vhi", "vlo", "vlast", "qin"):
+    for k in ("vhi", "vlo", "vlast", "tlast", "qin"):
         if meas.get(k) is None:
             raise CheckError(f"reference run at {q_fC} fC: measure {k} missing")
+    tlast = meas["tlast"]
+    if not (REF_T_SETTLE * (1 - REF_PRINT_REL) <= tlast <= REF_T_STOP * (1 + REF_PRINT_REL)):
+        raise CheckError(f"reference run at {q_fC} fC: ended at {tlast:.6g} s, outside its "
+                         f"[{REF_T_SETTLE:.6g}, {REF_T_STOP:.6g}] s")
     qin = meas["qin"] * 1e15
-    want = q_fC if state == 0 else -q_fC
+    want = (1 if state == 0 else -1) * reference_charge_fC(q_fC, tlast)
     if abs(qin - want) > REF_QIN_REL_TOL * q_fC:
-        raise CheckError(f"reference run at {q_fC} fC: injected {qin:.6g} fC, expected {want:.6g} fC")
+        raise CheckError(f"reference run at {q_fC} fC: injected {qin:.6g} fC by {tlast:.6g} s, expected {want:.6g} fC")
     if abs(meas["vlast"] - rail) > REF_LEVEL_FRACTION * vdd:
-        raise CheckError(f"reference run at {q_fC} fC: node at {meas['vlast']:.4g} V at the end, not back at {rail} V")
+        raise CheckError(f"reference run at {q_fC} fC: node at {meas['vlast']:.4g} V at the end, not back at {rail} V "
+                         f"(the run ended at {tlast:.6g} s)")
     if meas.get("tc3") is not None:
         raise CheckError(f"reference run at {q_fC} fC: the node crosses {level} V more than twice")
     excursion = meas["vhi"] if state == 0 else meas["vlo"]

@@ -20,10 +20,22 @@
 *   w       time between the node's two crossings of {{w_level}} V (section 3.3); it fails when the
 *           node never crosses, and the caller tells that (W = 0, vpeak short of the level) from a
 *           failed measure (vpeak past the level) and raises on the latter
-*   vend    node level at the end (it must have recovered)
-*   qinj    the integral of the current into the node (it must be +-Q)
+*   vend    the node's LAST value (echoed): it must have recovered to its rail
+*   tend    the run's end time (echoed): where it stopped, or its stop time {{tstop}} s
+*   qinj    the integral of the current into the node from 0 to the end: it must be +-Q times
+*           the share of the current's integral reached by then (its formula to tend)
+* Stop: each run ends once the pulse is over, at the first time point after {{t_settle}} s (the
+* strike plus 3 tau_alpha) at which the node is back within {{settle_band}} V of its rail (a little
+* inside the reader's own end check), and before {{t_before_end}} s, just before its stop time (a
+* condition first met on a run's last time point leaves a pause pending that would stop the next
+* point's run at 0); a node that never recovers runs to {{tstop}} s. The node's conditions come
+* first: ngspice-45 sets a breakpoint, an added time point that moves later crossings in their 7th
+* digit, at the number of a stop condition whose first `when` compares `time` with it, and none
+* for the later `when`s, so a stopped run has the time points, and the crossings, of a run to its
+* stop time.
 * Max time step: {{tmax_step}} s. Points: one alterparam/reset/tran per charge, each after an
-* @@POINT marker naming its charge in fC.
+* @@POINT marker naming its charge in fC; each ends with `delete all` (its stop condition) and
+* `destroy all` (its vectors).
 {{model_lines}}
 .include "{{netlist}}"
 .temp {{temperature}}
@@ -47,12 +59,18 @@ foreach qv {{charges_fC}}
   alterparam q_fC = $qv
   reset
   echo "@@POINT $qv"
+  {{stop_when}}
   tran {{tstep}} {{tstop}} 0 {{tmax_step}}
   meas tran vstart find v({{struck}}) at={{t_strike}}
-  meas tran vpeak {{peak_kind}} v({{struck}}) from={{t_strike}} to={{tstop}}
+  meas tran vpeak {{peak_kind}} v({{struck}}) from={{t_strike}}
   meas tran w trig v({{struck}}) val={{w_level}} {{edge_away}}=1 targ v({{struck}}) val={{w_level}} {{edge_back}}=1
-  meas tran vend find v({{struck}}) at={{t_end_check}}
-  meas tran qinj integ i(Vsense) from=0 to={{tstop}}
+  let v_last = v({{struck}})[length(v({{struck}}))-1]
+  echo "vend = $&v_last"
+  let t_last = time[length(time)-1]
+  echo "tend = $&t_last"
+  meas tran qinj integ i(Vsense) from=0
+  delete all
+  destroy all
 end
 quit
 .endc

@@ -58,23 +58,48 @@ xf4 {{out_pin}} 0 ldcin 0 0 pwr pwr f4c f4s sky130_fd_sc_hd__fa_1
 bhit 0 hitnode I = hitdir * qf * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
 vmeter hitnode {{out_pin}} 0
 
-* Simulated time 1.4 ns (2 ns before 2026-12-18): the widest pulse of the six cells' playback ends
+* Stop time 1.4 ns (2 ns before 2026-12-18): the widest pulse of the six cells' playback ends
 * by 0.8 ns, and W is the same to every printed digit as with 2 ns (measured on a2bb2oi_1 Y=1 and
 * nor3_2 Y=1 at their Qmax, and inv_1 at 120 and 200 fC); the slowest recovery, nor3_2 Y=1 at its
-* Qmax, is at 1.767 V by 1.39 ns, within the reader's 10 % of VDD.
+* Qmax, was at 1.767 V by 1.39 ns (where vlast was read then), within the reader's 10 % of VDD.
+* Since 2026-12-20 each run stops once the pulse is over (the `stop when` in .control, its band
+* picked by out_state): at the first time point past 0.5 ns (the strike at 50 ps plus 3 x 150 ps:
+* the current is past its peak, at 13 % of it and falling) at which the struck node is within
+* 0.1782 V of its rail (0.99 of the reader's 10 % of 1.8 V, so that the last value passes the reader),
+* and before 1.4 ns (a condition first met on a run's last time point leaves a pause pending that
+* stops the next run at 0). The node's conditions come first: ngspice-45 adds a time point at the
+* number of a stop condition whose FIRST `when` compares `time` with it, and none for the later
+* ones, so a stopped run keeps the time points, the crossings and W of a run to 1.4 ns. vlast is
+* the node's last value and tlast the run's end time; qin, the current's integral from 0 to tlast,
+* is compared by the reader with its own formula's integral from 50 ps to tlast.
+* Measured 2026-12-20 with tests/set_stop_identity.py (`decks` with this tree and with a worktree
+* at the commit before the stop, one shared extraction, then `compare`): this deck under both
+* states' vectors of tests/test_set_reference_decks.py at 0.8 Qcrit, Qcrit + 2, + 25 and
+* + 31.2 fC printed every tc1, tc2, tc3, vhi and vlo line (value and time) as the runs to 1.4 ns
+* did; its ngspice time 30.6 s -> 19.0 s.
 .control
 foreach qv {{charges_fC}}
   alterparam qf = $qv
   reset
   echo "@@POINT $qv"
+  if {{out_state}} = 0
+    stop when v({{out_pin}}) > -0.1782 when v({{out_pin}}) < 0.1782 when time > 500e-12 when time < 1.3999999986e-9
+  else
+    stop when v({{out_pin}}) > 1.6218 when v({{out_pin}}) < 1.9782 when time > 500e-12 when time < 1.3999999986e-9
+  end
   tran 0.5p 1.4n 0 0.5p
   meas tran tc1 when v({{out_pin}})=0.9 cross=1
   meas tran tc2 when v({{out_pin}})=0.9 cross=2
   meas tran tc3 when v({{out_pin}})=0.9 cross=3
   meas tran vhi max v({{out_pin}})
   meas tran vlo min v({{out_pin}})
-  meas tran vlast find v({{out_pin}}) at=1.39n
-  meas tran qin integ i(vmeter) from=0 to=1.4n
+  let lastv = v({{out_pin}})[length(v({{out_pin}}))-1]
+  echo "vlast = $&lastv"
+  let lastt = time[length(time)-1]
+  echo "tlast = $&lastt"
+  meas tran qin integ i(vmeter) from=0
+  delete all
+  destroy all
 end
 quit
 .endc

@@ -10,7 +10,9 @@ recorded beside them), so a planted fault shows as numbers:
   w_product_ps   W of the product's deck (0 when its node stays short of VDD/2; null when the
                  width measure failed although the node crossed)
   w_reference_ps W of the reference deck
-  qinj_fC        the integral of the product deck's current into the struck node
+  qinj_fC        the integral of the product deck's current into the struck node, from 0 to the
+                 run's end (each run stops once its pulse is over)
+  tend_s         that end: where the run stopped, or its stop time
 The test judges them with the original project's limits (tests/test_faults.py).
 
 Usage: python workload_set.py <run folder>; prints one line `@@RESULT <json>`.
@@ -64,7 +66,7 @@ def measure(run_root: Path, kit_name: str, deck_of) -> dict:
             except SetError as e:
                 verdict = f"SetError: {e}"
             points.append({"q_fC": q, "w_product_ps": None if w is None else w * 1e12,
-                           "w_reference_ps": w_ref * 1e12, "qinj_fC": m["qinj"] * 1e15,
+                           "w_reference_ps": w_ref * 1e12, "qinj_fC": m["qinj"] * 1e15, "tend_s": m["tend"],
                            "vpeak_V": m["vpeak"], "vstart_V": m["vstart"], "vend_V": m["vend"],
                            "product_judge_point": verdict})
         out["states"].append({"state": state, "vector": vector, "points": points})

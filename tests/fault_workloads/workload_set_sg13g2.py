@@ -5,7 +5,7 @@ cwd and PYTHONPATH: the CI sample's cell of this kit, sg13g2_inv_1, in both stat
 As workload_set.py does for sky130A's inv_1: the product's strike deck (pohit.set.strike) and the
 separately written reference deck tests/cases/reference_decks/ihp-sg13g2/inv_1_set_direct.sp
 (pohit.checks.playback.run_reference) at the fixed charges CHARGES_FC, output Y at 0 (A=1) and at
-1 (A=0), each point's raw measures recorded as values (w_product_ps, w_reference_ps, qinj_fC).
+1 (A=0), each point's raw measures recorded as values (w_product_ps, w_reference_ps, qinj_fC, tend_s).
 Besides, the DC transfer of the extracted simulation netlist against the kit's own netlist
 (pohit.checks.netlist_dc.check_cell, the check the main job runs after LVS): each output's
 switching point on both netlists, their difference and the check's bound, recorded as values.

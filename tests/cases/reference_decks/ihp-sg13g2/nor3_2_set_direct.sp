@@ -50,10 +50,10 @@ xld4 ld4 {{out_pin}} 0 0 nvdd 0 sg13g2_nor3_2
 binj 0 ninj I = injdir * qfc * 1e-15 / 100e-12 * (time > 50e-12 ? exp(-(time - 50e-12) / 150e-12) - exp(-(time - 50e-12) / 50e-12) : 0)
 vq ninj {{out_pin}} 0
 
-* Simulated time 1.4 ns, the strike starting at 50 ps; time step 0.5 ps at most. Measured with
+* Stop time 1.4 ns, the strike starting at 50 ps; time step 0.5 ps at most. Measured with
 * this deck under every input vector of both states at Qcrit + 31.2 fC (Qcrit the product's coarse
 * figure under that vector; Qmax of the specification, section 3.7, is about Qcrit + 6.775 fC *
-* ln(100) = Qcrit + 31.2 fC): the node's level at 1.39 ns (vlast) is farthest from its rail for
+* ln(100) = Qcrit + 31.2 fC): the node's level at 1.39 ns (vlast then) was farthest from its rail for
 * nor3_2 Y=1 under A=0 B=0 C=0 at 95.45 fC (Qcrit 64.25 fC): 1.19816 V, within the reader's 10 %
 * of VDD. The slowest of the six ihp-sg13g2 decks, xor2_1 X=1 under A=0 B=1 at 81.25 fC, is back
 * within 10 % of VDD of its rail by 0.91 ns and at 1.1977 V at 1.39 ns, with W the same to four
@@ -61,19 +61,44 @@ vq ninj {{out_pin}} 0
 * With this step W agrees with the product's strike deck (time step 1 ps at most) within 0.03 of
 * the unseen bound of the specification, section 9, at Qcrit + 2 fC, Qcrit + 25 fC and Qcrit +
 * 31.2 fC under every vector of the six decks.
+* Since 2026-12-20 each run stops once the pulse is over (the `stop when` in .control, its band
+* picked by out_state): at the first time point past 0.5 ns (the strike at 50 ps plus 3 x 150 ps:
+* the current is past its peak, at 13 % of it and falling) at which the struck node is within
+* 0.1188 V of its rail (0.99 of the reader's 10 % of 1.2 V, so that the last value passes the reader),
+* and before 1.4 ns (a condition first met on a run's last time point leaves a pause pending that
+* stops the next run at 0). The node's conditions come first: ngspice-45 adds a time point at the
+* number of a stop condition whose FIRST `when` compares `time` with it, and none for the later
+* ones, so a stopped run keeps the time points, the crossings and W of a run to 1.4 ns. vlast is
+* the node's last value and tlast the run's end time; qin, the current's integral from 0 to tlast,
+* is compared by the reader with its own formula's integral from 50 ps to tlast.
+* Measured 2026-12-20 with tests/set_stop_identity.py (`decks` with this tree and with a worktree
+* at the commit before the stop, one shared extraction, then `compare`): this deck under both
+* states' vectors of tests/test_set_reference_decks_sg13g2.py at 0.8 Qcrit, Qcrit + 2, + 25 and
+* + 31.2 fC printed every tc1, tc2, tc3, vhi and vlo line (value and time) as the runs to 1.4 ns
+* did; its ngspice time 13.5 s -> 6.5 s.
 .control
 foreach qv {{charges_fC}}
   alterparam qfc = $qv
   reset
   echo "@@POINT $qv"
+  if {{out_state}} = 0
+    stop when v({{out_pin}}) > -0.1188 when v({{out_pin}}) < 0.1188 when time > 500e-12 when time < 1.3999999986e-9
+  else
+    stop when v({{out_pin}}) > 1.0812 when v({{out_pin}}) < 1.3188 when time > 500e-12 when time < 1.3999999986e-9
+  end
   tran 0.5p 1.4n 0 0.5p
   meas tran tc1 when v({{out_pin}})=0.6 cross=1
   meas tran tc2 when v({{out_pin}})=0.6 cross=2
   meas tran tc3 when v({{out_pin}})=0.6 cross=3
   meas tran vhi max v({{out_pin}})
   meas tran vlo min v({{out_pin}})
-  meas tran vlast find v({{out_pin}}) at=1.39n
-  meas tran qin integ i(vq) from=0 to=1.4n
+  let lastv = v({{out_pin}})[length(v({{out_pin}}))-1]
+  echo "vlast = $&lastv"
+  let lastt = time[length(time)-1]
+  echo "tlast = $&lastt"
+  meas tran qin integ i(vq) from=0
+  delete all
+  destroy all
 end
 quit
 .endc

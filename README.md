@@ -69,6 +69,14 @@ equivalent. Its timing side is not built. Everything else the specification asks
   pohit/reference_decks/<cell>_set_direct.sp (package data), ihp-sg13g2's in
   tests/cases/reference_decks/ihp-sg13g2/<cell>_set_direct.sp (read from the checkout: a package
   installed without it has none, and the preflight refuses that kit's SET).
+- **Each SET run stops once its pulse is over** (ngspice's `stop when`: pohit/set/strike.py,
+  stop_when_recovered, and each reference deck's own text): at the first time point from 3
+  tau_alpha after the strike on at which the struck node is back within 0.99 of the end check's
+  10 % of VDD of its rail; the stop time (1.6 ns for the strike deck, 1.4 ns for the reference
+  decks) only bounds a node that never recovers. The end checks read the node's last value and
+  the run's end time, and judge the injected charge against the current's integral to that end.
+  A stopped run keeps the time points, and so the crossings, of a run to the stop time: every
+  figure is the same (tests/set_stop_identity.py).
 - **The simulation netlist against the kit's** (pohit/checks/netlist_dc.py): after LVS, which
   compares Magic's devices-only netlist, the netlist every deck includes (the devices with their
   diffusion geometry and parasitic capacitance) is checked by its DC transfer: for each output,
