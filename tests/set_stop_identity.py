@@ -20,9 +20,11 @@ tc3, vhi, vlo lines (values and their at=, trig=, targ= times, as printed), each
 table, and the summed ngspice seconds per cell and run kind (bisect, fine, probe, samples, direct).
 It exits 1 when any of them differs.
 
-Both sides must simulate the same netlists: Magic's extraction of an ihp-sg13g2 cell is not the
-same bytes run to run (a coupling capacitor's two nodes come in either order), which moves
-round-off, and so the last digits of flat extremes and of W near Qcrit. So each cell is extracted
+Both sides must simulate the same netlists: before pohit.magic_lvs.canonical_caps sorted each
+capacitor's two nodes (commit f3f05a6), Magic's extraction of an ihp-sg13g2 cell was not the same
+bytes run to run (a coupling capacitor's two nodes came in either order), which moved round-off,
+and so the last digits of flat extremes and of W near Qcrit; the tree without the stop predates
+that. So each cell is extracted
 once into SET_STOP_EXTRACT (default /tmp/pohit_set_stop_extract), pickled there, and read back by
 every later run, of either tree (pohit.extract is the same in both).
 """
