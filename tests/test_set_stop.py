@@ -75,7 +75,7 @@ def inv_setup():
     """StrikeSetups of sky130A inv_1 (no ngspice; the netlist path is only written into the deck)."""
     kit = load_kit("sky130A", "tt_025C_1v80")
 
-    def make(state, netlist=Path("/nonexistent/inv_1.spice")):
+    def make(state, netlist=Path("not_written") / "inv_1.spice"):
         return StrikeSetup(kit=kit, cell="sky130_fd_sc_hd__inv_1", ports=("A", "VGND", "VNB", "VPB", "VPWR", "Y"),
                            inputs=("A",), outputs=("Y",),
                            supplies={"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"},
