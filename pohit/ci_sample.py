@@ -21,9 +21,8 @@ sky130A, tt_025C_1v80:
                  a side input) and inv_buf (no side input: the path that catches planted fault 7.6
                  by value).
   timing nor3_2  a cell the second Yosys design (mux_nor_aoi) must use, so that gate runs too.
-  timing mux2i_4 the cell on the committed known-miss list of the kit median: left out of the
-                 written library, with its paths mux2i_s_neg and mux2i_s_pos listed as not
-                 timed, and its listed miss on the plain netlists.
+  the plain netlists of these timing cells, fa_1's among them: its input pin capacitance is on
+                 the committed known-miss list of kit_median_plain, so a listed miss runs too.
 ihp-sg13g2, typ_1p20V_25C (the specification, section 2.4: the SET side of the sg13g2 pass):
   SET inv_1      both states of sg13g2_inv_1: the kit's OSDI (PSP 103) models, its GDS layout
                  extracted by Magic and matched by Netgen with the kit's set-up, the playback
@@ -32,10 +31,16 @@ Every gate of the main job runs on it: LVS, the DC transfer of each simulation n
 the kit's netlist, SET playback and Qcrit agreement, the strike deck against the reference deck,
 the SER playback, OpenSTA, both Yosys designs, the kit median, the unseen points, the timed paths
 and the kit median on plain netlists. Left out, to keep CI within the specification's time
-(section 6.7): SET of sky130A's inv_1, a2bb2oi_1, mux2i_4 and clkbuf_8, timing of a2bb2oi_1, and
-SET of ihp-sg13g2's nor3_2, a22oi_1, mux2_2, xor2_1 and buf_8; their figures come only from the
-full main job. (sky130A's inv_1 SET and ihp-sg13g2's inv_1 SET also run in the planted-fault
-tests, tests/test_faults.py.)
+(section 6.7): SET of sky130A's inv_1, a2bb2oi_1, mux2i_4 and clkbuf_8, timing of a2bb2oi_1 and
+mux2i_4, and SET of ihp-sg13g2's nor3_2, a22oi_1, mux2_2, xor2_1 and buf_8; their figures come
+only from the full main job. (sky130A's inv_1 SET and ihp-sg13g2's inv_1 SET also run in the
+planted-fault tests, tests/test_faults.py.) mux2i_4's timing, the cell on the committed
+known-miss list of the kit median (left out of the written library, its paths mux2i_s_neg and
+mux2i_s_pos listed as not timed), left the sample on 2026-12-20: it took 142 s of the sample's
+1030 s on this machine's 2 cores (sweeps and grid refinement of a cell that is then left out) and
+30 s more on its plain netlist; the case it stood for, a listed miss left out of the written
+library while every gate passes, and the same miss failing CI once it is taken off the list, runs
+in CI in tests/test_flow_timing_run.py on the same cell.
 """
 from __future__ import annotations
 
@@ -79,7 +84,7 @@ class FixedSample:
 CI = FixedSample(
     name="ci",
     parts=(SamplePart(kit="sky130A", corner="tt_025C_1v80", set_cells=("nor3_2", "fa_1"),
-                      timing_cells=("inv_1", "nand2_1", "nor3_2", "mux2i_4", "fa_1", "clkbuf_8"),
+                      timing_cells=("inv_1", "nand2_1", "nor3_2", "fa_1", "clkbuf_8"),
                       committed="samples/sky130_fd_sc_hd/tt_025C_1v80"),
            SamplePart(kit="ihp-sg13g2", corner="typ_1p20V_25C", set_cells=("inv_1",), timing_cells=(),
                       committed="samples/sg13g2_stdcell/typ_1p20V_25C")),

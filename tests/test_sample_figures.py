@@ -136,13 +136,20 @@ def test_library_wide_rows_are_not_compared(copy):
 
 def test_unmet_rows_both_ways(copy):
     u = copy.parent / "UNMET.md"
-    rows = [l for l in u.read_text().splitlines() if l.startswith("| timing of mux2i_4 |")]
-    assert rows, "the committed UNMET.md lists mux2i_4's kit median miss"
+    item = "| timing of fa_1 on the kit's plain netlist |"
+    rows = [l for l in u.read_text().splitlines() if l.startswith(item)]
+    assert rows, "the committed UNMET.md lists fa_1's listed miss on its plain netlist"
     _edit(u, rows[0] + "\n", "")
     diffs = _cmp(copy)
-    assert len(diffs) == 1 and diffs[0].startswith("UNMET.md row only in the committed run: timing of mux2i_4"), diffs
-    _edit(u, "| timed path mux2i_s_neg |", "| timed path mux2i_s_neg | extra |")
-    assert any(d.startswith("UNMET.md row only in this run: timed path mux2i_s_neg") for d in _cmp(copy))
+    assert len(diffs) == 1 and diffs[0].startswith("UNMET.md row only in the committed run: timing of fa_1 on"), diffs
+    _edit(u, "| timing of sg13g2_stdcell |", "| timing of fa_1 on the kit's plain netlist, again |")
+    assert any(d.startswith("UNMET.md row only in this run: timing of fa_1 on the kit's plain netlist, again")
+               for d in _cmp(copy))
+    # a row of a cell the sample does not run (mux2i_4's) is not compared
+    rows = [l for l in u.read_text().splitlines() if l.startswith("| timing of mux2i_4 |")]
+    assert rows and "mux2i_4" not in S.timing_cells
+    _edit(u, rows[0] + "\n", "")
+    assert not any("mux2i_4" in d for d in _cmp(copy))
 
 
 def test_a_missing_error_histogram_of_a_sampled_cell_is_a_difference(copy):
@@ -321,8 +328,15 @@ def test_the_sample_holds_every_kind_the_issue_names():
     assert "| fa_1 | A->SUM positive_unate |" in rep and "| fa_1 | A->SUM negative_unate |" in rep
     refined = re.findall(r"^\| (\w+) \| \S+ \S+ \| 7x7 \| (\d+)x(\d+) \|", rep, re.M)
     assert any(c in S.timing_cells and (int(a), int(b)) != (7, 7) for c, a, b in refined)
-    # every kind of timed path, the one that catches fault 7.6 (inv_buf) among them
-    assert set(PATHS) == {p.name for p in pathmod.PATHS} and "inv_buf" in PATHS
+    # every kind of timed path the full run times (the paths through mux2i_4, which the full run
+    # leaves out of its library as a listed miss, it lists as not timed), the one that catches fault
+    # 7.6 (inv_buf) among them
+    timed = {p.name for p in pathmod.PATHS if not any("mux2i_4" in c.cell for c in p.cells)}
+    assert set(PATHS) == timed and "inv_buf" in PATHS
+    unmet = UNMET.read_text()
+    for p in pathmod.PATHS:
+        if p.name not in timed:
+            assert f"| timed path {p.name} | 9 (path_rel) | not timed: mux2i_4 is left out" in unmet
     # the three cells Yosys and OpenSTA need
     assert {"inv_1", "nand2_1", "clkbuf_8"} <= set(S.timing_cells)
 

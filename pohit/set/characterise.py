@@ -458,13 +458,10 @@ class VectorChoice:
         return sum(e.runs for e in self.entries) - self.coarse.count
 
 
-def coarse_over_vectors(kit: Kit, pins: CellPins, extracted: Extracted, run_root: Path, workers: int = 1,
-                        which=None) -> list[VectorChoice]:
-    """The least Qcrit of every (output, state) in `which` (default: every output in both states)
-    by search_least over its input vectors; the states on `workers` threads, each state's search
-    in order on one of them."""
+def state_search(kit: Kit, pins: CellPins, extracted: Extracted, run_root: Path):
+    """search((out_pin, state)) -> VectorChoice: one state's search over its input vectors
+    (search_least), in order, and its least."""
     run_root = Path(run_root)
-    which = [(o, s) for o in pins.outputs for s in (0, 1)] if which is None else list(which)
 
     def search(job):
         out_pin, state = job
@@ -491,24 +488,35 @@ def coarse_over_vectors(kit: Kit, pins: CellPins, extracted: Extracted, run_root
         root.mkdir(parents=True, exist_ok=True)
         (root / CHOSEN_VECTOR).write_text(f"vector{vecs.index(vec)}\n")
         return VectorChoice(out_pin, state, entries, vec, r, time.perf_counter() - t)
+    return search
 
-    return deal(which, workers, search)
+
+def coarse_over_vectors(kit: Kit, pins: CellPins, extracted: Extracted, run_root: Path, workers: int = 1,
+                        which=None) -> list[VectorChoice]:
+    """The least Qcrit of every (output, state) in `which` (default: every output in both states)
+    by search_least over its input vectors; the states on `workers` threads, each state's search
+    in order on one of them."""
+    which = [(o, s) for o in pins.outputs for s in (0, 1)] if which is None else list(which)
+    return deal(which, workers, state_search(kit, pins, extracted, run_root))
 
 
 def characterise_cell(kit: Kit, cell: str, run_root: Path, reference_deck: Path | None = None,
                       extracted: Extracted | None = None, workers: int = 1) -> CellResult:
     """Every output pin of `cell` in both states; per state the vector of least Qcrit.
 
-    First the coarse bisection of every (output, state, vector) (coarse_over_vectors), then the
-    rest of each state at its least vector (characterise_state); each stage's jobs on `workers`
-    threads (deal)."""
+    Each state is one job on `workers` threads (deal): the coarse bisection over its vectors
+    (state_search, as coarse_over_vectors runs it), then the rest of the state at its least vector
+    (characterise_state). A state goes on to its samples, finer bisection and playback as soon as
+    its own search ends, not after every state's: a worker whose state's search was short (one
+    vector) does not wait for a state of seven. The decks, and so every figure, are those of the
+    two stages run one after the other."""
     t0 = time.perf_counter()
     run_root = Path(run_root)
     pins = cell_pins(kit, cell)
     if extracted is None:
         extracted = extract_and_lvs(kit, cell, run_root / "extract")
     t_ex = time.perf_counter() - t0
-    chosen = coarse_over_vectors(kit, pins, extracted, run_root, workers)
+    search = state_search(kit, pins, extracted, run_root)
 
     def finish(c: VectorChoice):
         res = characterise_state(kit, cell, c.pin, c.state, c.vector, run_root / f"{c.pin}_{c.state}", extracted,
@@ -517,6 +525,6 @@ def characterise_cell(kit: Kit, cell: str, run_root: Path, reference_deck: Path 
         res.coarse_other_vectors = c.other_runs
         return res
 
-    states = deal(chosen, workers, finish)
+    states = deal([(o, s) for o in pins.outputs for s in (0, 1)], workers, lambda job: finish(search(job)))
     return CellResult(cell=pins.cell, kit=kit.name, corner=kit.conditions.corner, states=states,
                       extract_s=t_ex, total_s=time.perf_counter() - t0, workers=workers)

@@ -180,10 +180,10 @@ section 6.1, `.venv/bin/pohit run --sample ci --out out --workers 2`, then the t
 named in one place, pohit/ci_sample.py (`pohit sample ci` prints it, and CI prints it first): SET
 of nor3_2 (its Y=0 is a state of seven vectors whose Qcrit spread far beyond qcrit_agreement) and
 fa_1 (two outputs), and timing of inv_1, nand2_1, clkbuf_8 (the three cells Yosys and OpenSTA
-need), nor3_2 (the second Yosys design), fa_1 (non-unate groups, refined grids, three of the
-timed paths) and mux2i_4 (the listed kit-median miss, left out, its two paths listed as not
-timed); with inv_1, nand2_1 and clkbuf_8 every kind of timed path runs, inv_buf (the one that
-catches planted fault 7.6 by value) among them; and on ihp-sg13g2 the SET of inv_1, both states
+need), nor3_2 (the second Yosys design) and fa_1 (non-unate groups, refined grids, three of the
+timed paths, and on its plain netlist a listed miss of kit_median_plain); with inv_1, nand2_1 and
+clkbuf_8 every kind of timed path the full run times runs, inv_buf (the one that catches planted
+fault 7.6 by value) among them; and on ihp-sg13g2 the SET of inv_1, both states
 (its OSDI models, GDS extraction, LVS, DC transfer, playback against its reference deck and SER
 playback). Every gate of the main job runs on it. Its figures must equal the committed full run's
 for the same cells: the run compares them itself
@@ -203,13 +203,16 @@ the two rounding residuals of set.json within 1e-12; a number printed to a fixed
 digit, as a value within a rounding of a printed boundary prints on two such hosts; the error
 histogram is compared by its pixels, each within one level of 255. Before, the comparison was byte
 for byte and failed CI on a host whose OpenBLAS picked another kernel than the committed run's
-(the case tests/fixtures/c-sample-figures-host, run by tests/test_sample_figures_host.py). Why a sample: the whole job does not leave room within the
-specification's 60 minutes on 2 cores (section 6.7) for the tests and for what is still to come
-(the rest of the library, the sg13g2 timing side, other corners). What the sample leaves out (on
-sky130A the SET of inv_1, a2bb2oi_1, mux2i_4 and clkbuf_8 and the timing of a2bb2oi_1; on
-ihp-sg13g2 the SET of nor3_2, a22oi_1, mux2_2, xor2_1 and buf_8; the side-by-side table) is made
-only by the main job; inv_1's SET on both kits also runs in the planted-fault tests on every
-landing.
+(the case tests/fixtures/c-sample-figures-host, run by tests/test_sample_figures_host.py).
+
+Why a sample: the whole job does not leave room within the specification's 60 minutes on 2 cores
+(section 6.7) for the tests and for what is still to come (the rest of the library, the sg13g2
+timing side, other corners). What the sample leaves out (on sky130A the SET of inv_1, a2bb2oi_1,
+mux2i_4 and clkbuf_8 and the timing of a2bb2oi_1 and mux2i_4; on ihp-sg13g2 the SET of nor3_2,
+a22oi_1, mux2_2, xor2_1 and buf_8; the side-by-side table) is made only by the main job; inv_1's
+SET on both kits also runs in the planted-fault tests on every landing, and mux2i_4's timing, the
+listed kit-median miss left out of the written library (its two paths listed as not timed), in
+tests/test_flow_timing_run.py, with the same miss failing CI once taken off the list.
 
 `pip install .` (not editable) works as well for sky130A: the separately written reference decks
 that its checks run are package data (pohit/reference_decks/), and nothing of that kit's job is
