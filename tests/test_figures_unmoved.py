@@ -9,7 +9,11 @@ again by the main job after them, is compared with it here:
     limits.unseen_bound(W) (issue 14 added one charge below Qmax, which the record has not), and
     the written model's worst error likewise;
   - each written Liberty cell unchanged (its text, less issue 14's SET attributes), and the kit median and timed paths' rows of
-    report.md unchanged;
+    report.md unchanged. Since the grid refinement probes the cells its splits make (issue 29), the
+    written grids hold more points: each table holds every point of the library before that change
+    (tests/cases/liberty_tables_before_issue29.json, which names it) with the same value, and the
+    rest of each cell is unchanged; the timed paths' ngspice figures are unchanged, and OpenSTA's,
+    which interpolate in the refined tables, within a tenth of path_rel of theirs before;
   - the unseen points' worst reference value per table type within a tenth of its bound.
 """
 import json
@@ -51,14 +55,30 @@ def test_set_figures(rec):
     assert abs(pb["by_model"]["written"]["worst_error_ps"] - rec["written_worst_error_ps"]) <= TENTH * bound
 
 
-def test_liberty_cells_unchanged():
+BEFORE_29 = json.loads((Path(__file__).parent / "cases" / "liberty_tables_before_issue29.json").read_text())
+
+
+def test_liberty_cells_hold_every_earlier_point_unmoved():
+    """Every table of the library before issue 29's refinement, at every one of its index points,
+    has the same value in the committed library (whose grids only add points), and the rest of each
+    cell (pins, functions, areas, capacitances; its SET attributes apart) is the same text."""
     import hashlib
+    import sys
+    sys.path.insert(0, str(Path(__file__).parent / "cases"))
+    from liberty_tables_before_issue29_make import without_tables
     text = (SAMPLE / "pohit_sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
-    from pohit.checks.sample_figures import without_set_attributes
-    for cell, digest in BEFORE["liberty_cell_sha256"].items():
-        # issue 14 added the SET attributes (set_*); the rest of each cell is unchanged
-        got = without_set_attributes(libread.cell_text(text, cell))
-        assert hashlib.sha256(got.encode()).hexdigest() == digest, cell
+    assert set(BEFORE_29["cells"]) == set(BEFORE["liberty_cell_sha256"])
+    for cell, rec in BEFORE_29["cells"].items():
+        ct = libread.cell_text(text, cell)
+        assert hashlib.sha256(without_tables(ct).encode()).hexdigest() == rec["rest_sha256"], cell
+        group = libread.parse(ct)
+        for g in rec["groups"]:
+            now = libread.arc_tables(group, g["out_pin"], g["related_pin"], g["timing_sense"])
+            i1, i2 = list(now["cell_rise"].index_1), list(now["cell_rise"].index_2)
+            rows, cols = [i1.index(x) for x in g["index_1"]], [i2.index(y) for y in g["index_2"]]
+            for k, values in g["values"].items():
+                got = now[k].values[rows][:, cols].tolist()
+                assert got == values, (cell, g["related_pin"], g["out_pin"], g["timing_sense"], k)
 
 
 def _rows(heading):
@@ -70,9 +90,20 @@ def _rows(heading):
 
 
 @pytest.mark.parametrize("heading", ["Kit median (the specification, section 9, kit_median_extracted)",
-                                     "Timed paths", "Kit median on the kit's plain netlists"])
+                                     "Kit median on the kit's plain netlists"])
 def test_report_rows_unchanged(heading):
     assert _rows(heading) == BEFORE["report_rows"][heading]
+
+
+def test_timed_paths_ngspice_unchanged_and_sta_within_a_tenth_of_path_rel():
+    """The paths' reference runs are the same; OpenSTA interpolates in the refined tables, so its
+    delay may move, by at most a tenth of path_rel of the ngspice delay."""
+    now, was = _rows("Timed paths"), BEFORE["report_rows"]["Timed paths"]
+    assert len(now) == len(was)
+    for a, b in zip(now, was):
+        ca, cb = [c.strip() for c in a.split("|")[1:-1]], [c.strip() for c in b.split("|")[1:-1]]
+        assert ca[:3] == cb[:3] and ca[4] == cb[4], (a, b)              # path, side inputs, edge; ngspice
+        assert abs(float(ca[3]) - float(cb[3])) <= TENTH * limits.PATH_REL * float(cb[4]), (a, b)
 
 
 def test_unseen_worst_per_table_within_a_tenth_of_its_bound():

@@ -1,6 +1,6 @@
 # Unmet figures and items not yet built
 
-Made by `pohit run --out out --workers 2` at commit 761bee0e024c on 2026-12-19 18:18 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80; ihp-sg13g2 sg13g2_stdcell typ_1p20V_25C).
+Made by `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC (sky130A sky130_fd_sc_hd tt_025C_1v80; ihp-sg13g2 sg13g2_stdcell typ_1p20V_25C).
 
 | item | specification | reason | measured |
 |---|---|---|---|
@@ -9,11 +9,10 @@ Made by `pohit run --out out --workers 2` at commit 761bee0e024c on 2026-12-19 1
 | timed path mux2i_s_pos | 9 (path_rel) | not timed: mux2i_4 is left out of the written library (its tables miss the kit median (15.00%)) | - |
 | timing of mux2i_4 on the kit's plain netlist | 9 (kit_median_plain) | the median error of its tables against the kit's misses the specification's limit 25% (on the known-miss list) | median 25.94% over 784 entries, worst 61.8% at sky130_fd_sc_hd__mux2i_4 A1->Y cell_fall[6][0] |
 | timing of fa_1 on the kit's plain netlist | 9 (kit_median_plain) | the median error of its input pin capacitance against the kit's misses the specification's limit 25% (on the known-miss list) | median 42.63% over 9 entries, worst 44.0% at sky130_fd_sc_hd__fa_1 pin CIN fall_capacitance |
-| the main job's time on 2 workers | 9 (main_job_minutes) | the whole main job (SET and timing of the cells of section 2.2 with every check) took longer than the specification's main_job_minutes, 25 minutes on 2 workers; report.md's time table says where the time went | 2909 s (48.5 min) in this run |
 | timing of sg13g2_stdcell | 2.3, 2.4, 5 | not built yet: the ihp-sg13g2 pass has its SET side only; no Liberty of sg13g2_stdcell is written (its timing library is to hold sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_buf_1 for Yosys) | - |
 | sa/sb and the wiring resistance in the product's extracted netlists | 5, 9 (kit_median_extracted) | built as the netlist form c+sasb+r (`pohit run --netlist-form c+sasb+r`), not the product's: with it nand2_1, which section 5 requires in the written library (its two-input gate for Yosys), misses the kit median, while mux2i_4 meets it (8.54 %); docs/results.md, 'Netlist forms' | nand2_1 tables' median 10.41 % over 392 entries, worst 88.2 % at A->Y cell_fall[6][0] (`pohit run --out out --kit sky130A --netlist-form c+sasb+r --workers 2` at commit 0b261f984af1, 2026-12-19) |
 | the tests' and CI's time on 2 cores | 6.7, 9 (ci_minutes) | within ci_minutes (60 min), but above the aim of 8 minutes for the tests and 35 for CI on 2 pinned cores with the machine's other cores busy; README, 'The tests' time', says where it goes | CI 2516 s, its tests 925 s (.ci/run on a fresh clone of 6456b6e, 2026-12-19) |
 | rest of sky130_fd_sc_hd's combinational cells | 2.3 | not built yet | - |
 | sky130_fd_sc_hd corners other than tt_025C_1v80 | 2.3 | not built yet | - |
 
-11 rows. No release while this list holds a row.
+10 rows. No release while this list holds a row.

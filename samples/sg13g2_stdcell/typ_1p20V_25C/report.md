@@ -1,6 +1,6 @@
 # Pohit report: ihp-sg13g2 sg13g2_stdcell typ_1p20V_25C
 
-Made by `pohit run --out out --workers 2` at commit 761bee0e024c on 2026-12-19 18:18 UTC; 2 workers, 1352.5 s in all.
+Made by `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC; 2 workers, 486.7 s in all.
 
 ## Checks
 
@@ -43,17 +43,17 @@ Every ngspice process of this run, by stage and kind of run (pohit/runtime.py): 
 
 | stage | kind | ngspice processes | reused | transients | summed ngspice s | wall s | ratio |
 |---|---|---|---|---|---|---|---|
-| extraction | DC transfer | 12 | 0 | 12 | 7.6 | 7.6 | 2.00 |
-| extraction | all | 12 | 0 | 12 | 7.6 | 7.6 | 2.00 |
-| SET | model-building transients | 173 | 1 | 246 | 377.6 | 228.5 | 1.21 |
-| SET | other vectors' search | 158 | 5 | 163 | 233.5 | 170.1 | 1.46 |
-| SET | finer bisection | 120 | 0 | 120 | 583.1 | 300.5 | 1.03 |
-| SET | playback | 12 | 0 | 645 | 1259.0 | 674.6 | 1.07 |
-| SET | operating points | 12 | 0 | 12 | 2.0 | 2.0 | 2.00 |
-| SET | all | 475 | 6 | 1186 | 2455.1 | 1330.1 | 1.08 |
-| all | all | 487 | 6 | 1198 | 2462.6 | 1337.7 | 1.09 |
+| extraction | DC transfer | 12 | 0 | 12 | 4.4 | 4.4 | 2.00 |
+| extraction | all | 12 | 0 | 12 | 4.4 | 4.4 | 2.00 |
+| SET | model-building transients | 173 | 1 | 246 | 137.2 | 86.4 | 1.26 |
+| SET | other vectors' search | 158 | 5 | 163 | 80.8 | 57.5 | 1.42 |
+| SET | finer bisection | 120 | 0 | 120 | 169.7 | 90.8 | 1.07 |
+| SET | playback | 12 | 0 | 645 | 445.8 | 260.9 | 1.17 |
+| SET | operating points | 12 | 0 | 12 | 1.3 | 1.3 | 2.00 |
+| SET | all | 475 | 6 | 1186 | 834.8 | 473.2 | 1.13 |
+| all | all | 487 | 6 | 1198 | 839.2 | 477.6 | 1.14 |
 
-The job took 1352.5 s; 1337.7 s of it had an ngspice process running, and 14.8 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
+The job took 486.7 s; 477.6 s of it had an ngspice process running, and 9.1 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -410,13 +410,13 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks | decks reused from the point store |
 |---|---|---|---|---|---|---|
-| inv_1 | 55.6 | 52 | 98.2 | 0.88 | 40 | 0 |
-| nor3_2 | 247.1 | 60 | 451.6 | 0.91 | 42 | 0 |
-| a22oi_1 | 189.1 | 117 | 318.7 | 0.84 | 36 | 2 |
-| mux2_2 | 307.7 | 110 | 563.6 | 0.92 | 42 | 4 |
-| xor2_1 | 208.6 | 74 | 375.6 | 0.90 | 36 | 0 |
-| buf_8 | 331.9 | 62 | 647.5 | 0.98 | 50 | 0 |
-| all | 1340.0 | 475 | 2455.1 | 0.92 | 246 | 6 |
+| inv_1 | 17.3 | 52 | 27.4 | 0.79 | 40 | 0 |
+| nor3_2 | 87.9 | 60 | 145.5 | 0.83 | 42 | 0 |
+| a22oi_1 | 67.8 | 117 | 110.7 | 0.82 | 36 | 2 |
+| mux2_2 | 100.3 | 110 | 172.6 | 0.86 | 42 | 4 |
+| xor2_1 | 79.5 | 74 | 134.1 | 0.84 | 36 | 0 |
+| buf_8 | 126.2 | 62 | 244.4 | 0.97 | 50 | 0 |
+| all | 479.2 | 475 | 834.8 | 0.87 | 246 | 6 |
 
 ## Ranking by gate SER (the specification, section 4.4)
 
@@ -453,18 +453,19 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
 ```
 {
  "command": "pohit run --out out --workers 2",
- "commit": "761bee0e024c",
- "date": "2026-12-19 18:18 UTC",
+ "commit": "40ead3916f40",
+ "date": "2026-12-20 21:58 UTC",
  "kit": "ihp-sg13g2",
  "library": "sg13g2_stdcell",
  "corner": "typ_1p20V_25C",
  "workers": 2,
- "set_inv_1_s": 55.6,
- "set_nor3_2_s": 247.1,
- "set_a22oi_1_s": 189.1,
- "set_mux2_2_s": 307.7,
- "set_xor2_1_s": 208.6,
- "set_buf_8_s": 331.9,
+ "netlist_form": "c",
+ "set_inv_1_s": 17.3,
+ "set_nor3_2_s": 87.9,
+ "set_a22oi_1_s": 67.8,
+ "set_mux2_2_s": 100.3,
+ "set_xor2_1_s": 79.5,
+ "set_buf_8_s": 126.2,
  "set_speedup_per_state": [
   {
    "cell": "inv_1",
@@ -575,9 +576,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "speedup": 6.25
   }
  ],
- "set_wall_s": 1340.0,
- "set_ngspice_s": 2455.1,
- "total_s": 1352.5,
+ "set_wall_s": 479.2,
+ "set_ngspice_s": 834.8,
+ "total_s": 486.7,
  "ngspice_points_run": 487,
  "ngspice_points_reused": 6,
  "resumed_an_unfinished_run": false,
@@ -588,8 +589,8 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 12,
-   "summed_ngspice_s": 7.6,
-   "wall_s": 7.6,
+   "summed_ngspice_s": 4.4,
+   "wall_s": 4.4,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -598,8 +599,8 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 12,
-   "summed_ngspice_s": 7.6,
-   "wall_s": 7.6,
+   "summed_ngspice_s": 4.4,
+   "wall_s": 4.4,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -608,9 +609,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 173,
    "reused_from_store": 1,
    "transients": 246,
-   "summed_ngspice_s": 377.6,
-   "wall_s": 228.5,
-   "wall_over_summed_per_worker": 1.211
+   "summed_ngspice_s": 137.2,
+   "wall_s": 86.4,
+   "wall_over_summed_per_worker": 1.26
   },
   {
    "stage": "SET",
@@ -618,9 +619,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 158,
    "reused_from_store": 5,
    "transients": 163,
-   "summed_ngspice_s": 233.5,
-   "wall_s": 170.1,
-   "wall_over_summed_per_worker": 1.457
+   "summed_ngspice_s": 80.8,
+   "wall_s": 57.5,
+   "wall_over_summed_per_worker": 1.424
   },
   {
    "stage": "SET",
@@ -628,9 +629,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 120,
    "reused_from_store": 0,
    "transients": 120,
-   "summed_ngspice_s": 583.1,
-   "wall_s": 300.5,
-   "wall_over_summed_per_worker": 1.031
+   "summed_ngspice_s": 169.7,
+   "wall_s": 90.8,
+   "wall_over_summed_per_worker": 1.069
   },
   {
    "stage": "SET",
@@ -638,9 +639,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 645,
-   "summed_ngspice_s": 1259.0,
-   "wall_s": 674.6,
-   "wall_over_summed_per_worker": 1.072
+   "summed_ngspice_s": 445.8,
+   "wall_s": 260.9,
+   "wall_over_summed_per_worker": 1.17
   },
   {
    "stage": "SET",
@@ -648,8 +649,8 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 12,
-   "summed_ngspice_s": 2.0,
-   "wall_s": 2.0,
+   "summed_ngspice_s": 1.3,
+   "wall_s": 1.3,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -658,9 +659,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 475,
    "reused_from_store": 6,
    "transients": 1186,
-   "summed_ngspice_s": 2455.1,
-   "wall_s": 1330.1,
-   "wall_over_summed_per_worker": 1.084
+   "summed_ngspice_s": 834.8,
+   "wall_s": 473.2,
+   "wall_over_summed_per_worker": 1.134
   },
   {
    "stage": "all",
@@ -668,9 +669,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 487,
    "reused_from_store": 6,
    "transients": 1198,
-   "summed_ngspice_s": 2462.6,
-   "wall_s": 1337.7,
-   "wall_over_summed_per_worker": 1.086
+   "summed_ngspice_s": 839.2,
+   "wall_s": 477.6,
+   "wall_over_summed_per_worker": 1.138
   }
  ]
 }

@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 2` at commit 761bee0e024c on 2026-12-19 18:18 UTC; 2 workers, 2909.4 s in all.
+Made by `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC; 2 workers, 1448.7 s in all.
 
 ## Checks
 
@@ -44,8 +44,8 @@ Made by `pohit run --out out --workers 2` at commit 761bee0e024c on 2026-12-19 1
 | Yosys maps mux_nor_aoi with nor3_2 or a2bb2oi_1 (6.3) | pass | cells {'sky130_fd_sc_hd__inv_1': 9, 'sky130_fd_sc_hd__nand2_1': 16, 'sky130_fd_sc_hd__nor3_2': 4, 'sky130_fd_sc_hd__a2bb2oi_1': 1}, area 142.6368; abc does not use fa_1 |
 | kit median (9) | pass | library median 6.93% |
 | output drive report | pass | 20 arcs |
-| unseen points (9) | pass | 776 comparisons, worst 2.46 ps (0.83 of its bound); 0 pass only a class's wider bound |
-| timed paths (9) | pass | chain fall: STA 266.4 ps, ngspice 278.1 ps (4.22%); chain rise: STA 233.1 ps, ngspice 242.7 ps (3.97%); fa_cout fall: STA 439.0 ps, ngspice 447.3 ps (1.85%); fa_cout rise: STA 679.0 ps, ngspice 678.0 ps (0.15%); inv_buf fall: STA 213.9 ps, ngspice 221.0 ps (3.23%); inv_buf rise: STA 190.7 ps, ngspice 191.7 ps (0.50%); fa_sum_pos fall: STA 438.6 ps, ngspice 410.7 ps (6.80%); fa_sum_pos rise: STA 731.4 ps, ngspice 729.7 ps (0.23%); fa_sum_neg fall: STA 697.4 ps, ngspice 687.5 ps (1.44%); fa_sum_neg rise: STA 804.9 ps, ngspice 810.9 ps (0.73%) |
+| unseen points (9) | pass | 4064 comparisons, worst 4.21 ps (0.49 of its bound); 0 pass only a class's wider bound |
+| timed paths (9) | pass | chain fall: STA 266.6 ps, ngspice 278.1 ps (4.15%); chain rise: STA 233.6 ps, ngspice 242.7 ps (3.76%); fa_cout fall: STA 439.0 ps, ngspice 447.3 ps (1.85%); fa_cout rise: STA 679.0 ps, ngspice 678.0 ps (0.15%); inv_buf fall: STA 213.9 ps, ngspice 221.0 ps (3.23%); inv_buf rise: STA 190.7 ps, ngspice 191.7 ps (0.50%); fa_sum_pos fall: STA 438.6 ps, ngspice 410.7 ps (6.80%); fa_sum_pos rise: STA 731.4 ps, ngspice 729.7 ps (0.23%); fa_sum_neg fall: STA 697.4 ps, ngspice 687.5 ps (1.44%); fa_sum_neg rise: STA 804.9 ps, ngspice 810.9 ps (0.73%) |
 | kit median, plain netlists (9) | pass | library median 16.21%; inv_1 12.87%, nand2_1 7.95%, nor3_2 10.70%, a2bb2oi_1 8.69%, mux2i_4 25.94%, fa_1 17.94%, clkbuf_8 19.26% |
 
 ## Where the time goes (2 workers)
@@ -54,28 +54,28 @@ Every ngspice process of this run, by stage and kind of run (pohit/runtime.py): 
 
 | stage | kind | ngspice processes | reused | transients | summed ngspice s | wall s | ratio |
 |---|---|---|---|---|---|---|---|
-| extraction | DC transfer | 16 | 0 | 16 | 26.9 | 26.9 | 2.00 |
-| extraction | all | 16 | 0 | 16 | 26.9 | 26.9 | 2.00 |
-| SET | model-building transients | 194 | 0 | 278 | 365.7 | 282.9 | 1.55 |
-| SET | other vectors' search | 233 | 11 | 244 | 333.8 | 262.7 | 1.57 |
-| SET | finer bisection | 140 | 0 | 140 | 581.5 | 304.2 | 1.05 |
-| SET | playback | 14 | 0 | 718 | 1330.6 | 690.2 | 1.04 |
-| SET | operating points | 14 | 0 | 14 | 2.2 | 2.2 | 2.00 |
-| SET | all | 595 | 11 | 1394 | 2613.9 | 1379.0 | 1.06 |
-| timing sweeps | sweep points | 463 | 0 | 6848 | 1101.2 | 561.7 | 1.02 |
-| timing sweeps | grid probes | 251 | 0 | 3382 | 489.4 | 251.6 | 1.03 |
-| timing sweeps | pin capacitance | 42 | 0 | 42 | 11.4 | 6.6 | 1.16 |
-| timing sweeps | all | 756 | 0 | 10272 | 1602.0 | 819.9 | 1.02 |
-| unseen points | unseen reference runs | 40 | 0 | 654 | 344.5 | 181.1 | 1.05 |
-| unseen points | all | 40 | 0 | 654 | 344.5 | 181.1 | 1.05 |
-| timed paths | path reference runs | 5 | 0 | 5 | 15.5 | 15.5 | 2.00 |
-| timed paths | all | 5 | 0 | 5 | 15.5 | 15.5 | 2.00 |
-| plain netlists | sweep points | 331 | 0 | 5602 | 866.9 | 444.0 | 1.02 |
-| plain netlists | pin capacitance | 37 | 0 | 37 | 9.4 | 5.2 | 1.10 |
-| plain netlists | all | 368 | 0 | 5639 | 876.3 | 449.2 | 1.03 |
-| all | all | 1780 | 11 | 17980 | 5479.1 | 2871.7 | 1.05 |
+| extraction | DC transfer | 16 | 0 | 16 | 22.3 | 22.3 | 2.00 |
+| extraction | all | 16 | 0 | 16 | 22.3 | 22.3 | 2.00 |
+| SET | model-building transients | 194 | 0 | 278 | 141.5 | 113.0 | 1.60 |
+| SET | other vectors' search | 233 | 11 | 244 | 138.4 | 102.2 | 1.48 |
+| SET | finer bisection | 140 | 0 | 140 | 191.0 | 124.2 | 1.30 |
+| SET | playback | 14 | 0 | 718 | 438.0 | 295.4 | 1.35 |
+| SET | operating points | 14 | 0 | 14 | 1.3 | 1.2 | 1.95 |
+| SET | all | 595 | 11 | 1394 | 910.2 | 525.4 | 1.15 |
+| timing sweeps | sweep points | 611 | 0 | 9646 | 709.6 | 364.7 | 1.03 |
+| timing sweeps | grid probes | 337 | 0 | 4583 | 368.9 | 187.0 | 1.01 |
+| timing sweeps | pin capacitance | 34 | 0 | 34 | 4.8 | 2.6 | 1.07 |
+| timing sweeps | all | 982 | 0 | 14263 | 1083.4 | 554.3 | 1.02 |
+| unseen points | unseen reference runs | 130 | 0 | 2934 | 292.9 | 148.2 | 1.01 |
+| unseen points | all | 130 | 0 | 2934 | 292.9 | 148.2 | 1.01 |
+| timed paths | path reference runs | 5 | 0 | 5 | 5.8 | 5.8 | 2.00 |
+| timed paths | all | 5 | 0 | 5 | 5.8 | 5.8 | 2.00 |
+| plain netlists | sweep points | 259 | 0 | 4621 | 340.5 | 173.1 | 1.02 |
+| plain netlists | pin capacitance | 34 | 0 | 34 | 4.2 | 2.2 | 1.05 |
+| plain netlists | all | 293 | 0 | 4655 | 344.7 | 175.3 | 1.02 |
+| all | all | 2021 | 11 | 23267 | 2659.3 | 1431.4 | 1.08 |
 
-The job took 2909.4 s; 2871.7 s of it had an ngspice process running, and 37.7 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
+The job took 1448.7 s; 1431.4 s of it had an ngspice process running, and 17.3 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -448,13 +448,13 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks | decks reused from the point store |
 |---|---|---|---|---|---|---|
-| inv_1 | 25.2 | 50 | 37.8 | 0.75 | 38 | 0 |
-| nor3_2 | 115.8 | 58 | 205.2 | 0.89 | 40 | 0 |
-| a2bb2oi_1 | 144.6 | 141 | 261.5 | 0.90 | 34 | 5 |
-| mux2i_4 | 329.5 | 85 | 600.9 | 0.91 | 42 | 1 |
-| fa_1 | 602.0 | 201 | 1147.9 | 0.95 | 76 | 5 |
-| clkbuf_8 | 186.0 | 60 | 360.6 | 0.97 | 48 | 0 |
-| all | 1403.1 | 595 | 2613.9 | 0.93 | 278 | 11 |
+| inv_1 | 12.0 | 50 | 15.0 | 0.63 | 38 | 0 |
+| nor3_2 | 46.9 | 58 | 73.8 | 0.79 | 40 | 0 |
+| a2bb2oi_1 | 50.5 | 141 | 90.3 | 0.89 | 34 | 5 |
+| mux2i_4 | 125.1 | 85 | 211.5 | 0.85 | 42 | 1 |
+| fa_1 | 241.4 | 201 | 411.8 | 0.85 | 76 | 5 |
+| clkbuf_8 | 57.4 | 60 | 107.7 | 0.94 | 48 | 0 |
+| all | 533.3 | 595 | 910.2 | 0.85 | 278 | 11 |
 
 ## Ranking by gate SER (the specification, section 4.4)
 
@@ -475,20 +475,20 @@ Each group's table is the entry-wise worst over its sense's side vectors (criter
 
 | cell | group | vectors run | worst by table | spread beyond the unseen bound |
 |---|---|---|---|---|
-| inv_1 | A->Y negative_unate | (none) | cell_rise: (none) (110); cell_fall: (none) (110); rise_transition: (none) (110); fall_transition: (none) (110) | - |
-| nand2_1 | A->Y negative_unate | B=1 | cell_rise: B=1 (99); cell_fall: B=1 (99); rise_transition: B=1 (99); fall_transition: B=1 (99) | - |
-| nand2_1 | B->Y negative_unate | A=1 | cell_rise: A=1 (77); cell_fall: A=1 (77); rise_transition: A=1 (77); fall_transition: A=1 (77) | - |
-| nor3_2 | A->Y negative_unate | B=0 C=0 | cell_rise: B=0 C=0 (77); cell_fall: B=0 C=0 (77); rise_transition: B=0 C=0 (77); fall_transition: B=0 C=0 (77) | - |
-| nor3_2 | B->Y negative_unate | A=0 C=0 | cell_rise: A=0 C=0 (77); cell_fall: A=0 C=0 (77); rise_transition: A=0 C=0 (77); fall_transition: A=0 C=0 (77) | - |
-| nor3_2 | C->Y negative_unate | A=0 B=0 | cell_rise: A=0 B=0 (77); cell_fall: A=0 B=0 (77); rise_transition: A=0 B=0 (77); fall_transition: A=0 B=0 (77) | - |
+| inv_1 | A->Y negative_unate | (none) | cell_rise: (none) (195); cell_fall: (none) (195); rise_transition: (none) (195); fall_transition: (none) (195) | - |
+| nand2_1 | A->Y negative_unate | B=1 | cell_rise: B=1 (143); cell_fall: B=1 (143); rise_transition: B=1 (143); fall_transition: B=1 (143) | - |
+| nand2_1 | B->Y negative_unate | A=1 | cell_rise: A=1 (132); cell_fall: A=1 (132); rise_transition: A=1 (132); fall_transition: A=1 (132) | - |
+| nor3_2 | A->Y negative_unate | B=0 C=0 | cell_rise: B=0 C=0 (99); cell_fall: B=0 C=0 (99); rise_transition: B=0 C=0 (99); fall_transition: B=0 C=0 (99) | - |
+| nor3_2 | B->Y negative_unate | A=0 C=0 | cell_rise: A=0 C=0 (108); cell_fall: A=0 C=0 (108); rise_transition: A=0 C=0 (108); fall_transition: A=0 C=0 (108) | - |
+| nor3_2 | C->Y negative_unate | A=0 B=0 | cell_rise: A=0 B=0 (143); cell_fall: A=0 B=0 (143); rise_transition: A=0 B=0 (143); fall_transition: A=0 B=0 (143) | - |
 | a2bb2oi_1 | A1_N->Y positive_unate | A2_N=0 B1=0 B2=0; A2_N=0 B1=0 B2=1; A2_N=0 B1=1 B2=0 | cell_rise: A2_N=0 B1=0 B2=1 (56); cell_fall: A2_N=0 B1=0 B2=1 (56); rise_transition: A2_N=0 B1=0 B2=1 (56); fall_transition: A2_N=0 B1=0 B2=1 (56) | cell_rise 315.85 ps at slew 23.1 ps, load 69.59 fF; rise_transition 401.78 ps at slew 10.0 ps, load 69.59 fF |
 | a2bb2oi_1 | A2_N->Y positive_unate | A1_N=0 B1=0 B2=0; A1_N=0 B1=0 B2=1; A1_N=0 B1=1 B2=0 | cell_rise: A1_N=0 B1=0 B2=1 (63); cell_fall: A1_N=0 B1=0 B2=1 (63); rise_transition: A1_N=0 B1=0 B2=1 (63); fall_transition: A1_N=0 B1=0 B2=1 (63) | cell_rise 316.09 ps at slew 23.1 ps, load 69.59 fF; rise_transition 401.80 ps at slew 53.1 ps, load 69.59 fF |
 | a2bb2oi_1 | B1->Y negative_unate | A1_N=0 A2_N=1 B2=1; A1_N=1 A2_N=0 B2=1; A1_N=1 A2_N=1 B2=1 | cell_rise: A1_N=0 A2_N=1 B2=1 (45), A1_N=1 A2_N=0 B2=1 (18); cell_fall: A1_N=0 A2_N=1 B2=1 (39), A1_N=1 A2_N=0 B2=1 (14), A1_N=1 A2_N=1 B2=1 (10); rise_transition: A1_N=0 A2_N=1 B2=1 (52), A1_N=1 A2_N=1 B2=1 (6), A1_N=1 A2_N=0 B2=1 (5); fall_transition: A1_N=0 A2_N=1 B2=1 (55), A1_N=1 A2_N=0 B2=1 (8) | - |
-| a2bb2oi_1 | B2->Y negative_unate | A1_N=0 A2_N=1 B1=1; A1_N=1 A2_N=0 B1=1; A1_N=1 A2_N=1 B1=1 | cell_rise: A1_N=0 A2_N=1 B1=1 (46), A1_N=1 A2_N=0 B1=1 (31); cell_fall: A1_N=0 A2_N=1 B1=1 (36), A1_N=1 A2_N=0 B1=1 (22), A1_N=1 A2_N=1 B1=1 (19); rise_transition: A1_N=0 A2_N=1 B1=1 (56), A1_N=1 A2_N=0 B1=1 (12), A1_N=1 A2_N=1 B1=1 (9); fall_transition: A1_N=0 A2_N=1 B1=1 (57), A1_N=1 A2_N=0 B1=1 (20) | - |
-| mux2i_4 | A0->Y negative_unate | A1=0 S=0; A1=1 S=0 | cell_rise: A1=1 S=0 (88); cell_fall: A1=0 S=0 (88); rise_transition: A1=0 S=0 (88); fall_transition: A1=1 S=0 (88) | cell_rise 77.54 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.62 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 70.91 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 53.87 ps at slew 1500.0 ps, load 0.50 fF |
-| mux2i_4 | A1->Y negative_unate | A0=0 S=1; A0=1 S=1 | cell_rise: A0=1 S=1 (88); cell_fall: A0=0 S=1 (88); rise_transition: A0=0 S=1 (88); fall_transition: A0=1 S=1 (88) | cell_rise 83.21 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 63.92 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 69.47 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 59.52 ps at slew 1500.0 ps, load 0.50 fF |
+| a2bb2oi_1 | B2->Y negative_unate | A1_N=0 A2_N=1 B1=1; A1_N=1 A2_N=0 B1=1; A1_N=1 A2_N=1 B1=1 | cell_rise: A1_N=0 A2_N=1 B1=1 (63), A1_N=1 A2_N=0 B1=1 (47); cell_fall: A1_N=0 A2_N=1 B1=1 (58), A1_N=1 A2_N=0 B1=1 (31), A1_N=1 A2_N=1 B1=1 (21); rise_transition: A1_N=0 A2_N=1 B1=1 (84), A1_N=1 A2_N=0 B1=1 (17), A1_N=1 A2_N=1 B1=1 (9); fall_transition: A1_N=0 A2_N=1 B1=1 (77), A1_N=1 A2_N=0 B1=1 (33) | - |
+| mux2i_4 | A0->Y negative_unate | A1=0 S=0; A1=1 S=0 | cell_rise: A1=1 S=0 (108); cell_fall: A1=0 S=0 (108); rise_transition: A1=0 S=0 (108); fall_transition: A1=1 S=0 (108) | cell_rise 77.54 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 64.62 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 70.91 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 53.87 ps at slew 1500.0 ps, load 0.50 fF |
+| mux2i_4 | A1->Y negative_unate | A0=0 S=1; A0=1 S=1 | cell_rise: A0=1 S=1 (108); cell_fall: A0=0 S=1 (108); rise_transition: A0=0 S=1 (108); fall_transition: A0=1 S=1 (108) | cell_rise 83.21 ps at slew 1500.0 ps, load 0.50 fF; cell_fall 63.92 ps at slew 1500.0 ps, load 0.50 fF; rise_transition 69.47 ps at slew 1500.0 ps, load 0.50 fF; fall_transition 59.52 ps at slew 1500.0 ps, load 0.50 fF |
 | mux2i_4 | S->Y positive_unate | A0=1 A1=0 | cell_rise: A0=1 A1=0 (49); cell_fall: A0=1 A1=0 (49); rise_transition: A0=1 A1=0 (49); fall_transition: A0=1 A1=0 (49) | - |
-| mux2i_4 | S->Y negative_unate | A0=0 A1=1 | cell_rise: A0=0 A1=1 (63); cell_fall: A0=0 A1=1 (63); rise_transition: A0=0 A1=1 (63); fall_transition: A0=0 A1=1 (63) | - |
+| mux2i_4 | S->Y negative_unate | A0=0 A1=1 | cell_rise: A0=0 A1=1 (81); cell_fall: A0=0 A1=1 (81); rise_transition: A0=0 A1=1 (81); fall_transition: A0=0 A1=1 (81) | - |
 | fa_1 | A->COUT positive_unate | B=0 CIN=1; B=1 CIN=0 | cell_rise: B=0 CIN=1 (44), B=1 CIN=0 (12); cell_fall: B=0 CIN=1 (56); rise_transition: B=1 CIN=0 (42), B=0 CIN=1 (14); fall_transition: B=0 CIN=1 (32), B=1 CIN=0 (24) | - |
 | fa_1 | B->COUT positive_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=1 CIN=0 (56); cell_fall: A=0 CIN=1 (56); rise_transition: A=0 CIN=1 (35), A=1 CIN=0 (21); fall_transition: A=1 CIN=0 (31), A=0 CIN=1 (25) | cell_fall 143.56 ps at slew 1500.0 ps, load 8.85 fF |
 | fa_1 | CIN->COUT positive_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (35), A=1 B=0 (21); cell_fall: A=0 B=1 (56); rise_transition: A=0 B=1 (50), A=1 B=0 (6); fall_transition: A=1 B=0 (44), A=0 B=1 (12) | - |
@@ -496,51 +496,51 @@ Each group's table is the entry-wise worst over its sense's side vectors (criter
 | fa_1 | A->SUM negative_unate | B=0 CIN=1; B=1 CIN=0 | cell_rise: B=0 CIN=1 (48), B=1 CIN=0 (1); cell_fall: B=0 CIN=1 (49); rise_transition: B=0 CIN=1 (35), B=1 CIN=0 (14); fall_transition: B=1 CIN=0 (35), B=0 CIN=1 (14) | - |
 | fa_1 | B->SUM positive_unate | A=0 CIN=0; A=1 CIN=1 | cell_rise: A=1 CIN=1 (56); cell_fall: A=0 CIN=0 (56); rise_transition: A=1 CIN=1 (56); fall_transition: A=0 CIN=0 (56) | cell_fall 227.41 ps at slew 1500.0 ps, load 155.65 fF |
 | fa_1 | B->SUM negative_unate | A=0 CIN=1; A=1 CIN=0 | cell_rise: A=0 CIN=1 (49); cell_fall: A=0 CIN=1 (46), A=1 CIN=0 (3); rise_transition: A=0 CIN=1 (29), A=1 CIN=0 (20); fall_transition: A=1 CIN=0 (35), A=0 CIN=1 (14) | cell_rise 134.53 ps at slew 1500.0 ps, load 22.97 fF; cell_fall 62.61 ps at slew 23.1 ps, load 1.30 fF |
-| fa_1 | CIN->SUM positive_unate | A=0 B=0; A=1 B=1 | cell_rise: A=1 B=1 (56); cell_fall: A=0 B=0 (56); rise_transition: A=1 B=1 (56); fall_transition: A=0 B=0 (56) | cell_rise 87.50 ps at slew 1500.0 ps, load 3.39 fF; cell_fall 302.04 ps at slew 1500.0 ps, load 155.65 fF |
+| fa_1 | CIN->SUM positive_unate | A=0 B=0; A=1 B=1 | cell_rise: A=1 B=1 (63); cell_fall: A=0 B=0 (63); rise_transition: A=1 B=1 (63); fall_transition: A=0 B=0 (63) | cell_rise 87.50 ps at slew 1500.0 ps, load 3.39 fF; cell_fall 302.04 ps at slew 1500.0 ps, load 155.65 fF |
 | fa_1 | CIN->SUM negative_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (49); cell_fall: A=0 B=1 (49); rise_transition: A=1 B=0 (49); fall_transition: A=0 B=1 (49) | - |
 | clkbuf_8 | A->X positive_unate | (none) | cell_rise: (none) (70); cell_fall: (none) (70); rise_transition: (none) (70); fall_transition: (none) (70) | - |
 
-Grid refinement (pohit/timing/grid.py): centre probes of every kit interval at the group's dominant worst vector; an interval whose bilinear value misses half the base unseen bound is split on the axis its edge probes name; every vector then runs at the added points. The kit median compares only at the kit's own points.
+Grid refinement (pohit/timing/grid.py), in rounds (at most 4): every vector runs at the centre of every cell of the grid not probed before (the first round: every cell of the kit's grid; each later round: the cells the last round's splits made); a cell whose centre misses half the base unseen bound against the bilinear value of the group's table (the worst over its vectors) is split on the axis its edge probes name, and every vector then runs at the added points. Split: the first round's kit intervals by their index, each later round's added index value (ns or pF) after its round (r2:, r3:, ...). Cells not probed: cells a split of the last round allowed made, which no round probed. The kit median compares only at the kit's own points.
 
-| cell | group | kit grid | written grid | slew intervals split | load intervals split | probe runs | added runs |
-|---|---|---|---|---|---|---|---|
-| inv_1 | A->Y negative_unate | 7x7 | 11x10 | 2, 3, 4, 5 | 2, 3, 4 | 156 | 122 |
-| nand2_1 | A->Y negative_unate | 7x7 | 11x9 | 2, 3, 4, 5 | 3, 4 | 144 | 100 |
-| nand2_1 | B->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 128 | 56 |
-| nor3_2 | A->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 164 | 56 |
-| nor3_2 | B->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 164 | 56 |
-| nor3_2 | C->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 160 | 56 |
-| a2bb2oi_1 | A1_N->Y positive_unate | 7x7 | 8x7 | 5 | - | 76 | 42 |
-| a2bb2oi_1 | A2_N->Y positive_unate | 7x7 | 9x7 | 3, 5 | - | 84 | 84 |
-| a2bb2oi_1 | B1->Y negative_unate | 7x7 | 9x7 | 4, 5 | - | 112 | 84 |
-| a2bb2oi_1 | B2->Y negative_unate | 7x7 | 11x7 | 2, 3, 4, 5 | - | 144 | 168 |
-| mux2i_4 | A0->Y negative_unate | 7x7 | 11x8 | 2, 3, 4, 5 | 5 | 148 | 156 |
-| mux2i_4 | A1->Y negative_unate | 7x7 | 11x8 | 2, 3, 4, 5 | 5 | 144 | 156 |
-| mux2i_4 | S->Y positive_unate | 7x7 | 7x7 | - | - | 72 | 0 |
-| mux2i_4 | S->Y negative_unate | 7x7 | 9x7 | 4, 5 | - | 116 | 28 |
-| fa_1 | A->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | B->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | CIN->COUT positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | A->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
-| fa_1 | B->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | B->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
-| fa_1 | CIN->SUM positive_unate | 7x7 | 8x7 | 5 | - | 84 | 28 |
-| fa_1 | CIN->SUM negative_unate | 7x7 | 7x7 | - | - | 72 | 0 |
-| clkbuf_8 | A->X positive_unate | 7x7 | 10x7 | 3, 4, 5 | - | 100 | 42 |
-| all | | | | | | 2632 | 1374 |
+| cell | group | kit grid | written grid | rounds | slew split | load split | cells not probed | probe runs | added runs |
+|---|---|---|---|---|---|---|---|---|---|
+| inv_1 | A->Y negative_unate | 7x7 | 13x15 | 4 | 2, 3, 4, 5, r2:0.863057, r3:1.28769 | 2, 3, 4, r2:0.000917585, r2:0.00245025, r2:0.00505415, r2:0.0134963, r2:0.124586 | 0 | 664 | 292 |
+| nand2_1 | A->Y negative_unate | 7x7 | 13x11 | 3 | 2, 3, 4, 5, r2:0.863057, r2:1.28769 | 3, 4, r2:0.00239157, r2:0.00629723 | 0 | 468 | 188 |
+| nand2_1 | B->Y negative_unate | 7x7 | 12x11 | 3 | 2, 3, 4, 5, r2:0.863057 | r2:0.00239157, r2:0.00629723, r2:0.0165812, r2:0.0436599 | 0 | 448 | 166 |
+| nor3_2 | A->Y negative_unate | 7x7 | 11x9 | 3 | 2, 3, 4, 5 | r2:0.0274872, r2:0.0656106 | 0 | 352 | 100 |
+| nor3_2 | B->Y negative_unate | 7x7 | 12x9 | 3 | 2, 3, 4, 5, r2:0.863057 | r2:0.0274872, r2:0.0656106 | 0 | 392 | 118 |
+| nor3_2 | C->Y negative_unate | 7x7 | 13x11 | 3 | 2, 3, 4, 5, r2:0.863057, r2:1.28769 | r2:0.00482436, r2:0.0115156, r2:0.0274872, r2:0.0656106 | 0 | 532 | 188 |
+| a2bb2oi_1 | A1_N->Y positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 300 | 42 |
+| a2bb2oi_1 | A2_N->Y positive_unate | 7x7 | 9x7 | 2 | 3, 5 | - | 0 | 396 | 84 |
+| a2bb2oi_1 | B1->Y negative_unate | 7x7 | 9x7 | 2 | 4, 5 | - | 0 | 480 | 84 |
+| a2bb2oi_1 | B2->Y negative_unate | 7x7 | 11x10 | 3 | 2, 3, 4, 5 | r2:0.00966352, r2:0.0219988, r2:0.0500797 | 0 | 1116 | 366 |
+| mux2i_4 | A0->Y negative_unate | 7x7 | 12x9 | 3 | 2, 3, 4, 5, r2:0.863057 | 5, r2:0.0485029 | 0 | 704 | 236 |
+| mux2i_4 | A1->Y negative_unate | 7x7 | 12x9 | 3 | 2, 3, 4, 5, r2:0.863057 | 5, r2:0.0485029 | 0 | 696 | 236 |
+| mux2i_4 | S->Y positive_unate | 7x7 | 7x7 | 1 | - | - | 0 | 72 | 0 |
+| mux2i_4 | S->Y negative_unate | 7x7 | 9x9 | 3 | 4, 5 | r2:0.0485029, r2:0.130587 | 0 | 244 | 64 |
+| fa_1 | A->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
+| fa_1 | B->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
+| fa_1 | CIN->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
+| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 208 | 28 |
+| fa_1 | A->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 144 | 0 |
+| fa_1 | B->SUM positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
+| fa_1 | B->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 144 | 0 |
+| fa_1 | CIN->SUM positive_unate | 7x7 | 9x7 | 3 | 5, r2:0.863057 | - | 0 | 272 | 56 |
+| fa_1 | CIN->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 144 | 0 |
+| clkbuf_8 | A->X positive_unate | 7x7 | 10x7 | 2 | 3, 4, 5 | - | 0 | 172 | 42 |
+| all | | | | | | | | 8812 | 2402 |
 
 Points run per cell (each point one transient of one input edge):
 
 | cell | kit grid | refinement (probes and added points) | pin capacitance and reruns | wall s |
 |---|---|---|---|---|
-| inv_1 | 98 | 190 | 2 + 59 reruns | 7.7 |
-| nand2_1 | 196 | 338 | 4 + 121 reruns | 19.8 |
-| nor3_2 | 294 | 520 | 6 + 329 reruns | 67.5 |
-| a2bb2oi_1 | 1176 | 730 | 8 + 648 reruns | 132.8 |
-| mux2i_4 | 588 | 700 | 6 + 8 reruns | 151.6 |
-| fa_1 | 1764 | 852 | 6 + 1384 reruns | 420.2 |
-| clkbuf_8 | 98 | 128 | 2 + 17 reruns | 22.4 |
+| inv_1 | 98 | 762 | 2 + 27 reruns | 7.9 |
+| nand2_1 | 196 | 1022 | 4 + 5 reruns | 13.7 |
+| nor3_2 | 294 | 1322 | 6 + 43 reruns | 45.5 |
+| a2bb2oi_1 | 1176 | 2538 | 8 + 85 reruns | 92.1 |
+| mux2i_4 | 588 | 1900 | 6 + 8 reruns | 137.6 |
+| fa_1 | 1764 | 1896 | 6 + 182 reruns | 248.4 |
+| clkbuf_8 | 98 | 200 | 2 + 25 reruns | 11.0 |
 
 ## Kit median (the specification, section 9, kit_median_extracted)
 
@@ -577,13 +577,13 @@ Drive resistance (kohm) from the 20-80% transition's slope over the last load in
 | inv_1 A->Y negative_unate | 5.790 | 7.566 | 1.307 | 3.156 | 3.047 | 0.965 |
 | nand2_1 A->Y negative_unate | 6.363 | 7.566 | 1.189 | 4.875 | 5.160 | 1.058 |
 | nand2_1 B->Y negative_unate | 6.272 | 7.567 | 1.207 | 4.833 | 5.160 | 1.067 |
-| nor3_2 A->Y negative_unate | 10.751 | 11.244 | 1.046 | 1.552 | 1.519 | 0.979 |
-| nor3_2 B->Y negative_unate | 10.770 | 11.244 | 1.044 | 1.592 | 1.523 | 0.957 |
-| nor3_2 C->Y negative_unate | 10.835 | 11.244 | 1.038 | 1.609 | 1.524 | 0.947 |
+| nor3_2 A->Y negative_unate | 10.751 | 11.243 | 1.046 | 1.552 | 1.519 | 0.979 |
+| nor3_2 B->Y negative_unate | 10.770 | 11.243 | 1.044 | 1.592 | 1.524 | 0.957 |
+| nor3_2 C->Y negative_unate | 10.835 | 11.243 | 1.038 | 1.609 | 1.524 | 0.947 |
 | a2bb2oi_1 A1_N->Y positive_unate | 14.614 | 14.986 | 1.025 | 2.832 | 2.949 | 1.041 |
 | a2bb2oi_1 A2_N->Y positive_unate | 14.706 | 14.986 | 1.019 | 2.829 | 2.949 | 1.042 |
 | a2bb2oi_1 B1->Y negative_unate | 14.691 | 14.986 | 1.020 | 4.581 | 5.161 | 1.127 |
-| a2bb2oi_1 B2->Y negative_unate | 13.817 | 14.979 | 1.084 | 4.561 | 5.161 | 1.131 |
+| a2bb2oi_1 B2->Y negative_unate | 13.817 | 14.978 | 1.084 | 4.561 | 5.162 | 1.132 |
 | fa_1 A->COUT positive_unate | 6.775 | 7.553 | 1.115 | 3.007 | 2.826 | 0.940 |
 | fa_1 B->COUT positive_unate | 6.805 | 7.553 | 1.110 | 3.006 | 2.802 | 0.932 |
 | fa_1 CIN->COUT positive_unate | 6.811 | 7.551 | 1.109 | 3.003 | 2.794 | 0.931 |
@@ -597,33 +597,33 @@ Drive resistance (kohm) from the 20-80% transition's slope over the last load in
 
 ## Unseen points (the specification, section 9, unseen_rel/unseen_abs)
 
-776 comparisons: at the five fixed points off each group's written grid (both axes, the last interval of each and of both) and at the middle of every refined interval; each against the worst, per table type, of reference runs under every side vector of the group's sense.
+4064 comparisons: at the five fixed points off each group's written grid (both axes, the last interval of each and of both) and at the centre of every cell of the written grid that the refinement made (a cell with an added index value at one of its ends); each against the worst, per table type, of reference runs under every side vector of the group's sense.
 
 | table | worst at | model ps | reference ps | error ps | bound ps | verdict |
 |---|---|---|---|---|---|---|
-| cell_rise | sky130_fd_sc_hd__nand2_1 A->Y negative_unate cell_rise at slew 1287.69 ps, load 6.014 fF | 442.122 | 450.032 | 7.910 | 22.502 | pass |
-| cell_fall | sky130_fd_sc_hd__nor3_2 C->Y negative_unate cell_fall at slew 1287.69 ps, load 4.627 fF | 56.471 | 58.930 | 2.459 | 2.947 | pass |
-| rise_transition | sky130_fd_sc_hd__nand2_1 A->Y negative_unate rise_transition at slew 1287.69 ps, load 6.014 fF | 272.208 | 277.747 | 5.539 | 13.887 | pass |
-| fall_transition | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 73.474 | 71.411 | 2.063 | 3.571 | pass |
+| cell_rise | sky130_fd_sc_hd__clkbuf_8 A->X positive_unate cell_rise at slew 863.06 ps, load 47.903 fF | 319.590 | 324.840 | 5.250 | 16.242 | pass |
+| cell_fall | sky130_fd_sc_hd__nor3_2 A->Y negative_unate cell_fall at slew 863.06 ps, load 11.516 fF | 167.967 | 172.179 | 4.211 | 8.609 | pass |
+| rise_transition | sky130_fd_sc_hd__nand2_1 A->Y negative_unate rise_transition at slew 1393.84 ps, load 114.961 fF | 1270.942 | 1245.807 | 25.135 | 62.290 | pass |
+| fall_transition | sky130_fd_sc_hd__nand2_1 A->Y negative_unate fall_transition at slew 1181.53 ps, load 114.961 fF | 920.627 | 900.260 | 20.367 | 45.013 | pass |
 
 
 Per cell:
 
 | cell | comparisons | worst ratio to its bound | worst at | error ps | bound ps |
 |---|---|---|---|---|---|
-| inv_1 | 76 | 0.808 | sky130_fd_sc_hd__inv_1 A->Y negative_unate cell_fall at slew 863.06 ps, load 0.918 fF | 1.615 | 2.000 |
-| nand2_1 | 120 | 0.740 | sky130_fd_sc_hd__nand2_1 A->Y negative_unate cell_fall at slew 1287.69 ps, load 6.014 fF | 6.725 | 9.086 |
-| nor3_2 | 156 | 0.834 | sky130_fd_sc_hd__nor3_2 C->Y negative_unate cell_fall at slew 1287.69 ps, load 4.627 fF | 2.459 | 2.947 |
-| a2bb2oi_1 | 152 | 0.438 | sky130_fd_sc_hd__a2bb2oi_1 B2->Y negative_unate cell_fall at slew 1245.22 ps, load 53.982 fF | 15.895 | 36.298 |
-| fa_1 | 228 | 0.578 | sky130_fd_sc_hd__fa_1 CIN->SUM positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 2.063 | 3.571 |
-| clkbuf_8 | 44 | 0.279 | sky130_fd_sc_hd__clkbuf_8 A->X positive_unate fall_transition at slew 1287.69 ps, load 12.951 fF | 0.934 | 3.349 |
+| inv_1 | 692 | 0.453 | sky130_fd_sc_hd__inv_1 A->Y negative_unate cell_fall at slew 1393.84 ps, load 1.893 fF | 0.906 | 2.000 |
+| nand2_1 | 928 | 0.452 | sky130_fd_sc_hd__nand2_1 A->Y negative_unate fall_transition at slew 1181.53 ps, load 114.961 fF | 20.367 | 45.013 |
+| nor3_2 | 1132 | 0.489 | sky130_fd_sc_hd__nor3_2 A->Y negative_unate cell_fall at slew 863.06 ps, load 11.516 fF | 4.211 | 8.609 |
+| a2bb2oi_1 | 656 | 0.476 | sky130_fd_sc_hd__a2bb2oi_1 B1->Y negative_unate cell_fall at slew 863.06 ps, load 21.999 fF | 8.631 | 18.147 |
+| fa_1 | 492 | 0.375 | sky130_fd_sc_hd__fa_1 B->COUT positive_unate fall_transition at slew 863.06 ps, load 0.901 fF | 1.233 | 3.287 |
+| clkbuf_8 | 164 | 0.428 | sky130_fd_sc_hd__clkbuf_8 A->X positive_unate fall_transition at slew 1287.69 ps, load 167.355 fF | 3.686 | 8.611 |
 
 ## Timed paths (the specification, section 9, path_rel)
 
 | path | side inputs | input edge | STA ps | ngspice ps | error % |
 |---|---|---|---|---|---|
-| chain | nand2_1 B = 1 | fall | 266.4 | 278.1 | 4.22 |
-| chain | nand2_1 B = 1 | rise | 233.1 | 242.7 | 3.97 |
+| chain | nand2_1 B = 1 | fall | 266.6 | 278.1 | 4.15 |
+| chain | nand2_1 B = 1 | rise | 233.6 | 242.7 | 3.76 |
 | fa_cout | fa_1 B = 0, CIN = 1 (COUT = A), SUM open | fall | 439.0 | 447.3 | 1.85 |
 | fa_cout | fa_1 B = 0, CIN = 1 (COUT = A), SUM open | rise | 679.0 | 678.0 | 0.15 |
 | inv_buf | none | fall | 213.9 | 221.0 | 3.23 |
@@ -663,149 +663,26 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 
 ## Unmet
 
-6 measured misses stand in UNMET.md beside the items not yet built.
-
-## Netlist forms: what sa/sb and the wiring resistance move
-
-The same job on the three forms of the extracted simulation netlist (pohit.extract): c, capacitance only; c+sasb, with each transistor's stress distances sa and sb from the layout; c+sasb+r, with the wiring resistance of poly, local interconnect and metal too. The runs:
-
-- c: `pohit run --out out --kit sky130A --netlist-form c --workers 2` at commit 539ec6898b0b on 2026-12-19 18:19 UTC
-- c+sasb: `pohit run --out out --kit sky130A --netlist-form c+sasb --workers 2` at commit 0b261f984af1 on 2026-12-19 18:40 UTC
-- c+sasb+r: `pohit run --out out --kit sky130A --netlist-form c+sasb+r --workers 2` at commit 0b261f984af1 on 2026-12-19 18:40 UTC
-
-Kit median against the kit's tables (kit_median_extracted), %, per cell and table type:
-
-| cell | tables | c | c+sasb | c+sasb+r |
-|---|---|---|---|---|
-| inv_1 | tables | 8.64 | 5.72 | 6.92 |
-| inv_1 | cell rise | 25.75 | 9.23 | 10.88 |
-| inv_1 | cell fall | 3.92 | 2.71 | 4.29 |
-| inv_1 | rise transition | 29.56 | 12.88 | 13.79 |
-| inv_1 | fall transition | 3.22 | 1.83 | 3.11 |
-| inv_1 | pin capacitance | 5.33 | 4.38 | 4.79 |
-| nand2_1 | tables | 8.89 | 9.44 | 10.41 |
-| nand2_1 | cell rise | 17.90 | 7.65 | 8.54 |
-| nand2_1 | cell fall | 4.99 | 10.36 | 11.52 |
-| nand2_1 | rise transition | 19.71 | 9.86 | 10.76 |
-| nand2_1 | fall transition | 6.81 | 10.59 | 11.40 |
-| nand2_1 | pin capacitance | 5.86 | 5.13 | 5.43 |
-| nor3_2 | tables | 4.05 | 1.55 | 1.56 |
-| nor3_2 | cell rise | 5.22 | 1.43 | 0.62 |
-| nor3_2 | cell fall | 2.74 | 2.39 | 4.83 |
-| nor3_2 | rise transition | 4.19 | 1.43 | 0.89 |
-| nor3_2 | fall transition | 3.15 | 1.53 | 0.74 |
-| nor3_2 | pin capacitance | 1.66 | 1.56 | 2.05 |
-| a2bb2oi_1 | tables | 5.54 | 4.71 | 5.16 |
-| a2bb2oi_1 | cell rise | 3.39 | 1.99 | 2.14 |
-| a2bb2oi_1 | cell fall | 11.42 | 8.04 | 9.01 |
-| a2bb2oi_1 | rise transition | 2.44 | 3.39 | 2.49 |
-| a2bb2oi_1 | fall transition | 8.93 | 7.43 | 7.89 |
-| a2bb2oi_1 | pin capacitance | 4.88 | 3.96 | 4.24 |
-| mux2i_4 | tables | 15.00 | 15.13 | 8.54 |
-| mux2i_4 | cell rise | 16.79 | 16.35 | 11.13 |
-| mux2i_4 | cell fall | 9.61 | 8.47 | 4.08 |
-| mux2i_4 | rise transition | 22.23 | 22.04 | 14.42 |
-| mux2i_4 | fall transition | 15.09 | 15.22 | 8.43 |
-| mux2i_4 | pin capacitance | 2.18 | 2.24 | 4.29 |
-| fa_1 | tables | 8.89 | 6.18 | 6.81 |
-| fa_1 | cell rise | 11.07 | 5.54 | 6.29 |
-| fa_1 | cell fall | 4.74 | 7.33 | 8.11 |
-| fa_1 | rise transition | 10.83 | 1.57 | 2.48 |
-| fa_1 | fall transition | 7.12 | 9.50 | 10.11 |
-| fa_1 | pin capacitance | 4.11 | 4.06 | 3.94 |
-| clkbuf_8 | tables | 5.45 | 5.45 | 4.15 |
-| clkbuf_8 | cell rise | 7.07 | 6.00 | 4.01 |
-| clkbuf_8 | cell fall | 1.58 | 1.84 | 1.23 |
-| clkbuf_8 | rise transition | 14.11 | 13.58 | 11.51 |
-| clkbuf_8 | fall transition | 5.20 | 5.99 | 5.27 |
-| clkbuf_8 | pin capacitance | 3.00 | 2.74 | 3.05 |
-| library | tables | 8.06 | 6.21 | 6.36 |
-| library | cell rise | 10.57 | 5.21 | 5.48 |
-| library | cell fall | 5.10 | 7.28 | 7.38 |
-| library | rise transition | 10.44 | 3.49 | 3.43 |
-| library | fall transition | 6.89 | 8.31 | 7.66 |
-| library | pin capacitance | 4.11 | 3.85 | 4.15 |
-
-Kit median on the kit's plain netlists (kit_median_plain), library, %: c 16.21; c+sasb 16.21; c+sasb+r 16.21 (no form may move it: the plain netlists are the kit's own).
-
-Least Qcrit per state, fC (the coarse bisection's, 0.2 fC):
-
-| cell | state | c | c+sasb | c+sasb+r |
-|---|---|---|---|---|
-| a2bb2oi_1 | Y=0 | 57.375 | 56.875 | 56.625 |
-| a2bb2oi_1 | Y=1 | 27.750 | 28.750 | 28.750 |
-| clkbuf_8 | X=0 | 389.625 | 391.000 | 382.625 |
-| clkbuf_8 | X=1 | 256.500 | 253.750 | 250.250 |
-| fa_1 | COUT=0 | 110.750 | 107.875 | 107.375 |
-| fa_1 | COUT=1 | 63.500 | 66.875 | 66.750 |
-| fa_1 | SUM=0 | 112.500 | 109.750 | 109.250 |
-| fa_1 | SUM=1 | 63.625 | 67.000 | 66.875 |
-| inv_1 | Y=0 | 86.000 | 81.250 | 80.500 |
-| inv_1 | Y=1 | 40.500 | 45.250 | 45.000 |
-| mux2i_4 | Y=0 | 227.750 | 226.125 | 200.125 |
-| mux2i_4 | Y=1 | 110.250 | 110.125 | 103.750 |
-| nor3_2 | Y=0 | 169.375 | 163.875 | 162.000 |
-| nor3_2 | Y=1 | 45.875 | 47.625 | 47.375 |
-
-Ranking by gate SER (rank, SER per second):
-
-| cell | c | c+sasb | c+sasb+r |
-|---|---|---|---|
-| a2bb2oi_1 | 1: 4.055e-19 | 1: 3.384e-19 | 1: 3.397e-19 |
-| nor3_2 | 2: 7.355e-20 | 2: 5.405e-20 | 2: 5.7e-20 |
-| inv_1 | 3: 3.333e-20 | 3: 1.414e-20 | 3: 1.463e-20 |
-| fa_1 | 4: 2.761e-21 | 4: 1.535e-21 | 4: 1.571e-21 |
-| mux2i_4 | 5: 5.152e-24 | 5: 5.154e-24 | 5: 1.398e-23 |
-| clkbuf_8 | 6: 2.123e-34 | 6: 3.287e-34 | 6: 5.612e-34 |
-
-The order is the same in every form.
-
-Unseen points, the worst error over its bound per cell (1 is the bound):
-
-| cell | c | c+sasb | c+sasb+r |
-|---|---|---|---|
-| inv_1 | 0.808 | 0.688 | 0.683 |
-| nand2_1 | 0.740 | 0.602 | - |
-| nor3_2 | 0.834 | 0.534 | 0.532 |
-| a2bb2oi_1 | 0.438 | 0.432 | 0.431 |
-| fa_1 | 0.578 | 0.574 | 0.568 |
-| clkbuf_8 | 0.279 | 0.280 | 0.278 |
-| mux2i_4 | - | - | 0.574 |
-
-Timed paths, OpenSTA against ngspice, error % (STA ps / ngspice ps):
-
-| path | input edge | c | c+sasb | c+sasb+r |
-|---|---|---|---|---|
-| chain | fall | 4.22 (266.4 / 278.1) | 4.23 (259.0 / 270.4) | - |
-| chain | rise | 3.97 (233.1 / 242.7) | 3.93 (231.3 / 240.8) | - |
-| fa_cout | fall | 1.85 (439.0 / 447.3) | 1.82 (417.0 / 424.7) | - |
-| fa_cout | rise | 0.15 (679.0 / 678.0) | 0.01 (691.2 / 691.2) | - |
-| inv_buf | fall | 3.23 (213.9 / 221.1) | 2.93 (205.4 / 211.6) | - |
-| inv_buf | rise | 0.50 (190.7 / 191.7) | 0.51 (191.4 / 192.4) | - |
-| fa_sum_pos | fall | 6.80 (438.6 / 410.7) | 7.38 (416.7 / 388.1) | - |
-| fa_sum_pos | rise | 0.23 (731.4 / 729.7) | 0.07 (748.3 / 747.8) | - |
-| fa_sum_neg | fall | 1.44 (697.4 / 687.5) | 1.51 (687.6 / 677.4) | - |
-| fa_sum_neg | rise | 0.73 (804.9 / 810.9) | 0.83 (800.7 / 807.4) | - |
-
-A '-' is a figure that run did not make (a cell left out of its written library, or a path not timed through such a cell).
+5 measured misses stand in UNMET.md beside the items not yet built.
 
 ## Run facts
 
 ```
 {
  "command": "pohit run --out out --workers 2",
- "commit": "761bee0e024c",
- "date": "2026-12-19 18:18 UTC",
+ "commit": "40ead3916f40",
+ "date": "2026-12-20 21:58 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 2,
- "set_inv_1_s": 25.2,
- "set_nor3_2_s": 115.8,
- "set_a2bb2oi_1_s": 144.6,
- "set_mux2i_4_s": 329.5,
- "set_fa_1_s": 602.0,
- "set_clkbuf_8_s": 186.0,
+ "netlist_form": "c",
+ "set_inv_1_s": 12.0,
+ "set_nor3_2_s": 46.9,
+ "set_a2bb2oi_1_s": 50.5,
+ "set_mux2i_4_s": 125.1,
+ "set_fa_1_s": 241.4,
+ "set_clkbuf_8_s": 57.4,
  "set_speedup_per_state": [
   {
    "cell": "inv_1",
@@ -934,16 +811,16 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "speedup": 6.25
   }
  ],
- "set_wall_s": 1403.1,
- "set_ngspice_s": 2613.9,
- "timing_inv_1_s": 7.7,
- "timing_nand2_1_s": 19.8,
- "timing_nor3_2_s": 67.5,
- "timing_a2bb2oi_1_s": 132.8,
- "timing_mux2i_4_s": 151.6,
- "timing_fa_1_s": 420.2,
- "timing_clkbuf_8_s": 22.4,
- "timing_sweeps_s": 822.0,
+ "set_wall_s": 533.3,
+ "set_ngspice_s": 910.2,
+ "timing_inv_1_s": 7.9,
+ "timing_nand2_1_s": 13.7,
+ "timing_nor3_2_s": 45.5,
+ "timing_a2bb2oi_1_s": 92.1,
+ "timing_mux2i_4_s": 137.6,
+ "timing_fa_1_s": 248.4,
+ "timing_clkbuf_8_s": 11.0,
+ "timing_sweeps_s": 556.2,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
@@ -955,8 +832,8 @@ A '-' is a figure that run did not make (a cell left out of its written library,
  "library_left_out": [
   "cell sky130_fd_sc_hd__mux2i_4: excluded by the caller"
  ],
- "total_s": 2909.4,
- "ngspice_points_run": 1780,
+ "total_s": 1448.7,
+ "ngspice_points_run": 2021,
  "ngspice_points_reused": 11,
  "resumed_an_unfinished_run": false,
  "time_by_stage_and_kind": [
@@ -966,8 +843,8 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 16,
    "reused_from_store": 0,
    "transients": 16,
-   "summed_ngspice_s": 26.9,
-   "wall_s": 26.9,
+   "summed_ngspice_s": 22.3,
+   "wall_s": 22.3,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -976,8 +853,8 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 16,
    "reused_from_store": 0,
    "transients": 16,
-   "summed_ngspice_s": 26.9,
-   "wall_s": 26.9,
+   "summed_ngspice_s": 22.3,
+   "wall_s": 22.3,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -986,9 +863,9 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 194,
    "reused_from_store": 0,
    "transients": 278,
-   "summed_ngspice_s": 365.7,
-   "wall_s": 282.9,
-   "wall_over_summed_per_worker": 1.547
+   "summed_ngspice_s": 141.5,
+   "wall_s": 113.0,
+   "wall_over_summed_per_worker": 1.597
   },
   {
    "stage": "SET",
@@ -996,9 +873,9 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 233,
    "reused_from_store": 11,
    "transients": 244,
-   "summed_ngspice_s": 333.8,
-   "wall_s": 262.7,
-   "wall_over_summed_per_worker": 1.574
+   "summed_ngspice_s": 138.4,
+   "wall_s": 102.2,
+   "wall_over_summed_per_worker": 1.476
   },
   {
    "stage": "SET",
@@ -1006,9 +883,9 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 140,
    "reused_from_store": 0,
    "transients": 140,
-   "summed_ngspice_s": 581.5,
-   "wall_s": 304.2,
-   "wall_over_summed_per_worker": 1.046
+   "summed_ngspice_s": 191.0,
+   "wall_s": 124.2,
+   "wall_over_summed_per_worker": 1.301
   },
   {
    "stage": "SET",
@@ -1016,9 +893,9 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 14,
    "reused_from_store": 0,
    "transients": 718,
-   "summed_ngspice_s": 1330.6,
-   "wall_s": 690.2,
-   "wall_over_summed_per_worker": 1.037
+   "summed_ngspice_s": 438.0,
+   "wall_s": 295.4,
+   "wall_over_summed_per_worker": 1.349
   },
   {
    "stage": "SET",
@@ -1026,9 +903,9 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 14,
    "reused_from_store": 0,
    "transients": 14,
-   "summed_ngspice_s": 2.2,
-   "wall_s": 2.2,
-   "wall_over_summed_per_worker": 2.0
+   "summed_ngspice_s": 1.3,
+   "wall_s": 1.2,
+   "wall_over_summed_per_worker": 1.947
   },
   {
    "stage": "SET",
@@ -1036,69 +913,69 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 595,
    "reused_from_store": 11,
    "transients": 1394,
-   "summed_ngspice_s": 2613.9,
-   "wall_s": 1379.0,
-   "wall_over_summed_per_worker": 1.055
+   "summed_ngspice_s": 910.2,
+   "wall_s": 525.4,
+   "wall_over_summed_per_worker": 1.155
   },
   {
    "stage": "timing sweeps",
    "kind": "sweep points",
-   "ngspice_processes": 463,
+   "ngspice_processes": 611,
    "reused_from_store": 0,
-   "transients": 6848,
-   "summed_ngspice_s": 1101.2,
-   "wall_s": 561.7,
-   "wall_over_summed_per_worker": 1.02
-  },
-  {
-   "stage": "timing sweeps",
-   "kind": "grid probes",
-   "ngspice_processes": 251,
-   "reused_from_store": 0,
-   "transients": 3382,
-   "summed_ngspice_s": 489.4,
-   "wall_s": 251.6,
+   "transients": 9646,
+   "summed_ngspice_s": 709.6,
+   "wall_s": 364.7,
    "wall_over_summed_per_worker": 1.028
   },
   {
    "stage": "timing sweeps",
-   "kind": "pin capacitance",
-   "ngspice_processes": 42,
+   "kind": "grid probes",
+   "ngspice_processes": 337,
    "reused_from_store": 0,
-   "transients": 42,
-   "summed_ngspice_s": 11.4,
-   "wall_s": 6.6,
-   "wall_over_summed_per_worker": 1.162
+   "transients": 4583,
+   "summed_ngspice_s": 368.9,
+   "wall_s": 187.0,
+   "wall_over_summed_per_worker": 1.014
+  },
+  {
+   "stage": "timing sweeps",
+   "kind": "pin capacitance",
+   "ngspice_processes": 34,
+   "reused_from_store": 0,
+   "transients": 34,
+   "summed_ngspice_s": 4.8,
+   "wall_s": 2.6,
+   "wall_over_summed_per_worker": 1.069
   },
   {
    "stage": "timing sweeps",
    "kind": "all",
-   "ngspice_processes": 756,
+   "ngspice_processes": 982,
    "reused_from_store": 0,
-   "transients": 10272,
-   "summed_ngspice_s": 1602.0,
-   "wall_s": 819.9,
-   "wall_over_summed_per_worker": 1.024
+   "transients": 14263,
+   "summed_ngspice_s": 1083.4,
+   "wall_s": 554.3,
+   "wall_over_summed_per_worker": 1.023
   },
   {
    "stage": "unseen points",
    "kind": "unseen reference runs",
-   "ngspice_processes": 40,
+   "ngspice_processes": 130,
    "reused_from_store": 0,
-   "transients": 654,
-   "summed_ngspice_s": 344.5,
-   "wall_s": 181.1,
-   "wall_over_summed_per_worker": 1.052
+   "transients": 2934,
+   "summed_ngspice_s": 292.9,
+   "wall_s": 148.2,
+   "wall_over_summed_per_worker": 1.012
   },
   {
    "stage": "unseen points",
    "kind": "all",
-   "ngspice_processes": 40,
+   "ngspice_processes": 130,
    "reused_from_store": 0,
-   "transients": 654,
-   "summed_ngspice_s": 344.5,
-   "wall_s": 181.1,
-   "wall_over_summed_per_worker": 1.052
+   "transients": 2934,
+   "summed_ngspice_s": 292.9,
+   "wall_s": 148.2,
+   "wall_over_summed_per_worker": 1.012
   },
   {
    "stage": "timed paths",
@@ -1106,8 +983,8 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 5,
    "reused_from_store": 0,
    "transients": 5,
-   "summed_ngspice_s": 15.5,
-   "wall_s": 15.5,
+   "summed_ngspice_s": 5.8,
+   "wall_s": 5.8,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -1116,49 +993,49 @@ A '-' is a figure that run did not make (a cell left out of its written library,
    "ngspice_processes": 5,
    "reused_from_store": 0,
    "transients": 5,
-   "summed_ngspice_s": 15.5,
-   "wall_s": 15.5,
+   "summed_ngspice_s": 5.8,
+   "wall_s": 5.8,
    "wall_over_summed_per_worker": 2.0
   },
   {
    "stage": "plain netlists",
    "kind": "sweep points",
-   "ngspice_processes": 331,
+   "ngspice_processes": 259,
    "reused_from_store": 0,
-   "transients": 5602,
-   "summed_ngspice_s": 866.9,
-   "wall_s": 444.0,
-   "wall_over_summed_per_worker": 1.024
+   "transients": 4621,
+   "summed_ngspice_s": 340.5,
+   "wall_s": 173.1,
+   "wall_over_summed_per_worker": 1.017
   },
   {
    "stage": "plain netlists",
    "kind": "pin capacitance",
-   "ngspice_processes": 37,
+   "ngspice_processes": 34,
    "reused_from_store": 0,
-   "transients": 37,
-   "summed_ngspice_s": 9.4,
-   "wall_s": 5.2,
-   "wall_over_summed_per_worker": 1.105
+   "transients": 34,
+   "summed_ngspice_s": 4.2,
+   "wall_s": 2.2,
+   "wall_over_summed_per_worker": 1.052
   },
   {
    "stage": "plain netlists",
    "kind": "all",
-   "ngspice_processes": 368,
+   "ngspice_processes": 293,
    "reused_from_store": 0,
-   "transients": 5639,
-   "summed_ngspice_s": 876.3,
-   "wall_s": 449.2,
-   "wall_over_summed_per_worker": 1.025
+   "transients": 4655,
+   "summed_ngspice_s": 344.7,
+   "wall_s": 175.3,
+   "wall_over_summed_per_worker": 1.017
   },
   {
    "stage": "all",
    "kind": "all",
-   "ngspice_processes": 1780,
+   "ngspice_processes": 2021,
    "reused_from_store": 11,
-   "transients": 17980,
-   "summed_ngspice_s": 5479.1,
-   "wall_s": 2871.7,
-   "wall_over_summed_per_worker": 1.048
+   "transients": 23267,
+   "summed_ngspice_s": 2659.3,
+   "wall_s": 1431.4,
+   "wall_over_summed_per_worker": 1.077
   }
  ]
 }
