@@ -21,8 +21,8 @@ sky130A, tt_025C_1v80:
                  a side input) and inv_buf (no side input: the path that catches planted fault 7.6
                  by value).
   timing nor3_2  a cell the second Yosys design (mux_nor_aoi) must use, so that gate runs too.
-  the plain netlists of these timing cells, fa_1's among them: its input pin capacitance is on
-                 the committed known-miss list of kit_median_plain, so a listed miss runs too.
+  plain netlists inv_1, nand2_1, nor3_2, clkbuf_8: the kit median on the kit's plain netlists
+                 (kit_median_plain) of the timing cells but fa_1.
 ihp-sg13g2, typ_1p20V_25C (the specification, section 2.4: the SET side of the sg13g2 pass):
   SET inv_1      both states of sg13g2_inv_1: the kit's OSDI (PSP 103) models, its GDS layout
                  extracted by Magic and matched by Netgen with the kit's set-up, the playback
@@ -40,7 +40,11 @@ mux2i_s_pos listed as not timed), left the sample on 2026-12-20: it took 142 s o
 1030 s on this machine's 2 cores (sweeps and grid refinement of a cell that is then left out) and
 30 s more on its plain netlist; the case it stood for, a listed miss left out of the written
 library while every gate passes, and the same miss failing CI once it is taken off the list, runs
-in CI in tests/test_flow_timing_run.py on the same cell.
+in CI in tests/test_flow_timing_run.py on the same cell. fa_1 on its plain netlist left the
+sample the same day: 95 to 134 s of the sample on those 2 cores, for one more cell of a gate the
+other four plain netlists run; its listed miss there (the input pin capacitance) stands in the
+committed UNMET.md from the main job, and the listed-miss path of that gate runs in CI in
+tests/test_flow_timing_run.py on mux2i_4's plain netlist.
 """
 from __future__ import annotations
 
@@ -57,10 +61,12 @@ class SamplePart:
     set_cells: tuple
     timing_cells: tuple
     committed: str
+    plain_cells: tuple | None = None     # the timing cells also run on the kit's plain netlists (None: all)
 
     def text(self) -> str:
+        plain = "" if self.plain_cells is None else f" (on the kit's plain netlists {', '.join(self.plain_cells)})"
         return (f"{self.kit} {self.corner}: SET of {', '.join(self.set_cells) or 'none'}; timing of "
-                f"{', '.join(self.timing_cells) or 'none'}")
+                f"{', '.join(self.timing_cells) or 'none'}{plain}")
 
 
 @dataclass(frozen=True)
@@ -85,7 +91,8 @@ CI = FixedSample(
     name="ci",
     parts=(SamplePart(kit="sky130A", corner="tt_025C_1v80", set_cells=("nor3_2", "fa_1"),
                       timing_cells=("inv_1", "nand2_1", "nor3_2", "fa_1", "clkbuf_8"),
-                      committed="samples/sky130_fd_sc_hd/tt_025C_1v80"),
+                      committed="samples/sky130_fd_sc_hd/tt_025C_1v80",
+                      plain_cells=("inv_1", "nand2_1", "nor3_2", "clkbuf_8")),
            SamplePart(kit="ihp-sg13g2", corner="typ_1p20V_25C", set_cells=("inv_1",), timing_cells=(),
                       committed="samples/sg13g2_stdcell/typ_1p20V_25C")),
     committed_unmet="UNMET.md",

@@ -138,7 +138,7 @@ def main(argv=None) -> int:
         if given:
             p.error(f"--sample names its own kits, corners and cells: give no {', '.join(given)}")
         a.fixed = s = SAMPLES[a.sample]
-        a.parts = [JobPart(x.kit, x.corner, tuple(x.set_cells), tuple(x.timing_cells), a.netlist_form)
+        a.parts = [JobPart(x.kit, x.corner, tuple(x.set_cells), tuple(x.timing_cells), a.netlist_form, x.plain_cells)
                    for x in s.parts]
     elif not given:
         a.parts = [replace(x, form=a.netlist_form) for x in MAIN_JOB]

@@ -20,6 +20,8 @@ class JobPart:
     set_cells: tuple = ()
     timing_cells: tuple = ()
     form: str | None = None       # the simulation netlist's form (pohit.extract.NETLIST_FORMS); None: the product's
+    plain_cells: tuple | None = None   # the timing cells also run on the kit's plain netlists (kit_median_plain);
+                                       # None: every timing cell (the main job)
 
 
 # The main job (README's command): sky130A's cells of the specification, sections 2.2 and 5, and

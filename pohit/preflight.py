@@ -50,6 +50,12 @@ class Plan:
     paths: tuple = field(default=())          # the timed paths (pohit.checks.path.PathSpec) to run
     kinds: dict = field(default_factory=dict)  # timing cell -> inverter / buffer / two-input gate / None
     form: str = "c"                            # the simulation netlist's form (pohit.extract.NETLIST_FORMS; the product's PRODUCT_FORM)
+    plain_cells: tuple | None = None           # the timing cells run on the kit's plain netlists (None: every one)
+
+    @property
+    def plain(self) -> tuple:
+        """The timing cells run on the kit's plain netlists (kit_median_plain)."""
+        return tuple(self.timing_cells) if self.plain_cells is None else tuple(self.plain_cells)
 
     @property
     def cells(self) -> list:
@@ -98,8 +104,8 @@ def check_job(parts, out, workers: int) -> list:
     parts = list(parts)
     if not parts:
         raise Refused("nothing to run: no kit asked")
-    plans = [check(p.kit, p.corner, out, p.set_cells, p.timing_cells, workers, out_check=False, form=p.form)
-             for p in parts]
+    plans = [check(p.kit, p.corner, out, p.set_cells, p.timing_cells, workers, out_check=False, form=p.form,
+                   plain_cells=getattr(p, "plain_cells", None)) for p in parts]
     dirs = [f"{pl.kit.library}/{pl.kit.conditions.corner}" for pl in plans]
     if len(set(dirs)) != len(dirs):
         raise Refused(f"a library and corner is asked twice: {', '.join(dirs)}")
@@ -119,10 +125,12 @@ def check_out(out: Path, corner_dirs) -> None:
 
 
 def check(kit_name: str, corner: str | None, out, set_cells, timing_cells, workers: int,
-          out_check: bool = True, form: str | None = None) -> Plan:
+          out_check: bool = True, form: str | None = None, plain_cells=None) -> Plan:
     """The Plan of a job (one kit and corner; None: the kit's built corner) that can run; Refused
     naming the first thing that stops it. out_check False leaves the output folder to check_job.
-    form: the simulation netlist's form (pohit.extract.NETLIST_FORMS; None: the product's)."""
+    form: the simulation netlist's form (pohit.extract.NETLIST_FORMS; None: the product's).
+    plain_cells: the timing cells also run on the kit's plain netlists (None: every one); each must
+    be a timing cell."""
     from .checks import playback
     from .checks.playback import reference_set_deck
     from .checks.path import paths_for
@@ -209,5 +217,10 @@ def check(kit_name: str, corner: str | None, out, set_cells, timing_cells, worke
     out = Path(out).resolve()
     if out_check:
         check_out(out, f"{kit.library}/{corner}")
+    if plain_cells is not None:
+        plain_cells = _unique(plain_cells)
+        stray = [c for c in plain_cells if c not in timing_cells]
+        if stray:
+            raise Refused(f"plain-netlist cells {', '.join(stray)} are not timing cells of the job")
     return Plan(kit=kit, out=out, set_cells=set_cells, timing_cells=timing_cells, workers=workers,
-                paths=paths, kinds=kinds, form=form)
+                paths=paths, kinds=kinds, form=form, plain_cells=plain_cells)

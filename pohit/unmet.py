@@ -28,9 +28,13 @@ NOT_BUILT = (
            "nand2_1 tables' median 10.41 % over 392 entries, worst 88.2 % at A->Y cell_fall[6][0] (`pohit run --out out --kit sky130A --netlist-form "
            "c+sasb+r --workers 2` at commit 0b261f984af1, 2026-12-19)"),
        Row("the tests' and CI's time on 2 cores", "6.7, 9 (ci_minutes)",
-           "within ci_minutes (60 min), but above the aim of 8 minutes for the tests and 35 for CI on 2 pinned "
-           "cores with the machine's other cores busy; README, 'The tests' time', says where it goes",
-           "CI 2516 s, its tests 925 s (.ci/run on a fresh clone of 6456b6e, 2026-12-19)"),
+           "within ci_minutes (60 min) on this project's machine, but not shown within it on every machine of "
+           "its kind: a slower one ran the CI of 6b0cf5b in 5012 s (83.5 min) where this one took 1875 s, 2.67 "
+           "times as long, and at that ratio the CI of 7ac42d1 would take about 3670 s there (an estimate, not "
+           "measured); above the aim of 35 minutes for CI; README, 'CI's time', says where the time goes, "
+           "what was cut and what each cut measured",
+           "CI 1375 s: the fixed sample 923 s, the tests 432 s (.ci/run on a fresh clone of 7ac42d1, 2 pinned "
+           "cores, 2026-12-20 22:46 UTC); 1875 s at 6b0cf5b on this machine (2026-12-20 20:26 UTC)"),
        Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
        Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet")])
 

@@ -291,3 +291,22 @@ def test_a_cell_whose_dc_transfer_misses_stops_and_the_others_go_on(tmp_path, mo
     assert bad["passed"] is False and "+1.00 mV" in bad["detail"]
     assert g["DC transfer inv_1: simulation netlist against the kit's netlist"]["passed"] is True
     assert pr.res.incomplete == ["DC transfer buf_1: simulation netlist against the kit's netlist"]
+
+
+def test_plain_cells_must_be_timing_cells(tmp_path):
+    from pohit.preflight import check
+    plan = check("sky130A", None, tmp_path / "out", (), ("inv_1", "nand2_1", "clkbuf_8"), 2, out_check=False,
+                 plain_cells=("inv_1",))
+    assert plan.plain == ("inv_1",)
+    assert check("sky130A", None, tmp_path / "out", (), ("inv_1", "nand2_1", "clkbuf_8"), 2,
+                 out_check=False).plain == ("inv_1", "nand2_1", "clkbuf_8")
+    with pytest.raises(Refused, match="nor3_2 are not timing cells"):
+        check("sky130A", None, tmp_path / "out", (), ("inv_1", "nand2_1", "clkbuf_8"), 2, out_check=False,
+              plain_cells=("inv_1", "nor3_2"))
+
+
+def test_the_sample_names_its_plain_netlist_cells(tmp_path, asked):
+    assert main(["run", "--out", str(tmp_path / "out"), "--sample", "ci"]) == 2
+    sky, = [p for p in asked["parts"] if p.kit == "sky130A"]
+    assert sky.plain_cells == ("inv_1", "nand2_1", "nor3_2", "clkbuf_8")
+    assert set(sky.plain_cells) < set(sky.timing_cells)

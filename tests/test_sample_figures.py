@@ -37,8 +37,9 @@ def copy(tmp_path):
     return d
 
 
-def _cmp(d):
-    return compare(d, d.parent / "UNMET.md", COMMITTED, UNMET, S.set_cells, S.timing_cells, PATHS, LIB)
+def _cmp(d, plain=S.plain_cells):
+    return compare(d, d.parent / "UNMET.md", COMMITTED, UNMET, S.set_cells, S.timing_cells, PATHS, LIB,
+                   plain_cells=plain)
 
 
 def _edit(p: Path, old: str, new: str, count: int = 1):
@@ -103,7 +104,7 @@ def test_a_cell_written_in_one_and_left_out_of_the_other(copy):
 
 @pytest.mark.parametrize("section, row_start", [
     ("Kit median (the specification, section 9, kit_median_extracted)", "| cell sky130_fd_sc_hd__nand2_1 |"),
-    ("Kit median on the kit's plain netlists", "| pin capacitance of sky130_fd_sc_hd__fa_1 |"),
+    ("Kit median on the kit's plain netlists", "| pin capacitance of sky130_fd_sc_hd__nor3_2 |"),
     ("Timed paths", "| inv_buf |"),
     ("Unseen points", "| clkbuf_8 |"),
     ("Timing groups and side vectors", "| fa_1 | A->SUM negative_unate |"),
@@ -126,6 +127,19 @@ def test_a_report_row_of_a_sampled_cell(copy, section, row_start):
     assert len(diffs) == 1 and "report.md" in diffs[0], diffs
 
 
+def test_plain_netlist_rows_only_of_the_cells_run_on_them(copy):
+    p = copy / "report.md"
+    t = p.read_text()
+    s = t.index("## Kit median on the kit's plain netlists")
+    i = t.index("| pin capacitance of sky130_fd_sc_hd__fa_1 |", s)
+    row = t[i:t.index("\n", i)]
+    moved = row.replace("| 9 | 42.63 |", "| 9 | 52.63 |")
+    assert moved != row
+    p.write_text(t.replace(row, moved, 1))
+    assert _cmp(copy) == []                      # fa_1 does not run on its plain netlist in the sample
+    assert any("pin capacitance of sky130_fd_sc_hd__fa_1" in d for d in _cmp(copy, plain=S.plain_cells + ("fa_1",)))
+
+
 def test_library_wide_rows_are_not_compared(copy):
     p = copy / "report.md"
     t = p.read_text()
@@ -135,16 +149,19 @@ def test_library_wide_rows_are_not_compared(copy):
 
 
 def test_unmet_rows_both_ways(copy):
+    """Rows naming a sampled cell are compared both ways; fa_1's row on its plain netlist only when
+    the sample runs fa_1 there (the fixed sample does not, plain_cells)."""
+    assert "fa_1" in S.timing_cells and "fa_1" not in S.plain_cells
     u = copy.parent / "UNMET.md"
     item = "| timing of fa_1 on the kit's plain netlist |"
     rows = [l for l in u.read_text().splitlines() if l.startswith(item)]
     assert rows, "the committed UNMET.md lists fa_1's listed miss on its plain netlist"
     _edit(u, rows[0] + "\n", "")
-    diffs = _cmp(copy)
-    assert len(diffs) == 1 and diffs[0].startswith("UNMET.md row only in the committed run: timing of fa_1 on"), diffs
-    _edit(u, "| timing of sg13g2_stdcell |", "| timing of fa_1 on the kit's plain netlist, again |")
-    assert any(d.startswith("UNMET.md row only in this run: timing of fa_1 on the kit's plain netlist, again")
-               for d in _cmp(copy))
+    assert _cmp(copy) == []                                   # not run on its plain netlist: not compared
+    diffs = _cmp(copy, plain=S.plain_cells + ("fa_1",))
+    assert any(d.startswith("UNMET.md row only in the committed run: timing of fa_1 on") for d in diffs), diffs
+    _edit(u, "| timing of sg13g2_stdcell |", "| timing of fa_1 |")
+    assert any(d.startswith("UNMET.md row only in this run: timing of fa_1 |") for d in _cmp(copy))
     # a row of a cell the sample does not run (mux2i_4's) is not compared
     rows = [l for l in u.read_text().splitlines() if l.startswith("| timing of mux2i_4 |")]
     assert rows and "mux2i_4" not in S.timing_cells
@@ -349,7 +366,7 @@ def test_ci_runs_the_sample_and_prints_it():
 # --- the gate in the main job (pohit.stages.sample.sample_gate) --------------------------------------
 def _plan():
     from types import SimpleNamespace
-    return SimpleNamespace(set_cells=list(S.set_cells), timing_cells=list(S.timing_cells),
+    return SimpleNamespace(set_cells=list(S.set_cells), timing_cells=list(S.timing_cells), plain=tuple(S.plain_cells),
                            paths=[SimpleNamespace(name=n) for n in PATHS], kit=load_kit("sky130A", "tt_025C_1v80"))
 
 

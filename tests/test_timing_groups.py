@@ -377,26 +377,45 @@ def test_exclusion_naming_no_group_raises(kit, tmp_path, bad):
 
 
 # --- the refinement's probe value and the spread between vectors ---------------------------------
+# A positive_unate group: cell_rise and rise_transition come from the rising input's runs,
+# cell_fall and fall_transition from the falling input's.
+_RISE = ("cell_rise", "rise_transition")
+
+
+class _FakeGroup:
+    key = ("A", "Y", POSITIVE)
+
+    def __init__(self, vectors, sense=POSITIVE):
+        self._v, self.timing_sense = vectors, sense
+
+    def vectors(self):
+        return [dict(v) for v in self._v]
+
+    def output_edge(self, e):
+        return e if self.timing_sense == POSITIVE else {"rise": "fall", "fall": "rise"}[e]
+
+
 class _FakeSweeper:
-    """sw.values / sw.tables of pohit.timing.nldm._Sweeper from fixed per-vector figures."""
+    """sw.store and sw.tables of pohit.timing.nldm._Sweeper from fixed per-vector figures (ns) at
+    one point (0.1 ns, 0.001 pF)."""
 
-    def __init__(self, per):
+    def __init__(self, group, per, failing=()):
         self.per = per                   # {vector text: {table type: ns}}
-
-    def values(self, group, vector, slew, load):
-        return dict(self.per[nldm.vector_text(vector)]), []
+        self.store = {}
+        for vt, d in per.items():
+            for e in ("rise", "fall"):
+                out = group.output_edge(e)
+                meas = {k: v * 1e-9 for k, v in d.items() if (k in _RISE) == (out == "rise")}
+                reason = "not settled" if (vt, e) in failing else ""
+                self.store[(group.key, vt, e)] = {(0.1, 0.001): (None if reason else meas, reason, 1)}
 
     def tables(self, group, vector, i1, i2):
         v = self.per[nldm.vector_text(vector)]
         return {k: np.full((len(i1), len(i2)), v[k]) for k in nldm.TABLE_TYPES}, []
 
 
-class _FakeGroup:
-    def __init__(self, vectors):
-        self._v = vectors
-
-    def vectors(self):
-        return [dict(v) for v in self._v]
+PER = {"B=0": {"cell_rise": 0.10, "cell_fall": 0.30, "rise_transition": 0.05, "fall_transition": 0.21},
+       "B=1": {"cell_rise": 0.12, "cell_fall": 0.25, "rise_transition": 0.07, "fall_transition": 0.20}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -405,26 +424,83 @@ def test_refinement_probe_is_the_worst_over_vectors_in_either_order(order):
     over the vectors (WORST_OVER_VECTORS), not one vector's value; a least taken for the greatest,
     or one vector alone, gives another value for some table type."""
     a, b = {"B": 0}, {"B": 1}
-    per = {"B=0": {"cell_rise": 0.10, "cell_fall": 0.30, "rise_transition": 0.05, "fall_transition": 0.21},
-           "B=1": {"cell_rise": 0.12, "cell_fall": 0.25, "rise_transition": 0.07, "fall_transition": 0.20}}
     vectors = [a, b] if order == 0 else [b, a]
-    got, why = nldm._worst_point(_FakeSweeper(per), _FakeGroup(vectors), 0.1, 0.001)
+    g = _FakeGroup(vectors)
+    sw = _FakeSweeper(g, PER)
+    need = {k: vectors for k in nldm.TABLE_TYPES}
+    got, why = nldm._worst_point(sw, g, need, 0.1, 0.001)
     assert why == []
-    assert got == {"cell_rise": 0.12, "cell_fall": 0.30, "rise_transition": 0.07, "fall_transition": 0.21}
-    tabs, why = nldm._group_tables(_FakeSweeper(per), _FakeGroup(vectors), np.array([0.1, 0.2]),
-                                   np.array([0.001, 0.002]))
-    assert why == [] and {k: float(v[0, 0]) for k, v in tabs.items()} == got
+    want = {"cell_rise": 0.12, "cell_fall": 0.30, "rise_transition": 0.07, "fall_transition": 0.21}
+    assert got == pytest.approx(want, rel=1e-12)
+    tabs, which, why = nldm._group_tables(sw, g, np.array([0.1, 0.2]), np.array([0.001, 0.002]))
+    assert why == [] and {k: float(v[0, 0]) for k, v in tabs.items()} == pytest.approx(want, rel=1e-12)
+    assert which["cell_rise"][0][0] == "B=1" and which["cell_fall"][1][1] == "B=0"
+    # with one vector only, that vector's value, not the worst of both
+    alone, _ = nldm._worst_point(sw, g, {k: [a] for k in nldm.TABLE_TYPES}, 0.1, 0.001)
+    assert alone == pytest.approx(PER["B=0"], rel=1e-12)
 
 
-def test_refinement_probe_with_a_failed_vector_gives_no_value():
-    class Failing(_FakeSweeper):
-        def values(self, group, vector, slew, load):
-            if vector == {"B": 1}:
-                return {}, ["B=1 input rise: not settled"]
-            return super().values(group, vector, slew, load)
-    per = {"B=0": {k: 0.1 for k in nldm.TABLE_TYPES}, "B=1": {k: 0.2 for k in nldm.TABLE_TYPES}}
-    got, why = nldm._worst_point(Failing(per), _FakeGroup([{"B": 0}, {"B": 1}]), 0.1, 0.001)
-    assert got == {} and why == ["B=1 input rise: not settled"]
+def test_refinement_probe_with_a_failed_run_gives_no_value():
+    vs = [{"B": 0}, {"B": 1}]
+    g = _FakeGroup(vs)
+    sw = _FakeSweeper(g, PER, failing={("B=1", "rise")})
+    got, why = nldm._worst_point(sw, g, {k: vs for k in nldm.TABLE_TYPES}, 0.1, 0.001)
+    assert got == {} and why and "B=1 input rise" in why[0]
+    # the failed run is the rising input's: the tables of the falling output do not need it
+    got, why = nldm._worst_point(sw, g, {"cell_rise": vs[:1], "rise_transition": vs[:1], "cell_fall": vs,
+                                         "fall_transition": vs}, 0.1, 0.001)
+    assert why == [] and got["cell_fall"] == 0.30
+    got, why = nldm._worst_point(sw, g, {"cell_rise": vs}, 0.1, 0.001)
+    assert got == {} and any("no vector to run for cell_fall" in w for w in why)
+
+
+def _which(grid):
+    """{table type: the same [[vector text]] grid}, or per type when given a dict."""
+    return grid if isinstance(grid, dict) else {k: grid for k in nldm.TABLE_TYPES}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_vectors_are_those_that_give_a_corner_of_the_cell(order):
+    """A cell's probe runs, per table type, every vector that gives the written (worst) table at
+    one of its four corners, in the group's order; a vector that gives none of them is not run
+    there for that table type."""
+    a, b, c = {"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}
+    vs = [a, b, c] if order == 0 else [c, b, a]
+    g = _FakeGroup(vs)
+    A, B, C = (nldm.vector_text(v) for v in (a, b, c))
+    grid = [[A, A, A], [A, B, A], [A, A, A]]
+    # cell (0, 0): corners (0,0) (0,1) (1,0) (1,1) hold A, A, A, B
+    got = nldm.corner_vectors(g, _which(grid), 0, 0)
+    assert all(got[k] == [v for v in vs if v in (a, b)] for k in nldm.TABLE_TYPES)
+    only_a = [[A, A, A], [A, A, A], [A, A, A]]
+    assert nldm.corner_vectors(g, _which(only_a), 0, 1)["cell_rise"] == [a]
+    per_type = {k: only_a for k in nldm.TABLE_TYPES}
+    per_type["fall_transition"] = [[A, A, A], [A, A, C], [A, A, A]]
+    got = nldm.corner_vectors(g, per_type, 1, 1)
+    assert got["fall_transition"] == [v for v in vs if v in (a, c)] and got["cell_fall"] == [a]
+
+
+@pytest.mark.parametrize("sense, rise_edge", [(POSITIVE, "rise"), ("negative_unate", "fall")])
+def test_probe_runs_take_each_table_from_its_own_input_edge(sense, rise_edge):
+    """A positive_unate group's cell_rise comes from the rising input's run, a negative_unate's
+    from the falling input's; a table type needs its vectors' runs of that edge only."""
+    a, b = {"B": 0}, {"B": 1}
+    g = _FakeGroup([a, b], sense)
+    fall_edge = "fall" if rise_edge == "rise" else "rise"
+    assert nldm.input_edge_of(g, "cell_rise") == nldm.input_edge_of(g, "rise_transition") == rise_edge
+    assert nldm.input_edge_of(g, "cell_fall") == nldm.input_edge_of(g, "fall_transition") == fall_edge
+    need = {"cell_rise": [b], "rise_transition": [b], "cell_fall": [a], "fall_transition": [a]}
+    assert nldm.probe_runs(g, need) == [(a, fall_edge), (b, rise_edge)]
+    need["fall_transition"] = [a, b]
+    assert sorted(map(str, nldm.probe_runs(g, need))) == sorted(map(str, [(a, fall_edge), (b, rise_edge),
+                                                                          (b, fall_edge)]))
+
+
+def test_corner_vectors_under_the_average_criterion_are_every_vector(monkeypatch):
+    vs = [{"B": 0}, {"B": 1}]
+    monkeypatch.setattr(nldm, "WORST_OVER_VECTORS", "average")
+    got = nldm.corner_vectors(_FakeGroup(vs), _which([[None, None], [None, None]]), 0, 0)
+    assert all(got[k] == vs for k in nldm.TABLE_TYPES)
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -20,9 +20,11 @@ or a change that moves a figure without the sample being made again, shows here)
     checks table and in summary.json;
   - report.md's rows of the sampled cells and paths: each SET cell's whole section and its
     speed-up rows; the timing groups, side vectors and grid refinement, and the points run per
-    cell (but their wall time); the kit median's and the plain netlists' per-cell rows (tables
-    and pin capacitance); the output drive; the unseen points per cell; the timed paths;
-  - UNMET.md's rows whose item names a sampled cell or path, both ways.
+    cell (but their wall time); the kit median's per-cell rows and the plain netlists' of the cells
+    the sample ran on them (tables and pin capacitance); the output drive; the unseen points per
+    cell; the timed paths;
+  - UNMET.md's rows whose item names a sampled cell or path, both ways (a cell's plain-netlist row
+    only where the sample ran it on its plain netlist).
 Not compared, and why: the run facts (the command, commit, date, run and wall times, the time
 table, the point counts; report.md's first line and run-facts section, summary.json's facts and
 UNMET.md's first line); what counts cells or paths the sample does not run: the whole ranking
@@ -243,18 +245,22 @@ def _section(report: str, heading: str) -> str | None:
 
 # report.md tables compared row by row: (section heading starts with, header starts with, key of a
 # row -> the sampled cell or path it belongs to, or None[, the row's cells compared])
-def _row_keys(set_cells, timing_cells, paths, cell_prefix=CELL_PREFIX):
+def _row_keys(set_cells, timing_cells, paths, cell_prefix=CELL_PREFIX, plain_cells=None):
     short = set(timing_cells) | set(set_cells)
     full = {cell_prefix + c for c in timing_cells}
+    plain_full = full if plain_cells is None else {cell_prefix + c for c in plain_cells}
 
     def by_short(cells):
         return lambda r: r[0] if r[0] in cells else None
 
-    def per_cell(r):
-        for pre in ("cell ", "pin capacitance of "):
-            if r[0].startswith(pre) and r[0][len(pre):] in full:
-                return r[0]
-        return None
+    def per_cell_of(cells):
+        def key(r):
+            for pre in ("cell ", "pin capacitance of "):
+                if r[0].startswith(pre) and r[0][len(pre):] in cells:
+                    return r[0]
+            return None
+        return key
+    per_cell = per_cell_of(full)
 
     def drive(r):
         c = r[0].split(" ", 1)[0]
@@ -272,7 +278,7 @@ def _row_keys(set_cells, timing_cells, paths, cell_prefix=CELL_PREFIX):
         ("Timing groups and side vectors", "| cell | kit grid | refinement", by_short(set(timing_cells)),
          lambda r: r[:-1]),                                   # the last column is the cell's wall time
         ("Kit median (the specification, section 9, kit_median_extracted)", "| scope |", per_cell),
-        ("Kit median on the kit's plain netlists", "| scope |", per_cell),
+        ("Kit median on the kit's plain netlists", "| scope |", per_cell_of(plain_full)),
         ("Output drive against the kit's tables", "| arc |", drive),
         ("Unseen points", "| cell | comparisons", by_short(set(timing_cells))),
     ] + ([("Timed paths", "| path |", lambda r: " ".join((r[0], r[2])) if r[0] in set(paths) else None)] if paths else [])
@@ -292,11 +298,14 @@ def _names(item: str, words) -> bool:
 
 
 def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet: Path, set_cells, timing_cells,
-            paths, lib_name: str, cell_prefix: str = CELL_PREFIX, label=None) -> list[str]:
+            paths, lib_name: str, cell_prefix: str = CELL_PREFIX, label=None, plain_cells=None) -> list[str]:
     """The differences of a sample run (run_dir: its <library>/<corner> folder) from the committed
     full run (committed_dir), for the sampled cells and paths of one kit (cell_prefix: its full
     names' prefix; label: how its UNMET.md rows name a cell, pohit.kit.Kit.label; default the short
-    name); [] when every figure is equal."""
+    name; plain_cells: the timing cells the sample ran on the kit's plain netlists, default all: the
+    plain-netlist rows of report.md and UNMET.md are compared for those); [] when every figure is
+    equal."""
+    plain_cells = list(timing_cells) if plain_cells is None else list(plain_cells)
     run_dir, committed_dir = Path(run_dir), Path(committed_dir)
     label = label or (lambda c: c)
     diffs = []
@@ -371,7 +380,7 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
         elif same_text(sa, sb):
             diffs.append(f"report.md SET of {c} {same_text(sa, sb)}")
     ta, tb = _tables(ra), _tables(rb)
-    for sec, head, key, *cols in _row_keys(set_cells, timing_cells, paths, cell_prefix):
+    for sec, head, key, *cols in _row_keys(set_cells, timing_cells, paths, cell_prefix, plain_cells):
         def rows(t):
             got = {}
             for (s, h), rs in t.items():
@@ -389,8 +398,13 @@ def compare(run_dir: Path, run_unmet: Path, committed_dir: Path, committed_unmet
                 diffs.append(f"report.md {sec}: {k}: {xa.get(k)} (committed {xb.get(k)})")
     # UNMET.md rows naming a sampled cell or path in their item
     words = {label(c) for c in set(set_cells) | set(timing_cells)} | set(paths)
-    ua = {r for r in _unmet_rows(_read(run_unmet, "this run's UNMET.md")) if _names(r[0], words)}
-    ub = {r for r in _unmet_rows(_read(committed_unmet, "the committed UNMET.md")) if _names(r[0], words)}
+    not_plain = {label(c) for c in timing_cells if c not in plain_cells}
+
+    def sampled(item):
+        m = re.fullmatch(r"timing of (\S+) on the kit's plain netlist", item)
+        return _names(item, words) and not (m and m.group(1) in not_plain)
+    ua = {r for r in _unmet_rows(_read(run_unmet, "this run's UNMET.md")) if sampled(r[0])}
+    ub = {r for r in _unmet_rows(_read(committed_unmet, "the committed UNMET.md")) if sampled(r[0])}
     for r in sorted(ua):
         if not any(_equal(r, s) for s in ub):
             diffs.append(f"UNMET.md row only in this run: {' | '.join(r)}")

@@ -1,10 +1,11 @@
 """The kit median on the kit's plain netlists (the specification, section 9, kit_median_plain):
-each timing cell swept on the kit's own netlist (no diffusion geometry, no parasitics) on the
-kit's grid, written to a library of its own in the run folder, and compared with the kit's tables.
+each timing cell (in the main job every one; a fixed sample names its own, plan.plain) swept on
+the kit's own netlist (no diffusion geometry, no parasitics) on the kit's grid, written to a
+library of its own in the run folder, and compared with the kit's tables.
 
 Takes: a PartRun (pohit.outcome) whose pr.timing (pohit.stages.timing_run.TimingRun) names the
-kit, the timing cells, the run folder, the workers and the timing known-miss list; it runs only
-when the timing stage wrote a library.
+kit, the timing cells and those run on plain netlists, the run folder, the workers and the timing
+known-miss list; it runs only when the timing stage wrote a library.
 Produces: runs/plain/<library>.plain.lib; in pr.res, the gate "kit median, plain netlists (9)",
 report.md's section, summary.json's kit_median_plain figures and an UNMET.md row for each cell
 that misses (a listed known miss stands there without failing the gate).
@@ -34,12 +35,15 @@ def plain_gate(st: TimingRun) -> str:
     from ..timing.nldm import characterise_cell, exclusions, plain_netlist
     kit, res, runs = st.kit, st.res, st.runs
     plain = []
-    for k, c in enumerate(st.cells, 1):
+    cells = st.cells if st.plain_cells is None else st.plain_cells
+    if not cells:
+        raise GateFailed("no timing cell to run on the kit's plain netlists")
+    for k, c in enumerate(cells, 1):
         net = plain_netlist(kit, c, runs / "plain" / c)
         ct = characterise_cell(kit, c, net, runs / "plain" / c / "spice", workers=st.workers)
         ct.info["netlist_kind"] = "plain"
         plain.append(ct)
-        st.done("timing sweeps on the kit's plain netlist", c, k, len(st.cells))
+        st.done("timing sweeps on the kit's plain netlist", c, k, len(cells))
     plib = runs / "plain" / f"{library_name(kit)}.plain.lib"
     write_library(plib, plain, kit, exclude=exclusions(plain))
     r = kit_tables.compare(plib)

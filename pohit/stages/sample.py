@@ -29,7 +29,7 @@ def sample_gate(res: Outcome, sample, sample_part, out_dir: Path, part: Path, pl
         diffs = sample_figures.compare(out_dir, part / "UNMET.md", top / sample_part.committed,
                                        top / sample.committed_unmet, plan.set_cells, plan.timing_cells,
                                        [p.name for p in plan.paths], library_name(kit),
-                                       cell_prefix=kit.spec.cell_prefix, label=kit.label)
+                                       cell_prefix=kit.spec.cell_prefix, label=kit.label, plain_cells=plan.plain)
         if diffs:
             raise GateFailed(f"{len(diffs)} figures differ from the committed full run's (the committed sample "
                              "is stale, or a figure moved): " + "; ".join(diffs[:12])

@@ -38,11 +38,11 @@ def run(pr: PartRun) -> None:
     plan = pr.plan
     pr.timing = run_timing(plan.kit, [c for c in plan.timing_cells if c in pr.extracted], pr.out_dir, pr.runs,
                            pr.extracted, pr.res, plan.workers, paths=plan.paths, progress=pr.progress,
-                           known=pr.known.get("timing"))
+                           known=pr.known.get("timing"), plain_cells=list(plan.plain))
 
 
 def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res: Outcome, workers: int,
-               paths=None, progress: Progress | None = None, known=None) -> TimingRun:
+               paths=None, progress: Progress | None = None, known=None, plain_cells=None) -> TimingRun:
     """Timing of `cells`: NLDM sweeps, the candidate library and the gates per cell and arc that
     decide what is written, the written library and the checks of this stage on it
     (library_gates). The timed paths are `paths` (the preflight's choice: those made of the asked
@@ -51,7 +51,8 @@ def run_timing(kit: Kit, cells, out_dir: Path, runs: Path, extracted: dict, res:
     (its lib None when no library was written)."""
     from ..checks import path
     st = TimingRun(kit, list(cells), runs, res, workers, path.PATHS if paths is None else tuple(paths),
-                   progress.done if progress else (lambda *a, **k: ""), known)
+                   progress.done if progress else (lambda *a, **k: ""), known,
+                   None if plain_cells is None else [c for c in cells if c in plain_cells])
     st.nets = {kit.cell_name(c): extracted[c].rc_netlist for c in cells}
     timing_sweeps(st, extracted)
     cand = candidate_library(st)
@@ -103,11 +104,12 @@ def timing_report(timed) -> list:
             lines.append(f"| {c.cell.split('__')[-1]} | {a.related_pin}->{a.out_pin} {a.timing_sense} | "
                          f"{'; '.join(' '.join(f'{p}={b}' for p, b in v.items()) or '(none)' for v in a.vectors)} | "
                          f"{worst} | {'; '.join(spread) or '-'} |")
-    lines += ["", f"Grid refinement (pohit/timing/grid.py), in rounds (at most {gridmod.MAX_ROUNDS}): every vector runs at "
-              "the centre of every cell of the grid not probed before (the first round: every cell of the kit's "
-              "grid; each later round: the cells the last round's splits made); a cell whose centre misses half "
-              "the base unseen bound against the bilinear value of the group's table (the worst over its vectors) "
-              "is split on the axis its edge probes name, and every vector then runs at the added points. Split: "
+    lines += ["", f"Grid refinement (pohit/timing/grid.py), in rounds (at most {gridmod.MAX_ROUNDS}): at the centre of "
+              "every cell of the grid not probed before (the first round: every cell of the kit's grid; each later "
+              "round: the cells the last round's splits made) run the vectors that give the group's table (the "
+              "worst over its vectors) at one of the cell's corners; a cell whose centre, the worst over those "
+              "runs, misses half the base unseen bound against the table's bilinear value is split on the axis "
+              "its edge probes name, and every vector then runs at the added points. Split: "
               "the first round's kit intervals by their index, each later round's added index value (ns or pF) "
               "after its round (r2:, r3:, ...). Cells not probed: cells a split of the last round allowed made, "
               "which no round probed. The kit median compares only at the kit's own points.", "",
@@ -119,7 +121,7 @@ def timing_report(timed) -> list:
             r = a.refinement
             if not r:
                 continue
-            probes = 2 * r["probe_vectors"] * (r["centre_probes"] + r["edge_probes"])
+            probes = r["probe_runs"]
             tot_probe += probes
             tot_added += r.get("added_points", 0)
             lines.append(f"| {c.cell.split('__')[-1]} | {a.related_pin}->{a.out_pin} {a.timing_sense} | "

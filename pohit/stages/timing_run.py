@@ -25,6 +25,7 @@ class TimingRun:
     paths: tuple                # the timed paths (pohit.checks.path.PathSpec)
     done: object                # progress: done(what, item="", k=0, n=0)
     known: dict | None = None   # the timing known-miss list (None: pohit.known_misses.TIMING_KNOWN_MISSES)
+    plain_cells: list | None = None   # the cells run on the kit's plain netlists (None: every one of cells)
     timed: list = field(default_factory=list)       # CellTiming of each cell's extracted netlist
     nets: dict = field(default_factory=dict)        # full cell name -> extracted netlist
     exclude: list = field(default_factory=list)     # left out of the written library: cells, (cell, related, out)

@@ -608,28 +608,73 @@ def _combine(group, vectors, per_vector: dict, i1, i2) -> tuple[dict, dict, dict
     return tables, worst_from, spread
 
 
-def _group_tables(sw, group, i1, i2) -> tuple[dict, list]:
-    """(the group's tables on i1 x i2: the worst over its vectors, reasons a point did not complete)."""
+def _group_tables(sw, group, i1, i2) -> tuple[dict, dict, list]:
+    """(the group's tables on i1 x i2: the worst over its vectors; {table type: [[the vector text
+    that gave each entry]]}; reasons a point did not complete)."""
     per, reasons = {}, []
     for v in group.vectors():
         per[vector_text(v)], why = sw.tables(group, v, i1, i2)
         reasons += why
     if reasons:
-        return {}, reasons
-    return _combine(group, group.vectors(), per, i1, i2)[0], []
+        return {}, {}, reasons
+    tables, which = {}, {}
+    for k in TABLE_TYPES:
+        tables[k], which[k] = worst_over_vectors({vt: per[vt][k] for vt in per})
+    return tables, which, []
 
 
-def _worst_point(sw, group, slew: float, load: float) -> tuple[dict, list]:
-    """({table type: ns} of one point, the worst over the group's vectors as its tables take it;
-    reasons a vector's run did not complete)."""
-    per, reasons = {}, []
-    for v in group.vectors():
-        per[vector_text(v)], why = sw.values(group, v, slew, load)
-        reasons += why
+def corner_vectors(group, which: dict, i: int, j: int) -> dict:
+    """{table type: the group's vectors (in its order) that give the written table's entry at one of
+    the four corners of cell (i, j)}: the runs the worst over the vectors takes there. (With the
+    criterion "average", every vector for every table type.)"""
+    vs = group.vectors()
+    if WORST_OVER_VECTORS != "max":
+        return {k: vs for k in TABLE_TYPES}
+    out = {}
+    for k in TABLE_TYPES:
+        got = {which[k][r][c] for r in (i, i + 1) for c in (j, j + 1)}
+        out[k] = [v for v in vs if vector_text(v) in got]
+    return out
+
+
+def input_edge_of(group, table: str) -> str:
+    """The input edge whose run gives `table` of a unate group: cell_rise and rise_transition
+    belong to the output's rising edge."""
+    out_edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
+    return next(e for e in ("rise", "fall") if group.output_edge(e) == out_edge)
+
+
+def probe_runs(group, need: dict) -> list:
+    """The (vector, input edge) runs that `need` ({table type: vectors}) takes, each once, in the
+    group's vector order: a table of the output's rising edge needs its vectors' runs of that input
+    edge only."""
+    runs = {(vector_text(v), input_edge_of(group, k)) for k, vs in need.items() for v in vs}
+    return [(v, e) for v in group.vectors() for e in ("rise", "fall") if (vector_text(v), e) in runs]
+
+
+def _worst_point(sw, group, need: dict, slew: float, load: float) -> tuple[dict, list]:
+    """({table type: ns} of one point: per table type the worst over its vectors in `need`
+    ({table type: vectors}), as the group's tables take it, each from the input edge that gives
+    it; reasons a run did not complete)."""
+    out, reasons = {}, []
+    for k in TABLE_TYPES:
+        vs = need.get(k) or []
+        if not vs:
+            reasons.append(f"no vector to run for {k}")
+            continue
+        e = input_edge_of(group, k)
+        per = {}
+        for v in vs:
+            meas, reason, _ = sw.store[(group.key, vector_text(v), e)][(float(slew), float(load))]
+            if reason:
+                reasons.append(f"{vector_text(v)} input {e} at slew {slew:.6g} ns, load {load:.6g} pF: {reason}")
+                continue
+            per[vector_text(v)] = np.array([[meas[k] * 1e9]])
+        if per and not reasons:
+            out[k] = float(worst_over_vectors(per)[0][0, 0])
     if reasons:
         return {}, reasons
-    return {k: float(worst_over_vectors({vt: np.array([[d[k]]]) for vt, d in per.items()})[0][0, 0])
-            for k in TABLE_TYPES}, []
+    return out, []
 
 
 def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers: int | None = None,
@@ -674,29 +719,37 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
     sw.run([(g, v, e, pts) for g, pts in reqs for v in g.vectors() for e in ("rise", "fall")])
     kit_points = sw.points
 
-    # 2. grid refinement (pohit.timing.grid), in rounds: every vector at the centre of every cell not
-    # probed before, compared as the written table is made (the worst over the vectors), edge probes
-    # where a centre misses, then every vector at the added points; the next round probes the cells
-    # the splits made
+    # 2. grid refinement (pohit.timing.grid), in rounds: at the centre of every cell not probed
+    # before, per table type the vectors that give the written table (the worst over the vectors)
+    # at the cell's corners, run on the input edge that gives that table, and compared as the
+    # written table is made; edge probes where a centre misses; then every vector at the added
+    # points; the next round probes the cells the splits made
     axes = {g.key: (kit_axes[g.key][2], kit_axes[g.key][3]) for g in groups}
     refinement = {}
     if refine:
         probed, live = {}, []
         for g in groups:
             i1, i2 = axes[g.key]
-            if _group_tables(sw, g, i1, i2)[1]:
+            if _group_tables(sw, g, i1, i2)[2]:
                 continue                                     # the sweep failed: no refinement to plan
             live.append(g)
             probed[g.key] = set()
-            refinement[g.key] = {"probe_vectors": len(g.vectors()), "centre_probes": 0, "edge_probes": 0,
-                                 "flagged": [], "split_slew": [], "split_load": [], "rounds": 0,
+            refinement[g.key] = {"vectors": len(g.vectors()), "probe_runs": 0, "centre_probes": 0,
+                                 "edge_probes": 0, "flagged": [], "split_slew": [], "split_load": [], "rounds": 0,
                                  "unprobed_cells": 0, "kit_size": [len(i1), len(i2)], "size": [len(i1), len(i2)]}
 
-        def every_vector(gs, pts_of):
-            sw.run([(g, v, e, pts_of(g)) for g in gs for v in g.vectors() for e in ("rise", "fall")])
+        def run_probes(jobs):
+            """jobs: [(group, probe, {table type: vectors})]: the runs each probe's tables take."""
+            reqs: dict = {}
+            for g, q, need in jobs:
+                runs = probe_runs(g, need)
+                for v, e in runs:
+                    reqs.setdefault((g.key, vector_text(v), e), (g, v, e, []))[3].append((q.slew, q.load))
+                refinement[g.key]["probe_runs"] += len(runs)
+            sw.run(list(reqs.values()))
 
-        def direct(g, slew, load, rnd):
-            got, why = _worst_point(sw, g, slew, load)
+        def direct(g, vs, slew, load, rnd):
+            got, why = _worst_point(sw, g, vs, slew, load)
             if why:
                 raise TimingError(f"{name} {g.related_pin}->{g.out_pin} {g.timing_sense}: refinement probe in "
                                   f"round {rnd} did not complete: {'; '.join(why)}")
@@ -707,33 +760,36 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
             live = [g for g in live if probes[g.key]]
             if not live:
                 break
-            every_vector(live, lambda g: [(p.slew, p.load) for p in probes[g.key]])
-            flagged, tabs = {}, {}
+            tabs, which, cvs = {}, {}, {}
             for g in list(live):
-                i1, i2 = axes[g.key]
-                tabs[g.key], why = _group_tables(sw, g, i1, i2)
+                tabs[g.key], which[g.key], why = _group_tables(sw, g, *axes[g.key])
                 if why:                  # an added point failed: step 4 marks the group failed with it
                     refinement[g.key]["flagged"].append(f"round {rnd}: stopped, a grid point did not complete")
                     live.remove(g)
                     continue
+                cvs[g.key] = {(p.i, p.j): corner_vectors(g, which[g.key], p.i, p.j) for p in probes[g.key]}
+            run_probes([(g, p, cvs[g.key][(p.i, p.j)]) for g in live for p in probes[g.key]])
+            flagged = {}
+            for g in live:
+                i1, i2 = axes[g.key]
                 flagged[g.key] = []
                 for p in probes[g.key]:
-                    m = gridmod.misses(tabs[g.key], i1, i2, p, direct(g, p.slew, p.load, rnd))
+                    m = gridmod.misses(tabs[g.key], i1, i2, p, direct(g, cvs[g.key][(p.i, p.j)], p.slew, p.load, rnd))
                     if m:
                         flagged[g.key].append((p, m))
                     probed[g.key].add(gridmod.cell_key(i1, i2, p.i, p.j))
                 refinement[g.key]["centre_probes"] += len(probes[g.key])
                 refinement[g.key]["rounds"] = rnd
-            every_vector([g for g in live if flagged[g.key]],
-                         lambda g: [(q.slew, q.load) for q in
-                                    gridmod.edge_probes(*axes[g.key], [(p.i, p.j) for p, _ in flagged[g.key]])])
+            run_probes([(g, q, cvs[g.key][(p.i, p.j)]) for g in live for p, _ in flagged[g.key]
+                        for q in gridmod.edge_probes(*axes[g.key], [(p.i, p.j)])])
             split_any = []
             for g in live:
                 i1, i2 = axes[g.key]
                 split_i, split_j, notes = set(), set(), []
                 for p, m in flagged[g.key]:
+                    vs = cvs[g.key][(p.i, p.j)]
                     edge_miss = {q.kind: gridmod.worst_ratio(gridmod.errors(tabs[g.key], i1, i2, q,
-                                                                             direct(g, q.slew, q.load, rnd)))
+                                                                             direct(g, vs, q.slew, q.load, rnd)))
                                  for q in gridmod.edge_probes(i1, i2, [(p.i, p.j)])}
                     si, sj = gridmod.split_axes(True, edge_miss["slew_edge"], edge_miss["load_edge"])
                     if si:
@@ -761,7 +817,8 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
                 if split_i or split_j:
                     split_any.append(g)
             # every vector at the added points (the next round's tables and the written ones)
-            every_vector(split_any, lambda g: [(x, y) for x in axes[g.key][0] for y in axes[g.key][1]])
+            sw.run([(g, v, e, [(x, y) for x in axes[g.key][0] for y in axes[g.key][1]])
+                    for g in split_any for v in g.vectors() for e in ("rise", "fall")])
             live = split_any
         for g in live:                                       # still split in the last round allowed
             refinement[g.key]["unprobed_cells"] = len(gridmod.new_centre_probes(*axes[g.key], probed[g.key]))

@@ -116,10 +116,13 @@ equivalent. Its timing side is not built. Everything else the specification asks
   vector that gave each table's worst entries, and the spread between vectors where it exceeds
   the unseen bound.
 - **Index grids**: each group starts on the kit's own grid for that arc and is refined in rounds
-  (pohit/timing/grid.py). Each round runs every vector at the centre of every cell of the grid
-  not probed before (the first round: every cell of the kit's grid; each later round: the cells
-  the last round's splits made) and compares the worst over the vectors with bilinear
-  interpolation of the group's table; where a centre misses half the base unseen bound, two more
+  (pohit/timing/grid.py). Each round probes the centre of every cell of the grid not probed
+  before (the first round: every cell of the kit's grid; each later round: the cells the last
+  round's splits made): per table type, the vectors that give the group's table (the worst over
+  its vectors) at one of the cell's corners run on the input edge that gives that table, and the
+  worst over them is compared with bilinear interpolation of the table (before, one vector's own
+  tables were compared, the group's dominant one, though a non-unate group's rise and fall tables
+  come from different vectors); where a centre misses half the base unseen bound, two more
   runs on the cell's edges say which axis to split, and the interval's middle is added on that
   axis. The rounds end when one splits nothing, or after grid.MAX_ROUNDS (4) rounds; report.md
   counts the cells a last round's splits left unprobed (none in the committed run). Every kit

@@ -6,30 +6,38 @@ README says how to run Pohit and what it does.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 2` at commit 761bee0e024c on 2026-12-19 18:18 UTC
-  (sky130A, sky130_fd_sc_hd, tt_025C_1v80, and ihp-sg13g2, sg13g2_stdcell, typ_1p20V_25C; 4264 s
-  on 2 workers, pinned to 2 cores while other jobs ran on the machine's other cores). Its output is
-  the committed sample (samples/sky130_fd_sc_hd/tt_025C_1v80/ and
-  samples/sg13g2_stdcell/typ_1p20V_25C/); each part's report.md has every table in full (Qcrit under
-  every vector, load side levels, struck-node transistors, playback, gate SER and its playback,
-  transients, run time, ranking). Its sky130A files are byte for byte those of the run before it
-  (the main job at 43f7a79b969b on 2026-12-18 20:34 UTC) but for report.md and summary.json, which
-  gain the DC-transfer rows and the new run's facts and times: every sky130A figure below is
-  unchanged by the ihp-sg13g2 pass.
+- **main**: the main job `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC
+  (sky130A, sky130_fd_sc_hd, tt_025C_1v80, and ihp-sg13g2, sg13g2_stdcell, typ_1p20V_25C; its
+  sky130A part 1448.7 s and its ihp-sg13g2 part 486.7 s on 2 workers, pinned to 2 cores while other
+  jobs ran on the machine's other cores). Its output is the committed sample
+  (samples/sky130_fd_sc_hd/tt_025C_1v80/ and samples/sg13g2_stdcell/typ_1p20V_25C/); each part's
+  report.md has every table in full (Qcrit under every vector, load side levels, struck-node
+  transistors, playback, gate SER and its playback, transients, run time, ranking). Against the run
+  before it (the main job at 761bee0e024c on 2026-12-19 18:18 UTC, 4264 s): every SET figure, CSV
+  table and error histogram of both kits is the same figure (compared as pohit.checks.sample_figures
+  compares them: the same text, the numbers of set.json within 1e-9 of their size), and every table
+  entry of the earlier library keeps its value at its index point (tests/test_figures_unmoved.py);
+  what moved is what the grid refinement's later rounds added (the written grids hold more points,
+  the unseen points judge the centre of every cell the refinement made) and, through the refined
+  tables of nand2_1, OpenSTA's delay of the timed path chain (by 0.2 and 0.5 ps). A figure below
+  named "main" that is not in those rows is the same in both runs.
 - **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
   docs/set_model_study.md has every table.
 - **CI**: `.ci/run` on a fresh clone, named in its row.
 
-The main job's time: it took 4264 s (71.1 minutes) on 2 workers in the run
-named "main" above, pinned to 2 cores while the machine's other 6 cores ran other jobs: its
-sky130A part (the cells of section 2.2) 2909 s, its ihp-sg13g2 part 1353 s. Each part's report.md
-has the table "Where the time goes": in the sky130A part the SET took 1379 s, the timing sweeps
-820 s, the unseen points 181 s and the plain netlists 449 s. The sky130A part ran the same 1764
-ngspice processes as the run at 43f7a79 (1898 s in all, on a machine less busy) and 16 DC
-transfers more; their summed time was 5452 s against 3601 s: each process ran about 1.5 times
-longer with the other cores loaded. The
-specification's main_job_minutes (section 9: 25 minutes on 2 workers for the sky130A cells of
-section 2.2) is missed by both runs, and stands in UNMET.md with this run's time.
+The main job's time, in the run named "main" above (2 workers, pinned to 2 cores while the
+machine's other cores ran other jobs): its sky130A part (the cells of section 2.2) 1448.7 s
+(24.1 minutes), its ihp-sg13g2 part 486.7 s. Each part's report.md has the table "Where the time
+goes": in the sky130A part the SET took 525 s, the timing sweeps 554 s, the unseen points 148 s
+and the plain netlists 175 s. The run before it (761bee0) took 2909 s for the sky130A part: each
+SET run now stops once its pulse is over and each timing run once its output has settled
+(ngspice's `stop when`; the same figures), while the grid refinement's later rounds and the
+unseen points at the centre of every refined cell added runs (the grid probes 4583 transients
+against 3382, the unseen points 2934 against 654). The specification's main_job_minutes
+(section 9: 25 minutes on 2 workers for the sky130A cells of section 2.2) is met in this run, by
+51 s; it is a measure of this machine: on the machine of issue 28, which ran CI's sample 2.8 times
+slower than this one, the same part would take about 68 minutes (an estimate from that ratio, not
+measured).
 
 CI runs the fixed sample on every landing (README, "What CI runs, and why"), whose figures must
 equal main's, and prints the committed UNMET.md and the sample's list.
@@ -111,7 +119,7 @@ the unmasked rate: the masking ratios (0.02 to 0.22) do not reorder cells whose 
 magnitude apart. Each cell's figure is dominated by its output-at-1 state, whose Qcrit is the
 lower in every one of the six cells.
 
-Run time (main; each part's report.md, "Where the time goes", has every stage and kind): the job took 4264 s on 2 workers, pinned to 2 cores while the machine's other cores were busy, the sky130A part 2909 s. The SET of the six sky130A cells took 1379 s of wall time, 2614 s summed over 595 ngspice processes: model-building transients 366 s, the other vectors' search 334 s, the finer bisection 582 s and the playback 1331 s (718 transients of the reference decks at a 0.5 ps step). The gate SER and its playback add no ngspice run but one charge below Qmax per state. The timing sweeps took 820 s, the unseen points 181 s, the timed paths 16 s, the plain netlists 449 s and the DC transfers 27 s. The ihp-sg13g2 part's SET of six cells took 1330 s of wall time, 2455 s summed over 475 ngspice processes (its playback 1259 s). The run at 43f7a79 on 2026-12-18 (a less busy machine) ran the same sky130A processes but the DC transfers in 1898 s; before the changes of issue 13 the same job took 2285 s (the main job of `.ci/run` at 4c130fb on 2026-12-18 13:31 UTC).
+Run time (main; each part's report.md, "Where the time goes", has every stage and kind): on 2 workers, pinned to 2 cores while the machine's other cores were busy, the sky130A part took 1448.7 s and the ihp-sg13g2 part 486.7 s. The SET of the six sky130A cells took 525 s of wall time, 910 s summed over 595 ngspice processes: model-building transients 142 s, the other vectors' search 138 s, the finer bisection 191 s and the playback 438 s (718 transients of the reference decks at a 0.5 ps step, each stopped once its pulse is over). The gate SER and its playback add no ngspice run but one charge below Qmax per state. The timing sweeps took 554 s, the unseen points 148 s, the timed paths 6 s, the plain netlists 175 s and the DC transfers 22 s. The ihp-sg13g2 part's SET of six cells took 473 s of wall time, 835 s summed over 475 ngspice processes (its playback 446 s). The run before it (761bee0, 2026-12-19) ran the same SET processes to their stop time: 2614 s summed for sky130A (its playback 1331 s) and 2455 s for ihp-sg13g2.
 
 SET of ihp-sg13g2's six equivalents (main; the specification, section 2.4: sg13g2_stdcell at typ_1p20V_25C, 1.20 V, 25 C; the W threshold VDD/2 = 0.60 V). The same method, gates and columns as the sky130A table above; every state's written model passes its playback against the cell's separately written reference deck (tests/cases/reference_decks/ihp-sg13g2/), the finer bisection agrees within qcrit_agreement everywhere (the largest difference 0.121 fC), and the known-miss list is empty.
 
@@ -158,9 +166,9 @@ The sg13g2 cells' least Qcrit lies above their sky130 counterparts' in five of t
 | the same per table type (the six): cell_rise / cell_fall / rise_transition / fall_transition | main | 9.62 / 4.82 / 9.01 / 5.81 % | reported | - |
 | input pin capacitance against the kit's: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 | main | 5.33 / 5.86 / 1.66 / 4.88 / 4.11 / 3.00 % | kit_median_extracted 10 % | pass |
 | kit median, the kit's plain netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / mux2i_4 / fa_1 / clkbuf_8 / library | main | 12.87 / 7.95 / 10.70 / 8.69 / 25.94 / 17.94 / 19.26 / 16.21 % | kit_median_plain 25 % | pass but mux2i_4's tables and fa_1's pin capacitance (42.63 %), listed known misses in UNMET.md |
-| index grid refinement: 24 timing groups of the seven cells, kit grids 7x7 | main | written grids 7x7 to 11x10; 2648 probe runs and 1476 runs at added points (report.md, "Grid refinement") | unseen_rel, unseen_abs at half the base bound | - |
-| unseen points: 5 off-grid points per group and the middle of every refined interval, against the worst over the group's vectors (776 comparisons of the seven cells) | main | worst 0.83 of its bound (nor3_2 C->Y cell_fall at 1288 ps slew, 4.6 fF: 2.45 ps against 2.95 ps); none needs a wider bound | unseen_rel 5 %, unseen_abs 2 ps | pass |
-| timed paths, OpenSTA against ngspice, rising / falling input: inv_1 -> nand2_1 -> clkbuf_8 | main | 233.1 vs 242.7 ps (3.97 %) / 266.4 vs 278.1 ps (4.22 %) | path_rel 10 % | pass |
+| index grid refinement: 24 timing groups of the seven cells, kit grids 7x7, in rounds until every cell of the written grid has had its centre probed (every vector) | main | written grids 7x7 to 13x15, 1 to 4 rounds, no cell left unprobed; 8812 probe runs and 2402 runs at added points (report.md, "Grid refinement") | unseen_rel, unseen_abs at half the base bound | - |
+| unseen points: 5 off-grid points per group and the centre of every cell of the written grid that the refinement made, against the worst over the group's vectors (4064 comparisons of the six written cells) | main | worst 0.49 of its bound (nor3_2 A->Y cell_fall at 863 ps slew, 11.5 fF: 4.21 ps against 8.61 ps); none needs a wider bound. The earlier gate (776 comparisons, one middle per refined interval) reported 0.83, while the written inv_1 A->Y cell_fall missed at the centre of a refined cell it did not judge: 1.17 of its bound (tests/test_unseen_cell_centres.py) | unseen_rel 5 %, unseen_abs 2 ps | pass |
+| timed paths, OpenSTA against ngspice, rising / falling input: inv_1 -> nand2_1 -> clkbuf_8 | main | 233.6 vs 242.7 ps (3.76 %) / 266.6 vs 278.1 ps (4.15 %) | path_rel 10 % | pass |
 | the same: inv_1 -> fa_1 A -> COUT -> clkbuf_8 | main | 679.0 vs 678.0 ps (0.15 %) / 439.0 vs 447.3 ps (1.85 %) | path_rel 10 % | pass |
 | the same: inv_1 -> fa_1 A -> SUM (non-unate; positive under B = 0, CIN = 0) -> clkbuf_8 | main | 731.4 vs 729.7 ps (0.23 %) / 438.6 vs 410.7 ps (6.80 %) | path_rel 10 % | pass |
 | the same: inv_1 -> fa_1 A -> SUM (negative under B = 0, CIN = 1) -> clkbuf_8 | main | 804.9 vs 810.9 ps (0.73 %) / 697.4 vs 687.5 ps (1.44 %) | path_rel 10 % | pass |
