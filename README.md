@@ -237,31 +237,48 @@ unmet figures of both; `out/runs/` holds the run folder (`runs/<kit>/`: decks, l
 while missed, in UNMET.md. `.ci/run` does
 the install, runs the fixed sample (above) and the tests, prints UNMET.md and fails on any failure.
 
-### The tests' time
+### CI's time
 
-The test command prints its 25 slowest tests (`--durations=25`). In the run of the tests at commit
-7ff5d76 (main at b05d51e with this README's move of the figures; 2026-12-19 20:30 UTC, the test
-command above pinned to 2 cores by `taskset -c 0,1` while the machine's other 6 cores ran other
-jobs), 2038 tests passed in 830 s; the slowest:
+The specification, section 6.7: CI ends within 60 minutes on a 2-core machine. `.ci/run` prints
+the fixed sample's time and the tests' time as measured on the host that runs it, and fails when
+the whole took longer than ci_minutes. What it measured:
 
-| s | test |
-|---|---|
-| 279 (set-up) | tests/test_flow_timing_run.py: the timing stage run twice on inv_1, nand2_1, clkbuf_8 and mux2i_4 |
-| 190 (set-up) | tests/test_installed.py: a wheel built and installed, and the small job run from it |
-| 134 | tests/test_installed.py::test_interrupt_then_resume_reruns_no_finished_point: the same job interrupted and resumed |
-| 98 | tests/test_faults.py::test_vectors_control_is_within_tolerance[nor3_2] |
-| 78 | tests/test_faults.py::test_3_4_greatest_qcrit_over_vectors_is_caught |
-| 46 (set-up) | tests/test_set_inv1.py: inv_1's SET, both states, every vector |
-| 40 | tests/test_faults.py::test_ser_control_is_within_tolerance |
-| 37 | tests/test_faults.py::test_4_1_clock_period_in_ns_is_caught |
-| 29 | tests/test_unseen_batch.py (two edges) |
-| 25 | tests/test_faults.py::test_path_control_is_within_tolerance |
+| CI of | host | the fixed sample | the tests | CI |
+|---|---|---|---|---|
+| 6b0cf5b (before these cuts) | this project's machine (Intel Xeon, 2 cores pinned of 8), 2026-12-20 20:26 UTC | 1215 s | 637 s | 1875 s |
+| 6b0cf5b | the slower machine of the same kind that issue 28 names (Intel Xeon at 2.0 GHz, 2 cores pinned) | 3401 s | 1564 s | 5012 s |
+| 7ac42d1 | this project's machine, 2026-12-20 22:46 UTC | 923 s | 432 s | 1375 s |
+| FINAL_COMMIT | this project's machine, FINAL_DATE | FINAL_SAMPLE s | FINAL_TESTS s | FINAL_CI s |
 
-The first three are whole runs of the flow (a run of the timing stage, a job from an installed
-wheel, and that job interrupted and resumed): each runs once per test session and is shared by the
-tests of its file. They are not made cheaper yet. In the CI of 6456b6e (a fresh clone, the same
-conditions) the tests took 925 s and CI 2516 s; against the aim of 8 and 35 minutes they stand in
-UNMET.md.
+The slower machine ran the same CI 2.67 times as long (the sample 2.80, the tests 2.46 times).
+At those ratios the CI of FINAL_COMMIT would take about FINAL_ESTIMATE s there (an estimate,
+not measured): FINAL_VERDICT
+
+What was cut, each without moving a figure but where named (each measured on this machine):
+- **The timing runs stop once settled** (ngspice's `stop when`, which adds no time point): fa_1's
+  sweeps took 340 s of ngspice instead of 614 s, every table entry the same float.
+- **The SET runs stop once the pulse is over**, in the product's strike deck and the separately
+  written reference decks alike: 23 to 48 % less ngspice time per cell, every W the same digits
+  (tests/set_stop_identity.py, tests/test_set_stop.py).
+- **The unseen gate's runs of one input edge stop once settled** at the rail the function's sense
+  gives: inv_1's gate in half the time, every reference value the same.
+- **Each SET state goes on** to its samples, finer bisection and playback as soon as its own search
+  ends, not after every state's search.
+- **The fixed sample** leaves out mux2i_4's timing and fa_1's plain netlist (pohit/ci_sample.py
+  says why and where their cases still run in CI); 142 s and 95 to 134 s of the sample.
+- **The point store keys a deck by its included files' contents**, not their paths, so the same
+  circuit from another folder is the same point: the planted-fault workloads share one store per
+  workload (a deck a fault leaves as it was is not run again; tests/test_faults.py counts it), and
+  in CI the tests that run whole stages read the fixed sample's store (`POHIT_TEST_SEED_POINTS`,
+  tests/conftest.py; `pohit run --seed-points` for the installed job). tests/test_flow_timing_run.py
+  took 94 s instead of 207 s, the installed job 34 s instead of 154 s.
+
+What the issues' fixes added: the grid refinement probes the cells its splits make, in rounds,
+and the unseen points judge the centre of every refined cell (the sample's grid probes 3317
+transients against 2848 before, its unseen reference runs 1950 against 426).
+
+The largest items left (FINAL_COMMIT, this machine): FINAL_ITEMS. The test command prints its
+25 slowest tests (`--durations=25`).
 
 ### What a run does to its output folder
 

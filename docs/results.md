@@ -6,9 +6,9 @@ README says how to run Pohit and what it does.
 ## What is measured
 
 Each figure below names the run that made it:
-- **main**: the main job `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC
+- **main**: the main job `pohit run --out out --workers 2` at commit bd5b60871ec1 on 2026-12-20 23:32 UTC
   (sky130A, sky130_fd_sc_hd, tt_025C_1v80, and ihp-sg13g2, sg13g2_stdcell, typ_1p20V_25C; its
-  sky130A part 1448.7 s and its ihp-sg13g2 part 486.7 s on 2 workers, pinned to 2 cores while other
+  sky130A part 1405.1 s and its ihp-sg13g2 part 549.6 s on 2 workers, pinned to 2 cores while other
   jobs ran on the machine's other cores). Its output is the committed sample
   (samples/sky130_fd_sc_hd/tt_025C_1v80/ and samples/sg13g2_stdcell/typ_1p20V_25C/); each part's
   report.md has every table in full (Qcrit under every vector, load side levels, struck-node
@@ -20,23 +20,25 @@ Each figure below names the run that made it:
   what moved is what the grid refinement's later rounds added (the written grids hold more points,
   the unseen points judge the centre of every cell the refinement made) and, through the refined
   tables of nand2_1, OpenSTA's delay of the timed path chain (by 0.2 and 0.5 ps). A figure below
-  named "main" that is not in those rows is the same in both runs.
+  named "main" that is not in those rows is the same in both runs. (The main job at 40ead3916f40,
+  2026-12-20 21:58 UTC, which probed every vector at both input edges, wrote the same Liberty, byte
+  for byte, and the same SET files.)
 - **study**: `pohit study-set-form` at commit 99a8bf66b393 on 2026-12-17 22:51 UTC;
   docs/set_model_study.md has every table.
 - **CI**: `.ci/run` on a fresh clone, named in its row.
 
 The main job's time, in the run named "main" above (2 workers, pinned to 2 cores while the
-machine's other cores ran other jobs): its sky130A part (the cells of section 2.2) 1448.7 s
-(24.1 minutes), its ihp-sg13g2 part 486.7 s. Each part's report.md has the table "Where the time
-goes": in the sky130A part the SET took 525 s, the timing sweeps 554 s, the unseen points 148 s
-and the plain netlists 175 s. The run before it (761bee0) took 2909 s for the sky130A part: each
+machine's other cores ran other jobs): its sky130A part (the cells of section 2.2) 1405.1 s
+(23.4 minutes), its ihp-sg13g2 part 549.6 s. Each part's report.md has the table "Where the time
+goes": in the sky130A part the SET took 577 s, the timing sweeps 460 s, the unseen points 143 s
+and the plain netlists 187 s. The run before it (761bee0) took 2909 s for the sky130A part: each
 SET run now stops once its pulse is over and each timing run once its output has settled
 (ngspice's `stop when`; the same figures), while the grid refinement's later rounds and the
-unseen points at the centre of every refined cell added runs (the grid probes 4583 transients
+unseen points at the centre of every refined cell added runs (the grid probes 3585 transients
 against 3382, the unseen points 2934 against 654). The specification's main_job_minutes
 (section 9: 25 minutes on 2 workers for the sky130A cells of section 2.2) is met in this run, by
-51 s; it is a measure of this machine: on the machine of issue 28, which ran CI's sample 2.8 times
-slower than this one, the same part would take about 68 minutes (an estimate from that ratio, not
+95 s; it is a measure of this machine: on the machine of issue 28, which ran CI's sample 2.8 times
+slower than this one, the same part would take about 66 minutes (an estimate from that ratio, not
 measured).
 
 CI runs the fixed sample on every landing (README, "What CI runs, and why"), whose figures must
@@ -119,7 +121,7 @@ the unmasked rate: the masking ratios (0.02 to 0.22) do not reorder cells whose 
 magnitude apart. Each cell's figure is dominated by its output-at-1 state, whose Qcrit is the
 lower in every one of the six cells.
 
-Run time (main; each part's report.md, "Where the time goes", has every stage and kind): on 2 workers, pinned to 2 cores while the machine's other cores were busy, the sky130A part took 1448.7 s and the ihp-sg13g2 part 486.7 s. The SET of the six sky130A cells took 525 s of wall time, 910 s summed over 595 ngspice processes: model-building transients 142 s, the other vectors' search 138 s, the finer bisection 191 s and the playback 438 s (718 transients of the reference decks at a 0.5 ps step, each stopped once its pulse is over). The gate SER and its playback add no ngspice run but one charge below Qmax per state. The timing sweeps took 554 s, the unseen points 148 s, the timed paths 6 s, the plain netlists 175 s and the DC transfers 22 s. The ihp-sg13g2 part's SET of six cells took 473 s of wall time, 835 s summed over 475 ngspice processes (its playback 446 s). The run before it (761bee0, 2026-12-19) ran the same SET processes to their stop time: 2614 s summed for sky130A (its playback 1331 s) and 2455 s for ihp-sg13g2.
+Run time (main; each part's report.md, "Where the time goes", has every stage and kind): on 2 workers, pinned to 2 cores while the machine's other cores were busy, the sky130A part took 1405.1 s and the ihp-sg13g2 part 549.6 s. The SET of the six sky130A cells took 577 s of wall time, 1017 s summed over 595 ngspice processes: model-building transients 156 s, the other vectors' search 164 s, the finer bisection 211 s and the playback 484 s (718 transients of the reference decks at a 0.5 ps step, each stopped once its pulse is over). The gate SER and its playback add no ngspice run but one charge below Qmax per state. The timing sweeps took 460 s, the unseen points 143 s, the timed paths 6 s, the plain netlists 187 s and the DC transfers 16 s. The ihp-sg13g2 part's SET of six cells took 537 s of wall time, 966 s summed over 475 ngspice processes (its playback 494 s). The run before it (761bee0, 2026-12-19) ran the same SET processes to their stop time: 2614 s summed for sky130A (its playback 1331 s) and 2455 s for ihp-sg13g2.
 
 SET of ihp-sg13g2's six equivalents (main; the specification, section 2.4: sg13g2_stdcell at typ_1p20V_25C, 1.20 V, 25 C; the W threshold VDD/2 = 0.60 V). The same method, gates and columns as the sky130A table above; every state's written model passes its playback against the cell's separately written reference deck (tests/cases/reference_decks/ihp-sg13g2/), the finer bisection agrees within qcrit_agreement everywhere (the largest difference 0.121 fC), and the known-miss list is empty.
 
@@ -166,7 +168,7 @@ The sg13g2 cells' least Qcrit lies above their sky130 counterparts' in five of t
 | the same per table type (the six): cell_rise / cell_fall / rise_transition / fall_transition | main | 9.62 / 4.82 / 9.01 / 5.81 % | reported | - |
 | input pin capacitance against the kit's: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / fa_1 / clkbuf_8 | main | 5.33 / 5.86 / 1.66 / 4.88 / 4.11 / 3.00 % | kit_median_extracted 10 % | pass |
 | kit median, the kit's plain netlists: inv_1 / nand2_1 / nor3_2 / a2bb2oi_1 / mux2i_4 / fa_1 / clkbuf_8 / library | main | 12.87 / 7.95 / 10.70 / 8.69 / 25.94 / 17.94 / 19.26 / 16.21 % | kit_median_plain 25 % | pass but mux2i_4's tables and fa_1's pin capacitance (42.63 %), listed known misses in UNMET.md |
-| index grid refinement: 24 timing groups of the seven cells, kit grids 7x7, in rounds until every cell of the written grid has had its centre probed (every vector) | main | written grids 7x7 to 13x15, 1 to 4 rounds, no cell left unprobed; 8812 probe runs and 2402 runs at added points (report.md, "Grid refinement") | unseen_rel, unseen_abs at half the base bound | - |
+| index grid refinement: 24 timing groups of the seven cells, kit grids 7x7, in rounds until every cell of the written grid has had its centre probed (per table type, the vectors that give the written table at the cell's corners) | main | written grids 7x7 to 13x15, 1 to 4 rounds, no cell left unprobed; 7295 probe runs and 2402 runs at added points (report.md, "Grid refinement") | unseen_rel, unseen_abs at half the base bound | - |
 | unseen points: 5 off-grid points per group and the centre of every cell of the written grid that the refinement made, against the worst over the group's vectors (4064 comparisons of the six written cells) | main | worst 0.49 of its bound (nor3_2 A->Y cell_fall at 863 ps slew, 11.5 fF: 4.21 ps against 8.61 ps); none needs a wider bound. The earlier gate (776 comparisons, one middle per refined interval) reported 0.83, while the written inv_1 A->Y cell_fall missed at the centre of a refined cell it did not judge: 1.17 of its bound (tests/test_unseen_cell_centres.py) | unseen_rel 5 %, unseen_abs 2 ps | pass |
 | timed paths, OpenSTA against ngspice, rising / falling input: inv_1 -> nand2_1 -> clkbuf_8 | main | 233.6 vs 242.7 ps (3.76 %) / 266.6 vs 278.1 ps (4.15 %) | path_rel 10 % | pass |
 | the same: inv_1 -> fa_1 A -> COUT -> clkbuf_8 | main | 679.0 vs 678.0 ps (0.15 %) / 439.0 vs 447.3 ps (1.85 %) | path_rel 10 % | pass |

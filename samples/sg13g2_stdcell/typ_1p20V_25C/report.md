@@ -1,6 +1,6 @@
 # Pohit report: ihp-sg13g2 sg13g2_stdcell typ_1p20V_25C
 
-Made by `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC; 2 workers, 486.7 s in all.
+Made by `pohit run --out out --workers 2` at commit bd5b60871ec1 on 2026-12-20 23:32 UTC; 2 workers, 549.6 s in all.
 
 ## Checks
 
@@ -43,17 +43,17 @@ Every ngspice process of this run, by stage and kind of run (pohit/runtime.py): 
 
 | stage | kind | ngspice processes | reused | transients | summed ngspice s | wall s | ratio |
 |---|---|---|---|---|---|---|---|
-| extraction | DC transfer | 12 | 0 | 12 | 4.4 | 4.4 | 2.00 |
-| extraction | all | 12 | 0 | 12 | 4.4 | 4.4 | 2.00 |
-| SET | model-building transients | 173 | 1 | 246 | 137.2 | 86.4 | 1.26 |
-| SET | other vectors' search | 158 | 5 | 163 | 80.8 | 57.5 | 1.42 |
-| SET | finer bisection | 120 | 0 | 120 | 169.7 | 90.8 | 1.07 |
-| SET | playback | 12 | 0 | 645 | 445.8 | 260.9 | 1.17 |
-| SET | operating points | 12 | 0 | 12 | 1.3 | 1.3 | 2.00 |
-| SET | all | 475 | 6 | 1186 | 834.8 | 473.2 | 1.13 |
-| all | all | 487 | 6 | 1198 | 839.2 | 477.6 | 1.14 |
+| extraction | DC transfer | 12 | 0 | 12 | 4.8 | 4.8 | 2.00 |
+| extraction | all | 12 | 0 | 12 | 4.8 | 4.8 | 2.00 |
+| SET | model-building transients | 173 | 1 | 246 | 165.1 | 104.3 | 1.26 |
+| SET | other vectors' search | 158 | 5 | 163 | 102.4 | 72.7 | 1.42 |
+| SET | finer bisection | 120 | 0 | 120 | 202.8 | 139.2 | 1.37 |
+| SET | playback | 12 | 0 | 645 | 494.2 | 318.2 | 1.29 |
+| SET | operating points | 12 | 0 | 12 | 1.4 | 1.4 | 2.00 |
+| SET | all | 475 | 6 | 1186 | 965.9 | 536.9 | 1.11 |
+| all | all | 487 | 6 | 1198 | 970.7 | 541.7 | 1.12 |
 
-The job took 486.7 s; 477.6 s of it had an ngspice process running, and 9.1 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
+The job took 549.6 s; 541.7 s of it had an ngspice process running, and 7.9 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -410,13 +410,13 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks | decks reused from the point store |
 |---|---|---|---|---|---|---|
-| inv_1 | 17.3 | 52 | 27.4 | 0.79 | 40 | 0 |
-| nor3_2 | 87.9 | 60 | 145.5 | 0.83 | 42 | 0 |
-| a22oi_1 | 67.8 | 117 | 110.7 | 0.82 | 36 | 2 |
-| mux2_2 | 100.3 | 110 | 172.6 | 0.86 | 42 | 4 |
-| xor2_1 | 79.5 | 74 | 134.1 | 0.84 | 36 | 0 |
-| buf_8 | 126.2 | 62 | 244.4 | 0.97 | 50 | 0 |
-| all | 479.2 | 475 | 834.8 | 0.87 | 246 | 6 |
+| inv_1 | 20.6 | 52 | 33.9 | 0.83 | 40 | 0 |
+| nor3_2 | 86.8 | 60 | 154.1 | 0.89 | 42 | 0 |
+| a22oi_1 | 77.9 | 117 | 125.9 | 0.81 | 36 | 2 |
+| mux2_2 | 125.2 | 110 | 222.9 | 0.89 | 42 | 4 |
+| xor2_1 | 93.2 | 74 | 158.3 | 0.85 | 36 | 0 |
+| buf_8 | 137.6 | 62 | 270.7 | 0.98 | 50 | 0 |
+| all | 541.2 | 475 | 965.9 | 0.89 | 246 | 6 |
 
 ## Ranking by gate SER (the specification, section 4.4)
 
@@ -453,19 +453,19 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
 ```
 {
  "command": "pohit run --out out --workers 2",
- "commit": "40ead3916f40",
- "date": "2026-12-20 21:58 UTC",
+ "commit": "bd5b60871ec1",
+ "date": "2026-12-20 23:32 UTC",
  "kit": "ihp-sg13g2",
  "library": "sg13g2_stdcell",
  "corner": "typ_1p20V_25C",
  "workers": 2,
  "netlist_form": "c",
- "set_inv_1_s": 17.3,
- "set_nor3_2_s": 87.9,
- "set_a22oi_1_s": 67.8,
- "set_mux2_2_s": 100.3,
- "set_xor2_1_s": 79.5,
- "set_buf_8_s": 126.2,
+ "set_inv_1_s": 20.6,
+ "set_nor3_2_s": 86.8,
+ "set_a22oi_1_s": 77.9,
+ "set_mux2_2_s": 125.2,
+ "set_xor2_1_s": 93.2,
+ "set_buf_8_s": 137.6,
  "set_speedup_per_state": [
   {
    "cell": "inv_1",
@@ -576,9 +576,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "speedup": 6.25
   }
  ],
- "set_wall_s": 479.2,
- "set_ngspice_s": 834.8,
- "total_s": 486.7,
+ "set_wall_s": 541.2,
+ "set_ngspice_s": 965.9,
+ "total_s": 549.6,
  "ngspice_points_run": 487,
  "ngspice_points_reused": 6,
  "resumed_an_unfinished_run": false,
@@ -589,8 +589,8 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 12,
-   "summed_ngspice_s": 4.4,
-   "wall_s": 4.4,
+   "summed_ngspice_s": 4.8,
+   "wall_s": 4.8,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -599,8 +599,8 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 12,
-   "summed_ngspice_s": 4.4,
-   "wall_s": 4.4,
+   "summed_ngspice_s": 4.8,
+   "wall_s": 4.8,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -609,9 +609,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 173,
    "reused_from_store": 1,
    "transients": 246,
-   "summed_ngspice_s": 137.2,
-   "wall_s": 86.4,
-   "wall_over_summed_per_worker": 1.26
+   "summed_ngspice_s": 165.1,
+   "wall_s": 104.3,
+   "wall_over_summed_per_worker": 1.264
   },
   {
    "stage": "SET",
@@ -619,9 +619,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 158,
    "reused_from_store": 5,
    "transients": 163,
-   "summed_ngspice_s": 80.8,
-   "wall_s": 57.5,
-   "wall_over_summed_per_worker": 1.424
+   "summed_ngspice_s": 102.4,
+   "wall_s": 72.7,
+   "wall_over_summed_per_worker": 1.421
   },
   {
    "stage": "SET",
@@ -629,9 +629,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 120,
    "reused_from_store": 0,
    "transients": 120,
-   "summed_ngspice_s": 169.7,
-   "wall_s": 90.8,
-   "wall_over_summed_per_worker": 1.069
+   "summed_ngspice_s": 202.8,
+   "wall_s": 139.2,
+   "wall_over_summed_per_worker": 1.372
   },
   {
    "stage": "SET",
@@ -639,9 +639,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 645,
-   "summed_ngspice_s": 445.8,
-   "wall_s": 260.9,
-   "wall_over_summed_per_worker": 1.17
+   "summed_ngspice_s": 494.2,
+   "wall_s": 318.2,
+   "wall_over_summed_per_worker": 1.288
   },
   {
    "stage": "SET",
@@ -649,8 +649,8 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 12,
    "reused_from_store": 0,
    "transients": 12,
-   "summed_ngspice_s": 1.3,
-   "wall_s": 1.3,
+   "summed_ngspice_s": 1.4,
+   "wall_s": 1.4,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -659,9 +659,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 475,
    "reused_from_store": 6,
    "transients": 1186,
-   "summed_ngspice_s": 834.8,
-   "wall_s": 473.2,
-   "wall_over_summed_per_worker": 1.134
+   "summed_ngspice_s": 965.9,
+   "wall_s": 536.9,
+   "wall_over_summed_per_worker": 1.112
   },
   {
    "stage": "all",
@@ -669,9 +669,9 @@ Each cell of section 2.2 in sky130_fd_sc_hd (sky130A, 1.8 V) beside its nearest 
    "ngspice_processes": 487,
    "reused_from_store": 6,
    "transients": 1198,
-   "summed_ngspice_s": 839.2,
-   "wall_s": 477.6,
-   "wall_over_summed_per_worker": 1.138
+   "summed_ngspice_s": 970.7,
+   "wall_s": 541.7,
+   "wall_over_summed_per_worker": 1.116
   }
  ]
 }

@@ -1,6 +1,6 @@
 # Pohit report: sky130A sky130_fd_sc_hd tt_025C_1v80
 
-Made by `pohit run --out out --workers 2` at commit 40ead3916f40 on 2026-12-20 21:58 UTC; 2 workers, 1448.7 s in all.
+Made by `pohit run --out out --workers 2` at commit bd5b60871ec1 on 2026-12-20 23:32 UTC; 2 workers, 1405.1 s in all.
 
 ## Checks
 
@@ -54,28 +54,28 @@ Every ngspice process of this run, by stage and kind of run (pohit/runtime.py): 
 
 | stage | kind | ngspice processes | reused | transients | summed ngspice s | wall s | ratio |
 |---|---|---|---|---|---|---|---|
-| extraction | DC transfer | 16 | 0 | 16 | 22.3 | 22.3 | 2.00 |
-| extraction | all | 16 | 0 | 16 | 22.3 | 22.3 | 2.00 |
-| SET | model-building transients | 194 | 0 | 278 | 141.5 | 113.0 | 1.60 |
-| SET | other vectors' search | 233 | 11 | 244 | 138.4 | 102.2 | 1.48 |
-| SET | finer bisection | 140 | 0 | 140 | 191.0 | 124.2 | 1.30 |
-| SET | playback | 14 | 0 | 718 | 438.0 | 295.4 | 1.35 |
-| SET | operating points | 14 | 0 | 14 | 1.3 | 1.2 | 1.95 |
-| SET | all | 595 | 11 | 1394 | 910.2 | 525.4 | 1.15 |
-| timing sweeps | sweep points | 611 | 0 | 9646 | 709.6 | 364.7 | 1.03 |
-| timing sweeps | grid probes | 337 | 0 | 4583 | 368.9 | 187.0 | 1.01 |
-| timing sweeps | pin capacitance | 34 | 0 | 34 | 4.8 | 2.6 | 1.07 |
-| timing sweeps | all | 982 | 0 | 14263 | 1083.4 | 554.3 | 1.02 |
-| unseen points | unseen reference runs | 130 | 0 | 2934 | 292.9 | 148.2 | 1.01 |
-| unseen points | all | 130 | 0 | 2934 | 292.9 | 148.2 | 1.01 |
-| timed paths | path reference runs | 5 | 0 | 5 | 5.8 | 5.8 | 2.00 |
-| timed paths | all | 5 | 0 | 5 | 5.8 | 5.8 | 2.00 |
-| plain netlists | sweep points | 259 | 0 | 4621 | 340.5 | 173.1 | 1.02 |
-| plain netlists | pin capacitance | 34 | 0 | 34 | 4.2 | 2.2 | 1.05 |
-| plain netlists | all | 293 | 0 | 4655 | 344.7 | 175.3 | 1.02 |
-| all | all | 2021 | 11 | 23267 | 2659.3 | 1431.4 | 1.08 |
+| extraction | DC transfer | 16 | 0 | 16 | 16.4 | 16.4 | 2.00 |
+| extraction | all | 16 | 0 | 16 | 16.4 | 16.4 | 2.00 |
+| SET | model-building transients | 194 | 0 | 278 | 156.4 | 128.0 | 1.64 |
+| SET | other vectors' search | 233 | 11 | 244 | 164.0 | 144.1 | 1.76 |
+| SET | finer bisection | 140 | 0 | 140 | 211.1 | 185.8 | 1.76 |
+| SET | playback | 14 | 0 | 718 | 484.4 | 395.4 | 1.63 |
+| SET | operating points | 14 | 0 | 14 | 1.4 | 1.3 | 1.93 |
+| SET | all | 595 | 11 | 1394 | 1017.2 | 577.0 | 1.13 |
+| timing sweeps | sweep points | 575 | 0 | 9199 | 625.0 | 320.7 | 1.03 |
+| timing sweeps | grid probes | 253 | 0 | 3585 | 270.0 | 137.1 | 1.02 |
+| timing sweeps | pin capacitance | 34 | 0 | 34 | 4.6 | 2.5 | 1.10 |
+| timing sweeps | all | 862 | 0 | 12818 | 899.6 | 460.3 | 1.02 |
+| unseen points | unseen reference runs | 130 | 0 | 2934 | 282.7 | 143.2 | 1.01 |
+| unseen points | all | 130 | 0 | 2934 | 282.7 | 143.2 | 1.01 |
+| timed paths | path reference runs | 5 | 0 | 5 | 6.1 | 6.1 | 2.00 |
+| timed paths | all | 5 | 0 | 5 | 6.1 | 6.1 | 2.00 |
+| plain netlists | sweep points | 259 | 0 | 4621 | 362.5 | 184.5 | 1.02 |
+| plain netlists | pin capacitance | 34 | 0 | 34 | 4.9 | 2.6 | 1.05 |
+| plain netlists | all | 293 | 0 | 4655 | 367.5 | 187.1 | 1.02 |
+| all | all | 1901 | 11 | 21822 | 2589.5 | 1390.1 | 1.07 |
 
-The job took 1448.7 s; 1431.4 s of it had an ngspice process running, and 17.3 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
+The job took 1405.1 s; 1390.1 s of it had an ngspice process running, and 15.0 s had none (extraction and LVS, OpenSTA, Yosys, fitting and writing).
 
 ## SET of inv_1 (the specification, section 3)
 
@@ -448,13 +448,13 @@ Wall time of each cell's SET (bisections, samples, finer-bisection check, playba
 
 | cell | wall s | ngspice processes | summed ngspice s | share inside ngspice | transients outside the two checks | decks reused from the point store |
 |---|---|---|---|---|---|---|
-| inv_1 | 12.0 | 50 | 15.0 | 0.63 | 38 | 0 |
-| nor3_2 | 46.9 | 58 | 73.8 | 0.79 | 40 | 0 |
-| a2bb2oi_1 | 50.5 | 141 | 90.3 | 0.89 | 34 | 5 |
-| mux2i_4 | 125.1 | 85 | 211.5 | 0.85 | 42 | 1 |
-| fa_1 | 241.4 | 201 | 411.8 | 0.85 | 76 | 5 |
-| clkbuf_8 | 57.4 | 60 | 107.7 | 0.94 | 48 | 0 |
-| all | 533.3 | 595 | 910.2 | 0.85 | 278 | 11 |
+| inv_1 | 10.9 | 50 | 16.5 | 0.75 | 38 | 0 |
+| nor3_2 | 43.4 | 58 | 75.3 | 0.87 | 40 | 0 |
+| a2bb2oi_1 | 53.7 | 141 | 96.8 | 0.90 | 34 | 5 |
+| mux2i_4 | 149.0 | 85 | 252.3 | 0.85 | 42 | 1 |
+| fa_1 | 278.7 | 201 | 487.2 | 0.87 | 76 | 5 |
+| clkbuf_8 | 47.4 | 60 | 89.2 | 0.94 | 48 | 0 |
+| all | 583.2 | 595 | 1017.2 | 0.87 | 278 | 11 |
 
 ## Ranking by gate SER (the specification, section 4.4)
 
@@ -500,7 +500,7 @@ Each group's table is the entry-wise worst over its sense's side vectors (criter
 | fa_1 | CIN->SUM negative_unate | A=0 B=1; A=1 B=0 | cell_rise: A=0 B=1 (49); cell_fall: A=0 B=1 (49); rise_transition: A=1 B=0 (49); fall_transition: A=0 B=1 (49) | - |
 | clkbuf_8 | A->X positive_unate | (none) | cell_rise: (none) (70); cell_fall: (none) (70); rise_transition: (none) (70); fall_transition: (none) (70) | - |
 
-Grid refinement (pohit/timing/grid.py), in rounds (at most 4): every vector runs at the centre of every cell of the grid not probed before (the first round: every cell of the kit's grid; each later round: the cells the last round's splits made); a cell whose centre misses half the base unseen bound against the bilinear value of the group's table (the worst over its vectors) is split on the axis its edge probes name, and every vector then runs at the added points. Split: the first round's kit intervals by their index, each later round's added index value (ns or pF) after its round (r2:, r3:, ...). Cells not probed: cells a split of the last round allowed made, which no round probed. The kit median compares only at the kit's own points.
+Grid refinement (pohit/timing/grid.py), in rounds (at most 4): at the centre of every cell of the grid not probed before (the first round: every cell of the kit's grid; each later round: the cells the last round's splits made) run the vectors that give the group's table (the worst over its vectors) at one of the cell's corners; a cell whose centre, the worst over those runs, misses half the base unseen bound against the table's bilinear value is split on the axis its edge probes name, and every vector then runs at the added points. Split: the first round's kit intervals by their index, each later round's added index value (ns or pF) after its round (r2:, r3:, ...). Cells not probed: cells a split of the last round allowed made, which no round probed. The kit median compares only at the kit's own points.
 
 | cell | group | kit grid | written grid | rounds | slew split | load split | cells not probed | probe runs | added runs |
 |---|---|---|---|---|---|---|---|---|---|
@@ -510,37 +510,37 @@ Grid refinement (pohit/timing/grid.py), in rounds (at most 4): every vector runs
 | nor3_2 | A->Y negative_unate | 7x7 | 11x9 | 3 | 2, 3, 4, 5 | r2:0.0274872, r2:0.0656106 | 0 | 352 | 100 |
 | nor3_2 | B->Y negative_unate | 7x7 | 12x9 | 3 | 2, 3, 4, 5, r2:0.863057 | r2:0.0274872, r2:0.0656106 | 0 | 392 | 118 |
 | nor3_2 | C->Y negative_unate | 7x7 | 13x11 | 3 | 2, 3, 4, 5, r2:0.863057, r2:1.28769 | r2:0.00482436, r2:0.0115156, r2:0.0274872, r2:0.0656106 | 0 | 532 | 188 |
-| a2bb2oi_1 | A1_N->Y positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 300 | 42 |
-| a2bb2oi_1 | A2_N->Y positive_unate | 7x7 | 9x7 | 2 | 3, 5 | - | 0 | 396 | 84 |
-| a2bb2oi_1 | B1->Y negative_unate | 7x7 | 9x7 | 2 | 4, 5 | - | 0 | 480 | 84 |
-| a2bb2oi_1 | B2->Y negative_unate | 7x7 | 11x10 | 3 | 2, 3, 4, 5 | r2:0.00966352, r2:0.0219988, r2:0.0500797 | 0 | 1116 | 366 |
+| a2bb2oi_1 | A1_N->Y positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 100 | 42 |
+| a2bb2oi_1 | A2_N->Y positive_unate | 7x7 | 9x7 | 2 | 3, 5 | - | 0 | 132 | 84 |
+| a2bb2oi_1 | B1->Y negative_unate | 7x7 | 9x7 | 2 | 4, 5 | - | 0 | 303 | 84 |
+| a2bb2oi_1 | B2->Y negative_unate | 7x7 | 11x10 | 3 | 2, 3, 4, 5 | r2:0.00966352, r2:0.0219988, r2:0.0500797 | 0 | 757 | 366 |
 | mux2i_4 | A0->Y negative_unate | 7x7 | 12x9 | 3 | 2, 3, 4, 5, r2:0.863057 | 5, r2:0.0485029 | 0 | 704 | 236 |
 | mux2i_4 | A1->Y negative_unate | 7x7 | 12x9 | 3 | 2, 3, 4, 5, r2:0.863057 | 5, r2:0.0485029 | 0 | 696 | 236 |
 | mux2i_4 | S->Y positive_unate | 7x7 | 7x7 | 1 | - | - | 0 | 72 | 0 |
 | mux2i_4 | S->Y negative_unate | 7x7 | 9x9 | 3 | 4, 5 | r2:0.0485029, r2:0.130587 | 0 | 244 | 64 |
-| fa_1 | A->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
-| fa_1 | B->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
-| fa_1 | CIN->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
-| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 208 | 28 |
-| fa_1 | A->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 144 | 0 |
-| fa_1 | B->SUM positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 216 | 28 |
-| fa_1 | B->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 144 | 0 |
-| fa_1 | CIN->SUM positive_unate | 7x7 | 9x7 | 3 | 5, r2:0.863057 | - | 0 | 272 | 56 |
-| fa_1 | CIN->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 144 | 0 |
+| fa_1 | A->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 181 | 28 |
+| fa_1 | B->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 188 | 28 |
+| fa_1 | CIN->COUT positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 198 | 28 |
+| fa_1 | A->SUM positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 104 | 28 |
+| fa_1 | A->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 116 | 0 |
+| fa_1 | B->SUM positive_unate | 7x7 | 8x7 | 2 | 5 | - | 0 | 108 | 28 |
+| fa_1 | B->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 120 | 0 |
+| fa_1 | CIN->SUM positive_unate | 7x7 | 9x7 | 3 | 5, r2:0.863057 | - | 0 | 136 | 56 |
+| fa_1 | CIN->SUM negative_unate | 7x7 | 7x7 | 1 | - | - | 0 | 108 | 0 |
 | clkbuf_8 | A->X positive_unate | 7x7 | 10x7 | 2 | 3, 4, 5 | - | 0 | 172 | 42 |
-| all | | | | | | | | 8812 | 2402 |
+| all | | | | | | | | 7295 | 2402 |
 
 Points run per cell (each point one transient of one input edge):
 
 | cell | kit grid | refinement (probes and added points) | pin capacitance and reruns | wall s |
 |---|---|---|---|---|
-| inv_1 | 98 | 762 | 2 + 27 reruns | 7.9 |
-| nand2_1 | 196 | 1022 | 4 + 5 reruns | 13.7 |
-| nor3_2 | 294 | 1322 | 6 + 43 reruns | 45.5 |
-| a2bb2oi_1 | 1176 | 2538 | 8 + 85 reruns | 92.1 |
-| mux2i_4 | 588 | 1900 | 6 + 8 reruns | 137.6 |
-| fa_1 | 1764 | 1896 | 6 + 182 reruns | 248.4 |
-| clkbuf_8 | 98 | 200 | 2 + 25 reruns | 11.0 |
+| inv_1 | 98 | 762 | 2 + 27 reruns | 6.7 |
+| nand2_1 | 196 | 1022 | 4 + 5 reruns | 12.6 |
+| nor3_2 | 294 | 1322 | 6 + 43 reruns | 40.6 |
+| a2bb2oi_1 | 1176 | 1648 | 8 + 54 reruns | 67.9 |
+| mux2i_4 | 588 | 1900 | 6 + 8 reruns | 124.2 |
+| fa_1 | 1764 | 1404 | 6 + 150 reruns | 199.8 |
+| clkbuf_8 | 98 | 200 | 2 + 25 reruns | 10.4 |
 
 ## Kit median (the specification, section 9, kit_median_extracted)
 
@@ -670,19 +670,19 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
 ```
 {
  "command": "pohit run --out out --workers 2",
- "commit": "40ead3916f40",
- "date": "2026-12-20 21:58 UTC",
+ "commit": "bd5b60871ec1",
+ "date": "2026-12-20 23:32 UTC",
  "kit": "sky130A",
  "library": "sky130_fd_sc_hd",
  "corner": "tt_025C_1v80",
  "workers": 2,
  "netlist_form": "c",
- "set_inv_1_s": 12.0,
- "set_nor3_2_s": 46.9,
- "set_a2bb2oi_1_s": 50.5,
- "set_mux2i_4_s": 125.1,
- "set_fa_1_s": 241.4,
- "set_clkbuf_8_s": 57.4,
+ "set_inv_1_s": 10.9,
+ "set_nor3_2_s": 43.4,
+ "set_a2bb2oi_1_s": 53.7,
+ "set_mux2i_4_s": 149.0,
+ "set_fa_1_s": 278.7,
+ "set_clkbuf_8_s": 47.4,
  "set_speedup_per_state": [
   {
    "cell": "inv_1",
@@ -811,16 +811,16 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "speedup": 6.25
   }
  ],
- "set_wall_s": 533.3,
- "set_ngspice_s": 910.2,
- "timing_inv_1_s": 7.9,
- "timing_nand2_1_s": 13.7,
- "timing_nor3_2_s": 45.5,
- "timing_a2bb2oi_1_s": 92.1,
- "timing_mux2i_4_s": 137.6,
- "timing_fa_1_s": 248.4,
- "timing_clkbuf_8_s": 11.0,
- "timing_sweeps_s": 556.2,
+ "set_wall_s": 583.2,
+ "set_ngspice_s": 1017.2,
+ "timing_inv_1_s": 6.7,
+ "timing_nand2_1_s": 12.6,
+ "timing_nor3_2_s": 40.6,
+ "timing_a2bb2oi_1_s": 67.9,
+ "timing_mux2i_4_s": 124.2,
+ "timing_fa_1_s": 199.8,
+ "timing_clkbuf_8_s": 10.4,
+ "timing_sweeps_s": 462.2,
  "library_cells": [
   "sky130_fd_sc_hd__inv_1",
   "sky130_fd_sc_hd__nand2_1",
@@ -832,8 +832,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
  "library_left_out": [
   "cell sky130_fd_sc_hd__mux2i_4: excluded by the caller"
  ],
- "total_s": 1448.7,
- "ngspice_points_run": 2021,
+ "total_s": 1405.1,
+ "ngspice_points_run": 1901,
  "ngspice_points_reused": 11,
  "resumed_an_unfinished_run": false,
  "time_by_stage_and_kind": [
@@ -843,8 +843,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 16,
    "reused_from_store": 0,
    "transients": 16,
-   "summed_ngspice_s": 22.3,
-   "wall_s": 22.3,
+   "summed_ngspice_s": 16.4,
+   "wall_s": 16.4,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -853,8 +853,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 16,
    "reused_from_store": 0,
    "transients": 16,
-   "summed_ngspice_s": 22.3,
-   "wall_s": 22.3,
+   "summed_ngspice_s": 16.4,
+   "wall_s": 16.4,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -863,9 +863,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 194,
    "reused_from_store": 0,
    "transients": 278,
-   "summed_ngspice_s": 141.5,
-   "wall_s": 113.0,
-   "wall_over_summed_per_worker": 1.597
+   "summed_ngspice_s": 156.4,
+   "wall_s": 128.0,
+   "wall_over_summed_per_worker": 1.637
   },
   {
    "stage": "SET",
@@ -873,9 +873,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 233,
    "reused_from_store": 11,
    "transients": 244,
-   "summed_ngspice_s": 138.4,
-   "wall_s": 102.2,
-   "wall_over_summed_per_worker": 1.476
+   "summed_ngspice_s": 164.0,
+   "wall_s": 144.1,
+   "wall_over_summed_per_worker": 1.758
   },
   {
    "stage": "SET",
@@ -883,9 +883,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 140,
    "reused_from_store": 0,
    "transients": 140,
-   "summed_ngspice_s": 191.0,
-   "wall_s": 124.2,
-   "wall_over_summed_per_worker": 1.301
+   "summed_ngspice_s": 211.1,
+   "wall_s": 185.8,
+   "wall_over_summed_per_worker": 1.76
   },
   {
    "stage": "SET",
@@ -893,9 +893,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 14,
    "reused_from_store": 0,
    "transients": 718,
-   "summed_ngspice_s": 438.0,
-   "wall_s": 295.4,
-   "wall_over_summed_per_worker": 1.349
+   "summed_ngspice_s": 484.4,
+   "wall_s": 395.4,
+   "wall_over_summed_per_worker": 1.633
   },
   {
    "stage": "SET",
@@ -903,9 +903,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 14,
    "reused_from_store": 0,
    "transients": 14,
-   "summed_ngspice_s": 1.3,
-   "wall_s": 1.2,
-   "wall_over_summed_per_worker": 1.947
+   "summed_ngspice_s": 1.4,
+   "wall_s": 1.3,
+   "wall_over_summed_per_worker": 1.933
   },
   {
    "stage": "SET",
@@ -913,29 +913,29 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 595,
    "reused_from_store": 11,
    "transients": 1394,
-   "summed_ngspice_s": 910.2,
-   "wall_s": 525.4,
-   "wall_over_summed_per_worker": 1.155
+   "summed_ngspice_s": 1017.2,
+   "wall_s": 577.0,
+   "wall_over_summed_per_worker": 1.134
   },
   {
    "stage": "timing sweeps",
    "kind": "sweep points",
-   "ngspice_processes": 611,
+   "ngspice_processes": 575,
    "reused_from_store": 0,
-   "transients": 9646,
-   "summed_ngspice_s": 709.6,
-   "wall_s": 364.7,
-   "wall_over_summed_per_worker": 1.028
+   "transients": 9199,
+   "summed_ngspice_s": 625.0,
+   "wall_s": 320.7,
+   "wall_over_summed_per_worker": 1.026
   },
   {
    "stage": "timing sweeps",
    "kind": "grid probes",
-   "ngspice_processes": 337,
+   "ngspice_processes": 253,
    "reused_from_store": 0,
-   "transients": 4583,
-   "summed_ngspice_s": 368.9,
-   "wall_s": 187.0,
-   "wall_over_summed_per_worker": 1.014
+   "transients": 3585,
+   "summed_ngspice_s": 270.0,
+   "wall_s": 137.1,
+   "wall_over_summed_per_worker": 1.016
   },
   {
    "stage": "timing sweeps",
@@ -943,18 +943,18 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 34,
    "reused_from_store": 0,
    "transients": 34,
-   "summed_ngspice_s": 4.8,
-   "wall_s": 2.6,
-   "wall_over_summed_per_worker": 1.069
+   "summed_ngspice_s": 4.6,
+   "wall_s": 2.5,
+   "wall_over_summed_per_worker": 1.095
   },
   {
    "stage": "timing sweeps",
    "kind": "all",
-   "ngspice_processes": 982,
+   "ngspice_processes": 862,
    "reused_from_store": 0,
-   "transients": 14263,
-   "summed_ngspice_s": 1083.4,
-   "wall_s": 554.3,
+   "transients": 12818,
+   "summed_ngspice_s": 899.6,
+   "wall_s": 460.3,
    "wall_over_summed_per_worker": 1.023
   },
   {
@@ -963,9 +963,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 130,
    "reused_from_store": 0,
    "transients": 2934,
-   "summed_ngspice_s": 292.9,
-   "wall_s": 148.2,
-   "wall_over_summed_per_worker": 1.012
+   "summed_ngspice_s": 282.7,
+   "wall_s": 143.2,
+   "wall_over_summed_per_worker": 1.013
   },
   {
    "stage": "unseen points",
@@ -973,9 +973,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 130,
    "reused_from_store": 0,
    "transients": 2934,
-   "summed_ngspice_s": 292.9,
-   "wall_s": 148.2,
-   "wall_over_summed_per_worker": 1.012
+   "summed_ngspice_s": 282.7,
+   "wall_s": 143.2,
+   "wall_over_summed_per_worker": 1.013
   },
   {
    "stage": "timed paths",
@@ -983,8 +983,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 5,
    "reused_from_store": 0,
    "transients": 5,
-   "summed_ngspice_s": 5.8,
-   "wall_s": 5.8,
+   "summed_ngspice_s": 6.1,
+   "wall_s": 6.1,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -993,8 +993,8 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 5,
    "reused_from_store": 0,
    "transients": 5,
-   "summed_ngspice_s": 5.8,
-   "wall_s": 5.8,
+   "summed_ngspice_s": 6.1,
+   "wall_s": 6.1,
    "wall_over_summed_per_worker": 2.0
   },
   {
@@ -1003,9 +1003,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 259,
    "reused_from_store": 0,
    "transients": 4621,
-   "summed_ngspice_s": 340.5,
-   "wall_s": 173.1,
-   "wall_over_summed_per_worker": 1.017
+   "summed_ngspice_s": 362.5,
+   "wall_s": 184.5,
+   "wall_over_summed_per_worker": 1.018
   },
   {
    "stage": "plain netlists",
@@ -1013,9 +1013,9 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 34,
    "reused_from_store": 0,
    "transients": 34,
-   "summed_ngspice_s": 4.2,
-   "wall_s": 2.2,
-   "wall_over_summed_per_worker": 1.052
+   "summed_ngspice_s": 4.9,
+   "wall_s": 2.6,
+   "wall_over_summed_per_worker": 1.047
   },
   {
    "stage": "plain netlists",
@@ -1023,19 +1023,19 @@ Kit median gate (the specification, section 9): limit 25% on the median per cell
    "ngspice_processes": 293,
    "reused_from_store": 0,
    "transients": 4655,
-   "summed_ngspice_s": 344.7,
-   "wall_s": 175.3,
-   "wall_over_summed_per_worker": 1.017
+   "summed_ngspice_s": 367.5,
+   "wall_s": 187.1,
+   "wall_over_summed_per_worker": 1.018
   },
   {
    "stage": "all",
    "kind": "all",
-   "ngspice_processes": 2021,
+   "ngspice_processes": 1901,
    "reused_from_store": 11,
-   "transients": 23267,
-   "summed_ngspice_s": 2659.3,
-   "wall_s": 1431.4,
-   "wall_over_summed_per_worker": 1.077
+   "transients": 21822,
+   "summed_ngspice_s": 2589.5,
+   "wall_s": 1390.1,
+   "wall_over_summed_per_worker": 1.074
   }
  ]
 }
