@@ -248,11 +248,15 @@ the whole took longer than ci_minutes. What it measured:
 | 6b0cf5b (before these cuts) | this project's machine (Intel Xeon, 2 cores pinned of 8), 2026-12-20 20:26 UTC | 1215 s | 637 s | 1875 s |
 | 6b0cf5b | the slower machine of the same kind that issue 28 names (Intel Xeon at 2.0 GHz, 2 cores pinned) | 3401 s | 1564 s | 5012 s |
 | 7ac42d1 | this project's machine, 2026-12-20 22:46 UTC | 923 s | 432 s | 1375 s |
-| FINAL_COMMIT | this project's machine, FINAL_DATE | FINAL_SAMPLE s | FINAL_TESTS s | FINAL_CI s |
+| 69c637a | this project's machine, 2026-12-21 00:10 UTC | 718 s | 395 s | 1134 s |
 
 The slower machine ran the same CI 2.67 times as long (the sample 2.80, the tests 2.46 times).
-At those ratios the CI of FINAL_COMMIT would take about FINAL_ESTIMATE s there (an estimate,
-not measured): FINAL_VERDICT
+At those ratios the CI of 69c637a would take about 3040 s (51 minutes) there: within the
+specification's 60 minutes, with 9 minutes left, but above the aim of 35 minutes. That is an
+estimate from the ratios, not measured: no run on that machine was made here, and this machine's
+own speed moved by up to 1.4 times between runs of the same work on the same day (fa_1's plain
+netlist took 95 s in one sample and 134 s in another). So 60 minutes on every machine of the kind
+is not shown; the row of UNMET.md on CI's time stands until a run on such a machine shows it.
 
 What was cut, each without moving a figure but where named (each measured on this machine):
 - **The timing runs stop once settled** (ngspice's `stop when`, which adds no time point): fa_1's
@@ -271,14 +275,20 @@ What was cut, each without moving a figure but where named (each measured on thi
   workload (a deck a fault leaves as it was is not run again; tests/test_faults.py counts it), and
   in CI the tests that run whole stages read the fixed sample's store (`POHIT_TEST_SEED_POINTS`,
   tests/conftest.py; `pohit run --seed-points` for the installed job). tests/test_flow_timing_run.py
-  took 94 s instead of 207 s, the installed job 34 s instead of 154 s.
+  took 94 to 97 s instead of 207 s, the installed job 34 to 36 s instead of 154 s.
 
-What the issues' fixes added: the grid refinement probes the cells its splits make, in rounds,
-and the unseen points judge the centre of every refined cell (the sample's grid probes 3317
-transients against 2848 before, its unseen reference runs 1950 against 426).
+What the fixes of this round added: the grid refinement probes the cells its splits make, in
+rounds, and the unseen points judge the centre of every refined cell (in the sample, the unseen
+reference runs took 1950 transients against 426 before, 101 s of the sample's 718 s).
 
-The largest items left (FINAL_COMMIT, this machine): FINAL_ITEMS. The test command prints its
-25 slowest tests (`--durations=25`).
+Where the 1134 s of 69c637a went (this machine; the sample's report.md, "Where the time goes", and
+the test command's 25 slowest tests, `--durations=25`): the sample's SET 283 s (fa_1 247 s), its
+timing sweeps 272 s (fa_1 200 s), its unseen points 101 s (fa_1 63 s), its plain netlists 14 s,
+the rest of it (extraction, ihp-sg13g2's inv_1, paths, Liberty, OpenSTA, Yosys) about 50 s; the
+tests 395 s, the slowest tests/test_flow_timing_run.py's set-up 97 s (mux2i_4's sweeps, which the
+sample no longer runs), tests/test_installed.py's interrupted and resumed job 83 s (it must run
+ngspice to be interrupted, so it reads no seed store) and its installed job 36 s, and the
+planted-fault workloads of tests/test_faults.py (the vectors workload 41 s).
 
 ### What a run does to its output folder
 
@@ -480,7 +490,10 @@ figures.
 UNMET.md lists them with reasons and measured errors: mux2i_4's timing, left out of the written
 library for missing the kit median (a listed known miss), and the two timed paths through it; the
 kit median on the kit's plain netlists of mux2i_4's tables and of fa_1's input pin capacitance
-(listed known misses); the main job's time against the specification's main_job_minutes
-(section 9: 25 minutes on 2 workers for the sky130A cells of section 2.2; its measured time
-stands there); the timing of sg13g2_stdcell (the ihp-sg13g2 pass has its SET side only); the
-other cells and corners.
+(listed known misses); CI's time, shown within the specification's 60 minutes on this machine but
+not on every machine of its kind ("CI's time" above); sa/sb and the wiring resistance in the
+product's netlists; the timing of sg13g2_stdcell (the ihp-sg13g2 pass has its SET side only); the
+other cells and corners. The main job's time against the specification's main_job_minutes
+(section 9: 25 minutes on 2 workers for the sky130A cells of section 2.2) was met in the committed
+run (1405 s; docs/results.md), so it stands there no more; it is a figure of this machine, and
+one about 2.8 times slower would miss it.

@@ -181,6 +181,7 @@ The sg13g2 cells' least Qcrit lies above their sky130 counterparts' in five of t
 | Yosys maps mux_nor_aoi.v with abc -liberty | main | 9 inv_1, 16 nand2_1, 4 nor3_2, 1 a2bb2oi_1, proved equal; abc does not use fa_1 (two outputs) | maps, using nor3_2, a2bb2oi_1 or mux2i_4 | pass |
 | planted faults 7.1 to 7.6, and the greatest Qcrit over vectors taken for the least (section 3.4) | CI | each caught by a value outside its tolerance (tests/test_faults.py); 7.6 (wrong timing sense) by the inv_1 -> clkbuf_8 path's STA delay, 24.6 / 24.2 % off ngspice against 1.1 / 3.0 % on the control, beside the sense checks | caught | pass |
 | CI (`.ci/run` on a fresh clone at commit 4c130fb, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-18 13:31 UTC), the last CI that ran the whole main job | CI | 2779 s: the main job 2285 s, every check passed; 1416 tests passed in 473 s. CI now runs the fixed sample instead (the row below) | ci_minutes 60 min on 2 cores | within the limit |
+| CI (`.ci/run` on a fresh clone at commit 69c637a, `HOME` a fresh empty folder, `taskset -c 0,1`, 2026-12-21 00:10 UTC), the fixed sample and the tests | CI | 1134 s: the fixed sample 718 s, every check passed, its figures equal to the committed run's; 2328 tests passed in 395 s. At 6b0cf5b the same took 1875 s here and 5012 s on a slower machine of the kind (README, "CI's time") | ci_minutes 60 min on 2 cores | within the limit on this machine; not shown on every machine of the kind (UNMET.md) |
 
 ### Why the rise tables are slower than the kit's
 
