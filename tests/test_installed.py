@@ -12,8 +12,10 @@ byte as it was. Run again, it reuses every kept point, SET's and the sweeps' ali
 (its processes run plus points reused equal the uninterrupted job's points), and writes a
 Liberty and a .set.json byte-identical to the uninterrupted job's.
 
-The uninterrupted job reads the point stores tests/conftest.py's seed_points names (in CI the
-fixed sample's); the interrupted one reads none.
+The uninterrupted job, and the run that resumes the interrupted one, read the point stores
+tests/conftest.py's seed_points names (`--seed-points`; in CI the fixed sample's, which times the
+same three cells); the run that is interrupted reads none: it must be running ngspice when the
+interrupt comes.
 
 The venv takes numpy, scipy and matplotlib from this test's own environment (a .pth line), so no
 package registry is asked; the product's files come from the wheel alone.
@@ -176,13 +178,19 @@ def test_interrupt_then_resume_reruns_no_finished_point(installed, job_a, tmp_pa
     kept = {q.stem for q in store.rglob("*.json")}
     assert len(kept) >= KEPT_BEFORE_INTERRUPT
 
-    r = subprocess.run(cmd, cwd=tmp_path, capture_output=True, text=True, env=_env())
+    # the same command resumes it; it also reads the seed stores the uninterrupted job read (in CI the
+    # fixed sample's): a deck of neither store runs
+    seeds = [x for s in seed_points() for x in ("--seed-points", str(s))]
+    r = subprocess.run(cmd + seeds, cwd=tmp_path, capture_output=True, text=True, env=_env())
     assert r.returncode == 0, r.stdout[-3000:] + r.stderr[-3000:]
     facts, facts_a = _facts(out), _facts(out_a)
     assert facts["resumed_an_unfinished_run"] is True and facts_a["resumed_an_unfinished_run"] is False
-    assert facts["ngspice_points_reused"] == len(kept)
     reused = {q: q.read_text().split()[0] for q in (out / "runs").rglob("*.reused")}
-    assert set(reused.values()) == kept and len(reused) == len(kept)
+    # every kept point answered from the store, none run again (a kept point run again would be
+    # counted as run, not reused); without seed stores the reused are exactly the kept
+    assert kept <= set(reused.values()) and facts["ngspice_points_reused"] == len(reused)
+    if not seeds:
+        assert set(reused.values()) == kept and len(reused) == len(kept)
     for stage in ("set", "timing"):                      # SET's points and the sweeps' were both reused
         assert any(q.is_relative_to(out / "runs" / stage) for q in reused), stage
     # the job's decks: the uninterrupted job ran them or read them from a seed store (job_a)

@@ -274,8 +274,11 @@ What was cut, each without moving a figure but where named (each measured on thi
   circuit from another folder is the same point: the planted-fault workloads share one store per
   workload (a deck a fault leaves as it was is not run again; tests/test_faults.py counts it), and
   in CI the tests that run whole stages read the fixed sample's store (`POHIT_TEST_SEED_POINTS`,
-  tests/conftest.py; `pohit run --seed-points` for the installed job). tests/test_flow_timing_run.py
-  took 94 to 97 s instead of 207 s, the installed job 34 to 36 s instead of 154 s.
+  tests/conftest.py; `pohit run --seed-points` for the installed jobs). tests/test_flow_timing_run.py
+  took 94 to 97 s instead of 207 s, the installed job 34 to 36 s instead of 154 s; the installed
+  job resumed after its interrupt reads the store too (it took 83 s in the CI of 69c637a, 25 s with
+  it: `POHIT_TEST_SEED_POINTS` at that CI's sample store, pytest of tests/test_installed.py alone on
+  2 pinned cores, 2026-12-21).
 
 What the fixes of this round added: the grid refinement probes the cells its splits make, in
 rounds, and the unseen points judge the centre of every refined cell (in the sample, the unseen
@@ -286,9 +289,9 @@ the test command's 25 slowest tests, `--durations=25`): the sample's SET 283 s (
 timing sweeps 272 s (fa_1 200 s), its unseen points 101 s (fa_1 63 s), its plain netlists 14 s,
 the rest of it (extraction, ihp-sg13g2's inv_1, paths, Liberty, OpenSTA, Yosys) about 50 s; the
 tests 395 s, the slowest tests/test_flow_timing_run.py's set-up 97 s (mux2i_4's sweeps, which the
-sample no longer runs), tests/test_installed.py's interrupted and resumed job 83 s (it must run
-ngspice to be interrupted, so it reads no seed store) and its installed job 36 s, and the
-planted-fault workloads of tests/test_faults.py (the vectors workload 41 s).
+sample no longer runs), tests/test_installed.py's interrupted and resumed job 83 s (since then its
+resumed run reads the seed store) and its installed job 36 s, and the planted-fault workloads of
+tests/test_faults.py (the vectors workload 41 s).
 
 ### What a run does to its output folder
 
