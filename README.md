@@ -250,18 +250,20 @@ the whole took longer than ci_minutes. What it measured:
 | 7ac42d1 | this project's machine, 2026-12-20 22:46 UTC | 923 s | 432 s | 1375 s |
 | 69c637a | this project's machine, 2026-12-21 00:10 UTC | 718 s | 395 s | 1134 s |
 | 0e467d6 (69c637a with README and docs only changed) | this project's machine, 2026-12-21 00:26 UTC, nothing else running | 760 s | 547 s | 1327 s |
+| a6274d8 (the installed job's resumed run reads the seed store) | this project's machine, 2026-12-21 00:56 UTC | 669 s | 355 s | 1047 s |
 
 The slower machine ran the same CI 2.67 times as long (the sample 2.80, the tests 2.46 times).
-At those ratios the CI of 69c637a would take about 3040 s (51 minutes) there, and that of 0e467d6,
-the same work run a quarter of an hour later, about 3530 s (59 minutes): within the
-specification's 60 minutes, but with little or no room, and above the aim of 35 minutes. These are
+At those ratios the CI of 69c637a would take about 3040 s (51 minutes) there, that of 0e467d6,
+the same work run a quarter of an hour later, about 3530 s (59 minutes), and that of a6274d8
+about 2810 s (47 minutes): within the specification's 60 minutes, but with little room at this
+machine's slower moments, and above the aim of 35 minutes. These are
 estimates from the ratios, not measured: no run on that machine was made here, and this machine's
 own speed moved by up to 1.4 times between runs of the same work on the same day (the tests took
 395 s and 547 s; fa_1's plain netlist 95 s in one sample and 134 s in another). So 60 minutes on
 every machine of the kind is not shown, and on the slower one it is at the edge; the row of
 UNMET.md on CI's time stands until a run on such a machine shows it. The interrupted installed
-job's resumed run reads the seed store since 0e467d6 (below), which takes about 60 to 100 s off
-the tests here.
+job's resumed run reads the seed store since a6274d8's parent (below), which took its test from 83
+and 129 s to 43 s here.
 
 What was cut, each without moving a figure but where named (each measured on this machine):
 - **The timing runs stop once settled** (ngspice's `stop when`, which adds no time point): fa_1's
