@@ -262,7 +262,7 @@ own speed moved by up to 1.4 times between runs of the same work on the same day
 395 s and 547 s; fa_1's plain netlist 95 s in one sample and 134 s in another). So 60 minutes on
 every machine of the kind is not shown, and on the slower one it is at the edge; the row of
 UNMET.md on CI's time stands until a run on such a machine shows it. The interrupted installed
-job's resumed run reads the seed store since a6274d8's parent (below), which took its test from 83
+job's resumed run reads the seed store since bdf72d5 (below), which took its test from 83
 and 129 s to 43 s here.
 
 What was cut, each without moving a figure but where named (each measured on this machine):
