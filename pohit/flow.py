@@ -79,11 +79,8 @@ def run(parts=MAIN_JOB, out: Path = Path("out"), workers: int = 2, command: str 
     preflight refuses one that is not a folder."""
     from . import outdir, preflight, spice
 
-    plans = preflight.check_job(parts, out, workers)
     seeds = [Path(s) for s in seeds]
-    for s in seeds:
-        if not s.is_dir():
-            raise preflight.Refused(f"--seed-points {s}: no such folder (another run's runs/points)")
+    plans = preflight.check_job(parts, out, workers, seeds)
     out = plans[0].out
     progress = progress if progress is not None else Progress()
     held = outdir.begin(out, command)

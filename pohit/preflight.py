@@ -97,15 +97,18 @@ def missing_tools(set_cells, timing_cells) -> dict:
     return {t: s for t, s in need.items() if shutil.which(t) is None}
 
 
-def check_job(parts, out, workers: int) -> list:
+def check_job(parts, out, workers: int, seeds=()) -> list:
     """The Plans of a job of several parts (pohit.job.JobPart: kit, corner, set_cells,
-    timing_cells), each checked by check() and the output folder for all of them; Refused naming
-    the first thing that stops it."""
+    timing_cells), each checked by check(), the output folder for all of them, and the point
+    stores it reads (`seeds`, each a folder); Refused naming the first thing that stops it."""
     parts = list(parts)
     if not parts:
         raise Refused("nothing to run: no kit asked")
+    for s in seeds:
+        if not Path(s).is_dir():
+            raise Refused(f"--seed-points {s}: no such folder (another run's runs/points)")
     plans = [check(p.kit, p.corner, out, p.set_cells, p.timing_cells, workers, out_check=False, form=p.form,
-                   plain_cells=getattr(p, "plain_cells", None)) for p in parts]
+                   plain_cells=p.plain_cells) for p in parts]
     dirs = [f"{pl.kit.library}/{pl.kit.conditions.corner}" for pl in plans]
     if len(set(dirs)) != len(dirs):
         raise Refused(f"a library and corner is asked twice: {', '.join(dirs)}")

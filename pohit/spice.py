@@ -11,8 +11,9 @@ measure that failed where the caller did not allow it.
 The point store (use_store): while a job runs, every ngspice process that ends with exit 0 is
 kept in the store, keyed by its deck's text with each included file named by its contents, not
 its path (keyed_text), the .spiceinit and ngspice's path and version, and a deck whose key is
-there is not run again: its kept output is parsed as if ngspice had just printed it. A rerun of an interrupted job thus recomputes no finished
-point. counts() says how many processes a job ran and how many it reused.
+there is not run again: its kept output is parsed as if ngspice had just printed it. A rerun of
+an interrupted job thus recomputes no finished point; seed stores (other runs' stores, read only)
+answer a deck the store lacks. counts() says how many processes a job ran and how many it reused.
 
 Interrupts: abort() stops every running ngspice process (each runs in a session of its own, so a
 Ctrl-C on the terminal reaches only Pohit, which then stops them) and makes every later call

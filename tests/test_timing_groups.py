@@ -409,6 +409,8 @@ class _FakeSweeper:
                 reason = "not settled" if (vt, e) in failing else ""
                 self.store[(group.key, vt, e)] = {(0.1, 0.001): (None if reason else meas, reason, 1)}
 
+    edge_values = nldm._Sweeper.edge_values          # the sweeper's own reading of its store
+
     def tables(self, group, vector, i1, i2):
         v = self.per[nldm.vector_text(vector)]
         return {k: np.full((len(i1), len(i2)), v[k]) for k in nldm.TABLE_TYPES}, []

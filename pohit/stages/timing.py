@@ -106,8 +106,9 @@ def timing_report(timed) -> list:
                          f"{worst} | {'; '.join(spread) or '-'} |")
     lines += ["", f"Grid refinement (pohit/timing/grid.py), in rounds (at most {gridmod.MAX_ROUNDS}): at the centre of "
               "every cell of the grid not probed before (the first round: every cell of the kit's grid; each later "
-              "round: the cells the last round's splits made) run the vectors that give the group's table (the "
-              "worst over its vectors) at one of the cell's corners; a cell whose centre, the worst over those "
+              "round: the cells the last round's splits made) run, per table type, the vectors that give the "
+              "group's table (the worst over its vectors) at one of the cell's corners, on the input edge that "
+              "gives that table; a cell whose centre, the worst over those "
               "runs, misses half the base unseen bound against the table's bilinear value is split on the axis "
               "its edge probes name, and every vector then runs at the added points. Split: "
               "the first round's kit intervals by their index, each later round's added index value (ns or pF) "

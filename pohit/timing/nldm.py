@@ -565,17 +565,22 @@ class _Sweeper:
         self.decks += len(jobs)
         return n
 
+    def edge_values(self, group, vector, edge: str, slew: float, load: float) -> tuple[dict, str]:
+        """({table type: ns} of the two tables one input edge gives, at one point; '' or why the run
+        did not complete)."""
+        meas, reason, _ = self.store[(group.key, vector_text(vector), edge)][(float(slew), float(load))]
+        if reason:
+            return {}, f"{vector_text(vector)} input {edge} at slew {slew:.6g} ns, load {load:.6g} pF: {reason}"
+        d, t = table_names(group.output_edge(edge))
+        return {d: meas[d] * 1e9, t: meas[t] * 1e9}, ""
+
     def values(self, group, vector, slew: float, load: float) -> tuple[dict, list]:
         """({table type: ns}, reasons) of one point, both input edges."""
         out, reasons = {}, []
         for edge in ("rise", "fall"):
-            meas, reason, _ = self.store[(group.key, vector_text(vector), edge)][(float(slew), float(load))]
-            if reason:
-                reasons.append(f"{vector_text(vector)} input {edge} at slew {slew:.6g} ns, load {load:.6g} pF: "
-                               f"{reason}")
-                continue
-            d, t = table_names(group.output_edge(edge))
-            out[d], out[t] = meas[d] * 1e9, meas[t] * 1e9
+            got, why = self.edge_values(group, vector, edge, slew, load)
+            out.update(got)
+            reasons += [why] if why else []
         return out, reasons
 
     def tables(self, group, vector, i1, i2) -> tuple[dict, list]:
@@ -665,11 +670,11 @@ def _worst_point(sw, group, need: dict, slew: float, load: float) -> tuple[dict,
         e = input_edge_of(group, k)
         per = {}
         for v in vs:
-            meas, reason, _ = sw.store[(group.key, vector_text(v), e)][(float(slew), float(load))]
-            if reason:
-                reasons.append(f"{vector_text(v)} input {e} at slew {slew:.6g} ns, load {load:.6g} pF: {reason}")
+            got, why = sw.edge_values(group, v, e, slew, load)
+            if why:
+                reasons.append(why)
                 continue
-            per[vector_text(v)] = np.array([[meas[k] * 1e9]])
+            per[vector_text(v)] = np.array([[got[k]]])
         if per and not reasons:
             out[k] = float(worst_over_vectors(per)[0][0, 0])
     if reasons:
@@ -734,7 +739,7 @@ def characterise_cell(kit: Kit, cell: str, netlist: Path, run_dir: Path, workers
                 continue                                     # the sweep failed: no refinement to plan
             live.append(g)
             probed[g.key] = set()
-            refinement[g.key] = {"vectors": len(g.vectors()), "probe_runs": 0, "centre_probes": 0,
+            refinement[g.key] = {"probe_runs": 0, "centre_probes": 0,
                                  "edge_probes": 0, "flagged": [], "split_slew": [], "split_load": [], "rounds": 0,
                                  "unprobed_cells": 0, "kit_size": [len(i1), len(i2)], "size": [len(i1), len(i2)]}
 
