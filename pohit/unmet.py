@@ -35,7 +35,9 @@ NOT_BUILT = (
            "what was cut and what each cut measured",
            "CI 1375 s: the fixed sample 923 s, the tests 432 s (.ci/run on a fresh clone of 7ac42d1, 2 pinned "
            "cores, 2026-12-20 22:46 UTC); 1875 s at 6b0cf5b on this machine (2026-12-20 20:26 UTC)"),
-       Row("rest of sky130_fd_sc_hd's combinational cells", "2.3", "not built yet"),
+       Row("rest of sky130_fd_sc_hd's combinational cells", "2.3, 2.5, 9 (library_hours)",
+           "not built yet: SET, SER and ranking of every combinational cell of the kit's Liberty (section 2.5) with "
+           "their playback; library_hours (2 h on 8 workers) not measured"),
        Row("sky130_fd_sc_hd corners other than tt_025C_1v80", "2.3", "not built yet")])
 
 
